@@ -1,0 +1,72 @@
+Miyarc pump bench: detector, pump and filter at lock
+
+.param offset=0
+.param period=6.4n
+.options method=trap
+.options reltol=1e-4
+
+* supplies
+vbias vdd_bias 0 {vdd}
+vpfd vdd_pfd 0 {vdd}
+vcp vdd_cp 0 {vdd}
+vlf vdd_lf 0 {vdd}
+
+* reference and feedback through kit inverters
+vref ref_source 0 pulse({vdd} 0 5n 100p 100p {period/2-100p} {period})
+vfb fb_source 0 pulse({vdd} 0 {5n+offset} 100p 100p {period/2-100p} {period})
+xref_drive ref_source 0 0 vdd_pfd vdd_pfd ref sky130_fd_sc_hd__inv_2
+xfb_drive fb_source 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__inv_2
+
+* controls
+* cal holds vctrl at vmid through the operating point, then lets go before the first edge
+vcal cal 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* en holds the detector reset until the filter is released
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vhold hold 0 0
+vpark park 0 0
+
+* circuit
+xbias vdd_bias 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
+xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd
+xcp up upb dn dnb pump_out buf c1 park en nb_cp vdd_cp 0 cp
+* zero-volt source reads the pump charge
+vcharge pump_out filter_in 0
+xlf filter_in vctrl c1 buf hold park cal vmid 0 vdd_lf lf
+
+.control
+set num_threads=1
+let offsets = vector(3)
+let charges = vector(3)
+let offsets = (offsets - 1) * 20e-12
+let reset_width = 0
+let k = 0
+let failed = 0
+
+foreach shift -20e-12 0 20e-12
+  alterparam offset = $shift
+  reset
+  tran 4p 50n
+  meas tran charge integ i(vcharge) from=29.7n to=48.9n
+  if $&k = 1
+    meas tran width_up trig v(xpfd.q_up) val=0.9 rise=5 targ v(xpfd.q_up) val=0.9 fall=5
+    meas tran width_dn trig v(xpfd.q_dn) val=0.9 rise=5 targ v(xpfd.q_dn) val=0.9 fall=5
+    let reset_width = (width_up + width_dn) / 2
+  end
+  let charges[$&k] = charge / 3
+  let k = k + 1
+end
+
+let x_mean = mean(offsets)
+let q_mean = mean(charges)
+let slope = mean((offsets - x_mean) * (charges - q_mean)) / mean((offsets - x_mean) * (offsets - x_mean))
+let error_ps = 1e12 * (x_mean - q_mean / slope)
+let reset_ps = 1e12 * reset_width
+let current_ua = 1e6 * slope
+let charge_zero_fc = 1e15 * charges[1]
+echo "static_error_ps = $&error_ps"
+echo "reset_ps = $&reset_ps"
+echo "charge_slope_ua = $&current_ua"
+echo "charge_at_zero_fc = $&charge_zero_fc"
+.endc
+
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who were given only the requirements and the
+plan. Each finding below was worked as a concrete case through the plan. The table keeps the failing
+case, its severity, the fix that the design carries, and the test or run that covers it. Where the
+covering test belongs to a part that is not built yet, the row says so, and the part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a beta-multiplier pump current, Icp x R moves about 1.4 times at ss_hot and 0.76 times
+       at ff_cold. The first filter (20 kohm, 10 pF) then misses the 2 to 5 MHz bandwidth at ss_hot
+       and the 2 dB peaking at ff_cold.
+     - serious
+     - The pump reference in ``bias`` forces vmid across a res_high_po of the filter's type, so
+       Icp x R follows one sheet resistance. The filter is 15 kohm, 40 pF and 2.5 pF for 150 uA and
+       200 MHz/V.
+     - The V/R reference is in ``spice/bias.spice`` and ``spice/cp.spice``. The bandwidth and peaking
+       rows come from the loop model, which is not built yet (pending ``model``).
+   * - R2
+     - Four binary trials resolve 19.5 MHz and end one step from the crossing. A band 50 MHz low at
+       vmid leaves vctrl at the pump's limit with no cal_fail, or halves Kvco.
+     - serious
+     - The chosen code and its neighbour are counted again over 128 cycles and the nearer is kept.
+       Each band is at least three steps wide.
+     - The tuning bench prints each band's reach from vmid. The logic bench case with a crossing
+       inside the count ambiguity and the model's cold start are not built yet (pending ``logic``,
+       ``model``).
+   * - R3
+     - A window of plain gate delays spreads 2:1 over corners. At ff_cold a 30 ps static error, inside
+       the 40 ps row, sets the sticky flag every cycle and lock is never asserted.
+     - serious
+     - The window delay is current-starved from ``nb_win`` of the bias block, aimed at 25 to 45 ps at
+       every corner, and the static error is aimed at 12 ps.
+     - The window bench prints max_ps and min_ps at every corner.
+   * - R4
+     - Retime and four TSPC stages take 0.9 to 1.4 ns at ss_hot from release to the first feedback
+       edge, against the 800 ps wake row. One clk2 flop goes metastable about once in 1e5 wakes.
+     - serious
+     - ``tspc_div16`` is preset so that its first edge is advanced by the latency at tt, and
+       ``retime`` has two flops on clk2 after the reference flop.
+     - Both are in the netlists. The wake bench runs the transistor loop from standby through wake
+       at four oscillator restart phases. The divider bench prints the latency.
+   * - R5
+     - Write synchronisation, enable, release, settling and 16 clean cycles add to 0.9 to 1.16 us.
+       A tail switched off through its noise filter adds 0.5 to 1.6 us more.
+     - serious
+     - Lock is qualified on 4 clean cycles after a wake, and the tail is switched in series so its
+       filter stays charged.
+     - The series tail switch is in ``spice/vco_core.spice``. The relock row is timed by the relock
+       bench, which is not built yet (pending ``relock``).
+   * - R6
+     - A coverage of 4.70 to 5.30 GHz at tt allows 3% of process shift, but the MIM corner alone is
+       near 11.5%. The top band at ss_hot and the bottom band at ff_cold then miss 5.1 and 4.9 GHz.
+     - serious
+     - The tt coverage is 4.60 to 5.45 GHz with a step near 47 MHz and bands three steps wide.
+     - band_low and band_high from the tuning bench at every corner, with the margin at each end.
+   * - R7
+     - About 350 BSIM4 devices for 250,000 steps take 10 to 20 minutes a corner, and repeated
+       characterisation put CI at 3 to 6 core-hours.
+     - serious
+     - Each command bench measures only what it uses, every sweep is one ngspice session, and the
+       loop is timed at tt first.
+     - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
+   * - m1
+     - The logic samples the /128 tap on clk_ref4 while the tap changes.
+     - minor
+     - ``ref_div4`` runs on the falling reference edge, 3.2 ns from any tap edge.
+     - In the netlist. The logic bench lock case is not built yet (pending ``logic``).
+   * - m2
+     - The calibration switch leaks the held voltage with up to 0.36 V across it.
+     - minor
+     - In standby the pump's buffer drives vctrl, so the switch draws nothing from C1.
+     - The standby bench of the pump and filter at every corner.
+   * - m3
+     - Kit flip-flops give a reset pulse of 0.28 to 0.55 ns, and each 1% of pump mismatch then costs
+       2.8 to 5.5 ps of static error.
+     - minor
+     - The budget allows 200 to 550 ps of reset pulse, and up and down currents match within 2%.
+     - The pump bench prints the reset pulse beside the static error, with 20 mismatch samples.
+   * - m4
+     - The varactor wells leak 0.9 to 2.8 nA at 125 C, against 2.2 nA for a 20 mV droop, and the
+       pfet model leaves the well diode out.
+     - minor
+     - C1 alone sits behind the hold switch, the buffer drives vctrl in standby, and
+       ``vco_varactor`` models its well junction with a kit diode.
+     - The standby bench. The relock bench's droop is not built yet (pending ``relock``).
+   * - m5
+     - Trap integration at 50 steps a cycle runs the tank 0.13% slow, so curves taken at a finer step
+       put the lock point 44 mV away.
+     - minor
+     - The tuning sweep runs at the loop's step and method (trap, 4 ps).
+     - The loop bench presets its band and vctrl from its own tuning runs at that step. The model
+       agreement row is not built yet (pending ``model``).

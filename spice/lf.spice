@@ -1,0 +1,39 @@
+.subckt lf cp_out vctrl c1 buf hold park cal vmid vss vdd
+
+* pump output strap
+rstrap cp_out vctrl sky130_fd_pr__res_generic_m1 w=0.5 l=4 $ short m1 strap, about 1 ohm
+
+* series resistor
+xr1 vctrl r12 vss sky130_fd_pr__res_high_po w=1 l=14.2 $ 5 kohm unit, the bias pump reference uses the same unit
+xr2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=14.2 $ three units for 15 kohm
+xr3 r23 zero vss sky130_fd_pr__res_high_po w=1 l=14.2 $ third unit
+
+* control inverters
+xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_1
+xpark_inv park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
+xcal_inv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
+
+* hold switch
+xhold_n zero hold_n c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xhold_p under 300 ohm across the window, 2% of R
+xhold_p zero hold c1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for the upper half of the window
+
+* capacitors
+xc1a c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ eight 5 pF plates make C1
+xc1b c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1c c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1d c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1e c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1f c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1g c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1h c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, C1 over 16
+
+* park switch
+xpark_n buf park vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives C2 and the wells only, a few kohm is enough
+xpark_p buf park_n vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+
+* calibration switch
+xcal_n vmid cal vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small beside the divider's 22 kohm
+xcal_p vmid cal_n vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
+
+.ends lf

@@ -1,0 +1,76 @@
+.subckt tspc_div16_set clk rst_n out vdd vss params: scale=1
+
+* sample, held high by the preset
+xp1 x1 qb vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series against one nfet
+xp2 a clk x1 vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series against one nfet
+xn1 a qb y1 vss sky130_fd_pr__nfet_01v8 w={0.8*scale} l=0.15 ad={0.23*scale} as={0.23*scale} pd={1.6*scale+0.58} ps={1.6*scale+0.58} $ stacked with the preset block
+xnb y1 rst_n vss vss sky130_fd_pr__nfet_01v8 w={0.8*scale} l=0.15 ad={0.23*scale} as={0.23*scale} pd={1.6*scale+0.58} ps={1.6*scale+0.58} $ opens the pull-down while preset
+xpa a rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
+
+* precharge
+xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ precharge in half a 2.5 GHz cycle
+xn2 b a y2 vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ fast discharge ends the output glitch
+xn3 y2 clk vss vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ fast discharge ends the output glitch
+
+* output latch, held high by the preset
+xp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ rising output edge sets the ripple delay
+xn4 qb clk y3 vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series
+xn5 y3 b vss vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series
+xpq qb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
+
+* next stage clock
+xpo out qb vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ drives the next stage clock
+xno out qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as={0.15*scale} pd={1*scale+0.58} ps={1*scale+0.58} $ drives the next stage clock
+
+.ends tspc_div16_set
+
+.subckt tspc_div16_clear clk rst out vdd vss params: scale=1
+
+* sample, held low by the preset
+xpb x0 rst vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ opens the pull-up while preset
+xp1 x1 qb x0 vdd sky130_fd_pr__pfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series against one nfet
+xp2 a clk x1 vdd sky130_fd_pr__pfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series against one nfet
+xn1 a qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as={0.15*scale} pd={1*scale+0.58} ps={1*scale+0.58} $ single pull-down
+xna a rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
+
+* precharge
+xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ precharge in half a cycle
+xn2 b a y2 vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ fast discharge ends the output glitch
+xn3 y2 clk vss vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ fast discharge ends the output glitch
+
+* output latch, held low by the preset
+xp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ rising output edge sets the ripple delay
+xn4 qb clk y3 vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series
+xn5 y3 b vss vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series
+xnq qb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
+
+* next stage clock
+xpo out qb vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ drives the next stage clock
+xno out qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as={0.15*scale} pd={1*scale+0.58} ps={1*scale+0.58} $ drives the next stage clock
+
+.ends tspc_div16_clear
+
+.subckt tspc_div16 clk rst_n out vdd vss
+
+* reset polarity
+xrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two stage presets
+xrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives two stage presets
+
+* stage outputs held at 0, 0, 1, 1 put the first rising output edge on the 13th clock edge after release
+xstage1 clk rst_n first vdd vss tspc_div16_set scale=1.5
+xstage2 first rst_n second vdd vss tspc_div16_set scale=1
+xstage3 second rst third vdd vss tspc_div16_clear scale=1
+xstage4 third rst fourth vdd vss tspc_div16_clear scale=1
+
+* output buffer
+* two extra inverters add about 45 ps at tt, so the first edge after release sits inside 350 ps at ss_hot and at ff_cold alike
+xpd1 delayed fourth vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ part of the first-edge trim
+xnd1 delayed fourth vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ part of the first-edge trim
+xpd2 fourthd delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ part of the first-edge trim
+xnd2 fourthd delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, part of the first-edge trim
+xpo out fourthb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector, /4 and wire
+xno out fourthb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, /4 and wire
+xpi fourthb fourthd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of two
+xni fourthb fourthd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ fanout of two
+
+.ends tspc_div16

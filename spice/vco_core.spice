@@ -1,0 +1,30 @@
+.subckt vco_core vdd vss tankp tankn nb en
+
+* tail bias filter
+xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=60 $ near 20 kohm, corner near 2 MHz with the tail gate
+xcfilter nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF beside the tail gate
+
+* tail
+xtail sink nb_filtered vss vss sky130_fd_pr__nfet_01v8 w=375 l=1 nf=75 ad=55.1 as=55.1 pd=402 ps=402 $ 75 x the 50 uA diode, about 3.5 mA at its 0.3 V of vds, vdsat near 0.23 V
+xenable tail en sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ series switch, under 30 mV at the full tail current
+
+* cross-coupled pairs
+xn1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt, near weak inversion for gm, about 28 mS each at tt
+xn2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ matches xn1
+xp1 tankp tankn top vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ low vt at its shortest length, sets the tank common mode near 1.12 V
+xp2 tankn tankp top vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ matches xp1
+* the pmos pair would pull the idle tank to the rail, so it has its own series switch
+xhead top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=50 ad=58 as=60.32 pd=414.5 ps=431.1 $ series switch, under 30 mV at the full tail current
+
+* enable inverter
+xinvp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the head switch gate in a few ns
+xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down of the inverter
+
+* standby keeper
+xkeepp keep_top en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
+xrkeeptop keep_top keep vss sky130_fd_pr__res_high_po w=0.35 l=58 $ divider set to the running common mode
+xrkeepbot keep keep_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 $ divider set to the running common mode
+xkeepn keep_bottom en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
+xrkeepp keep tankp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ near 19 kohm, light load on the running tank
+xrkeepn keep tankn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ near 19 kohm, light load on the running tank
+.ends vco_core

@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from model.measure import MeasurementError
+from model.pll_bench import EDGE, PERIOD, lock_point, logic_pwl, reference_pwl
+
+
+def pairs(text):
+    values = [float(word) for word in text.replace("\n+ ", " ").split()]
+    return np.array(values).reshape(-1, 2)
+
+
+def rising_edges(points):
+    return points[1:][(points[1:, 1] > 0.9) & (points[:-1, 1] < 0.9), 0] - EDGE
+
+
+def test_reference_edges_every_period():
+    edges = rising_edges(pairs(reference_pwl(1.8, 40e-9, start=2e-9)))
+    np.testing.assert_allclose(edges, 2e-9 + PERIOD * np.arange(len(edges)), atol=1e-15)
+    assert len(edges) == 6
+
+
+def test_reference_step_delays_later_edges():
+    plain = rising_edges(pairs(reference_pwl(1.8, 40e-9)))
+    stepped = rising_edges(pairs(reference_pwl(1.8, 40e-9, extend_at=10e-9, extend=200e-12)))
+    shift = stepped[:len(plain)] - plain[:len(stepped)]
+    np.testing.assert_allclose(shift[:2], 0, atol=1e-15)
+    np.testing.assert_allclose(shift[2:], 200e-12, atol=1e-15)
+
+
+def test_reference_levels_and_edge_time():
+    points = pairs(reference_pwl(1.71, 10e-9))
+    assert set(points[:, 1]) == {0.0, 1.71}
+    rise = np.flatnonzero(np.diff(points[:, 1]) > 0)[0]
+    assert points[rise + 1, 0] - points[rise, 0] == pytest.approx(100e-12)
+
+
+def test_logic_levels_change_in_order():
+    points = pairs(logic_pwl(1.8, [(0.0, 1), (30e-9, 0)], 100e-9))
+    np.testing.assert_allclose(points[:, 1], [1.8, 1.8, 0.0, 0.0])
+    np.testing.assert_allclose(points[:, 0], [0, 30e-9, 30.1e-9, 100e-9])
+
+
+def test_lock_point_interpolates():
+    grid = [0.4, 0.6, 0.8, 1.0]
+    assert lock_point(grid, [4.90, 4.96, 5.04, 5.10], 5.0) == pytest.approx(0.7)
+
+
+def test_lock_point_takes_the_rising_crossing():
+    grid = [0.4, 0.6, 0.8, 1.0, 1.2]
+    assert lock_point(grid, [4.90, 5.02, 5.06, 4.98, 4.97], 5.0) == pytest.approx(0.4 + 0.2 * 10 / 12)
+
+
+@pytest.mark.parametrize("curve", [
+    [4.80, 4.85, 4.90, 4.95],
+    [5.10, 5.05, 4.95, 4.90],
+    [4.90, np.nan, 5.04, 5.10],
+    [4.90, 5.00],
+])
+def test_lock_point_fails_without_a_rising_crossing(curve):
+    with pytest.raises(MeasurementError):
+        lock_point([0.4, 0.6, 0.8, 1.0], curve, 5.0)
