@@ -2,7 +2,7 @@ CONFIG := signoff/miyarc.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps loop bringup tuning wake core divider output pump window test signoff pending clean
+.PHONY: all deps loop bringup tuning wake core divider output pump window standby test signoff pending clean
 
 all: loop
 
@@ -17,7 +17,11 @@ loop: deps
 bringup: deps
 	signoff sim $(CONFIG) bringup_behavioural bringup_pump --corner $(CORNER)
 
-tuning wake core divider output pump window: deps
+tuning: deps
+	signoff sim $(CONFIG) tuning --corner $(CORNER)
+	cp build/signoff/miyarc.sim.tuning/spec/tuning/$(CORNER)/tuning.png doc/tuning_$(CORNER).png
+
+wake core divider output pump window standby: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: deps

@@ -22,13 +22,15 @@ xfb_drive fb_source 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__inv_2
 vcal cal 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 * en holds the detector reset until the filter is released
 ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* the pump is enabled through the operating point, so its source loop has settled before the charge is counted
+vpump_en pump_en 0 {vdd}
 vhold hold 0 0
 vpark park 0 0
 
 * circuit
 xbias vdd_bias 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd
-xcp up upb dn dnb pump_out buf c1 park en nb_cp vdd_cp 0 cp
+xcp up upb dn dnb pump_out buf c1 park pump_en nb_cp vdd_cp 0 cp
 * zero-volt source reads the pump charge
 vcharge pump_out filter_in 0
 xlf filter_in vctrl c1 buf hold park cal vmid 0 vdd_lf lf
@@ -46,10 +48,24 @@ foreach shift -20e-12 0 20e-12
   alterparam offset = $shift
   reset
   tran 4p 50n
+
+* a failed meas leaves the last value in place, so each one starts from a marker
+  let charge = 1e99
   meas tran charge integ i(vcharge) from=29.7n to=48.9n
+  if charge > 1e98
+    let failed = 1
+  end
   if $&k = 1
+    let width_up = 1e99
+    let width_dn = 1e99
     meas tran width_up trig v(xpfd.q_up) val=0.9 rise=5 targ v(xpfd.q_up) val=0.9 fall=5
     meas tran width_dn trig v(xpfd.q_dn) val=0.9 rise=5 targ v(xpfd.q_dn) val=0.9 fall=5
+    if width_up > 1e98
+      let failed = 1
+    end
+    if width_dn > 1e98
+      let failed = 1
+    end
     let reset_width = (width_up + width_dn) / 2
   end
   let charges[$&k] = charge / 3
@@ -63,10 +79,14 @@ let error_ps = 1e12 * (x_mean - q_mean / slope)
 let reset_ps = 1e12 * reset_width
 let current_ua = 1e6 * slope
 let charge_zero_fc = 1e15 * charges[1]
-echo "static_error_ps = $&error_ps"
-echo "reset_ps = $&reset_ps"
-echo "charge_slope_ua = $&current_ua"
-echo "charge_at_zero_fc = $&charge_zero_fc"
+if failed = 0
+  echo "static_error_ps = $&error_ps"
+  echo "reset_ps = $&reset_ps"
+  echo "charge_slope_ua = $&current_ua"
+  echo "charge_at_zero_fc = $&charge_zero_fc"
+else
+  echo "a measurement failed, no figures"
+end
 .endc
 
 .end

@@ -35,16 +35,22 @@ set num_threads=1
 let accepted = vector(2)
 let rejected = vector(2)
 let side = 0
+let failed = 0
 
+* the window is sought between 20 and 60 ps, to 1.25 ps
 foreach sign 1 -1
-  let lo = 0
-  let hi = 80e-12
-  repeat 6
+  let lo = 20e-12
+  let hi = 60e-12
+  repeat 5
     let mid = $sign * (lo + hi) / 2
     alterparam offset = $&mid
     reset
-    tran 4p 31n
-    meas tran flag_end find v(flag) at=30.5n
+    tran 4p 26n
+    let flag_end = 1e99
+    meas tran flag_end find v(flag) at=25.9n
+    if flag_end > 1e98
+      let failed = 1
+    end
     if flag_end > 0.9
       let hi = (lo + hi) / 2
     else
@@ -60,10 +66,14 @@ let max_ps = 1e12 * vecmax(accepted)
 let min_ps = 1e12 * vecmin(rejected)
 let lead_ps = 1e12 * rejected[0]
 let lag_ps = 1e12 * rejected[1]
-echo "max_ps = $&max_ps"
-echo "min_ps = $&min_ps"
-echo "ref_lead_set_ps = $&lead_ps"
-echo "fb_lead_set_ps = $&lag_ps"
+if failed = 0
+  echo "max_ps = $&max_ps"
+  echo "min_ps = $&min_ps"
+  echo "ref_lead_set_ps = $&lead_ps"
+  echo "fb_lead_set_ps = $&lag_ps"
+else
+  echo "a measurement failed, no figures"
+end
 .endc
 
 .end

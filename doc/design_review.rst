@@ -104,3 +104,49 @@ First review
      - The tuning sweep runs at the loop's step and method (trap, 4 ps).
      - The loop bench presets its band and vctrl from its own tuning runs at that step. The model
        agreement row is not built yet (pending ``model``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band search counts the /128 tap while retime still holds the /16 in its preset, so every
+       trial reads a stopped tap. Sampled on clk_ref4, a stopped tap looks exactly like 5.0 GHz, all
+       four decisions go one way and the search ends at code 0 or 15 without cal_fail. An oscillator
+       that fails to start is missed the same way.
+     - serious
+     - The sequencer must release the divider for the search with the pump off (cp_en low, cal
+       high), hold it again, and release it once more to align. The tap is sampled on falling
+       clk_ref4 edges, and cal_fail is set when it does not toggle. The analog side allows this
+       already: retime releases the /16 whatever the pump does.
+     - Not built yet: the rule stands in the pending rows of the logic and its bench
+       (``logic``, ``logic_bench``), which need a case with a dead oscillator.
+   * - S2
+     - In standby the pump's buffer must drive vctrl to the held C1 voltage, but a pump with one
+       enable either switches the buffer off, or leaves it sensing the vctrl node that it drives,
+       where a few millivolts of offset grow without bound. The hold switch then leaks with a
+       voltage across it.
+     - serious
+     - ``cp`` has a c1 sense input selected by park, and its buffer stays on whatever cp_en does.
+       The filter's park switch connects the buffer to vctrl. The logic must drive park.
+     - The standby bench: bias, pump and filter with the varactor wells, 100 us of standby at
+       125 C with the real buffer, printing the C1 droop and the vctrl offset.
+   * - S3
+     - The band is chosen at one temperature and supply and never searched again. Cooling from 125 C
+       to -40 C and dropping the supply from 1.89 V to 1.71 V moves the tank by more than the
+       vctrl window can follow, so lock is lost.
+     - serious
+     - Open. Simulation shows the drift is about 1.9 MHz/K and 0.28 GHz/V at tt, about nine band
+       steps between the two extremes, mostly from the cross-coupled pairs' capacitance. A re-size
+       can't cover it. The likely fixes are a band step by the logic when vctrl nears a window edge,
+       or a temperature-tracking varactor bias.
+     - The tuning bench's drift_margin_mv at every corner (band chosen at one extreme, vctrl for
+       5.0 GHz found at the other). The row is open in ``signoff/pending``.

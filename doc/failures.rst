@@ -29,6 +29,87 @@ Bank switch loss at ss_hot
    The on-resistance of hot, slow low-Vt switches made the bank about 1 mS of tank loss. The switches
    were widened from 12 um to 20 um a unit, which costs about 95 MHz at the top of the range.
 
+Varactor loss from the model's body network
+   The pfet model sends accumulation charge through one fixed body network of about 25 ohm a device,
+   whatever its width. One wide varactor device a side had a Q near 4.7, took a fifth of the tank's
+   conductance and pulled the start-up margin at ss_hot to 2.93. It also flattened the C-V curve, so
+   the bands folded at the top of the window at ss_hot. The varactor is now three separately tapped
+   devices a side (Q near 17, margin 3.51 at ss_hot), and the drawn block must keep them apart.
+
+Coverage lost at the temperature crossings
+   The tank moves about -370 ppm/K, so with a 1.2 nH coil the top band at ff, 125 C reached only
+   5.03 GHz while every sign-off corner passed. The coil is now 1.15 nH, which centres the bands
+   between the ff, 125 C and ss, -40 C cases.
+
+No band holds 5.0 GHz across temperature and supply
+   The cross-coupled pairs are more than half of the tank capacitance, and their capacitance moves
+   with temperature and bias. A band chosen at 125 C and 1.89 V is about nine codes from the band
+   chosen at -40 C and 1.71 V, so vctrl can't follow the drift inside 0.40 to 1.30 V. This is open;
+   see the drift row in ``signoff/pending``.
+
+Tank common mode settles slowly after wake
+   After standby the tail device goes from triode to saturation, and its channel charge pulls the
+   filtered tail gate down. The gate recovers through the 20 kohm filter resistor, so the tank
+   common mode and frequency drift for over 100 ns: 4.85 GHz just after wake against 4.90 GHz 90 ns
+   later at tt, with vctrl held. With a 2 kohm filter in a scratch run the frequency still rose from
+   4.86 to 4.97 GHz over the same 90 ns, so the filter is not the only slow path. The wake bench shows
+   the drift as a phase error that grows for eight cycles after release. Open.
+
+Dividers and retiming
+---------------------
+
+Static CML divider that never divides
+   With matched devices and no noise, both latches of the /2 sat at their balanced point and gave
+   no output. One slave load is now 2% low (28 kohm across 600 ohm), which breaks the symmetry.
+
+CML latch gain below one
+   A regular-Vt clock pair with small sense and regeneration pairs gave a loop gain under one and a
+   swing of 0.13 V, and the tank's 1.0 V common mode starved the tail mirror. The clock pair is now
+   nfet_01v8_lvt at 0.42 um, with wider pairs and 600 ohm loads.
+
+Detector enable inverted in retime
+   One inverter too many made pfd_en high while the divider was held. The detector then saw
+   reference edges with no feedback edges before release, and the pump ran vctrl up to 1.6 V in the
+   first whole-loop run. The extra inverter is gone.
+
+Stop time on the step grid
+   A transient whose stop time was an exact multiple of the 4 ps maximum step could end with
+   "timestep too small" at its last point. Every deck now stops 1.5 ps off that grid.
+
+Detector, pump and bias
+-----------------------
+
+Pump mirror with many fingers
+   An nf=3 mirror device gave about 5% more current than three nf=1 devices, which showed as a 5%
+   up and down mismatch. Every mirror copy is now a separate nf=1 device matching its diode.
+
+Replica loop that settled off
+   With the pump's replica loop referenced to the buffer output, the operating point settled with
+   the source off and the buffer at 0 V. The loop is now referenced to the sensed output.
+
+Gap between the steering switch edges
+   The pass-gate complements switched about 40 ps before the inverter outputs, so both steering
+   switches were off together. The current-source nodes collapsed and gave 84 ps of static error.
+   The drivers are now skewed so that the switches overlap.
+
+Slow pump wake
+   Gating the mirror gates on enable left the 0.5 pF source gate to recharge through a 10 uA diode,
+   so the currents were wrong for over 35 ns. The enable now opens series switches, and the source
+   gate has a 2 pF bypass.
+
+Bench started with the up flop set
+   The operating point could start with the detector's up flop set, which left the pump on and
+   railed the buffer. Four of twenty mismatch samples read 500 to 600 ps. The bench holds the
+   detector disabled through the operating point and enables it at 0.6 ns.
+
+Dummy node offset
+   A buffer with a 40 uA tail had enough output resistance that idle mismatch put the dummy node
+   30 to 50 mV off the output. The buffer tail is now 100 uA.
+
+Lock window of gate delays
+   An XOR of the up and down lines swallowed error pulses shorter than 60 to 80 ps before the timed
+   discharge could act, so the flag never set below 80 ps at tt.
+
 Loop bring-up
 -------------
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import measure, ngspice, pll_bench
+from . import measure, ngspice, plots, pll_bench
 
 RELEASE = 30e-9
 STEP_AT = 60e-9
@@ -17,29 +17,10 @@ SETTLED = 100e-9
 OFF_GRID = 1.5e-12
 
 
-def plot(path, times, errors, vctrl_time, vctrl, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(times * 1e6, errors * 1e12, ".-", markersize=3)
-    top.axhline(50, color="grey", linewidth=0.6)
-    top.axhline(-50, color="grey", linewidth=0.6)
-    top.set_ylabel("phase error (ps)")
-    top.set_title(title)
-    bottom.plot(vctrl_time * 1e6, vctrl, linewidth=0.8)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-
-
 def main():
     corner = ngspice.corner()
     folder = ngspice.workdir()
-    code, vctrl = pll_bench.preset("loop_preset")
+    code, vctrl = pll_bench.preset("loop_preset", corner["vdd"])
 
     stop = STEP_AT + RUN + OFF_GRID
     ref = pll_bench.reference_pwl(corner["vdd"], stop, extend_at=STEP_AT, extend=STEP_PS * 1e-12)
@@ -56,10 +37,10 @@ def main():
     after = times > STEP_AT
     settled, spread = measure.settled_error(times, errors, SETTLED)
     time = table["time"]
-    power = measure.supply_power(time, table["i(vdd)"], corner["vdd"], stop - 2 * SETTLED, stop)
+    power = measure.supply_power(time, table["i(vdd)"], corner["vdd"], time[-1] - 2 * SETTLED, time[-1])
     np.savetxt(folder / "phase_error.csv", np.column_stack([times, errors]), delimiter=",",
                header="time_s,error_s", comments="")
-    plot(folder / "lock_transient.png", times, errors, time[::50], table["v(xpll.vctrl)"][::50],
+    plots.lock_transient(folder / "lock_transient.png", times, errors, time[::50], table["v(xpll.vctrl)"][::50],
          "loop on transistors, %s, 200 ps step" % corner["corner"])
 
     print("band_code = %d" % code)

@@ -1,5 +1,8 @@
 """Stimulus and deck of the whole loop on transistors, shared by the loop and wake benches."""
 
+import concurrent.futures
+import sys
+
 import numpy as np
 
 from . import measure, ngspice
@@ -9,6 +12,12 @@ STEP = 4e-12
 EDGE = 100e-12
 VMID = 0.85
 TARGET_HZ = 5.0e9
+OPEN_LOOP_SPAN = 0.05
+OPEN_LOOP_STOP = 50.0015e-9
+OPEN_LOOP_WINDOW = 20e-9
+
+
+PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "i(vdd)")
 
 
 def reference_pwl(vdd, stop, start=2e-9, extend_at=None, extend=0.0):
@@ -36,14 +45,21 @@ def logic_pwl(vdd, changes, stop):
     level = changes[0][1]
     points.append((0.0, level * vdd))
     for time, new in changes[1:]:
+        if time + EDGE >= stop:
+            break
         points += [(time, level * vdd), (time + EDGE, new * vdd)]
         level = new
     points.append((stop, level * vdd))
     return pwl_text(points)
 
 
-def preset(name):
-    """Band code and vctrl that put this corner's oscillator at 5.0 GHz, from its own tuning runs."""
+def preset(name, vdd):
+    """Band code and vctrl that put this corner's oscillator at 5.0 GHz, from its own runs.
+
+    The tuning sweep picks the band and a first vctrl. Two short open-loop runs of the whole loop
+    netlist then refine vctrl, because the tank in the loop runs up to 2% away from the tuning
+    bench's short transients.
+    """
     from . import tuning
 
     codes = list(range(16))
@@ -51,23 +67,60 @@ def preset(name):
     code = int(np.argmin(np.abs(at_vmid - TARGET_HZ / 1e9)))
     grid = np.linspace(0.40, 1.30, 10)
     curve = tuning.sweep([code], grid, name + "_curve")[0]
-    return code, lock_point(grid, curve, TARGET_HZ / 1e9)
+    first = lock_point(grid, curve, TARGET_HZ / 1e9)
+
+    starts = [min(max(first + delta, 0.40), 1.30) for delta in (-OPEN_LOOP_SPAN, OPEN_LOOP_SPAN)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda item: open_loop_ghz(vdd, code, item[1], "%s_open%d" % (name, item[0])),
+                              enumerate(starts)))
+    held, ghz = zip(*found)
+    vctrl = lock_point(held, ghz, TARGET_HZ / 1e9, extrapolate=True)
+    print("preset: band %d, tuning bench %.4f V, open loop %.4f V at %.4f and %.4f GHz at %.4f V"
+          % (code, first, vctrl, ghz[0], ghz[1], held[0], held[1]), file=sys.stderr)
+    return code, vctrl
 
 
-def lock_point(grid, curve, target):
-    """vctrl where the band first rises through target, by linear interpolation."""
+def open_loop_ghz(vdd, code, vctrl, name):
+    """Mean vctrl and tank frequency of the whole loop netlist with the divider held.
+
+    vctrl starts on C1 and C2 but moves with the idle pump's leakage, so its mean over the window
+    is returned beside the frequency.
+    """
+    stop = OPEN_LOOP_STOP
+    text = ngspice.deck("open loop at vctrl %.3f" % vctrl,
+                        body(vdd, stop, code, vctrl, reference_pwl(vdd, stop), 2 * stop,
+                             probes=("v(xpll.tankp)", "v(xpll.vctrl)"), data=name + ".dat"),
+                        levels=("vco", "pll"))
+    folder = ngspice.workdir() / name
+    ngspice.run(text, name, folder)
+    table = measure.read_table(folder / (name + ".dat"))
+    time, tank = table["time"], table["v(xpll.tankp)"]
+    start = OPEN_LOOP_STOP - OPEN_LOOP_WINDOW
+    window = time >= start
+    held = float(np.mean(table["v(xpll.vctrl)"][window]))
+    return held, measure.frequency(time, tank, float(np.mean(tank[window])), start=start) / 1e9
+
+
+def lock_point(grid, curve, target, extrapolate=False):
+    """vctrl where the band first rises through target, by linear interpolation.
+
+    With extrapolate, two rising points may also be extended past either end.
+    """
     grid = np.asarray(grid, dtype=float)
     curve = np.asarray(curve, dtype=float)
     if grid.shape != curve.shape or grid.size < 2 or not np.all(np.isfinite(curve)):
         raise measure.MeasurementError("tuning curve and vctrl grid do not match: %s, %s" % (grid, curve))
     rising = [k for k in range(grid.size - 1) if curve[k] <= target < curve[k + 1]]
+    if not rising and extrapolate and grid.size == 2 and curve[1] > curve[0]:
+        rising = [0]
     if not rising:
         raise measure.MeasurementError("the band does not rise through %.3f GHz: %s" % (target, curve))
     k = rising[0]
     return float(grid[k] + (target - curve[k]) / (curve[k + 1] - curve[k]) * (grid[k + 1] - grid[k]))
 
 
-def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9):
+def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
+         probes=PROBES, data="loop.dat"):
     """The transistor loop between a 50 ohm reference and the serializer load.
 
     With wake set, the run starts in standby (hold and park on, oscillator, dividers and pump off)
@@ -114,7 +167,7 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata loop.dat v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.c1) i(vdd)",
+        "wrdata %s %s" % (data, " ".join(probes)),
         "rusage totcputime",
         ".endc",
     ]

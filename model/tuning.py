@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import measure, ngspice
+from . import measure, ngspice, plots
 
 VCTRL = (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)
 VMID = 0.85
@@ -17,9 +17,20 @@ STOP = 4.4e-9
 SETTLE = 2.0e-9
 LEAST_SWING = 0.3
 
+# a band is chosen at one extreme of temperature and supply, then the part drifts to the other
+DRIFT = ((125.0, 1.89), (-40.0, 1.71))
+DRIFT_VCTRL = tuple(np.round(np.linspace(0.40, 1.30, 13), 3))
+WINDOW = (0.40, 1.30)
+# printed when a band has no rising stretch to reach the target by, below any extrapolated margin
+UNREACHABLE_MV = -10000.0
+
 
 def body(vdd, runs):
-    """One session: the oscillator and its loads, then a transient for each (code, vctrl) in runs."""
+    """One session: the oscillator and its loads, then a transient for each run.
+
+    A run is (code, vctrl, label), or (code, vctrl, label, temperature, supply) to move away
+    from the corner's own temperature and supply before that transient.
+    """
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
@@ -58,9 +69,16 @@ def body(vdd, runs):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for code, vctrl, label in runs:
+    for run in runs:
+        code, vctrl, label = run[:3]
+        supply = vdd
+        if len(run) > 3:
+            temperature, supply = run[3:]
+            lines += ["option temp = %g" % temperature,
+                      "alter vdd dc = %g" % supply,
+                      "alter ven dc = %g" % supply]
         for bit in range(4):
-            lines.append("alter vb%d dc = %g" % (bit, vdd * ((code >> bit) & 1)))
+            lines.append("alter vb%d dc = %g" % (bit, supply * ((code >> bit) & 1)))
         lines += [
             "alter vvctrl dc = %g" % vctrl,
             "tran %g %g 0 %g" % (STEP, STOP, STEP),
@@ -82,17 +100,95 @@ def frequency_ghz(path):
     return measure.frequency(time, swing, 0.0, start=SETTLE) / 1e9
 
 
-def sweep(codes, vctrl_values, name):
-    """Frequency in GHz of each band code (rows) at each vctrl (columns), from one ngspice session."""
+def simulate(runs, name):
+    """Frequency in GHz of each run, from one ngspice session."""
     corner = ngspice.corner()
-    folder = ngspice.workdir()
-    runs = [(code, vctrl, "%s_%d_%d" % (name, code, column))
-            for code in codes for column, vctrl in enumerate(vctrl_values)]
     text = ngspice.deck("oscillator tuning, %s" % corner["corner"], body(corner["vdd"], runs),
                         levels=("vco",))
     ngspice.run(text, name)
-    found = [frequency_ghz(folder / (label + ".dat")) for _, _, label in runs]
-    return np.array(found).reshape(len(codes), len(vctrl_values))
+    return np.array([frequency_ghz(ngspice.workdir() / (run[2] + ".dat")) for run in runs])
+
+
+def sweep(codes, vctrl_values, name):
+    """Frequency in GHz of each band code (rows) at each vctrl (columns), from one ngspice session."""
+    runs = [(code, vctrl, "%s_%d_%d" % (name, code, column))
+            for code in codes for column, vctrl in enumerate(vctrl_values)]
+    return simulate(runs, name).reshape(len(codes), len(vctrl_values))
+
+
+def crossing(vctrl, ghz, target=TARGET_GHZ):
+    """The vctrl at which one band's curve reaches target, or None if it never can.
+
+    Between grid points the curve is interpolated, on a rising stretch only, because the loop
+    can't hold a falling one. Beyond the grid the answer is extrapolated with the mean slope
+    over the whole grid, so it lies outside the window by about the distance still missing.
+    The end slope would overstate that distance where a curve flattens at its end.
+    """
+    vctrl = measure._increasing("vctrl", vctrl)
+    ghz = measure._array("frequency", ghz, 2)
+    if ghz.size != vctrl.size:
+        raise measure.MeasurementError("%d frequencies for %d vctrl values" % (ghz.size, vctrl.size))
+
+    for k in range(vctrl.size - 1):
+        low, high = ghz[k], ghz[k + 1]
+        if low <= target <= high and high > low:
+            return vctrl[k] + (target - low) * (vctrl[k + 1] - vctrl[k]) / (high - low)
+
+    slope = (ghz[-1] - ghz[0]) / (vctrl[-1] - vctrl[0])
+    if slope <= 0:
+        return None
+    if target < ghz.min():
+        return vctrl[0] - (ghz[0] - target) / slope
+    if target > ghz.max():
+        return vctrl[-1] + (target - ghz[-1]) / slope
+    return None
+
+
+def window_margin_mv(vctrl):
+    """Distance of vctrl inside the window, negative outside; UNREACHABLE_MV if there is none."""
+    if vctrl is None:
+        return UNREACHABLE_MV
+    return 1e3 * min(vctrl - WINDOW[0], WINDOW[1] - vctrl)
+
+
+def drift(name):
+    """Pick the band nearest the target at vmid at one extreme, then find the lock point at the other."""
+    picks = [(code, VMID, "%s_pick_%d_%d" % (name, side, code), temperature, supply)
+             for side, (temperature, supply) in enumerate(DRIFT) for code in CODES]
+    at_vmid = simulate(picks, name + "_pick").reshape(len(DRIFT), len(CODES))
+    # both extremes must differ, or option temp or the supply alter did not take
+    if np.allclose(at_vmid[0], at_vmid[1], rtol=1e-4):
+        raise measure.MeasurementError("the two drift extremes gave the same frequencies")
+    chosen = [int(np.argmin(np.abs(row - TARGET_GHZ))) for row in at_vmid]
+
+    checks = []
+    for side, code in enumerate(chosen):
+        temperature, supply = DRIFT[1 - side]
+        checks += [(code, vctrl, "%s_check_%d_%d" % (name, side, column), temperature, supply)
+                   for column, vctrl in enumerate(DRIFT_VCTRL)]
+    curves = simulate(checks, name + "_check").reshape(len(DRIFT), len(DRIFT_VCTRL))
+
+    with open(ngspice.workdir() / (name + ".csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["picked_at_c", "checked_at_c", "code", "vctrl_v", "frequency_ghz"])
+        for side, code in enumerate(chosen):
+            for vctrl, ghz in zip(DRIFT_VCTRL, curves[side]):
+                writer.writerow([DRIFT[side][0], DRIFT[1 - side][0], code, "%.3f" % vctrl, "%.6f" % ghz])
+
+    found = {}
+    margins = []
+    for side, code in enumerate(chosen):
+        tag = "hot_pick" if side == 0 else "cold_pick"
+        lock = crossing(DRIFT_VCTRL, curves[side])
+        margins.append(window_margin_mv(lock))
+        found["drift_band_%s" % tag] = code
+        if lock is None:
+            print("drift: band %d never reaches %g GHz at the other extreme" % (code, TARGET_GHZ),
+                  file=sys.stderr)
+        else:
+            found["drift_vctrl_%s_v" % tag] = lock
+    found["drift_margin_mv"] = min(margins)
+    return found
 
 
 def figures(table, vctrl=VCTRL):
@@ -132,7 +228,6 @@ def figures(table, vctrl=VCTRL):
 def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     table = sweep(CODES, VCTRL, "tuning")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     with open(ngspice.workdir() / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -141,9 +236,14 @@ def main():
             for column, vctrl in enumerate(VCTRL):
                 writer.writerow([code, "%.3f" % vctrl, "%.6f" % table[row, column]])
 
-    for name, value in figures(table).items():
+    plots.tuning(ngspice.workdir() / "tuning.png", CODES, VCTRL, table,
+                 "tuning curves, %s" % ngspice.corner()["corner"])
+    found = figures(table)
+    found.update(drift("drift"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    for name, value in found.items():
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
-    print("tuning sweep took %.0f s of cpu" % cpu, file=sys.stderr)
+    print("tuning sweep and drift took %.0f s of cpu" % cpu, file=sys.stderr)
 
 
 if __name__ == "__main__":

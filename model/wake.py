@@ -21,12 +21,12 @@ def one_phase(corner, code, vctrl, phase):
     release = wake + ENABLE_CYCLES * pll_bench.PERIOD
     stop = release + (CYCLES_AFTER + 3) * pll_bench.PERIOD + OFF_GRID
     ref = pll_bench.reference_pwl(corner["vdd"], stop)
-    body = pll_bench.body(corner["vdd"], stop, code, vctrl, ref, release,
-                          wake=wake, kick_at=kick)
     name = "wake%d" % phase
+    body = pll_bench.body(corner["vdd"], stop, code, vctrl, ref, release,
+                          wake=wake, kick_at=kick, data=name + ".dat")
     folder = ngspice.workdir() / name
     text = ngspice.deck("standby and wake on transistors, %s, phase %d" % (corner["corner"], phase),
-                        body.replace("loop.dat", name + ".dat"), levels=("vco", "pll"))
+                        body, levels=("vco", "pll"))
     ngspice.run(text, name, folder)
 
     table = measure.read_table(folder / (name + ".dat"))
@@ -41,7 +41,7 @@ def one_phase(corner, code, vctrl, phase):
 
 def main():
     corner = ngspice.corner()
-    code, vctrl = pll_bench.preset("wake_preset")
+    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=PHASES) as pool:
         runs = list(pool.map(lambda phase: one_phase(corner, code, vctrl, phase), range(PHASES)))
 

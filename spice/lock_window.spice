@@ -14,14 +14,14 @@ xup_slow_p up_slow up_local vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 xup_slow_n up_slow up_local up_slow_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering switch
 xup_slow_dummy vdd up_local_n up_slow_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the current between pulses, off one gate after the switch is on
 xup_slow_source up_slow_tap nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nb diode copy, 50 uA
-xup_slow_cap vss up_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate oxide sets the window with the copy current
+xup_slow_cap vss up_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate oxide sets the window with the copy current
 xup_slow_sense_p up_late up_slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up puts the threshold near 1 V
 xup_slow_sense_n up_late up_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down
 xdn_slow_p dn_slow dn_local vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xup_slow_p
 xdn_slow_n dn_slow dn_local dn_slow_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xup_slow_n
 xdn_slow_dummy vdd dn_local_n dn_slow_tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xup_slow_dummy
 xdn_slow_source dn_slow_tap nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xup_slow_source
-xdn_slow_cap vss dn_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xup_slow_cap
+xdn_slow_cap vss dn_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xup_slow_cap
 xdn_slow_sense_p dn_late dn_slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xup_slow_sense_p
 xdn_slow_sense_n dn_late dn_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xup_slow_sense_n
 
@@ -48,7 +48,7 @@ xdn_first dn_late up_beaten vss vss vdd vdd dn_ahead sky130_fd_sc_hd__nand2_1
 xup_second up_edge dn_ahead vss vss vdd vdd up_beaten sky130_fd_sc_hd__nand2_1
 
 * outcome filters
-* an output counts only once the other side has let go, which keeps a near tie from clocking the flag
+* a win counts only while the other side stays high, so a near tie that pulls both low never clocks the flag
 xup_won_inv up_won vss vss vdd vdd up_won_dummy sky130_fd_sc_hd__inv_1
 xdn_won_inv dn_won vss vss vdd vdd dn_lost sky130_fd_sc_hd__inv_1
 xup_wide up_won dn_lost vss vss vdd vdd up_wide sky130_fd_sc_hd__nor2_1

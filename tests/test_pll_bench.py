@@ -60,3 +60,17 @@ def test_lock_point_takes_the_rising_crossing():
 def test_lock_point_fails_without_a_rising_crossing(curve):
     with pytest.raises(MeasurementError):
         lock_point([0.4, 0.6, 0.8, 1.0], curve, 5.0)
+
+
+def test_logic_change_after_stop_is_dropped():
+    points = pairs(logic_pwl(1.8, [(0.0, 0), (200e-9, 1)], 100e-9))
+    np.testing.assert_allclose(points[:, 1], [0.0, 0.0])
+    np.testing.assert_allclose(points[:, 0], [0, 100e-9])
+
+
+def test_lock_point_extrapolates_two_points_only_when_asked():
+    assert lock_point([0.8, 0.9], [4.97, 4.98], 5.0, extrapolate=True) == pytest.approx(1.1)
+    with pytest.raises(MeasurementError):
+        lock_point([0.8, 0.9], [4.97, 4.98], 5.0)
+    with pytest.raises(MeasurementError):
+        lock_point([0.8, 0.9], [4.98, 4.97], 5.0, extrapolate=True)

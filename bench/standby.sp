@@ -1,0 +1,87 @@
+Miyarc standby bench: held filter voltage with the pump buffer driving vctrl
+
+.param start=1.2
+.options method=trap
+
+* supplies
+vbias vdd_bias 0 {vdd}
+vcp vdd_cp 0 {vdd}
+vlf vdd_lf 0 {vdd}
+
+* detector lines idle, pump enabled until standby at 2 us
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+ven en 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vhold hold 0 pwl(0 0 1.998u 0 1.999u {vdd})
+vpark park 0 pwl(0 0 2u 0 2.001u {vdd})
+vcal cal 0 0
+
+* circuit
+xbias vdd_bias 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
+xcp up upb dn dnb vctrl buf c1 park en nb_cp vdd_cp 0 cp
+xlf vctrl vctrl c1 buf hold park cal vmid 0 vdd_lf lf
+
+* varactor wells and their junction on vctrl, tank held at its running common mode
+xvaractor tankp tankn vctrl 0 vco_varactor
+vtank tank 0 1.1
+rtankp tank tankp 1k
+rtankn tank tankn 1k
+
+* the operating point starts the filter at the chosen voltage
+.ic v(vctrl)={start} v(c1)={start} v(xlf.zero)={start}
+
+.control
+set num_threads=1
+let failed = 0
+let droops = vector(2)
+let offsets = vector(2)
+let k = 0
+
+* nothing switches in standby, so the step is left long
+foreach level 0.78 1.2
+  alterparam start = $level
+  reset
+  tran 1n 102u 0 20n
+  let held = 1e99
+  let final = 1e99
+  let driven = 1e99
+  meas tran held find v(c1) at=1.99u
+  meas tran final find v(c1) at=101.99u
+  meas tran driven find v(vctrl) at=101.99u
+  if held > 1e98
+    let failed = 1
+  end
+  if final > 1e98
+    let failed = 1
+  end
+  if driven > 1e98
+    let failed = 1
+  end
+  let droops[$&k] = 1e3 * abs(final - held)
+  let offsets[$&k] = 1e3 * (driven - final)
+  echo "start $level: held $&held final $&final driven $&driven"
+  let k = k + 1
+end
+
+let droop_mv = vecmax(droops)
+let offset_low = offsets[0]
+let offset_high = offsets[1]
+let park_offset_mv = offset_high
+if abs(offset_low) > abs(offset_high)
+  let park_offset_mv = offset_low
+end
+if failed = 0
+  echo "droop_mv = $&droop_mv"
+  echo "park_offset_mv = $&park_offset_mv"
+  let droop_low = droops[0]
+  let droop_high = droops[1]
+  echo "droop_low_mv = $&droop_low"
+  echo "droop_high_mv = $&droop_high"
+else
+  echo "a measurement failed, no figures"
+end
+.endc
+
+.end

@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from model.measure import MeasurementError
+from model.tuning import UNREACHABLE_MV, crossing, window_margin_mv
+
+GRID = [0.4, 0.7, 1.0, 1.3]
+
+
+def test_crossing_interpolates():
+    assert crossing(GRID, [4.8, 4.9, 5.1, 5.2]) == pytest.approx(0.85)
+
+
+def test_crossing_extrapolates_both_ends():
+    # mean slope 400 MHz/V over the grid
+    assert crossing(GRID, [5.04, 5.1, 5.3, 5.4]) == pytest.approx(0.3)
+    assert crossing(GRID, [4.6, 4.7, 4.85, 4.96]) == pytest.approx(1.4)
+
+
+def test_crossing_takes_the_rising_stretch():
+    # the curve folds back through the target above 1.0 V
+    assert crossing(GRID, [4.9, 5.1, 5.2, 4.95]) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("ghz", [[5.2, 5.1, 5.0, 4.9], [5.2, 5.2, 5.2, 5.2], [4.7, 4.9, 4.8, 4.6]])
+def test_crossing_unreachable(ghz):
+    assert crossing(GRID, ghz) is None
+
+
+@pytest.mark.parametrize("vctrl, ghz", [
+    (GRID, [4.9, 5.1]),
+    ([0.4, 1.0, 0.7, 1.3], [4.8, 4.9, 5.1, 5.2]),
+    (GRID, [4.8, float("nan"), 5.1, 5.2]),
+    (GRID, ["4.8", "x", 5.1, 5.2]),
+])
+def test_crossing_rejects_garbled(vctrl, ghz):
+    with pytest.raises(MeasurementError):
+        crossing(vctrl, ghz)
+
+
+def test_window_margin():
+    assert window_margin_mv(0.5) == pytest.approx(100)
+    assert window_margin_mv(1.25) == pytest.approx(50)
+    assert window_margin_mv(1.45) == pytest.approx(-150)
+    assert window_margin_mv(0.3) == pytest.approx(-100)
+    assert window_margin_mv(None) == UNREACHABLE_MV
