@@ -75,7 +75,7 @@ def preset(name, vdd):
                               enumerate(starts)))
     held, ghz = zip(*found)
     vctrl = lock_point(held, ghz, TARGET_HZ / 1e9, extrapolate=True)
-    print("preset: band %d, tuning bench %.4f V, open loop %.4f V at %.4f and %.4f GHz at %.4f V"
+    print("preset: band %d, tuning bench %.4f V, open loop %.4f V, %.4f and %.4f GHz at %.4f and %.4f V"
           % (code, first, vctrl, ghz[0], ghz[1], held[0], held[1]), file=sys.stderr)
     return code, vctrl
 

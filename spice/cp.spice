@@ -89,8 +89,8 @@ xsel_c1_p c1 park_n sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xbuf_tail buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.4 $ 100 uA, low output resistance against the idle mismatch of sink and source
 xbuf_a buf_mirror sense buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.48 pd=23.2 ps=27.8 $ lvt pair for inputs down near 0.5 V
 xbuf_b buf buf buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.48 pd=23.2 ps=27.8 $ matches xbuf_a
-xbuf_load_a buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.48 pd=23.2 ps=27.8 $ lvt mirror keeps the pair saturated up to 1.3 V in, 50 uA
-xbuf_load_b buf buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=3.48 pd=23.2 ps=27.8 $ matches xbuf_load_a
+xbuf_load_a buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.96 pd=46.4 ps=55.6 $ lvt mirror keeps the pair saturated up to 1.3 V in; l=2 halves the parked offset from unequal drain voltages
+xbuf_load_b buf buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.96 pd=46.4 ps=55.6 $ matches xbuf_load_a
 xbuf_cap buf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds the dummy node through steering edges
 
 .ends cp

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasurementError
-from model.tuning import UNREACHABLE_MV, crossing, window_margin_mv
+from model.tuning import UNREACHABLE_MV, crossing, figures, window_margin_mv
 
 GRID = [0.4, 0.7, 1.0, 1.3]
 
@@ -44,3 +44,31 @@ def test_window_margin():
     assert window_margin_mv(1.45) == pytest.approx(-150)
     assert window_margin_mv(0.3) == pytest.approx(-100)
     assert window_margin_mv(None) == UNREACHABLE_MV
+
+
+VCTRL3 = (0.40, 0.85, 1.30)
+
+
+def bands(bottoms, widths):
+    """Straight bands: each rises by its width over the window, through its middle at vmid."""
+    return np.array([[b, b + w / 2, b + w] for b, w in zip(bottoms, widths)])
+
+
+def test_figures_known_answer():
+    found = figures(bands([5.3, 5.2, 5.1], [0.2, 0.2, 0.2]), VCTRL3)
+    assert found["fmin_ghz"] == pytest.approx(5.1)
+    assert found["fmax_ghz"] == pytest.approx(5.5)
+    assert found["overlap_pct"] == pytest.approx(50)
+    assert found["kvco_mhz_per_v"] == pytest.approx(1e3 * 0.2 / 0.9)
+    assert found["band_step_mhz"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("bottoms", [[5.30, 5.20, 5.15], [5.30, 5.25, 5.15]])
+def test_figures_overlap_takes_the_least_pair_in_either_order(bottoms):
+    found = figures(bands(bottoms, [0.2, 0.2, 0.2]), VCTRL3)
+    assert found["overlap_pct"] == pytest.approx(50)
+
+
+def test_figures_reject_bands_out_of_order():
+    with pytest.raises(MeasurementError):
+        figures(bands([5.1, 5.2, 5.3], [0.2, 0.2, 0.2]), VCTRL3)
