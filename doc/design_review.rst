@@ -44,7 +44,8 @@ First review
      - serious
      - The window delay is current-starved from ``nb_win`` of the bias block, aimed at 25 to 45 ps at
        every corner, and the static error is aimed at 12 ps.
-     - The window bench prints max_ps and min_ps at every corner.
+     - The window bench prints max_ps and min_ps at every corner: 38.75 / 37.5 / 38.75 ps and
+       37.5 / 35 / 38.75 ps at tt / ss_hot / ff_cold.
    * - R4
      - Retime and four TSPC stages take 0.9 to 1.4 ns at ss_hot from release to the first feedback
        edge, against the 800 ps wake row. One clk2 flop goes metastable about once in 1e5 wakes.
@@ -52,7 +53,9 @@ First review
      - ``tspc_div16`` is preset so that its first edge is advanced by the latency at tt, and
        ``retime`` has two flops on clk2 after the reference flop.
      - Both are in the netlists. The wake bench runs the transistor loop from standby through wake
-       at four oscillator restart phases. The divider bench prints the latency.
+       at four oscillator restart phases: first-edge errors of -56, +4, -137 and -76 ps at tt, and
+       a largest error in ten cycles of 324 / 354 / 1033 ps at tt / ss_hot / ff_cold (ff_cold is
+       open). The divider bench prints the latency, 5.6 to 5.9 ns from the releasing clk2 edge.
    * - R5
      - Write synchronisation, enable, release, settling and 16 clean cycles add to 0.9 to 1.16 us.
        A tail switched off through its noise filter adds 0.5 to 1.6 us more.
@@ -66,7 +69,9 @@ First review
        near 11.5%. The top band at ss_hot and the bottom band at ff_cold then miss 5.1 and 4.9 GHz.
      - serious
      - The tt coverage is 4.60 to 5.45 GHz with a step near 47 MHz and bands three steps wide.
-     - band_low and band_high from the tuning bench at every corner, with the margin at each end.
+     - band_low and band_high from the tuning bench at every corner. The tt band ends are 4.695 and
+       5.461 GHz, 205 MHz and 361 MHz beyond the rows, and the least margins are 115 MHz at ff_cold
+       for band_low and 303 MHz at ss_hot for band_high.
    * - R7
      - About 350 BSIM4 devices for 250,000 steps take 10 to 20 minutes a corner, and repeated
        characterisation put CI at 3 to 6 core-hours.
@@ -74,6 +79,8 @@ First review
      - Each command bench measures only what it uses, every sweep is one ngspice session, and the
        loop is timed at tt first.
      - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
+       The tt loop took 1546 s for about 240,000 steps, over its 20 minutes, and the whole sign-off
+       run 47 minutes on 8 cores, over its 30. Both are open items.
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
@@ -89,7 +96,9 @@ First review
        2.8 to 5.5 ps of static error.
      - minor
      - The budget allows 200 to 550 ps of reset pulse, and up and down currents match within 2%.
-     - The pump bench prints the reset pulse beside the static error, with 20 mismatch samples.
+     - The pump bench prints the reset pulse beside the static error, with 20 mismatch samples:
+       332 to 512 ps over the three corners. The static error misses 40 ps in 7 of 60 samples and
+       is open.
    * - m4
      - The varactor wells leak 0.9 to 2.8 nA at 125 C, against 2.2 nA for a 20 mV droop, and the
        pfet model leaves the well diode out.

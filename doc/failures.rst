@@ -108,7 +108,53 @@ Dummy node offset
 
 Lock window of gate delays
    An XOR of the up and down lines swallowed error pulses shorter than 60 to 80 ps before the timed
-   discharge could act, so the flag never set below 80 ps at tt.
+   discharge could act, so the flag never set below 80 ps at tt. The window now races each line
+   against a copy delayed by a 50 uA current-steered discharge from nb_win, and two NAND arbiters
+   decide which edge came first. It accepts 37.5 to 38.75 ps at the three corners.
+
+Starved delay node too large
+   With an L = 1 um mirror and a MIM on the node, the delay node was about 34 fF and the delay over
+   300 ps. The current is now steered rather than switched, and the two paths are identical but for
+   one small gate capacitor.
+
+Window off centre
+   The pump loaded dn with more gate than up, so dn left 8.5 ps late and the window read 47 ps one
+   way and 40 ps the other. Dummy gate loads now balance the lines.
+
+Replica amplifier range
+   The replica loop's nmos input pair turned off below about 0.5 V, so the up current collapsed at a
+   vctrl of 0.4 V. Summing an nmos and a pmos pair into one diode gave a 30 mV offset that moved with
+   the input. Both sides of each pair now feed the diode node, and the loads are low-Vt so the pair
+   stays saturated above 1 V.
+
+Park buffer offset
+   A buffer with a plain pfet mirror parked vctrl 64 mV below C1 at 1.2 V. Its mirror is now
+   low-Vt with L = 2 um, for 3 to 8 mV.
+
+Pump headroom and current
+   A 6 um up switch dropped 127 mV at 1.3 V on 1.71 V, and the enable switch under the sink
+   degenerated the mirror by 10%, for 135 uA. The source is now 120 um with 12 um switches, and
+   both enable switches sit on the drain side, for 147 uA at tt.
+
+Ringing source loop
+   The larger source and a smaller diode current put the source-gate pole near 5 MHz, and the pump
+   current rang with a 40 ns period. The diode now carries 20 uA, the bypass is gone and the replica
+   capacitor is 8 pF.
+
+Static phase error with mismatch
+   Three recorded attempts, none inside 40 ps at every corner with 20 mismatch samples:
+
+   1. Skewed switch drivers in the detector: -24.2 to +32.0 ps at tt. The other corners were not
+      run with mismatch, and the skewed lines made the lock window read every cycle.
+   2. Drivers moved into the pump: -0.4, +33.0 and -16.0 ps at tt, ss_hot and ff_cold without
+      mismatch. No mismatch run.
+   3. Replica range, 147 uA and balanced line loads: -40.7 to +18.7 ps at tt, -40.4 to +51.2 ps at
+      ss_hot and -44.2 to -1.6 ps at ff_cold, with 20 samples each.
+
+   The error follows the difference between the up and down pulse widths about one to one, and
+   that difference comes from the clock-to-output mismatch of the kit flip-flops' minimum-size
+   devices (31 ps in the worst sample). A larger flop of the kit has the same internal devices. The
+   row stays open until the detector has flops of larger devices.
 
 Loop bring-up
 -------------

@@ -1,10 +1,4 @@
-"""Loop closure with behavioural blocks, swapped for transistors one group at a time.
-
-python3 -m model.bringup behavioural   detector, pump and oscillator behavioural, kit filter
-python3 -m model.bringup pump          bias, detector, pump and filter on transistors,
-                                       oscillator and dividers behavioural
-The last swap, everything on transistors, is the loop bench.
-"""
+"""Loop closure with behavioural blocks, swapped for transistors one group at a time."""
 
 import sys
 

@@ -57,8 +57,8 @@ def preset(name, vdd):
     """Band code and vctrl that put this corner's oscillator at 5.0 GHz, from its own runs.
 
     The tuning sweep picks the band and a first vctrl. Two short open-loop runs of the whole loop
-    netlist then refine vctrl, because the tank in the loop runs up to 2% away from the tuning
-    bench's short transients.
+    netlist then refine vctrl, because a preset from the tuning bench's short transients lay up to
+    77 mV from the loop's own lock point and left a slow tail in the phase error.
     """
     from . import tuning
 
