@@ -39,6 +39,13 @@ def one_phase(corner, code, vctrl, phase):
     return errors[:CYCLES_AFTER]
 
 
+def largest_error(runs):
+    """Magnitude of the largest phase error over every restart phase."""
+    if not runs:
+        raise measure.MeasurementError("no wake run to judge")
+    return max(abs(measure.worst(errors)) for errors in runs)
+
+
 def main():
     corner = ngspice.corner()
     code, vctrl = pll_bench.preset("wake_preset", corner["vdd"])
@@ -48,7 +55,7 @@ def main():
     for phase, errors in enumerate(runs):
         print("first_error_ps_%d = %.1f" % (phase, errors[0] * 1e12))
         print("worst_error_ps_%d = %.1f" % (phase, measure.worst(errors) * 1e12))
-    print("error_ps = %.1f" % (max(abs(measure.worst(errors)) for errors in runs) * 1e12))
+    print("error_ps = %.1f" % (largest_error(runs) * 1e12))
 
 
 if __name__ == "__main__":
