@@ -9,7 +9,7 @@ flop releases a preset feedback divider on a reference edge, so the loop restart
 without a cycle slip.
 
 Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one block a file in
-`spice/`. The logic, the loop model and the drawn bank are not built yet (see Open items).
+`spice/`. The logic, the loop model and the drawn bank are not built yet; `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one blo
 | Block | File | Contents |
 |---|---|---|
 | bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type |
-| oscillator | `spice/vco.spice` | `coil` (pi model, 1.2 nH, Q = 10), `vco_core`, `vco_varactor`, `vco_bank` |
+| oscillator | `spice/vco.spice` | `coil` (pi model, 1.15 nH, Q = 10), `vco_core`, `vco_varactor`, `vco_bank` |
 | feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, preset TSPC /16, Johnson /4 tap |
 | retiming | `spice/retime.spice` | one reference flop, then two flops on clk2 |
 | detector and pump | `spice/pfd.spice`, `cp`, `lf`, `lock_window` | tri-state PFD of kit flip-flops, current-steering pump with a parking buffer, passive filter with hold, park and calibration switches |
