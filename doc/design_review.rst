@@ -79,7 +79,7 @@ First review
      - Each command bench measures only what it uses, every sweep is one ngspice session, and the
        loop is timed at tt first.
      - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
-       The tt loop took 1546 s for about 240,000 steps, over its 20 minutes, and the whole sign-off
+       The tt loop took 1365 to 1562 s for about 240,000 steps in three runs, over its 20 minutes, and the whole sign-off
        run 47 minutes on 8 cores, over its 30. Both are open items.
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.

@@ -77,8 +77,8 @@ The loop bench presets the band and vctrl from its own runs at its corner: the t
 the band nearest 5.0 GHz at vmid, and two 50 ns open-loop runs of the whole netlist place vctrl. It
 then releases the divider at 30 ns, extends one reference period by 200 ps at 60 ns and runs 0.9 us
 past the step at a 4 ps step with trap integration. The settled error is the mean of the last
-100 ns. At tt the loop took 1546 s of ngspice CPU on one core for about 240,000 steps, against a
-budget of 20 minutes, and the sign-off run took 2808 s (47 minutes) on 8 cores, against an aim of
+100 ns. At tt the loop took 1365 to 1562 s of ngspice CPU on one core for about 240,000 steps in three
+runs, against a budget of 20 minutes, and the spec check of the sign-off run took 2808 and 2847 s (47 minutes) on 8 cores in two runs, against an aim of
 30 minutes. Both overruns stand in the open items.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
