@@ -55,6 +55,12 @@ Tank common mode settles slowly after wake
    4.86 to 4.97 GHz over the same 90 ns, so the filter is not the only slow path. The wake bench shows
    the drift as a phase error that grows for eight cycles after release. Open.
 
+Preset run at ff_cold leaves its initial condition
+   One of the two open-loop preset runs at ff_cold came out of its operating point with vctrl at
+   0.36 V, not at its 0.88 V initial condition, while the other run held its start. The preset there
+   is then wrong, and the ff_cold loop and wake runs fail (sign-off run by ``.ci/run``). Open; the
+   cause is not found.
+
 Dividers and retiming
 ---------------------
 
