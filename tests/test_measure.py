@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, crossings, frequency, phase_errors, read_table,
+from bench.measure import (MeasurementError, crossings, frequency, phase_errors, read_table,
                            settled_error, supply_power, worst)
 
 CASES = pathlib.Path(__file__).parent / "cases"

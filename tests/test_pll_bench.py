@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasurementError
-from model.pll_bench import EDGE, PERIOD, lock_point, logic_pwl, reference_pwl
+from bench.measure import MeasurementError
+from bench.pll_bench import EDGE, PERIOD, lock_point, logic_pwl, reference_pwl
 
 
 def pairs(text):

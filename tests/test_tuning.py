@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasurementError
-from model.tuning import UNREACHABLE_MV, crossing, figures, window_margin_mv
+from bench.measure import MeasurementError
+from bench.tuning import UNREACHABLE_MV, crossing, figures, window_margin_mv
 
 GRID = [0.4, 0.7, 1.0, 1.3]
 

@@ -1,7 +1,7 @@
 import pytest
 
-from model.measure import MeasurementError
-from model.wake import largest_error
+from bench.measure import MeasurementError
+from bench.wake import largest_error
 
 
 @pytest.mark.parametrize("runs", [

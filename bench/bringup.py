@@ -85,7 +85,7 @@ def main(stage):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in ("behavioural", "pump"):
-        sys.exit("usage: python3 -m model.bringup behavioural|pump")
+        sys.exit("usage: python3 -m bench.bringup behavioural|pump")
     try:
         main(sys.argv[1])
     except (ngspice.SimulationError, measure.MeasurementError) as error:
