@@ -1,33 +1,46 @@
 CONFIG := signoff/miyarc.toml
 PYTHON ?= python3
 CORNER ?= tt
+CORNERS := tt ss_hot ff_cold
+SIM := build/signoff/miyarc.sim
 
-.PHONY: all deps loop bringup tuning wake core divider output pump window standby test signoff pending clean
+BENCHES := tuning core divider output pump window standby model relock wake wake_all logic
+
+.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean
 
 all: loop
 
 deps:
 	bash .ci/install
 
-LOOP_RUN := build/signoff/miyarc.sim.loop/spec/loop/$(CORNER)
-TUNING_RUN := build/signoff/miyarc.sim.tuning/spec/tuning/$(CORNER)
-
-# signoff sim exits 1 while a row of the bench is open (model_agreement has no model yet, and
-# drift_margin is missed), so the run counts as made when the bench wrote its plot
+# signoff sim exits 1 while a row of the bench is open, so the run counts as made when the bench
+# wrote its plot
 # main job: the transistor loop at one corner, and its lock transient
 loop: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER) || test -f $(LOOP_RUN)/lock_transient.png
-	cp $(LOOP_RUN)/lock_transient.png doc/lock_transient_$(CORNER).png
-
-bringup: deps
-	signoff sim $(CONFIG) bringup_behavioural bringup_pump --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(SIM).loop.$(CORNER) \
+	  || test -f $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png
+	cp $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png doc/lock_transient_$(CORNER).png
 
 tuning: deps
-	signoff sim $(CONFIG) tuning --corner $(CORNER) || test -f $(TUNING_RUN)/tuning.png
-	cp $(TUNING_RUN)/tuning.png doc/tuning_$(CORNER).png
+	signoff sim $(CONFIG) tuning --corner $(CORNER) --out $(SIM).tuning.$(CORNER) \
+	  || test -f $(SIM).tuning.$(CORNER)/spec/tuning/$(CORNER)/tuning.png
+	cp $(SIM).tuning.$(CORNER)/spec/tuning/$(CORNER)/tuning.png doc/tuning_$(CORNER).png
 
-wake core divider output pump window standby: deps
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+bringup: deps
+	signoff sim $(CONFIG) bringup_behavioural bringup_pump --corner $(CORNER) --out $(SIM).bringup.$(CORNER)
+
+core divider output pump window standby model relock wake wake_all: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(SIM).$@.$(CORNER)
+
+logic: deps
+	signoff sim $(CONFIG) logic --out $(SIM).logic
+
+# model parameters for the logic bench, one file a corner, from the model bench at that corner
+model-cases: deps
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(SIM).model.$$corner >/dev/null; \
+	  cp $(SIM).model.$$corner/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json || exit 1; \
+	done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
