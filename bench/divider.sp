@@ -1,6 +1,6 @@
 * miyarc feedback divider from the tank to the /128 tap
 
-.param fin=5e9 delay=0 window=12n
+.param fin=5e9 delay=0
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -29,14 +29,14 @@ xconvert halfp halfn clk2 en supply_convert 0 cml2cmos
 xdiv16 clk2 rst_n fb supply_div16 0 tspc_div16
 xdiv4 fb rst_n tap_i tap_q supply_div4 0 tspc_div4
 
-* reference, first rising edge at 3.2 ns
-vref refsource 0 pulse(0 {vdd} 3.15n 100p 100p 3.1n 6.4n)
+* reference, first rising edge at 0.8 ns
+vref refsource 0 pulse(0 {vdd} 0.75n 100p 100p 3.1n 6.4n)
 rref refsource refpad 50
 xrefbuffer refpad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 xref4 ref clk_ref4 supply_ref4 0 ref_div4
 
 * release from the logic
-vrelease releasesource 0 pwl(0 0 1.5n 0 1.6n {vdd})
+vrelease releasesource 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xreleasebuffer releasesource 0 0 vdd vdd release sky130_fd_sc_hd__buf_1
 xretime ref clk2 release rst_n pfd_en supply_retime 0 retime
 
@@ -61,162 +61,289 @@ cwire_ref4 clk_ref4 0 10f
 
 .control
 set num_threads=1
+set failed = 0
 
-* first edge after release, eight phases of the restarted oscillator
-let phases = vector(8) * 50e-12
-let first = vector(8)
-let latency = vector(8)
-let index = 0
-while index lt 8
-  let shift = phases[index]
+* edges are counted before any measure, so that no measure can fail
+
+* first edge after release at restart phase 0
+tran 1p 8.402n 0 4p
+let above = v(fb) gt 0.9
+let size = length(above)
+let last = size - 1
+let prior = size - 2
+let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+let above = v(rst_n) gt 0.9
+let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+if (fb_edges gt 0.5) * (rst_edges gt 0.5)
+  meas tran ref_edge when v(ref)=0.9 rise=2
+  meas tran fb_edge when v(fb)=0.9 rise=1
+  meas tran release_edge when v(rst_n)=0.9 rise=1
+  let start = release_edge - 400p
+  meas tran clock_edge when v(clk2)=0.9 rise=1 from=$&start
+  let value = (fb_edge - ref_edge) * 1e12
+  set stash_first = "$&value"
+  let value = (fb_edge - clock_edge) * 1e12
+  set stash_latency = "$&value"
+  set stash_clock = "$&clock_edge"
+  set stash_fb = "$&fb_edge"
+else
+  echo "no first edge at phase 0"
+  set failed = 1
+  set stash_first = 0
+  set stash_latency = 0
+  set stash_clock = 0
+  set stash_fb = 0
+end
+setplot const
+let first0 = $stash_first
+let latency0 = $stash_latency
+let clock0 = $stash_clock
+let fb0 = $stash_fb
+destroy all
+
+* restart phases 50 ps apart
+* The count from the launching clk2 edge to fb is the same at every phase, and that edge follows
+* the tank phase until it wraps back by one clk2 period. Short runs that stop at release bisect
+* for the wrap, so no other phase is run to its first edge.
+let low = 0
+let high = 8
+while (high - low gt 1) * ($failed eq 0)
+  let middle = floor((low + high) / 2)
+  let shift = middle * 50e-12
   alterparam delay = $&shift
   reset
-  tran 1p 12.202n 0 4p
-
-  * count edges first, so that no measure can fail
-  let above = v(fb) gt 0.9
+  tran 1p 2.502n 0 4p
+  let above = v(rst_n) gt 0.9
   let size = length(above)
   let last = size - 1
   let prior = size - 2
-  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  let above = v(rst_n) gt 0.9
   let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  set stash_first = 1e6
-  set stash_latency = 1e6
-  if (fb_edges gt 0.5) * (rst_edges gt 0.5)
-    meas tran ref_edge when v(ref)=0.9 rise=2
-    meas tran fb_edge when v(fb)=0.9 rise=1
+  set stash_wrapped = 0
+  if rst_edges gt 0.5
     meas tran release_edge when v(rst_n)=0.9 rise=1
     let start = release_edge - 400p
     meas tran clock_edge when v(clk2)=0.9 rise=1 from=$&start
-    let value = (fb_edge - ref_edge) * 1e12
-    set stash_first = "$&value"
-    let value = (fb_edge - clock_edge) * 1e12
-    set stash_latency = "$&value"
+    let wrapped = clock_edge lt clock0 + shift - 200e-12
+    set stash_wrapped = "$&wrapped"
   else
     echo "no release at phase $&shift"
+    set failed = 1
   end
-
-  * block currents at 5 GHz
-  if index = 0
-    meas tran half_supply avg i(vmeter_half) from=8n to=12n
-    meas tran convert_supply avg i(vmeter_convert) from=8n to=12n
-    meas tran div16_supply avg i(vmeter_div16) from=8n to=12n
-    meas tran retime_supply avg i(vmeter_retime) from=8n to=12n
-    meas tran ref4_supply avg i(vmeter_ref4) from=8n to=12n
-    let value = half_supply * 1e3
-    set stash_half = "$&value"
-    let value = convert_supply * 1e3
-    set stash_convert = "$&value"
-    let value = div16_supply * 1e6
-    set stash_div16 = "$&value"
-    let value = retime_supply * 1e6
-    set stash_retime = "$&value"
-    let value = ref4_supply * 1e6
-    set stash_ref4 = "$&value"
-  end
-
   setplot const
-  let first[index] = $stash_first
-  let latency[index] = $stash_latency
+  if $stash_wrapped
+    let high = middle
+  else
+    let low = middle
+  end
   destroy all
-  let index = index + 1
+end
+let phases = vector(8) * 50e-12
+let first = first0 + 1e12 * (phases - 400e-12 * (vector(8) ge high))
+
+* block currents at 5 GHz
+* Nothing is timed here, so the step is 10 ps (within 0.2% of a 4 ps run, retime within 2 nA).
+* Every window spans whole reference periods, because each reference edge moves about 3 fC
+* through the retime and ref_div4 supplies. The CML blocks are read over the last period only,
+* since nb settles for about 20 ns after the tails start switching.
+alterparam delay = 0
+reset
+tran 1p 31.802n 0 10p
+let above = v(clk_ref4) gt 0.9
+let size = length(above)
+let last = size - 1
+let prior = size - 2
+let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+let above = v(fb) gt 0.9
+let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+meas tran half_supply avg i(vmeter_half) from=25.2n to=31.6n
+meas tran convert_supply avg i(vmeter_convert) from=25.2n to=31.6n
+meas tran div16_supply avg i(vmeter_div16) from=6n to=31.6n
+meas tran div4_supply avg i(vmeter_div4) from=6n to=31.6n
+meas tran retime_supply avg i(vmeter_retime) from=6n to=31.6n
+meas tran ref4_supply avg i(vmeter_ref4) from=6n to=31.6n
+let value = half_supply * 1e3
+set stash_half = "$&value"
+let value = convert_supply * 1e3
+set stash_convert = "$&value"
+let value = div16_supply * 1e6
+set stash_div16 = "$&value"
+let value = div4_supply * 1e6
+set stash_div4 = "$&value"
+let value = retime_supply * 1e6
+set stash_retime = "$&value"
+let value = ref4_supply * 1e6
+set stash_ref4 = "$&value"
+set stash_ratio = 0
+if ref4_edges gt 1.5
+  meas tran ref4_1 when v(clk_ref4)=0.9 rise=1
+  meas tran ref4_2 when v(clk_ref4)=0.9 rise=2
+  let value = (ref4_2 - ref4_1) / 6.4n
+  set stash_ratio = "$&value"
+else
+  echo "clk_ref4 does not toggle"
+  set failed = 1
 end
 
-* highest frequency divided by 32 and 128, coarse steps then fine
-alterparam delay = 0
-let fmax = 0
-let trial = 4.5e9
-let step = 0.5e9
-let refine = 0
-let finish = 0
-let ratio = 0
-while finish = 0
+* whole johnson cycle at 5 GHz, one tap transition after each of four fb edges
+set stash_cycle = 0
+if fb_edges gt 3.5
+  meas tran fb1 when v(fb)=0.9 rise=1
+  meas tran fb2 when v(fb)=0.9 rise=2
+  meas tran fb3 when v(fb)=0.9 rise=3
+  meas tran fb4 when v(fb)=0.9 rise=4
+  let later = time[1,$&last]
+  let above = v(tap_i) gt 0.9
+  let toggle_i = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
+  let above = v(tap_q) gt 0.9
+  let toggle_q = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
+  let bounds = vector(5)
+  let bounds[0] = fb1
+  let bounds[1] = fb2
+  let bounds[2] = fb3
+  let bounds[3] = fb4
+  let bounds[4] = 1
+  let counts_i = vector(4)
+  let counts_q = vector(4)
+  let k = 0
+  while k lt 4
+    let span = (later gt bounds[k]) * (later lt bounds[k + 1])
+    let counts_i[k] = mean(toggle_i * span) * last
+    let counts_q[k] = mean(toggle_q * span) * last
+    let k = k + 1
+  end
+  let single = vecmax(abs(counts_i + counts_q - 1)) lt 0.5
+  let turns = (abs(counts_i[0] - counts_q[1]) lt 0.5) * (abs(counts_i[2] - counts_i[0]) lt 0.5)
+  let turns = turns * (abs(counts_q[3] - counts_q[1]) lt 0.5)
+  let miss = abs((fb4 - fb1) * 5e9 - 96)
+  let cycle = single * turns * (miss lt 0.5)
+  set stash_cycle = "$&cycle"
+end
+if $stash_cycle eq 0
+  echo "no whole johnson cycle at 5 GHz"
+  set failed = 1
+end
+
+setplot const
+let ratio = $stash_ratio
+destroy all
+
+* highest frequency divided by 32 and 128, bisected on a 0.1 GHz grid from 5.0 to 9.0 GHz
+* A trial runs two fb periods past the first edge after release. Each fb edge must be followed by
+* exactly one tap transition, on the two taps in turn.
+let low = -1
+let high = 41
+while (high - low gt 1) * ($failed eq 0)
+  let middle = floor((low + high) / 2)
+  let trial = 5e9 + middle * 0.1e9
   alterparam fin = $&trial
   reset
-  let tstop = 10.002n + 2.3 * 128 / trial
+
+  * Near fmax at the slow corner the clk2 flops of retime take extra cycles, and release comes
+  * up to a nanosecond late. The run is paused where the taps should be done, and goes on while
+  * its fb edges are still on time.
+  let check = fb0 - 26 / 5e9 + 90 / trial + 0.6n
+  let tstop = check + 4n
+  stop when time > $&check
   tran 1p $&tstop 0 4p
-
-  let above = v(fb) gt 0.9
-  let size = length(above)
-  let last = size - 1
-  let prior = size - 2
-  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  let above = v(tap_i) gt 0.9
-  let tap_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  let above = v(tap_q) gt 0.9
-  let quad_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  let above = v(clk_ref4) gt 0.9
-  let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  set stash_good = 0
-  set stash_ratio = 0
-  if (fb_edges gt 5.5) * (tap_edges gt 1.5) * (quad_edges gt 1.5)
-    meas tran fb2 when v(fb)=0.9 rise=2
-    meas tran fb3 when v(fb)=0.9 rise=3
-    meas tran fb4 when v(fb)=0.9 rise=4
-    meas tran fb5 when v(fb)=0.9 rise=5
-    meas tran fb6 when v(fb)=0.9 rise=6
-    meas tran tap1 when v(tap_i)=0.9 rise=1
-    meas tran tap2 when v(tap_i)=0.9 rise=2
-    meas tran quad1 when v(tap_q)=0.9 rise=1
-    meas tran quad2 when v(tap_q)=0.9 rise=2
-    let miss = abs((fb3 - fb2) * trial - 32) + abs((fb4 - fb3) * trial - 32)
-    let miss = miss + abs((fb5 - fb4) * trial - 32) + abs((fb6 - fb5) * trial - 32)
-    let miss = miss + abs((tap2 - tap1) * trial - 128) + abs((quad2 - quad1) * trial - 128)
-    let good = miss lt 0.5
-    set stash_good = "$&good"
-  end
-  if ref4_edges gt 1.5
-    meas tran ref4_1 when v(clk_ref4)=0.9 rise=1
-    meas tran ref4_2 when v(clk_ref4)=0.9 rise=2
-    let value = (ref4_2 - ref4_1) / 6.4n
-    set stash_ratio = "$&value"
-  end
-
-  setplot const
-  let good = $stash_good
-  if trial = 5e9
-    let ratio = $stash_ratio
-  end
-  if good
-    let fmax = trial
-  else
-    if refine
-      let finish = 1
-    else
-      let refine = 1
-      let trial = fmax
-      let step = 0.1e9
+  set stash_going = 1
+  while $stash_going
+    delete all
+    set stash_going = 0
+    let size = length(time)
+    let last = size - 1
+    let prior = size - 2
+    let now = time[last]
+    let above = v(fb) gt 0.9
+    let rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+    let fb_edges = mean(rising) * last
+    let newest = vecmax(time[1,$&last] * rising)
+    let late = (fb_edges lt 0.5) + (now gt newest + 32 / trial + 1n)
+    if (late eq 0) * (now lt tstop - 1p)
+      if fb_edges gt 2.5
+        meas tran fb3 when v(fb)=0.9 rise=3
+        let check = fb3 + 0.6n
+      else
+        let check = now + 1n
+      end
+      if now lt check
+        set stash_going = 1
+        stop when time > $&check
+        resume
+      end
     end
   end
-  if fmax = 0
-    let finish = 1
+
+  let size = length(time)
+  let last = size - 1
+  let prior = size - 2
+  let above = v(fb) gt 0.9
+  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+  set stash_good = 0
+  if fb_edges gt 2.5
+    meas tran fb1 when v(fb)=0.9 rise=1
+    meas tran fb2 when v(fb)=0.9 rise=2
+    meas tran fb3 when v(fb)=0.9 rise=3
+    let miss = abs((fb2 - fb1) * trial - 32) + abs((fb3 - fb2) * trial - 32)
+    let later = time[1,$&last]
+    let above = v(tap_i) gt 0.9
+    let toggle_i = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
+    let above = v(tap_q) gt 0.9
+    let toggle_q = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
+    let span = (later gt fb1) * (later lt fb2)
+    let count_i1 = mean(toggle_i * span) * last
+    let count_q1 = mean(toggle_q * span) * last
+    let span = (later gt fb2) * (later lt fb3)
+    let count_i2 = mean(toggle_i * span) * last
+    let count_q2 = mean(toggle_q * span) * last
+    let span = later gt fb3
+    let count_i3 = mean(toggle_i * span) * last
+    let count_q3 = mean(toggle_q * span) * last
+    let single = (abs(count_i1 + count_q1 - 1) lt 0.5) * (abs(count_i2 + count_q2 - 1) lt 0.5)
+    let single = single * (abs(count_i3 + count_q3 - 1) lt 0.5)
+    let turns = (abs(count_i1 - count_q2) lt 0.5) * (abs(count_i3 - count_i1) lt 0.5)
+    let good = (miss lt 0.5) * single * turns
+    set stash_good = "$&good"
   end
-  let trial = trial + step
-  if trial gt 9.05e9
-    let finish = 1
+  let ghz = trial / 1e9
+  echo "trial at $&ghz GHz: $stash_good"
+
+  setplot const
+  if $stash_good
+    let low = middle
+  else
+    let high = middle
   end
   destroy all
 end
+if low lt -0.5
+  echo "the divider fails at 5 GHz"
+  set failed = 1
+end
+let fmax = 5e9 + low * 0.1e9
 
 * figures
-let first_edge_ps = mean(first)
-let first_edge_min_ps = vecmin(first)
-let first_edge_max_ps = vecmax(first)
-let latency_ps = mean(latency)
-let fmax_ghz = fmax / 1e9
-let ref_div_ratio = ratio
-echo "fmax_ghz = $&fmax_ghz"
-echo "first_edge_ps = $&first_edge_ps"
-echo "first_edge_min_ps = $&first_edge_min_ps"
-echo "first_edge_max_ps = $&first_edge_max_ps"
-echo "latency_ps = $&latency_ps"
-echo "ref_div_ratio = $&ref_div_ratio"
-echo "half_ma = $stash_half"
-echo "convert_ma = $stash_convert"
-echo "div16_ua = $stash_div16"
-echo "retime_ua = $stash_retime"
-echo "ref4_ua = $stash_ref4"
+if $failed eq 0
+  let fmax_ghz = fmax / 1e9
+  let first_edge_ps = mean(first)
+  let first_edge_min_ps = vecmin(first)
+  let first_edge_max_ps = vecmax(first)
+  let latency_ps = latency0
+  let ref_div_ratio = ratio
+  echo "fmax_ghz = $&fmax_ghz"
+  echo "first_edge_ps = $&first_edge_ps"
+  echo "first_edge_min_ps = $&first_edge_min_ps"
+  echo "first_edge_max_ps = $&first_edge_max_ps"
+  echo "latency_ps = $&latency_ps"
+  echo "ref_div_ratio = $&ref_div_ratio"
+  echo "half_ma = $stash_half"
+  echo "convert_ma = $stash_convert"
+  echo "div16_ua = $stash_div16"
+  echo "div4_ua = $stash_div4"
+  echo "retime_ua = $stash_retime"
+  echo "ref4_ua = $stash_ref4"
+else
+  echo "a measurement failed, no figures"
+end
 .endc
 
 .end

@@ -19,7 +19,9 @@ LEAST_SWING = 0.3
 
 # a band is chosen at one extreme of temperature and supply, then the part drifts to the other
 DRIFT = ((125.0, 1.89), (-40.0, 1.71))
-DRIFT_VCTRL = tuple(np.round(np.linspace(0.40, 1.30, 13), 3))
+DRIFT_VCTRL = VCTRL
+# the pick runs these codes first, then only the codes between the two that straddle the target
+PROBES = (0, 5, 10, 15)
 WINDOW = (0.40, 1.30)
 # printed when a band has no rising stretch to reach the target by, below any extrapolated margin
 UNREACHABLE_MV = -10000.0
@@ -151,15 +153,53 @@ def window_margin_mv(vctrl):
     return 1e3 * min(vctrl - WINDOW[0], WINDOW[1] - vctrl)
 
 
+def _falling(codes, ghz):
+    codes = measure._increasing("code", codes)
+    ghz = measure._array("frequency", ghz, 2)
+    if ghz.size != codes.size:
+        raise measure.MeasurementError("%d frequencies for %d codes" % (ghz.size, codes.size))
+    if np.any(np.diff(ghz) >= 0):
+        raise measure.MeasurementError("bands at vmid do not fall with the code")
+    return codes, ghz
+
+
+def between(codes, ghz, target=TARGET_GHZ):
+    """Codes not yet run that lie between the two probed codes straddling target.
+
+    Bands fall with the code, so the band nearest target is one of those codes or a probe.
+    """
+    codes, ghz = _falling(codes, ghz)
+    for k in range(codes.size - 1):
+        if ghz[k] >= target >= ghz[k + 1]:
+            return list(range(int(codes[k]) + 1, int(codes[k + 1])))
+    return []
+
+
+def nearest(codes, ghz, target=TARGET_GHZ):
+    """The code whose band at vmid is nearest target."""
+    codes, ghz = _falling(codes, ghz)
+    return int(codes[np.argmin(np.abs(ghz - target))])
+
+
 def drift(name):
     """Pick the band nearest the target at vmid at one extreme, then find the lock point at the other."""
     picks = [(code, VMID, "%s_pick_%d_%d" % (name, side, code), temperature, supply)
-             for side, (temperature, supply) in enumerate(DRIFT) for code in CODES]
-    at_vmid = simulate(picks, name + "_pick").reshape(len(DRIFT), len(CODES))
+             for side, (temperature, supply) in enumerate(DRIFT) for code in PROBES]
+    probed = simulate(picks, name + "_pick").reshape(len(DRIFT), len(PROBES))
     # both extremes must differ, or option temp or the supply alter did not take
-    if np.allclose(at_vmid[0], at_vmid[1], rtol=1e-4):
+    if np.allclose(probed[0], probed[1], rtol=1e-4):
         raise measure.MeasurementError("the two drift extremes gave the same frequencies")
-    chosen = [int(np.argmin(np.abs(row - TARGET_GHZ))) for row in at_vmid]
+
+    measured = [dict(zip(PROBES, row)) for row in probed]
+    fill = [(side, code) for side in range(len(DRIFT)) for code in between(PROBES, probed[side])]
+    if fill:
+        runs = [(code, VMID, "%s_fill_%d_%d" % (name, side, code)) + DRIFT[side] for side, code in fill]
+        for (side, code), ghz in zip(fill, simulate(runs, name + "_fill")):
+            measured[side][code] = ghz
+    chosen = []
+    for bands in measured:
+        codes = sorted(bands)
+        chosen.append(nearest(codes, [bands[code] for code in codes]))
 
     checks = []
     for side, code in enumerate(chosen):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasurementError
-from bench.tuning import UNREACHABLE_MV, crossing, figures, window_margin_mv
+from bench.tuning import UNREACHABLE_MV, between, crossing, figures, nearest, window_margin_mv
 
 GRID = [0.4, 0.7, 1.0, 1.3]
 
@@ -72,3 +72,37 @@ def test_figures_overlap_takes_the_least_pair_in_either_order(bottoms):
 def test_figures_reject_bands_out_of_order():
     with pytest.raises(MeasurementError):
         figures(bands([5.1, 5.2, 5.3], [0.2, 0.2, 0.2]), VCTRL3)
+
+
+PROBES = [0, 5, 10, 15]
+
+
+def test_between_takes_the_straddling_probes():
+    assert between(PROBES, [5.4, 5.2, 4.95, 4.7]) == [6, 7, 8, 9]
+    assert between(PROBES, [5.6, 5.4, 5.2, 4.9]) == [11, 12, 13, 14]
+
+
+@pytest.mark.parametrize("ghz, code", [([4.98, 4.9, 4.8, 4.7], 0), ([5.4, 5.3, 5.2, 5.02], 15)])
+def test_target_outside_every_band(ghz, code):
+    assert between(PROBES, ghz) == []
+    assert nearest(PROBES, ghz) == code
+
+
+@pytest.mark.parametrize("ghz, code", [([5.03, 4.99], 6), ([5.01, 4.96], 5)])
+def test_nearest_in_either_order(ghz, code):
+    assert nearest([5, 6], ghz) == code
+
+
+@pytest.mark.parametrize("codes, ghz", [
+    (PROBES, [4.7, 4.95, 5.2, 5.4]),
+    (PROBES, [5.4, 5.2, 5.2, 4.7]),
+    (PROBES, [5.4, 5.2, 4.95]),
+    ([0, 10, 5, 15], [5.4, 5.2, 4.95, 4.7]),
+    (PROBES, [5.4, float("nan"), 4.95, 4.7]),
+    (PROBES, ["5.4", "x", 4.95, 4.7]),
+])
+def test_pick_rejects_garbled(codes, ghz):
+    with pytest.raises(MeasurementError):
+        between(codes, ghz)
+    with pytest.raises(MeasurementError):
+        nearest(codes, ghz)
