@@ -4,9 +4,9 @@
 rstrap cp_out vctrl sky130_fd_pr__res_generic_m1 w=0.5 l=4 $ short m1 strap, about 1 ohm
 
 * series resistor
-xr1 vctrl r12 vss sky130_fd_pr__res_high_po w=1 l=14.2 $ 5 kohm unit, the bias pump reference uses the same unit
-xr2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=14.2 $ three units for 15 kohm
-xr3 r23 zero vss sky130_fd_pr__res_high_po w=1 l=14.2 $ third unit
+xr1 vctrl r12 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ 4.9 kohm unit of the bias pump reference's type, so Icp x R tracks
+xr2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ three units for 14.8 kohm, which centres the bandwidth over the 0.63 to 1.72 gain spread
+xr3 r23 zero vss sky130_fd_pr__res_high_po w=1 l=13.25 $ third unit
 
 * control inverters
 xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_1
@@ -26,7 +26,7 @@ xc1e c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1f c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1g c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1h c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, C1 over 16
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3 $ 2.4 pF, the varactor and its wells add 0.53 pF on vctrl and 3 pF in all peaks 2.2 dB at 1.72 times the loop gain
 
 * park switch
 xpark_n buf park vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives C2 and the wells only, a few kohm is enough

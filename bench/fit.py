@@ -1,0 +1,482 @@
+"""Block measurements that the loop model is fitted to, at the bench's own corner."""
+
+import math
+import pathlib
+import re
+
+import numpy as np
+from scipy import optimize
+
+from . import measure, ngspice, tuning
+
+PERIOD = 6.4e-9
+STEP = 4e-12
+TARGET_HZ = 5.0e9
+# a stop time on the 4 ps grid can end a run with 'timestep too small' at its last point
+OFF_GRID = 1.5e-12
+KVCO_SPAN = 0.1
+
+# settling and ripple cycles at lock, then the window scan
+FIRST_EDGE = 5e-9
+SETTLE_CYCLES = 4
+RIPPLE_CYCLES = 6
+WINDOW_STEPS = np.arange(20.0, 50.1, 2.5) * 1e-12
+
+LATENCY_PHASES = 2
+STANDBY_S = 100e-6
+WAKE_AT = 2e-9
+WAKE_WINDOW = 8e-9
+WAKE_LATER = 48e-9
+
+FIGURE = re.compile(r"^fit (\w+) = (\S+)\s*$", re.M)
+
+LOADS = """
+* varactor wells and their junction on vctrl, tank held at its running common mode
+xvaractor tankp tankn vctrl 0 vco_varactor
+vtank tank 0 1.1
+rtankp tank tankp 1k
+rtankn tank tankn 1k
+* filter to varactor wells across the oscillator, 250 um
+cwire_vctrl vctrl 0 35f
+"""
+
+
+def figures(text, names):
+    """Values of 'fit NAME = VALUE' lines in ngspice's output; every name must be there once."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in found:
+            raise measure.MeasurementError("fit %s printed twice" % name)
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise measure.MeasurementError("fit %s = %r is not a number" % (name, value)) from None
+        if not math.isfinite(found[name]) or abs(found[name]) >= 1e98:
+            raise measure.MeasurementError("fit %s = %r is a failed measurement" % (name, value))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasurementError("no value printed for %s" % ", ".join(missing))
+    return found
+
+
+def read_columns(path):
+    """Columns of a wrdata file with a header line, whatever its scale."""
+    path = pathlib.Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    if len(lines) < 3:
+        raise measure.MeasurementError("%s: %d lines, needs a header and two rows" % (path, len(lines)))
+    names = lines[0]
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise measure.MeasurementError("%s: non-numeric field" % path) from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise measure.MeasurementError("%s: ragged or non-finite rows under %s" % (path, " ".join(names)))
+    return {name: rows[:, k] for k, name in enumerate(names)}
+
+
+def session(title, body, name, levels=()):
+    corner = ngspice.corner()
+    text = ngspice.deck("%s, %s" % (title, corner["corner"]), body, levels=levels)
+    return ngspice.run(text, name)
+
+
+def supplies():
+    return "vdd vdd 0 {vdd}\nxbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias\n"
+
+
+# oscillator
+
+def vmid():
+    body = supplies() + "\n".join([
+        ".control", "set num_threads=1", "op", 'echo "fit vmid = $&v(vmid)"', ".endc"])
+    return figures(session("bias operating point", body, "fit_vmid"), ["vmid"])["vmid"]
+
+
+def bands(middle):
+    """Frequency of every band at vmid, in Hz."""
+    return 1e9 * tuning.sweep(range(16), [middle], "fit_bands")[:, 0]
+
+
+def oscillator_gain(band, middle):
+    ghz = tuning.sweep([band], [middle - KVCO_SPAN, middle + KVCO_SPAN], "fit_kvco")[0]
+    return 1e9 * (ghz[1] - ghz[0]) / (2 * KVCO_SPAN)
+
+
+def gains(band_hz, band, kvco):
+    """Oscillator gain of every band, scaled from the measured band as f cubed.
+
+    The varactor is the same in every band, and df/dC goes as f over C with C as 1/f^2.
+    """
+    band_hz = np.asarray(band_hz, dtype=float)
+    return list(kvco * (band_hz / band_hz[band]) ** 3)
+
+
+# pump and filter
+
+def pump_currents(vctrl):
+    """Up, down and idle currents into the filter node held at vctrl, replica loop settled."""
+    body = supplies() + """
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+ven en 0 {vdd}
+vpark park 0 0
+xcp up upb dn dnb out buf c1 park en nb_cp vdd 0 cp
+vout out 0 %g
+vc1 c1 0 %g
+* dummy node capacitor of the filter side
+cbuf buf 0 1p
+.control
+set num_threads=1
+op
+let idle = i(vout)
+echo "fit idle = $&idle"
+alter vup dc = {vdd}
+alter vupb dc = 0
+op
+let up = i(vout)
+echo "fit up = $&up"
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = {vdd}
+alter vdnb dc = 0
+op
+let down = -i(vout)
+echo "fit down = $&down"
+.endc
+""" % (vctrl, vctrl)
+    found = figures(session("pump currents", body, "fit_pump_dc"), ["idle", "up", "down"])
+    return found["up"], found["down"], found["idle"]
+
+
+def filter_values():
+    """R, C1 and C2 of the filter with its real loads, from its impedance at vctrl."""
+    body = supplies() + LOADS + """
+vlow low 0 0
+xlf vctrl vctrl c1 buf low low low vmid 0 vdd lf
+vbuf buf 0 0.85
+iprobe 0 vctrl dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 10k 100meg
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata fit_filter.dat zr zi
+.endc
+"""
+    session("filter impedance", body, "fit_filter", levels=("vco",))
+    table = read_columns(ngspice.workdir() / "fit_filter.dat")
+    return fit_filter(table["frequency"], table["zr"] + 1j * table["zi"])
+
+
+def fit_filter(frequency, impedance):
+    """R, C1 and C2 from impedance samples, through the admittance s C2 + s C1 / (1 + s R C1)."""
+    frequency = measure._array("frequency", frequency, 8)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise measure.MeasurementError("impedance samples do not match the frequencies")
+    s = 2j * math.pi * frequency
+    admittance = 1 / impedance
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = s * c2 + s * c1 / (1 + s * r * c1)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    total = float(np.median((admittance / s).real[:3]))
+    c2 = float((admittance / s).real[-1])
+    if not total > c2 > 0:
+        raise measure.MeasurementError("the impedance is not a second-order filter")
+    start = np.log([15e3, total - c2, c2])
+    result = optimize.least_squares(residual, start)
+    worst = np.max(np.abs(residual(result.x)))
+    if not result.success or worst > 0.05:
+        raise measure.MeasurementError("the filter fit is off by %.1f%%" % (100 * worst))
+    return tuple(float(value) for value in np.exp(result.x))
+
+
+def pfd_ripple_window():
+    """Detector, pump and filter at lock with the wells as load: reset pulse, the reference
+    component of vctrl, then the window scan.
+
+    The detector is held disabled through the operating point, as in the pump bench, and cal
+    holds vctrl at vmid until just before the first edge.
+    """
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    locked = SETTLE_CYCLES + RIPPLE_CYCLES
+    offsets = [0.0] * locked
+    scan = []
+    for step in WINDOW_STEPS:
+        scan += [step, -step]
+    offsets += scan
+    stop = FIRST_EDGE + (len(offsets) + 0.5) * PERIOD + OFF_GRID
+
+    def square(edges):
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 100e-12, 0.0)]
+        return " ".join("%.9e %.4g" % point for point in points)
+
+    reference = [FIRST_EDGE + k * PERIOD for k in range(len(offsets))]
+    feedback = [edge + offset for edge, offset in zip(reference, offsets)]
+    # clear stays high while locked, then pulses between scan cycles, after each pulse is judged
+    clear = [(0.0, vdd), (reference[locked] - 2e-9, vdd), (reference[locked] - 1.9e-9, 0.0)]
+    for k in range(locked + 1, len(offsets)):
+        clear += [(reference[k] - 2.5e-9, 0.0), (reference[k] - 2.4e-9, vdd),
+                  (reference[k] - 1.6e-9, vdd), (reference[k] - 1.5e-9, 0.0)]
+    clear_text = " ".join("%.9e %.4g" % point for point in clear)
+
+    body = supplies() + LOADS + """
+vref ref_source 0 pwl(%s)
+vfb fb_source 0 pwl(%s)
+rref ref_source ref_pad 50
+rfb fb_source fb_pad 50
+xref_drive ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xfb_drive fb_pad 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+vcal cal 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vclear clear 0 pwl(%s)
+vlow low 0 0
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+xwindow up dn clear flag nb_win vdd 0 lock_window
+xcp up upb dn dnb vctrl buf c1 low vdd nb_cp vdd 0 cp
+xlf vctrl vctrl c1 buf low low cal vmid 0 vdd lf
+.options method=trap
+.save v(ref) v(fb) v(vctrl) v(flag) v(xpfd.q_up) v(xpfd.q_dn)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran %g %.9e 0 %g
+wrdata fit_lock.dat v(ref) v(fb) v(vctrl) v(flag) v(xpfd.q_up) v(xpfd.q_dn)
+.endc
+""" % (square(reference), square(feedback), clear_text, STEP, stop, STEP)
+    session("detector, pump and filter at lock", body, "fit_lock", levels=("vco",))
+    table = measure.read_table(ngspice.workdir() / "fit_lock.dat")
+    return analyse_lock(table, reference, offsets, locked, vdd)
+
+
+def analyse_lock(table, reference, offsets, locked, vdd):
+    from model import spur
+
+    time = table["time"]
+    half = vdd / 2
+    up = measure.crossings(time, table["v(xpfd.q_up)"], half, "rise")
+    up_end = measure.crossings(time, table["v(xpfd.q_up)"], half, "fall")
+    start = reference[SETTLE_CYCLES]
+    stop = reference[locked - 1] + PERIOD / 2
+    widths = [end - begin for begin in up if start < begin < stop
+              for end in up_end[up_end > begin][:1]]
+    if len(widths) < RIPPLE_CYCLES - 1:
+        raise measure.MeasurementError("%d detector pulses while locked, expected %d"
+                                       % (len(widths), RIPPLE_CYCLES))
+    reset = float(np.median(widths))
+
+    window = ((time >= reference[SETTLE_CYCLES] - PERIOD / 2 - 2 * STEP)
+              & (time <= reference[locked] - PERIOD / 2))
+    amplitude = spur.amplitude(time[window], table["v(vctrl)"][window], 1 / PERIOD, RIPPLE_CYCLES)
+
+    flags = []
+    for k in range(locked, len(offsets)):
+        sample = reference[k] + PERIOD / 2 - 0.2e-9
+        flags.append((offsets[k], float(np.interp(sample, time, table["v(flag)"])) > half))
+    return reset, amplitude, window_width(flags)
+
+
+def window_width(flags):
+    """Narrower side's threshold between the widest clean and the narrowest flagged error."""
+    sides = []
+    for sign in (1, -1):
+        side = sorted((abs(offset), set_) for offset, set_ in flags if offset * sign > 0)
+        clean = [size for size, set_ in side if not set_]
+        flagged = [size for size, set_ in side if set_]
+        if not clean or not flagged:
+            raise measure.MeasurementError("the window lies outside the scan on the %s side"
+                                           % ("lagging" if sign > 0 else "leading"))
+        if max(clean) > min(flagged):
+            raise measure.MeasurementError("the flag is not monotonic in the error: %s" % side)
+        sides.append(0.5 * (max(clean) + min(flagged)))
+    return min(sides), sides
+
+
+# divider and retime
+
+def latency():
+    """First feedback edge less the reference edge after the release edge, less the wait for
+    the clk2 edge that takes the release, plus the least such wait.
+
+    The model adds its own wait for the next clk2 edge, so this stands for the first-edge error
+    with the shortest wait. Two oscillator phases half a clk2 period apart are run and the
+    earlier result kept.
+    """
+    body = supplies() + """
+ven en 0 {vdd}
+vtankp sourcep 0 sin(1.0 0.5 5e9 {delay} 0 0)
+vtankn sourcen 0 sin(1.0 0.5 5e9 {delay} 0 180)
+rtankp sourcep tankp 100
+rtankn sourcen tankn 100
+xhalf tankp tankn halfp halfn nb_cml en vdd 0 div2_cml
+xconvert halfp halfn clk2 en vdd 0 cml2cmos
+xdiv16 clk2 rst_n fb vdd 0 tspc_div16
+xdiv4 fb rst_n tap_i tap_q vdd 0 tspc_div4
+vref refsource 0 pulse(0 {vdd} 3.15n 100p 100p 3.1n 6.4n)
+rref refsource refpad 50
+xrefbuffer refpad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
+vrelease releasesource 0 pwl(0 0 1.5n 0 1.6n {vdd})
+xreleasebuffer releasesource 0 0 vdd vdd release sky130_fd_sc_hd__buf_1
+xretime ref clk2 release rst_n pfd_en vdd 0 retime
+* detector and logic loads
+xdetectref ref vdd pfd_en 0 0 vdd vdd upflag sky130_fd_sc_hd__dfrtp_1
+xdetectfb fb vdd pfd_en 0 0 vdd vdd downflag sky130_fd_sc_hd__dfrtp_1
+cwire_half_p halfp 0 5f
+cwire_half_n halfn 0 5f
+cwire_clk2 clk2 0 9f
+cwire_fb fb 0 20f
+cwire_ref ref 0 40f
+cwire_rst rst_n 0 8f
+cwire_tap_i tap_i 0 10f
+cwire_tap_q tap_q 0 10f
+.param delay=0
+.options method=trap
+.save v(ref) v(fb) v(clk2) v(xretime.sampled)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+    for phase in range(LATENCY_PHASES):
+        body += "alterparam delay = %g\nreset\ntran %g %.9e 0 %g\nwrdata fit_latency%d.dat v(ref) v(fb) v(clk2) v(xretime.sampled)\ndestroy all\n" % (
+            phase * 200e-12, STEP, 10.4e-9 + OFF_GRID, STEP, phase)
+    body += ".endc\n"
+    session("divider and retime latency", body, "fit_latency")
+    found = []
+    for phase in range(LATENCY_PHASES):
+        table = measure.read_table(ngspice.workdir() / ("fit_latency%d.dat" % phase))
+        found.append(first_edge(table))
+    return min(value for value, _ in found), [error for _, error in found]
+
+
+def first_edge(table, vdd=1.8):
+    """Latency with the shortest clk2 wait, and the first-edge error of this run."""
+    time = table["time"]
+    half = vdd / 2
+    ref = measure.crossings(time, table["v(ref)"], half, "rise")
+    fb = measure.crossings(time, table["v(fb)"], half, "rise")
+    sampled = measure.crossings(time, table["v(xretime.sampled)"], half, "rise")
+    clock = measure.crossings(time, table["v(clk2)"], half, "rise")
+    if ref.size < 2 or fb.size < 1 or sampled.size < 1:
+        raise measure.MeasurementError("no feedback edge after release (%d reference, %d feedback, %d sampled)"
+                                       % (ref.size, fb.size, sampled.size))
+    taken = clock[clock > sampled[0]]
+    if taken.size < 1 or not ref[0] < sampled[0] < ref[1]:
+        raise measure.MeasurementError("release was not taken on the first reference edge")
+    error = float(fb[0] - ref[1])
+    wait = float(taken[0] - ref[0])
+    least = float(sampled[0] - ref[0])
+    return error - wait + least, error
+
+
+# standby and wake
+
+def standby(level):
+    """C1 droop rate and park offset over 100 us of standby, with the buffer and the wells."""
+    body = supplies() + LOADS + """
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+ven en 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vhold hold 0 pwl(0 0 1.998u 0 1.999u {vdd})
+vpark park 0 pwl(0 0 2u 0 2.001u {vdd})
+vcal cal 0 0
+xcp up upb dn dnb vctrl buf c1 park en nb_cp vdd 0 cp
+xlf vctrl vctrl c1 buf hold park cal vmid 0 vdd lf
+.ic v(vctrl)=%g v(c1)=%g v(xlf.zero)=%g
+.save v(c1) v(vctrl)
+.control
+set num_threads=1
+tran 1n %.9e 0 20n
+let held = 1e99
+let first = 1e99
+let final = 1e99
+let driven = 1e99
+meas tran first find v(c1) at=1n
+meas tran held find v(c1) at=1.99u
+meas tran final find v(c1) at=%.9e
+meas tran driven find v(vctrl) at=%.9e
+echo "fit first = $&first"
+echo "fit held = $&held"
+echo "fit final = $&final"
+echo "fit driven = $&driven"
+.endc
+""" % (level, level, level, 2e-6 + STANDBY_S + 20e-9, 2e-6 + STANDBY_S - 10e-9, 2e-6 + STANDBY_S - 10e-9)
+    found = figures(session("standby", body, "fit_standby", levels=("vco",)),
+                    ["first", "held", "final", "driven"])
+    # an initial condition can be lost without a message, so the start is checked
+    if abs(found["first"] - level) > 5e-3:
+        raise measure.MeasurementError("C1 started at %.4f V, not at its initial %.4f V" % (found["first"], level))
+    droop = (found["held"] - found["final"]) / (STANDBY_S - 10e-9)
+    return droop, found["driven"] - found["final"]
+
+
+def wake_error(band, vctrl, running_hz, release_periods=16):
+    """Oscillator frequency error in ppm at divider release after a wake, and the time constant
+    of its decay over the next 48 ns (zero where it does not shrink)."""
+    corner = ngspice.corner()
+    release = WAKE_AT + release_periods * PERIOD
+    stop = release + WAKE_LATER + WAKE_WINDOW / 2 + OFF_GRID
+    bits = [(band >> k) & 1 for k in range(4)]
+    body = supplies() + """
+xvco vdd 0 tankp tankn vctrl b0 b1 b2 b3 nb_vco en vco
+xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml
+xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf
+cdiv2p div2p 0 6f
+cdiv2n div2n 0 6f
+cloadp clk_outp 0 120f
+cloadn clk_outn 0 120f
+cwirep tankp 0 18f
+cwiren tankn 0 18f
+ven_drive en_drive 0 pwl(0 0 %.9e 0 %.9e {vdd})
+ren en_drive en 200
+vvctrl vctrl 0 %g
+%s
+* a small kick stands in for the noise that restarts the tank
+ikick 0 tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)
+.options method=trap
+.save v(tankp) v(tankn)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran %g %.9e 0 %g
+let swing = v(tankp) - v(tankn)
+wrdata fit_wake.dat swing
+.endc
+""" % (WAKE_AT, WAKE_AT + 100e-12, vctrl,
+       "\n".join("vb%d b%d_drive 0 %g\nrb%d b%d_drive b%d 200" % (k, k, corner["vdd"] * bits[k], k, k, k) for k in range(4)),
+       WAKE_AT + 0.2e-9, WAKE_AT + 0.205e-9, WAKE_AT + 0.22e-9, WAKE_AT + 0.225e-9,
+       STEP, stop, STEP)
+    session("oscillator wake", body, "fit_wake", levels=("vco",))
+    table = measure.read_table(ngspice.workdir() / "fit_wake.dat")
+    errors = []
+    for middle in (release, release + WAKE_LATER):
+        found = measure.frequency(table["time"], table["swing"], 0.0,
+                                  start=middle - WAKE_WINDOW / 2, stop=middle + WAKE_WINDOW / 2)
+        errors.append(1e6 * (found / running_hz - 1))
+    return errors[0], settling(errors[0], errors[1], WAKE_LATER)
+
+
+def settling(first, later, interval):
+    """Time constant of an error that decays from first to later over interval, else zero."""
+    if first * later <= 0 or abs(later) >= abs(first):
+        return 0.0
+    return interval / math.log(first / later)

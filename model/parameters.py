@@ -1,0 +1,113 @@
+import dataclasses
+import json
+import math
+import pathlib
+
+BANDS = 16
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(kw_only=True)
+class Parameters:
+    corner: str
+    f_ref_hz: float = 156.25e6
+    n_divide: int = 32
+    band_hz: list
+    kvco_hz_per_v: list
+    vmid_v: float
+    vctrl_min_v: float = 0.40
+    vctrl_max_v: float = 1.30
+    up_a: float
+    down_a: float
+    reset_s: float
+    leakage_a: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    latency_s: float
+    window_s: float
+    droop_v_per_s: float
+    park_offset_v: float
+    wake_error_ppm: float = 0.0
+    # time constant of the wake error's decay after release, zero to hold it
+    wake_settle_s: float = 0.0
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError("corner must be a non-empty name, not %r" % (self.corner,))
+        if isinstance(self.n_divide, bool) or not isinstance(self.n_divide, int) or self.n_divide < 2:
+            raise ParameterError("n_divide must be an integer of at least 2, not %r" % (self.n_divide,))
+        self.band_hz = _series("band_hz", self.band_hz)
+        self.kvco_hz_per_v = _series("kvco_hz_per_v", self.kvco_hz_per_v)
+        if any(later >= earlier for earlier, later in zip(self.band_hz, self.band_hz[1:])):
+            raise ParameterError("band_hz must fall with the code: %s" % self.band_hz)
+
+        for name in ("f_ref_hz", "up_a", "down_a", "reset_s", "r_ohm", "c1_f", "c2_f", "window_s"):
+            if _finite(name, getattr(self, name)) <= 0:
+                raise ParameterError("%s must be positive, not %r" % (name, getattr(self, name)))
+        for name in ("vmid_v", "vctrl_min_v", "vctrl_max_v", "leakage_a", "latency_s",
+                     "droop_v_per_s", "park_offset_v", "wake_error_ppm"):
+            _finite(name, getattr(self, name))
+        if _finite("wake_settle_s", self.wake_settle_s) < 0:
+            raise ParameterError("wake_settle_s must not be negative, not %r" % self.wake_settle_s)
+        if not self.vctrl_min_v < self.vmid_v < self.vctrl_max_v:
+            raise ParameterError("vmid_v %g lies outside the window %g to %g"
+                                 % (self.vmid_v, self.vctrl_min_v, self.vctrl_max_v))
+        if self.window_s >= 0.5 / self.f_ref_hz or self.reset_s >= 0.5 / self.f_ref_hz:
+            raise ParameterError("window_s and reset_s must be under half a reference period")
+
+    @property
+    def period_s(self):
+        return 1.0 / self.f_ref_hz
+
+    def frequency_hz(self, band, vctrl):
+        return self.band_hz[band] + self.kvco_hz_per_v[band] * (vctrl - self.vmid_v)
+
+    def to_json(self, path, note):
+        if not isinstance(note, str) or not note.strip():
+            raise ParameterError("the note must name the run the parameters came from")
+        content = {"note": note}
+        content.update(dataclasses.asdict(self))
+        pathlib.Path(path).write_text(json.dumps(content, indent=2) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        path = pathlib.Path(path)
+        try:
+            content = json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise ParameterError("%s: cannot read (%s)" % (path, error)) from None
+        if not isinstance(content, dict):
+            raise ParameterError("%s: not a JSON object" % path)
+        if not isinstance(content.pop("note", None), str):
+            raise ParameterError("%s: no note naming its run" % path)
+        known = {field.name for field in dataclasses.fields(cls)}
+        unknown = sorted(set(content) - known)
+        if unknown:
+            raise ParameterError("%s: unknown keys %s" % (path, ", ".join(unknown)))
+        try:
+            return cls(**content)
+        except TypeError as error:
+            raise ParameterError("%s: %s" % (path, error)) from None
+
+    @staticmethod
+    def note(path):
+        return json.loads(pathlib.Path(path).read_text())["note"]
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError("%s must be a finite number, not %r" % (name, value))
+    return value
+
+
+def _series(name, values):
+    if not isinstance(values, (list, tuple)) or len(values) != BANDS:
+        raise ParameterError("%s must hold %d values, not %r" % (name, BANDS, values))
+    values = [float(_finite(name, value)) for value in values]
+    if min(values) <= 0:
+        raise ParameterError("%s must be positive: %s" % (name, values))
+    return values

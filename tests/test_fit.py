@@ -1,0 +1,124 @@
+import math
+
+import numpy as np
+import pytest
+
+from bench import fit
+from bench.measure import MeasurementError
+
+
+def test_figures_known_answer():
+    text = "noise\nfit up = 1.47e-04\nfit down = 1.474e-04\nother = 3\n"
+    assert fit.figures(text, ["up", "down"]) == {"up": 1.47e-4, "down": 1.474e-4}
+
+
+@pytest.mark.parametrize("text", [
+    "fit up = 1.47e-04\n",
+    "fit up = 1.47e-04\nfit down = abc\n",
+    "fit up = 1.47e-04\nfit down = 1e99\n",
+    "fit up = 1.47e-04\nfit down = nan\n",
+    "fit up = 1\nfit up = 2\nfit down = 1\n",
+    "",
+])
+def test_figures_missing_or_garbled_fail(text):
+    with pytest.raises(MeasurementError):
+        fit.figures(text, ["up", "down"])
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text("frequency zr zi\n1e4 1 -2\n1e5 3 -4\n")
+    table = fit.read_columns(path)
+    assert list(table["zi"]) == [-2, -4]
+    path.write_text("frequency zr zi\n1e4 1 -2\n1e5 3\n")
+    with pytest.raises(MeasurementError):
+        fit.read_columns(path)
+    with pytest.raises(MeasurementError):
+        fit.read_columns(tmp_path / "missing.dat")
+
+
+def impedance(frequency, r, c1, c2):
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+def test_filter_fit_known_answer():
+    frequency = np.logspace(4, 8, 41)
+    r, c1, c2 = fit.fit_filter(frequency, impedance(frequency, 15.6e3, 40.3e-12, 3.02e-12))
+    assert r == pytest.approx(15.6e3, rel=1e-3)
+    assert c1 == pytest.approx(40.3e-12, rel=1e-3)
+    assert c2 == pytest.approx(3.02e-12, rel=1e-3)
+
+
+def test_filter_fit_rejects_other_networks():
+    frequency = np.logspace(4, 8, 41)
+    with pytest.raises(MeasurementError):
+        fit.fit_filter(frequency, 1 / (2j * math.pi * frequency * 40e-12))
+    with pytest.raises(MeasurementError):
+        fit.fit_filter(frequency, np.full(frequency.size, 15e3 + 0j))
+    with pytest.raises(MeasurementError):
+        fit.fit_filter(frequency[:-1], impedance(frequency, 15e3, 40e-12, 2.5e-12))
+
+
+def test_window_takes_the_narrower_side_in_either_order():
+    lag = [(e * 1e-12, e > 38) for e in (30, 35, 37.5, 40, 45)]
+    lead = [(-e * 1e-12, e > 43) for e in (30, 35, 42.5, 45, 50)]
+    width, sides = fit.window_width(lag + lead)
+    assert width == pytest.approx(38.75e-12)
+    assert sides == pytest.approx([38.75e-12, 43.75e-12])
+    swapped = [(-offset, flag) for offset, flag in lag + lead]
+    width, sides = fit.window_width(swapped)
+    assert width == pytest.approx(38.75e-12)
+    assert sides == pytest.approx([43.75e-12, 38.75e-12])
+
+
+@pytest.mark.parametrize("flags", [
+    [(30e-12, True), (40e-12, True), (-30e-12, False), (-40e-12, True)],
+    [(30e-12, False), (40e-12, False), (-30e-12, False), (-40e-12, True)],
+    [(30e-12, False), (35e-12, True), (40e-12, False), (-30e-12, False), (-40e-12, True)],
+])
+def test_window_outside_the_scan_or_folded_fails(flags):
+    with pytest.raises(MeasurementError):
+        fit.window_width(flags)
+
+
+def square(time, edges, vdd=1.8, width=3.2e-9):
+    level = np.zeros_like(time)
+    for edge in edges:
+        level[(time >= edge) & (time < edge + width)] = vdd
+    return level
+
+
+def test_first_edge_known_answer():
+    time = np.arange(0, 20e-9, 5e-12)
+    reference = [3.2e-9 + k * 6.4e-9 for k in range(3)]
+    clock = [0.1e-9 + k * 0.4e-9 for k in range(48)]
+    table = {"time": time, "v(ref)": square(time, reference, width=3.2e-9),
+             "v(xretime.sampled)": square(time, [3.25e-9], width=10e-9),
+             "v(clk2)": square(time, clock, width=0.2e-9),
+             "v(fb)": square(time, [9.6e-9 + 150e-12])}
+    # release sampled 50 ps after the reference edge and taken by the clk2 edge 100 ps after it
+    latency, error = fit.first_edge(table)
+    assert error == pytest.approx(150e-12, abs=6e-12)
+    assert latency == pytest.approx(100e-12, abs=6e-12)
+    table["v(clk2)"] = square(time, [c + 0.25e-9 for c in clock], width=0.2e-9)
+    latency, error = fit.first_edge(table)
+    assert latency == pytest.approx(150e-12 - 350e-12 + 50e-12, abs=6e-12)
+    table["v(fb)"] = square(time, [9.6e-9 - 150e-12])
+    assert fit.first_edge(table)[1] == pytest.approx(-150e-12, abs=6e-12)
+    table["v(fb)"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        fit.first_edge(table)
+
+
+def test_gains_scale_as_frequency_cubed():
+    band_hz = [5.4e9 - 50e6 * k for k in range(16)]
+    gains = fit.gains(band_hz, 8, 200e6)
+    assert gains[8] == pytest.approx(200e6)
+    assert gains[0] == pytest.approx(200e6 * (5.4 / 5.0) ** 3)
+
+
+def test_wake_settling():
+    assert fit.settling(-15000.0, -15000.0 * math.exp(-1), 48e-9) == pytest.approx(48e-9)
+    assert fit.settling(-15000.0, -16000.0, 48e-9) == 0.0
+    assert fit.settling(-15000.0, 2000.0, 48e-9) == 0.0
