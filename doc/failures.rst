@@ -82,6 +82,26 @@ Stop time on the step grid
    A transient whose stop time was an exact multiple of the 4 ps maximum step could end with
    "timestep too small" at its last point. Every deck now stops 1.5 ps off that grid.
 
+Divider supply window
+   The divider bench averaged each block's supply current over 8 to 12 ns, five eighths of a
+   reference period. The window held one rising reference edge and neither falling edge, so retime
+   read -0.66 uA (the gate charge of its reference flop flowing back), ref_div4 3.4 uA instead of
+   9.9 uA and the /16 130.3 uA instead of 128.3 uA. The currents are now averaged over whole
+   reference periods, and the CML /2 is read after its bias line settles (about 20 ns).
+
+Divider bench run time
+   Eight 12 ns restart runs and about 13 frequency runs of up to 69 ns took 900 s at tt. The count
+   from the releasing clk2 edge to the first feedback edge is the same at every restart phase
+   (5707.2 ps within 0.1 ps over eight phases), so one full run and three short ones now give every
+   phase, and the top frequency comes from a bisection of six runs. Three attempts at the 0.7
+   core-minute budget:
+
+   1. A fixed stop time for each trial: 115 to 136 s, but fmax read 6.8 GHz at ss_hot against 6.9,
+      because release came 0.47 ns later at 6.9 GHz and the last tap edge fell after the stop.
+   2. A 10 ps maximum step: three feedback edges instead of four at 8.7 GHz at tt.
+   3. Trials that pause when their edges are due and go on while they are on time: 107 to 125 s a
+      corner with every figure unchanged. This is kept, and the budget is still missed.
+
 Detector, pump and bias
 -----------------------
 
@@ -161,6 +181,39 @@ Static phase error with mismatch
    that difference comes from the clock-to-output mismatch of the kit flip-flops' minimum-size
    devices (31 ps in the worst sample). A larger flop of the kit has the same internal devices. The
    row stays open until the detector has flops of larger devices.
+
+Loop model
+----------
+
+Pump gain read from the pump bench
+   The pump bench's charge slope read 270 uA at tt against a pump designed for 150 uA. Each
+   offset of that bench is a separate open-loop run, so vctrl walks apart by about 11 mV between
+   the -20 ps and +20 ps runs after four cycles. The pump's source sits near triode and its 8 pF
+   replica loop follows slowly, so the regression picks up an up and down imbalance that moves
+   with the offset. With the replica loop settled and the output held at 0.85 V the currents are
+   147.1 uA up and 147.5 uA down, and the first cycle's charge slope is 155.7 uA. The model takes the
+   settled currents (model bench, tt).
+
+Peaking at the top of the gain spread
+   The varactor and its wells add 0.53 pF on vctrl, so C2 was near 3.0 pF in all, and the model
+   gave 2.25 dB of peaking at 1.72 times the nominal loop gain. The filter's three resistor units
+   are now 13.25 um long (14.9 kohm at tt) and C2 is 2.4 pF, for 1.94 dB there (model bench, tt).
+
+Time step too small in the window scan
+   The model bench's detector run stopped with "timestep too small" at 33.8 ns, on the pump
+   buffer's low-Vt body node, when the window scan followed only four settling cycles. The scan
+   now follows ten.
+
+Scratch decks without the start-up file
+   Scratch ngspice runs made outside signoff missed its start-up file (``set ngbehavior=hsa``) and
+   read the tank about 0.6% low. Figures from such runs were discarded.
+
+Relock with the flag falling after it rises
+   With the oscillator inside its 200 ppm budget at release, 2 to 4 of the relock bench's 64 cases
+   still see the lock flag fall after it has risen. Of 36 filters scanned with the model (C1 of
+   8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of 2.0 to 2.8 pF), each left 1 to 4 such
+   cases. The margin is the window (36 ps) less the static error (12 ps), against about 12 ps of
+   excursion from 200 ppm plus the ringing after the first-edge error. Open.
 
 Loop bring-up
 -------------
