@@ -7,6 +7,7 @@ from .parameters import ParameterError
 from .relock import with_static_error
 
 SETTLED_S = 100e-9
+STATIC_PASSES = 3
 
 
 def model_errors(parameters, band, vctrl, first_error_s, first_edge_s, step_s, step_time_s, stop_s,
@@ -24,13 +25,15 @@ def model_errors(parameters, band, vctrl, first_error_s, first_edge_s, step_s, s
         bands = list(p.band_hz)
         bands[band] = p.n_divide * p.f_ref_hz - p.kvco_hz_per_v[band] * (vctrl - p.vmid_v)
         p = dataclasses.replace(p, band_hz=bands)
-    loop = Loop(p, band=band, vctrl=vctrl)
+    # the model starts two periods before the first compared edge, on an oscillator that was
+    # enabled at time zero of the series
+    start = first_edge_s - 2 * p.period_s
+    loop = Loop(p, band=band, vctrl=vctrl, started=-start)
     running = Controls(band=band, vco_en=True, cp_en=True)
     closed = dataclasses.replace(running, release=True)
     loop.period(running)
     # an even phase puts a clk2 edge on the release edge, so the first error is the latency
     loop.phase = 0.0
-    start = first_edge_s - p.period_s - loop.time
     times, errors = [], []
     stepped = False
     while start + loop.time <= stop_s:
@@ -45,17 +48,18 @@ def model_errors(parameters, band, vctrl, first_error_s, first_edge_s, step_s, s
     return np.array(times), np.array(errors)
 
 
-def model_error_pct(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at_preset=True,
-                    settled_s=SETTLED_S):
-    """Largest difference between the model's and the transistor loop's errors after a phase
-    step, as a percentage of the step.
+def compare(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at_preset=True,
+            settled_s=SETTLED_S, passes=STATIC_PASSES):
+    """The model run that model_error_pct judges, as a dict: its errors at the series' reference
+    edges (model_errors_s), the static error it was fitted with, and the figure itself.
 
     times and errors are the transistor loop's reference edges and detector errors (feedback
     less reference) from release on, step_s is how much later the reference edge after
     step_time_s came, and band and vctrl are the loop's preset. The model starts from the same
-    preset with its first error set to the transistor loop's first error, its pump mismatch set
-    for the transistor loop's settled error (the mean over its last settled_s) and, with
-    lock_at_preset, with the preset as its lock point.
+    preset with its first error set to the transistor loop's first error and, with
+    lock_at_preset, with the preset as its lock point. Its pump mismatch is fitted so that its
+    mean error over the last settled_s matches the transistor loop's. The oscillator can still
+    be drifting there, which adds to the static error, so the fit is repeated passes times.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -70,10 +74,33 @@ def model_error_pct(times, errors, step_s, step_time_s, band, vctrl, parameters,
     if np.count_nonzero(after) < 2 or np.count_nonzero(settled & after) < 3:
         raise ParameterError("too few cycles after the step at %g s" % step_time_s)
 
-    fitted = with_static_error(parameters, float(np.mean(errors[settled])))
-    model_times, model = model_errors(fitted, band, vctrl, errors[0], times[0], step_s,
-                                      step_time_s, times[-1] + 0.5 * parameters.period_s, lock_at_preset)
-    index = np.searchsorted(model_times, times - 0.5 * parameters.period_s)
-    if np.any(index >= model_times.size) or np.any(np.abs(model_times[index] - times) > 0.5 * parameters.period_s):
-        raise ParameterError("the model's reference edges do not line up with the series")
-    return 100.0 * np.max(np.abs(model[index][after] - errors[after])) / abs(step_s)
+    half = 0.5 * parameters.period_s
+    target = float(np.mean(errors[settled]))
+    static = target
+    for _ in range(passes):
+        used = static
+        fitted = with_static_error(parameters, used)
+        model_times, model = model_errors(fitted, band, vctrl, errors[0], times[0], step_s,
+                                          step_time_s, times[-1] + half, lock_at_preset)
+        index = np.searchsorted(model_times, times - half)
+        if np.any(index >= model_times.size) or np.any(np.abs(model_times[index] - times) > half):
+            raise ParameterError("the model's reference edges do not line up with the series")
+        model = model[index]
+        static += target - float(np.mean(model[settled]))
+    difference = np.abs(model[after] - errors[after])
+    worst = int(np.argmax(difference))
+    return {
+        "model_errors_s": model,
+        "static_error_s": used,
+        "settled_error_s": target,
+        "worst_time_s": float(times[after][worst]),
+        "model_error_pct": 100.0 * float(difference[worst]) / abs(step_s),
+    }
+
+
+def model_error_pct(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at_preset=True,
+                    settled_s=SETTLED_S):
+    """Largest difference between the model's and the transistor loop's errors after a phase
+    step, as a percentage of the step, from the model run of compare."""
+    return compare(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at_preset,
+                   settled_s)["model_error_pct"]

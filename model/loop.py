@@ -34,7 +34,8 @@ class Period:
 
 
 class Loop:
-    def __init__(self, parameters, band=0, vctrl=None, oscillator_starts=True, c1=None, phase=0.0):
+    def __init__(self, parameters, band=0, vctrl=None, oscillator_starts=True, c1=None, phase=0.0,
+                 started=None):
         if not isinstance(parameters, Parameters):
             raise ParameterError("Loop needs a Parameters, not %r" % type(parameters).__name__)
         self.p = parameters
@@ -55,6 +56,8 @@ class Loop:
         self.taps = {"i": 0, "q": 0}
         self.wake_offset_hz = 0.0
         self.wake_decays = False
+        # time of the first start, earlier than zero for an oscillator that was already running
+        self.started = None if started is None else float(started)
 
         self.up_since = None
         self.down_since = None
@@ -69,7 +72,7 @@ class Loop:
         if not self.running:
             return 0.0
         vctrl = self.vctrl if vctrl is None else vctrl
-        return self.p.frequency_hz(self.band, vctrl) + self.wake_offset_hz
+        return self.p.frequency_hz(self.band, vctrl) + self.wake_offset_hz + self._start_hz()
 
     def period(self, controls):
         p = self.p
@@ -82,8 +85,6 @@ class Loop:
         errors = []
 
         self._oscillator(controls)
-        if controls.clear:
-            self.flag = False
         if not controls.release:
             self._hold_divider(edges)
         elif not self.released:
@@ -106,7 +107,7 @@ class Loop:
             current = self._current(controls)
             at = loop_filter.segment(p, self.vctrl, self.c1, current,
                                      controls.hold, controls.park, controls.cal)
-            phase_at = self._phase_function(at)
+            phase_at = self._phase_function(at, self.time + t)
             span = stop - t
             if self.next_feedback is not None and self.running and phase_at(span) >= self.next_feedback:
                 target = self.next_feedback
@@ -130,9 +131,13 @@ class Loop:
         # an open down pulse belongs to the next reference edge, an open up pulse to this one
         if error is None and pending is not None and pending > 0:
             error = pending
-        for value in errors + ([pending] if pending is not None else []):
-            if abs(value) > p.window_s:
-                self.flag = True
+        # clear holds the flag flop in reset through the whole period
+        if controls.clear:
+            self.flag = False
+        else:
+            for value in errors + ([pending] if pending is not None else []):
+                if abs(value) > p.window_s:
+                    self.flag = True
 
         for name in ("up_since", "down_since", "reset_at"):
             if getattr(self, name) is not None:
@@ -143,13 +148,22 @@ class Loop:
 
     def _oscillator(self, controls):
         on = bool(controls.vco_en) and self.oscillator_starts
-        # the wake error applies to a restart, not to the first start
+        # the start error applies to the first start and the wake error to a restart
         if on and not self.running:
             wake = self.p.wake_error_ppm if self.has_run else 0.0
             self.wake_offset_hz = wake * 1e-6 * self.p.band_hz[self.band]
             self.wake_decays = False
+            if not self.has_run and self.started is None:
+                self.started = self.time
             self.has_run = True
+        if not on:
+            self.started = None
         self.running = on
+
+    def _start_hz(self):
+        if self.started is None:
+            return 0.0
+        return self.p.start_error(self.time - self.started) * self.p.band_hz[self.band]
 
     def _hold_divider(self, edges):
         self.released = False
@@ -186,7 +200,7 @@ class Loop:
             return 0.0
         return current
 
-    def _phase_function(self, at):
+    def _phase_function(self, at, now):
         if not self.running:
             return lambda t: self.phase
         p = self.p
@@ -195,10 +209,14 @@ class Loop:
         offset = self.wake_offset_hz
         tau = p.wake_settle_s if self.wake_decays else 0.0
         start = self.phase
+        age = None if self.started is None or not p.start_times_s else now - self.started
+        before = 0.0 if age is None else p.start_phase(age)
+        scale = p.band_hz[self.band]
 
         def phase(t):
             wake = offset * tau * (1.0 - math.exp(-t / tau)) if tau > 0 else offset * t
-            return start + base * t + gain * at(t)[2] + wake
+            settling = 0.0 if age is None else scale * (p.start_phase(age + t) - before)
+            return start + base * t + gain * at(t)[2] + wake + settling
         return phase
 
     def _advance(self, at, phase_at, t, phase=None):

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import math
@@ -34,6 +35,9 @@ class Parameters:
     wake_error_ppm: float = 0.0
     # time constant of the wake error's decay after release, zero to hold it
     wake_settle_s: float = 0.0
+    # frequency error after the first start against time from vco_en, none when empty
+    start_times_s: list = dataclasses.field(default_factory=list)
+    start_error_ppm: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -53,6 +57,12 @@ class Parameters:
             _finite(name, getattr(self, name))
         if _finite("wake_settle_s", self.wake_settle_s) < 0:
             raise ParameterError("wake_settle_s must not be negative, not %r" % self.wake_settle_s)
+        self.start_times_s, self.start_error_ppm = _table(self.start_times_s, self.start_error_ppm)
+        self._start_area = [0.0]
+        for k in range(1, len(self.start_times_s)):
+            width = self.start_times_s[k] - self.start_times_s[k - 1]
+            self._start_area.append(self._start_area[-1]
+                                    + 0.5e-6 * width * (self.start_error_ppm[k - 1] + self.start_error_ppm[k]))
         if not self.vctrl_min_v < self.vmid_v < self.vctrl_max_v:
             raise ParameterError("vmid_v %g lies outside the window %g to %g"
                                  % (self.vmid_v, self.vctrl_min_v, self.vctrl_max_v))
@@ -65,6 +75,33 @@ class Parameters:
 
     def frequency_hz(self, band, vctrl):
         return self.band_hz[band] + self.kvco_hz_per_v[band] * (vctrl - self.vmid_v)
+
+    def start_error(self, age):
+        """Fractional frequency error at age seconds after the first start, held flat beyond the table."""
+        times, values = self.start_times_s, self.start_error_ppm
+        if not times:
+            return 0.0
+        if age <= times[0]:
+            return 1e-6 * values[0]
+        if age >= times[-1]:
+            return 1e-6 * values[-1]
+        k = bisect.bisect_right(times, age) - 1
+        share = (age - times[k]) / (times[k + 1] - times[k])
+        return 1e-6 * (values[k] + share * (values[k + 1] - values[k]))
+
+    def start_phase(self, age):
+        """Integral of start_error from the start to age, in seconds; times the frequency it gives cycles."""
+        times = self.start_times_s
+        if not times:
+            return 0.0
+        if age <= times[0]:
+            return age * self.start_error(age)
+        lead = times[0] * self.start_error(times[0])
+        if age >= times[-1]:
+            return lead + self._start_area[-1] + (age - times[-1]) * self.start_error(age)
+        k = bisect.bisect_right(times, age) - 1
+        return (lead + self._start_area[k]
+                + 0.5 * (age - times[k]) * (self.start_error(times[k]) + self.start_error(age)))
 
     def to_json(self, path, note):
         if not isinstance(note, str) or not note.strip():
@@ -111,3 +148,14 @@ def _series(name, values):
     if min(values) <= 0:
         raise ParameterError("%s must be positive: %s" % (name, values))
     return values
+
+
+def _table(times, values):
+    if not (isinstance(times, (list, tuple)) and isinstance(values, (list, tuple))) or len(times) != len(values):
+        raise ParameterError("start_times_s and start_error_ppm must be lists of one length, not %r and %r"
+                             % (times, values))
+    times = [float(_finite("start_times_s", time)) for time in times]
+    values = [float(_finite("start_error_ppm", value)) for value in values]
+    if times and (times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:]))):
+        raise ParameterError("start_times_s must rise from zero or later: %s" % times)
+    return times, values

@@ -269,3 +269,79 @@ def test_judge_takes_the_worst_time_in_either_order():
     slow = relock.Relock(0.8e-6, [0.8e-6], [], 0.0)
     assert relock.judge([("a", quick), ("b", slow)]) == (0.8e-6, [])
     assert relock.judge([("b", slow), ("a", quick)]) == (0.8e-6, [])
+
+
+# oscillator settling after its first start
+
+SETTLING = dict(start_times_s=[10e-9, 30e-9, 50e-9], start_error_ppm=[-1000.0, -200.0, 0.0])
+
+
+def test_start_error_table():
+    p = nominal(**SETTLING)
+    assert p.start_error(0.0) == pytest.approx(-1000e-6)
+    assert p.start_error(20e-9) == pytest.approx(-600e-6)
+    assert p.start_error(1e-6) == 0.0
+    # 10 ns flat, then two trapezoids
+    assert p.start_phase(10e-9) == pytest.approx(-1000e-6 * 10e-9)
+    assert p.start_phase(30e-9) == pytest.approx(-1000e-6 * 10e-9 - 600e-6 * 20e-9)
+    assert p.start_phase(40e-9) == pytest.approx(-1000e-6 * 10e-9 - 600e-6 * 20e-9 - 150e-6 * 10e-9)
+    assert p.start_phase(1e-6) == pytest.approx(p.start_phase(50e-9))
+    assert nominal().start_phase(1e-6) == 0.0
+
+
+@pytest.mark.parametrize("changes", [
+    dict(start_times_s=[10e-9, 30e-9], start_error_ppm=[1.0]),
+    dict(start_times_s=[30e-9, 10e-9], start_error_ppm=[1.0, 2.0]),
+    dict(start_times_s=[-1e-9], start_error_ppm=[1.0]),
+    dict(start_times_s=[10e-9], start_error_ppm=[float("nan")]),
+    dict(start_times_s=10e-9, start_error_ppm=1.0),
+])
+def test_garbled_start_table_fails(changes):
+    with pytest.raises(ParameterError):
+        nominal(**changes)
+
+
+def test_start_table_round_trip(tmp_path):
+    nominal(**SETTLING).to_json(tmp_path / "p.json", "test")
+    assert Parameters.from_json(tmp_path / "p.json") == nominal(**SETTLING)
+
+
+def counted_cycles(parameters, periods, restart=False):
+    """Oscillator cycles over some periods after the first start, or after a restart."""
+    loop = Loop(parameters, band=8, vctrl=0.85)
+    running = Controls(band=8, vco_en=True)
+    if restart:
+        for _ in range(20):
+            loop.period(running)
+        loop.period(Controls(band=8))
+    start = loop.phase
+    for _ in range(periods):
+        loop.period(running)
+    return loop.phase - start
+
+
+def test_first_start_runs_slow():
+    plain = counted_cycles(nominal(), 10)
+    slow = counted_cycles(nominal(**SETTLING), 10)
+    # 64 ns from start: 10 ns at -1000 ppm, 20 ns ramp to -200, 20 ns ramp to 0
+    expected = 5.0e9 * (-1000e-6 * 10e-9 - 600e-6 * 20e-9 - 100e-6 * 20e-9)
+    assert slow - plain == pytest.approx(expected, rel=0.01)
+
+
+def test_restart_takes_the_wake_error_alone():
+    plain = counted_cycles(nominal(wake_error_ppm=500.0), 10, restart=True)
+    both = counted_cycles(nominal(wake_error_ppm=500.0, **SETTLING), 10, restart=True)
+    assert both == pytest.approx(plain, abs=1e-6)
+    assert plain - counted_cycles(nominal(), 10, restart=True) == pytest.approx(5.0e9 * 500e-6 * 64e-9, rel=0.01)
+
+
+def test_clear_for_a_whole_period_keeps_the_flag_low():
+    loop = Loop(nominal(), band=8, vctrl=0.85)
+    closed = Controls(band=8, vco_en=True, cp_en=True, release=True)
+    for _ in range(10):
+        loop.period(closed)
+    loop.shift_reference(100e-12)
+    cleared = [loop.period(dataclasses.replace(closed, clear=True)) for _ in range(2)]
+    assert max(abs(period.error_s) for period in cleared) > 2 * nominal().window_s
+    assert not any(period.lock_flag for period in cleared)
+    assert loop.period(closed).lock_flag
