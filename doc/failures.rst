@@ -208,6 +208,19 @@ Scratch decks without the start-up file
    Scratch ngspice runs made outside signoff missed its start-up file (``set ngbehavior=hsa``) and
    read the tank about 0.6% low. Figures from such runs were discarded.
 
+Oscillator settling after start left out of the model
+   The first comparison of the model with the tt transistor loop gave 41%. The transistor error
+   moved by about 10 ps before the step, while the model's did not, because the tank still settles
+   after it starts: -927 ppm 15 ns after start, -457 ppm at 115 ns, -185 ppm at 215 ns and -22 ppm
+   at 415 ns (the loop bench's own settle run of the oscillator at tt). The model now carries that
+   error as a table fitted from the run, for 11.9%.
+
+Static error fitted where the oscillator still drifts
+   About 15 ppm per 100 ns of drift remains over the last 100 ns of the loop run, which adds about
+   -8 ps to the model's error, so a pump mismatch set from the transistors' settled mean left the
+   model settling at -32 ps against -23 ps. The mismatch is now fitted in three passes, for 8.4% at
+   tt with the bench's own fit.
+
 Relock with the flag falling after it rises
    With the oscillator inside its 200 ppm budget at release, 2 to 4 of the relock bench's 64 cases
    still see the lock flag fall after it has risen. Of 36 filters scanned with the model (C1 of
