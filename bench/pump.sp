@@ -2,6 +2,7 @@ Miyarc pump bench: detector, pump and filter at lock
 
 .param offset=0
 .param period=6.4n
+.param first=2n
 .options method=trap
 .options reltol=1e-4
 
@@ -12,17 +13,17 @@ vcp vdd_cp 0 {vdd}
 vlf vdd_lf 0 {vdd}
 
 * reference and feedback through kit inverters
-vref ref_source 0 pulse({vdd} 0 5n 100p 100p {period/2-100p} {period})
-vfb fb_source 0 pulse({vdd} 0 {5n+offset} 100p 100p {period/2-100p} {period})
+vref ref_source 0 pulse({vdd} 0 {first} 100p 100p {period/2-100p} {period})
+vfb fb_source 0 pulse({vdd} 0 {first+offset} 100p 100p {period/2-100p} {period})
 xref_drive ref_source 0 0 vdd_pfd vdd_pfd ref sky130_fd_sc_hd__inv_2
 xfb_drive fb_source 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__inv_2
 
 * controls
-* cal holds vctrl at vmid through the operating point, then lets go before the first edge
-vcal cal 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-* en holds the detector reset until the filter is released
+* cal holds vctrl at vmid through the operating point and lets go before the first edge
+vcal cal 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+* en holds the detector in reset through the operating point, so no flop starts set
 ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
-* the pump is enabled through the operating point, so its source loop has settled before the charge is counted
+* the pump is on through the operating point, so its source loop has settled before the charge is counted
 vpump_en pump_en 0 {vdd}
 vhold hold 0 0
 vpark park 0 0
@@ -35,31 +36,51 @@ xcp up upb dn dnb pump_out buf c1 park pump_en nb_cp vdd_cp 0 cp
 vcharge pump_out filter_in 0
 xlf filter_in vctrl c1 buf hold park cal vmid 0 vdd_lf lf
 
+* wire loads of the loop's floorplan, and the lock window's input inverters
+cwire_up up 0 10f
+cwire_upb upb 0 10f
+cwire_dn dn 0 10f
+cwire_dnb dnb 0 10f
+xup_window up 0 0 vdd_pfd vdd_pfd up_window sky130_fd_sc_hd__inv_1
+xdn_window dn 0 0 vdd_pfd vdd_pfd dn_window sky130_fd_sc_hd__inv_1
+
 .control
 set num_threads=1
+let shift = 10e-12
 let offsets = vector(3)
+let offsets = (offsets - 1) * shift
 let charges = vector(3)
-let offsets = (offsets - 1) * 20e-12
 let reset_width = 0
-let k = 0
 let failed = 0
+let k = 0
 
-foreach shift -20e-12 0 20e-12
-  alterparam offset = $shift
+* each offset is held from the first edge, because the filter and the parking buffer carry charge from one cycle into the next
+* the fourth cycle is counted, once the enable and calibration release have settled
+foreach factor -1 0 1
+  let delay = $factor * shift
+  alterparam offset = $&delay
   reset
-  tran 4p 50n
+* the step may grow to 40 ps between edges, where nothing switches; against 4 ps it moved the error by under 0.4 ps
+  tran 4p 26.0015n 0 40p
+
+* an integral beyond the run's end reads zero
+  if time[length(time) - 1] < 26e-9
+    let failed = 1
+  end
 
 * a failed meas leaves the last value in place, so each one starts from a marker
   let charge = 1e99
-  meas tran charge integ i(vcharge) from=29.7n to=48.9n
+  meas tran charge integ i(vcharge) from=19.6n to=26n
   if charge > 1e98
     let failed = 1
   end
-  if $&k = 1
+  let charges[k] = charge
+
+  if $factor = 0
     let width_up = 1e99
     let width_dn = 1e99
-    meas tran width_up trig v(xpfd.q_up) val=0.9 rise=5 targ v(xpfd.q_up) val=0.9 fall=5
-    meas tran width_dn trig v(xpfd.q_dn) val=0.9 rise=5 targ v(xpfd.q_dn) val=0.9 fall=5
+    meas tran width_up trig v(xpfd.q_up) val=0.9 rise=4 targ v(xpfd.q_up) val=0.9 fall=4
+    meas tran width_dn trig v(xpfd.q_dn) val=0.9 rise=4 targ v(xpfd.q_dn) val=0.9 fall=4
     if width_up > 1e98
       let failed = 1
     end
@@ -68,7 +89,6 @@ foreach shift -20e-12 0 20e-12
     end
     let reset_width = (width_up + width_dn) / 2
   end
-  let charges[$&k] = charge / 3
   let k = k + 1
 end
 
@@ -87,6 +107,7 @@ if failed = 0
 else
   echo "a measurement failed, no figures"
 end
+rusage totcputime
 .endc
 
 .end

@@ -7,9 +7,9 @@ xsink_on sink en sink_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.
 xsource_on source en_n source_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on the drain side, so waking does not kick the source gate through the source's gate capacitance
 
 * sink fingers are separate devices like the nb diode, because the model gives an nf=3 device 5% more current
-xsink1 sink_drain nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one nb diode's copy, 50 uA
-xsink2 sink_drain nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second 50 uA
-xsink3 sink_drain nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ third 50 uA
+xsink1 sink_drain nb vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=2 ad=2.27 as=2.27 pd=16.26 ps=16.26 $ one nb diode's copy, 50 uA within 2% at every corner, three times its area for matching
+xsink2 sink_drain nb vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=2 ad=2.27 as=2.27 pd=16.26 ps=16.26 $ second 50 uA
+xsink3 sink_drain nb vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=2 ad=2.27 as=2.27 pd=16.26 ps=16.26 $ third 50 uA
 xdn out dn_gate sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 mV drop at 150 uA keeps 0.4 V compliance
 xdnb buf dnb_gate sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdn
 
@@ -26,11 +26,29 @@ xdrive_dnb_p dnb_gate dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xdrive_dnb_n dnb_gate dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xdrive_dn_n
 
 * line load balance
-* each input line sees the same gate load, p 8 um and n 4 um, so the detector's up and dn edges leave together
-xline_up vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tops up xdrive_up_p to 8 um
-xline_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tops up xdrive_upb_p to 8 um
-xline_dn vss dn vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.92 as=0.92 pd=6.9 ps=6.9 $ tops up xdrive_dnb_n to 4 um
-xline_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=0.15 ad=0.92 as=0.92 pd=6.9 ps=6.9 $ tops up xdrive_dn_n to 4 um
+* each line drives one fast-fall and one fast-rise stage into the same switch-gate load, so the
+* Miller charge is the same on all four lines and up and dn reach the pump and the lock window together
+xmatch_up_p up_match up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xdrive_dnb_p
+xmatch_up_n up_match up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of xdrive_dnb_n
+xmatch_upb_p upb_match upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xdrive_dn_p
+xmatch_upb_n upb_match upb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of xdrive_dn_n
+xmatch_dn_p dn_match dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdrive_up_p
+xmatch_dn_n dn_match dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xdrive_up_n
+xmatch_dnb_p dnb_match dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xdrive_upb_p
+xmatch_dnb_n dnb_match dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xdrive_upb_n
+xmatch_up_load_p vdd up_match vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the xup gate
+xmatch_up_load_n vss up_match vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the xdn gate
+xmatch_upb_load_p vdd upb_match vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the xup gate
+xmatch_upb_load_n vss upb_match vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the xdn gate
+xmatch_dn_load_p vdd dn_match vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the xup gate
+xmatch_dn_load_n vss dn_match vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the xdn gate
+xmatch_dnb_load_p vdd dnb_match vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the xup gate
+xmatch_dnb_load_n vss dnb_match vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the xdn gate
+
+* window load balance
+* up and dn also drive the lock window's input inverters, so upb and dnb get the same cell
+xupb_window upb vss vss vdd vdd upb_window sky130_fd_sc_hd__inv_1
+xdnb_window dnb vss vss vdd vdd dnb_window sky130_fd_sc_hd__inv_1
 
 * gate load balance
 * each switch gate sees one nfet and one pfet gate, so the four lines switch together
@@ -46,7 +64,7 @@ xupb buf upb_gate source vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48
 
 * replica, one third of the pump
 xrep_foot rep_sink vdd rep_foot vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ a third of xsink_on, always on
-xrep_sink rep_foot nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA, a fourth copy
+xrep_sink rep_foot nb vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=2 ad=2.27 as=2.27 pd=16.26 ps=16.26 $ 50 uA, a fourth copy
 xrep_dn replica vdd rep_sink vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ a third of xdn, always on
 xrep_up replica vss rep_source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of xup, always on
 xrep_source rep_drain source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=6.96 pd=46.4 ps=55.6 $ a third of xsource
