@@ -58,8 +58,13 @@ Tank common mode settles slowly after wake
 Preset run at ff_cold leaves its initial condition
    One of the two open-loop preset runs at ff_cold came out of its operating point with vctrl at
    0.36 V, not at its 0.88 V initial condition, while the other run held its start. The preset there
-   is then wrong, and the ff_cold loop and wake runs fail (sign-off run by ``.ci/run``). Open; the
-   cause is not found.
+   is then wrong, and the ff_cold loop and wake runs fail (sign-off run by ``.ci/run``). At ff_cold
+   Newton, both gmin-stepping methods and source stepping fail, and ngspice falls back on a
+   transient operating point that drops every ``.ic``. The cause is ``ref_div4``, a TSPC Johnson
+   ring with no reset, whose dynamic nodes have no DC path in either clock phase at -40 C: with
+   it removed, gmin stepping converges and the ``.ic`` holds. The whole-loop decks carry
+   ``gmin=1e-10``, and every run that starts from an ``.ic`` checks its first time point and fails
+   when a condition did not hold.
 
 Dividers and retiming
 ---------------------
@@ -179,8 +184,52 @@ Static phase error with mismatch
 
    The error follows the difference between the up and down pulse widths about one to one, and
    that difference comes from the clock-to-output mismatch of the kit flip-flops' minimum-size
-   devices (31 ps in the worst sample). A larger flop of the kit has the same internal devices. The
-   row stays open until the detector has flops of larger devices.
+   devices (31 ps in the worst sample). A larger flop of the kit has the same internal devices, so
+   the detector now has flip-flops of its own (next entry).
+
+Detector of own flip-flops
+   Five attempts with dynamic flip-flops of the project's own, data tied high, each inside the
+   40 ps row at every corner with 20 mismatch samples (pump bench):
+
+   1. Devices at L = 0.25 um gave a 312 ps reset pulse at tt, over the 300 ps limit. At L = 0.15 um:
+      -8.9 to +12.8 ps at tt, -9.3 to +18.1 ps at ss_hot, -9.8 to +7.0 ps at ff_cold.
+   2. Pump line loads matched and a 35 ps reset delay: -4.6 to +9.5, -4.1 to +17.0 and -5.3 to
+      +4.1 ps.
+   3. Pump sinks of three times the area: -6.9 to +16.5 ps at ss_hot.
+   4. Flip-flop and driver widths doubled: +13.6 to +14.7 ps at ss_hot, but the lock window spread to
+      36.25 to 45 ps, so this was dropped.
+   5. No reset delay (kept): -5.06 to +9.57, -3.73 to +14.63 and -6.77 to +4.50 ps, with reset
+      pulses of 190, 250 and 149 ps. Over 60 samples at ss_hot the sigma is 6.5 ps.
+
+   The 12 ps aim is missed at ss_hot. Shifting each device's gate by its kit mismatch at ss_hot puts
+   the largest shares of the spread in the pump's replica sink (2.8 ps sigma) and replica source
+   (2.5 ps), ahead of the detector (2.3 ps). A longer source pair is the next step, and it needs the
+   source loop made stable again.
+
+Pump bench with the offset changed inside one run
+   A first faster pump bench changed the feedback offset from cycle to cycle in one run and read
+   31.7 ps where the old bench read 2.6 ps, because each cycle's charge remembers earlier cycles
+   through C2 and the parking buffer's lag. Each offset is now held from the first edge, and the
+   fourth cycle's charge is counted.
+
+Wire loads on the pump lines
+   10 fF of wire on each line moved the static error by 8.5 ps with the kit-flop detector, and the
+   lock window's inverters on up and dn alone by 2.7 ps. The pump bench now carries the wire loads
+   and the window's inputs, and dummy inverters on upb and dnb balance them.
+
+Window that never set at ff_cold
+   With the shorter reset pulse of the new detector, the window's race took longer than the 149 ps
+   pulse at ff_cold and the flag never set up to 52.5 ps. Each race path now draws 200 uA (four
+   copies of the bias line) with a matching gate capacitor, which costs about 1.1 mW at tt.
+
+Lopsided window
+   The two error directions set 3.75 to 5 ps apart, because the pump's skewed drivers put different
+   Miller loads on up and dn. Each line now drives one fast-fall and one fast-rise copy of the
+   switch drivers, so the four lines see the same charge.
+
+Time step too small in the window bench
+   At ff_cold a 10 ps or a 40 ps maximum step stopped on the pump's en_n node. The window bench runs
+   at 20 ps.
 
 Loop model
 ----------
