@@ -49,7 +49,7 @@ def netlist(stage, vdd, code, f_vmid, kvco):
 def main(stage):
     corner = ngspice.corner()
     folder = ngspice.workdir()
-    code, vctrl = pll_bench.preset("bringup_preset", corner["vdd"])
+    code, vctrl = pll_bench.preset("bringup_preset", corner["vdd"], STEP_AT + RUN + OFF_GRID)
     f_vmid, kvco = fitted_oscillator(code, vctrl)
 
     stop = STEP_AT + RUN + OFF_GRID

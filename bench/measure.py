@@ -180,3 +180,64 @@ def supply_power(time, current, vdd, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     mean = np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
     return -vdd * mean
+
+
+def check_start(table, wanted, tolerance):
+    """Fail unless each probed node starts within tolerance of the value it was given.
+
+    ngspice can drop an .ic without a message when its operating point falls back to a transient
+    ramp, so every run that starts from one is checked at its first time point."""
+    tolerance = _number("tolerance", tolerance)
+    if not wanted:
+        raise MeasurementError("no initial condition to check")
+    for node, value in wanted.items():
+        value = _number(node, value)
+        if node not in table:
+            raise MeasurementError("initial condition on %s: node not in the data" % node)
+        column = _array(node, table[node])
+        first = column[0]
+        if abs(first - value) > tolerance:
+            raise MeasurementError("initial condition on %s did not hold: %.4f V given, %.4f V at "
+                                   "the first time point" % (node, value, first))
+
+
+def time_mean(time, value, start, stop):
+    """Mean of a waveform over [start, stop], trapezoid weighted."""
+    time, value = _waveform(time, value)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("window %g..%g is empty or outside the data %g..%g"
+                               % (start, stop, time[0], time[-1]))
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def drift(times, errors, window):
+    """Change of the error over the last window seconds, from a straight-line fit."""
+    times = _increasing("times", times)
+    errors = _array("errors", errors)
+    if errors.size != times.size:
+        raise MeasurementError("%d times but %d errors" % (times.size, errors.size))
+    window = _number("window", window)
+    if window <= 0:
+        raise MeasurementError("window must be positive, not %g" % window)
+
+    last = times >= times[-1] - window
+    if np.count_nonzero(last) < 5:
+        raise MeasurementError("%d points in the last %g s, needs 5" % (np.count_nonzero(last), window))
+    slope = np.polyfit(times[last] - times[-1], errors[last], 1)[0]
+    return float(slope * window)
+
+
+def count_rises(time, value, level, start, stop):
+    """Rising crossings of level inside [start, stop]; the window must lie inside the data."""
+    time, value = _waveform(time, value)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("window %g..%g is empty or outside the data %g..%g"
+                               % (start, stop, time[0], time[-1]))
+    edges = crossings(time, value, level, "rise")
+    return int(np.count_nonzero((edges >= start) & (edges <= stop)))

@@ -1,6 +1,7 @@
 """Stimulus and deck of the whole loop on transistors, shared by the loop and wake benches."""
 
-import concurrent.futures
+import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -12,24 +13,26 @@ STEP = 4e-12
 EDGE = 100e-12
 VMID = 0.85
 TARGET_HZ = 5.0e9
-OPEN_LOOP_SPAN = 0.05
-OPEN_LOOP_STOP = 50.0015e-9
-OPEN_LOOP_WINDOW = 20e-9
+SETTLE_STOP = 620.0015e-9
+SETTLE_WINDOW = 100e-9
 
 
 PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "i(vdd)")
+START_NODES = ("v(xpll.vctrl)", "v(xpll.c1)")
+IC_TOLERANCE = 0.005
 
 
-def reference_pwl(vdd, stop, start=2e-9, extend_at=None, extend=0.0):
-    """Reference square wave with 100 ps edges; one period after extend_at is longer by extend."""
+def reference_pwl(vdd, stop, start=2e-9, extend_at=None, extend=0.0, shifts=()):
+    """Reference square wave with 100 ps edges; the first period to end after extend_at is longer
+    by extend, and likewise for each (time, extend) pair in shifts."""
+    shifts = list(shifts) + ([(extend_at, extend)] if extend_at is not None else [])
     points = [(0.0, 0.0)]
     edge = start
     while edge < stop:
         high = edge + PERIOD / 2
         points += [(edge, 0.0), (edge + EDGE, vdd), (high, vdd), (high + EDGE, 0.0)]
         edge += PERIOD
-        if extend_at is not None and edge - PERIOD < extend_at <= edge:
-            edge += extend
+        edge += sum(length for at, length in shifts if edge - PERIOD < at <= edge)
     return pwl_text(points)
 
 
@@ -53,12 +56,12 @@ def logic_pwl(vdd, changes, stop):
     return pwl_text(points)
 
 
-def preset(name, vdd):
-    """Band code and vctrl that put this corner's oscillator at 5.0 GHz, from its own runs.
+def preset(name, vdd, until=SETTLE_STOP):
+    """Band code and vctrl that put this corner's oscillator at 5.0 GHz at the end of a run.
 
-    The tuning sweep picks the band and a first vctrl. Two short open-loop runs of the whole loop
-    netlist then refine vctrl, because a preset from the tuning bench's short transients lay up to
-    77 mV from the loop's own lock point and left a slow tail in the phase error.
+    The tuning sweep picks the band and a first vctrl. One run of the oscillator with its loads
+    and the real filter then moves vctrl by the local slope of the band to where the tank sits at
+    5.0 GHz over the last 100 ns before until, the window where the loop is judged.
     """
     from . import tuning
 
@@ -69,50 +72,91 @@ def preset(name, vdd):
     curve = tuning.sweep([code], grid, name + "_curve")[0]
     first = lock_point(grid, curve, TARGET_HZ / 1e9)
 
-    starts = [min(max(first + delta, 0.40), 1.30) for delta in (-OPEN_LOOP_SPAN, OPEN_LOOP_SPAN)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(lambda item: open_loop_ghz(vdd, code, item[1], "%s_open%d" % (name, item[0])),
-                              enumerate(starts)))
-    held, ghz = zip(*found)
-    vctrl = lock_point(held, ghz, TARGET_HZ / 1e9, extrapolate=True)
-    print("preset: band %d, tuning bench %.4f V, open loop %.4f V, %.4f and %.4f GHz at %.4f and %.4f V"
-          % (code, first, vctrl, ghz[0], ghz[1], held[0], held[1]), file=sys.stderr)
+    ghz = settled_ghz(vdd, code, first, until, name + "_settle")
+    vctrl = first - (ghz - TARGET_HZ / 1e9) / local_slope(grid, curve, first)
+    if not 0.40 <= vctrl <= 1.30:
+        raise measure.MeasurementError("preset vctrl %.4f V lies outside the tuning window" % vctrl)
+    print("preset: band %d, tuning bench %.4f V, %.5f GHz there after %.0f ns, preset %.4f V"
+          % (code, first, ghz, until * 1e9, vctrl), file=sys.stderr)
     return code, vctrl
 
 
-def open_loop_ghz(vdd, code, vctrl, name):
-    """Mean vctrl and tank frequency of the whole loop netlist with the divider held.
+def local_slope(grid, curve, vctrl):
+    """Slope in GHz/V of the tuning curve over the grid interval that holds vctrl."""
+    grid = measure._increasing("vctrl grid", grid)
+    curve = measure._array("tuning curve", curve, 2)
+    if curve.size != grid.size or not grid[0] <= vctrl <= grid[-1]:
+        raise measure.MeasurementError("%.4f V is outside the tuning grid" % vctrl)
+    k = min(int(np.searchsorted(grid, vctrl, side="right")) - 1, grid.size - 2)
+    slope = (curve[k + 1] - curve[k]) / (grid[k + 1] - grid[k])
+    if slope <= 0:
+        raise measure.MeasurementError("the band falls at %.4f V (%.3f GHz/V)" % (vctrl, slope))
+    return float(slope)
 
-    vctrl starts on C1 and C2 but moves with the idle pump's leakage, so its mean over the window
-    is returned beside the frequency.
+
+def settled_ghz(vdd, code, vctrl, stop, name):
+    """Tank frequency over the last 100 ns of a run with C1 held at vctrl.
+
+    vctrl reaches the varactor wells through the filter, as in the loop, because the filter node
+    also carries the tank's second harmonic, which a source on the wells would short. The tank
+    still drifts for a few hundred ns after start, so the run is as long as the loop's.
     """
-    stop = OPEN_LOOP_STOP
-    text = ngspice.deck("open loop at vctrl %.3f" % vctrl,
-                        body(vdd, stop, code, vctrl, reference_pwl(vdd, stop), 2 * stop,
-                             probes=("v(xpll.tankp)", "v(xpll.vctrl)"), data=name + ".dat"),
-                        levels=("vco", "pll"))
+    bits = [(code >> k) & 1 for k in range(4)]
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
+        "xvco vdd 0 tankp tankn vctrl band0 band1 band2 band3 nb_vco vco_en vco",
+        "xout tankp tankn clk_outp clk_outn nb_out vco_en vdd 0 outbuf",
+        "xdiv2 tankp tankn div2p div2n nb_cml vco_en vdd 0 div2_cml",
+        "xconvert div2p div2n clk2 vco_en vdd 0 cml2cmos",
+        "xlf vctrl vctrl c1 c1 off off off vmid 0 vdd lf",
+        "vc1 c1 0 %.4f" % vctrl,
+        "voff off 0 0",
+        "* loads and wire as in the loop",
+        "cload_p clk_outp 0 120f",
+        "cload_n clk_outn 0 120f",
+        "cwire_tankp tankp 0 18f",
+        "cwire_tankn tankn 0 18f",
+        "cwire_div2p div2p 0 6f",
+        "cwire_div2n div2n 0 6f",
+        "cclk2 clk2 0 30f",
+        "cwire_vctrl vctrl 0 35f",
+        "vvco_en vco_en_drive 0 {vdd}",
+        "rvco_en vco_en_drive vco_en 200",
+    ]
+    for k in range(4):
+        lines.append("vband%d band%d_drive 0 %g" % (k, k, vdd * bits[k]))
+        lines.append("rband%d band%d_drive band%d 200" % (k, k, k))
+    lines += [
+        "ikick 0 tankp pwl(0 0 0.5n 0 0.505n 2m 0.52n 2m 0.525n 0)",
+        ".options method=trap gmin=1e-10 klu",
+        ".tran %g %g 0 %g" % (STEP, stop, STEP),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata %s.dat v(tankp) v(tankn) v(vctrl)" % name,
+        ".endc",
+    ]
+    text = ngspice.deck("oscillator settling at vctrl %.4f" % vctrl, "\n".join(lines),
+                        levels=("vco",))
     folder = ngspice.workdir() / name
     ngspice.run(text, name, folder)
     table = measure.read_table(folder / (name + ".dat"))
-    time, tank = table["time"], table["v(xpll.tankp)"]
-    start = OPEN_LOOP_STOP - OPEN_LOOP_WINDOW
-    window = time >= start
-    held = float(np.mean(table["v(xpll.vctrl)"][window]))
-    return held, measure.frequency(time, tank, float(np.mean(tank[window])), start=start) / 1e9
+    time = table["time"]
+    swing = table["v(tankp)"] - table["v(tankn)"]
+    start = time[-1] - SETTLE_WINDOW
+    return measure.frequency(time, swing, 0.0, start=start) / 1e9
 
 
-def lock_point(grid, curve, target, extrapolate=False):
-    """vctrl where the band first rises through target, by linear interpolation.
-
-    With extrapolate, two rising points may also be extended past either end.
-    """
+def lock_point(grid, curve, target):
+    """vctrl where the band first rises through target, by linear interpolation."""
     grid = np.asarray(grid, dtype=float)
     curve = np.asarray(curve, dtype=float)
     if grid.shape != curve.shape or grid.size < 2 or not np.all(np.isfinite(curve)):
         raise measure.MeasurementError("tuning curve and vctrl grid do not match: %s, %s" % (grid, curve))
     rising = [k for k in range(grid.size - 1) if curve[k] <= target < curve[k + 1]]
-    if not rising and extrapolate and grid.size == 2 and curve[1] > curve[0]:
-        rising = [0]
     if not rising:
         raise measure.MeasurementError("the band does not rise through %.3f GHz: %s" % (target, curve))
     k = rising[0]
@@ -120,7 +164,7 @@ def lock_point(grid, curve, target, extrapolate=False):
 
 
 def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
-         probes=PROBES, data="loop.dat"):
+         probes=PROBES, data="loop.dat", clear=(), extra=()):
     """The transistor loop between a 50 ohm reference and the serializer load.
 
     With wake set, the run starts in standby (hold and park on, oscillator, dividers and pump off)
@@ -150,17 +194,23 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
         "cflag lock_flag 0 5f",
     ]
     controls = {"band%d" % k: [(0.0, bits[k])] for k in range(4)}
+    pulses = [(0.0, 0)]
+    for start, width in clear:
+        pulses += [(start, 1), (start + width, 0)]
     controls.update(vco_en=enable, cp_en=enable, hold=hold, park=park, cal=[(0.0, 0)],
-                    release=[(0.0, 0), (release, 1)], clear=[(0.0, 0)])
+                    release=[(0.0, 0), (release, 1)], clear=pulses)
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))
     start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f" % (vctrl, vctrl)
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
+    lines += list(extra)
     lines += [
         start,
-        ".options method=trap",
+        "* without a larger gmin the ff_cold operating point fails, and the transient op that ngspice",
+        "* falls back on drops the .ic; the KLU solver takes a fifth off each step",
+        ".options method=trap gmin=1e-10 klu",
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
         ".control",
         "set num_threads=1",
@@ -172,6 +222,20 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def simulate(text, name, folder, vctrl):
+    """Run a deck that starts vctrl and C1 from an .ic, and return its table once both held."""
+    ngspice.run(text, name, folder)
+    table = measure.read_table(pathlib.Path(folder) / (name + ".dat"))
+    measure.check_start(table, {node: vctrl for node in START_NODES}, IC_TOLERANCE)
+    return table
+
+
+def cpu_seconds():
+    """User and system time of every simulation this process has run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def edges(table):

@@ -1,9 +1,6 @@
-"""The wake bench: the transistor loop from standby through wake, at four oscillator restart phases."""
+"""The wake bench: the transistor loop from standby through wake, at several oscillator restart phases."""
 
-import concurrent.futures
 import sys
-
-import numpy as np
 
 from . import measure, ngspice, pll_bench
 from .loop import OFF_GRID
@@ -12,24 +9,39 @@ STANDBY = 40e-9
 ENABLE_CYCLES = 16
 CYCLES_AFTER = 10
 PHASES = 4
+TANK_PERIOD = 200e-12
+
+# two restart phases half a tank cycle apart in CI, every phase and both /2 states by make
+CI_RUNS = ((0, False), (2, False))
+ALL_RUNS = tuple((phase, flipped) for phase in range(PHASES) for flipped in (False, True))
+
+# The 2% trim in div2_cml starts the /2 in the same state relative to the tank at every enable.
+# A kick one tank period later leaves the tank's phase against the reference as it was and moves
+# clk2 by half its period, which is the /2's other state as the reference sees it; every such run
+# is checked for that half-period move of its first edge.
 
 
-def one_phase(corner, code, vctrl, phase):
+def timeline():
+    """Wake, divider release and stop times of every wake run."""
+    release = STANDBY + ENABLE_CYCLES * pll_bench.PERIOD
+    return STANDBY, release, release + (CYCLES_AFTER + 3) * pll_bench.PERIOD + OFF_GRID
+
+
+def one_phase(corner, code, vctrl, phase, flipped):
     """Kick the tank a quarter of an oscillator cycle later for each phase, so it restarts at another phase."""
-    wake = STANDBY
-    kick = wake + 0.2e-9 + phase * 0.2e-9 / PHASES
-    release = wake + ENABLE_CYCLES * pll_bench.PERIOD
-    stop = release + (CYCLES_AFTER + 3) * pll_bench.PERIOD + OFF_GRID
+    wake, release, stop = timeline()
+    kick = wake + 0.2e-9 + phase * TANK_PERIOD / PHASES
     ref = pll_bench.reference_pwl(corner["vdd"], stop)
-    name = "wake%d" % phase
+    name = "wake%d%s" % (phase, "_flipped" if flipped else "")
+    if flipped:
+        kick += TANK_PERIOD
     body = pll_bench.body(corner["vdd"], stop, code, vctrl, ref, release,
                           wake=wake, kick_at=kick, data=name + ".dat")
     folder = ngspice.workdir() / name
-    text = ngspice.deck("standby and wake on transistors, %s, phase %d" % (corner["corner"], phase),
+    text = ngspice.deck("standby and wake on transistors, %s, %s" % (corner["corner"], name),
                         body, levels=("vco", "pll"))
-    ngspice.run(text, name, folder)
+    table = pll_bench.simulate(text, name, folder, vctrl)
 
-    table = measure.read_table(folder / (name + ".dat"))
     ref_edges, fb_edges = pll_bench.edges(table)
     fb_edges = fb_edges[fb_edges > release]
     times, errors = measure.phase_errors(ref_edges, fb_edges)
@@ -46,21 +58,47 @@ def largest_error(runs):
     return max(abs(measure.worst(errors)) for errors in runs)
 
 
-def main():
-    corner = ngspice.corner()
-    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PHASES) as pool:
-        runs = list(pool.map(lambda phase: one_phase(corner, code, vctrl, phase), range(PHASES)))
+def divider_moved(plain, flipped):
+    """Check that clk2 started half its period away: the first errors of a phase must differ by
+    one tank period, modulo the clk2 period."""
+    plain = measure._number("first error", plain)
+    flipped = measure._number("first error", flipped)
+    shift = (flipped - plain) % (2 * TANK_PERIOD)
+    if abs(shift - TANK_PERIOD) > 0.3 * TANK_PERIOD:
+        raise measure.MeasurementError("the later kick moved the first edge by %.0f ps, not by one "
+                                       "tank period" % (shift * 1e12))
+    return shift
 
-    for phase, errors in enumerate(runs):
-        print("first_error_ps_%d = %.1f" % (phase, errors[0] * 1e12))
-        print("worst_error_ps_%d = %.1f" % (phase, measure.worst(errors) * 1e12))
-    print("error_ps = %.1f" % (largest_error(runs) * 1e12))
+
+def main(which):
+    corner = ngspice.corner()
+    # the preset puts the tank at 5.0 GHz over the cycles after release, as long after its start
+    # as they come in the wake runs
+    wake, _, stop = timeline()
+    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"], stop - wake)
+    preset_cpu = pll_bench.cpu_seconds()
+
+    plan = ALL_RUNS if which == "all" else CI_RUNS
+    runs = {}
+    for phase, flipped in plan:
+        errors = one_phase(corner, code, vctrl, phase, flipped)
+        runs[phase, flipped] = errors
+        label = "%d%s" % (phase, "_flipped" if flipped else "")
+        print("first_error_ps_%s = %.1f" % (label, errors[0] * 1e12))
+        print("worst_error_ps_%s = %.1f" % (label, measure.worst(errors) * 1e12), flush=True)
+        if flipped:
+            shift = divider_moved(runs[phase, False][0], errors[0])
+            print("divider_shift_ps_%d = %.0f" % (phase, shift * 1e12), flush=True)
+    print("error_ps = %.1f" % (largest_error(list(runs.values())) * 1e12))
+    print("wake_preset_cpu_s = %.0f" % preset_cpu)
+    print("wake_cpu_s = %.0f" % pll_bench.cpu_seconds())
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1] != "all"):
+        sys.exit("usage: python3 -m bench.wake [all]")
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) == 2 else "ci")
     except (ngspice.SimulationError, measure.MeasurementError) as error:
         print("wake bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -3,8 +3,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from bench.measure import (MeasurementError, crossings, frequency, phase_errors, read_table,
-                           settled_error, supply_power, worst)
+from bench.measure import (MeasurementError, check_start, count_rises, crossings, drift, frequency,
+                           phase_errors, read_table, settled_error, supply_power, time_mean, worst)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 HEADER = " time  v(ref)\n"
@@ -131,3 +131,77 @@ def test_supply_power_of_trapezoid_current():
         supply_power(time, current, 1.8, 1e-9, 4e-9)
     with pytest.raises(MeasurementError):
         supply_power(time, current, 1.8, 2e-9, 1e-9)
+
+
+def test_check_start_passes_held_conditions():
+    table = {"time": np.array([0.0, 4e-12]), "v(vctrl)": np.array([0.8818, 0.8820]),
+             "v(c1)": np.array([0.8790, 0.8791])}
+    check_start(table, {"v(vctrl)": 0.8806, "v(c1)": 0.8806}, 0.003)
+
+
+@pytest.mark.parametrize("first", [0.364, 0.8876, 0.8736])
+def test_check_start_names_the_lost_node(first):
+    table = {"time": np.array([0.0, 4e-12]), "v(vctrl)": np.array([0.8806, 0.8806]),
+             "v(c1)": np.array([first, first])}
+    with pytest.raises(MeasurementError, match=r"v\(c1\).*0\.8806 V given, %.4f V" % first):
+        check_start(table, {"v(vctrl)": 0.8806, "v(c1)": 0.8806}, 0.005)
+
+
+@pytest.mark.parametrize("table, wanted", [
+    ({"time": np.array([0.0, 1e-12])}, {"v(c1)": 0.88}),
+    ({"time": np.array([0.0, 1e-12]), "v(c1)": np.array([])}, {"v(c1)": 0.88}),
+    ({"time": np.array([0.0, 1e-12]), "v(c1)": np.array([np.nan, 0.88])}, {"v(c1)": 0.88}),
+    ({"time": np.array([0.0, 1e-12]), "v(c1)": np.array([0.88, 0.88])}, {}),
+])
+def test_check_start_fails_without_data(table, wanted):
+    with pytest.raises(MeasurementError):
+        check_start(table, wanted, 0.005)
+
+
+def test_time_mean_weights_by_time():
+    time = np.array([0.0, 1.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0])
+    assert time_mean(time, value, 0.0, 4.0) == pytest.approx(7.0 / 4)
+    assert time_mean(time, value, 1.0, 3.0) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        time_mean(time, value, 3.0, 5.0)
+
+
+@pytest.mark.parametrize("slope", [5e-12 / 100e-9, -5e-12 / 100e-9])
+def test_drift_of_ramp_with_ripple(slope):
+    times = np.arange(200) * 6.4e-9
+    ripple = 1.5e-12 * np.where(np.arange(200) % 2, 1, -1)
+    errors = -30e-12 + slope * times + ripple
+    assert drift(times, errors, 100e-9) == pytest.approx(slope * 100e-9, abs=1e-12)
+
+
+def test_drift_ignores_the_early_transient():
+    times = np.arange(200) * 6.4e-9
+    errors = np.where(times < 1e-6, 200e-12, -20e-12)
+    assert drift(times, errors, 100e-9) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("times, errors, window", [
+    (np.arange(10) * 6.4e-9, np.zeros(10), 12e-9),
+    (np.arange(10) * 6.4e-9, np.zeros(9), 100e-9),
+    (np.arange(10) * 6.4e-9, np.zeros(10), 0.0),
+    (np.arange(10) * 6.4e-9, np.full(10, np.nan), 100e-9),
+])
+def test_drift_rejects_short_or_garbled(times, errors, window):
+    with pytest.raises(MeasurementError):
+        drift(times, errors, window)
+
+
+def test_count_rises_inside_window_only():
+    time = np.linspace(0, 10e-9, 10001)
+    wide = np.zeros_like(time)
+    for start in (1e-9, 4e-9, 7e-9, 9e-9):
+        wide[(time >= start) & (time < start + 0.3e-9)] = 1.8
+    assert count_rises(time, wide, 0.9, 0.0, 10e-9) == 4
+    assert count_rises(time, wide, 0.9, 3e-9, 8e-9) == 2
+    assert count_rises(time, 1.8 - wide, 0.9, 3e-9, 8e-9) == 2
+    assert count_rises(time, np.zeros_like(time), 0.9, 3e-9, 8e-9) == 0
+    with pytest.raises(MeasurementError):
+        count_rises(time, wide, 0.9, 3e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        count_rises(time[:-1], wide, 0.9, 3e-9, 8e-9)

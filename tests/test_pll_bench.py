@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasurementError
-from bench.pll_bench import EDGE, PERIOD, lock_point, logic_pwl, reference_pwl
+from bench.pll_bench import EDGE, PERIOD, local_slope, lock_point, logic_pwl, reference_pwl
 
 
 def pairs(text):
@@ -68,9 +68,30 @@ def test_logic_change_after_stop_is_dropped():
     np.testing.assert_allclose(points[:, 0], [0, 100e-9])
 
 
-def test_lock_point_extrapolates_two_points_only_when_asked():
-    assert lock_point([0.8, 0.9], [4.97, 4.98], 5.0, extrapolate=True) == pytest.approx(1.1)
+def test_local_slope_of_the_interval_holding_vctrl():
+    grid = [0.4, 0.6, 0.8, 1.0]
+    curve = [4.90, 4.96, 5.04, 5.08]
+    assert local_slope(grid, curve, 0.7) == pytest.approx(0.4)
+    assert local_slope(grid, curve, 0.5) == pytest.approx(0.3)
+    assert local_slope(grid, curve, 1.0) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("curve, vctrl", [
+    ([4.90, 4.96, 5.04, 5.08], 1.2),
+    ([4.90, 4.96, 4.94, 5.08], 0.7),
+    ([4.90, 4.96, np.nan, 5.08], 0.7),
+    ([4.90, 4.96, 5.04], 0.7),
+])
+def test_local_slope_fails_off_the_grid_or_falling(curve, vctrl):
     with pytest.raises(MeasurementError):
-        lock_point([0.8, 0.9], [4.97, 4.98], 5.0)
-    with pytest.raises(MeasurementError):
-        lock_point([0.8, 0.9], [4.98, 4.97], 5.0, extrapolate=True)
+        local_slope([0.4, 0.6, 0.8, 1.0], curve, vctrl)
+
+
+def test_reference_shifts_add_up():
+    plain = rising_edges(pairs(reference_pwl(1.8, 60e-9)))
+    shifted = rising_edges(pairs(reference_pwl(1.8, 60e-9, extend_at=30e-9, extend=100e-12,
+                                               shifts=[(10e-9, -248e-12)])))
+    shift = shifted[:len(plain)] - plain[:len(shifted)]
+    np.testing.assert_allclose(shift[:2], 0, atol=1e-15)
+    np.testing.assert_allclose(shift[2:5], -248e-12, atol=1e-15)
+    np.testing.assert_allclose(shift[5:], -148e-12, atol=1e-15)

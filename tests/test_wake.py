@@ -1,7 +1,7 @@
 import pytest
 
 from bench.measure import MeasurementError
-from bench.wake import largest_error
+from bench.wake import divider_moved, largest_error
 
 
 @pytest.mark.parametrize("runs", [
@@ -18,3 +18,23 @@ def test_largest_error_needs_runs():
         largest_error([])
     with pytest.raises(MeasurementError):
         largest_error([[]])
+
+
+@pytest.mark.parametrize("plain, flipped", [
+    (-56e-12, 144e-12),
+    (-56e-12, -256e-12),
+    (144e-12, -56e-12),
+    (-137e-12, 55e-12),
+])
+def test_divider_moved_by_one_tank_period(plain, flipped):
+    assert divider_moved(plain, flipped) == pytest.approx(200e-12, abs=10e-12)
+
+
+@pytest.mark.parametrize("plain, flipped", [
+    (-56e-12, -50e-12),
+    (-56e-12, 344e-12),
+    (-56e-12, None),
+])
+def test_divider_moved_fails_when_the_edge_stays(plain, flipped):
+    with pytest.raises(MeasurementError):
+        divider_moved(plain, flipped)
