@@ -15,10 +15,13 @@ TANK_PERIOD = 200e-12
 CI_RUNS = ((0, False), (2, False))
 ALL_RUNS = tuple((phase, flipped) for phase in range(PHASES) for flipped in (False, True))
 
-# The 2% trim in div2_cml starts the /2 in the same state relative to the tank at every enable.
-# A kick one tank period later leaves the tank's phase against the reference as it was and moves
-# clk2 by half its period, which is the /2's other state as the reference sees it; every such run
-# is checked for that half-period move of its first edge.
+# A start-up kick one tank period later moved the first feedback edge by 34 to 41 ps, not 200 ps,
+# so the tank's phase follows its enable edge more than the kick. A restart phase therefore moves
+# the whole wake, enable and kick together, against the reference, while the divider release stays
+# on its reference edge. The 2% trim in div2_cml starts the /2 in the same state relative to
+# the tank at every enable, so a wake one tank period later leaves the tank's phase against the
+# reference as it was and moves clk2 by half its period: the /2's other state as the reference
+# sees it. Every such run is checked for that half-period move of its first edge.
 
 
 def timeline():
@@ -27,14 +30,23 @@ def timeline():
     return STANDBY, release, release + (CYCLES_AFTER + 3) * pll_bench.PERIOD + OFF_GRID
 
 
+def wake_offset(phase, flipped):
+    """Delay of the wake, against the reference, for a restart phase and a /2 state, on the run's
+    4 ps step grid: an enable edge 2 ps off it stopped the run with 'timestep too small'."""
+    if not 0 <= phase < PHASES:
+        raise measure.MeasurementError("restart phase %r is not one of 0 to %d" % (phase, PHASES - 1))
+    offset = phase * TANK_PERIOD / PHASES + (TANK_PERIOD if flipped else 0.0)
+    return round(offset / pll_bench.STEP) * pll_bench.STEP
+
+
 def one_phase(corner, code, vctrl, phase, flipped):
-    """Kick the tank a quarter of an oscillator cycle later for each phase, so it restarts at another phase."""
+    """Wake a quarter of an oscillator cycle later for each phase, so the tank restarts at another
+    phase against the reference, and one whole cycle later for the /2's other state."""
     wake, release, stop = timeline()
-    kick = wake + 0.2e-9 + phase * TANK_PERIOD / PHASES
+    wake += wake_offset(phase, flipped)
+    kick = wake + 0.2e-9
     ref = pll_bench.reference_pwl(corner["vdd"], stop)
     name = "wake%d%s" % (phase, "_flipped" if flipped else "")
-    if flipped:
-        kick += TANK_PERIOD
     body = pll_bench.body(corner["vdd"], stop, code, vctrl, ref, release,
                           wake=wake, kick_at=kick, data=name + ".dat")
     folder = ngspice.workdir() / name
@@ -65,7 +77,7 @@ def divider_moved(plain, flipped):
     flipped = measure._number("first error", flipped)
     shift = (flipped - plain) % (2 * TANK_PERIOD)
     if abs(shift - TANK_PERIOD) > 0.3 * TANK_PERIOD:
-        raise measure.MeasurementError("the later kick moved the first edge by %.0f ps, not by one "
+        raise measure.MeasurementError("the later wake moved the first edge by %.0f ps, not by one "
                                        "tank period" % (shift * 1e12))
     return shift
 

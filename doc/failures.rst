@@ -85,7 +85,10 @@ Detector enable inverted in retime
 
 Stop time on the step grid
    A transient whose stop time was an exact multiple of the 4 ps maximum step could end with
-   "timestep too small" at its last point. Every deck now stops 1.5 ps off that grid.
+   "timestep too small" at its last point. Every deck now stops 1.5 ps off that grid. The other
+   way round, a wake run whose enable edge began 2 ps off the grid (a restart phase 50 ps late)
+   stopped there with "timestep too small" on a body node of the pump's buffer, at every corner;
+   the restart phases now fall on the grid (48, 100 and 152 ps).
 
 Divider supply window
    The divider bench averaged each block's supply current over 8 to 12 ns, five eighths of a
@@ -271,8 +274,9 @@ Static error fitted where the oscillator still drifts
    tt with the bench's own fit.
 
 Relock with the flag falling after it rises
-   With the oscillator inside its 200 ppm budget at release, 2 to 4 of the relock bench's 64 cases
-   still see the lock flag fall after it has risen. Of 36 filters scanned with the model (C1 of
+   With the oscillator inside its 200 ppm budget at release, 3 to 5 of the relock bench's 64 cases
+   still see the lock flag fall after it has risen (5 / 3 / 5 at tt / ss_hot / ff_cold, relock
+   bench at 125 C with the detector of own flip-flops). Of 36 filters scanned with the model (C1 of
    8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of 2.0 to 2.8 pF), each left 1 to 4 such
    cases. The margin is the window (36 ps) less the static error (12 ps), against about 12 ps of
    excursion from 200 ppm plus the ringing after the first-edge error. Open.
@@ -285,3 +289,34 @@ Behavioural divider upsets the time step
    the same matrix the transient stopped with "timestep too small" near a divider edge at 57 ns.
    Scaling its control node from hertz (1.6e8 V) to gigahertz moved the stop to 124 ns but did not
    cure it. The divider is now a ``d_osc`` through a ``dac_bridge``, which runs the whole microsecond.
+
+Loop and wake benches
+---------------------
+
+The /2 forced by a current pull
+   To run the wake with the /2 in its other state, a 1 mA pull across div2p and div2n for the
+   first nanosecond after wake was meant to start it on the other tank edge against its 2% trim.
+   At tt the first feedback edge of the pulled run moved by 400 ps, a whole clk2 period, against
+   the plain run (wake bench, ``all``, tt), so the /2 had started in the same state. The pull was
+   not studied further; it may end before the tank is large enough to clock the latches.
+
+The /2 state from a later start-up kick
+   The next try kicked the tank one tank period (200 ps) later, which would leave the tank's phase
+   against the reference as it was and move clk2 by half its period. The first feedback edge moved
+   by 38, 34 and 41 ps at tt, ss_hot and ff_cold (wake bench, ``all``), not by 200 ps: the tank's
+   phase follows its enable edge more than the kick, so the kicks 50 ps apart had not spanned the
+   clk2 period either. Each restart phase now delays the whole wake, enable and kick together,
+   against the reference, by a quarter of a tank period, and by one more tank period for the /2's
+   other state, while the divider release stays on its reference edge. The bench checks that
+   each such run moved its first edge by one tank period, modulo the clk2 period.
+
+Whole loop over its CPU budget
+   The first loop bench ran 0.9 us after a 200 ps step from a preset 38 mV off, 1365 to 1562 s of
+   CPU at tt, and in the first CI each run shared the cores with up to 20 ngspice processes. The
+   bench now presets within a few millivolts, takes a 100 ps step and runs 0.52 us after it, every
+   run of a command bench waits for the one before, and the whole-loop decks use the KLU solver:
+   a 20 ns run of the tt loop took 21.7 s of CPU with KLU and 27.0 s without (scratch runs of the
+   loop deck at tt). The loop bench then took 161 s for its preset, 566 s for the loop and 32 s
+   for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
+   with up to nine ngspice processes on eight cores).
+
