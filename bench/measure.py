@@ -143,6 +143,12 @@ def phase_errors(ref_edges, fb_edges):
 
 def settled_error(times, errors, window):
     """Mean and spread (max - min) of the errors over the last window seconds."""
+    _, last = _last_window(times, errors, window, 3)
+    return float(np.mean(last)), float(np.ptp(last))
+
+
+def _last_window(times, errors, window, least):
+    """Times, measured from the last, and errors over the last window seconds; at least least points."""
     times = _increasing("times", times)
     errors = _array("errors", errors)
     if errors.size != times.size:
@@ -150,11 +156,11 @@ def settled_error(times, errors, window):
     window = _number("window", window)
     if window <= 0:
         raise MeasurementError("window must be positive, not %g" % window)
-
-    last = errors[times >= times[-1] - window]
-    if last.size < 3:
-        raise MeasurementError("%d points in the last %g s, needs 3" % (last.size, window))
-    return float(np.mean(last)), float(np.ptp(last))
+    last = times >= times[-1] - window
+    if np.count_nonzero(last) < least:
+        raise MeasurementError("%d points in the last %g s, needs %d"
+                               % (np.count_nonzero(last), window, least))
+    return times[last] - times[-1], errors[last]
 
 
 def worst(values):
@@ -168,18 +174,8 @@ def supply_power(time, current, vdd, start, stop):
 
     ngspice reports the current flowing into a source's positive terminal, so a supply
     that delivers power shows a negative current."""
-    time, current = _waveform(time, current)
     vdd = _number("vdd", vdd)
-    start = _number("start", start)
-    stop = _number("stop", stop)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError("window %g..%g is empty or outside the data %g..%g"
-                               % (start, stop, time[0], time[-1]))
-
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    mean = np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
-    return -vdd * mean
+    return -vdd * time_mean(time, current, start, stop)
 
 
 def check_start(table, wanted, tolerance):
@@ -203,12 +199,7 @@ def check_start(table, wanted, tolerance):
 
 def time_mean(time, value, start, stop):
     """Mean of a waveform over [start, stop], trapezoid weighted."""
-    time, value = _waveform(time, value)
-    start = _number("start", start)
-    stop = _number("stop", stop)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError("window %g..%g is empty or outside the data %g..%g"
-                               % (start, stop, time[0], time[-1]))
+    time, value, start, stop = _window(time, value, start, stop)
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
@@ -216,28 +207,24 @@ def time_mean(time, value, start, stop):
 
 def drift(times, errors, window):
     """Change of the error over the last window seconds, from a straight-line fit."""
-    times = _increasing("times", times)
-    errors = _array("errors", errors)
-    if errors.size != times.size:
-        raise MeasurementError("%d times but %d errors" % (times.size, errors.size))
-    window = _number("window", window)
-    if window <= 0:
-        raise MeasurementError("window must be positive, not %g" % window)
-
-    last = times >= times[-1] - window
-    if np.count_nonzero(last) < 5:
-        raise MeasurementError("%d points in the last %g s, needs 5" % (np.count_nonzero(last), window))
-    slope = np.polyfit(times[last] - times[-1], errors[last], 1)[0]
+    times, errors = _last_window(times, errors, window, 5)
+    slope = np.polyfit(times, errors, 1)[0]
     return float(slope * window)
 
 
 def count_rises(time, value, level, start, stop):
     """Rising crossings of level inside [start, stop]; the window must lie inside the data."""
+    time, value, start, stop = _window(time, value, start, stop)
+    edges = crossings(time, value, level, "rise")
+    return int(np.count_nonzero((edges >= start) & (edges <= stop)))
+
+
+def _window(time, value, start, stop):
+    """A waveform and a window [start, stop] that must lie inside it."""
     time, value = _waveform(time, value)
     start = _number("start", start)
     stop = _number("stop", stop)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError("window %g..%g is empty or outside the data %g..%g"
                                % (start, stop, time[0], time[-1]))
-    edges = crossings(time, value, level, "rise")
-    return int(np.count_nonzero((edges >= start) & (edges <= stop)))
+    return time, value, start, stop

@@ -129,16 +129,8 @@ def settled_ghz(vdd, code, vctrl, stop, name):
         lines.append("rband%d band%d_drive band%d 200" % (k, k, k))
     lines += [
         "ikick 0 tankp pwl(0 0 0.5n 0 0.505n 2m 0.52n 2m 0.525n 0)",
-        ".options method=trap gmin=1e-10 klu",
-        ".tran %g %g 0 %g" % (STEP, stop, STEP),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata %s.dat v(tankp) v(tankn) v(vctrl)" % name,
-        ".endc",
     ]
+    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)"))
     text = ngspice.deck("oscillator settling at vctrl %.4f" % vctrl, "\n".join(lines),
                         levels=("vco",))
     folder = ngspice.workdir() / name
@@ -164,7 +156,7 @@ def lock_point(grid, curve, target):
 
 
 def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
-         probes=PROBES, data="loop.dat", clear=(), extra=()):
+         probes=PROBES, data="loop.dat", clear=()):
     """The transistor loop between a 50 ohm reference and the serializer load.
 
     With wake set, the run starts in standby (hold and park on, oscillator, dividers and pump off)
@@ -205,9 +197,14 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f" % (vctrl, vctrl)
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
-    lines += list(extra)
-    lines += [
-        start,
+    lines.append(start)
+    lines += transient(stop, data, probes)
+    return "\n".join(lines)
+
+
+def transient(stop, data, probes):
+    """The transient at the loop's step and method, writing probes to data."""
+    return [
         "* without a larger gmin the ff_cold operating point fails, and the transient op that ngspice",
         "* falls back on drops the .ic; the KLU solver takes a fifth off each step",
         ".options method=trap gmin=1e-10 klu",
@@ -221,7 +218,6 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
         "rusage totcputime",
         ".endc",
     ]
-    return "\n".join(lines)
 
 
 def simulate(text, name, folder, vctrl):
