@@ -28,7 +28,9 @@ First review
        Icp x R follows one sheet resistance. The filter is 15 kohm, 40 pF and 2.5 pF for 150 uA and
        200 MHz/V.
      - The V/R reference is in ``spice/bias.spice`` and ``spice/cp.spice``. The bandwidth and peaking
-       rows come from the loop model, which is not built yet (pending ``model``).
+       rows come from the loop model fitted at each corner (model bench, CI run of 2026-12-22): 3.19 /
+       2.83 / 2.97 MHz and 1.18 / 1.33 / 1.39 dB at tt / ss_hot / ff_cold. With the 0.63 to 1.72
+       gain spread applied again on top of ss_hot and ff_cold the rows are missed (``gain_spread``).
    * - R2
      - Four binary trials resolve 19.5 MHz and end one step from the crossing. A band 50 MHz low at
        vmid leaves vctrl at the pump's limit with no cal_fail, or halves Kvco.
@@ -36,8 +38,8 @@ First review
      - The chosen code and its neighbour are counted again over 128 cycles and the nearer is kept.
        Each band is at least three steps wide.
      - The tuning bench prints each band's reach from vmid. The logic bench case with a crossing
-       inside the count ambiguity and the model's cold start are not built yet (pending ``logic``,
-       ``model``).
+       inside the count ambiguity (crossing_below, crossing_above) and the cold start at each corner's
+       parameters run in the logic bench; the model bench's cold start takes 17.2 to 17.8 us.
    * - R3
      - A window of plain gate delays spreads 2:1 over corners. At ff_cold a 30 ps static error, inside
        the 40 ps row, sets the sticky flag every cycle and lock is never asserted.
@@ -53,9 +55,9 @@ First review
      - ``tspc_div16`` is preset so that its first edge is advanced by the latency at tt, and
        ``retime`` has two flops on clk2 after the reference flop.
      - Both are in the netlists. The wake bench runs the transistor loop from standby through wake
-       at four oscillator restart phases: first-edge errors of -56, +4, -137 and -76 ps at tt, and
-       a largest error in ten cycles of 324 / 354 / 1033 ps at tt / ss_hot / ff_cold (ff_cold is
-       open). The divider bench prints the latency, 5.6 to 5.9 ns from the releasing clk2 edge.
+       at two restart phases in CI (largest error in ten cycles 423.7 / 395.9 / 343.7 ps at tt /
+       ss_hot / ff_cold) and at four with both /2 states by ``make wake_all`` (446.5 / 469.3 /
+       363.7 ps). The divider bench prints the latency, 5.6 to 5.9 ns from the releasing clk2 edge.
    * - R5
      - Write synchronisation, enable, release, settling and 16 clean cycles add to 0.9 to 1.16 us.
        A tail switched off through its noise filter adds 0.5 to 1.6 us more.
@@ -63,7 +65,8 @@ First review
      - Lock is qualified on 4 clean cycles after a wake, and the tail is switched in series so its
        filter stays charged.
      - The series tail switch is in ``spice/vco_core.spice``. The relock row is timed by the relock
-       bench, which is not built yet (pending ``relock``).
+       bench at 125 C: 2.12 / no value / 2.28 us with the oscillator still 0.6 to 0.8% off after wake
+       (open, ``relock``, ``wake_settling``).
    * - R6
      - A coverage of 4.70 to 5.30 GHz at tt allows 3% of process shift, but the MIM corner alone is
        near 11.5%. The top band at ss_hot and the bottom band at ff_cold then miss 5.1 and 4.9 GHz.
@@ -79,13 +82,15 @@ First review
      - Each command bench measures only what it uses, every sweep is one ngspice session, and the
        loop is timed at tt first.
      - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
-       The tt loop took 1365 to 1562 s for about 240,000 steps in three runs, over its 20 minutes, and the whole sign-off
-       run 47 minutes on 8 cores, over its 30. Both are open items.
+       The first tt loop took 1365 to 1562 s in three runs and the first sign-off run 47 minutes
+       on 8 cores. Now the loop takes 12.8 to 14.2 core-minutes a corner and ``.ci/run`` 18 minutes
+       on 8 cores and 97 core-minutes (F4, F11).
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
      - ``ref_div4`` runs on the falling reference edge, 3.2 ns from any tap edge.
-     - In the netlist. The logic bench lock case is not built yet (pending ``logic``).
+     - In the netlist. The logic samples the tap on the falling clk_ref4 edge; the logic bench's
+       cold start cases lock at every corner's parameters.
    * - m2
      - The calibration switch leaks the held voltage with up to 0.36 V across it.
      - minor
@@ -96,26 +101,27 @@ First review
        2.8 to 5.5 ps of static error.
      - minor
      - The budget allows 200 to 550 ps of reset pulse, and up and down currents match within 2%.
-     - The pump bench prints the reset pulse beside the static error, with 20 mismatch samples:
-       332 to 512 ps over the three corners. The static error misses 40 ps in 7 of 60 samples and
-       is open.
+     - The pump bench prints the reset pulse beside the static error, with 20 mismatch samples.
+       With the detector of own flip-flops (F2) the pulse is 149 to 250 ps and the static error
+       -6.77 to +14.63 ps over 60 samples (CI run of 2026-12-22).
    * - m4
      - The varactor wells leak 0.9 to 2.8 nA at 125 C, against 2.2 nA for a 20 mV droop, and the
        pfet model leaves the well diode out.
      - minor
      - C1 alone sits behind the hold switch, the buffer drives vctrl in standby, and
        ``vco_varactor`` models its well junction with a kit diode.
-     - The standby bench. The relock bench's droop is not built yet (pending ``relock``).
+     - The standby bench (0.104 to 0.157 mV after 100 us at 125 C), and the relock bench's droop
+       and park offset, which its model uses.
    * - m5
      - Trap integration at 50 steps a cycle runs the tank 0.13% slow, so curves taken at a finer step
        put the lock point 44 mV away.
      - minor
      - The tuning sweep runs at the loop's step and method (trap, 4 ps).
      - The loop bench presets its band and vctrl from its own tuning runs at that step. The model
-       agreement row is not built yet (pending ``model``).
+       takes its parameters from runs at the same step, and agrees within 9.4 to 17.7% (loop bench).
 
-Second review
--------------
+Review of the architecture, second part
+---------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +142,9 @@ Second review
        high), hold it again, and release it once more to align. The tap is sampled on falling
        clk_ref4 edges, and cal_fail is set when it does not toggle. The analog side allows this
        already: retime releases the /16 whatever the pump does.
-     - Not built yet: the rule stands in the pending rows of the logic and its bench
-       (``logic``, ``logic_bench``), which need a case with a dead oscillator.
+     - ``rtl/pll_seq.sv`` and ``rtl/band_search.sv`` carry the rule. The logic bench's cases
+       oscillator_dead, bands_above_target and bands_below_target end in FAIL with cal_fail (logic
+       bench, 12 cases, 0 failures).
    * - S2
      - In standby the pump's buffer must drive vctrl to the held C1 voltage, but a pump with one
        enable either switches the buffer off, or leaves it sensing the vctrl node that it drives,
@@ -159,3 +166,148 @@ Second review
        or a temperature-tracking varactor bias.
      - The tuning bench's drift_margin_mv at every corner (band chosen at one extreme, vctrl for
        5.0 GHz found at the other). The row is open in ``signoff/pending``.
+
+Review of the first loop
+------------------------
+
+The second review read the landed first loop and its CI run. Figures in the last column come from
+the sign-off run of ``.ci/run`` on a clean clone with an empty HOME (2026-12-22, eight cores), on the schematic,
+given as tt / ss_hot / ff_cold, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A band chosen at 125 C and 1.89 V is about nine codes from the band needed at -40 C and
+       1.71 V, while vctrl reaches about two codes either side of vmid. A PHY that calibrates once
+       and then warms up loses lock with no cal_fail.
+     - serious
+     - Not built yet: the drift cut at its cause and a slow tracking path on a second varactor set
+       come with the tuning block.
+     - The tuning bench's drift_margin_mv at every corner: -1611 / -1340 / -1522 mV. Open in ``signoff/pending``
+       (``drift_margin``, ``track``).
+   * - F2
+     - The kit flip-flops of the detector differ in clock-to-output by up to 31 ps, so the static
+       error spread -44 to +51 ps over 60 samples, and the tt loop settled 4 ps inside its 37.5 ps
+       window, where lock is never flagged.
+     - serious
+     - ``pfd`` is two dynamic flip-flops of its own, with devices sized for matching and matched
+       drivers into the pump, and a reset pulse of 150 to 250 ps. The pump's up and down lines
+       carry equal wire loads.
+     - The pump bench, 20 mismatch samples a corner: static error -5.06 to +9.57 / -3.73 to +14.63 / -6.77 to +4.50 ps (the 12 ps aim is missed at ss_hot, ``static_error_aim``), reset pulse 190.6 / 249.8 / 149.2 ps
+       (row reset_pulse, at most 300 ps). The loop bench's window_sets after a clear: 0 / 0 / 0
+       (row window_sets).
+   * - F3
+     - The open-loop preset put vctrl 38 mV from the loop's own lock point, so the tt error still
+       drifted 5 ps per 100 ns after 0.9 us, and part of the settled -33.6 ps was that tail.
+     - serious
+     - The preset takes the band from the tuning sweep, then one run of the oscillator with its
+       loads and the real filter, as long as the loop run, and moves vctrl by the band's local
+       slope to 5.0 GHz over the window where the loop is judged. A short run finds the first
+       feedback edge's error after release, and the loop run shifts the reference by it, so that
+       the loop starts from its 100 ps step alone.
+     - The loop bench prints vctrl_final less the preset (preset_error_mv): 0.0 / -2.2 / -3.4 mV; and its
+       drift over the last 100 ns: +0.68 / -1.42 / +1.19 ps (row loop_drift, within 3 ps).
+   * - F4
+     - On a clean clone with an empty HOME the first loop's CI took 85 minutes and 337
+       core-minutes and ended SIGNOFF FAIL: the divider, loop and wake benches passed their
+       limits, as up to 20 ngspice processes shared 8 cores.
+     - serious
+     - One ngspice at a time inside every command bench (the wake phases and the preset runs one
+       after another), the divider bench cut to one restart run and three short ones, the pump
+       bench to three short runs a sample, the KLU solver in the whole-loop decks, and each
+       bench's minutes at least three times its measured CPU.
+     - ``time bash .ci/run`` on a clean clone: 18 min 18 s of wall time on eight cores and 97.0 core-minutes (user plus system), SIGNOFF OPEN with every failure on the pending list; the wake bench (8.4 to 8.8 core-minutes a corner against 8) and the divider bench (1.5 against 0.7) are over their budgets (``wake_cpu_budget``, ``divider_cpu_budget``). The README gives each bench's share.
+   * - F5
+     - After standby the oscillator comes back 1 to 2% off, so the loop meets up to 50 MHz of
+       error at release and the wake error grows over ten cycles.
+     - serious
+     - Not built yet: the tail and the tank's bias points kept through standby come with the
+       tuning block. The relock bench already feeds the model with the frequency after wake that
+       its own oscillator run measures.
+     - The relock bench's wake error at release: -0.80 / -0.64 / -0.73 % at 125 C. Open in ``signoff/pending``
+       (``relock``, ``wake_settling``).
+   * - F6
+     - The ff_cold preset run given ``.ic`` 0.8806 V on vctrl and C1 came out of its operating
+       point at 0.364 V, the bench used it, and the loop settled at +172 ps.
+     - serious
+     - Every run that starts from an ``.ic`` reads its first time point and fails when a node is
+       more than 5 mV off (``bench/measure.py``, ``check_start``). The cause is ``ref_div4``, a TSPC
+       Johnson ring whose dynamic nodes have no DC path at -40 C: Newton, gmin and source stepping
+       fail, and ngspice falls back on a transient operating point that drops the ``.ic``. The
+       whole-loop decks carry ``gmin=1e-10``, with which gmin stepping converges. A DC path in
+       ``ref_div4`` itself is open (``ref_div4_dc_path``).
+     - lock_corners at ff_cold: -15.21 ps settled, 4.29 ps spread, with vctrl_final 3.4 mV from the preset; the wake row at ff_cold: 343.7 ps; ``tests/test_measure.py``
+       for the start check.
+   * - F7
+     - The pending list read 26 mV peak to peak of vctrl ripple as the reference spur, from a
+       plot that samples every 200 ps; most of it is the tank's second harmonic.
+     - minor
+     - The model bench takes the 156.25 MHz component of vctrl from a detector and pump run at
+       lock, times the oscillator's gain.
+     - The model bench's spur_dbc: -92.1 / -98.1 / -86.6 dBc (row reference_spur, under -40 dBc).
+   * - F8
+     - The command benches lived in ``model/``, where the loop model goes.
+     - minor
+     - The command benches and their measurement and ngspice code are in ``bench/`` beside the
+       decks, run as ``python3 -m bench.NAME``; ``model/`` holds the loop model alone.
+     - ``signoff/miyarc.toml`` runs every command bench from ``bench/``; ``tests/test_model.py``
+       imports ``model/`` alone.
+   * - F9
+     - A tracking varactor set for the whole 355 MHz drift adds about 0.5 pF a side, so band_high
+       fails and gm_ratio falls near 2.5 at ss_hot.
+     - serious
+     - Not built yet: the set is sized from the drift that remains after F1's cut, with the tuning
+       block.
+     - Open in ``signoff/pending`` (``track``, ``drift_margin``).
+   * - F10
+     - With the loop's slow pole at 517 ns a first-edge error undershoots and fades slowly, so the
+       lock flag can rise, fall and rise again; four restart phases 50 ps apart did not span the
+       clk2 period.
+     - serious
+     - The lock window is 35 to 45 ps. The relock bench runs the model from the wake write over the
+       whole clk2 period and both /2 states, with the static error and the frequency error at
+       release either way, and fails a case whose flag falls after rising. The filter was chosen
+       with the model (36 filters scanned, ``doc/failures.rst``). ``make wake_all`` runs the
+       transistor loop at all four restart phases with both /2 states.
+     - The relock bench: 2.12 / no value / 2.28 us (at ss_hot 10 of 64 cases see the flag fall, and the bench fails) at 125 C with the measured frequency after wake. At 200 ppm
+       1 to 4 of 64 cases still see the flag fall (relock run at 125 C, ``doc/failures.rst``).
+       Open in ``signoff/pending`` (``relock``). ``make wake_all``: largest errors 446.5 / 469.3 / 363.7 ps, every flipped run moved by one tank period (runs of 2026-12-22, in the README).
+   * - F11
+     - From a 38 mV preset the tt loop needed about 1.2 us after release, 32 to 37 core-minutes
+       against a budget of 16.
+     - serious
+     - A preset within 5 mV, a 100 ps step, 0.52 us after the step, and the KLU solver.
+     - The loop bench's preset_cpu_s and loop_cpu_s: 161 + 631 / 156 + 573 / 173 + 635 s, and 32 / 32 / 40 s for the model. The loop bench's whole run, 13.8 / 12.8 / 14.2 core-minutes, is inside its budget of 16.
+   * - F12
+     - The plan's CPU table summed to 217 core-minutes against 180, and 270 to 285 at the
+       measured step cost.
+     - serious
+     - Budgets from measured CPU, two restart phases in CI and all four by make, and a model bench
+       that measures only what its rows need.
+     - As F4: the README's table of core-minutes per bench from that run.
+   * - F13
+     - A pump error of +10 ps, a loop error of +25 ps and a 7.4 ps spread peak at 28.7 ps, inside
+       every stated rule, yet a 25 ps window would set and lock never qualify.
+     - serious
+     - The lock window is raced at four times its former current for 35 to 45 ps at every corner,
+       with a floor of 35 ps, and the settled error's magnitude plus half its spread plus 5 ps
+       stays under it.
+     - The window bench's min_ps and max_ps: 37.5 and 38.75 / 41.25 and 41.25 / 38.75 and 37.5 ps (max and min). At 125 C the relock bench reads 33.75 ps at tt and 28.75 ps at ff, under the floor (``window_hot``) (rows window_floor and window_ceiling). The
+       loop bench's window_need_ps: 22.16 / 21.16 / 22.35 ps (row settle_margin, at most 35 ps).
+   * - F14
+     - The pump bench's charge slope read 242 to 282 uA where the pump is designed for 150 uA, a
+       factor of 1.8 in loop gain.
+     - serious
+     - The slope was an artefact: each offset of that bench was a separate open-loop run, and
+       vctrl walked apart between them while the pump's replica loop followed slowly. With the
+       replica settled and the output held near lock the pump gives its designed current, and the
+       model takes the settled up and down currents from the model bench at its corner.
+     - The model bench's pump currents: 146.9 / 116.2 / 183.6 uA up and 147.2 / 116.5 / 184.0 uA down, where the pump bench's slope still reads 246 / 195 / 259 uA. The loop bench's model_error_pct, with the model
+       fitted from its own runs: 10.51 / 17.68 / 9.42% (row model_agreement, under 20%).

@@ -3,13 +3,15 @@
 Miyarc is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit clock of a
 serial-link PHY that parks its lanes between bursts. A 156.25 MHz reference is multiplied by 32
 with a complementary NMOS/PMOS LC oscillator, tuned by a 4-bit switched MIM bank and a pfet_01v8
-accumulation varactor. In standby the band code stays in its register, the hold switch isolates the
-filter's C1, and the pump's buffer parks vctrl on the held voltage. On wake a transistor retiming
-flop releases a preset feedback divider on a reference edge, so the loop restarts close to lock
-without a cycle slip.
+accumulation varactor. A band search in the logic picks the bank code at a cold start. In standby
+the band code stays in its register, the hold switch isolates the filter's C1, and the pump's
+buffer parks vctrl on the held voltage. On wake a transistor retiming flop releases a preset
+feedback divider on a reference edge, so the loop restarts close to lock without a cycle slip.
 
 Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one block a file in
-`spice/`. The logic, the loop model and the drawn bank are not built yet; `signoff/pending` lists every open item.
+`spice/`. The logic is synthesisable SystemVerilog in `rtl/`, and the edge-by-edge loop model is
+Python in `model/`. The drawn bank, the tracking path, the noise estimate and the logic's flow are
+not built yet; `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -31,102 +33,221 @@ Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one blo
 | oscillator | `spice/vco.spice` | `coil` (pi model, 1.15 nH, Q = 10), `vco_core`, `vco_varactor`, `vco_bank` |
 | feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, preset TSPC /16, Johnson /4 tap |
 | retiming | `spice/retime.spice` | one reference flop, then two flops on clk2 |
-| detector and pump | `spice/pfd.spice`, `cp`, `lf`, `lock_window` | tri-state PFD of kit flip-flops, current-steering pump with a parking buffer, passive filter with hold, park and calibration switches |
+| detector | `spice/pfd.spice` | tri-state detector of two dynamic flip-flops of its own, sized for matching, with matched drivers; reset pulse 150 to 250 ps |
+| pump and filter | `spice/cp.spice`, `lf`, `lock_window` | current-steering pump (150 uA) with a parking buffer; passive filter of 14.9 kohm (three res_high_po units), C1 of 40 pF and C2 of 2.4 pF with hold, park and calibration switches; lock window of current-starved delays, 35 to 45 ps |
 | reference divider | `spice/ref_div4.spice` | Johnson /4 on the falling reference edge |
 | output | `spice/outbuf.spice` | CML buffer into the serializer load |
 | top level | `spice/pll.spice` | the blocks above with estimated wire loads |
+| logic | `rtl/` | `pll_logic` (top), `pll_regs`, `pll_seq`, `band_search`, `lock_detect`, `sync2`, `reset_sync` |
+
+## Logic
+
+The logic runs on clk_ref4 (39.06 MHz) and on the register clock pclk (at most 40 MHz), with two
+flip-flops on every crossing. `doc/logic.rst` gives the sequencer's states, the band search and
+the lock detection.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref4 | in | sequencer clock from ref_div4 |
+| pclk | in | register clock |
+| rst_n | in | asynchronous reset, released through a synchroniser in each domain |
+| psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | APB-style register access, no wait states |
+| prdata[31:0] | out | zero unless a read is selected |
+| pready, pslverr | out | tied to 1 and 0 |
+| tap_i, tap_q | in | /128 tap of the feedback divider, quadrature |
+| lock_flag | in | sticky flag of lock_window |
+| band[3:0] | out | bank code |
+| vco_en, cp_en | out | oscillator and pump enables |
+| hold, park, cal | out | loop filter switches |
+| div_release | out | divider release to retime (the net `release` in `spice/pll.spice`) |
+| clear | out | clear of lock_window's flag |
+| track_hold | out | holds and presets vtrack |
+| lock | out | lock flag |
+
+| Register | Address | Bits | Field | Function |
+|---|---|---|---|---|
+| CONTROL | 0x0 | 0 | enable | starts a cold start when set, turns everything off when cleared |
+| | | 1 | standby | writing 1 enters standby once the loop is closed; reads 1 until a wake |
+| | | 2 | wake | writing 1 leaves standby; reads 0 |
+| | | 3 | band_override | skips the search and uses band_value |
+| | | 7:4 | band_value | band used with band_override |
+| STATUS | 0x4, read only | 3:0 | state | sequencer state |
+| | | 7:4 | band | band code driven to the bank |
+| | | 8 | lock | lock flag |
+| | | 9 | cal_fail | the band search failed |
+| | | 10 | lost | lock was lost since the last cold start |
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole run of
-`signoff run signoff/miyarc.toml` by `.ci/run` on a clean clone. Where a row is judged at three corners
-the figures are given as tt / ss_hot / ff_cold. The loop model, the noise estimate and the logic
-are not built yet, so their rows are open.
+Every figure below comes from one sign-off run of `.ci/run` on a clean clone with an empty HOME
+(2026-12-22, eight cores; `signoff run signoff/miyarc.toml`, last line SIGNOFF OPEN), unless a
+row names another run. No block is drawn yet, so every transistor figure is from the schematic;
+rows marked model come from the loop model fitted at that corner in the same run. Figures are
+given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.9 GHz | 4.695 / 4.595 / 4.785 GHz (margin 205 / 305 / 115 MHz) | schematic | tuning | met |
-| band_high | at least 5.1 GHz | 5.461 / 5.403 / 5.455 GHz (margin 361 / 303 / 355 MHz) | schematic | tuning | met |
+| band_low | at most 4.9 GHz | 4.695 / 4.595 / 4.785 GHz | schematic | tuning | met |
+| band_high | at least 5.1 GHz | 5.461 / 5.403 / 5.455 GHz | schematic | tuning | met |
 | band_overlap | at least 10% | 75.7 / 66.4 / 76.1% | schematic | tuning | met |
 | startup_margin | at least 3 | 4.68 / 3.51 / 5.68 | schematic | core | met |
 | current_limited | above 0 mV, ff_cold | 325 mV (tt 160, ss_hot 7.9, not judged) | schematic | core | met |
 | divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
-| static_phase_error | within 40 ps, 20 mismatch samples | -40.7 to +18.7 / -40.1 to +51.4 / -44.1 to -1.6 ps | schematic | pump | open |
-| lock_window | under 50 ps | 38.75 / 37.5 / 38.75 ps (min_ps 37.5 / 35 / 38.75) | schematic | window | met |
-| cold_start | under 40 us | not built | model | model | open |
-| relock | under 1 us at 125 C | not built | model | relock | open |
-| relock_fast (stretch) | under 0.5 us at 125 C | not built | model | relock | printed |
-| bandwidth | 2 to 5 MHz | not built | model | model | open |
-| peaking | under 2 dB | not built | model | model | open |
-| jitter | under 1.5 ps rms, tt, estimate | not built | model | noise | open |
-| jitter_low (stretch) | under 1.2 ps rms, tt, estimate | not built | model | noise | printed |
-| reference_spur | under -40 dBc | not built | model | model | open |
-| lock_typical | within 50 ps, tt | -33.6 ps settled, 7.4 ps spread, after a -187 ps step | schematic | loop | met |
-| lock_corners | within 50 ps | -33.6 / -20.7 / +172.3 ps (ff_cold not locked) | schematic | loop | open |
-| model_agreement | under 20% | not built | model and schematic | loop | open |
-| power | under 36 mW, tt | 19.0 mW (ss_hot 16.0, ff_cold 20.8) | schematic | loop | met |
-| wake | under 800 ps | 324 / 354 / 1033 ps | schematic | wake | open |
-| logic_bench, logic_cases, logic_reset | 0 failures, 6 cases, 0 unknowns | not built | logic | logic | open |
+| static_phase_error | within 40 ps, 20 mismatch samples | -5.06 to +9.57 / -3.73 to +14.63 / -6.77 to +4.50 ps | schematic | pump | met |
+| lock_window | at most 50 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
+| cold_start | at most 40 us | 17.80 / 17.16 / 17.51 us | model | model | met |
+| relock | at most 1 us at 125 C | 2.12 / no value (10 of 64 cases see the flag fall; 1.74 us) / 2.28 us | model | relock | open |
+| relock_fast (stretch) | at most 0.5 us at 125 C | as relock | model | relock | printed |
+| bandwidth | 2 to 5 MHz | 3.19 / 2.83 / 2.97 MHz | model | model | met |
+| peaking | at most 2 dB | 1.18 / 1.33 / 1.39 dB | model | model | met |
+| jitter | at most 1.5 ps rms, tt, estimate | not built | estimate | noise | open |
+| jitter_low (stretch) | at most 1.2 ps rms, tt, estimate | not built | estimate | noise | printed |
+| reference_spur | at most -40 dBc | -92.1 / -98.1 / -86.6 dBc | model | model | met |
+| lock_typical | within 50 ps, tt | -14.98 ps | schematic | loop | met |
+| lock_corners | within 50 ps | -14.98 / -13.42 / -15.21 ps | schematic | loop | met |
+| model_agreement | at most 20% | 10.51 / 17.68 / 9.42% | model and schematic | loop | met |
+| power | at most 36 mW, tt | 20.2 mW (ss_hot 17.2, ff_cold 22.1) | schematic | loop | met |
+| wake | at most 800 ps | 423.7 / 395.9 / 343.7 ps (two restart phases) | schematic | wake | met |
+| logic_bench | 0 failures | 0 | logic | logic | met |
+| logic_cases | at least 6 | 12 | logic | logic | met |
+| logic_reset | 0 unknowns | 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | flow | flow | open |
 | drift_margin (project) | at least 0 mV | -1611 / -1340 / -1522 mV | schematic | tuning | open |
-| hold_droop (project) | under 20 mV after 100 us at 125 C | 0.126 / 0.104 / 0.157 mV | schematic | standby | met |
+| hold_droop (project) | at most 20 mV after 100 us at 125 C | 0.125 / 0.104 / 0.157 mV | schematic | standby | met |
 | park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | schematic | standby | met |
+| window_floor (project) | at least 35 ps | 38.75 / 41.25 / 37.5 ps | schematic | window | met |
+| window_ceiling (project) | at most 45 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
+| reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | +0.68 / -1.42 / +1.19 ps | schematic | loop | met |
+| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | schematic | loop | met |
+| settle_margin (project) | at most 35 ps | 22.16 / 21.16 / 22.35 ps | schematic | loop | met |
 
-The loop bench presets the band and vctrl from its own runs at its corner: the tuning sweep picks
-the band nearest 5.0 GHz at vmid, and two 50 ns open-loop runs of the whole netlist place vctrl. It
-then releases the divider at 30 ns, extends one reference period by 200 ps at 60 ns and runs 0.9 us
-past the step at a 4 ps step with trap integration. The settled error is the mean of the last
-100 ns. At tt the loop took 1365 to 1562 s of ngspice CPU on one core for about 240,000 steps in three
-runs, against a budget of 20 minutes, and the spec check of the sign-off run took 2808 and 2847 s (47 minutes) on 8 cores in two runs, against an aim of
-30 minutes. Both overruns stand in the open items.
-
-![lock transient at tt](doc/lock_transient_tt.png)
-
-The wake bench starts the loop in standby with C1 at the preset voltage, wakes it at 40 ns, kicks
-the tank at four restart phases 50 ps apart, releases the divider 16 reference cycles later and
-measures the first ten reference cycles. The first-edge errors at tt were -56, +4, -137 and -76 ps,
-and the largest error in the ten cycles 324 ps.
+### Tuning
 
 The tuning bench sweeps every band over vctrl 0.40 to 1.30 V in one ngspice session with the
-divider and output buffer as loads. At tt the bands step by 39 MHz at vmid, the narrowest band
-spans 154 MHz and Kvco at vmid is 210 MHz/V (206 at ss_hot, 177 at ff_cold).
+divider and output buffer as loads, at the loop's step and method. At tt the bands step by 39 MHz
+at vmid, the narrowest band spans 154 MHz and Kvco at vmid is 210 MHz/V (206 at ss_hot, 177 at
+ff_cold).
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
-The plots in `doc/` are generated: the loop and tuning benches write them through `model/plots.py`,
-and `make loop` and `make tuning` copy them there. `doc/lock_transient_ss_hot.png` is the same plot
-from the ss_hot loop run. Loop bring-up, design failures and the design review table are in
-`doc/bringup.rst`, `doc/failures.rst` and `doc/design_review.rst`.
+### Loop
+
+The loop bench presets its band and vctrl from its own runs at its corner: a tuning sweep picks
+the band nearest 5.0 GHz at vmid and a first vctrl, and one run of the oscillator with its loads
+and the real filter, as long as the loop run, moves vctrl by the band's local slope to where the
+tank sits at 5.0 GHz over the last 100 ns. A short run finds the first feedback edge's error after
+release, and the loop run shifts the reference by it, so the loop starts from its 100 ps step
+alone. The divider is released at 30 ns, one reference period is lengthened by 100 ps at 60 ns,
+and the run goes 0.52 us past the step at a 4 ps step with trap integration and the KLU solver.
+Every run that starts from an `.ic` checks its first time point. The settled error is the mean of
+the last 100 ns; the lock window is cleared once settled and its sets are counted over the last
+50 reference cycles. In the same run:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band code | 8 | 7 | 10 |
+| vctrl_final less the preset | 0.0 mV | -2.2 mV | -3.4 mV |
+| first feedback edge after release | +85.7 ps | +61.1 ps | -247.9 ps |
+| largest error after the step | -82.0 ps | -90.0 ps | -79.7 ps |
+| settled spread | 4.36 ps | 5.49 ps | 4.29 ps |
+| model's settled error, pump currents up / down | -12.6 ps, 146.6 / 146.9 uA | -12.7 ps, 116.1 / 116.5 uA | -12.7 ps, 183.4 / 183.8 uA |
+
+![lock transient at tt](doc/lock_transient_tt.png)
+
+### Wake
+
+The wake bench starts the loop in standby with C1 at a preset for the cycles after release, wakes
+it at 40 ns, releases the divider 16 reference cycles later and measures the first ten reference
+cycles. Each restart phase delays the whole wake, enable and start-up kick, by a quarter of a tank
+period against the reference; one more tank period gives the /2's other state as the reference
+sees it. CI runs phases 0 and 2. `make wake_all` runs all four phases with both /2 states; its
+runs at each corner (2026-12-22, `signoff sim signoff/miyarc.toml wake_all`, schematic) gave:
+
+| Corner | first-edge errors, phases 0 to 3 | with the /2's other state | largest error in ten cycles |
+|---|---|---|---|
+| tt | +26.2, +74.1, +126.0, +178.2 ps | -178.1, -126.3, -78.5, -26.1 ps | 446.5 ps |
+| ss_hot | +132.2, +180.2, +232.3, +284.2 ps | +332.2, -18.4, +29.6, +81.6 ps | 469.3 ps |
+| ff_cold | -81.2, -33.4, +18.7, +70.6 ps | -285.6, -233.7, -185.6, -133.6 ps | 363.7 ps |
+
+Every flipped run moved its first edge by 196 to 201 ps, one tank period modulo the clk2 period.
+The oscillator's frequency after wake is still -0.6 to -0.8% off at release (relock bench, 125 C),
+which the tuning block mends next; `signoff/pending` carries it as wake_settling.
+
+### Loop model
+
+The model bench measures each band at vmid, the pump, filter, window, latency, droop and Kvco near
+lock at its corner, and runs the model: a cold start with the band search, the transfer function
+and the 156.25 MHz component of vctrl. At 0.63 and 1.72 times the loop gain at tt it gives
+2.08 MHz and 1.39 dB, and 4.86 MHz and 1.94 dB. The relock bench measures at 125 C what the wake
+case needs and runs the model from the wake write over the whole first-edge range, both /2 states
+and the static and frequency errors either way; with 200 ppm at release it gives 0.87 / 0.87 /
+1.08 us with 5 / 3 / 5 of 64 cases whose flag falls after rising (open, `doc/failures.rst`).
+`tests/cases/model_<corner>.json`, the parameters that the logic bench reads, are generated by
+`make model-cases` from the model bench at each corner (runs of 2026-12-22, schematic).
+
+### CPU
+
+`time bash .ci/run` on the clean clone: 18 min 18 s of wall time, 95.9 min user and 1.2 min system,
+97.0 core-minutes against 180. Each bench's share is the sum over its runs of the time from its run
+folder's creation to its last file, which stands for CPU because every run is one ngspice thread
+and a command bench runs its simulations one after another:
+
+| Bench | Runs | Core-minutes | Budget, all corners |
+|---|---|---|---|
+| loop | 3 | 40.8 | 48 |
+| wake (two restart phases) | 3 | 26.2 | 24 |
+| relock | 3 | 7.5 | 12 |
+| model | 3 | 6.5 | 12 |
+| pump (20 samples and nominal) | 63 | 5.9 | 9 |
+| divider | 3 | 4.6 | 2.1 |
+| tuning | 3 | 4.1 | 15 |
+| window, standby, core, output | 12 | 1.2 | 8.4 |
+| logic (Icarus, Yosys) | 1 | 0.1 | 12 (with the flow) |
+| install, pytest, signoff itself | | 0.1 | |
+
+The wake and divider benches are over their budgets and stand in `signoff/pending`.
+
+Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
+`doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
+the loop and tuning benches (`bench/plots.py`); `make loop` and `make tuning` copy them there.
+`doc/lock_transient_<corner>.png` and `doc/tuning_tt.png` are from the CI run above. The vctrl
+trace is drawn from every 50th time point, so its ripple aliases the tank's second harmonic; the
+reference spur is the model bench's figure.
 
 ## Set-up and use
 
-Two commands set up a fresh machine of this kind (Debian, ngspice 45, the SKY130 kit under
-`$PDK_ROOT` and the `signoff` command on the PATH):
+Two commands set up a fresh machine of this kind (Debian, ngspice 45, Icarus Verilog, Yosys with
+read_slang, the SKY130 kit under `$PDK_ROOT` and the `signoff` command on the PATH):
 
 ```
-make loop     # installs the Python packages, runs the transistor loop at tt, writes doc/lock_transient_tt.png
-make test     # installs the Python packages, runs the tests, signoff on every configuration, prints the open items
+make loop     # installs what it needs, runs the transistor loop at tt, writes doc/lock_transient_tt.png
+make test     # installs what it needs, runs the tests, signoff on every configuration, prints the open items
 ```
 
-`make CORNER=ss_hot loop` runs another corner, and `make tuning`, `make wake`, `make pump` and the
-other bench names run one bench. `make bringup` repeats the loop's closure with behavioural blocks.
+`make CORNER=ss_hot loop` runs another corner, and `make tuning`, `make wake`, `make pump`,
+`make model`, `make relock`, `make logic` and the other bench names run one bench.
+`make wake_all` runs the wake bench at all four restart phases with both /2 states, and
+`make model-cases` writes the model parameters of every corner to `tests/cases/` for the logic
+bench. `make bringup` repeats the loop's closure with behavioural blocks.
 
 ## Sign-off
 
 The project needs the `signoff` command, the sign-off tool that judges every row of the
 specification from the project's benches. `signoff/miyarc.toml` is the configuration (kind models),
-and `signoff/miyarc.limits.toml` is an exact copy of the locked limits. Only a run whose last line
-is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that fails is on
-the open-items list, `signoff/pending`, which `make test` prints.
+and `signoff/miyarc.limits.toml` and `signoff/tune.limits.toml` are exact copies of the locked
+limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means
+that everything that fails is on the open-items list, `signoff/pending`, which `make test` prints.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `vco` and `pll`, and `behavioural/` (oscillator, divider, detector and pump for loop bring-up) |
-| `bench/` | ngspice decks of the block benches |
-| `model/` | the command benches (tuning, loop, wake, bring-up) and the measurement code |
-| `signoff/` | the configuration, the locked limits' copy and the open items |
-| `doc/` | design review table, failure notes, bring-up notes and plots |
-| `tests/` | pytest of the measurement code, with `cases/` |
+| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, logic, bring-up) and their measurement and ngspice code |
+| `model/` | the edge-by-edge loop model: parameters, filter, loop, transfer function, spur, cold start, relock, agreement |
+| `rtl/`, `tb/` | SystemVerilog logic; its cocotb bench and Icarus reset test |
+| `signoff/` | the configuration, the locked limits' copies and the open items |
+| `doc/` | design review table, failure notes, logic, bring-up notes and plots |
+| `tests/` | pytest of the measurement code, the model and the logic bench's parsing, with `cases/` |
