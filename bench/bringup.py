@@ -65,11 +65,12 @@ def main(stage):
               ".options method=trap",
               ".tran %g %g 0 %g" % (pll_bench.STEP, stop, pll_bench.STEP),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata bringup.dat v(ref) v(fb) v(vctrl)", ".endc"]
+              "wrdata bringup.dat v(ref) v(fb) v(vctrl) v(c1)", ".endc"]
     ngspice.run(ngspice.deck("loop bring-up, %s, %s" % (stage, corner["corner"]), "\n".join(lines)),
                 "bringup_" + stage)
 
     table = measure.read_table(folder / "bringup.dat")
+    measure.check_start(table, {"v(vctrl)": vctrl, "v(c1)": vctrl}, pll_bench.IC_TOLERANCE)
     time = table["time"]
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")

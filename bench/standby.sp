@@ -44,9 +44,16 @@ foreach level 0.78 1.2
   alterparam start = $level
   reset
   tran 1n 102u 0 20n
+  let first = 1e99
   let held = 1e99
   let final = 1e99
   let driven = 1e99
+* an initial condition can be lost without a message, so C1 must start where it was set
+  meas tran first find v(c1) at=0
+  if abs(first - $level) > 5e-3
+    echo "C1 started at $&first V, not at its initial $level V"
+    let failed = 1
+  end
   meas tran held find v(c1) at=1.99u
   meas tran final find v(c1) at=101.99u
   meas tran driven find v(vctrl) at=101.99u
