@@ -49,10 +49,10 @@ def netlist(stage, vdd, code, f_vmid, kvco):
 def main(stage):
     corner = ngspice.corner()
     folder = ngspice.workdir()
-    code, vctrl = pll_bench.preset("bringup_preset", corner["vdd"], STEP_AT + RUN + OFF_GRID)
+    stop = STEP_AT + RUN + OFF_GRID
+    code, vctrl = pll_bench.preset("bringup_preset", corner["vdd"], stop)
     f_vmid, kvco = fitted_oscillator(code, vctrl)
 
-    stop = STEP_AT + RUN + OFF_GRID
     vdd = corner["vdd"]
     lines = netlist(stage, vdd, code, f_vmid, kvco)
     lines += ["vref ref_source 0 pwl(%s)" % pll_bench.reference_pwl(vdd, stop, extend_at=STEP_AT,

@@ -39,6 +39,11 @@ def wake_offset(phase, flipped):
     return round(offset / pll_bench.STEP) * pll_bench.STEP
 
 
+def label(phase, flipped):
+    """Run folder and figure suffix of a restart phase and /2 state: 2, or 2_flipped."""
+    return "%d%s" % (phase, "_flipped" if flipped else "")
+
+
 def one_phase(corner, code, vctrl, phase, flipped):
     """Wake a quarter of an oscillator cycle later for each phase, so the tank restarts at another
     phase against the reference, and one whole cycle later for the /2's other state."""
@@ -46,7 +51,7 @@ def one_phase(corner, code, vctrl, phase, flipped):
     wake += wake_offset(phase, flipped)
     kick = wake + 0.2e-9
     ref = pll_bench.reference_pwl(corner["vdd"], stop)
-    name = "wake%d%s" % (phase, "_flipped" if flipped else "")
+    name = "wake" + label(phase, flipped)
     body = pll_bench.body(corner["vdd"], stop, code, vctrl, ref, release,
                           wake=wake, kick_at=kick, data=name + ".dat")
     folder = ngspice.workdir() / name
@@ -95,9 +100,9 @@ def main(which):
     for phase, flipped in plan:
         errors = one_phase(corner, code, vctrl, phase, flipped)
         runs[phase, flipped] = errors
-        label = "%d%s" % (phase, "_flipped" if flipped else "")
-        print("first_error_ps_%s = %.1f" % (label, errors[0] * 1e12))
-        print("worst_error_ps_%s = %.1f" % (label, measure.worst(errors) * 1e12), flush=True)
+        print("first_error_ps_%s = %.1f" % (label(phase, flipped), errors[0] * 1e12))
+        print("worst_error_ps_%s = %.1f" % (label(phase, flipped), measure.worst(errors) * 1e12),
+              flush=True)
         if flipped:
             shift = divider_moved(runs[phase, False][0], errors[0])
             print("divider_shift_ps_%d = %.0f" % (phase, shift * 1e12), flush=True)
