@@ -276,7 +276,7 @@ Static error fitted where the oscillator still drifts
 Relock with the flag falling after it rises
    With the oscillator inside its 200 ppm budget at release, 3 to 5 of the relock bench's 64 cases
    still see the lock flag fall after it has risen (5 / 3 / 5 at tt / ss_hot / ff_cold, relock
-   bench at 125 C with the detector of own flip-flops). Of 36 filters scanned with the model (C1 of
+   bench at 125 C in the CI run of 2026-12-22). Of 36 filters scanned with the model (C1 of
    8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of 2.0 to 2.8 pF), each left 1 to 4 such
    cases. The margin is the window (36 ps) less the static error (12 ps), against about 12 ps of
    excursion from 200 ppm plus the ringing after the first-edge error. Open.
