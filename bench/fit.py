@@ -32,7 +32,8 @@ FIGURE = re.compile(r"^fit (\w+) = (\S+)\s*$", re.M)
 
 LOADS = """
 * varactor wells and their junction on vctrl, tank held at its running common mode
-xvaractor tankp tankn vctrl 0 vco_varactor
+xtune tankp tankn vctrl vmid off off off off 0 vco_tune
+voff_bank off 0 0
 vtank tank 0 1.1
 rtankp tank tankp 1k
 rtankn tank tankn 1k
@@ -436,7 +437,7 @@ def wake_error(band, vctrl, running_hz, release_periods=16):
     stop = release + WAKE_LATER + WAKE_WINDOW / 2 + OFF_GRID
     bits = [(band >> k) & 1 for k in range(4)]
     body = supplies() + """
-xvco vdd 0 tankp tankn vctrl b0 b1 b2 b3 nb_vco en vco
+xvco vdd 0 tankp tankn vctrl vmid b0 b1 b2 b3 nb_vco en vco
 xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml
 xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf
 cdiv2p div2p 0 6f

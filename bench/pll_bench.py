@@ -105,7 +105,7 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
-        "xvco vdd 0 tankp tankn vctrl band0 band1 band2 band3 nb_vco vco_en vco",
+        "xvco vdd 0 tankp tankn vctrl vmid band0 band1 band2 band3 nb_vco vco_en vco",
         "xout tankp tankn clk_outp clk_outn nb_out vco_en vdd 0 outbuf",
         "xdiv2 tankp tankn div2p div2n nb_cml vco_en vdd 0 div2_cml",
         "xconvert div2p div2n clk2 vco_en vdd 0 cml2cmos",

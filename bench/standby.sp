@@ -24,7 +24,8 @@ xcp up upb dn dnb vctrl buf c1 park en nb_cp vdd_cp 0 cp
 xlf vctrl vctrl c1 buf hold park cal vmid 0 vdd_lf lf
 
 * varactor wells and their junction on vctrl, tank held at its running common mode
-xvaractor tankp tankn vctrl 0 vco_varactor
+xtune tankp tankn vctrl vmid off off off off 0 vco_tune
+voff_bank off 0 0
 vtank tank 0 1.1
 rtankp tank tankp 1k
 rtankn tank tankn 1k

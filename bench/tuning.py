@@ -36,7 +36,7 @@ def body(vdd, runs):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
-        "xvco vdd 0 tankp tankn vctrl b0 b1 b2 b3 nb_vco en vco",
+        "xvco vdd 0 tankp tankn vctrl vmid b0 b1 b2 b3 nb_vco en vco",
         "",
         "* loads",
         "xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml",

@@ -4,7 +4,7 @@
 xbias vdd vss nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 
 * oscillator and output
-xvco vdd vss tankp tankn vctrl band0 band1 band2 band3 nb_vco vco_en vco
+xvco vdd vss tankp tankn vctrl vmid band0 band1 band2 band3 nb_vco vco_en vco
 xout tankp tankn clk_outp clk_outn nb_out vco_en vdd vss outbuf
 
 * feedback divider

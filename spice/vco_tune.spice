@@ -1,7 +1,24 @@
-.subckt vco_bank tankp tankn b0 b1 b2 b3 vss
+.subckt vco_tune tankp tankn vctrl vtrack b0 b1 b2 b3 vss
 
-* fixed part of the tank
+* loop varactor set, wells on vctrl
+* the model lumps the well resistance into one 25 ohm body network per device, so each
+* varactor is a separate device with its own well tap, and stays so in extraction
+xvarp0 vctrl tankp vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 72 um a side sets kvco near 200 MHz/V at vmid
+xvarp1 vctrl tankp vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ a third of the side, q near 17 in accumulation at 4.5 GHz
+xvarp2 vctrl tankp vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp0
+xvarn0 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp0
+xvarn1 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp1
+xvarn2 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp2
+xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw area=218 perim=109 $ the loop set's well with its taps, 218 um2; the pfet model has no well junction
 
+* tracking set, wells on vtrack
+xtrackp0 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ first cut, two thirds of the loop set
+xtrackp1 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackn0 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackn1 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackwell vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=146 perim=73 $ the tracking set's well, two thirds of the loop set's
+
+* switched bank
 * bit 0, 1 unit a side
 xc0p0 tankp platep0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ unit of 40 fF, repeated so the bits track
 xc0n0 tankn platen0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ unit
@@ -51,4 +68,4 @@ xc3n7 tankn platen3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ unit
 xswitch3 platep3 b3 platen3 vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ scaled with the bit
 xbiasp3 platep3 vss vss sky130_fd_pr__res_high_po w=0.35 l=54 $ near 51 kohm, holds the open plates at ground
 xbiasn3 platen3 vss vss sky130_fd_pr__res_high_po w=0.35 l=54 $ near 51 kohm, holds the open plates at ground
-.ends vco_bank
+.ends vco_tune

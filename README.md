@@ -30,7 +30,7 @@ not built yet; `signoff/pending` lists every open item.
 | Block | File | Contents |
 |---|---|---|
 | bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type |
-| oscillator | `spice/vco.spice` | `coil` (pi model, 1.15 nH, Q = 10), `vco_core`, `vco_varactor`, `vco_bank` |
+| oscillator | `spice/vco.spice` | `coil` (pi model, 1.15 nH, Q = 10), `vco_core`, `vco_tune` (switched bank, loop varactor set on vctrl, tracking set on vtrack) |
 | feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, preset TSPC /16, Johnson /4 tap |
 | retiming | `spice/retime.spice` | one reference flop, then two flops on clk2 |
 | detector | `spice/pfd.spice` | tri-state detector of two dynamic flip-flops of its own, sized for matching, with matched drivers; reset pulse 150 to 250 ps |
