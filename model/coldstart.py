@@ -75,7 +75,7 @@ def cold_start(parameters, oscillator_starts=True, limit_s=LIMIT_S):
 
     # divider preset again, then released through retime with the pump on
     loop.period(Controls(band=code, vco_en=True, cp_en=True))
-    closed = Controls(band=code, vco_en=True, cp_en=True, release=True)
+    closed = Controls(band=code, vco_en=True, cp_en=True, release=True, track_hold=False)
     clean = 0
     while BIAS_WAIT_S + loop.time < limit_s:
         dirty = False

@@ -20,7 +20,8 @@ class Controls:
     cal: bool = False
     release: bool = False
     clear: bool = False
-    track_hold: bool = False
+    # cal also presets vtrack to vmid, because the track block's preset is wired to it
+    track_hold: bool = True
 
 
 @dataclasses.dataclass
@@ -31,17 +32,23 @@ class Period:
     vctrl_v: float
     frequency_hz: float
     c1_v: float = 0.0
+    vtrack_v: float = 0.0
 
 
 class Loop:
     def __init__(self, parameters, band=0, vctrl=None, oscillator_starts=True, c1=None, phase=0.0,
-                 started=None):
+                 started=None, vtrack=None, drift=None):
         if not isinstance(parameters, Parameters):
             raise ParameterError("Loop needs a Parameters, not %r" % type(parameters).__name__)
         self.p = parameters
         self.band = _band(band)
         self.vctrl = parameters.vmid_v if vctrl is None else float(vctrl)
         self.c1 = self.vctrl if c1 is None else float(c1)
+        self.vtrack = parameters.vmid_v if vtrack is None else float(vtrack)
+        # oscillator frequency offset in Hz as a function of the loop's time, for temperature drift
+        if drift is not None and not callable(drift):
+            raise ParameterError("drift must be a function of time, not %r" % (drift,))
+        self.drift = drift
         self.oscillator_starts = oscillator_starts
         # oscillator phase in cycles, with clk2 edges on its even values
         self.phase = float(phase)
@@ -68,11 +75,19 @@ class Loop:
     def shift_reference(self, seconds):
         self.shift += float(seconds)
 
+    def tuning(self):
+        """Centre frequency at vctrl and vtrack of vmid, and the two varactor gains, of this band."""
+        p = self.p
+        return p.band_hz[self.band], p.kvco_hz_per_v[self.band], p.ktrack_hz_per_v[self.band]
+
     def frequency(self, vctrl=None):
         if not self.running:
             return 0.0
         vctrl = self.vctrl if vctrl is None else vctrl
-        return self.p.frequency_hz(self.band, vctrl) + self.wake_offset_hz + self._start_hz()
+        centre, kvco, ktrack = self.tuning()
+        drift = 0.0 if self.drift is None else self.drift(self.time)
+        return (centre + kvco * (vctrl - self.p.vmid_v) + ktrack * (self.vtrack - self.p.vmid_v)
+                + drift + self.wake_offset_hz + self._start_hz())
 
     def period(self, controls):
         p = self.p
@@ -85,6 +100,8 @@ class Loop:
         errors = []
 
         self._oscillator(controls)
+        if controls.cal:
+            self.vtrack = p.vmid_v
         if not controls.release:
             self._hold_divider(edges)
         elif not self.released:
@@ -107,16 +124,17 @@ class Loop:
             current = self._current(controls)
             at = loop_filter.segment(p, self.vctrl, self.c1, current,
                                      controls.hold, controls.park, controls.cal)
-            phase_at = self._phase_function(at, self.time + t)
+            rate = self._track_rate(controls)
+            phase_at = self._phase_function(at, rate, self.time + t)
             span = stop - t
             if self.next_feedback is not None and self.running and phase_at(span) >= self.next_feedback:
                 target = self.next_feedback
                 found = optimize.brentq(lambda x: phase_at(x) - target, 0.0, span, xtol=1e-16)
-                self._advance(at, phase_at, found, target)
+                self._advance(at, rate, phase_at, found, target)
                 t += found
                 self._feedback(t, edges, errors)
                 continue
-            self._advance(at, phase_at, span)
+            self._advance(at, rate, phase_at, span)
             t = stop
             if self.reset_at is not None and t >= self.reset_at:
                 self.up_since = self.down_since = self.reset_at = None
@@ -144,7 +162,7 @@ class Loop:
                 setattr(self, name, getattr(self, name) - length)
         self.time += length
         return Period(tap_edges=edges, lock_flag=self.flag, error_s=error, vctrl_v=self.vctrl,
-                      frequency_hz=self.frequency(), c1_v=self.c1)
+                      frequency_hz=self.frequency(), c1_v=self.c1, vtrack_v=self.vtrack)
 
     def _oscillator(self, controls):
         on = bool(controls.vco_en) and self.oscillator_starts
@@ -200,12 +218,27 @@ class Loop:
             return 0.0
         return current
 
-    def _phase_function(self, at, now):
+    def _track_rate(self, controls):
+        p = self.p
+        if controls.track_hold or controls.cal or p.track_rate_per_s == 0:
+            return 0.0
+        # vtrack rests at a window end for as long as vctrl pushes it outward
+        push = self.vctrl - p.vmid_v
+        if (push > 0 and self.vtrack >= p.vtrack_max_v) or (push < 0 and self.vtrack <= p.vtrack_min_v):
+            return 0.0
+        return p.track_rate_per_s
+
+    def _phase_function(self, at, rate, now):
         if not self.running:
             return lambda t: self.phase
         p = self.p
-        base = p.band_hz[self.band] - p.kvco_hz_per_v[self.band] * p.vmid_v
-        gain = p.kvco_hz_per_v[self.band]
+        centre, gain, track_gain = self.tuning()
+        mid = p.vmid_v
+        base = centre - gain * mid + track_gain * (self.vtrack - mid)
+        # the track integrator is exact over the segment from the filter's second integral of vctrl
+        track_scale = track_gain * rate
+        drift = self.drift
+        drift_now = None if drift is None else drift(now)
         offset = self.wake_offset_hz
         tau = p.wake_settle_s if self.wake_decays else 0.0
         start = self.phase
@@ -214,16 +247,31 @@ class Loop:
         scale = p.band_hz[self.band]
 
         def phase(t):
-            wake = offset * tau * (1.0 - math.exp(-t / tau)) if tau > 0 else offset * t
-            settling = 0.0 if age is None else scale * (p.start_phase(age + t) - before)
-            return start + base * t + gain * at(t)[2] + wake + settling
+            _, _, area, second = at(t)
+            value = start + base * t + gain * area
+            if track_scale:
+                value += track_scale * (second - 0.5 * mid * t * t)
+            if drift is not None:
+                # Simpson's rule, exact for a drift up to cubic in time over the segment
+                value += t / 6.0 * (drift_now + 4.0 * drift(now + 0.5 * t) + drift(now + t))
+            if offset:
+                value += offset * tau * (1.0 - math.exp(-t / tau)) if tau > 0 else offset * t
+            if age is not None:
+                value += scale * (p.start_phase(age + t) - before)
+            return value
         return phase
 
-    def _advance(self, at, phase_at, t, phase=None):
-        v2, v1, _ = at(t)
+    def _advance(self, at, rate, phase_at, t, phase=None):
+        p = self.p
+        v2, v1, area, _ = at(t)
         self.phase = phase_at(t) if phase is None else phase
-        self.vctrl = min(max(v2, self.p.vctrl_min_v), self.p.vctrl_max_v)
+        self.vctrl = min(max(v2, p.vctrl_min_v), p.vctrl_max_v)
         self.c1 = v1
+        if rate:
+            # the window clamp is applied at segment ends, where it is off by at most the
+            # integrator's travel over one segment (under 0.1 mV)
+            vtrack = self.vtrack + rate * (area - p.vmid_v * t)
+            self.vtrack = min(max(vtrack, p.vtrack_min_v), p.vtrack_max_v)
         if self.wake_decays and self.p.wake_settle_s > 0:
             self.wake_offset_hz *= math.exp(-t / self.p.wake_settle_s)
 

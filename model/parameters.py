@@ -38,6 +38,11 @@ class Parameters:
     # frequency error after the first start against time from vco_en, none when empty
     start_times_s: list = dataclasses.field(default_factory=list)
     start_error_ppm: list = dataclasses.field(default_factory=list)
+    # tracking integrator and its varactor set, off at a zero rate or gain
+    track_rate_per_s: float = 0.0
+    ktrack_hz_per_v: list | float = 0.0
+    vtrack_min_v: float = 0.40
+    vtrack_max_v: float = 1.30
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -46,6 +51,7 @@ class Parameters:
             raise ParameterError("n_divide must be an integer of at least 2, not %r" % (self.n_divide,))
         self.band_hz = _series("band_hz", self.band_hz)
         self.kvco_hz_per_v = _series("kvco_hz_per_v", self.kvco_hz_per_v)
+        self.ktrack_hz_per_v = _gains("ktrack_hz_per_v", self.ktrack_hz_per_v)
         if any(later >= earlier for earlier, later in zip(self.band_hz, self.band_hz[1:])):
             raise ParameterError("band_hz must fall with the code: %s" % self.band_hz)
 
@@ -55,17 +61,19 @@ class Parameters:
         for name in ("vmid_v", "vctrl_min_v", "vctrl_max_v", "leakage_a", "latency_s",
                      "droop_v_per_s", "park_offset_v", "wake_error_ppm"):
             _finite(name, getattr(self, name))
-        if _finite("wake_settle_s", self.wake_settle_s) < 0:
-            raise ParameterError("wake_settle_s must not be negative, not %r" % self.wake_settle_s)
+        for name in ("wake_settle_s", "track_rate_per_s"):
+            if _finite(name, getattr(self, name)) < 0:
+                raise ParameterError("%s must not be negative, not %r" % (name, getattr(self, name)))
         self.start_times_s, self.start_error_ppm = _table(self.start_times_s, self.start_error_ppm)
         self._start_area = [0.0]
         for k in range(1, len(self.start_times_s)):
             width = self.start_times_s[k] - self.start_times_s[k - 1]
             self._start_area.append(self._start_area[-1]
                                     + 0.5e-6 * width * (self.start_error_ppm[k - 1] + self.start_error_ppm[k]))
-        if not self.vctrl_min_v < self.vmid_v < self.vctrl_max_v:
-            raise ParameterError("vmid_v %g lies outside the window %g to %g"
-                                 % (self.vmid_v, self.vctrl_min_v, self.vctrl_max_v))
+        for low, high in (("vctrl_min_v", "vctrl_max_v"), ("vtrack_min_v", "vtrack_max_v")):
+            if not _finite(low, getattr(self, low)) < self.vmid_v < _finite(high, getattr(self, high)):
+                raise ParameterError("vmid_v %g lies outside the window %s %g to %s %g"
+                                     % (self.vmid_v, low, getattr(self, low), high, getattr(self, high)))
         if self.window_s >= 0.5 / self.f_ref_hz or self.reset_s >= 0.5 / self.f_ref_hz:
             raise ParameterError("window_s and reset_s must be under half a reference period")
 
@@ -73,8 +81,10 @@ class Parameters:
     def period_s(self):
         return 1.0 / self.f_ref_hz
 
-    def frequency_hz(self, band, vctrl):
-        return self.band_hz[band] + self.kvco_hz_per_v[band] * (vctrl - self.vmid_v)
+    def frequency_hz(self, band, vctrl, vtrack=None):
+        vtrack = self.vmid_v if vtrack is None else vtrack
+        return (self.band_hz[band] + self.kvco_hz_per_v[band] * (vctrl - self.vmid_v)
+                + self.ktrack_hz_per_v[band] * (vtrack - self.vmid_v))
 
     def start_error(self, age):
         """Fractional frequency error at age seconds after the first start, held flat beyond the table."""
@@ -147,6 +157,18 @@ def _series(name, values):
     values = [float(_finite(name, value)) for value in values]
     if min(values) <= 0:
         raise ParameterError("%s must be positive: %s" % (name, values))
+    return values
+
+
+def _gains(name, values):
+    if isinstance(values, (list, tuple)):
+        if len(values) != BANDS:
+            raise ParameterError("%s must hold one value or %d, not %r" % (name, BANDS, values))
+        values = [float(_finite(name, value)) for value in values]
+    else:
+        values = [float(_finite(name, values))] * BANDS
+    if min(values) < 0:
+        raise ParameterError("%s must not be negative: %s" % (name, values))
     return values
 
 
