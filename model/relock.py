@@ -10,7 +10,7 @@ QUARTER = 4
 # a write arriving just after a clk_ref4 edge waits a third cycle
 WRITE_SYNC_CYCLES = 3
 ENABLE_PERIODS = 16
-QUALIFY_CYCLES = 4
+QUALIFY_CYCLES = 8
 LOSS_CYCLES = 4
 FLAG_SYNC_CYCLES = 1
 STANDBY_S = 100e-6

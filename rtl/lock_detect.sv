@@ -10,7 +10,7 @@ module lock_detect (
 );
 
   localparam int CLEAN_CYCLES      = 16;
-  localparam int WAKE_CLEAN_CYCLES = 4;
+  localparam int WAKE_CLEAN_CYCLES = 8;
   localparam int DIRTY_CYCLES      = 4;
 
   logic       clear_rise, clear_fall;

@@ -1,6 +1,8 @@
 import dataclasses
 import json
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -256,12 +258,18 @@ def test_relock_within_budget():
 
 def test_flag_that_falls_after_rising_is_a_failure():
     # a large first-edge error with little damping rings back out of the window after lock
-    parameters = nominal(r_ohm=3e3, window_s=45e-12, latency_s=100e-12)
+    parameters = nominal(r_ohm=2e3, window_s=45e-12, latency_s=100e-12)
     loop = relock.parked(parameters, 8, standby_s=1e-6)
     result = relock.wake(loop, 0.0, 0.0)
     assert result.rises and result.falls
     worst, failures = relock.judge([(("case",), result)])
     assert failures == [("case",)]
+
+
+def test_wake_qualification_matches_the_logic():
+    source = (pathlib.Path(__file__).resolve().parent.parent / "rtl" / "lock_detect.sv").read_text()
+    found = re.search(r"localparam int WAKE_CLEAN_CYCLES\s*=\s*(\d+);", source)
+    assert found and int(found.group(1)) == relock.QUALIFY_CYCLES
 
 
 def test_judge_takes_the_worst_time_in_either_order():
