@@ -234,6 +234,45 @@ Time step too small in the window bench
    At ff_cold a 10 ps or a 40 ps maximum step stopped on the pump's en_n node. The window bench runs
    at 20 ps.
 
+Lock window narrower when hot
+   The window bench meets 35 to 45 ps at each corner's own temperature, but not at the other end of
+   the range: 53.75 ps at ss_hot and -40 C, 48.75 ps at tt and -40 C, 33.75 ps at tt and 125 C and
+   30 ps at ff_cold and 125 C (window bench with ``--at temp``, 2026-12-22). The delay difference
+   between the two race paths times the nb_win line current stays within 4% of 1620 ps uA at ss, tt
+   and ff from -40 C to 125 C (scratch decks of bias and lock_window alone), so the window follows
+   the line current. That current came from the beta-multiplier core, which rises by 51% from
+   -40 C to 125 C and is 46% higher at ff than at ss.
+
+Window line from a core of its own
+   The nb_win line now mirrors a second beta-multiplier core whose resistor is n-diffusion
+   (res_generic_nd). It rises by 26% over the temperature range against 8% for res_high_po, and
+   differs by 12% between ss and ff against 30%, so the line current rises by 19% from -40 C to
+   125 C and is 15% higher at ff than at ss. The window bench (2026-12-22) then gives the figures
+   below, least rejected error first and widest accepted error second.
+
+   ==========  ===================  ===================
+   Corner      -40 C (ps)           125 C (ps)
+   ==========  ===================  ===================
+   tt          41.25, 41.25         36.25, 35
+   ss_hot      50, 48.75            42.5, 41.25
+   ff_cold     37.5, 38.75          33.75, 32.5
+   ==========  ===================  ===================
+
+   tt now holds at both ends and tt at 27 C is unchanged (38.75 and 37.5 ps), but ss_hot at -40 C
+   and ff_cold at 125 C stay outside. Longer resistor units trade one end for the other: 30, 33.75,
+   32.5 and 37.5 ps at ff_cold and 125 C for units of 17, 19, 20.5 and 23 um, with the bench moving
+   by up to 1.5 ps against the trend between neighbouring sizes. A core in stronger inversion
+   (l=2 um) cut the temperature rise of the current to 9% at tt but left 60% between ss and ff
+   (scratch decks). Both ends need the line current at ff and 125 C within about 1.3 times that at
+   ss and -40 C, and this core gives 1.41, while any current referred to a resistor spreads at
+   least as far as the resistor does over corners. A window referred to the reference period is the
+   next step.
+
+   The added devices move the kit's mismatch draws of every device after the bias in the pump
+   bench, so its 20 samples are new draws: -9.90 to +9.22, -11.17 to +13.61 and -9.16 to +4.66 ps
+   of static error at tt, ss_hot and ff_cold, against -5.06 to +9.57, -3.73 to +14.63 and -6.77 to
+   +4.50 ps before. The nominal runs are unchanged (0.67 ps and a 190.6 ps reset pulse at tt).
+
 Loop model
 ----------
 
@@ -280,6 +319,31 @@ Relock with the flag falling after it rises
    8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of 2.0 to 2.8 pF), each left 1 to 4 such
    cases. The margin is the window (36 ps) less the static error (12 ps), against about 12 ps of
    excursion from 200 ppm plus the ringing after the first-edge error. Open.
+
+Relock flag that falls after an early qualification
+   The cases that fail at 200 ppm are those whose first-edge error is small (40 to 95 ps at tt) and
+   of the opposite sign to the drift that the frequency error and the static error cause. The error
+   crosses the window early, stays inside it for the four clean cycles, and is then carried out by
+   the frequency error's excursion, the undershoot and the static error together, up to 42 ps at
+   tt. Two figures of the two-pole estimate are low. C2 (3.1 pF at 125 C with the varactor wells)
+   makes the fast pole a complex pair (-10.6 +/- 11.4j Mrad/s at tt), so a first-edge error
+   undershoots by 18 to 21% of itself near 260 ns rather than 8%, and 200 ppm held from release
+   peaks at 16 to 17 ps near 157 ns rather than 12 ps (linear analysis of each corner's relock
+   parameters at 125 C). A wider window does not cure it: with 35, 40 and 45 ps, 5, 4 and 3 cases
+   fell at tt, 2, 2 and 2 at ss_hot and 3, 3 and 1 at ff_cold (model with the relock bench's
+   parameters from the CI run of 2026-12-22, 200 ppm, 16 phases).
+
+   Lock after a wake is now qualified on 8 clean cycles instead of 4. With 64 first-edge phases no
+   case fell after rising at any corner for any window from 30 to 45 ps, while 6 and 7 cycles still
+   left 1 to 4 cases at some windows between 35 and 45 ps (model, same parameters). The four extra
+   cycles cost 102 ns. At 200 ppm the relock bench then has no failed case at any corner, with
+   0.947, 0.973 and 1.178 us at tt, ss_hot and ff_cold on the old window line (relock bench,
+   2026-12-22). With the window line's own core the relock bench's windows at 125 C are 36.25,
+   41.25 and 31.25 ps, and it gives 0.896, 0.973 and 1.126 us, again with no failed case.
+   ff_cold misses 1 us because its window at 125 C is narrow and the latency's spread puts its
+   first-edge error at -311 to +71 ps. With the latency set to tt's -207 ps the model gives
+   1.024 us at ff_cold with its 31.25 ps window and 0.947 us with a 35 ps one (model, 64 phases),
+   so ff_cold needs both a wider window when hot and a latency replica in the reference path.
 
 Loop bring-up
 -------------

@@ -20,7 +20,20 @@ xp_nb_cml nb_cml gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=2.9 as=
 xn_nb_cml nb_cml nb_cml vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ line diode, 50 uA
 xp_nb_out nb_out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=2.9 as=3.48 pd=14.32 ps=17.4 $ 2.5 times xmp3 for 50 uA
 xn_nb_out nb_out nb_out vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ line diode, 50 uA
-xp_nb_win nb_win gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=2.9 as=3.48 pd=14.32 ps=17.4 $ 2.5 times xmp3 for 50 uA
+
+* window line
+* the window line has a core of its own with an n-diffusion resistor, because that resistor rises with temperature
+* and spreads over corners far less than res_high_po, which flattens the line current that sets the window's delay
+xwn1 win_gate_n win_gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn1
+xwn2 win_gate_p win_gate_n win_source vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ matches xmn2
+xwr1 win_source win_mid vss sky130_fd_pr__res_generic_nd w=1 l=19 $ 4.5 kohm in two halves at tt
+xwr2 win_mid vss vss sky130_fd_pr__res_generic_nd w=1 l=19 $ second half
+xwp3 win_gate_p win_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ matches xmp3
+xwp4 win_gate_n win_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ matches xmp4
+xws1 win_kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xms1
+xws2 win_kick win_gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xms2
+xws3 win_gate_p win_kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xms3
+xp_nb_win nb_win win_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=2.9 as=3.48 pd=14.32 ps=17.4 $ 2.5 times xwp3 for 50 uA
 xn_nb_win nb_win nb_win vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ line diode, 50 uA
 
 * mid-rail divider
