@@ -265,8 +265,12 @@ Window line from a core of its own
    (l=2 um) cut the temperature rise of the current to 9% at tt but left 60% between ss and ff
    (scratch decks). Both ends need the line current at ff and 125 C within about 1.3 times that at
    ss and -40 C, and this core gives 1.41, while any current referred to a resistor spreads at
-   least as far as the resistor does over corners. A window referred to the reference period is the
-   next step.
+   least as far as the resistor does over corners. A pfet gate capacitor tied to vdd in place of
+   the nfet one, which turns on only once the node has fallen by the pfet's threshold, was tried to
+   widen the window where that threshold is low. With 4 um it cut the fall of the race paths'
+   delay difference from -40 C to 125 C at tt from 24% to 14%, but with 6 um it widened the spread
+   between ss and ff at -40 C to 42% (scratch decks), so it was not kept. A window referred to the
+   reference period is the next step.
 
    The added devices move the kit's mismatch draws of every device after the bias in the pump
    bench, so its 20 samples are new draws: -9.90 to +9.22, -11.17 to +13.61 and -9.16 to +4.66 ps
@@ -344,6 +348,9 @@ Relock flag that falls after an early qualification
    first-edge error at -311 to +71 ps. With the latency set to tt's -207 ps the model gives
    1.024 us at ff_cold with its 31.25 ps window and 0.947 us with a 35 ps one (model, 64 phases),
    so ff_cold needs both a wider window when hot and a latency replica in the reference path.
+   The margin stays small. With 15 ps of static error either way instead of 12, one ss_hot case
+   still falls after rising and the worst times grow to 1.00, 1.13 and 1.23 us (model, relock
+   bench parameters with the window line's own core, 64 phases).
 
 Loop bring-up
 -------------
