@@ -62,8 +62,9 @@ First review
      - Write synchronisation, enable, release, settling and 16 clean cycles add to 0.9 to 1.16 us.
        A tail switched off through its noise filter adds 0.5 to 1.6 us more.
      - serious
-     - Lock is qualified on 4 clean cycles after a wake, and the tail is switched in series so its
-       filter stays charged.
+     - Lock is qualified on 8 clean cycles after a wake (4 let an error that crosses the window on
+       its way to the slow pole's excursion raise the flag early), and the tail is switched in
+       series so its filter stays charged.
      - The series tail switch is in ``spice/vco_core.spice``. The relock row is timed by the relock
        bench at 125 C: 2.12 / no value / 2.28 us with the oscillator still 0.6 to 0.8% off after wake
        (open, ``relock``, ``wake_settling``).

@@ -119,7 +119,7 @@ Lock detection
 clear is high for the first half of every clk_ref4 cycle, so lock_window's flag collects the
 detector edges of the second half. The flag is read through two flip-flops on the next rising
 edge. The first two samples after the loop closes are dropped. Lock is set after 16 clean cycles
-in a row, or 4 after a wake, and is cleared after 4 dirty cycles in a row.
+in a row, or 8 after a wake, and is cleared after 4 dirty cycles in a row.
 
 A loss of lock leaves the loop closed, and lock is qualified again after 16 clean cycles. STATUS
 keeps lost until the next cold start. A new search needs enable cleared and set.
