@@ -320,3 +320,27 @@ Whole loop over its CPU budget
    for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
    with up to nine ngspice processes on eight cores).
 
+
+Drawn bank and varactors
+------------------------
+
+Metal1 notches at the bias resistors' feet
+   In the first layout each resistor's lower contact was joined to its guard ring by a 0.4 um strap
+   beside a 0.8 um via landing, which left notches under 0.14 um: 16 m1.2 errors from the kit's
+   KLayout deck and 48 met1.2 errors from Magic (``signoff run signoff/tune.toml --only drc,lvs,pex``
+   on that layout). The strap is now as wide as the landing.
+
+Gate stacks between the buses
+   The render of the first layout showed the two inner varactors dropping their gate stacks into
+   the gap between the tankp and tankn buses, where no metal4 was. The buses now run to 0.5 um from
+   the centre line.
+
+Well diodes that LVS can't see
+   The schematic models each varactor set's well with a
+   sky130_fd_pr__model__parasitic__diode_pd2nw, and Magic's sky130A extraction has no device for
+   that junction, so the sign-off LVS finds both diodes missing whatever is drawn
+   (``signoff run signoff/tune.toml``). ``make lvs-wells`` stands in. It matches the layout against
+   the schematic less its well diodes, which passes, and reads the drawn wells from Magic's .ext
+   file: 37.4 um2 and 24.5 um of perimeter for each varactor, so 224.6 um2 on vctrl and 149.7 um2
+   on vtrack, against the schematic's 218 and 146 um2. The schematic's diodes must take up the
+   drawn figures before that check passes.

@@ -1,0 +1,67 @@
+import pathlib
+
+import pytest
+
+from bench.measure import MeasurementError
+from bench.wells import compare, schematic_wells, well_areas, without_wells
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+SCHEMATIC = """.subckt cell tankp vctrl vtrack vss
+xvar vctrl tankp vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ area=9 is no diode
+xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw area=218 perim=109 $ loop set
+xtrack vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=40
+xtrack2 vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=46 perim=33
+.ends cell
+"""
+
+
+def test_well_areas_known_answer():
+    # six wells of 6.41 x 5.84 um on vctrl, four on vtrack
+    drawn = well_areas((CASES / "wells_small.ext").read_text())
+    assert set(drawn) == {"vctrl", "vtrack"}
+    assert drawn["vctrl"] == pytest.approx((224.6064, 147.0))
+    assert drawn["vtrack"] == pytest.approx((149.7376, 98.0))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "scale 1000 1 500000\n",
+    "node \"vctrl\" 1 2 3 4 m2 0 0 0 0 8984256 29400\n",
+    "scale 1000 1 500000\nnode \"vctrl\" 1 2 3 4 m2 0 0 0 0 lots 29400\n",
+    "scale 1000 1 500000\nnode \"vctrl\" 1 2 3 4 m2 0 0\n",
+])
+def test_well_areas_refuse_garbled_files(text):
+    with pytest.raises(MeasurementError):
+        well_areas(text)
+
+
+def test_schematic_wells_sum_by_net():
+    assert schematic_wells(SCHEMATIC) == {"vctrl": (218.0, 109.0), "vtrack": (146.0, 73.0)}
+
+
+def test_schematic_wells_refuse_a_diode_without_area():
+    with pytest.raises(MeasurementError):
+        schematic_wells("xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw perim=109\n")
+
+
+def test_without_wells_keeps_everything_else():
+    text = without_wells(SCHEMATIC)
+    assert "diode_pd2nw" not in text
+    assert "xvar" in text and ".ends cell" in text
+
+
+def test_compare_within_and_beyond_tolerance():
+    wanted = {"vctrl": (218.0, 109.0), "vtrack": (146.0, 73.0)}
+    assert compare({"vctrl": (219.0, 140.0), "vtrack": (145.0, 90.0)}, wanted) == []
+    lines = compare({"vctrl": (224.6, 147.0), "vtrack": (146.0, 73.0)}, wanted)
+    assert len(lines) == 1 and lines[0].startswith("vctrl")
+    # the same error either way round
+    assert len(compare(wanted, {"vctrl": (224.6, 147.0), "vtrack": (146.0, 73.0)})) == 1
+
+
+def test_compare_names_a_well_on_one_side_only():
+    lines = compare({"vctrl": (218.0, 109.0)}, {"vctrl": (218.0, 109.0), "vtrack": (146.0, 73.0)})
+    assert lines == ["vtrack: diode of 146 um2 has no drawn well"]
+    lines = compare({"vctrl": (218.0, 109.0), "vbad": (5.0, 9.0)}, {"vctrl": (218.0, 109.0)})
+    assert lines == ["vbad: drawn well of 5 um2 has no diode in the schematic"]
