@@ -1,11 +1,8 @@
-"""Well check of the drawn block: the drawn nwell of each net against the schematic's well diodes.
+"""The drawn wells of the block against the schematic's well diodes.
 
-Magic's sky130A extraction has no device for the nwell to substrate junction, so the sign-off
-LVS can't see the schematic's sky130_fd_pr__model__parasitic__diode_pd2nw. This check reads
-the nwell area and perimeter of each net from Magic's .ext file, compares them with the diodes,
-and writes the schematic without its well diodes for an LVS of everything else.
-
-    python3 -m bench.wells EXT SCHEMATIC NOWELLS
+Magic's sky130A extraction has no device for the nwell to substrate junction, so the sign-off LVS
+can't see the schematic's well diodes. This check reads each net's nwell from Magic's .ext file
+and writes the schematic without its well diodes, for an LVS of everything else.
 """
 
 import re
@@ -100,7 +97,7 @@ def main(ext, schematic, nowells):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        print("usage: python3 -m bench.wells EXT SCHEMATIC NOWELLS", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(*sys.argv[1:]))

@@ -1,4 +1,4 @@
-# extraction of build/layout/vco_tune.gds for the own LVS and well check, run from the project root
+# flat extraction of build/layout/vco_tune.gds for make lvs-wells, run from the project root
 file mkdir build/layout/extract
 cd build/layout/extract
 gds read ../vco_tune.gds
