@@ -80,7 +80,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
         w $switch_finger_w l $switch_l nf [expr {2 * $units}] viagl 100 full_metal 1]
 }
 set bias [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-    w $bias_w l $bias_l viagb 100 full_metal 1]
+    w $bias_w l [expr {$bias_l / 2.0}] viagb 100 full_metal 1]
 
 load vco_tune
 units microns
@@ -106,17 +106,15 @@ foreach side {-1 1} {
             set strip($side,$bit) [expr {$right - $unit_w - 1.6}]
         }
         set strip_low($side,$bit) $low
-        set middle($side,$bit) [expr {($left + $right) / 2.0}]
     }
 }
 
-# switches stacked in the centre below the columns, left edges aligned; the top bit goes
-# first because its plates carry the most capacitance, so their wires are kept shortest
+# switches stacked between the columns, bit 0 on top and left edges aligned, so that each
+# bit's plate lines pass below the shorter columns nearer the centre
 set switch_left [expr {-$center_half + 2.0}]
-set top [expr {$column_low - 1.5}]
+set top [expr {-$bus_gap - 0.4}]
 set lane_base -1000
-for {set position 0} {$position < $bits} {incr position} {
-    set bit [expr {$bits - 1 - $position}]
+for {set bit 0} {$bit < $bits} {incr bit} {
     set sw($bit) [place $switch($bit) $switch_left $top]
     set lane_base [expr {max($lane_base, [lindex $sw($bit) 2])}]
     set top [expr {[lindex $sw($bit) 1] - $switch_space}]
@@ -125,16 +123,26 @@ set stack_low [expr {$top + $switch_space}]
 set via_left [expr {$switch_left - 1.0}]
 set via_right [expr {$lane_base + 1.0 + $bits * $lane_pitch + 0.6}]
 
-# bias resistors under the columns
-set res_top [expr {$column_low - 1.0}]
+# bias resistors under the columns, each as two halves in series joined at the top; the
+# inner half sits under the bottom plate strip and its foot goes to the plate, the outer
+# half's foot to vss
 foreach side {-1 1} {
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set x [expr {$middle($side,$bit) - 0.95}]
-        set res($side,$bit) [place $bias $x $res_top]
+        set res_top [expr {$strip_low($side,$bit) - 1.0}]
+        set inner $strip($side,$bit)
+        set outer [expr {$inner + $side * 2.4}]
+        set res($side,$bit) [place $bias [expr {$outer - 0.95}] $res_top]
+        set half($side,$bit) [place $bias [expr {$inner - 0.95}] $res_top]
+        lassign $res($side,$bit) left low right high
+        rect m1 [expr {min($outer, $inner) - 0.2}] [expr {$high - 1.7}] [expr {max($outer, $inner) + 0.2}] [expr {$high - 1.3}]
+        rect m1 [expr {min($outer, $inner) - 0.8}] [expr {$low + 0.125}] [expr {max($outer, $inner) + 0.8}] [expr {$low + 0.295}]
     }
 }
-set res_low [lindex $res(-1,0) 1]
-set vss_high [expr {min($res_low, $stack_low) - 1.0}]
+set res_low $stack_low
+foreach name [array names res] {
+    set res_low [expr {min($res_low, [lindex $res($name) 1])}]
+}
+set vss_high [expr {$res_low - 1.0}]
 set vss_low [expr {$vss_high - 1.5}]
 set block_low [expr {$vss_low - 1.0}]
 
@@ -149,7 +157,7 @@ foreach side {-1 1} {
     }
 }
 set spine [expr {$switch_left + 0.125}]
-rect m1 $spine $vss_low [expr {$spine + 0.3}] [lindex $sw([expr {$bits - 1}]) 3]
+rect m1 $spine $vss_low [expr {$spine + 0.3}] [lindex $sw(0) 3]
 stack [expr {$spine + 0.15}] [expr {$vss_low + 0.75}] 1 2
 
 # switch wiring: drains to the left line, sources to the right line, gates to their lanes
@@ -178,7 +186,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 
     set pad_left [expr {$cx - ($fingers - 1) / 2.0 * $switch_pitch - 0.145}]
     set join [expr {$right + 0.25}]
-    set lane [expr {$lane_base + 1.0 + $bit * $lane_pitch}]
+    set lane [expr {$lane_base + 1.0 + ($bits - 1 - $bit) * $lane_pitch}]
     rect m1 $pad_left [expr {$cy + $half_w + 0.16}] [expr {$join + 0.3}] [expr {$cy + $half_w + 0.39}]
     rect m1 $pad_left [expr {$cy - $half_w - 0.39}] [expr {$lane + 0.3}] [expr {$cy - $half_w - 0.16}]
     rect m1 $join [expr {$cy - $half_w - 0.39}] [expr {$join + 0.3}] [expr {$cy + $half_w + 0.39}]
@@ -186,22 +194,32 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     label_on b$bit m1 $lane $block_low [expr {$lane + 0.3}] [expr {$block_low + 0.5}]
 }
 
-# plate lines on met3 from each switch out to its column strip and resistor
+# plate lines on met3 from each switch out to its column's strip
 foreach side {-1 1} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         set y $line_y($side,$bit)
         set near [expr {$side < 0 ? $via_left : $via_right}]
-        set far $middle($side,$bit)
+        set far $strip($side,$bit)
         rect m3 [expr {min($near, $far) - 0.4}] [expr {$y - 0.3}] [expr {max($near, $far) + 0.4}] [expr {$y + 0.3}]
+        for {set inner 0} {$inner < $bit} {incr inner} {
+            if {$y > $strip_low($side,$inner) - 0.6} {
+                error "the plate line of bit $bit crosses the column of bit $inner"
+            }
+        }
+        # the resistor's stub meets the line under the strip, clear of the MIM; a line that
+        # runs into its own column's plates needs no strip extension
         set x $strip($side,$bit)
-        rect m4 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$strip_low($side,$bit) + 0.5}]
-        stack $x $y 3 4 0.4
-        lassign $res($side,$bit) left low right high
-        set x [expr {($left + $right) / 2.0}]
-        rect m1 [expr {$x - 0.2}] [expr {$high - 2.9}] [expr {$x + 0.2}] [expr {$high - 0.8}]
-        stack $x [expr {$high - 1.5}] 1 2
-        rect m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$high - 1.5}]
-        stack $x $y 2 3
+        lassign $half($side,$bit) left low right high
+        set foot [expr {$low + 1.9}]
+        rect m1 [expr {$x - 0.2}] [expr {$low + 0.8}] [expr {$x + 0.2}] [expr {$low + 2.9}]
+        stack $x $foot 1 2
+        rect m2 [expr {$x - 0.4}] [expr {min($y, $foot) - 0.4}] [expr {$x + 0.4}] [expr {max($y, $foot) + 0.4}]
+        if {$y < $strip_low($side,$bit) - 0.6} {
+            rect m4 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$strip_low($side,$bit) + 0.5}]
+            stack $x $y 2 4
+        } else {
+            stack $x $y 2 3
+        }
     }
 }
 
