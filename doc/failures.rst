@@ -347,19 +347,17 @@ Well diodes that LVS can't see
 
 Top band lowered by the extracted block
    With the extracted vco_tune, the tuning bench's top band fell from 5.2913, 5.2569 and
-   5.2555 GHz on the schematic to 5.1109, 5.0790 and 5.0739 GHz at tt, ss_hot and ff_cold, under
+   5.2555 GHz on the schematic to 5.1163, 5.0851 and 5.0784 GHz at tt, ss_hot and ff_cold, under
    the 5.1 GHz row at the last two (``signoff sim signoff/miyarc.toml tuning`` at each corner, with
-   and without ``--schematic``, on the present layout). Magic's
-   wiring capacitance adds about 50 fF across the tank at code 0. On the first layout, with bit 0's
-   switch at the top of the stack, the tune bench's deck at tt gave 366.4 fF with the extracted
-   wiring capacitors and 316.5 fF without them, against 313.2 fF on the schematic. The largest
-   parts are 2.3 fF a MIM unit between the tank and the unit's bottom plate, outside the MIM
-   device, and about 3.3 fF between each varactor's gate and its well. Of the first, 2.0 fF is
-   the kit's own: Magic's extraction of one generator unit (w = l = 4.3 um) alone, drawn and
-   extracted in a scratch cell, gives 1.99 fF between its plates beside the MIM device, which the
-   MIM model's own area and perimeter terms may already hold. Of the second, 2.8 fF is the
-   coupling that Magic finds between one generator varactor's gate fingers and its source, drain
-   and well stripes, extracted in the same way. Moving bit 3's switch to the
-   top of the stack, next to its columns, cut each of its plates' wiring to vss by about 6.7 fF
-   but raised the top band by only 1.4 MHz at tt, so the band plan must take up the extracted
-   capacitance.
+   and without ``--schematic``, on the present layout). Magic's wiring capacitance adds about
+   50 fF across the tank at code 0. On the first layout the tune bench's deck at tt gave 366.4 fF
+   with the extracted wiring capacitors and 316.5 fF without them, against 313.2 fF on the
+   schematic. The largest parts are 2.3 fF a MIM unit between the tank and the unit's bottom
+   plate, outside the MIM device, and about 3.3 fF between each varactor's gate and its well. Of
+   the first, 2.0 fF is the kit's own: Magic's extraction of one generator unit (w = l = 4.3 um)
+   alone, drawn and extracted in a scratch cell, gives 1.99 fF between its plates beside the MIM
+   device, which the MIM model's own area and perimeter terms may already hold. Of the second,
+   2.8 fF is the coupling that Magic finds between one generator varactor's gate fingers and its
+   source, drain and well stripes, extracted in the same way. Shorter plate wiring in the two
+   later floorplans raised the top band at tt only from 5.1095 to 5.1109 and then 5.1163 GHz, so
+   the band plan must take up the extracted capacitance.
