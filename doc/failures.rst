@@ -391,3 +391,44 @@ Whole loop over its CPU budget
    for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
    with up to nine ngspice processes on eight cores).
 
+
+Drawn bank and varactors
+------------------------
+
+Metal1 notches at the bias resistors' feet
+   In the first layout each resistor's lower contact was joined to its guard ring by a 0.4 um strap
+   beside a 0.8 um via landing, which left notches under 0.14 um: 16 m1.2 errors from the kit's
+   KLayout deck and 48 met1.2 errors from Magic (``signoff run signoff/tune.toml --only drc,lvs,pex``
+   on that layout). The strap is now as wide as the landing.
+
+Gate stacks between the buses
+   The render of the first layout showed the two inner varactors dropping their gate stacks into
+   the gap between the tankp and tankn buses, where no metal4 was. The buses now run to 0.5 um from
+   the centre line.
+
+Well diodes that LVS can't see
+   The schematic models each varactor set's well with a
+   sky130_fd_pr__model__parasitic__diode_pd2nw, and Magic's sky130A extraction has no device for
+   that junction, so the sign-off LVS finds both diodes missing whatever is drawn
+   (``signoff run signoff/tune.toml``). ``make lvs-wells`` stands in. It matches the layout against
+   the schematic less its well diodes, which passes, and reads the drawn wells from Magic's .ext
+   file: 37.4 um2 and 24.5 um of perimeter for each varactor, so 224.6 um2 on vctrl and 149.7 um2
+   on vtrack, against the schematic's 218 and 146 um2. The schematic's diodes must take up the
+   drawn figures before that check passes.
+
+Top band lowered by the extracted block
+   With the extracted vco_tune, the tuning bench's top band fell from 5.2913, 5.2569 and
+   5.2555 GHz on the schematic to 5.1163, 5.0851 and 5.0784 GHz at tt, ss_hot and ff_cold, under
+   the 5.1 GHz row at the last two (``signoff sim signoff/miyarc.toml tuning`` at each corner, with
+   and without ``--schematic``, on the present layout). Magic's wiring capacitance adds about
+   50 fF across the tank at code 0. On the first layout the tune bench's deck at tt gave 366.4 fF
+   with the extracted wiring capacitors and 316.5 fF without them, against 313.2 fF on the
+   schematic. The largest parts are 2.3 fF a MIM unit between the tank and the unit's bottom
+   plate, outside the MIM device, and about 3.3 fF between each varactor's gate and its well. Of
+   the first, 2.0 fF is the kit's own: Magic's extraction of one generator unit (w = l = 4.3 um)
+   alone, drawn and extracted in a scratch cell, gives 1.99 fF between its plates beside the MIM
+   device, which the MIM model's own area and perimeter terms may already hold. Of the second,
+   2.8 fF is the coupling that Magic finds between one generator varactor's gate fingers and its
+   source, drain and well stripes, extracted in the same way. Shorter plate wiring in the two
+   later floorplans raised the top band at tt only from 5.1095 to 5.1109 and then 5.1163 GHz, so
+   the band plan must take up the extracted capacitance.
