@@ -7,7 +7,7 @@ import re
 import numpy as np
 from scipy import optimize
 
-from . import measure, ngspice, tuning
+from . import measure, ngspice, osc_wake, tuning
 
 PERIOD = 6.4e-9
 STEP = 4e-12
@@ -24,9 +24,8 @@ WINDOW_STEPS = np.arange(20.0, 50.1, 2.5) * 1e-12
 
 LATENCY_PHASES = 2
 STANDBY_S = 100e-6
-WAKE_AT = 2e-9
-WAKE_WINDOW = 8e-9
-WAKE_LATER = 48e-9
+# a start-up frequency and a settled one differ by a few tenths of a percent
+RUNNING_MATCH = 0.01
 
 FIGURE = re.compile(r"^fit (\w+) = (\S+)\s*$", re.M)
 
@@ -429,55 +428,22 @@ echo "fit driven = $&driven"
     return droop, found["driven"] - found["final"]
 
 
-def wake_error(band, vctrl, running_hz, release_periods=16):
+def wake_error(band, vctrl, running_hz=None, release_periods=16):
     """Oscillator frequency error in ppm at divider release after a wake, and the time constant
-    of its decay over the next 48 ns (zero where it does not shrink)."""
-    corner = ngspice.corner()
-    release = WAKE_AT + release_periods * PERIOD
-    stop = release + WAKE_LATER + WAKE_WINDOW / 2 + OFF_GRID
-    bits = [(band >> k) & 1 for k in range(4)]
-    body = supplies() + """
-xvco vdd 0 tankp tankn vctrl vmid b0 b1 b2 b3 nb_vco en vco
-xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml
-xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf
-cdiv2p div2p 0 6f
-cdiv2n div2n 0 6f
-cloadp clk_outp 0 120f
-cloadn clk_outn 0 120f
-cwirep tankp 0 18f
-cwiren tankn 0 18f
-ven_drive en_drive 0 pwl(0 0 %.9e 0 %.9e {vdd})
-ren en_drive en 200
-vvctrl vctrl 0 %g
-%s
-* a small kick stands in for the noise that restarts the tank
-ikick 0 tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)
-.options method=trap
-.save v(tankp) v(tankn)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran %g %.9e 0 %g
-let swing = v(tankp) - v(tankn)
-wrdata fit_wake.dat swing
-.endc
-""" % (WAKE_AT, WAKE_AT + 100e-12, vctrl,
-       "\n".join("vb%d b%d_drive 0 %g\nrb%d b%d_drive b%d 200" % (k, k, corner["vdd"] * bits[k], k, k, k) for k in range(4)),
-       WAKE_AT + 0.2e-9, WAKE_AT + 0.205e-9, WAKE_AT + 0.22e-9, WAKE_AT + 0.225e-9,
-       STEP, stop, STEP)
-    session("oscillator wake", body, "fit_wake", levels=("vco",))
-    table = measure.read_table(ngspice.workdir() / "fit_wake.dat")
-    errors = []
-    for middle in (release, release + WAKE_LATER):
-        found = measure.frequency(table["time"], table["swing"], 0.0,
-                                  start=middle - WAKE_WINDOW / 2, stop=middle + WAKE_WINDOW / 2)
-        errors.append(1e6 * (found / running_hz - 1))
-    return errors[0], settling(errors[0], errors[1], WAKE_LATER)
+    of its decay over the next 48 ns (zero where it does not shrink).
+
+    The run is the oscillator wake bench's own: from the settled standby state, against the
+    settled running frequency at the end of the same run. A given running_hz must agree with
+    that frequency within RUNNING_MATCH, as a check on the band and vctrl.
+    """
+    time, swing, _ = osc_wake.simulate(band, vctrl, "fit_wake")
+    found = osc_wake.errors(time, swing, release_periods=release_periods)
+    if running_hz is not None:
+        running = 1e9 * found["running_ghz"]
+        if abs(running / running_hz - 1) > RUNNING_MATCH:
+            raise measure.MeasurementError("the woken oscillator settles at %.4f GHz, not near the %.4f GHz given"
+                                           % (running / 1e9, running_hz / 1e9))
+    return found["error_release_ppm"], 1e-9 * found["settle_ns"]
 
 
-def settling(first, later, interval):
-    """Time constant of an error that decays from first to later over interval, else zero."""
-    if first * later <= 0 or abs(later) >= abs(first):
-        return 0.0
-    return interval / math.log(first / later)
+settling = osc_wake.settling

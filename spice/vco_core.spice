@@ -1,12 +1,22 @@
 .subckt vco_core vdd vss tankp tankn nb en
 
 * tail bias filter
-xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=60 $ near 20 kohm, corner near 2 MHz with the tail gate
-xcfilter nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF beside the tail gate
+xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=21.6 $ near 7.2 kohm, corner near 2 MHz with the tail gate
+* the tail drain's overlap charge and the tank's ripple reach the gate through cgd, so the filter is mostly capacitor
+xcfilter0 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, five make 9 pF against about 0.1 pF of cgd
+xcfilter1 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter2 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter3 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter4 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 
 * tail
 xtail sink nb_filtered vss vss sky130_fd_pr__nfet_01v8 w=375 l=1 nf=75 ad=55.1 as=55.1 pd=402 ps=402 $ 75 x the 50 uA diode, about 3.5 mA at its 0.3 V of vds, vdsat near 0.23 V
 xenable tail en sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ series switch, under 30 mV at the full tail current
+
+* standby dummy branch
+* the tail current is steered into a follower in standby, so the tail drain and gate stay where they run
+xdump dump en_n sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ matches xenable
+xfollow vdd follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ as one pair device, so dump sits near the running tail node
 
 * cross-coupled pairs
 xn1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt, near weak inversion for gm, about 28 mS each at tt
@@ -22,7 +32,8 @@ xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * standby keeper
 xkeepp keep_top en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
-xrkeeptop keep_top keep vss sky130_fd_pr__res_high_po w=0.35 l=58 $ divider set to the running common mode
+xrkeeptop keep_top follow_gate vss sky130_fd_pr__res_high_po w=0.35 l=46.5 $ divider set to the running common mode
+xrkeeptap follow_gate keep vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ tap about 135 mV above keep, the follower's gate
 xrkeepbot keep keep_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 $ divider set to the running common mode
 xkeepn keep_bottom en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
 xrkeepp keep tankp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ near 19 kohm, light load on the running tank
