@@ -53,7 +53,8 @@ Tank common mode settles slowly after wake
    common mode and frequency drift for over 100 ns: 4.85 GHz just after wake against 4.90 GHz 90 ns
    later at tt, with vctrl held. With a 2 kohm filter in a scratch run the frequency still rose from
    4.86 to 4.97 GHz over the same 90 ns, so the filter is not the only slow path. The wake bench shows
-   the drift as a phase error that grows for eight cycles after release. Open.
+   the drift as a phase error that grows for eight cycles after release. The standby dummy branch
+   under Oscillator wake below removes it.
 
 Preset run at ff_cold leaves its initial condition
    One of the two open-loop preset runs at ff_cold came out of its operating point with vctrl at
@@ -319,4 +320,42 @@ Whole loop over its CPU budget
    loop deck at tt). The loop bench then took 161 s for its preset, 566 s for the loop and 32 s
    for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
    with up to nine ngspice processes on eight cores).
+
+Oscillator wake
+---------------
+
+Tail drain left at ground in standby
+   With the enable switch open, the tail device sat at zero drain voltage and its gate charge was
+   that of a device in triode. At wake the drain rose to about 0.49 V, and the filtered tail gate,
+   0.862 V in standby, stood at 0.920 V 10 ns later and crept back through the 20 kohm filter. The frequency was
+   4.816 GHz 10 ns after wake and 4.903 GHz at 290 ns, still rising (scratch deck of the oscillator
+   with its loads, band 7 at vctrl 0.85 V, tt, 2026-12-22, schematic). The tail current now flows
+   in standby too, steered by ``xdump`` into a follower, so the tail device stays in saturation.
+
+Dummy follower gated from the keeper
+   The first follower had its gate on the keeper node. It held the standby tail drain at 0.36 V
+   against 0.494 V running at tt, and at 0.463 V against 0.638 V at ff_cold. The 135 mV step at
+   wake reached the tail gate through cgd as a 3.4 mV kick, which decayed over about 110 ns. The
+   error was near -640 ppm 100 ns after wake, against the frequency reached at 490 ns (same scratch
+   deck, tt).
+
+Follower gate on a tap above the keeper
+   A tap 135 mV above the keeper node set the standby tail drain at 0.464 V against 0.494 V running
+   at tt, and within 1 mV at ss_hot. The error 100 ns after wake was then near -120 ppm at tt and
+   +70 ppm at ss_hot (same scratch deck). At ss_hot the rest comes from the tail gate's own running
+   offset, about 0.6 mV above the bias line, which the tank's ripple builds up through cgd and the
+   20 kohm filter.
+
+Filter of 9 pF and 7.2 kohm
+   The filter kept its corner near 2 MHz with five times the capacitance, which cuts the cgd share
+   of both the wake step and the ripple. The oscillator wake bench gave -45.9, +62.6 and -114.7 ppm
+   at release and -7.1, +17.2 and -12.7 ppm at 300 ns, at tt, ss_hot and ff_cold (2026-12-22,
+   schematic). At ff_cold the standby tail drain sits 56 mV under its running level, because the
+   keeper's divider holds the tank at 1.162 V while it runs at 1.232 V.
+
+Filter of 18 pF and 3.6 kohm
+   Ten 1.8 pF units and 3.6 kohm, corner still near 2 MHz, gave -25.8, +42.8 and -76.4 ppm at
+   release and -4.9, +12.9 and -11.4 ppm at 300 ns at tt, ss_hot and ff_cold (oscillator wake
+   bench, 2026-12-22, schematic). The design carries this filter. Standby now draws 3.85 mA from
+   the supply at tt, of which 3.50 mA is the tail current in the dummy branch.
 

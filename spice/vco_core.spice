@@ -1,22 +1,27 @@
 .subckt vco_core vdd vss tankp tankn nb en
 
 * tail bias filter
-xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=21.6 $ near 7.2 kohm, corner near 2 MHz with the tail gate
-* the tail drain's overlap charge and the tank's ripple reach the gate through cgd, so the filter is mostly capacitor
-xcfilter0 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, five make 9 pF against about 0.1 pF of cgd
+xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=10.8 $ near 3.6 kohm, corner near 2 MHz with the tail gate
+* the wake step and the tank's ripple on the tail drain reach the gate through cgd, so the filter is mostly capacitor
+xcfilter0 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, ten make 18 pF against about 0.1 pF of cgd
 xcfilter1 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter2 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter3 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter4 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter5 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter6 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter7 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter8 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter9 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 
 * tail
 xtail sink nb_filtered vss vss sky130_fd_pr__nfet_01v8 w=375 l=1 nf=75 ad=55.1 as=55.1 pd=402 ps=402 $ 75 x the 50 uA diode, about 3.5 mA at its 0.3 V of vds, vdsat near 0.23 V
 xenable tail en sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ series switch, under 30 mV at the full tail current
 
 * standby dummy branch
-* the tail current is steered into a follower in standby, so the tail drain and gate stay where they run
-xdump dump en_n sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ matches xenable
-xfollow vdd follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ as one pair device, so dump sits near the running tail node
+* standby steers the tail current into a follower, so the tail drain and gate stay where they run (3.5 mA in standby)
+xdump dump en_n sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ matches xenable, so the tail drain sees the same drop
+xfollow vdd follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt like the pairs, about 0.73 V of vgs at the tail current
 
 * cross-coupled pairs
 xn1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt, near weak inversion for gm, about 28 mS each at tt
@@ -33,7 +38,7 @@ xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * standby keeper
 xkeepp keep_top en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
 xrkeeptop keep_top follow_gate vss sky130_fd_pr__res_high_po w=0.35 l=46.5 $ divider set to the running common mode
-xrkeeptap follow_gate keep vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ tap about 135 mV above keep, the follower's gate
+xrkeeptap follow_gate keep vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ follower gate about 135 mV above keep, which sets the standby tail drain within 30 mV of its running level at tt and ss_hot
 xrkeepbot keep keep_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 $ divider set to the running common mode
 xkeepn keep_bottom en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
 xrkeepp keep tankp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ near 19 kohm, light load on the running tank
