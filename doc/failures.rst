@@ -356,6 +356,19 @@ Filter of 9 pF and 7.2 kohm
 Filter of 18 pF and 3.6 kohm
    Ten 1.8 pF units and 3.6 kohm, corner still near 2 MHz, gave -25.8, +42.8 and -76.4 ppm at
    release and -4.9, +12.9 and -11.4 ppm at 300 ns at tt, ss_hot and ff_cold (oscillator wake
-   bench, 2026-12-22, schematic). The design carries this filter. Standby now draws 3.85 mA from
-   the supply at tt, of which 3.50 mA is the tail current in the dummy branch.
+   bench, 2026-12-22, schematic). The design carries this filter. The relock bench at tt and 125 C
+   then measured +102 ppm at release, so the hot corners had the least margin.
+
+Standby tail drain against temperature
+   Operating points in standby, against the running tail drain taken from the scratch deck at each
+   condition, showed the follower set the standby drain 30 mV low at tt, 62 mV high at tt and
+   125 C, level at ss_hot and 56 mV low at ff_cold. The running drain falls by 82 mV from 27 C to
+   125 C at tt, while the keeper and the wide follower barely moved. A keeper chain with a diode
+   at its foot, for a falling tap, still left the drain 75 mV high at tt and 125 C, and was not
+   kept. The keeper is now a stiff divider near 100 uA, and the follower is a quarter of its width,
+   so that its vgs rises with temperature. The standby drain then sits 19 mV low at tt, 9 mV high
+   at tt and 125 C, 30 mV low at ss_hot and 17 mV low at ff_cold. The oscillator wake bench gives
+   -20.1, -0.7 and -33.7 ppm at release and -1.8, -0.7 and -5.3 ppm at 300 ns at tt, ss_hot and
+   ff_cold (2026-12-22, schematic). Standby draws 3.93 mA from the supply at tt, of which about
+   3.5 mA is the tail current in the dummy branch and 0.1 mA the keeper.
 

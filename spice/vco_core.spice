@@ -21,7 +21,7 @@ xenable tail en sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=1
 * standby dummy branch
 * standby steers the tail current into a follower, so the tail drain and gate stay where they run (3.5 mA in standby)
 xdump dump en_n sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ matches xenable, so the tail drain sees the same drop
-xfollow vdd follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt like the pairs, about 0.73 V of vgs at the tail current
+xfollow vdd follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96 $ narrow, so its vgs rises with temperature as the running tail node falls
 
 * cross-coupled pairs
 xn1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt, near weak inversion for gm, about 28 mS each at tt
@@ -36,11 +36,11 @@ xinvp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down of the inverter
 
 * standby keeper
-xkeepp keep_top en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
-xrkeeptop keep_top follow_gate vss sky130_fd_pr__res_high_po w=0.35 l=46.5 $ divider set to the running common mode
-xrkeeptap follow_gate keep vss sky130_fd_pr__res_high_po w=0.35 l=11.5 $ follower gate about 135 mV above keep, which sets the standby tail drain within 30 mV of its running level at tt and ss_hot
-xrkeepbot keep keep_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 $ divider set to the running common mode
-xkeepn keep_bottom en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ connects the divider in standby only
+xkeepp keep_top en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ connects the divider in standby only, about 10 mV of drop
+xrkeeptop keep_top follow_gate vss sky130_fd_pr__res_high_po w=1 l=10.7 $ divider near 100 uA, stiff against the tank's leakage at 125 C
+xrkeeptap follow_gate keep vss sky130_fd_pr__res_high_po w=1 l=9.9 $ follower gate about 0.33 V above keep, which puts the standby tail drain within 30 mV of its running level at every corner
+xrkeepbot keep keep_bottom vss sky130_fd_pr__res_high_po w=1 l=35.5 $ keep near the running common mode at tt
+xkeepn keep_bottom en_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ connects the divider in standby only, about 10 mV of drop
 xrkeepp keep tankp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ near 19 kohm, light load on the running tank
 xrkeepn keep tankn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ near 19 kohm, light load on the running tank
 .ends vco_core
