@@ -1,9 +1,8 @@
-"""The oscillator wake bench: the oscillator alone with its real loads, from the settled standby
-state through wake, with vctrl held at the lock point of the band nearest 5 GHz and vtrack at vmid.
+"""The oscillator wake bench: the oscillator alone with its real loads, from standby through wake.
 
-The frequency before standby is the settled running frequency. The oscillator's sources are all
-held, so the state that it settles to long after wake is the state that it ran in before standby,
-and the bench takes it from the end of the same run, measured the same way as the error.
+Every source of the oscillator is held, so the state that it settles to long after wake is the
+state that it ran in before standby. The frequency before standby is therefore taken from the end
+of the same run, measured the same way as the error.
 """
 
 import csv
@@ -33,7 +32,7 @@ TRACE_STEP = 4e-9
 LEAST_SWING = 0.3
 
 
-def body(band, vctrl, vdd, stop=STOP):
+def body(band, vctrl, vdd, name, stop=STOP):
     """The oscillator with the tuning bench's loads, in standby at the operating point, then woken."""
     bits = [(band >> k) & 1 for k in range(4)]
     lines = [
@@ -75,7 +74,7 @@ def body(band, vctrl, vdd, stop=STOP):
         'echo "standby_current = $&standby"',
         "tran %g %.9e 0 %g" % (STEP, stop + OFF_GRID, STEP),
         "let swing = v(tankp) - v(tankn)",
-        "wrdata {name}.dat swing",
+        "wrdata %s.dat swing" % name,
         "rusage totcputime",
         ".endc",
     ]
@@ -85,8 +84,8 @@ def body(band, vctrl, vdd, stop=STOP):
 def simulate(band, vctrl, name):
     """Run the wake at this corner; return the differential tank voltage and the standby current."""
     corner = ngspice.corner()
-    text = ngspice.deck("oscillator wake, %s" % corner["corner"],
-                        body(band, vctrl, corner["vdd"]).replace("{name}", name), levels=("vco",))
+    text = ngspice.deck("oscillator wake, %s" % corner["corner"], body(band, vctrl, corner["vdd"], name),
+                        levels=("vco",))
     output = ngspice.run(text, name)
     found = [line.split("=")[1] for line in output.splitlines() if line.startswith("standby_current =")]
     if len(found) != 1:
@@ -188,8 +187,9 @@ def main():
     print("vmid_v = %.4f" % middle)
     print("standby_current_ma = %.4f" % (standby * 1e3))
     for name in ("error_release_ppm", "error_release_abs_ppm", "error_settle_ppm", "error_300ns_ppm",
-                 "running_ghz", "drift_end_ppm", "settle_ns"):
-        print("%s = %.6f" % (name, found[name]) if name == "running_ghz" else "%s = %.2f" % (name, found[name]))
+                 "drift_end_ppm", "settle_ns"):
+        print("%s = %.2f" % (name, found[name]))
+    print("running_ghz = %.6f" % found["running_ghz"])
     print("cpu_s = %.0f" % cpu)
 
 

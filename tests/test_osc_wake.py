@@ -85,3 +85,14 @@ def test_settling_is_shared_with_the_fit():
     assert fit.settling is osc_wake.settling
     assert osc_wake.settling(400.0, 400.0 * math.exp(-0.5), 48e-9) == pytest.approx(96e-9)
     assert osc_wake.settling(400.0, -10.0, 48e-9) == 0.0
+
+
+def test_deck_wakes_the_chosen_band_through_a_driver():
+    text = osc_wake.body(5, 0.8833, 1.8, "wake")
+    assert "vb0 b0_drive 0 1.8" in text and "vb1 b1_drive 0 0" in text
+    assert "vb2 b2_drive 0 1.8" in text and "vb3 b3_drive 0 0" in text
+    assert "ren en_drive en 200" in text
+    assert "pwl(0 0 2.000000000e-09 0 2.100000000e-09 {vdd})" in text
+    assert "vvctrl vctrl 0 0.883300" in text
+    assert "tran 4e-12 " in text and "method=trap" in text
+    assert text.index("\nop\n") < text.index("\ntran ")
