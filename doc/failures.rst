@@ -372,3 +372,12 @@ Standby tail drain against temperature
    ff_cold (2026-12-22, schematic). Standby draws 3.93 mA from the supply at tt, of which about
    3.5 mA is the tail current in the dummy branch and 0.1 mA the keeper.
 
+Follower at ff and 125 C
+   The relock bench measures the wake at 125 C at every corner, and at ff it gave +109.8 ppm at
+   release, against +52.7 ppm at tt and -0.7 ppm at ss (relock bench, 2026-12-22, schematic).
+   There the standby tail drain sits 57 mV above its running level of 0.437 V, which falls by
+   195 mV from -40 C to 125 C at ff. A follower of half the width again tracked temperature
+   within 31 mV over tt, tt at 125 C, ss_hot, ff_cold and ff at 125 C, but its gate then had to sit
+   within a few tens of millivolts of the supply, and the tap that centred it left the drain 30 mV
+   low at ss_hot and 61 mV high at ff_cold (operating points in standby). It was not kept.
+
