@@ -327,10 +327,11 @@ Oscillator wake
 Tail drain left at ground in standby
    With the enable switch open, the tail device sat at zero drain voltage and its gate charge was
    that of a device in triode. At wake the drain rose to about 0.49 V, and the filtered tail gate,
-   0.862 V in standby, stood at 0.920 V 10 ns later and crept back through the 20 kohm filter. The frequency was
-   4.816 GHz 10 ns after wake and 4.903 GHz at 290 ns, still rising (scratch deck of the oscillator
-   with its loads, band 7 at vctrl 0.85 V, tt, 2026-12-22, schematic). The tail current now flows
-   in standby too, steered by ``xdump`` into a follower, so the tail device stays in saturation.
+   0.862 V in standby, stood at 0.920 V 10 ns later and crept back through the 20 kohm filter.
+   The frequency was 4.816 GHz 10 ns after wake and 4.903 GHz at 290 ns, still rising (scratch
+   deck of the oscillator with its loads, band 7 at vctrl 0.85 V, tt, 2026-12-22, schematic). The
+   tail current now flows in standby too, steered by ``xdump`` into a follower, so the tail device
+   stays in saturation.
 
 Dummy follower gated from the keeper
    The first follower had its gate on the keeper node. It held the standby tail drain at 0.36 V
@@ -378,6 +379,7 @@ Follower at ff and 125 C
    There the standby tail drain sits 57 mV above its running level of 0.437 V, which falls by
    195 mV from -40 C to 125 C at ff. A follower of half the width again tracked temperature
    within 31 mV over tt, tt at 125 C, ss_hot, ff_cold and ff at 125 C, but its gate then had to sit
-   within a few tens of millivolts of the supply, and the tap that centred it left the drain 30 mV
-   low at ss_hot and 61 mV high at ff_cold (operating points in standby). It was not kept.
+   within a few tens of millivolts of the supply. The tap that brought it up to the running level
+   followed the supply, and left the drain 30 mV low at ss_hot and 61 mV high at ff_cold
+   (operating points in standby). It was not kept.
 
