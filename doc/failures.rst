@@ -53,7 +53,8 @@ Tank common mode settles slowly after wake
    common mode and frequency drift for over 100 ns: 4.85 GHz just after wake against 4.90 GHz 90 ns
    later at tt, with vctrl held. With a 2 kohm filter in a scratch run the frequency still rose from
    4.86 to 4.97 GHz over the same 90 ns, so the filter is not the only slow path. The wake bench shows
-   the drift as a phase error that grows for eight cycles after release. Open.
+   the drift as a phase error that grows for eight cycles after release. The standby dummy branch
+   under Oscillator wake below removes it.
 
 Preset run at ff_cold leaves its initial condition
    One of the two open-loop preset runs at ff_cold came out of its operating point with vctrl at
@@ -432,3 +433,66 @@ Top band lowered by the extracted block
    source, drain and well stripes, extracted in the same way. Shorter plate wiring in the two
    later floorplans raised the top band at tt only from 5.1095 to 5.1109 and then 5.1163 GHz, so
    the band plan must take up the extracted capacitance.
+
+Oscillator wake
+---------------
+
+Tail drain left at ground in standby
+   With the enable switch open, the tail device sat at zero drain voltage and its gate charge was
+   that of a device in triode. At wake the drain rose to about 0.49 V, and the filtered tail gate,
+   0.862 V in standby, stood at 0.920 V 10 ns later and crept back through the 20 kohm filter.
+   The frequency was 4.816 GHz 10 ns after wake and 4.903 GHz at 290 ns, still rising (scratch
+   deck of the oscillator with its loads, band 7 at vctrl 0.85 V, tt, 2026-12-22, schematic). The
+   tail current now flows in standby too, steered by ``xdump`` into a follower, so the tail device
+   stays in saturation.
+
+Dummy follower gated from the keeper
+   The first follower had its gate on the keeper node. It held the standby tail drain at 0.36 V
+   against 0.494 V running at tt, and at 0.463 V against 0.638 V at ff_cold. The 135 mV step at
+   wake reached the tail gate through cgd as a 3.4 mV kick, which decayed over about 110 ns. The
+   error was near -640 ppm 100 ns after wake, against the frequency reached at 490 ns (same scratch
+   deck, tt).
+
+Follower gate on a tap above the keeper
+   A tap 135 mV above the keeper node set the standby tail drain at 0.464 V against 0.494 V running
+   at tt, and within 1 mV at ss_hot. The error 100 ns after wake was then near -120 ppm at tt and
+   +70 ppm at ss_hot (same scratch deck). At ss_hot the rest comes from the tail gate's own running
+   offset, about 0.6 mV above the bias line, which the tank's ripple builds up through cgd and the
+   20 kohm filter.
+
+Filter of 9 pF and 7.2 kohm
+   The filter kept its corner near 2 MHz with five times the capacitance, which cuts the cgd share
+   of both the wake step and the ripple. The oscillator wake bench gave -45.9, +62.6 and -114.7 ppm
+   at release and -7.1, +17.2 and -12.7 ppm at 300 ns, at tt, ss_hot and ff_cold (2026-12-22,
+   schematic). At ff_cold the standby tail drain sits 56 mV under its running level, because the
+   keeper's divider holds the tank at 1.162 V while it runs at 1.232 V.
+
+Filter of 18 pF and 3.6 kohm
+   Ten 1.8 pF units and 3.6 kohm, corner still near 2 MHz, gave -25.8, +42.8 and -76.4 ppm at
+   release and -4.9, +12.9 and -11.4 ppm at 300 ns at tt, ss_hot and ff_cold (oscillator wake
+   bench, 2026-12-22, schematic). The design carries this filter. The relock bench at tt and 125 C
+   then measured +102 ppm at release, so the hot corners had the least margin.
+
+Standby tail drain against temperature
+   Operating points in standby, against the running tail drain taken from the scratch deck at each
+   condition, showed the follower set the standby drain 30 mV low at tt, 62 mV high at tt and
+   125 C, level at ss_hot and 56 mV low at ff_cold. The running drain falls by 82 mV from 27 C to
+   125 C at tt, while the keeper and the wide follower barely moved. A keeper chain with a diode
+   at its foot, for a falling tap, still left the drain 75 mV high at tt and 125 C, and was not
+   kept. The keeper is now a stiff divider near 100 uA, and the follower is a quarter of its width,
+   so that its vgs rises with temperature. The standby drain then sits 19 mV low at tt, 9 mV high
+   at tt and 125 C, 30 mV low at ss_hot and 17 mV low at ff_cold. The oscillator wake bench gives
+   -20.1, -0.7 and -33.7 ppm at release and -1.8, -0.7 and -5.3 ppm at 300 ns at tt, ss_hot and
+   ff_cold (2026-12-22, schematic). Standby draws 3.93 mA from the supply at tt, of which about
+   3.5 mA is the tail current in the dummy branch and 0.1 mA the keeper.
+
+Follower at ff and 125 C
+   The relock bench measures the wake at 125 C at every corner, and at ff it gave +109.8 ppm at
+   release, against +52.7 ppm at tt and -0.7 ppm at ss (relock bench, 2026-12-22, schematic).
+   There the standby tail drain sits 57 mV above its running level of 0.437 V, which falls by
+   195 mV from -40 C to 125 C at ff. A follower of half the width again tracked temperature
+   within 31 mV over tt, tt at 125 C, ss_hot, ff_cold and ff at 125 C, but its gate then had to sit
+   within a few tens of millivolts of the supply. The tap that brought it up to the running level
+   followed the supply, and left the drain 30 mV low at ss_hot and 61 mV high at ff_cold
+   (operating points in standby). It was not kept.
+
