@@ -1,8 +1,11 @@
 """The tuning bench: every band of the oscillator over the vctrl window, with its real loads."""
 
 import csv
+import os
+import pathlib
 import resource
 import sys
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -19,24 +22,49 @@ LEAST_SWING = 0.3
 
 # a band is chosen at one extreme of temperature and supply, then the part drifts to the other
 DRIFT = ((125.0, 1.89), (-40.0, 1.71))
-DRIFT_VCTRL = VCTRL
+VTRACK = VCTRL
 # the pick runs these codes first, then only the codes between the two that straddle the target
 PROBES = (0, 5, 10, 15)
 WINDOW = (0.40, 1.30)
 # printed when a band has no rising stretch to reach the target by, below any extrapolated margin
 UNREACHABLE_MV = -10000.0
+# the tracking set's reach each way must cover this multiple of the drift that remains
+REACH_FACTOR = 1.3
+GAIN_STEP = 0.15
+
+# driven runs of the tank's pieces, each behind its own sensing source
+PIECES = ("core", "varactors", "bank", "loads", "coil")
+DRIVEN_STEP = 2e-12
+DRIVEN_STOP = 2.4e-9
+DRIVEN_SETTLE = 1.2e-9
+CONTROLS = ("vctrl", "vtrack")
+
+
+class Run(NamedTuple):
+    label: str
+    code: int
+    vctrl: float
+    vtrack: Optional[float]
+    temperature: float
+    supply: float
+    common: bool = False
 
 
 def body(vdd, runs):
     """One session: the oscillator and its loads, then a transient for each run.
 
-    A run is (code, vctrl, label), or (code, vctrl, label, temperature, supply) to move away
-    from the corner's own temperature and supply before that transient.
+    Runs with no vtrack leave it on the bias block's vmid, as at the top level; runs with vtrack
+    drive it from a source of their own, as the tracking integrator's capacitor will hold it. One
+    session takes one kind.
     """
+    floating = {run.vtrack is None for run in runs}
+    if len(floating) != 1:
+        raise measure.MeasurementError("runs on vmid and runs with their own vtrack in one session")
+    track_reference = "vmid" if floating.pop() else "0"
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
-        "xvco vdd 0 tankp tankn vctrl vmid b0 b1 b2 b3 nb_vco en vco",
+        "xvco vdd 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco",
         "",
         "* loads",
         "xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml",
@@ -51,15 +79,7 @@ def body(vdd, runs):
         "cwirep tankp 0 18f",
         "cwiren tankn 0 18f",
         "",
-        "* controls",
-        "ven en_drive 0 {vdd}",
-        "ren en_drive en 200",
-        "vvctrl vctrl 0 %g" % VMID,
-    ]
-    for bit in range(4):
-        lines.append("vb%d b%d_drive 0 0" % (bit, bit))
-        lines.append("rb%d b%d_drive b%d 200" % (bit, bit, bit))
-    lines += [
+    ] + controls(track_reference) + [
         "",
         "* start-up kick of about 60 fC",
         "* a differential .ic would set an amp of dc current in the coil, so the tank is kicked instead",
@@ -72,34 +92,93 @@ def body(vdd, runs):
         "set wr_vecnames",
     ]
     for run in runs:
-        code, vctrl, label = run[:3]
-        supply = vdd
-        if len(run) > 3:
-            temperature, supply = run[3:]
-            lines += ["option temp = %g" % temperature,
-                      "alter vdd dc = %g" % supply,
-                      "alter ven dc = %g" % supply]
-        for bit in range(4):
-            lines.append("alter vb%d dc = %g" % (bit, supply * ((code >> bit) & 1)))
+        lines += conditions(run.code, run.vctrl, run.temperature, run.supply)
+        lines += track_offset(run.vtrack)
         lines += [
-            "alter vvctrl dc = %g" % vctrl,
             "tran %g %g 0 %g" % (STEP, STOP, STEP),
             "let swing = v(tankp) - v(tankn)",
-            "wrdata %s.dat swing" % label,
-            "destroy all",
+            "wrdata %s.dat swing" % run.label,
         ]
+        if run.common:
+            lines += ["let common = (v(tankp) + v(tankn)) / 2",
+                      "wrdata %s_common.dat common" % run.label]
+        lines.append("destroy all")
     lines += ["rusage totcputime", ".endc"]
     return "\n".join(lines)
 
 
-def frequency_ghz(path):
+def controls(track_reference="0"):
+    lines = [
+        "* controls",
+        "ven en_drive 0 {vdd}",
+        "ren en_drive en 200",
+        "vvctrl vctrl 0 %g" % VMID,
+        "vvtrack vtrack %s %g" % (track_reference, 0 if track_reference == "vmid" else VMID),
+    ]
+    for bit in range(4):
+        lines.append("vb%d b%d_drive 0 0" % (bit, bit))
+        lines.append("rb%d b%d_drive b%d 200" % (bit, bit, bit))
+    return lines
+
+
+def conditions(code, vctrl, temperature, supply):
+    lines = ["option temp = %g" % temperature,
+             "alter vdd dc = %g" % supply,
+             "alter ven dc = %g" % supply]
+    for bit in range(4):
+        lines.append("alter vb%d dc = %g" % (bit, supply * ((code >> bit) & 1)))
+    lines.append("alter vvctrl dc = %g" % vctrl)
+    return lines
+
+
+def track_offset(vtrack):
+    return ["alter vvtrack dc = %g" % (0 if vtrack is None else vtrack)]
+
+
+def steady(path):
+    """Time and differential swing of one run, failing unless it oscillates."""
     table = measure.read_table(path)
     time, swing = table["time"], table["swing"]
     window = time >= SETTLE
     if np.ptp(swing[window]) < 2 * LEAST_SWING:
         raise measure.MeasurementError("%s: no steady oscillation (%.3f V peak to peak)"
                                        % (path, np.ptp(swing[window])))
+    return time, swing
+
+
+def frequency_ghz(path):
+    time, swing = steady(path)
     return measure.frequency(time, swing, 0.0, start=SETTLE) / 1e9
+
+
+def tank_state(path, common_path):
+    """Frequency in GHz, differential amplitude and common mode in V of one oscillating run."""
+    time, swing = steady(path)
+    hertz = measure.frequency(time, swing, 0.0, start=SETTLE)
+    amplitude = abs(phasor(time, swing, hertz, SETTLE))
+    table = measure.read_table(common_path)
+    stop = SETTLE + np.floor((table["time"][-1] - SETTLE) * hertz) / hertz
+    common = measure.time_mean(table["time"], table["common"], SETTLE, stop)
+    return hertz / 1e9, amplitude, common
+
+
+def phasor(time, value, hertz, start):
+    """Complex amplitude a + jb of value = a sin(wt) + b cos(wt) + ..., over the whole cycles
+    after start."""
+    time, value = measure._waveform(time, value)
+    hertz = measure._number("frequency", hertz)
+    if hertz <= 0:
+        raise measure.MeasurementError("frequency must be positive, not %g" % hertz)
+    cycles = np.floor((time[-1] - start) * hertz)
+    if cycles < 2:
+        raise measure.MeasurementError("%d whole cycles after %g s, needs 2" % (max(cycles, 0), start))
+    stop = start + cycles / hertz
+    grid = np.linspace(start, stop, int(cycles) * 200 + 1)
+    wave = np.interp(grid, time, value)
+    phase = 2 * np.pi * hertz * grid
+    sine = 2 * np.trapezoid(wave * np.sin(phase), grid) / (stop - start)
+    cosine = 2 * np.trapezoid(wave * np.cos(phase), grid) / (stop - start)
+    return complex(sine, cosine)
 
 
 def simulate(runs, name):
@@ -108,12 +187,13 @@ def simulate(runs, name):
     text = ngspice.deck("oscillator tuning, %s" % corner["corner"], body(corner["vdd"], runs),
                         levels=("vco",))
     ngspice.run(text, name)
-    return np.array([frequency_ghz(ngspice.workdir() / (run[2] + ".dat")) for run in runs])
+    return np.array([frequency_ghz(ngspice.workdir() / (run.label + ".dat")) for run in runs])
 
 
 def sweep(codes, vctrl_values, name):
     """Frequency in GHz of each band code (rows) at each vctrl (columns), from one ngspice session."""
-    runs = [(code, vctrl, "%s_%d_%d" % (name, code, column))
+    corner = ngspice.corner()
+    runs = [Run("%s_%d_%d" % (name, code, column), code, vctrl, None, corner["temp"], corner["vdd"])
             for code in codes for column, vctrl in enumerate(vctrl_values)]
     return simulate(runs, name).reshape(len(codes), len(vctrl_values))
 
@@ -181,54 +261,391 @@ def nearest(codes, ghz, target=TARGET_GHZ):
     return int(codes[np.argmin(np.abs(ghz - target))])
 
 
+def gain(grid, ghz, at=VMID):
+    """Slope in MHz/V of a curve at one grid point, from its two neighbours."""
+    grid = measure._increasing("control", grid, 3)
+    ghz = measure._array("frequency", ghz, 3)
+    if ghz.size != grid.size:
+        raise measure.MeasurementError("%d frequencies for %d control values" % (ghz.size, grid.size))
+    middle = int(np.argmin(np.abs(grid - at)))
+    if not 0 < middle < grid.size - 1 or abs(grid[middle] - at) > 1e-9:
+        raise measure.MeasurementError("%g V is not an inner point of the grid" % at)
+    return 1e3 * (ghz[middle + 1] - ghz[middle - 1]) / (grid[middle + 1] - grid[middle - 1])
+
+
+def held_kelvin(temperatures, lowest, highest, target=TARGET_GHZ):
+    """Largest temperature change from the first extreme over which target stays reachable.
+
+    lowest and highest are the band's frequencies with vctrl and vtrack both at the bottom and
+    both at the top of their windows, at each of the two extremes. Between the extremes both
+    edges are taken as straight lines in temperature (the supply moves with it as in the drift
+    pair), and the change held is the distance to the first point where target leaves the span
+    between them. A band that holds target over the whole pair gives the whole distance.
+    """
+    temperatures = measure._array("temperature", temperatures, 2)
+    lowest = measure._array("lowest", lowest, 2)
+    highest = measure._array("highest", highest, 2)
+    if not temperatures.size == lowest.size == highest.size == 2:
+        raise measure.MeasurementError("held_kelvin takes the two extremes alone")
+    if temperatures[0] == temperatures[1]:
+        raise measure.MeasurementError("the two extremes are at the same temperature")
+    if np.any(highest <= lowest):
+        raise measure.MeasurementError("a band's top is not above its bottom")
+    span = abs(temperatures[1] - temperatures[0])
+    if not lowest[0] <= target <= highest[0]:
+        return 0.0
+    held = 1.0
+    for edge in (lowest, highest):
+        if (edge[0] - target) * (edge[1] - target) < 0:
+            held = min(held, (target - edge[0]) / (edge[1] - edge[0]))
+    return float(held * span)
+
+
+def ramp_inputs(levels):
+    """What a model temperature ramp needs for each chosen band, at both extremes in DRIFT order.
+
+    levels maps each pick ('hot_pick', 'cold_pick') to its band and, per extreme, the frequency
+    at vctrl = vtrack = vmid and the two gains there.
+    """
+    found = {}
+    for pick, level in levels.items():
+        found[pick] = {
+            "band": level["band"],
+            "temperature_c": tuple(temperature for temperature, _ in DRIFT),
+            "supply_v": tuple(supply for _, supply in DRIFT),
+            "f_vmid_ghz": tuple(level["f_vmid_ghz"]),
+            "kvco_mhz_per_v": tuple(level["kvco_mhz_per_v"]),
+            "ktrack_mhz_per_v": tuple(level["ktrack_mhz_per_v"]),
+        }
+    return found
+
+
+def split_tune(text, name="vco_tune"):
+    """The tuning block as two subcircuits of the same ports: what touches vctrl or vtrack (the
+    varactor sets and their wells) and the rest (the switched bank)."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise measure.MeasurementError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    header = None
+    groups = {"varactors": [], "bank": []}
+    for line in lines:
+        line = line.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if header is None:
+            if keyword == ".subckt" and len(tokens) > 2 and tokens[1].lower() == name:
+                header = [token for token in tokens[2:] if "=" not in token]
+            continue
+        if keyword == ".ends":
+            break
+        if keyword.startswith("."):
+            raise measure.MeasurementError("%s: cannot split a block holding %s" % (name, tokens[0]))
+        nodes = [token.lower() for token in tokens[1:] if "=" not in token]
+        group = "varactors" if set(nodes) & set(CONTROLS) else "bank"
+        groups[group].append(line)
+    else:
+        raise measure.MeasurementError("%s: no subcircuit, or no .ends" % name)
+
+    if header is None:
+        raise measure.MeasurementError("%s: no subcircuit" % name)
+    wanted = {"tankp", "tankn", "vss"} | set(CONTROLS)
+    if not wanted <= {port.lower() for port in header}:
+        raise measure.MeasurementError("%s: ports %s lack one of %s" % (name, " ".join(header),
+                                                                        " ".join(sorted(wanted))))
+    for group, body_lines in groups.items():
+        if not body_lines:
+            raise measure.MeasurementError("%s: nothing in its %s" % (name, group))
+    return header, {group: "\n".join([".subckt tune_%s %s" % (group, " ".join(header))]
+                                     + body_lines + [".ends tune_%s" % group])
+                    for group, body_lines in groups.items()}
+
+
+def driven_body(vdd, code, header, points):
+    """Each piece of the tank driven by the same differential sine, at each point in turn.
+
+    A point is (label, temperature, supply, common mode, differential amplitude, hertz).
+    """
+    ports = {"vctrl": "vctrl", "vtrack": "vtrack", "vss": "0"}
+    ports.update({"b%d" % bit: "b%d" % bit for bit in range(4)})
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
+        "vdrivep drivep 0 dc %g ac 0.5 sin(%g 0.5 5e9 0 0 0)" % (VMID, VMID),
+        "vdriven driven 0 dc %g ac 0.5 180 sin(%g 0.5 5e9 0 0 180)" % (VMID, VMID),
+        "",
+        "* sensing sources",
+    ]
+    for piece in PIECES:
+        lines.append("vsense%sp drivep %sp 0" % (piece, piece))
+        lines.append("vsense%sn driven %sn 0" % (piece, piece))
+    lines += ["", "* pieces", "xcore vdd 0 corep coren nb_vco en vco_core"]
+    for group in ("varactors", "bank"):
+        nodes = [{"tankp": group + "p", "tankn": group + "n"}.get(port.lower(), ports.get(port.lower()))
+                 for port in header]
+        if None in nodes:
+            raise measure.MeasurementError("vco_tune port not known to the driven bench: %s"
+                                           % " ".join(header))
+        lines.append("x%s %s tune_%s" % (group, " ".join(nodes), group))
+    lines += [
+        "xdivider loadsp loadsn div2p div2n nb_cml en vdd 0 div2_cml",
+        "xoutput loadsp loadsn clk_outp clk_outn nb_out en vdd 0 outbuf",
+        "cdiv2p div2p 0 6f",
+        "cdiv2n div2n 0 6f",
+        "cloadp clk_outp 0 120f",
+        "cloadn clk_outn 0 120f",
+        "cwirep loadsp 0 18f",
+        "cwiren loadsn 0 18f",
+        "xcoil coilp coiln 0 coil",
+        "",
+    ] + controls() + [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac lin 101 3.5e9 6.5e9",
+        "let coil = imag(i(vsensecoilp) - i(vsensecoiln)) / 2",
+        "wrdata coil_ac.dat coil",
+        "destroy all",
+    ]
+    currents = ["let %s = (i(vsense%sp) - i(vsense%sn)) / 2" % (piece, piece, piece) for piece in PIECES]
+    for label, temperature, supply, common, amplitude, hertz in points:
+        lines += conditions(code, VMID, temperature, supply)
+        lines += [
+            "alter @vdrivep[sin] = [ %g %g %g 0 0 0 ]" % (common, amplitude / 2, hertz),
+            "alter @vdriven[sin] = [ %g %g %g 0 0 180 ]" % (common, amplitude / 2, hertz),
+            "tran %g %g 0 %g" % (DRIVEN_STEP, DRIVEN_STOP, DRIVEN_STEP),
+            "let drive = v(drivep) - v(driven)",
+        ] + currents + [
+            "wrdata %s.dat drive %s" % (label, " ".join(PIECES)),
+            "destroy all",
+        ]
+    lines += ["rusage totcputime", ".endc"]
+    return "\n".join(lines)
+
+
+def capacitances(path, hertz, start=DRIVEN_SETTLE):
+    """Equivalent differential capacitance in F of each piece in one driven run."""
+    table = measure.read_table(path)
+    drive = phasor(table["time"], table["drive"], hertz, start)
+    if abs(drive) < LEAST_SWING:
+        raise measure.MeasurementError("%s: drive of %.3f V, the sine alter did not take" % (path, abs(drive)))
+    omega = 2 * np.pi * hertz
+    found = {}
+    for piece in PIECES:
+        if piece not in table:
+            raise measure.MeasurementError("%s: no column %s" % (path, piece))
+        found[piece] = (phasor(table["time"], table[piece], hertz, start) / drive).imag / omega
+    return found
+
+
+def read_susceptance(path):
+    """Frequency in Hz and susceptance in S from an ac wrdata file of one real column."""
+    try:
+        rows = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    if not rows or [name.lower() for name in rows[0]] != ["frequency", "coil"]:
+        raise measure.MeasurementError("%s: header is not frequency, coil" % path)
+    try:
+        values = np.array([[float(field) for field in row] for row in rows[1:]])
+    except ValueError:
+        raise measure.MeasurementError("%s: non-numeric or ragged row" % path) from None
+    if values.ndim != 2 or values.shape[1] != 2:
+        raise measure.MeasurementError("%s: ragged rows" % path)
+    return measure._increasing("frequency", values[:, 0], 3), measure._array("susceptance", values[:, 1], 3)
+
+
+def resonance(capacitance, hertz, susceptance):
+    """Frequency in Hz at which a capacitance cancels the coil's susceptance."""
+    capacitance = measure._number("capacitance", capacitance)
+    hertz = measure._increasing("frequency", hertz, 2)
+    balance = 2 * np.pi * hertz * capacitance + measure._array("susceptance", susceptance, 2)
+    if np.any(np.diff(balance) <= 0) or not balance[0] < 0 < balance[-1]:
+        raise measure.MeasurementError("no single resonance of %.4g F inside %.3g..%.3g Hz"
+                                       % (capacitance, hertz[0], hertz[-1]))
+    return float(np.interp(0.0, balance, hertz))
+
+
+# steps from the first extreme to the second, each moving one piece to its state in the run named
+SHARES = (
+    ("core", "core", "second"),
+    ("common_mode", "varactors", "common"),
+    ("swing", "varactors", "common_swing"),
+    ("varactor_own", "varactors", "second"),
+    ("bank", "bank", "second"),
+    ("loads", "loads", "second"),
+)
+
+
+def shares(states, measured_mhz, hertz, susceptance):
+    """Share in MHz of each source of the drift, and the remainder against the measured drift.
+
+    states maps each driven run ('first', 'common', 'common_swing', 'second') to the capacitance
+    of each piece. The pieces move one at a time from the first extreme's state to the second's,
+    and each share is the change of the resonance with the coil; the common mode moves before
+    the swing.
+    """
+    for state in ("first", "common", "common_swing", "second"):
+        if state not in states:
+            raise measure.MeasurementError("no driven run %s" % state)
+    now = {piece: states["first"][piece] for piece in PIECES if piece != "coil"}
+    before = resonance(sum(now.values()), hertz, susceptance)
+    found = {}
+    for name, piece, state in SHARES:
+        now[piece] = states[state][piece]
+        after = resonance(sum(now.values()), hertz, susceptance)
+        found["drift_%s_mhz" % name] = (after - before) / 1e6
+        before = after
+    explained = sum(found.values())
+    found["drift_remainder_mhz"] = measured_mhz - explained
+    return found
+
+
+def by_source(code, first, second, name):
+    """Drift of one band by source, from the two extremes' tank states (GHz, amplitude, common)."""
+    corner = ngspice.corner()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    header, blocks = split_tune(netlist)
+    (temperature0, supply0), (temperature1, supply1) = DRIFT
+    hertz = first[0] * 1e9
+    points = [
+        ("%s_first" % name, temperature0, supply0, first[2], first[1], hertz),
+        ("%s_common" % name, temperature0, supply0, second[2], first[1], hertz),
+        ("%s_common_swing" % name, temperature0, supply0, second[2], second[1], hertz),
+        ("%s_second" % name, temperature1, supply1, second[2], second[1], second[0] * 1e9),
+    ]
+    text = ngspice.deck("tank pieces driven, %s" % corner["corner"],
+                        "\n".join(blocks.values()) + "\n" + driven_body(corner["vdd"], code, header, points))
+    ngspice.run(text, name)
+    states = {label[len(name) + 1:]: capacitances(ngspice.workdir() / (label + ".dat"), frequency)
+              for label, _, _, _, _, frequency in points}
+    grid, susceptance = read_susceptance(ngspice.workdir() / "coil_ac.dat")
+    found = shares(states, 1e3 * (second[0] - first[0]), grid, susceptance)
+    for state, pieces in states.items():
+        for piece, farads in pieces.items():
+            if piece != "coil":
+                found["c_%s_%s_ff" % (piece, state)] = farads * 1e15
+    return found
+
+
 def drift(name):
-    """Pick the band nearest the target at vmid at one extreme, then find the lock point at the other."""
-    picks = [(code, VMID, "%s_pick_%d_%d" % (name, side, code), temperature, supply)
-             for side, (temperature, supply) in enumerate(DRIFT) for code in PROBES]
-    probed = simulate(picks, name + "_pick").reshape(len(DRIFT), len(PROBES))
+    """Pick the band nearest the target at vmid at each extreme, then find the vtrack that holds it
+    at the other with vctrl at vmid; the drift by source of the band nearest the target at the
+    corner's own temperature and supply."""
+    corner = ngspice.corner()
+    sides = DRIFT + ((corner["temp"], corner["vdd"]),)
+    picks = [Run("%s_pick_%d_%d" % (name, side, probe), probe, VMID, VMID, *sides[side])
+             for side in range(len(sides)) for probe in PROBES]
+    probed = simulate(picks, name + "_pick").reshape(len(sides), len(PROBES))
     # both extremes must differ, or option temp or the supply alter did not take
     if np.allclose(probed[0], probed[1], rtol=1e-4):
         raise measure.MeasurementError("the two drift extremes gave the same frequencies")
 
     measured = [dict(zip(PROBES, row)) for row in probed]
-    fill = [(side, code) for side in range(len(DRIFT)) for code in between(PROBES, probed[side])]
+    fill = [(side, probe) for side in range(len(sides)) for probe in between(PROBES, probed[side])]
     if fill:
-        runs = [(code, VMID, "%s_fill_%d_%d" % (name, side, code)) + DRIFT[side] for side, code in fill]
-        for (side, code), ghz in zip(fill, simulate(runs, name + "_fill")):
-            measured[side][code] = ghz
+        runs = [Run("%s_fill_%d_%d" % (name, side, probe), probe, VMID, VMID, *sides[side])
+                for side, probe in fill]
+        for (side, probe), ghz in zip(fill, simulate(runs, name + "_fill")):
+            measured[side][probe] = ghz
     chosen = []
     for bands in measured:
         codes = sorted(bands)
-        chosen.append(nearest(codes, [bands[code] for code in codes]))
+        chosen.append(nearest(codes, [bands[band] for band in codes]))
+    code = chosen.pop()
 
-    checks = []
-    for side, code in enumerate(chosen):
-        temperature, supply = DRIFT[1 - side]
-        checks += [(code, vctrl, "%s_check_%d_%d" % (name, side, column), temperature, supply)
-                   for column, vctrl in enumerate(DRIFT_VCTRL)]
-    curves = simulate(checks, name + "_check").reshape(len(DRIFT), len(DRIFT_VCTRL))
+    # per pick and extreme: vtrack across its window, vctrl either side of vmid, both at each end
+    runs = []
+    for side, band in enumerate(chosen):
+        for extreme in range(len(DRIFT)):
+            tag = "%s_check_%d_%d" % (name, side, extreme)
+            runs += [Run("%s_track_%d" % (tag, column), band, VMID, vtrack, *DRIFT[extreme])
+                     for column, vtrack in enumerate(VTRACK)]
+            runs += [Run("%s_ctrl_%d" % (tag, column), band, vctrl, VMID, *DRIFT[extreme])
+                     for column, vctrl in enumerate((VMID - GAIN_STEP, VMID + GAIN_STEP))]
+            runs += [Run("%s_ends_%d" % (tag, column), band, end, end, *DRIFT[extreme])
+                     for column, end in enumerate(WINDOW)]
+    runs += [Run("%s_source_%d" % (name, extreme), code, VMID, VMID, *DRIFT[extreme], common=True)
+             for extreme in range(len(DRIFT))]
+    runs += [Run("%s_corner_track_%d" % (name, column), code, VMID, vtrack, corner["temp"], corner["vdd"])
+             for column, vtrack in enumerate((VMID - GAIN_STEP, VMID + GAIN_STEP))]
+    runs += [Run("%s_corner_ctrl_%d" % (name, column), code, vctrl, VMID, corner["temp"], corner["vdd"])
+             for column, vctrl in enumerate((VMID - GAIN_STEP, VMID + GAIN_STEP))]
+    ghz = dict(zip((run.label for run in runs), simulate(runs, name + "_check")))
+
+    found = {}
+    margins, reaches, levels = [], [], {}
+    rows = []
+    held = []
+    for side, band in enumerate(chosen):
+        pick = "hot_pick" if side == 0 else "cold_pick"
+        level = {"band": band, "f_vmid_ghz": [], "kvco_mhz_per_v": [], "ktrack_mhz_per_v": []}
+        lowest, highest = [], []
+        for extreme in range(len(DRIFT)):
+            tag = "%s_check_%d_%d" % (name, side, extreme)
+            track = np.array([ghz["%s_track_%d" % (tag, column)] for column in range(len(VTRACK))])
+            middle = track[list(VTRACK).index(VMID)]
+            ctrl = [ghz["%s_ctrl_%d" % (tag, column)] for column in range(2)]
+            level["f_vmid_ghz"].append(middle)
+            level["ktrack_mhz_per_v"].append(gain(VTRACK, track))
+            level["kvco_mhz_per_v"].append(gain((VMID - GAIN_STEP, VMID, VMID + GAIN_STEP),
+                                                (ctrl[0], middle, ctrl[1])))
+            reaches += [1e3 * (middle - track[0]), 1e3 * (track[-1] - middle)]
+            lowest.append(ghz["%s_ends_0" % tag])
+            highest.append(ghz["%s_ends_1" % tag])
+            rows += [(pick, band, DRIFT[extreme][0], "%.3f" % vtrack, "%.6f" % value)
+                     for vtrack, value in zip(VTRACK, track)]
+            if extreme != side:
+                lock = crossing(VTRACK, track)
+                margins.append(window_margin_mv(lock))
+                if lock is None:
+                    print("drift: band %d never reaches %g GHz by vtrack at the other extreme"
+                          % (band, TARGET_GHZ), file=sys.stderr)
+                else:
+                    found["drift_vtrack_%s_v" % pick] = lock
+        order = [side, 1 - side]
+        held.append(held_kelvin([DRIFT[k][0] for k in order], [lowest[k] for k in order],
+                                [highest[k] for k in order]))
+        found["drift_band_%s" % pick] = band
+        levels[pick] = level
 
     with open(ngspice.workdir() / (name + ".csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["picked_at_c", "checked_at_c", "code", "vctrl_v", "frequency_ghz"])
-        for side, code in enumerate(chosen):
-            for vctrl, ghz in zip(DRIFT_VCTRL, curves[side]):
-                writer.writerow([DRIFT[side][0], DRIFT[1 - side][0], code, "%.3f" % vctrl, "%.6f" % ghz])
+        writer.writerow(["pick", "code", "temperature_c", "vtrack_v", "frequency_ghz"])
+        writer.writerows(rows)
 
-    found = {}
-    margins = []
-    for side, code in enumerate(chosen):
-        tag = "hot_pick" if side == 0 else "cold_pick"
-        lock = crossing(DRIFT_VCTRL, curves[side])
-        margins.append(window_margin_mv(lock))
-        found["drift_band_%s" % tag] = code
-        if lock is None:
-            print("drift: band %d never reaches %g GHz at the other extreme" % (code, TARGET_GHZ),
-                  file=sys.stderr)
-        else:
-            found["drift_vctrl_%s_v" % tag] = lock
     found["drift_margin_mv"] = min(margins)
-    return found
+    found["track_reach_low_mhz"] = min(reaches[0::2])
+    found["track_reach_high_mhz"] = min(reaches[1::2])
+    found["held_kelvin"] = min(held)
+
+    # the band nearest the target at this corner, at both extremes with both controls at vmid
+    first, second = (tank_state(ngspice.workdir() / ("%s_source_%d.dat" % (name, extreme)),
+                                ngspice.workdir() / ("%s_source_%d_common.dat" % (name, extreme)))
+                     for extreme in range(len(DRIFT)))
+    span = abs(DRIFT[1][0] - DRIFT[0][0])
+    found["drift_band"] = code
+    found["drift_mhz"] = 1e3 * (second[0] - first[0])
+    found["drift_mhz_per_k"] = found["drift_mhz"] / span
+    found["drift_ppm_per_k"] = 1e3 * found["drift_mhz"] / first[0] / span
+    found["reach_over_drift"] = min(found["track_reach_low_mhz"], found["track_reach_high_mhz"]) / abs(found["drift_mhz"])
+    for extreme, state in enumerate((first, second)):
+        found["amplitude_%d_v" % extreme] = state[1]
+        found["common_mode_%d_v" % extreme] = state[2]
+    found["ktrack_mhz_per_v"] = 1e3 * (ghz["%s_corner_track_1" % name] - ghz["%s_corner_track_0" % name]) / (2 * GAIN_STEP)
+    found["kvco_drift_band_mhz_per_v"] = 1e3 * (ghz["%s_corner_ctrl_1" % name] - ghz["%s_corner_ctrl_0" % name]) / (2 * GAIN_STEP)
+    found["ktrack_over_kvco"] = found["ktrack_mhz_per_v"] / found["kvco_drift_band_mhz_per_v"]
+    found.update(by_source(code, first, second, name + "_pieces"))
+    return found, ramp_inputs(levels)
 
 
 def figures(table, vctrl=VCTRL):
@@ -279,10 +696,16 @@ def main():
     plots.tuning(ngspice.workdir() / "tuning.png", CODES, VCTRL, table,
                  "tuning curves, %s" % ngspice.corner()["corner"])
     found = figures(table)
-    found.update(drift("drift"))
+    tracking, ramp = drift("drift")
+    found.update(tracking)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     for name, value in found.items():
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
+    for pick, values in ramp.items():
+        print("ramp_%s_band = %d" % (pick, values["band"]))
+        for key in ("f_vmid_ghz", "kvco_mhz_per_v", "ktrack_mhz_per_v"):
+            for extreme, value in zip(("hot", "cold"), values[key]):
+                print("ramp_%s_%s_%s = %.5f" % (pick, key, extreme, value))
     print("tuning sweep and drift took %.0f s of cpu" % cpu, file=sys.stderr)
 
 
