@@ -44,8 +44,8 @@ Coverage lost at the temperature crossings
 No band holds 5.0 GHz across temperature and supply
    The cross-coupled pairs are more than half of the tank capacitance, and their capacitance moves
    with temperature and bias. A band chosen at 125 C and 1.89 V is about nine codes from the band
-   chosen at -40 C and 1.71 V, so vctrl can't follow the drift inside 0.40 to 1.30 V. This is open;
-   see the drift row in ``signoff/pending``.
+   chosen at -40 C and 1.71 V, so vctrl can't follow the drift inside 0.40 to 1.30 V. The drift is
+   now cut at its cause and the rest taken by a tracking set (see Oscillator drift).
 
 Tank common mode settles slowly after wake
    After standby the tail device goes from triode to saturation, and its channel charge pulls the
@@ -320,3 +320,92 @@ Whole loop over its CPU budget
    for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
    with up to nine ngspice processes on eight cores).
 
+
+Oscillator drift
+----------------
+
+The tuning bench splits the drift of the band nearest 5.0 GHz between 125 C, 1.89 V and -40 C,
+1.71 V by source. Each piece of the tank (core, varactor sets, bank, loads, coil) is driven alone
+with the differential sine and common mode that the oscillator showed at each extreme, and its
+equivalent capacitance is read from the fundamental of its current. The pieces then move one at a
+time from the hot state to the cold state against the coil, and the resonance moves by each
+share. Figures below are schematic figures from that bench (tuning, 2026-12-22), with vctrl and
+vtrack at 0.85 V.
+
+Core capacitance of the first tank
+   The first tank drifted 336 MHz at tt (band 4): core +376 MHz, common mode through the varactors
+   +60, swing +8, the varactors' own temperature -152, bank +9, loads +14, remainder +23. The core
+   read 563 fF hot and 438 fF cold, because its lvt pairs sit near weak inversion and their
+   capacitance follows the inversion level over the cycle.
+
+Core alone, driven at each extreme
+   Scratch decks drove the core alone at each extreme's operating point to rank pair sizes at tt
+   models. The lvt pairs at 160 and 200 um gave 15.96 mS of negative conductance at 125 C and
+   1.71 V against 468 fF. Narrowing both to 80 and 100 um gave 10.81 mS against 243 fF, a PMOS of
+   standard vt at 0.15 um and 200 um gave 15.96 mS against 335 fF, and standard vt on both sides
+   gave 11.8 mS against 272 fF. The core's change between the extremes fell from 113 fF to 43 fF
+   with the standard-vt PMOS.
+
+Narrower lvt pairs
+   NMOS 120 um and PMOS 150 um, both lvt, with a 1.33 nH coil. Drift 244 MHz at tt with the core
+   at +289 MHz, gm_ratio 3.26 at ss_hot (core bench). Dropped, because the core's share fell by a
+   quarter only and the start-up margin fell with it.
+
+Standard-vt PMOS pair
+   pfet_01v8 at 200 um and 0.15 um with the lvt NMOS kept, and a 1.38 nH coil. Drift 175 MHz at tt
+   (band 2): core +128 MHz, common mode +81, swing +4, varactors' own -110, bank +9, loads +19,
+   remainder +44. gm_ratio rose to 3.78 at ss_hot, and the tail headroom at ff_cold fell from 349
+   to 81 mV (core bench). Kept. The tank's common mode now moves from 1.11 V hot to 0.89 V cold,
+   against 1.17 and 1.05 V before, so the common-mode share grew; it is the next source to cut.
+
+Tracking set, 2 devices a side
+   The first cut reached 62 MHz down and 39 MHz up from vmid against 1.3 times 175 MHz, and
+   drift_margin read -1098 mV at tt with the standard-vt core.
+
+Tracking set, 4 devices a side
+   With a 1.22 nH coil: reach 115 and 73 MHz, drift 153 MHz, drift_margin -462 mV and
+   held_kelvin 131 K at tt, gm_ratio 3.58 at ss_hot. Dropped for lack of reach.
+
+Tracking set, 6 devices a side
+   With a 1.14 nH coil: reach 169 and 108 MHz, drift 146 MHz, drift_margin -95 mV and held_kelvin
+   165 K at tt, gm_ratio 3.44 at ss_hot. Dropped for lack of reach.
+
+Tracking set, 8 devices a side
+   With a 1.08 nH coil: reach 219 and 142 MHz, drift 140 MHz, drift_margin +58 mV at tt, gm_ratio
+   3.31 at ss_hot. The reach upwards was 1.01 times the drift. Dropped.
+
+Tracking set, 10 devices a side
+   With a 1.012 nH coil: drift_margin +196, +200 and +190 mV at tt, ss_hot and ff_cold, gm_ratio
+   3.18 at ss_hot, band_high 5.22 GHz at ff_cold. The reach upwards was 1.28, 1.38 and 1.24 times
+   the drift at the three corners. Dropped for the reach at tt and ff_cold.
+
+Tracking set, 12 devices a side
+   With a 0.9645 nH coil the start-up margin fell to 3.07 at ss_hot (core bench), too close to
+   3 to keep. Not run further.
+
+Wider standard-vt PMOS pair
+   With 11 tracking devices a side, the PMOS pair at 260 um (0.949 nH) and at 300 um (0.92 nH)
+   raised the tank's common mode at ss_hot and with it the loop varactor's reach above vmid, from
+   20 to 24 MHz at 200 um to 27 to 32 and 31 to 36 MHz. The drift at ss_hot rose to 161 and 178
+   MHz against 144 at 200 um, and gm_ratio at ss_hot read 3.19 and 3.21 (core bench). At 300 um
+   the bands then sat about 150 MHz high at tt and ff_cold, the drift read 239 and 257 MHz, and
+   drift_margin -239 and -378 mV (tuning bench, tt and ff_cold). Dropped, and the reach above vmid
+   at ss_hot is left open.
+
+Tracking wells on the vmid divider
+   With 11 tracking devices a side and vtrack tied straight to the bias block's vmid, as the top
+   level holds it until the tracking integrator exists, band 7 ran at 5.109 GHz against 4.959 GHz
+   with vtrack on a source of its own (scratch decks of the tuning deck, tt). The divider leaves
+   the wells free to follow the tank's common mode at 10 GHz. A capacitor of 2, 5 or 20 pF from
+   vtrack to ground gave 5.029, 4.997 and 4.971 GHz. The tuning bench now drives vtrack from its
+   own source for the drift runs, which is how the integrator's capacitor will hold it, and leaves
+   it on vmid for the band sweep that the loop benches share with the top level.
+
+Tracking set, 11 devices a side
+   With a 0.994 nH coil (3.123 ohm for Q = 10 at 5 GHz): drift 137, 144 and 118 MHz at tt,
+   ss_hot and ff_cold, a reach of 286 and 190, 294 and 210, and 282 and 168 MHz down and up from
+   vmid, so the upward reach is 1.39, 1.46 and 1.42 times the drift. drift_margin reads +189, +196
+   and +252 mV, and held_kelvin the whole 165 K, at gm_ratio 3.13 at ss_hot (tuning and core
+   benches). Kept. The varactors' own temperature and the common mode through them now outweigh
+   the core (at tt: core +132 MHz, common mode +246, swing +24, varactors' own -304, bank +5,
+   loads +14, remainder +19).

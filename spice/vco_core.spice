@@ -11,8 +11,8 @@ xenable tail en sink vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=1
 * cross-coupled pairs
 xn1 tankp tankn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ low vt, near weak inversion for gm, about 28 mS each at tt
 xn2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ matches xn1
-xp1 tankp tankn top vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ low vt at its shortest length, sets the tank common mode near 1.12 V
-xp2 tankn tankp top vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ matches xp1
+xp1 tankp tankn top vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ standard vt at 0.15 um for gm over capacitance, the lvt pair's gm at 0.7 of its capacitance
+xp2 tankn tankp top vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ matches xp1
 * the pmos pair would pull the idle tank to the rail, so it has its own series switch
 xhead top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=50 ad=58 as=60.32 pd=414.5 ps=431.1 $ series switch, under 30 mV at the full tail current
 

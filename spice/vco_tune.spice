@@ -12,11 +12,29 @@ xvarn2 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 a
 xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw area=218 perim=109 $ the loop set's well with its taps, 218 um2; the pfet model has no well junction
 
 * tracking set, wells on vtrack
-xtrackp0 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ first cut, two thirds of the loop set
-xtrackp1 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp0 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ the loop set's device, so both sets track; 11 a side reach 1.3 times the drift left
+xtrackp1 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ one more a side costs about 0.05 of gm_ratio at ss_hot
+xtrackp2 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp3 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp4 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp5 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp6 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp7 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp8 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp9 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
+xtrackp10 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
 xtrackn0 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
-xtrackn1 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp0
-xtrackwell vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=146 perim=73 $ the tracking set's well, two thirds of the loop set's
+xtrackn1 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp1
+xtrackn2 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp2
+xtrackn3 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp3
+xtrackn4 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp4
+xtrackn5 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp5
+xtrackn6 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp6
+xtrackn7 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp7
+xtrackn8 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp8
+xtrackn9 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp9
+xtrackn10 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp10
+xtrackwell vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=803 perim=402 $ the tracking set's well with its taps, 22 devices at the loop set's 36.5 um2 each
 
 * switched bank
 * bit 0, 1 unit a side
