@@ -1,4 +1,5 @@
-"""The tuning bench: every band of the oscillator over the vctrl window, with its real loads."""
+"""The tuning bench: every band of the oscillator over the vctrl window with its real loads, and
+the drift between the extremes of temperature and supply, by source, against the tracking set."""
 
 import csv
 import os
@@ -28,8 +29,6 @@ PROBES = (0, 5, 10, 15)
 WINDOW = (0.40, 1.30)
 # printed when a band has no rising stretch to reach the target by, below any extrapolated margin
 UNREACHABLE_MV = -10000.0
-# the tracking set's reach each way must cover this multiple of the drift that remains
-REACH_FACTOR = 1.3
 GAIN_STEP = 0.15
 
 # driven runs of the tank's pieces, each behind its own sensing source
