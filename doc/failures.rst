@@ -336,7 +336,8 @@ Core capacitance of the first tank
    The first tank drifted 336 MHz at tt (band 4): core +376 MHz, common mode through the varactors
    +60, swing +8, the varactors' own temperature -152, bank +9, loads +14, remainder +23. The core
    read 563 fF hot and 438 fF cold, because its lvt pairs sit near weak inversion and their
-   capacitance follows the inversion level over the cycle.
+   capacitance follows the inversion level over the cycle. At ss_hot the drift was 355 MHz (core
+   +382) and at ff_cold 276 MHz (core +317).
 
 Core alone, driven at each extreme
    Scratch decks drove the core alone at each extreme's operating point to rank pair sizes at tt
