@@ -388,10 +388,10 @@ Wider standard-vt PMOS pair
    With 11 tracking devices a side, the PMOS pair at 260 um (0.949 nH) and at 300 um (0.92 nH)
    raised the tank's common mode at ss_hot and with it the loop varactor's reach above vmid, from
    20 to 24 MHz at 200 um to 27 to 32 and 31 to 36 MHz. The drift at ss_hot rose to 161 and 178
-   MHz against 144 at 200 um, and gm_ratio at ss_hot read 3.19 and 3.21 (core bench). At 300 um
-   the bands then sat about 150 MHz high at tt and ff_cold, the drift read 239 and 257 MHz, and
-   drift_margin -239 and -378 mV (tuning bench, tt and ff_cold). Dropped, and the reach above vmid
-   at ss_hot is left open.
+   MHz against 144 at 200 um, and gm_ratio at ss_hot read 3.19 and 3.21 (core bench). The runs of
+   the 300 um pair at tt and ff_cold had vtrack on vmid in their drift runs as well (see the next
+   entry), so they are not comparable and are not quoted. Dropped for the drift, and the reach
+   above vmid at ss_hot is left open.
 
 Tracking wells on the vmid divider
    With 11 tracking devices a side and vtrack tied straight to the bias block's vmid, as the top
