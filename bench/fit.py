@@ -22,6 +22,12 @@ SETTLE_CYCLES = 4
 RIPPLE_CYCLES = 6
 WINDOW_STEPS = np.arange(20.0, 50.1, 2.5) * 1e-12
 
+# tracking integrator steps: preset, then vctrl 50 mV above and below vmid
+TRACK_STEP = 0.05
+TRACK_PRESET = 10e-6
+TRACK_DWELL = 20e-6
+TRACK_SETTLE = 2e-6
+
 LATENCY_PHASES = 2
 STANDBY_S = 100e-6
 WAKE_AT = 2e-9
@@ -481,3 +487,58 @@ def settling(first, later, interval):
     if first * later <= 0 or abs(later) >= abs(first):
         return 0.0
     return interval / math.log(first / later)
+
+
+# tracking integrator
+
+def track_rate():
+    """Rate of the tracking integrator in 1/s, dvtrack/dt over vctrl less vmid, with the tracking
+    wells as its load: vtrack is preset to vmid, then vctrl steps 50 mV above and below vmid."""
+    up = TRACK_PRESET
+    down = TRACK_PRESET + TRACK_DWELL
+    stop = TRACK_PRESET + 2 * TRACK_DWELL
+    marks = {"up_start": up + TRACK_SETTLE, "up_end": down - 0.1e-6,
+             "down_start": down + TRACK_SETTLE, "down_end": stop - 0.1e-6}
+    body = supplies() + """
+vhold hold_drive 0 pwl(0 {vdd} %(up)g {vdd} %(edge)g 0)
+vpreset preset_drive 0 pwl(0 {vdd} %(up)g {vdd} %(edge)g 0)
+rhold hold_drive hold 200
+rpreset preset_drive preset 200
+vstep vctrl vmid pwl(0 0 %(up)g 0 %(edge)g %(step)g %(down)g %(step)g %(fall)g -%(step)g)
+xtrack vctrl vmid vtrack hold preset nb_cml vdd 0 track
+* tracking wells and their junction on vtrack, tank held at its running common mode
+xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
+voff_bank off 0 0
+vtank tank 0 1.1
+rtankp tank tankp 1k
+rtankn tank tankn 1k
+cwire_vtrack vtrack 0 35f
+.options method=trap
+.save v(vtrack)
+.control
+set num_threads=1
+tran 10n %(stop)g 0 50n
+""" % {"up": up, "edge": up + 0.1e-6, "down": down, "fall": down + 0.1e-6, "step": TRACK_STEP, "stop": stop}
+    for name, time in marks.items():
+        body += "let %s = 1e99\nmeas tran %s find v(vtrack) at=%g\necho \"fit %s = $&%s\"\n" % (name, name, time, name, name)
+    body += ".endc\n"
+    found = figures(session("tracking integrator rate", body, "fit_track"), list(marks))
+    rise = (found["up_end"] - found["up_start"]) / (marks["up_end"] - marks["up_start"])
+    fall = (found["down_end"] - found["down_start"]) / (marks["down_end"] - marks["down_start"])
+    return integrator_rate(rise, fall, TRACK_STEP)[0]
+
+
+def integrator_rate(rise, fall, step):
+    """Rate in 1/s and input offset in V of an integrator, from the slopes of its output (V/s)
+    with its input step above and below its reference."""
+    rise = measure._number("rising slope", rise)
+    fall = measure._number("falling slope", fall)
+    step = measure._number("step", step)
+    if step <= 0:
+        raise measure.MeasurementError("the step must be positive: %g V" % step)
+    if not rise > fall:
+        raise measure.MeasurementError("vtrack moves %.4g V/s with vctrl above vmid and %.4g V/s below: "
+                                       "not an integrator of vctrl less vmid" % (rise, fall))
+    rate = (rise - fall) / (2 * step)
+    offset = -(rise + fall) / (2 * rate)
+    return rate, offset

@@ -44,7 +44,7 @@ def release_error(vdd, code, vctrl):
                         pll_bench.body(vdd, stop, code, vctrl, pll_bench.reference_pwl(vdd, stop), RELEASE,
                                        data="release.dat"),
                         levels=("vco", "pll"))
-    table = pll_bench.simulate(text, "release", ngspice.workdir() / "release", vctrl)
+    table = pll_bench.simulate(text, "release", ngspice.workdir() / "release", vctrl, vdd)
     ref_edges, fb_edges = pll_bench.edges(table)
     times, errors = measure.phase_errors(ref_edges, fb_edges[fb_edges > RELEASE])
     sampled = ref_edges[ref_edges > RELEASE][0]
@@ -73,7 +73,7 @@ def main():
                                        probes=pll_bench.PROBES + (WIDE, FLAG),
                                        clear=[(clear_at, CLEAR_WIDTH)]),
                         levels=("vco", "pll"))
-    table = pll_bench.simulate(text, "loop", folder, vctrl)
+    table = pll_bench.simulate(text, "loop", folder, vctrl, vdd)
     cpu = pll_bench.cpu_seconds()
 
     # phase error

@@ -17,8 +17,11 @@ SETTLE_STOP = 620.0015e-9
 SETTLE_WINDOW = 100e-9
 
 
-PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "i(vdd)")
+PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.vtrack)", "i(vdd)")
 START_NODES = ("v(xpll.vctrl)", "v(xpll.c1)")
+TRACK_NODE = "v(xpll.vtrack)"
+# vmid is 17/36 of the supply
+VMID_SHARE = 17 / 36
 IC_TOLERANCE = 0.005
 
 
@@ -175,7 +178,7 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
         "vref ref_source 0 pwl(%s)" % ref,
         "rref ref_source ref 50",
         "xpll vdd 0 ref clk_outp clk_outn band0 band1 band2 band3 vco_en cp_en hold park cal "
-        "release clear lock_flag tap_i tap_q clk_ref4 pll",
+        "track_hold release clear lock_flag tap_i tap_q clk_ref4 pll",
         "* serializer load and wire",
         "cload_p clk_outp 0 120f",
         "cload_n clk_outn 0 120f",
@@ -189,17 +192,23 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     pulses = [(0.0, 0)]
     for start, width in clear:
         pulses += [(start, 1), (start + width, 0)]
+    # the tracking integrator is far too slow to act within a run, so it stays held as in standby
     controls.update(vco_en=enable, cp_en=enable, hold=hold, park=park, cal=[(0.0, 0)],
-                    release=[(0.0, 0), (release, 1)], clear=pulses)
+                    track_hold=[(0.0, 1)], release=[(0.0, 0), (release, 1)], clear=pulses)
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))
-    start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f" % (vctrl, vctrl)
+    start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f" % (vctrl, vctrl, track_start(vdd))
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
     lines.append(start)
     lines += transient(stop, data, probes)
     return "\n".join(lines)
+
+
+def track_start(vdd):
+    """vtrack at the start of every whole-loop run: vmid, where the band search leaves it."""
+    return round(VMID_SHARE * vdd, 4)
 
 
 def transient(stop, data, probes):
@@ -220,11 +229,13 @@ def transient(stop, data, probes):
     ]
 
 
-def simulate(text, name, folder, vctrl):
-    """Run a deck that starts vctrl and C1 from an .ic, and return its table once both held."""
+def simulate(text, name, folder, vctrl, vdd):
+    """Run a deck that starts vctrl, C1 and vtrack from an .ic, and return its table once all held."""
     ngspice.run(text, name, folder)
     table = measure.read_table(pathlib.Path(folder) / (name + ".dat"))
-    measure.check_start(table, {node: vctrl for node in START_NODES}, IC_TOLERANCE)
+    wanted = {node: vctrl for node in START_NODES}
+    wanted[TRACK_NODE] = track_start(vdd)
+    measure.check_start(table, wanted, IC_TOLERANCE)
     return table
 
 

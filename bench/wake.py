@@ -57,7 +57,7 @@ def one_phase(corner, code, vctrl, phase, flipped):
     folder = ngspice.workdir() / name
     text = ngspice.deck("standby and wake on transistors, %s, %s" % (corner["corner"], name),
                         body, levels=("vco", "pll"))
-    table = pll_bench.simulate(text, name, folder, vctrl)
+    table = pll_bench.simulate(text, name, folder, vctrl, corner["vdd"])
 
     ref_edges, fb_edges = pll_bench.edges(table)
     fb_edges = fb_edges[fb_edges > release]

@@ -320,3 +320,32 @@ Whole loop over its CPU budget
    for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
    with up to nine ngspice processes on eight cores).
 
+
+Tracking integrator
+-------------------
+
+Scratch figures without the kit's compatibility mode
+   The first rate figures came from scratch decks run without ngspice's ``hsa`` compatibility mode,
+   which the sign-off runs select. The same deck then read 11,276 /s in scratch and 13,376 /s under
+   ``signoff sim`` (track bench, tt). Every figure below and in the block's comments comes from
+   ``signoff sim`` or from scratch runs with the same mode.
+
+Output offset from fingered mirrors
+   The first output mirrors took a twentieth of the pair current from one device against a
+   20-finger diode (``nf=20``). The model gives the fingered device a few percent more current per
+   finger, so vctrl rested 50 mV above vmid at ff_cold, and the rising step of the rate run read a
+   falling slope (track bench, ff_cold). The mirrors now use a tenth, ten separate unit diodes
+   against one unit, and the pair runs at 1.3 uA so that the input-referred offset, which goes as
+   the tail current times the degeneration, stays between 1 and 6 mV at every corner.
+
+Rate spread over corners
+   The rate is Gm/C with Gm set by res_high_po, so it moves with the resistor and the MIM corners
+   together, 1.34 times and 1.26 times from ss_hot to ff_cold. With the pair's tail from the pump's
+   vmid/R line and the tail at 10 uA, the rate spread 1.80 times (8,394 /s at ss_hot to 15,132 /s
+   at ff_cold, track bench). A quarter of the degeneration in res_xhigh_po did not help: its model
+   has no temperature coefficient in ngspice and its corner spread is larger, so the spread stayed
+   at 1.79 (scratch runs with the sign-off mode). With the tail from a beta-multiplier line, whose
+   current rises with temperature, the pair's 2/gm no longer adds to the resistor's positive
+   temperature coefficient, and the spread is 1.74: 8,496 /s at ss_hot, 11,215 /s at tt and
+   14,748 /s at ff_cold (track bench), inside 0.5 to 0.9 of 1.67e4 /s with under 2% to spare at
+   each end.

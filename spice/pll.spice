@@ -1,10 +1,10 @@
-.subckt pll vdd vss ref clk_outp clk_outn band0 band1 band2 band3 vco_en cp_en hold park cal release clear lock_flag tap_i tap_q clk_ref4
+.subckt pll vdd vss ref clk_outp clk_outn band0 band1 band2 band3 vco_en cp_en hold park cal track_hold release clear lock_flag tap_i tap_q clk_ref4
 
 * bias
 xbias vdd vss nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 
 * oscillator and output
-xvco vdd vss tankp tankn vctrl vmid band0 band1 band2 band3 nb_vco vco_en vco
+xvco vdd vss tankp tankn vctrl vtrack band0 band1 band2 band3 nb_vco vco_en vco
 xout tankp tankn clk_outp clk_outn nb_out vco_en vdd vss outbuf
 
 * feedback divider
@@ -20,6 +20,9 @@ xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
 xwindow up dn clear lock_flag nb_win vdd vss lock_window
 xcp up upb dn dnb cp_out buf c1 park cp_en nb_cp vdd vss cp
 xlf cp_out vctrl c1 buf hold park cal vmid vss vdd lf
+
+* tracking integrator
+xtrack vctrl vmid vtrack track_hold cal nb_cml vdd vss track
 
 * wire loads, estimated from the floorplan
 * tank to divider and output buffer, 120 um of m5 each side
@@ -43,6 +46,8 @@ cwire_dn dn vss 10f
 cwire_dnb dnb vss 10f
 * filter to varactor wells across the oscillator, 250 um
 cwire_vctrl vctrl vss 35f
+* integrator to the tracking wells, 250 um
+cwire_vtrack vtrack vss 35f
 * bias lines, 300 um each
 cwire_nb_vco nb_vco vss 40f
 cwire_nb_cml nb_cml vss 40f

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -122,3 +123,47 @@ def test_wake_settling():
     assert fit.settling(-15000.0, -15000.0 * math.exp(-1), 48e-9) == pytest.approx(48e-9)
     assert fit.settling(-15000.0, -16000.0, 48e-9) == 0.0
     assert fit.settling(-15000.0, 2000.0, 48e-9) == 0.0
+
+
+def test_integrator_rate_known_answer():
+    rate, offset = fit.integrator_rate(600.0, -500.0, 0.05)
+    assert rate == pytest.approx(11000.0, rel=1e-9)
+    assert offset == pytest.approx(-100.0 / 22000.0, rel=1e-9)
+    rate, offset = fit.integrator_rate(500.0, -600.0, 0.05)
+    assert rate == pytest.approx(11000.0, rel=1e-9)
+    assert offset == pytest.approx(100.0 / 22000.0, rel=1e-9)
+
+
+def test_integrator_rate_with_offset_past_the_step():
+    # both slopes negative: the offset lies beyond +50 mV, and the rate still comes from their difference
+    rate, offset = fit.integrator_rate(-100.0, -1200.0, 0.05)
+    assert rate == pytest.approx(11000.0)
+    assert offset == pytest.approx(0.05 + 0.05 * 200.0 / 1100.0)
+
+
+@pytest.mark.parametrize("rise, fall, step", [
+    (-500.0, 600.0, 0.05),
+    (500.0, 500.0, 0.05),
+    (600.0, -500.0, 0.0),
+    (600.0, -500.0, -0.05),
+    ("abc", -500.0, 0.05),
+    (600.0, float("nan"), 0.05),
+    (None, -500.0, 0.05),
+])
+def test_integrator_rate_swapped_or_garbled_fail(rise, fall, step):
+    with pytest.raises(MeasurementError):
+        fit.integrator_rate(rise, fall, step)
+
+
+def test_track_rate_output():
+    text = (pathlib.Path(__file__).parent / "cases" / "track_rate.log").read_text()
+    names = ["up_start", "up_end", "down_start", "down_end"]
+    found = fit.figures(text, names)
+    span = fit.TRACK_DWELL - fit.TRACK_SETTLE - 0.1e-6
+    rise = (found["up_end"] - found["up_start"]) / span
+    fall = (found["down_end"] - found["down_start"]) / span
+    rate, offset = fit.integrator_rate(rise, fall, fit.TRACK_STEP)
+    assert rate == pytest.approx(11215, rel=0.01)
+    assert abs(offset) < 0.01
+    with pytest.raises(MeasurementError):
+        fit.figures(text.replace("fit down_end", "fit down_stop"), names)

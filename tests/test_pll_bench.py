@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasurementError
-from bench.pll_bench import EDGE, PERIOD, local_slope, lock_point, logic_pwl, reference_pwl
+from bench.pll_bench import EDGE, PERIOD, local_slope, lock_point, logic_pwl, reference_pwl, track_start
 
 
 def pairs(text):
@@ -95,3 +95,9 @@ def test_reference_shifts_add_up():
     np.testing.assert_allclose(shift[:2], 0, atol=1e-15)
     np.testing.assert_allclose(shift[2:5], -248e-12, atol=1e-15)
     np.testing.assert_allclose(shift[5:], -148e-12, atol=1e-15)
+
+
+def test_track_start_is_vmid():
+    assert track_start(1.8) == pytest.approx(0.85)
+    assert track_start(1.71) == pytest.approx(0.8075)
+    assert track_start(1.89) == pytest.approx(0.8925)
