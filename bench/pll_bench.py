@@ -98,7 +98,7 @@ def local_slope(grid, curve, vctrl):
 
 
 def settled_ghz(vdd, code, vctrl, stop, name):
-    """Tank frequency over the last 100 ns of a run with C1 held at vctrl.
+    """Tank frequency over the last 100 ns of a run with C1 held at vctrl and vtrack held at vmid.
 
     vctrl reaches the varactor wells through the filter, as in the loop, because the filter node
     also carries the tank's second harmonic, which a source on the wells would short. The tank
@@ -108,7 +108,7 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
-        "xvco vdd 0 tankp tankn vctrl vmid band0 band1 band2 band3 nb_vco vco_en vco",
+        "xvco vdd 0 tankp tankn vctrl vtrack band0 band1 band2 band3 nb_vco vco_en vco",
         "xout tankp tankn clk_outp clk_outn nb_out vco_en vdd 0 outbuf",
         "xdiv2 tankp tankn div2p div2n nb_cml vco_en vdd 0 div2_cml",
         "xconvert div2p div2n clk2 vco_en vdd 0 cml2cmos",
@@ -124,8 +124,15 @@ def settled_ghz(vdd, code, vctrl, stop, name):
         "cwire_div2n div2n 0 6f",
         "cclk2 clk2 0 30f",
         "cwire_vctrl vctrl 0 35f",
+        "cwire_vtrack vtrack 0 35f",
         "vvco_en vco_en_drive 0 {vdd}",
         "rvco_en vco_en_drive vco_en 200",
+        "* tracking integrator held at vmid as in the loop, since its capacitor shorts the tank's",
+        "* second harmonic on the tracking wells, which moves the tank by a few hundred ppm",
+        "xtrack vctrl vmid vtrack track_hold off nb_cml vdd 0 track",
+        "vtrack_hold track_hold_drive 0 {vdd}",
+        "rtrack_hold track_hold_drive track_hold 200",
+        ".ic v(vtrack)=%.4f" % track_start(vdd),
     ]
     for k in range(4):
         lines.append("vband%d band%d_drive 0 %g" % (k, k, vdd * bits[k]))
@@ -133,12 +140,13 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     lines += [
         "ikick 0 tankp pwl(0 0 0.5n 0 0.505n 2m 0.52n 2m 0.525n 0)",
     ]
-    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)"))
+    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)", "v(vtrack)"))
     text = ngspice.deck("oscillator settling at vctrl %.4f" % vctrl, "\n".join(lines),
                         levels=("vco",))
     folder = ngspice.workdir() / name
     ngspice.run(text, name, folder)
     table = measure.read_table(folder / (name + ".dat"))
+    measure.check_start(table, {"v(vtrack)": track_start(vdd)}, IC_TOLERANCE)
     time = table["time"]
     swing = table["v(tankp)"] - table["v(tankn)"]
     start = time[-1] - SETTLE_WINDOW

@@ -349,3 +349,14 @@ Rate spread over corners
    temperature coefficient, and the spread is 1.74: 8,496 /s at ss_hot, 11,215 /s at tt and
    14,748 /s at ff_cold (track bench), inside 0.5 to 0.9 of 1.67e4 /s with under 2% to spare at
    each end.
+
+Loop preset off by the tracking capacitor
+   With the integrator in the loop, the tt loop settled at +34.98 ps with vctrl 41.8 mV above its
+   preset, a drift of -8.45 ps over the last 100 ns, 50 window sets and a model error of 80.5%
+   (loop bench, tt). The preset's settling run tied the tracking wells to vmid, whose divider leaves
+   them free at 10 GHz, while in the loop they sit on the integrator's 25 pF, which shorts the
+   tank's second harmonic there. The tank ran 1750 ppm slower on the capacitor: 4.99040 GHz against
+   4.99917 GHz at 0.9016 V in band 5 (preset settling runs of the loop bench, tt). The settling run
+   now holds vtrack at vmid through the integrator itself, as the loop does, and the loop settled
+   at -14.19 ps with vctrl 0.1 mV from its preset, a drift of 0.58 ps, no window sets and a model
+   error of 13.18% (loop bench, tt).
