@@ -346,8 +346,8 @@ Rate spread over corners
    has no temperature coefficient in ngspice and its corner spread is larger, so the spread stayed
    at 1.79 (scratch runs with the sign-off mode). With the tail from a beta-multiplier line, whose
    current rises with temperature, the pair's 2/gm no longer adds to the resistor's positive
-   temperature coefficient, and the spread is 1.74: 8,496 /s at ss_hot, 11,215 /s at tt and
-   14,748 /s at ff_cold (track bench), inside 0.5 to 0.9 of 1.67e4 /s with under 2% to spare at
+   temperature coefficient, and the spread is 1.74: 8,493 /s at ss_hot, 11,211 /s at tt and
+   14,743 /s at ff_cold (track bench), inside 0.5 to 0.9 of 1.67e4 /s with under 2% to spare at
    each end.
 
 Loop preset off by the tracking capacitor
@@ -360,3 +360,10 @@ Loop preset off by the tracking capacitor
    now holds vtrack at vmid through the integrator itself, as the loop does, and the loop settled
    at -14.19 ps with vctrl 0.1 mV from its preset, a drift of 0.58 ps, no window sets and a model
    error of 13.18% (loop bench, tt).
+
+Preset too slow at ss, -40 C
+   At the crossing of ss transistors with -40 C, 1.71 V and high resistors and capacitors, the preset
+   switch of a 2 um nfet and a 4 um pfet at 1 um length left vtrack 6.97 mV from vmid after 10 us
+   from 1.3 V (track bench deck in scratch runs with the sign-off mode). The switch is now 8 um and
+   16 um, which leaves 0.01 mV there. Its leakage in hold raises the droop at 125 C from 0.51 to
+   0.75 mV at ff_cold, under the 2 mV row.

@@ -61,7 +61,7 @@ xcap3 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap4 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * preset switch
-xpreset_n vmid preset vtrack vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm beside the divider's 22 kohm, long to cut its leakage in hold
-xpreset_p vmid preset_n vtrack vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+xpreset_n vmid preset vtrack vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ settles vtrack within 10 us at ss, -40 C, long to cut its leakage in hold
+xpreset_p vmid preset_n vtrack vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ twice the nfet
 
 .ends track
