@@ -327,43 +327,43 @@ Tracking integrator
 Scratch figures without the kit's compatibility mode
    The first rate figures came from scratch decks run without ngspice's ``hsa`` compatibility mode,
    which the sign-off runs select. The same deck then read 11,276 /s in scratch and 13,376 /s under
-   ``signoff sim`` (track bench, tt). Every figure below and in the block's comments comes from
-   ``signoff sim`` or from scratch runs with the same mode.
+   ``signoff sim`` (track bench, tt, 2026-12-22). Every figure below and in the block's comments
+   comes from ``signoff sim`` or from scratch runs with the same mode.
 
 Output offset from fingered mirrors
-   The first output mirrors took a twentieth of the pair current from one device against a
-   20-finger diode (``nf=20``). The model gives the fingered device a few percent more current per
-   finger, so vctrl rested 50 mV above vmid at ff_cold, and the rising step of the rate run read a
-   falling slope (track bench, ff_cold). The mirrors now use a tenth, ten separate unit diodes
+   The first output mirrors took a twentieth of the pair current from one device against a 20-finger
+   diode (``nf=20``). The model gives the fingered device a few percent more current per finger, so
+   vctrl rested 50 mV above vmid at ff_cold, and the rising step of the rate run read a falling
+   slope (track bench, ff_cold, 2026-12-22). The mirrors now use a tenth, ten separate unit diodes
    against one unit, and the pair runs at 1.3 uA so that the input-referred offset, which goes as
    the tail current times the degeneration, stays between 1 and 6 mV at every corner.
 
 Rate spread over corners
    The rate is Gm/C with Gm set by res_high_po, so it moves with the resistor and the MIM corners
    together, 1.34 times and 1.26 times from ss_hot to ff_cold. With the pair's tail from the pump's
-   vmid/R line and the tail at 10 uA, the rate spread 1.80 times (8,394 /s at ss_hot to 15,132 /s
-   at ff_cold, track bench). A quarter of the degeneration in res_xhigh_po did not help: its model
-   has no temperature coefficient in ngspice and its corner spread is larger, so the spread stayed
-   at 1.79 (scratch runs with the sign-off mode). With the tail from a beta-multiplier line, whose
-   current rises with temperature, the pair's 2/gm no longer adds to the resistor's positive
-   temperature coefficient, and the spread is 1.74: 8,493 /s at ss_hot, 11,211 /s at tt and
-   14,743 /s at ff_cold (track bench), inside 0.5 to 0.9 of 1.67e4 /s with under 2% to spare at
-   each end.
+   vmid/R line and the tail at 10 uA, the rate spread 1.80 times (8,394 /s at ss_hot to 15,132 /s at
+   ff_cold, track bench, 2026-12-22). A quarter of the degeneration in res_xhigh_po did not help:
+   its model has no temperature coefficient in ngspice and its corner spread is larger, so the
+   spread stayed at 1.79 (scratch runs with the sign-off mode, 2026-12-22). With the tail from a
+   beta-multiplier line, whose current rises with temperature, the pair's 2/gm no longer adds to the
+   resistor's positive temperature coefficient, and the spread is 1.74: 8,493 /s at ss_hot, 11,211
+   /s at tt and 14,743 /s at ff_cold (track bench, 2026-12-22), inside 0.5 to 0.9 of 1.67e4 /s with
+   under 2% to spare at each end.
 
 Loop preset off by the tracking capacitor
    With the integrator in the loop, the tt loop settled at +34.98 ps with vctrl 41.8 mV above its
-   preset, a drift of -8.45 ps over the last 100 ns, 50 window sets and a model error of 80.5%
-   (loop bench, tt). The preset's settling run tied the tracking wells to vmid, whose divider leaves
-   them free at 10 GHz, while in the loop they sit on the integrator's 25 pF, which shorts the
-   tank's second harmonic there. The tank ran 1750 ppm slower on the capacitor: 4.99040 GHz against
-   4.99917 GHz at 0.9016 V in band 5 (preset settling runs of the loop bench, tt). The settling run
-   now holds vtrack at vmid through the integrator itself, as the loop does, and the loop settled
-   at -14.19 ps with vctrl 0.1 mV from its preset, a drift of 0.58 ps, no window sets and a model
-   error of 13.18% (loop bench, tt).
+   preset, a drift of -8.45 ps over the last 100 ns, 50 window sets and a model error of 80.5% (loop
+   bench, tt, 2026-12-22). The preset's settling run tied the tracking wells to vmid, whose divider
+   leaves them free at 10 GHz, while in the loop they sit on the integrator's 25 pF, which shorts
+   the tank's second harmonic there. The tank ran 1750 ppm slower on the capacitor: 4.99040 GHz
+   against 4.99917 GHz at 0.9016 V in band 5 (preset settling runs of the loop bench, tt,
+   2026-12-22). The settling run now holds vtrack at vmid through the integrator itself, as the loop
+   does, and the loop settled at -14.19 ps with vctrl 0.1 mV from its preset, a drift of 0.58 ps, no
+   window sets and a model error of 13.18% (loop bench, tt, 2026-12-22).
 
 Preset too slow at ss, -40 C
-   At the crossing of ss transistors with -40 C, 1.71 V and high resistors and capacitors, the preset
-   switch of a 2 um nfet and a 4 um pfet at 1 um length left vtrack 6.97 mV from vmid after 10 us
-   from 1.3 V (track bench deck in scratch runs with the sign-off mode). The switch is now 8 um and
-   16 um, which leaves 0.01 mV there. Its leakage in hold raises the droop at 125 C from 0.51 to
-   0.75 mV at ff_cold, under the 2 mV row.
+   At the crossing of ss transistors with -40 C, 1.71 V and high resistors and capacitors, the
+   preset switch of a 2 um nfet and a 4 um pfet at 1 um length left vtrack 6.97 mV from vmid after
+   10 us from 1.3 V (track bench deck in scratch runs with the sign-off mode, 2026-12-22). The
+   switch is now 8 um and 16 um, which leaves 0.01 mV there. Its leakage in hold raises the droop at
+   125 C from 0.51 to 0.75 mV at ff_cold, under the 2 mV row.
