@@ -17,8 +17,11 @@ SETTLE_STOP = 620.0015e-9
 SETTLE_WINDOW = 100e-9
 
 
-PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "i(vdd)")
+PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.vtrack)", "i(vdd)")
 START_NODES = ("v(xpll.vctrl)", "v(xpll.c1)")
+TRACK_NODE = "v(xpll.vtrack)"
+# vmid is 17/36 of the supply
+VMID_SHARE = 17 / 36
 IC_TOLERANCE = 0.005
 
 
@@ -95,7 +98,7 @@ def local_slope(grid, curve, vctrl):
 
 
 def settled_ghz(vdd, code, vctrl, stop, name):
-    """Tank frequency over the last 100 ns of a run with C1 held at vctrl.
+    """Tank frequency over the last 100 ns of a run with C1 held at vctrl and vtrack held at vmid.
 
     vctrl reaches the varactor wells through the filter, as in the loop, because the filter node
     also carries the tank's second harmonic, which a source on the wells would short. The tank
@@ -105,7 +108,7 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
-        "xvco vdd 0 tankp tankn vctrl vmid band0 band1 band2 band3 nb_vco vco_en vco",
+        "xvco vdd 0 tankp tankn vctrl vtrack band0 band1 band2 band3 nb_vco vco_en vco",
         "xout tankp tankn clk_outp clk_outn nb_out vco_en vdd 0 outbuf",
         "xdiv2 tankp tankn div2p div2n nb_cml vco_en vdd 0 div2_cml",
         "xconvert div2p div2n clk2 vco_en vdd 0 cml2cmos",
@@ -121,8 +124,15 @@ def settled_ghz(vdd, code, vctrl, stop, name):
         "cwire_div2n div2n 0 6f",
         "cclk2 clk2 0 30f",
         "cwire_vctrl vctrl 0 35f",
+        "cwire_vtrack vtrack 0 35f",
         "vvco_en vco_en_drive 0 {vdd}",
         "rvco_en vco_en_drive vco_en 200",
+        "* tracking integrator held at vmid as in the loop, since its capacitor shorts the tank's",
+        "* second harmonic on the tracking wells, which moves the tank by a few hundred ppm",
+        "xtrack vctrl vmid vtrack track_hold off nb_cml vdd 0 track",
+        "vtrack_hold track_hold_drive 0 {vdd}",
+        "rtrack_hold track_hold_drive track_hold 200",
+        ".ic v(vtrack)=%.4f" % track_start(vdd),
     ]
     for k in range(4):
         lines.append("vband%d band%d_drive 0 %g" % (k, k, vdd * bits[k]))
@@ -130,12 +140,13 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     lines += [
         "ikick 0 tankp pwl(0 0 0.5n 0 0.505n 2m 0.52n 2m 0.525n 0)",
     ]
-    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)"))
+    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)", "v(vtrack)"))
     text = ngspice.deck("oscillator settling at vctrl %.4f" % vctrl, "\n".join(lines),
                         levels=("vco",))
     folder = ngspice.workdir() / name
     ngspice.run(text, name, folder)
     table = measure.read_table(folder / (name + ".dat"))
+    measure.check_start(table, {"v(vtrack)": track_start(vdd)}, IC_TOLERANCE)
     time = table["time"]
     swing = table["v(tankp)"] - table["v(tankn)"]
     start = time[-1] - SETTLE_WINDOW
@@ -175,7 +186,7 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
         "vref ref_source 0 pwl(%s)" % ref,
         "rref ref_source ref 50",
         "xpll vdd 0 ref clk_outp clk_outn band0 band1 band2 band3 vco_en cp_en hold park cal "
-        "release clear lock_flag tap_i tap_q clk_ref4 pll",
+        "track_hold release clear lock_flag tap_i tap_q clk_ref4 pll",
         "* serializer load and wire",
         "cload_p clk_outp 0 120f",
         "cload_n clk_outn 0 120f",
@@ -189,17 +200,23 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     pulses = [(0.0, 0)]
     for start, width in clear:
         pulses += [(start, 1), (start + width, 0)]
+    # the tracking integrator is far too slow to act within a run, so it stays held as in standby
     controls.update(vco_en=enable, cp_en=enable, hold=hold, park=park, cal=[(0.0, 0)],
-                    release=[(0.0, 0), (release, 1)], clear=pulses)
+                    track_hold=[(0.0, 1)], release=[(0.0, 0), (release, 1)], clear=pulses)
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))
-    start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f" % (vctrl, vctrl)
+    start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f" % (vctrl, vctrl, track_start(vdd))
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
     lines.append(start)
     lines += transient(stop, data, probes)
     return "\n".join(lines)
+
+
+def track_start(vdd):
+    """vtrack at the start of every whole-loop run: vmid, where the band search leaves it."""
+    return round(VMID_SHARE * vdd, 4)
 
 
 def transient(stop, data, probes):
@@ -220,11 +237,13 @@ def transient(stop, data, probes):
     ]
 
 
-def simulate(text, name, folder, vctrl):
-    """Run a deck that starts vctrl and C1 from an .ic, and return its table once both held."""
+def simulate(text, name, folder, vctrl, vdd):
+    """Run a deck that starts vctrl, C1 and vtrack from an .ic, and return its table once all held."""
     ngspice.run(text, name, folder)
     table = measure.read_table(pathlib.Path(folder) / (name + ".dat"))
-    measure.check_start(table, {node: vctrl for node in START_NODES}, IC_TOLERANCE)
+    wanted = {node: vctrl for node in START_NODES}
+    wanted[TRACK_NODE] = track_start(vdd)
+    measure.check_start(table, wanted, IC_TOLERANCE)
     return table
 
 
