@@ -8,7 +8,7 @@ BENCHES := tuning core divider output pump window standby model relock wake wake
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean layout layout-png lvs-wells tune
+.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean layout layout-png tune
 
 all: loop
 
@@ -54,17 +54,6 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/render.py
 	@test -s doc/layout_vco_tune.png
-
-# the sign-off LVS can't see the well diodes: match the rest, then compare the drawn wells with them
-lvs-wells: layout
-	rm -rf build/layout/extract build/layout/wells
-	mkdir -p build/layout/wells
-	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/wells/magic.log 2>&1
-	@test -s build/layout/extract/vco_tune_flat.ext || { tail -20 build/layout/wells/magic.log; echo "lvs-wells: no extraction"; exit 1; }
-	printf 'include = "signoff/tune.limits.toml"\n\n[library]\ncells = ["vco_tune"]\nlayout = "build/layout/{cell}.gds"\nschematic = "build/layout/wells/{cell}.spice"\n' > build/layout/wells/wells.toml
-	$(PYTHON) -m bench.wells build/layout/extract/vco_tune_flat.ext spice/vco_tune.spice build/layout/wells/vco_tune.spice || touch build/layout/wells/areas_differ
-	signoff run build/layout/wells/wells.toml --only lvs
-	@test ! -e build/layout/wells/areas_differ || { echo "lvs-wells: drawn wells differ from the schematic's diodes"; exit 1; }
 
 tune: deps layout
 	signoff sim signoff/tune.toml tune --corner $(CORNER) --out build/signoff/tune.sim.$(CORNER)

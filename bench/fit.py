@@ -38,6 +38,7 @@ FIGURE = re.compile(r"^fit (\w+) = (\S+)\s*$", re.M)
 LOADS = """
 * varactor wells and their junction on vctrl, tank held at its running common mode
 xtune tankp tankn vctrl vmid off off off off 0 vco_tune
+xwells vctrl vmid 0 vco_wells
 voff_bank off 0 0
 vtank tank 0 1.1
 rtankp tank tankp 1k
@@ -474,6 +475,7 @@ vstep vctrl vmid pwl(0 0 %(up)g 0 %(edge)g %(step)g %(down)g %(step)g %(fall)g -
 xtrack vctrl vmid vtrack hold preset nb_cml vdd 0 track
 * tracking wells and their junction on vtrack, tank held at its running common mode
 xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
+xwells vctrl vtrack 0 vco_wells
 voff_bank off 0 0
 vtank tank 0 1.1
 rtankp tank tankp 1k

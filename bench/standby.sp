@@ -25,6 +25,7 @@ xlf vctrl vctrl c1 buf hold park cal vmid 0 vdd_lf lf
 
 * varactor wells and their junction on vctrl, tank held at its running common mode
 xtune tankp tankn vctrl vmid off off off off 0 vco_tune
+xwells vctrl vmid 0 vco_wells
 voff_bank off 0 0
 vtank tank 0 1.1
 rtankp tank tankp 1k

@@ -22,6 +22,7 @@ xtrack vctrl vmid vtrack hold preset nb_cml vdd_track 0 track
 
 * tracking wells and their junction on vtrack, tank held at its running common mode
 xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
+xwells vctrl vtrack 0 vco_wells
 voff_bank off 0 0
 vtank tank 0 1.1
 rtankp tank tankp 1k

@@ -1,15 +1,14 @@
-"""The drawn wells of the block against the schematic's well diodes.
+"""The drawn wells of vco_tune against the well diodes that spice/vco_wells.spice carries for them."""
 
-Magic's sky130A extraction has no device for the nwell to substrate junction, so the sign-off LVS
-can't see the schematic's well diodes. This check reads each net's nwell from Magic's .ext file
-and writes the schematic without its well diodes, for an LVS of everything else.
-"""
-
+import os
+import pathlib
 import re
+import subprocess
 import sys
 
 from .measure import MeasurementError
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 # the tech file's third resist class is (nwell)/well
 NWELL_CLASS = 2
@@ -60,11 +59,6 @@ def schematic_wells(text):
     return found
 
 
-def without_wells(text):
-    """The schematic less its well diodes."""
-    return "\n".join(line for line in text.splitlines() if DIODE not in line.lower()) + "\n"
-
-
 def compare(drawn, wanted, tolerance=TOLERANCE):
     """Lines that say where the drawn wells and the schematic's diodes differ; none means a match."""
     lines = []
@@ -79,28 +73,44 @@ def compare(drawn, wanted, tolerance=TOLERANCE):
     return lines
 
 
-def main(ext, schematic, nowells):
-    text = open(schematic).read()
-    drawn, wanted = well_areas(open(ext).read()), schematic_wells(text)
+def extract(folder):
+    """Magic's flat extraction of the drawn block into folder; the .ext text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "layout" / "extract.tcl")]
+    with open(folder / "magic.log", "w") as log:
+        subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                       env=dict(os.environ, LAYOUT=str(ROOT / "build" / "layout" / "vco_tune.gds")), check=False)
+    ext = folder / "vco_tune_flat.ext"
+    if not ext.is_file() or not ext.stat().st_size:
+        raise MeasurementError("Magic wrote no extraction, see %s" % (folder / "magic.log"))
+    return ext.read_text()
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    # the simulated netlist must be the extraction, which carries no well junction of its own
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    if ".subckt vco_tune " not in netlist:
+        raise MeasurementError("the netlist given holds no vco_tune")
+    if DIODE in netlist:
+        raise MeasurementError("the extracted vco_tune holds a well diode, which vco_wells would count twice")
+    drawn = well_areas(extract(folder))
+    wanted = schematic_wells((ROOT / "spice" / "vco_wells.spice").read_text())
     if not wanted:
-        raise MeasurementError("the schematic has no well diode")
-    with open(nowells, "w") as output:
-        output.write(without_wells(text))
+        raise MeasurementError("spice/vco_wells.spice has no well diode")
     for net, (area, perimeter) in sorted(drawn.items()):
         print("well_%s_um2 = %.4g" % (net, area))
         print("well_%s_perimeter_um = %.4g" % (net, perimeter))
     lines = compare(drawn, wanted)
     for line in lines:
-        print("mismatch: " + line)
-    return 1 if lines else 0
+        print("mismatch: " + line, file=sys.stderr)
+    print("mismatches = %d" % len(lines))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        print("usage: python3 -m bench.wells EXT SCHEMATIC NOWELLS", file=sys.stderr)
-        sys.exit(2)
     try:
-        sys.exit(main(*sys.argv[1:]))
-    except (OSError, MeasurementError) as error:
+        main()
+    except (OSError, KeyError, MeasurementError) as error:
         print("wells: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@
 
 # varactor sets
 set loop_count 3
-set track_count 2
+set track_count 11
 set varactor_w 24
 set varactor_l 0.5
 set varactor_nf 6

@@ -9,7 +9,6 @@ xvarp2 vctrl tankp vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 a
 xvarn0 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp0
 xvarn1 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp1
 xvarn2 vctrl tankn vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xvarp2
-xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw area=218 perim=109 $ the loop set's well with its taps, 218 um2; the pfet model has no well junction
 
 * tracking set, wells on vtrack
 xtrackp0 vtrack tankp vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ the loop set's device, so both sets track; 11 a side reach 1.3 times the drift left
@@ -34,7 +33,6 @@ xtrackn7 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3
 xtrackn8 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp8
 xtrackn9 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp9
 xtrackn10 vtrack tankn vtrack vtrack sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xtrackp10
-xtrackwell vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=803 perim=402 $ the tracking set's well with its taps, 22 devices at the loop set's 36.5 um2 each
 
 * switched bank
 * bit 0, 1 unit a side

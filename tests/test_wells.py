@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from bench.measure import MeasurementError
-from bench.wells import compare, schematic_wells, well_areas, without_wells
+from bench.wells import compare, schematic_wells, well_areas
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -43,12 +43,6 @@ def test_schematic_wells_sum_by_net():
 def test_schematic_wells_refuse_a_diode_without_area():
     with pytest.raises(MeasurementError):
         schematic_wells("xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw perim=109\n")
-
-
-def test_without_wells_keeps_everything_else():
-    text = without_wells(SCHEMATIC)
-    assert "diode_pd2nw" not in text
-    assert "xvar" in text and ".ends cell" in text
 
 
 def test_compare_within_and_beyond_tolerance():
