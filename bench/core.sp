@@ -5,7 +5,10 @@ oscillator core: start-up margin at the lowest band, tail headroom at the highes
 vddosc vddosc 0 {vdd}
 vdd vdd 0 {vdd}
 xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
-xvco vddosc 0 tankp tankn vctrl vmid b0 b1 b2 b3 nb_vco en vco
+xvco vddosc 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco
+* tracking integrator preset to vmid on its capacitor
+xtrack vctrl vmid vtrack en en nb_cml vdd 0 track
+cwire_vtrack vtrack 0 35f
 xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml
 xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf
 cdiv2p div2p 0 6f
@@ -38,7 +41,7 @@ xcore vdd 0 corep coren nb_vco en vco_core
 vtankp tankp2 0 dc 1.0 ac 0.5
 vtankn tankn2 0 dc 1.0 ac 0.5 180
 xcoil2 tankp2 tankn2 0 coil
-xtune2 tankp2 tankn2 vctrl vmid b0 b1 b2 b3 0 vco_tune
+xtune2 tankp2 tankn2 vctrl vtrack b0 b1 b2 b3 0 vco_tune
 xdivider2 tankp2 tankn2 div2p2 div2n2 nb_cml en vdd 0 div2_cml
 xoutput2 tankp2 tankn2 clk_outp2 clk_outn2 nb_out en vdd 0 outbuf
 cdiv2p2 div2p2 0 6f

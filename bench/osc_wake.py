@@ -38,7 +38,10 @@ def body(band, vctrl, vdd, name, stop=STOP):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
-        "xvco vdd 0 tankp tankn vctrl vmid b0 b1 b2 b3 nb_vco en vco",
+        "xvco vdd 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco",
+        "* tracking integrator preset to vmid on its capacitor, held as in standby",
+        "xtrack vctrl vmid vtrack held held nb_cml vdd 0 track",
+        "cwire_vtrack vtrack 0 35f",
         "",
         "* loads",
         "xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml",
@@ -53,6 +56,8 @@ def body(band, vctrl, vdd, name, stop=STOP):
         "* controls",
         "ven en_drive 0 pwl(0 0 %.9e 0 %.9e {vdd})" % (WAKE_AT, WAKE_AT + 100e-12),
         "ren en_drive en 200",
+        "vheld held_drive 0 {vdd}",
+        "rheld held_drive held 200",
         "vvctrl vctrl 0 %.6f" % vctrl,
     ]
     for bit in range(4):

@@ -59,7 +59,7 @@ def body(vdd, runs):
     floating = {run.vtrack is None for run in runs}
     if len(floating) != 1:
         raise measure.MeasurementError("runs on vmid and runs with their own vtrack in one session")
-    track_reference = "vmid" if floating.pop() else "0"
+    preset = floating.pop()
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
@@ -78,7 +78,7 @@ def body(vdd, runs):
         "cwirep tankp 0 18f",
         "cwiren tankn 0 18f",
         "",
-    ] + controls(track_reference) + [
+    ] + controls(preset) + [
         "",
         "* start-up kick of about 60 fC",
         "* a differential .ic would set an amp of dc current in the coil, so the tank is kicked instead",
@@ -106,14 +106,19 @@ def body(vdd, runs):
     return "\n".join(lines)
 
 
-def controls(track_reference="0"):
+def controls(preset=False):
     lines = [
         "* controls",
         "ven en_drive 0 {vdd}",
         "ren en_drive en 200",
         "vvctrl vctrl 0 %g" % VMID,
-        "vvtrack vtrack %s %g" % (track_reference, 0 if track_reference == "vmid" else VMID),
     ]
+    if preset:
+        # the band search's state: the tracking integrator held and preset to vmid on its capacitor
+        lines += ["xtrack vctrl vmid vtrack en en nb_cml vdd 0 track",
+                  "cwire_vtrack vtrack 0 35f"]
+    else:
+        lines.append("vvtrack vtrack 0 %g" % VMID)
     for bit in range(4):
         lines.append("vb%d b%d_drive 0 0" % (bit, bit))
         lines.append("rb%d b%d_drive b%d 200" % (bit, bit, bit))
@@ -131,7 +136,7 @@ def conditions(code, vctrl, temperature, supply):
 
 
 def track_offset(vtrack):
-    return ["alter vvtrack dc = %g" % (0 if vtrack is None else vtrack)]
+    return [] if vtrack is None else ["alter vvtrack dc = %g" % vtrack]
 
 
 def steady(path):
