@@ -113,6 +113,15 @@ def oscillator_gain(band, middle):
     return 1e9 * (ghz[1] - ghz[0]) / (2 * KVCO_SPAN)
 
 
+def tracking_gain(band, middle):
+    """Frequency change with vtrack in Hz/V at vctrl = vmid, vtrack driven either side of vmid."""
+    corner = ngspice.corner()
+    runs = [tuning.Run("fit_ktrack_%d" % side, band, middle, middle + sign * KVCO_SPAN, corner["temp"], corner["vdd"])
+            for side, sign in enumerate((-1, 1))]
+    ghz = tuning.simulate(runs, "fit_ktrack")
+    return 1e9 * (ghz[1] - ghz[0]) / (2 * KVCO_SPAN)
+
+
 def gains(band_hz, band, kvco):
     """Oscillator gain of every band, scaled from the measured band as f cubed.
 

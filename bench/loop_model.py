@@ -26,6 +26,7 @@ def measured(corner, with_wake=False):
     band_hz = fit.bands(middle)
     band = int(np.argmin(np.abs(band_hz - TARGET_HZ)))
     kvco = fit.oscillator_gain(band, middle)
+    ktrack = fit.tracking_gain(band, middle)
     lock = middle + (TARGET_HZ - band_hz[band]) / kvco
     up, down, idle = fit.pump_currents(lock)
     r, c1, c2 = fit.filter_values()
@@ -43,7 +44,8 @@ def measured(corner, with_wake=False):
         corner=corner["corner"], band_hz=list(band_hz), kvco_hz_per_v=fit.gains(band_hz, band, kvco),
         vmid_v=middle, up_a=up, down_a=down, reset_s=reset, leakage_a=idle,
         r_ohm=r, c1_f=c1, c2_f=c2, latency_s=latency, window_s=window,
-        droop_v_per_s=droop, park_offset_v=park, wake_error_ppm=wake, wake_settle_s=settle)
+        droop_v_per_s=droop, park_offset_v=park, wake_error_ppm=wake, wake_settle_s=settle,
+        track_rate_per_s=fit.track_rate(), ktrack_hz_per_v=fit.gains(band_hz, band, ktrack))
     return parameters, extra
 
 
@@ -67,6 +69,7 @@ def print_parameters(parameters, extra):
         ("first_edge_min_ps", extra["first_edge_min_ps"]), ("first_edge_max_ps", extra["first_edge_max_ps"]),
         ("droop_mv_per_100us", p.droop_v_per_s * 1e-4 * 1e3), ("park_offset_mv", p.park_offset_v * 1e3),
         ("wake_error_ppm", p.wake_error_ppm), ("wake_settle_ns", p.wake_settle_s * 1e9),
+        ("ktrack_mhz_per_v", p.ktrack_hz_per_v[band] / 1e6), ("track_rate_per_s", p.track_rate_per_s),
         ("ripple_mv", extra["ripple_mv"]),
     ]
     for name, value in rows:
@@ -89,6 +92,7 @@ def main():
     spread = transfer.corners_of_gain(parameters, kvco, GAIN_SPREAD)
     spur_dbc = spur.spur_dbc(extra["ripple_mv"] * 1e-3, kvco, parameters.f_ref_hz)
     wn, zeta = transfer.natural(parameters, kvco)
+    tracking = transfer.tracking_effect(parameters, kvco, parameters.ktrack_hz_per_v[band])
 
     print("coldstart_us = %.3f" % (cold.time_s * 1e6))
     print("coldstart_band = %d" % cold.band)
@@ -99,6 +103,10 @@ def main():
         tag = "low" if scale < 1 else "high"
         print("bandwidth_gain_%s_mhz = %.4f" % (tag, low_bandwidth / 1e6))
         print("peaking_gain_%s_db = %.4f" % (tag, low_peaking))
+    print("track_unity_hz = %.1f" % tracking["track_unity_hz"])
+    print("track_ratio = %.5f" % tracking["track_ratio"])
+    print("track_bandwidth_change_pct = %.4f" % (100 * tracking["bandwidth_change"]))
+    print("track_peaking_change_db = %.5f" % tracking["peaking_change_db"])
     print("wn_mrad_per_s = %.4f" % (wn / 1e6))
     print("zeta = %.4f" % zeta)
     print_parameters(parameters, extra)

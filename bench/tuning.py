@@ -10,6 +10,9 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
+from model import ramp as temperature_ramp
+from model.parameters import Parameters, ParameterError
+
 from . import measure, ngspice, plots
 
 VCTRL = (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)
@@ -30,6 +33,11 @@ WINDOW = (0.40, 1.30)
 # printed when a band has no rising stretch to reach the target by, below any extrapolated margin
 UNREACHABLE_MV = -10000.0
 GAIN_STEP = 0.15
+
+# the ramp's phase error is set by the pump, the filter and the two gains; the detector's reset,
+# the window and the latency only shape the first edges, so they take design values here
+RAMP_DESIGN = {"reset_s": 200e-12, "window_s": 40e-12, "latency_s": 0.0,
+               "droop_v_per_s": 0.0, "park_offset_v": 0.0}
 
 # driven runs of the tank's pieces, each behind its own sensing source
 PIECES = ("core", "varactors", "bank", "loads", "coil")
@@ -686,6 +694,51 @@ def figures(table, vctrl=VCTRL):
     return found
 
 
+def extremes(level):
+    """One pick's ramp inputs in the model's units, keyed by extreme."""
+    found = {}
+    for side, name in enumerate(("hot", "cold")):
+        found["f_%s_hz" % name] = 1e9 * level["f_vmid_ghz"][side]
+        found["kvco_%s" % name] = 1e6 * level["kvco_mhz_per_v"][side]
+        found["ktrack_%s" % name] = 1e6 * level["ktrack_mhz_per_v"][side]
+    return found
+
+
+def ramp_parameters(table):
+    """The loop at this corner for a temperature ramp: bands from the sweep, pump, filter and
+    tracking integrator from their own short runs."""
+    from . import fit
+
+    corner = ngspice.corner()
+    middle = fit.vmid()
+    column = int(np.argmin(np.abs(np.asarray(VCTRL) - VMID)))
+    band_hz = 1e9 * table[:, column]
+    band = int(np.argmin(np.abs(band_hz - 1e9 * TARGET_GHZ)))
+    kvco = 1e9 * (table[band, column + 1] - table[band, column - 1]) / (VCTRL[column + 1] - VCTRL[column - 1])
+    up, down, idle = fit.pump_currents(middle)
+    r, c1, c2 = fit.filter_values()
+    return Parameters(corner=corner["corner"], band_hz=list(band_hz), kvco_hz_per_v=fit.gains(band_hz, band, kvco),
+                      vmid_v=middle, up_a=up, down_a=down, leakage_a=idle, r_ohm=r, c1_f=c1, c2_f=c2,
+                      track_rate_per_s=fit.track_rate(), ktrack_hz_per_v=kvco, **RAMP_DESIGN)
+
+
+def ramp_figures(table, levels):
+    """A 165 K ramp in 1 ms from each extreme through the loop model, with the band picked there."""
+    parameters = ramp_parameters(table)
+    found = {"ramp_track_rate_per_s": parameters.track_rate_per_s}
+    worst = 0.0
+    for pick, start in (("hot_pick", "hot"), ("cold_pick", "cold")):
+        result = temperature_ramp.ramp(parameters, extremes(levels[pick]), start)
+        worst = max(worst, abs(result.worst_error_s))
+        found["ramp_%s_error_ps" % start] = 1e12 * result.worst_error_s
+        found["ramp_%s_drift_mhz" % start] = 1e-6 * result.drift_hz
+        found["ramp_%s_vctrl_end_v" % start] = result.vctrl_v
+        found["ramp_%s_vtrack_end_v" % start] = result.vtrack_v
+        found["ramp_%s_limited" % start] = int(result.vctrl_limited or result.vtrack_limited)
+    found["ramp_error_ps"] = 1e12 * worst
+    return found
+
+
 def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     table = sweep(CODES, VCTRL, "tuning")
@@ -702,6 +755,7 @@ def main():
     found = figures(table)
     tracking, ramp = drift("drift")
     found.update(tracking)
+    found.update(ramp_figures(table, ramp))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     for name, value in found.items():
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
@@ -716,6 +770,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasurementError, OSError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, ParameterError, OSError) as error:
         print("tuning bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
