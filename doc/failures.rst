@@ -633,3 +633,24 @@ Preset too slow at ss, -40 C
    10 us from 1.3 V (track bench deck in scratch runs with the sign-off mode, 2026-12-22). The
    switch is now 8 um and 16 um, which leaves 0.01 mV there. Its leakage in hold raises the droop at
    125 C from 0.51 to 0.75 mV at ff_cold, under the 2 mV row.
+
+Rate against the 11-a-side tracking set
+   The integrator was first sized for a tracking gain up to the loop gain. The tracking set of 11
+   devices a side has 3.66 times the loop gain (724 / 577 / 746 MHz/V against 198 / 157 / 204
+   MHz/V at tt / ss_hot / ff_cold, tuning bench), so the rate of 10,542 / 8,097 / 13,667 /s put the
+   tracking path's unity gain at 2.31 / 2.28 / 2.18 times 1/100 of the filter zero (track bench,
+   2026-12-22, with the zero from the model bench's R and C1 at each corner). The same runs found
+   the 22 tracking wells drooping the 25 pF by 3.01 / 2.69 / 3.40 mV in 100 us at 125 C, over the
+   2 mV row. The capacitor is now twelve 5 pF plates, which the droop needs anyway, and the output
+   takes a fifteenth of the pair's difference current instead of a tenth for the rest of the cut.
+   Taking all of it in MIM would have needed 90 pF, and a larger degeneration would have raised the
+   input-referred noise. The rate is 3,071 / 2,338 / 4,020 /s, 0.674 / 0.658 / 0.642 of the bound,
+   and the droop 1.33 / 1.18 / 1.50 mV (track bench, 2026-12-22).
+
+Preset of 60 pF at ss, -40 C
+   With 60 pF the 8 um and 16 um preset switch left vtrack 20.55 mV from vmid after 10 us from
+   1.3 V at ss, -40 C, 1.71 V and high resistors and capacitors (track bench deck in scratch runs
+   with the sign-off mode, 2026-12-22). Near vmid the nfet alone conducts there, in saturation with
+   0.83 V on its gate, so vtrack fell at a near-constant 40 mV/us. Widening the pfet did little
+   (20 um and 40 um left 1.4 mV, 24 um and 24 um left 1.1 mV). The switch is now 24 um each, which
+   leaves 1.14 mV there and raises the droop at ff_cold from 1.46 to 1.50 mV.

@@ -163,7 +163,7 @@ def test_track_rate_output():
     rise = (found["up_end"] - found["up_start"]) / span
     fall = (found["down_end"] - found["down_start"]) / span
     rate, offset = fit.integrator_rate(rise, fall, fit.TRACK_STEP)
-    assert rate == pytest.approx(11215, rel=0.01)
+    assert rate == pytest.approx(3070, rel=0.01)
     assert abs(offset) < 0.01
     with pytest.raises(MeasurementError):
         fit.figures(text.replace("fit down_end", "fit down_stop"), names)
