@@ -26,7 +26,7 @@ vco_en cp_en            out        oscillator and pump enables
 hold park cal           out        loop filter switches
 div_release             out        divider release to retime (the net ``release`` in ``spice/pll.spice``)
 clear                   out        clear of lock_window's flag
-track_hold              out        holds and presets vtrack
+track_hold              out        holds vtrack (cal presets it to vmid)
 lock                    out        lock flag
 ======================  =========  ==========================================================
 
