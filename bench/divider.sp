@@ -11,6 +11,7 @@ vmeter_convert vdd supply_convert 0
 vmeter_div16 vdd supply_div16 0
 vmeter_div4 vdd supply_div4 0
 vmeter_retime vdd supply_retime 0
+vmeter_replica vdd supply_replica 0
 vmeter_ref4 vdd supply_ref4 0
 
 * bias mirror reference
@@ -39,9 +40,10 @@ xref4 ref clk_ref4 supply_ref4 0 ref_div4
 vrelease releasesource 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xreleasebuffer releasesource 0 0 vdd vdd release sky130_fd_sc_hd__buf_1
 xretime ref clk2 release rst_n pfd_en supply_retime 0 retime
+xreplica ref late supply_replica 0 ref_replica
 
 * detector and logic loads
-xdetectref ref vdd pfd_en 0 0 vdd vdd upflag sky130_fd_sc_hd__dfrtp_1
+xdetectref late vdd pfd_en 0 0 vdd vdd upflag sky130_fd_sc_hd__dfrtp_1
 xdetectfb fb vdd pfd_en 0 0 vdd vdd downflag sky130_fd_sc_hd__dfrtp_1
 xsync_i clk_ref4 tap_i 0 0 vdd vdd sync_i sky130_fd_sc_hd__dfxtp_1
 xsync_q clk_ref4 tap_q 0 0 vdd vdd sync_q sky130_fd_sc_hd__dfxtp_1
@@ -52,6 +54,7 @@ cwire_half_n halfn 0 5f
 cwire_clk2 clk2 0 10f
 cwire_fb fb 0 20f
 cwire_ref ref 0 20f
+cwire_late late 0 20f
 cwire_rst rst_n 0 5f
 cwire_tap_i tap_i 0 10f
 cwire_tap_q tap_q 0 10f
@@ -66,7 +69,7 @@ set failed = 0
 * edges are counted before any measure, so that no measure can fail
 
 * first edge after release at restart phase 0
-tran 1p 8.402n 0 4p
+tran 1p 9.202n 0 4p
 let above = v(fb) gt 0.9
 let size = length(above)
 let last = size - 1
@@ -75,7 +78,7 @@ let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
 let above = v(rst_n) gt 0.9
 let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
 if (fb_edges gt 0.5) * (rst_edges gt 0.5)
-  meas tran ref_edge when v(ref)=0.9 rise=2
+  meas tran ref_edge when v(late)=0.9 rise=2
   meas tran fb_edge when v(fb)=0.9 rise=1
   meas tran release_edge when v(rst_n)=0.9 rise=1
   let start = release_edge - 400p
@@ -160,6 +163,7 @@ meas tran convert_supply avg i(vmeter_convert) from=25.2n to=31.6n
 meas tran div16_supply avg i(vmeter_div16) from=6n to=31.6n
 meas tran div4_supply avg i(vmeter_div4) from=6n to=31.6n
 meas tran retime_supply avg i(vmeter_retime) from=6n to=31.6n
+meas tran replica_supply avg i(vmeter_replica) from=6n to=31.6n
 meas tran ref4_supply avg i(vmeter_ref4) from=6n to=31.6n
 let value = half_supply * 1e3
 set stash_half = "$&value"
@@ -171,6 +175,8 @@ let value = div4_supply * 1e6
 set stash_div4 = "$&value"
 let value = retime_supply * 1e6
 set stash_retime = "$&value"
+let value = replica_supply * 1e6
+set stash_replica = "$&value"
 let value = ref4_supply * 1e6
 set stash_ref4 = "$&value"
 set stash_ratio = 0
@@ -241,7 +247,7 @@ while (high - low gt 1) * ($failed eq 0)
   * Near fmax at the slow corner the clk2 flops of retime take extra cycles, and release comes
   * up to a nanosecond late. The run is paused where the taps should be done, and goes on while
   * its fb edges are still on time.
-  let check = fb0 - 26 / 5e9 + 90 / trial + 0.6n
+  let check = fb0 - 30 / 5e9 + 94 / trial + 0.6n
   let tstop = check + 4n
   stop when time > $&check
   tran 1p $&tstop 0 4p
@@ -340,6 +346,7 @@ if $failed eq 0
   echo "div16_ua = $stash_div16"
   echo "div4_ua = $stash_div4"
   echo "retime_ua = $stash_retime"
+  echo "replica_ua = $stash_replica"
   echo "ref4_ua = $stash_ref4"
 else
   echo "a measurement failed, no figures"

@@ -312,8 +312,8 @@ def window_width(flags):
 # divider and retime
 
 def latency():
-    """First feedback edge less the reference edge after the release edge, less the wait for
-    the clk2 edge that takes the release, plus the least such wait.
+    """First feedback edge less the detector's reference edge after the release edge, less the
+    wait for the synchroniser clock edge that takes the release, plus the least such wait.
 
     The model adds its own wait for the next clk2 edge, so this stands for the first-edge error
     with the shortest wait. Two oscillator phases half a clk2 period apart are run and the
@@ -335,28 +335,30 @@ xrefbuffer refpad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 vrelease releasesource 0 pwl(0 0 1.5n 0 1.6n {vdd})
 xreleasebuffer releasesource 0 0 vdd vdd release sky130_fd_sc_hd__buf_1
 xretime ref clk2 release rst_n pfd_en vdd 0 retime
+xreplica ref late vdd 0 ref_replica
 * detector and logic loads
-xdetectref ref vdd pfd_en 0 0 vdd vdd upflag sky130_fd_sc_hd__dfrtp_1
+xdetectref late vdd pfd_en 0 0 vdd vdd upflag sky130_fd_sc_hd__dfrtp_1
 xdetectfb fb vdd pfd_en 0 0 vdd vdd downflag sky130_fd_sc_hd__dfrtp_1
 cwire_half_p halfp 0 5f
 cwire_half_n halfn 0 5f
 cwire_clk2 clk2 0 9f
 cwire_fb fb 0 20f
 cwire_ref ref 0 40f
+cwire_late late 0 20f
 cwire_rst rst_n 0 8f
 cwire_tap_i tap_i 0 10f
 cwire_tap_q tap_q 0 10f
 .param delay=0
 .options method=trap
-.save v(ref) v(fb) v(clk2) v(xretime.sampled)
+.save v(ref) v(late) v(fb) v(xretime.clk2b) v(xretime.sampled)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
     for phase in range(LATENCY_PHASES):
-        body += "alterparam delay = %g\nreset\ntran %g %.9e 0 %g\nwrdata fit_latency%d.dat v(ref) v(fb) v(clk2) v(xretime.sampled)\ndestroy all\n" % (
-            phase * 200e-12, STEP, 10.4e-9 + OFF_GRID, STEP, phase)
+        body += "alterparam delay = %g\nreset\ntran %g %.9e 0 %g\nwrdata fit_latency%d.dat v(ref) v(late) v(fb) v(xretime.clk2b) v(xretime.sampled)\ndestroy all\n" % (
+            phase * 200e-12, STEP, 11.4e-9 + OFF_GRID, STEP, phase)
     body += ".endc\n"
     session("divider and retime latency", body, "fit_latency")
     found = []
@@ -367,20 +369,30 @@ set wr_vecnames
 
 
 def first_edge(table, vdd=1.8):
-    """Latency with the shortest clk2 wait, and the first-edge error of this run."""
+    """Latency with the shortest synchroniser wait, and the first-edge error of this run."""
+    missing = [name for name in ("time", "v(ref)", "v(late)", "v(fb)", "v(xretime.sampled)", "v(xretime.clk2b)")
+               if name not in table]
+    if missing:
+        raise measure.MeasurementError("latency run lacks %s" % ", ".join(missing))
     time = table["time"]
     half = vdd / 2
     ref = measure.crossings(time, table["v(ref)"], half, "rise")
+    late = measure.crossings(time, table["v(late)"], half, "rise")
     fb = measure.crossings(time, table["v(fb)"], half, "rise")
     sampled = measure.crossings(time, table["v(xretime.sampled)"], half, "rise")
-    clock = measure.crossings(time, table["v(clk2)"], half, "rise")
+    clock = measure.crossings(time, table["v(xretime.clk2b)"], half, "rise")
     if ref.size < 2 or fb.size < 1 or sampled.size < 1:
         raise measure.MeasurementError("no feedback edge after release (%d reference, %d feedback, %d sampled)"
                                        % (ref.size, fb.size, sampled.size))
     taken = clock[clock > sampled[0]]
     if taken.size < 1 or not ref[0] < sampled[0] < ref[1]:
         raise measure.MeasurementError("release was not taken on the first reference edge")
-    error = float(fb[0] - ref[1])
+    # the detector compares fb with the replica's copy of the second reference edge
+    delays = [late[late > edge][:1] - edge for edge in ref[:2]]
+    if any(delay.size < 1 or delay[0] > PERIOD / 2 for delay in delays):
+        raise measure.MeasurementError("the replica does not follow each reference edge within half a period")
+    compared = ref[1] + delays[1][0]
+    error = float(fb[0] - compared)
     wait = float(taken[0] - ref[0])
     least = float(sampled[0] - ref[0])
     return error - wait + least, error

@@ -14,9 +14,10 @@ xdiv16 clk2 rst_n fb vdd vss tspc_div16
 xtap fb rst_n tap_i tap_q vdd vss tspc_div4
 xrefdiv ref clk_ref4 vdd vss ref_div4
 xretime ref clk2 release rst_n pfd_en vdd vss retime
+xreplica ref ref_late vdd vss ref_replica
 
 * detector, pump and filter
-xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
+xpfd ref_late fb pfd_en up upb dn dnb vdd vss pfd
 xwindow up dn clear lock_flag nb_win vdd vss lock_window
 xcp up upb dn dnb cp_out buf c1 park cp_en nb_cp vdd vss cp
 xlf cp_out vctrl c1 buf hold park cal vmid vss vdd lf
@@ -32,8 +33,10 @@ cwire_div2n div2n vss 6f
 cwire_clk2 clk2 vss 9f
 * fb to detector and tap, 150 um
 cwire_fb fb vss 20f
-* ref pad to detector, retime and reference divider, 300 um
+* ref pad to replica, retime and reference divider, 300 um
 cwire_ref ref vss 40f
+* replica beside the /16 to detector, 150 um as fb
+cwire_ref_late ref_late vss 20f
 * rst_n to /16 and tap
 cwire_rst_n rst_n vss 8f
 * detector to pump, 80 um each

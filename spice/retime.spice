@@ -27,7 +27,12 @@ xno q qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as
 
 * release low clears every flop at once, so rst_n and pfd_en fall without waiting for a clock
 xsample release ref release sampled vdd vss retime_flop scale=1
-xsync1 sampled clk2 release synced vdd vss retime_flop scale=1.5
+
+* The first synchroniser takes the falling clk2 edge. Against the replica in the reference path
+* this centres the first feedback edge's error on zero, half a clk2 period either way.
+xpclk clk2b clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast, since its delay is not in the replica
+xnclk clk2b clk2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast, since its delay is not in the replica
+xsync1 sampled clk2b release synced vdd vss retime_flop scale=1.5
 xsync2 synced clk2 release enabled vdd vss retime_flop scale=1.5
 
 * outputs

@@ -53,21 +53,20 @@ xno out qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} 
 .subckt tspc_div16 clk rst_n out vdd vss
 
 * reset polarity
-xrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two stage presets
-xrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives two stage presets
+xrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three stage presets
+xrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives three stage presets
 
-* stage outputs held at 0, 0, 1, 1 put the first rising output edge on the 13th clock edge after release
+* stage outputs held at 0, 1, 1, 1 put the first rising output edge on the 15th clock edge after release
 xstage1 clk rst_n first vdd vss tspc_div16_set scale=1.5
-xstage2 first rst_n second vdd vss tspc_div16_set scale=1
+xstage2 first rst second vdd vss tspc_div16_clear scale=1
 xstage3 second rst third vdd vss tspc_div16_clear scale=1
 xstage4 third rst fourth vdd vss tspc_div16_clear scale=1
 
 * output buffer
-* two extra inverters add about 45 ps at tt, so the first edge after release sits inside 350 ps at ss_hot and at ff_cold alike
-xpd1 delayed fourth vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ part of the first-edge trim
-xnd1 delayed fourth vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ part of the first-edge trim
-xpd2 fourthd delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ part of the first-edge trim
-xnd2 fourthd delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, part of the first-edge trim
+xpd1 delayed fourth vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copied in ref_replica
+xnd1 delayed fourth vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ copied in ref_replica
+xpd2 fourthd delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ copied in ref_replica
+xnd2 fourthd delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, copied in ref_replica
 xpo out fourthb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector, /4 and wire
 xno out fourthb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, /4 and wire
 xpi fourthb fourthd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of two

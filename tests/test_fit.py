@@ -122,3 +122,51 @@ def test_wake_settling():
     assert fit.settling(-15000.0, -15000.0 * math.exp(-1), 48e-9) == pytest.approx(48e-9)
     assert fit.settling(-15000.0, -16000.0, 48e-9) == 0.0
     assert fit.settling(-15000.0, 2000.0, 48e-9) == 0.0
+
+
+def latency_run(late_delay=600e-12, fb_at=10.0e-9, sampled_at=3.3e-9, columns=None):
+    time = np.arange(0, 12e-9, 1e-12)
+
+    def rising(*edges, width=200e-12):
+        wave = np.zeros(time.size)
+        for edge in edges:
+            wave[(time >= edge) & (time < edge + width)] = 1.8
+        return wave
+
+    table = {
+        "time": time,
+        "v(ref)": rising(3.2e-9, 9.6e-9, width=3.2e-9),
+        "v(late)": rising(3.2e-9 + late_delay, 9.6e-9 + late_delay, width=3.2e-9),
+        "v(fb)": rising(fb_at),
+        "v(xretime.sampled)": rising(sampled_at, width=8e-9),
+        "v(xretime.clk2b)": rising(*(0.15e-9 + 0.4e-9 * np.arange(29))),
+    }
+    if columns is not None:
+        table = {name: table[name] for name in columns}
+    return table
+
+
+def test_first_edge_known_answer():
+    # fb 200 ps ahead of the replica's edge, and 50 ps from the sampled release to clk2b
+    latency, error = fit.first_edge(latency_run())
+    assert error == pytest.approx(-200e-12, abs=2e-12)
+    assert latency == pytest.approx(-250e-12, abs=2e-12)
+
+
+def test_first_edge_follows_the_replica_not_the_pad():
+    _, error = fit.first_edge(latency_run(late_delay=300e-12))
+    assert error == pytest.approx(100e-12, abs=2e-12)
+    latency, _ = fit.first_edge(latency_run(fb_at=10.3e-9, sampled_at=3.5e-9))
+    assert latency == pytest.approx(100e-12 - 250e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("run", [
+    latency_run(columns=["time", "v(ref)", "v(fb)", "v(xretime.sampled)", "v(xretime.clk2b)"]),
+    latency_run(late_delay=-3.3e-9),
+    latency_run(late_delay=7e-9),
+    latency_run(sampled_at=9.7e-9),
+    latency_run(fb_at=20e-9),
+])
+def test_first_edge_without_its_edges_fails(run):
+    with pytest.raises(MeasurementError):
+        fit.first_edge(run)
