@@ -110,6 +110,35 @@ Divider bench run time
    3. Trials that pause when their edges are due and go on while they are on time: 107 to 125 s a
       corner with every figure unchanged. This is kept, and the budget is still missed.
 
+First-edge error spread over corners
+   The /16 was preset for its 13th clk2 edge, which made up for the retime and divider latency at
+   tt alone. At 125 C the latency was -207, -39 and -314 ps at tt, ss_hot and ff_cold, so the
+   first-edge error ran -195 to +183, -26 to +359 and -311 to +71 ps, and at the 200 ppm budget
+   relock took 0.896, 0.973 and 1.126 us (relock bench at each corner, schematic blocks and the
+   model). Nearly all of that spread is in the /16's four ripple stages and its output buffer. A
+   copy of them (``ref_replica``) now delays the detector's reference, the first synchroniser in
+   retime takes the falling clk2 edge, which supplies the half clk2 period that centres the error,
+   and the /16 is preset for its 15th edge. Three attempts:
+
+   1. A copy of the retime's sample flop and the four stages, each on the devices that carry the
+      /16's rising output edge, then the /16's output buffer and a dummy of the /4's clock load.
+      The latency at 125 C read -305, -335 and -290 ps at tt, ss_hot and ff_cold (the relock
+      bench's latency deck, run alone on the schematic). The spread fell from 275 to 45 ps, but the
+      copy ran about 100 ps long, because the sample flop's copy drives the first stage's clock,
+      about three times the load of the synchroniser input that it stands for.
+   2. The same copy without the sample flop: -221, -227 and -221 ps (same deck).
+   3. A clk2b inverter of twice the width, since its delay is not in the copy: -201 and -202 ps at
+      tt and ss_hot (same deck). In the relock bench the latency is -201.3, -201.9 and -204.7 ps,
+      the first-edge error runs -189 to +189, -189 to +196 and -201 to +181 ps, and relock at the
+      200 ppm budget takes 0.922, 0.845 and 0.998 us with no failed case. This is kept. tt moves
+      by one qualification step (25.6 ns) because its range now reaches +189 ps. ff_cold is still
+      held by its 31.25 ps window at 125 C, and with 35 ps the model gives 0.947 us at the same
+      latency. With 15 ps of static error either way the model gives 0.998, 0.896 and 1.075 us,
+      again with no failed case (relock bench parameters of the same runs, 64 phases).
+
+   The copy draws 34 uA at tt (divider bench), where the /16's first edge now comes -196 to +154 ps
+   from the detector's reference over its eight restart phases.
+
 Detector, pump and bias
 -----------------------
 
