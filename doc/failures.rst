@@ -420,3 +420,16 @@ Whole loop over its CPU budget
    for the model at tt, 12.7 core-minutes against the budget of 16 (loop bench, tt,
    with up to nine ngspice processes on eight cores).
 
+Phase error timed at the reference pad
+   The loop and wake benches time fb against the reference pad. With the latency replica the
+   detector compares fb with the replica's output, 557, 713 and 460 ps after the pad at tt, ss_hot
+   and ff_cold and 125 C (the relock bench's latency deck), so at lock fb sits that far behind the
+   pad, and the loop bench's release shift would start its run with that delay as a phase step.
+   Run with their reference probe on ``xpll.ref_late`` (a scratch copy of the benches, schematic,
+   tt), the loop settles at +6.09 ps with 4.56 ps of spread, 0.26 ps of drift, no window set and
+   20.49 mW, and the wake bench reads 416.1 ps. The same loop bench on the design without the
+   replica gave -7.49 ps, 5.12 ps, -0.67 ps, no window set and 20.37 mW. Its model comparison
+   reads 20.02 % without the replica and 21.76 % with it, once the step is taken at the first
+   detector reference edge after 60 ns (at the pad's 60 ns the comparison puts the step one
+   period early and reads 104.95 %). Open until the benches take the detector's reference.
+
