@@ -136,8 +136,10 @@ First-edge error spread over corners
       latency. With 15 ps of static error either way the model gives 0.998, 0.896 and 1.075 us,
       again with no failed case (relock bench parameters of the same runs, 64 phases).
 
-   The copy draws 34 uA at tt (divider bench), where the /16's first edge now comes -196 to +154 ps
-   from the detector's reference over its eight restart phases.
+   The copy draws 34 uA and the clk2b inverter 44 uA at tt (divider bench). In the divider bench at
+   each corner's own temperature the /16's first edge now comes -196 to +154, -189 to +161 and
+   -169 to +181 ps from the detector's reference at tt, ss_hot and ff_cold over its eight restart
+   phases 50 ps apart, against -245 to +105 ps at tt before, with fmax unchanged at tt (8.7 GHz).
 
 Detector, pump and bias
 -----------------------
