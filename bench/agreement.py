@@ -253,9 +253,9 @@ def main():
     if not title.endswith(", " + corner["corner"]):
         raise measure.MeasurementError("%s is a run of '%s', not of corner %s"
                                        % (folder, title, corner["corner"]))
-    found = logged(folder, ["band_code", "vctrl_preset_v"])
+    found = logged(folder, ["band_code", "vctrl_preset_v", "reference_delay_ps"])
     figures = compare(folder, corner, int(found["band_code"]), float(found["vctrl_preset_v"]),
-                      loop.STEP_PS * 1e-12, loop.STEP_AT)
+                      loop.STEP_PS * 1e-12, loop.STEP_AT + 1e-12 * float(found["reference_delay_ps"]))
     for name, value in figures.items():
         print("%s = %.4f" % (name, value))
 

@@ -86,7 +86,9 @@ def main():
                header="time_s,error_s", comments="")
 
     # the model from the same preset and step, fitted from this run's own preset and block runs
-    model = agreement.compare(folder, corner, code, vctrl, STEP_PS * 1e-12, STEP_AT)
+    # the detector sees the step behind the reference replica
+    delay = pll_bench.reference_delay(table)
+    model = agreement.compare(folder, corner, code, vctrl, STEP_PS * 1e-12, STEP_AT + delay)
 
     # window, vctrl and supply
     time = table["time"]
@@ -104,6 +106,7 @@ def main():
     print("band_code = %d" % code)
     print("vctrl_preset_v = %.4f" % vctrl)
     print("release_error_ps = %.2f" % (first_error * 1e12))
+    print("reference_delay_ps = %.2f" % (delay * 1e12))
     print("vctrl_final_v = %.4f" % vctrl_final)
     print("preset_error_mv = %.1f" % ((vctrl_final - vctrl) * 1e3))
     print("step_error_ps = %.2f" % (measure.worst(errors[after]) * 1e12))

@@ -228,3 +228,21 @@ def _window(time, value, start, stop):
         raise MeasurementError("window %g..%g is empty or outside the data %g..%g"
                                % (start, stop, time[0], time[-1]))
     return time, value, start, stop
+
+
+def input_delay(source, delayed, period):
+    """Median delay from each source edge to the next delayed edge, which must come within period."""
+    source = _increasing("source edges", source, 1)
+    delayed = _increasing("delayed edges", delayed, 1)
+    _number("period", period)
+    if period <= 0:
+        raise MeasurementError("period must be positive, not %g" % period)
+    delays = []
+    for edge in source:
+        later = delayed[delayed >= edge]
+        if later.size and later[0] - edge < period:
+            delays.append(later[0] - edge)
+    if len(delays) < max(1, source.size // 2):
+        raise MeasurementError("only %d of %d edges have a delayed edge within %g s"
+                               % (len(delays), source.size, period))
+    return float(np.median(delays))

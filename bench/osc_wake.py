@@ -39,8 +39,9 @@ def body(band, vctrl, vdd, name, stop=STOP):
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
         "xvco vdd 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco",
-        "* tracking integrator preset to vmid on its capacitor, held as in standby",
-        "xtrack vctrl vmid vtrack held held nb_cml vdd 0 track",
+        "* tracking integrator held on its capacitor as in standby, after a preset to vmid; a preset",
+        "* left on would pull back the step that the tank's common mode couples onto vtrack at wake",
+        "xtrack vctrl vmid vtrack held preset nb_cml vdd 0 track",
         "cwire_vtrack vtrack 0 35f",
         "",
         "* loads",
@@ -58,6 +59,8 @@ def body(band, vctrl, vdd, name, stop=STOP):
         "ren en_drive en 200",
         "vheld held_drive 0 {vdd}",
         "rheld held_drive held 200",
+        "vpreset preset_drive 0 pwl(0 {vdd} %.9e {vdd} %.9e 0)" % (WAKE_AT / 2, WAKE_AT / 2 + 100e-12),
+        "rpreset preset_drive preset 200",
         "vvctrl vctrl 0 %.6f" % vctrl,
     ]
     for bit in range(4):

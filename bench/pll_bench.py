@@ -17,7 +17,7 @@ SETTLE_STOP = 620.0015e-9
 SETTLE_WINDOW = 100e-9
 
 
-PROBES = ("v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.vtrack)", "i(vdd)")
+PROBES = ("v(ref)", "v(xpll.ref_late)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.vtrack)", "i(vdd)")
 START_NODES = ("v(xpll.vctrl)", "v(xpll.c1)")
 TRACK_NODE = "v(xpll.vtrack)"
 # vmid is 17/36 of the supply
@@ -254,7 +254,16 @@ def cpu_seconds():
 
 
 def edges(table):
+    """Rising edges of the detector's two inputs: the reference behind its replica, and fb."""
     time = table["time"]
-    ref = measure.crossings(time, table["v(ref)"], 0.9, "rise")
+    ref = measure.crossings(time, table["v(xpll.ref_late)"], 0.9, "rise")
     fb = measure.crossings(time, table["v(xpll.fb)"], 0.9, "rise")
     return ref, fb
+
+
+def reference_delay(table):
+    """Median delay from the reference pin to the detector's reference input, in seconds."""
+    time = table["time"]
+    pin = measure.crossings(time, table["v(ref)"], 0.9, "rise")
+    late = measure.crossings(time, table["v(xpll.ref_late)"], 0.9, "rise")
+    return measure.input_delay(pin, late, PERIOD)

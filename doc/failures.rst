@@ -111,6 +111,37 @@ Divider bench run time
    3. Trials that pause when their edges are due and go on while they are on time: 107 to 125 s a
       corner with every figure unchanged. This is kept, and the budget is still missed.
 
+First-edge error spread over corners
+   The /16 was preset for its 13th clk2 edge, which made up for the retime and divider latency at
+   tt alone. At 125 C the latency was -207, -39 and -314 ps at tt, ss_hot and ff_cold, so the
+   first-edge error ran -195 to +183, -26 to +359 and -311 to +71 ps, and at the 200 ppm budget
+   relock took 0.896, 0.973 and 1.126 us (relock bench at each corner, schematic blocks and the
+   model). Nearly all of that spread is in the /16's four ripple stages and its output buffer. A
+   copy of them (``ref_replica``) now delays the detector's reference, the first synchroniser in
+   retime takes the falling clk2 edge, which supplies the half clk2 period that centres the error,
+   and the /16 is preset for its 15th edge. Three attempts:
+
+   1. A copy of the retime's sample flop and the four stages, each on the devices that carry the
+      /16's rising output edge, then the /16's output buffer and a dummy of the /4's clock load.
+      The latency at 125 C read -305, -335 and -290 ps at tt, ss_hot and ff_cold (the relock
+      bench's latency deck, run alone on the schematic). The spread fell from 275 to 45 ps, but the
+      copy ran about 100 ps long, because the sample flop's copy drives the first stage's clock,
+      about three times the load of the synchroniser input that it stands for.
+   2. The same copy without the sample flop: -221, -227 and -221 ps (same deck).
+   3. A clk2b inverter of twice the width, since its delay is not in the copy: -201 and -202 ps at
+      tt and ss_hot (same deck). In the relock bench the latency is -201.3, -201.9 and -204.7 ps,
+      the first-edge error runs -189 to +189, -189 to +196 and -201 to +181 ps, and relock at the
+      200 ppm budget takes 0.922, 0.845 and 0.998 us with no failed case. This is kept. tt moves
+      by one qualification step (25.6 ns) because its range now reaches +189 ps. ff_cold is still
+      held by its 31.25 ps window at 125 C, and with 35 ps the model gives 0.947 us at the same
+      latency. With 15 ps of static error either way the model gives 0.998, 0.896 and 1.075 us,
+      again with no failed case (relock bench parameters of the same runs, 64 phases).
+
+   The copy draws 34 uA and the clk2b inverter 44 uA at tt (divider bench). In the divider bench at
+   each corner's own temperature the /16's first edge now comes -196 to +154, -189 to +161 and
+   -169 to +181 ps from the detector's reference at tt, ss_hot and ff_cold over its eight restart
+   phases 50 ps apart, against -245 to +105 ps at tt before, with fmax unchanged at tt (8.7 GHz).
+
 Detector, pump and bias
 -----------------------
 
@@ -654,3 +685,17 @@ Preset of 60 pF at ss, -40 C
    0.83 V on its gate, so vtrack fell at a near-constant 40 mV/us. Widening the pfet did little
    (20 um and 40 um left 1.4 mV, 24 um and 24 um left 1.1 mV). The switch is now 24 um each, which
    leaves 1.14 mV there and raises the droop at ff_cold from 1.46 to 1.50 mV.
+
+Phase error timed at the reference pad
+   The loop and wake benches time fb against the reference pad. With the latency replica the
+   detector compares fb with the replica's output, 557, 713 and 460 ps after the pad at tt, ss_hot
+   and ff_cold and 125 C (the relock bench's latency deck), so at lock fb sits that far behind the
+   pad, and the loop bench's release shift would start its run with that delay as a phase step.
+   Run with their reference probe on ``xpll.ref_late`` (a scratch copy of the benches, schematic,
+   tt), the loop settles at +6.09 ps with 4.56 ps of spread, 0.26 ps of drift, no window set and
+   20.49 mW, and the wake bench reads 416.1 ps. The same loop bench on the design without the
+   replica gave -7.49 ps, 5.12 ps, -0.67 ps, no window set and 20.37 mW. Its model comparison
+   reads 20.02 % without the replica and 21.76 % with it, once the step is taken at the first
+   detector reference edge after 60 ns (at the pad's 60 ns the comparison puts the step one
+   period early and reads 104.95 %). Open until the benches take the detector's reference.
+

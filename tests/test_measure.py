@@ -3,6 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from bench import measure
 from bench.measure import (MeasurementError, check_start, count_rises, crossings, drift, frequency,
                            phase_errors, read_table, settled_error, supply_power, time_mean, worst)
 
@@ -205,3 +206,32 @@ def test_count_rises_inside_window_only():
         count_rises(time, wide, 0.9, 3e-9, 12e-9)
     with pytest.raises(MeasurementError):
         count_rises(time[:-1], wide, 0.9, 3e-9, 8e-9)
+
+
+def test_input_delay_known_answer():
+    source = np.arange(5) * 6.4e-9
+    assert measure.input_delay(source, source + 0.55e-9, 6.4e-9) == pytest.approx(0.55e-9)
+
+
+def test_input_delay_takes_the_median_over_an_odd_edge():
+    source = np.arange(5) * 6.4e-9
+    delayed = source + np.array([0.5, 0.5, 0.9, 0.5, 0.5]) * 1e-9
+    assert measure.input_delay(source, delayed, 6.4e-9) == pytest.approx(0.5e-9)
+
+
+def test_input_delay_does_not_pair_an_edge_with_an_earlier_one():
+    # a delayed edge before its source edge belongs to the period before
+    source = np.arange(1, 6) * 6.4e-9
+    delayed = source - 0.2e-9
+    assert measure.input_delay(source, delayed, 6.4e-9) == pytest.approx(6.2e-9)
+
+
+@pytest.mark.parametrize("source, delayed", [
+    ([], [1e-9]),
+    ([0.0, 6.4e-9], []),
+    ([0.0, 6.4e-9, 12.8e-9], [20e-9]),
+    ([0.0, "x"], [1e-9, 7e-9]),
+])
+def test_input_delay_refuses_missing_or_garbled_edges(source, delayed):
+    with pytest.raises(measure.MeasurementError):
+        measure.input_delay(source, delayed, 6.4e-9)
