@@ -445,8 +445,31 @@ Well diodes that LVS can't see
    (``signoff run signoff/tune.toml``). ``make lvs-wells`` stands in. It matches the layout against
    the schematic less its well diodes, which passes, and reads the drawn wells from Magic's .ext
    file: 37.4 um2 and 24.5 um of perimeter for each varactor, so 224.6 um2 on vctrl and 149.7 um2
-   on vtrack, against the schematic's 218 and 146 um2. The schematic's diodes must take up the
-   drawn figures before that check passes.
+   on vtrack, against the schematic's 218 and 146 um2. The well junctions now sit in a schematic
+   cell of their own, ``vco_wells``, beside ``vco_tune`` in ``spice/vco.spice``, with the drawn
+   area and perimeter, so the sign-off LVS compares drawn devices only and matches. The tune
+   configuration's ``wells`` bench extracts the layout with Magic and fails when a well diode of
+   ``vco_wells`` differs from its drawn well by over 1% (``signoff run signoff/tune.toml``,
+   SIGNOFF PASS, 2026-12-22).
+
+Tracking wells left free at 10 GHz
+   The tuning sweep first tied vtrack to vmid, the bias block's divider, which is no ground at the
+   tank's second harmonic. With 22 tracking varactors the tank then ran about 3% fast: the top
+   band at tt read 5.26 GHz with the wells on vmid and 5.096 GHz with the wells on the tracking
+   integrator's capacitor, under the 5.1 GHz row (tuning bench at tt, extracted block,
+   2026-12-22). Every oscillator bench now holds vtrack through the tracking integrator itself,
+   preset to vmid, and the coil went from 0.994 to 0.934 nH (Q of 10 kept by its series
+   resistor). The bands are then 4.687 to 5.254, 4.727 to 5.344 and 4.668 to 5.162 GHz at tt,
+   ss_hot and ff_cold (tuning bench, extracted block, 2026-12-22).
+
+Extracted block three and a half times slower to simulate
+   Magic extracts every finger of a varactor and of a bank switch as a device of its own, so the
+   extracted vco_tune holds about 170 transistors against 28 in its schematic, each with the
+   kit's body resistor network. One tuning transient took 3.8 s with the extracted block and
+   1.7 s with the schematic (scratch run of one sweep point at tt), and the tuning bench went from
+   147 s to 503 s of CPU at tt. Fewer, wider varactor fingers would run faster, but each finger's
+   gate is contacted at one end, and a longer finger's poly resistance would cost Q that the
+   kit's model does not show (``varactor_gate``), so the fingers were kept.
 
 Top band lowered by the extracted block
    With the extracted vco_tune, the tuning bench's top band fell from 5.2913, 5.2569 and
