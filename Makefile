@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 SIM := build/signoff/miyarc.sim
 
-BENCHES := tuning core divider output pump window standby model relock wake wake_all logic
+BENCHES := tuning core divider output pump window standby model relock wake wake_all logic osc_wake track
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -31,7 +31,7 @@ tuning: deps
 bringup: deps
 	signoff sim $(CONFIG) bringup_behavioural bringup_pump --corner $(CORNER) --out $(SIM).bringup.$(CORNER)
 
-core divider output pump window standby model relock wake wake_all: deps
+core divider output pump window standby model relock wake wake_all osc_wake track: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(SIM).$@.$(CORNER)
 
 logic: deps
