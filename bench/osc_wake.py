@@ -170,11 +170,12 @@ def lock_point():
     """The band nearest 5 GHz at vmid and the vctrl that puts it on 5 GHz, as the loop model finds them."""
     from . import fit
 
+    from . import tuning
+
     middle = fit.vmid()
-    band_hz = fit.bands(middle)
-    band = int(np.argmin(np.abs(band_hz - fit.TARGET_HZ)))
+    band, ghz = tuning.nearest_band(middle, "osc_wake_bands")
     kvco = fit.oscillator_gain(band, middle)
-    return band, middle + (fit.TARGET_HZ - band_hz[band]) / kvco, middle
+    return band, middle + (fit.TARGET_HZ - 1e9 * ghz) / kvco, middle
 
 
 def main():

@@ -68,9 +68,7 @@ def preset(name, vdd, until=SETTLE_STOP):
     """
     from . import tuning
 
-    codes = list(range(16))
-    at_vmid = tuning.sweep(codes, [VMID], name + "_bands")[:, 0]
-    code = int(np.argmin(np.abs(at_vmid - TARGET_HZ / 1e9)))
+    code, _ = tuning.nearest_band(VMID, name + "_bands")
     grid = np.linspace(0.40, 1.30, 10)
     curve = tuning.sweep([code], grid, name + "_curve")[0]
     first = lock_point(grid, curve, TARGET_HZ / 1e9)

@@ -273,6 +273,18 @@ def nearest(codes, ghz, target=TARGET_GHZ):
     return int(codes[np.argmin(np.abs(ghz - target))])
 
 
+def nearest_band(vctrl, name):
+    """The band nearest the target at vctrl and its frequency in GHz, from the probes and then
+    the codes between the two probes that straddle the target, in at most two sessions."""
+    measured = dict(zip(PROBES, sweep(PROBES, [vctrl], name + "_probe")[:, 0]))
+    fill = between(PROBES, [measured[code] for code in PROBES])
+    if fill:
+        measured.update(zip(fill, sweep(fill, [vctrl], name + "_fill")[:, 0]))
+    codes = sorted(measured)
+    code = nearest(codes, [measured[code] for code in codes])
+    return code, float(measured[code])
+
+
 def gain(grid, ghz, at=VMID):
     """Slope in MHz/V of a curve at one grid point, from its two neighbours."""
     grid = measure._increasing("control", grid, 3)
