@@ -59,12 +59,13 @@ def logic_pwl(vdd, changes, stop):
     return pwl_text(points)
 
 
-def preset(name, vdd, until=SETTLE_STOP):
+def preset(name, vdd, until=SETTLE_STOP, settle=True):
     """Band code and vctrl that put this corner's oscillator at 5.0 GHz at the end of a run.
 
-    The tuning sweep picks the band and a first vctrl. One run of the oscillator with its loads
-    and the real filter then moves vctrl by the local slope of the band to where the tank sits at
-    5.0 GHz over the last 100 ns before until, the window where the loop is judged.
+    The tuning sweep picks the band and a first vctrl. Unless settle is false, one run of the
+    oscillator with its loads and the real filter then moves vctrl by the local slope of the band
+    to where the tank sits at 5.0 GHz over the last 100 ns before until, the window where the loop
+    is judged.
     """
     from . import tuning
 
@@ -72,6 +73,8 @@ def preset(name, vdd, until=SETTLE_STOP):
     grid = np.linspace(0.40, 1.30, 10)
     curve = tuning.sweep([code], grid, name + "_curve")[0]
     first = lock_point(grid, curve, TARGET_HZ / 1e9)
+    if not settle:
+        return code, first
 
     ghz = settled_ghz(vdd, code, first, until, name + "_settle")
     vctrl = first - (ghz - TARGET_HZ / 1e9) / local_slope(grid, curve, first)

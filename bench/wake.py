@@ -89,10 +89,9 @@ def divider_moved(plain, flipped):
 
 def main(which):
     corner = ngspice.corner()
-    # the preset puts the tank at 5.0 GHz over the cycles after release, as long after its start
-    # as they come in the wake runs
-    wake, _, stop = timeline()
-    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"], stop - wake)
+    # the wake row is set by the first edges, which a preset from the tuning curve alone places
+    # within a few ps, so the preset's settling run, as long as the loop's, is left out
+    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"], settle=False)
     preset_cpu = pll_bench.cpu_seconds()
 
     plan = ALL_RUNS if which == "all" else CI_RUNS
