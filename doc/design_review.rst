@@ -52,12 +52,15 @@ First review
      - Retime and four TSPC stages take 0.9 to 1.4 ns at ss_hot from release to the first feedback
        edge, against the 800 ps wake row. One clk2 flop goes metastable about once in 1e5 wakes.
      - serious
-     - ``tspc_div16`` is preset so that its first edge is advanced by the latency at tt, and
-       ``retime`` has two flops on clk2 after the reference flop.
-     - Both are in the netlists. The wake bench runs the transistor loop from standby through wake
-       at two restart phases in CI (largest error in ten cycles 423.7 / 395.9 / 343.7 ps at tt /
-       ss_hot / ff_cold) and at four with both /2 states by ``make wake_all`` (446.5 / 469.3 /
-       363.7 ps). The divider bench prints the latency, 5.6 to 5.9 ns from the releasing clk2 edge.
+     - ``tspc_div16`` is preset for its 15th edge, ``retime`` samples the release on the reference
+       and then on two clk2 flops, the first on the falling edge, and ``ref_replica`` copies the
+       /16's first-edge path into the detector's reference, so the first-edge error is centred over
+       corners. The first clk2 flop has half a clk2 period (200 ps) to settle, against a whole one
+       before.
+     - The relock bench's first-edge range at 125 C: -189 to +189, -189 to +196 and -201 to +181 ps
+       (was -195 to +183, -26 to +359 and -311 to +71). The wake bench runs the transistor loop from
+       standby through wake at two restart phases in CI and at four with both /2 states by
+       ``make wake_all`` (figures in the README).
    * - R5
      - Write synchronisation, enable, release, settling and 16 clean cycles add to 0.9 to 1.16 us.
        A tail switched off through its noise filter adds 0.5 to 1.6 us more.
@@ -189,10 +192,16 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        1.71 V, while vctrl reaches about two codes either side of vmid. A PHY that calibrates once
        and then warms up loses lock with no cal_fail.
      - serious
-     - Not built yet: the drift cut at its cause and a slow tracking path on a second varactor set
-       come with the tuning block.
-     - The tuning bench's drift_margin_mv at every corner: -1611 / -1340 / -1522 mV. Open in ``signoff/pending``
-       (``drift_margin``, ``track``).
+     - The drift was measured by source in the tuning bench. The cross-coupled pairs were the
+       largest share, so the PMOS pair became standard-vt pfet_01v8 at 0.15 um, which gives the
+       lvt pair's conductance at 0.7 of its capacitance: the drift fell from 336 / 355 / 276 MHz to
+       137 / 144 / 118 MHz (tuning bench, schematic, ``doc/failures.rst``). The rest is taken by the
+       tracking path (``spice/track.spice`` and 11 tracking varactors a side in ``vco_tune``), whose
+       integrator holds vctrl at vmid.
+     - drift_margin, the vtrack margin to its window at the other extreme with vctrl at vmid:
+       203 / 149 / 241 mV. ramp_error, the model through a 165 K ramp in 1 ms from each extreme:
+       1.84 / 2.96 / 1.61 ps. The loop holds the whole 165 K after one calibration. Tuning bench,
+       extracted block, ``signoff sim`` runs of 2026-12-22.
    * - F2
      - The kit flip-flops of the detector differ in clock-to-output by up to 31 ps, so the static
        error spread -44 to +51 ps over 60 samples, and the tt loop settled 4 ps inside its 37.5 ps
@@ -229,11 +238,14 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
      - After standby the oscillator comes back 1 to 2% off, so the loop meets up to 50 MHz of
        error at release and the wake error grows over ten cycles.
      - serious
-     - Not built yet: the tail and the tank's bias points kept through standby come with the
-       tuning block. The relock bench already feeds the model with the frequency after wake that
-       its own oscillator run measures.
-     - The relock bench's wake error at release: -0.80 / -0.64 / -0.73 % at 125 C. Open in ``signoff/pending``
-       (``relock``, ``wake_settling``).
+     - The tail current runs on through standby into a dummy follower, so the tail device stays in
+       saturation with its drain near its running level, the tail gate filter is mostly capacitor
+       (18 pF, 3.6 kohm) against the tail's cgd, and a stiff keeper holds the tank's common mode.
+       The oscillator wake bench measures the error at release and at 300 ns against the running
+       frequency, and the relock bench's model takes its measured error.
+     - osc_wake (project row, at most 200 ppm at release): see the README's results table. The
+       first pair met it at -20 / -0.7 / -34 ppm; with the standard-vt PMOS pair the keeper's
+       levels are set again (``doc/failures.rst``, ``wake_settling`` while open).
    * - F6
      - The ff_cold preset run given ``.ic`` 0.8806 V on vctrl and C1 came out of its operating
        point at 0.364 V, the bench used it, and the loop settled at +172 ps.
@@ -264,22 +276,29 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
      - A tracking varactor set for the whole 355 MHz drift adds about 0.5 pF a side, so band_high
        fails and gm_ratio falls near 2.5 at ss_hot.
      - serious
-     - Not built yet: the set is sized from the drift that remains after F1's cut, with the tuning
-       block.
-     - Open in ``signoff/pending`` (``track``, ``drift_margin``).
+     - The set is sized from the drift left after F1's cut: 11 devices a side, 724 / 577 / 746 MHz/V
+       against the loop set's 198 / 157 / 204 MHz/V, reaching 1.39 to 1.46 times the remaining
+       drift from vmid (sizes from 2 to 12 a side tried, ``doc/failures.rst``). The coil went to
+       0.934 nH to keep the bands with the set and the drawn block's wiring in the tank.
+     - band_high 5.254 / 5.344 / 5.162 GHz and band_low 4.687 / 4.727 / 4.668 GHz (tuning bench,
+       extracted block); startup_margin 3.17 at ss_hot (core bench); track_unity 0.0067 / 0.0066 /
+       0.0064 of the filter zero (model bench). ``signoff sim`` runs of 2026-12-22.
    * - F10
      - With the loop's slow pole at 517 ns a first-edge error undershoots and fades slowly, so the
        lock flag can rise, fall and rise again; four restart phases 50 ps apart did not span the
        clk2 period.
      - serious
-     - The lock window is 35 to 45 ps. The relock bench runs the model from the wake write over the
-       whole clk2 period and both /2 states, with the static error and the frequency error at
-       release either way, and fails a case whose flag falls after rising. The filter was chosen
-       with the model (36 filters scanned, ``doc/failures.rst``). ``make wake_all`` runs the
-       transistor loop at all four restart phases with both /2 states.
-     - The relock bench: 2.12 / no value / 2.28 us (at ss_hot 10 of 64 cases see the flag fall, and the bench fails) at 125 C with the measured frequency after wake. At 200 ppm
-       1 to 4 of 64 cases still see the flag fall (relock run at 125 C, ``doc/failures.rst``).
-       Open in ``signoff/pending`` (``relock``). ``make wake_all``: largest errors 446.5 / 469.3 / 363.7 ps, every flipped run moved by one tank period (runs of 2026-12-22, in the README).
+     - The relock bench runs the model from the wake write over the whole clk2 period and both /2
+       states, with the static error and the frequency error at release either way, and fails a
+       case whose flag falls after rising. Lock after a wake is qualified on 8 clean cycles, the
+       lock window's line has a core of its own with an n-diffusion resistor, and a replica of the
+       /16's first-edge path in the detector's reference centres the first-edge error at every
+       corner (``ref_replica``, with the first synchroniser of ``retime`` on the falling clk2 edge).
+       ``make wake_all`` runs the transistor loop at all four restart phases with both /2 states.
+     - relock at 125 C: see the README's results table. At the 200 ppm budget the model gives
+       0.922 / 0.845 / 0.998 us with no case whose flag falls after rising (relock bench, schematic
+       blocks, 2026-12-22). The wake row on transistors: 86.3 ps at tt (wake bench, extracted block,
+       2026-12-22).
    * - F11
      - From a 38 mV preset the tt loop needed about 1.2 us after release, 32 to 37 core-minutes
        against a budget of 16.
