@@ -3,42 +3,52 @@
 Miyarc is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit clock of a
 serial-link PHY that parks its lanes between bursts. A 156.25 MHz reference is multiplied by 32
 with a complementary NMOS/PMOS LC oscillator, tuned by a 4-bit switched MIM bank and a pfet_01v8
-accumulation varactor. A band search in the logic picks the bank code at a cold start. In standby
-the band code stays in its register, the hold switch isolates the filter's C1, and the pump's
-buffer parks vctrl on the held voltage. On wake a transistor retiming flop releases a preset
-feedback divider on a reference edge, so the loop restarts close to lock without a cycle slip.
+accumulation varactor. A band search in the logic picks the bank code at a cold start. A second
+varactor set on vtrack, driven by a slow integrator of vctrl less vmid, takes up the tank's drift
+with temperature and supply, so the band never changes while the clock runs. In standby the band
+code stays in its register, the hold switch isolates the filter's C1, the pump's buffer parks
+vctrl on the held voltage and vtrack is held, while the oscillator's tail current and bias points
+run on. On wake a transistor retiming flop releases a preset feedback divider on a reference edge,
+and a replica of the divider's first-edge path in the detector's reference centres the first
+edge's error at every corner, so the loop restarts close to lock without a cycle slip.
 
 Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one block a file in
-`spice/`. The logic is synthesisable SystemVerilog in `rtl/`, and the edge-by-edge loop model is
-Python in `model/`. The drawn bank, the tracking path, the noise estimate and the logic's flow are
-not built yet; `signoff/pending` lists every open item.
+`spice/`. The switched bank and both varactor sets are drawn in `layout/` and every bench
+simulates their extraction. The logic is synthesisable SystemVerilog in `rtl/`, and the
+edge-by-edge loop model is Python in `model/`. The noise estimate and the logic's flow are not
+built yet; `signoff/pending` lists every open item.
 
 ## Block diagram
 
 ```
- ref ──┬────────────────────► pfd ──up/dn──► cp ──► lf ──vctrl──► vco ──► outbuf ──► clk_outp/n
-       │                       ▲   │          ▲      ▲ hold park cal  │ tankp/n
-       │                       fb  └─► lock_window   vmid             ▼
-       │                       │                                   div2_cml
-       │                   tspc_div16 ◄──────────── cml2cmos ◄────────┘
-       │                    ▲      │
-       │     release ──► retime    └─► tspc_div4 ──► tap_i/q ──► logic
-       └──► ref_div4 (falling edge) ──► clk_ref4 ──────────────► logic
- bias ──► every analog block      logic ──► band[3:0] vco_en cp_en hold park cal release clear
+ ref ──┬──► ref_replica ──► pfd ──up/dn──► cp ──► lf ──vctrl──► vco ──► outbuf ──► clk_outp/n
+       │                     ▲   │          ▲      ▲ hold park cal  │ ▲ tankp/n
+       │                     fb  └─► lock_window   vmid             │ └─ vtrack ◄── track ◄── vctrl, vmid
+       │                     │                                      ▼
+       │                 tspc_div16 ◄──────────── cml2cmos ◄──── div2_cml
+       │                  ▲      │
+       │   release ──► retime    └─► tspc_div4 ──► tap_i/q ──► logic
+       └──► ref_div4 (falling edge) ──► clk_ref4 ──────────► logic
+ bias ──► every analog block    logic ──► band[3:0] vco_en cp_en hold park cal release clear track_hold
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type |
-| oscillator | `spice/vco.spice` | `coil` (pi model, 1.15 nH, Q = 10), `vco_core`, `vco_tune` (switched bank, loop varactor set on vctrl, tracking set on vtrack) |
-| feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, preset TSPC /16, Johnson /4 tap |
-| retiming | `spice/retime.spice` | one reference flop, then two flops on clk2 |
+| bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type, and a line for the lock window from a core of its own with an n-diffusion resistor |
+| oscillator | `spice/vco.spice` | `coil` (pi model, 0.934 nH, Q = 10), `vco_core` (lvt NMOS and standard-vt PMOS pairs, tail kept running in standby), `vco_tune` (the drawn block: switched bank, 3 loop varactors a side on vctrl, 11 tracking varactors a side on vtrack) and `vco_wells` (the two sets' well junctions) |
+| tracking | `spice/track.spice` | degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM on vtrack, with hold and preset switches |
+| feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, TSPC /16 preset for its 15th edge, Johnson /4 tap |
+| retiming | `spice/retime.spice`, `ref_replica` | one reference flop, then two flops on clk2, the first on its falling edge; a copy of the /16's first-edge path in the detector's reference |
 | detector | `spice/pfd.spice` | tri-state detector of two dynamic flip-flops of its own, sized for matching, with matched drivers; reset pulse 150 to 250 ps |
 | pump and filter | `spice/cp.spice`, `lf`, `lock_window` | current-steering pump (150 uA) with a parking buffer; passive filter of 14.9 kohm (three res_high_po units), C1 of 40 pF and C2 of 2.4 pF with hold, park and calibration switches; lock window of current-starved delays, 35 to 45 ps |
 | reference divider | `spice/ref_div4.spice` | Johnson /4 on the falling reference edge |
 | output | `spice/outbuf.spice` | CML buffer into the serializer load |
-| top level | `spice/pll.spice` | the blocks above with estimated wire loads |
+| top level | `spice/pll.spice` | the blocks above with estimated wire loads between blocks |
 | logic | `rtl/` | `pll_logic` (top), `pll_regs`, `pll_seq`, `band_search`, `lock_detect`, `sync2`, `reset_sync` |
+
+The architecture's `vco_bank` and `vco_varactor` are one drawn block here, `vco_tune`, because
+the sign-off tool takes a drawn block as one cell. Its well junctions are a schematic cell of
+their own because Magic's extraction draws no device for them.
 
 ## Logic
 
