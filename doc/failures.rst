@@ -527,6 +527,35 @@ Follower at ff and 125 C
    followed the supply, and left the drain 30 mV low at ss_hot and 61 mV high at ff_cold
    (operating points in standby). It was not kept.
 
+Held vtrack against the solver's tolerance
+   With the standard-vt PMOS pair and vtrack held on the integrator's 60 pF, the oscillator wake
+   bench missed its own settling check at tt and ss_hot, where the frequency fell 21.5 and 60.6 ppm
+   over the last 100 ns. Its measure, taken without that check, gave +130.5 and +319.0 ppm at
+   release and +67.8 and +185.5 ppm at 300 ns, while ff_cold passed with +38.1, +10.2 and -2.7 ppm
+   (oscillator wake bench, 2026-12-22, schematic). The standby levels were not the cause. At ss_hot
+   the standby tail drain sits 3 mV above its running level and the tail gate stays on the bias
+   line. The keeper holds the tank 66 mV above its running common mode of 0.982 V, which gives a
+   step at wake and no drift.
+
+   A probe run at ss_hot saw vtrack fall 0.45 mV per 100 ns and the filtered tail gate rise about
+   1 mV over 360 ns. From 80 to 180 ns after wake the frequency fell about 70 ppm per 100 ns. It
+   fell 12 ppm with vtrack tied to a source and 37 ppm with the tail gate tied instead. No leak
+   accounts for the fall of vtrack, which needs 0.27 uA. An operating point gives 0.74 nA from the
+   tracking wells and 72 pA from the integrator. A bare tracking set, driven by a 5 GHz sine with
+   its wells on a floating 60 pF, fell 0.18 mV per 100 ns at the default tolerance, 0.05 mV with
+   gear and 0.02 mV with reltol=1e-5. The floating node integrates the solver's current error
+   against about 9 mA peak to peak of second-harmonic current, and the tail gate's 18 pF does the
+   same on top of its real offset from the tank's ripple. These probe decks ran without the
+   bench's ngspice init and drew about 5% more standby current, and the sine test gave the same
+   rates with it.
+
+   The bench's own decks with reltol=1e-4 added gave +38.6, +125.3 and +29.9 ppm at release,
+   +13.7, +70.1 and +10.2 ppm at 300 ns and -4.1, -22.8 and -2.4 ppm over the last 100 ns at tt,
+   ss_hot and ff_cold (scratch copies, 2026-12-22, schematic). At ss_hot vtrack still fell
+   0.16 mV per 100 ns while the tail gate had settled, so the tolerance there is not yet tight
+   enough. The standby path is unchanged, because no change there removes a solver error.
+   gm_ratio at ss_hot stays 3.17 (core bench).
+
 
 Oscillator drift
 ----------------
