@@ -71,7 +71,9 @@ def body(band, vctrl, vdd, name, stop=STOP):
         "* a small kick stands in for the noise that restarts the tank",
         "ikick 0 tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
         % (WAKE_AT + 0.2e-9, WAKE_AT + 0.205e-9, WAKE_AT + 0.22e-9, WAKE_AT + 0.225e-9),
-        ".options method=trap",
+        "* at the default tolerance the solver's charge error builds up on the held vtrack and the",
+        "* tail gate, both on large capacitors with no dc path, faster than the circuit settles",
+        ".options method=trap reltol=1e-4",
         ".save v(tankp) v(tankn) i(vdd)",
         ".control",
         "set num_threads=1",
