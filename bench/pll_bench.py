@@ -69,7 +69,10 @@ def preset(name, vdd, until=SETTLE_STOP, settle=True):
     """
     from . import tuning
 
-    code, _ = tuning.nearest_band(VMID, name + "_bands")
+    # every band, since the loop bench's model comparison reads this sweep for its band table
+    codes = list(range(16))
+    at_vmid = tuning.sweep(codes, [VMID], name + "_bands")[:, 0]
+    code = int(np.argmin(np.abs(at_vmid - TARGET_HZ / 1e9)))
     grid = np.linspace(0.40, 1.30, 10)
     curve = tuning.sweep([code], grid, name + "_curve")[0]
     first = lock_point(grid, curve, TARGET_HZ / 1e9)
