@@ -133,14 +133,42 @@ given as tt / ss_hot / ff_cold.
 | window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | schematic | loop | met |
 | settle_margin (project) | at most 35 ps | 22.16 / 21.16 / 22.35 ps | schematic | loop | met |
 
-### Tuning
+### Tuning and tracking
 
 The tuning bench sweeps every band over vctrl 0.40 to 1.30 V in one ngspice session with the
-divider and output buffer as loads, at the loop's step and method. At tt the bands step by 39 MHz
-at vmid, the narrowest band spans 154 MHz and Kvco at vmid is 210 MHz/V (206 at ss_hot, 177 at
-ff_cold).
+divider and output buffer as loads and the tracking integrator preset to vmid on its capacitor, at
+the loop's step and method, on the drawn block's extraction. band_low, band_high and band_overlap
+are judged on that extraction at every corner.
+
+The bench then picks the band nearest 5.0 GHz at vmid at each extreme of temperature and supply
+(125 C and 1.89 V, -40 C and 1.71 V) and finds, at the other extreme, the vtrack that holds
+5.0 GHz with vctrl at vmid; drift_margin is that vtrack's distance inside its 0.40 to 1.30 V
+window. It also drives each piece of the tank on its own with the oscillator's swing and common
+mode at both extremes and prints the drift by source. The cross-coupled pairs were the largest
+source, so the PMOS pair is standard-vt pfet_01v8 at 0.15 um, which cut the drift from 336 to
+137 MHz at tt (schematic, `doc/failures.rst`). The rest is taken by 11 tracking varactors a side
+(about 3.7 times the loop set's gain) and the tracking integrator, whose unity gain sits at
+0.0064 to 0.0067 of the filter's zero (model bench). Finally the bench runs the loop model
+through a 165 K ramp in 1 ms from each extreme with the band chosen there, and prints the largest
+phase error as ramp_error. The loop holds the whole 165 K after one calibration at every corner,
+so no smaller temperature change needs to be given.
 
 ![tuning curves at tt](doc/tuning_tt.png)
+
+### Drawn block
+
+`layout/vco_tune.tcl` draws the switched bank and both varactor sets from the kit's Magic device
+generators (`layout/README.rst` gives the floorplan and ports). `signoff run signoff/tune.toml`
+passes DRC in the kit's KLayout deck and in Magic's full rules, LVS, the Q row and the wells
+check (run of 2026-12-22). The block is 217.9 by 97.9 um (21,322 um2 by the sign-off report), with 554 fF of extracted
+wiring capacitance, and its lowest Q at 5.0 GHz over every code with both wells at either end of
+their window is 67.1 / 38.0 / 82.7 at tt / ss_hot / ff_cold (tune bench, extracted). In
+`signoff/miyarc.toml` the block carries its layout, so every bench simulates its
+capacitance-only extraction; its schematic had no estimated wire load of its own, and the loads
+between blocks in `spice/pll.spice` stay. Magic extracts every finger as a device, so the
+extracted block runs about 3.5 times slower than its schematic in the oscillator benches.
+
+![drawn tuning block](doc/layout_vco_tune.png)
 
 ### Loop
 
@@ -168,34 +196,41 @@ the last 100 ns; the lock window is cleared once settled and its sets are counte
 
 ### Wake
 
-The wake bench starts the loop in standby with C1 at a preset for the cycles after release, wakes
+The oscillator wake bench runs the oscillator alone with its loads and vctrl at the lock point,
+from the settled standby state through wake, with vtrack preset to vmid and then held as in
+standby, and compares its frequency 16 reference cycles after wake (divider release) and at
+300 ns with the frequency it settles to by the end of the run. Its decks run at reltol=1e-4,
+because the default tolerance's charge error drifts the held vtrack and tail gate.
+
+The wake bench starts the whole loop in standby with C1 at a preset from the tuning curve, wakes
 it at 40 ns, releases the divider 16 reference cycles later and measures the first ten reference
 cycles. Each restart phase delays the whole wake, enable and start-up kick, by a quarter of a tank
 period against the reference; one more tank period gives the /2's other state as the reference
 sees it. CI runs phases 0 and 2. `make wake_all` runs all four phases with both /2 states; its
-runs at each corner (2026-12-22, `signoff sim signoff/miyarc.toml wake_all`, schematic) gave:
+runs at each corner (commit 75af3ed, 2026-12-22, `signoff sim signoff/miyarc.toml wake_all`,
+extracted block, schematic elsewhere) gave:
 
 | Corner | first-edge errors, phases 0 to 3 | with the /2's other state | largest error in ten cycles |
 |---|---|---|---|
-| tt | +26.2, +74.1, +126.0, +178.2 ps | -178.1, -126.3, -78.5, -26.1 ps | 446.5 ps |
-| ss_hot | +132.2, +180.2, +232.3, +284.2 ps | +332.2, -18.4, +29.6, +81.6 ps | 469.3 ps |
-| ff_cold | -81.2, -33.4, +18.7, +70.6 ps | -285.6, -233.7, -185.6, -133.6 ps | 363.7 ps |
+| tt | -140.7, -92.8, -40.7, +11.2 ps | +59.3, +111.2, +159.3, -188.8 ps | 189.4 ps |
+| ss_hot | -81.3, -33.1, +18.7, +70.9 ps | +118.7, +170.9, -181.3, -129.2 ps | 181.3 ps |
+| ff_cold | -131.1, -83.1, -31.1, +21.1 ps | +69.0, +121.1, +169.0, -178.9 ps | 178.9 ps |
 
-Every flipped run moved its first edge by 196 to 201 ps, one tank period modulo the clk2 period.
-The oscillator's frequency after wake is still -0.6 to -0.8% off at release (relock bench, 125 C),
-which the tuning block mends next; `signoff/pending` carries it as wake_settling.
+Every flipped run moved its first edge by 200 to 204 ps, one tank period modulo the clk2 period.
+With the reference replica the first-edge error is centred at every corner, against +26 to +284
+and -286 to +71 ps before it.
 
 ### Loop model
 
-The model bench measures each band at vmid, the pump, filter, window, latency, droop and Kvco near
-lock at its corner, and runs the model: a cold start with the band search, the transfer function
-and the 156.25 MHz component of vctrl. At 0.63 and 1.72 times the loop gain at tt it gives
-2.08 MHz and 1.39 dB, and 4.86 MHz and 1.94 dB. The relock bench measures at 125 C what the wake
-case needs and runs the model from the wake write over the whole first-edge range, both /2 states
-and the static and frequency errors either way; with 200 ppm at release it gives 0.87 / 0.87 /
-1.08 us with 5 / 3 / 5 of 64 cases whose flag falls after rising (open, `doc/failures.rst`).
-`tests/cases/model_<corner>.json`, the parameters that the logic bench reads, are generated by
-`make model-cases` from the model bench at each corner (runs of 2026-12-22, schematic).
+The model bench measures each band at vmid, the pump, filter, window, latency, droop, Kvco and the
+tracking set's gain near lock and the tracking integrator's rate at its corner, and runs the
+model: a cold start with the band search, the transfer function with and without the tracking
+path, and the 156.25 MHz component of vctrl. The relock bench measures at 125 C what the wake
+case needs, the oscillator's error after wake included, and runs the model from the wake write
+over the whole first-edge range, both /2 states and the static and frequency errors either way.
+Lock after a wake is qualified on 8 clean cycles. `tests/cases/model_<corner>.json`, the
+parameters that the logic bench reads, are generated by `make model-cases` from the model bench
+at each corner (runs of 2026-12-22, schematic).
 
 ### CPU
 
