@@ -424,6 +424,30 @@ Whole loop over its CPU budget
    with up to nine ngspice processes on eight cores).
 
 
+CI over its CPU budget with the drawn block
+   With the extracted block, the tracking integrator and the reference replica in every bench,
+   the benches at tt took 1527 s (loop: preset 510, loop 961, model 56), 916 s (wake, two phases),
+   523 s (tuning), 295 s (model) and 454 s (oscillator wake at ff_cold) of CPU (``signoff sim``
+   runs of 2026-12-22), against 16, 8, 5, 4 and a few core-minutes of budget. Three cuts were
+   made: the oscillator wake bench finds its band from the four probe codes and the codes
+   between them rather than all sixteen, the wake bench presets from the tuning curve without
+   the loop's 0.6 us settling run (its wake row read 86.3 ps at tt with the settling run and 141.7 ps without it in the CI run), and a
+   shorter oscillator wake run (440 ns) was tried and dropped, because the held vtrack and the
+   tail gate are still settling there. The cost is the extracted block's 170 transistors; fewer,
+   longer varactor fingers would halve it only with gates contacted at both ends and at some cost
+   in start-up margin at ss_hot, which is 3.17 now. The whole of .ci/run took 265
+   core-minutes (CI run of 2026-12-22), over the 180 of the budget (``ci_cpu_budget``).
+
+Loop at ss_hot not settled in the CI run
+   In the CI run of 2026-12-22 the ss_hot loop ended with its preset 7.6 mV from its settled
+   vctrl, a drift of +4.35 ps over the last 100 ns (loop_drift, at most 3 ps) and a model error of
+   41.7% (model_agreement, at most 20%), both met before the drawn block and the tracking path
+   went in. tt and ff_cold met both (preset 0.7 and 2.2 mV off). The likely cause is vtrack, held
+   on 60 pF during the loop run with no dc path: the oscillator wake bench showed ngspice's
+   charge error moving it 0.45 mV per 100 ns at ss_hot at the default tolerance, which the loop
+   must follow through vctrl. Not yet tried: the whole-loop decks at reltol=1e-4, or vtrack held
+   through the preset switch in the loop bench's preset and loop runs.
+
 Drawn bank and varactors
 ------------------------
 

@@ -89,49 +89,54 @@ the lock detection.
 
 ## Results
 
-Every figure below comes from one sign-off run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-22, eight cores; `signoff run signoff/miyarc.toml`, last line SIGNOFF OPEN), unless a
-row names another run. No block is drawn yet, so every transistor figure is from the schematic;
-rows marked model come from the loop model fitted at that corner in the same run. Figures are
-given as tt / ss_hot / ff_cold.
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
+(2026-12-22, eight cores, commit c315554; `signoff run signoff/miyarc.toml`), unless a row names
+another run. That run ended SIGNOFF FAIL: model_agreement and loop_drift, met before, missed at
+ss_hot (below and `doc/failures.rst`). The oscillator benches simulate the drawn block's
+extraction and the schematic of every other block; rows marked model come from the loop model
+fitted at that corner in the same run. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.9 GHz | 4.695 / 4.595 / 4.785 GHz | schematic | tuning | met |
-| band_high | at least 5.1 GHz | 5.461 / 5.403 / 5.455 GHz | schematic | tuning | met |
-| band_overlap | at least 10% | 75.7 / 66.4 / 76.1% | schematic | tuning | met |
-| startup_margin | at least 3 | 4.68 / 3.51 / 5.68 | schematic | core | met |
-| current_limited | above 0 mV, ff_cold | 325 mV (tt 160, ss_hot 7.9, not judged) | schematic | core | met |
+| band_low | at most 4.9 GHz | 4.687 / 4.727 / 4.668 GHz | extracted block | tuning | met |
+| band_high | at least 5.1 GHz | 5.254 / 5.344 / 5.162 GHz | extracted block | tuning | met |
+| band_overlap | at least 10% | 77.9 / 66.7 / 81.7% | extracted block | tuning | met |
+| startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
+| current_limited | above 0 mV, ff_cold | 192 mV | extracted block | core | met |
 | divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
-| static_phase_error | within 40 ps, 20 mismatch samples | -5.06 to +9.57 / -3.73 to +14.63 / -6.77 to +4.50 ps | schematic | pump | met |
+| static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
-| cold_start | at most 40 us | 17.80 / 17.16 / 17.51 us | model | model | met |
-| relock | at most 1 us at 125 C | 2.12 / no value (10 of 64 cases see the flag fall; 1.74 us) / 2.28 us | model | relock | open |
-| relock_fast (stretch) | at most 0.5 us at 125 C | as relock | model | relock | printed |
-| bandwidth | 2 to 5 MHz | 3.19 / 2.83 / 2.97 MHz | model | model | met |
-| peaking | at most 2 dB | 1.18 / 1.33 / 1.39 dB | model | model | met |
+| cold_start | at most 40 us | 17.05 / 18.26 / 17.64 us | model | model | met |
+| relock | at most 1 us at 125 C | 0.922 us / no value (the oscillator wake run fails its settling check) / 1.101 us | model | relock | open |
+| bandwidth | 2 to 5 MHz | 3.05 / 2.44 / 3.18 MHz | model | model | met |
+| peaking | at most 2 dB | 1.21 / 1.26 / 1.36 dB | model | model | met |
 | jitter | at most 1.5 ps rms, tt, estimate | not built | estimate | noise | open |
-| jitter_low (stretch) | at most 1.2 ps rms, tt, estimate | not built | estimate | noise | printed |
-| reference_spur | at most -40 dBc | -92.1 / -98.1 / -86.6 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | -14.98 ps | schematic | loop | met |
-| lock_corners | within 50 ps | -14.98 / -13.42 / -15.21 ps | schematic | loop | met |
-| model_agreement | at most 20% | 10.51 / 17.68 / 9.42% | model and schematic | loop | met |
-| power | at most 36 mW, tt | 20.2 mW (ss_hot 17.2, ff_cold 22.1) | schematic | loop | met |
-| wake | at most 800 ps | 423.7 / 395.9 / 343.7 ps (two restart phases) | schematic | wake | met |
-| logic_bench | 0 failures | 0 | logic | logic | met |
-| logic_cases | at least 6 | 12 | logic | logic | met |
-| logic_reset | 0 unknowns | 0 | logic | logic | met |
+| reference_spur | at most -40 dBc | -93.1 / -99.8 / -86.1 dBc | model | model | met |
+| lock_typical | within 50 ps, tt | 2.82 ps | extracted block in the loop | loop | met |
+| lock_corners | within 50 ps | 2.82 / 5.90 / 6.74 ps | extracted block in the loop | loop | met |
+| model_agreement | at most 20% | 18.39 / 41.69 / 9.55% | model and loop | loop | missed at ss_hot |
+| power | at most 36 mW, tt | 20.2 mW | extracted block in the loop | loop | met |
+| wake | at most 800 ps | 141.7 / 81.3 / 131.1 ps (two restart phases) | extracted block in the loop | wake | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | flow | flow | open |
-| drift_margin (project) | at least 0 mV | -1611 / -1340 / -1522 mV | schematic | tuning | open |
-| hold_droop (project) | at most 20 mV after 100 us at 125 C | 0.125 / 0.104 / 0.157 mV | schematic | standby | met |
-| park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | schematic | standby | met |
-| window_floor (project) | at least 35 ps | 38.75 / 41.25 / 37.5 ps | schematic | window | met |
-| window_ceiling (project) | at most 45 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
+| drift_margin (project) | at least 0 mV | 202.9 / 149.1 / 240.9 mV | extracted block | tuning | met |
+| ramp_error (project) | at most 50 ps | 1.84 / 2.96 / 1.61 ps | model | tuning | met |
+| osc_wake (project) | at most 200 ppm at release | +30.0 ppm / no value / +38.6 ppm (at 300 ns +10.2 / no value / +14.5) | extracted block | osc_wake | open at ss_hot |
+| track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
+| track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | schematic | track | met |
+| track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | schematic | track | met |
+| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.67 V, 0.20 mV at worst | schematic | track | met |
+| hold_droop (project) | at most 20 mV after 100 us at 125 C | 0.126 / 0.103 / 0.157 mV | extracted block | standby | met |
+| park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | extracted block | standby | met |
+| window_floor, window_ceiling (project) | 35 to 45 ps | 38.75 and 37.5 / 42.5 and 41.25 / 37.5 and 38.75 ps | schematic | window | met |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | +0.68 / -1.42 / +1.19 ps | schematic | loop | met |
-| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | schematic | loop | met |
-| settle_margin (project) | at most 35 ps | 22.16 / 21.16 / 22.35 ps | schematic | loop | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | +0.91 / +4.35 / -0.31 ps | extracted block in the loop | loop | missed at ss_hot |
+| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | extracted block in the loop | loop | met |
+| settle_margin (project) | at most 35 ps | 10.07 / 15.17 / 14.03 ps | extracted block in the loop | loop | met |
+
+The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
+67.1 / 38.0 / 82.7 and the wells check.
 
 ### Tuning and tracking
 
@@ -234,32 +239,33 @@ at each corner (runs of 2026-12-22, schematic).
 
 ### CPU
 
-`time bash .ci/run` on the clean clone: 18 min 18 s of wall time, 95.9 min user and 1.2 min system,
-97.0 core-minutes against 180. Each bench's share is the sum over its runs of the time from its run
-folder's creation to its last file, which stands for CPU because every run is one ngspice thread
-and a command bench runs its simulations one after another:
+`time bash .ci/run` on the clean clone: 43 min 0 s of wall time on eight cores, 263.4 min user
+and 1.6 min system, 265 core-minutes against the 180 of the budget (open, `ci_cpu_budget`).
+Each bench's share below is the sum over its runs of the time from its run folder's creation to
+its last file. The same machine also ran the `make wake_all` runs for part of the time, so these
+wall-time shares overstate the CPU of the benches that ran beside them.
 
 | Bench | Runs | Core-minutes | Budget, all corners |
 |---|---|---|---|
-| loop | 3 | 40.8 | 48 |
-| wake (two restart phases) | 3 | 26.2 | 24 |
-| relock | 3 | 7.5 | 12 |
-| model | 3 | 6.5 | 12 |
-| pump (20 samples and nominal) | 63 | 5.9 | 9 |
-| divider | 3 | 4.6 | 2.1 |
-| tuning | 3 | 4.1 | 15 |
-| window, standby, core, output | 12 | 1.2 | 8.4 |
+| loop | 3 | 86.2 | 48 |
+| relock | 3 | 49.9 | 12 |
+| wake (two restart phases) | 3 | 44.6 | 24 |
+| tuning | 3 | 42.5 | 15 |
+| osc_wake | 3 | 25.7 | |
+| model | 3 | 24.6 | 12 |
+| pump (20 samples and nominal) | 63 | 9.4 | 9 |
+| divider | 3 | 9.2 | 2.1 |
+| window, standby, core, output, track | 18 | 2.5 | 8.4 |
 | logic (Icarus, Yosys) | 1 | 0.1 | 12 (with the flow) |
-| install, pytest, signoff itself | | 0.1 | |
 
-The wake and divider benches are over their budgets and stand in `signoff/pending`.
+The benches that simulate the oscillator run about 3.5 times slower on the drawn block's
+extraction than on its schematic (`doc/failures.rst`).
 
 Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
 `doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
-the loop and tuning benches (`bench/plots.py`); `make loop` and `make tuning` copy them there.
-`doc/lock_transient_<corner>.png` and `doc/tuning_tt.png` are from the CI run above. The vctrl
-trace is drawn from every 50th time point, so its ripple aliases the tank's second harmonic; the
-reference spur is the model bench's figure.
+the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make loop`, `make
+tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png` and
+`doc/tuning_tt.png` are from an earlier CI run, before the drawn block and the tracking path.
 
 ## Set-up and use
 
