@@ -1,11 +1,21 @@
-import pathlib
 
 import pytest
 
 from bench.measure import MeasurementError
 from bench.wells import compare, schematic_wells, well_areas
 
-CASES = pathlib.Path(__file__).parent / "cases"
+
+# node lines of a Magic .ext file of six loop and four tracking wells, typed in for the test
+WELLS_EXT = """timestamp 0
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000
+resistclasses 4400000 2200000 950000 3050000 120000 197000 114000 191000 120000 197000 114000 191000 48200 319800 2000000 48200 48200 12800 125 125 47 47 29 5
+node "tankp" 18318 9018.28 -7688 0 m4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2769000 61380 0 0 102000 8040 711220 15660 128000 3200 128000 3200 15147052 67014 0 0 0 0
+node "vctrl" 270364 32069.8 -8010 2348 m2 0 0 0 0 8984256 29400 0 0 913104 53712 1948800 72072 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2066928 124440 3185976 86256 3204000 32440 0 0 0 0 0 0 0 0
+node "vtrack" 179353 20536.7 -8010 2028 m2 0 0 0 0 5989504 19600 0 0 608736 35808 1299200 48048 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1377952 82960 1919184 54944 3204000 32440 0 0 0 0 0 0 0 0
+"""
 
 SCHEMATIC = """.subckt cell tankp vctrl vtrack vss
 xvar vctrl tankp vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ area=9 is no diode
@@ -18,7 +28,7 @@ xtrack2 vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=46 perim=33
 
 def test_well_areas_known_answer():
     # six wells of 6.41 x 5.84 um on vctrl, four on vtrack
-    drawn = well_areas((CASES / "wells_small.ext").read_text())
+    drawn = well_areas(WELLS_EXT)
     assert set(drawn) == {"vctrl", "vtrack"}
     assert drawn["vctrl"] == pytest.approx((224.6064, 147.0))
     assert drawn["vtrack"] == pytest.approx((149.7376, 98.0))
