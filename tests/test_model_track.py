@@ -8,6 +8,7 @@ import pytest
 from model import ramp, transfer
 from model.loop import Controls, Loop
 from model.parameters import Parameters, ParameterError
+from test_model import nominal as plain
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 6.4e-9
@@ -16,27 +17,8 @@ SLOPE = 3.55e11
 
 
 def nominal(**changes):
-    values = dict(
-        corner="tt",
-        band_hz=[5.0e9 - (code - 8) * 47e6 for code in range(16)],
-        kvco_hz_per_v=[200e6] * 16,
-        vmid_v=0.85,
-        up_a=150e-6,
-        down_a=150e-6,
-        reset_s=300e-12,
-        leakage_a=0.0,
-        r_ohm=15e3,
-        c1_f=40e-12,
-        c2_f=2.5e-12,
-        latency_s=0.0,
-        window_s=40e-12,
-        droop_v_per_s=0.0,
-        park_offset_v=0.0,
-        track_rate_per_s=1.2e4,
-        ktrack_hz_per_v=100e6,
-    )
-    values.update(changes)
-    return Parameters(**values)
+    """The model tests' nominal loop with the tracking path switched on."""
+    return plain(**{"track_rate_per_s": 1.2e4, "ktrack_hz_per_v": 100e6, **changes})
 
 
 def run(loop, controls, periods):

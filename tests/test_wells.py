@@ -1,4 +1,3 @@
-
 import pytest
 
 from bench.measure import MeasurementError
