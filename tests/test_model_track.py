@@ -7,7 +7,7 @@ import pytest
 
 from model import ramp, transfer
 from model.loop import Controls, Loop
-from model.parameters import ParameterError
+from model.parameters import Parameters, ParameterError
 from test_model import nominal as plain
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
