@@ -11,6 +11,9 @@ from . import measure, ngspice, osc_wake, tuning
 
 PERIOD = 6.4e-9
 STEP = 4e-12
+# the lock run holds the tank still, so its step need only resolve the detector's edges: at 10 ps
+# the reset moved 0.8 ps, the window not at all and the ripple 5% from a 4 ps run (model bench, tt)
+LOCK_STEP = 10e-12
 TARGET_HZ = 5.0e9
 # a stop time on the 4 ps grid can end a run with 'timestep too small' at its last point
 OFF_GRID = 1.5e-12
@@ -275,7 +278,7 @@ set wr_vecnames
 tran %g %.9e 0 %g
 wrdata fit_lock.dat v(ref) v(fb) v(vctrl) v(flag) v(xpfd.q_up) v(xpfd.q_dn)
 .endc
-""" % (square(reference), square(feedback), clear_text, STEP, stop, STEP)
+""" % (square(reference), square(feedback), clear_text, STEP, stop, LOCK_STEP)
     session("detector, pump and filter at lock", body, "fit_lock", levels=("vco",))
     table = measure.read_table(ngspice.workdir() / "fit_lock.dat")
     return analyse_lock(table, reference, offsets, locked, vdd)

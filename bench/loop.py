@@ -42,7 +42,7 @@ def release_error(vdd, code, vctrl):
     stop = RELEASE + 3 * pll_bench.PERIOD + OFF_GRID
     text = ngspice.deck("release latency on transistors",
                         pll_bench.body(vdd, stop, code, vctrl, pll_bench.reference_pwl(vdd, stop), RELEASE,
-                                       data="release.dat"),
+                                       data="release.dat", reltol=pll_bench.LOOP_RELTOL),
                         levels=("vco", "pll"))
     table = pll_bench.simulate(text, "release", ngspice.workdir() / "release", vctrl, vdd)
     ref_edges, fb_edges = pll_bench.edges(table)
@@ -71,7 +71,7 @@ def main():
     text = ngspice.deck("whole loop on transistors, %s" % corner["corner"],
                         pll_bench.body(vdd, stop, code, vctrl, ref, RELEASE,
                                        probes=pll_bench.PROBES + (WIDE, FLAG),
-                                       clear=[(clear_at, CLEAR_WIDTH)]),
+                                       clear=[(clear_at, CLEAR_WIDTH)], reltol=pll_bench.LOOP_RELTOL),
                         levels=("vco", "pll"))
     table = pll_bench.simulate(text, "loop", folder, vctrl, vdd)
     cpu = pll_bench.cpu_seconds()

@@ -21,7 +21,7 @@ WINDOW = 8e-9
 LATER = 300e-9
 # decay of the error over the first 48 ns after release, for the relock model
 SETTLE_SPAN = 48e-9
-STOP = 620e-9
+STOP = 460e-9
 # the running frequency is the mean over the last 40 ns, and must have settled there
 REFERENCE = 40e-9
 SETTLED_PPM = 20.0
@@ -71,9 +71,12 @@ def body(band, vctrl, vdd, name, stop=STOP):
         "* a small kick stands in for the noise that restarts the tank",
         "ikick 0 tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
         % (WAKE_AT + 0.2e-9, WAKE_AT + 0.205e-9, WAKE_AT + 0.22e-9, WAKE_AT + 0.225e-9),
-        "* at the default tolerance the solver's charge error builds up on the held vtrack and the",
-        "* tail gate, both on large capacitors with no dc path, faster than the circuit settles",
-        ".options method=trap reltol=1e-4",
+        "* with trap at the default tolerance, and still at 1e-4, the solver's charge error builds up",
+        "* on the held vtrack and the tail gate, both on large capacitors with no dc path, faster than",
+        "* the circuit settles; gear at 1e-4 holds them within 8 ppm per 100 ns (ss_hot) at a little over half",
+        "* the time of trap at 1e-5, and its phase lag is common to the run, whose error is taken",
+        "* against its own end",
+        ".options method=gear reltol=1e-4 klu",
         ".save v(tankp) v(tankn) i(vdd)",
         ".control",
         "set num_threads=1",

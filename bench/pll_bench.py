@@ -23,6 +23,10 @@ TRACK_NODE = "v(xpll.vtrack)"
 # vmid is 17/36 of the supply
 VMID_SHARE = 17 / 36
 IC_TOLERANCE = 0.005
+# At the default tolerance the solver's charge error walks the held vtrack, on 60 pF with no dc
+# path, by about 0.7 mV per 100 ns at ss_hot, which the loop follows through vctrl; the loop's own
+# runs and the preset run that they are judged against therefore run at a tighter tolerance.
+LOOP_RELTOL = 1e-4
 
 
 def reference_pwl(vdd, stop, start=2e-9, extend_at=None, extend=0.0, shifts=()):
@@ -144,7 +148,8 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     lines += [
         "ikick 0 tankp pwl(0 0 0.5n 0 0.505n 2m 0.52n 2m 0.525n 0)",
     ]
-    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)", "v(vtrack)"))
+    lines += transient(stop, "%s.dat" % name, ("v(tankp)", "v(tankn)", "v(vctrl)", "v(vtrack)"),
+                       reltol=LOOP_RELTOL)
     text = ngspice.deck("oscillator settling at vctrl %.4f" % vctrl, "\n".join(lines),
                         levels=("vco",))
     folder = ngspice.workdir() / name
@@ -171,7 +176,7 @@ def lock_point(grid, curve, target):
 
 
 def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
-         probes=PROBES, data="loop.dat", clear=()):
+         probes=PROBES, data="loop.dat", clear=(), reltol=None):
     """The transistor loop between a 50 ohm reference and the serializer load.
 
     With wake set, the run starts in standby (hold and park on, oscillator, dividers and pump off)
@@ -214,7 +219,7 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
     lines.append(start)
-    lines += transient(stop, data, probes)
+    lines += transient(stop, data, probes, reltol)
     return "\n".join(lines)
 
 
@@ -223,12 +228,13 @@ def track_start(vdd):
     return round(VMID_SHARE * vdd, 4)
 
 
-def transient(stop, data, probes):
-    """The transient at the loop's step and method, writing probes to data."""
+def transient(stop, data, probes, reltol=None):
+    """The transient at the loop's step and method, writing probes to data, at ngspice's default
+    tolerance unless reltol is given."""
     return [
         "* without a larger gmin the ff_cold operating point fails, and the transient op that ngspice",
         "* falls back on drops the .ic; the KLU solver takes a fifth off each step",
-        ".options method=trap gmin=1e-10 klu",
+        ".options method=trap gmin=1e-10 klu" + (" reltol=%g" % reltol if reltol else ""),
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
         ".control",
         "set num_threads=1",

@@ -5,7 +5,9 @@ import sys
 from . import measure, ngspice, pll_bench
 from .loop import OFF_GRID
 
-STANDBY = 40e-9
+# four reference periods, one period of the reference /4, so the wake meets the same state of
+# every reference divider as it did after the 40 ns of the earlier runs
+STANDBY = 14.4e-9
 ENABLE_CYCLES = 16
 CYCLES_AFTER = 10
 PHASES = 4

@@ -22,7 +22,7 @@ def expected(error_ppm, tau, middle):
     return error_ppm * math.exp(-(middle - osc_wake.WAKE_AT) / tau)
 
 
-@pytest.mark.parametrize("error_ppm, tau", [(-800.0, 80e-9), (300.0, 150e-9)])
+@pytest.mark.parametrize("error_ppm, tau", [(-800.0, 50e-9), (300.0, 70e-9)])
 def test_errors_known_answer_and_sign(error_ppm, tau):
     found = osc_wake.errors(*woken(error_ppm, tau))
     release = osc_wake.WAKE_AT + osc_wake.RELEASE_PERIODS * osc_wake.PERIOD
@@ -94,5 +94,5 @@ def test_deck_wakes_the_chosen_band_through_a_driver():
     assert "ren en_drive en 200" in text
     assert "pwl(0 0 2.000000000e-09 0 2.100000000e-09 {vdd})" in text
     assert "vvctrl vctrl 0 0.883300" in text
-    assert "tran 4e-12 " in text and "method=trap" in text
+    assert "tran 4e-12 " in text and "method=gear" in text
     assert text.index("\nop\n") < text.index("\ntran ")
