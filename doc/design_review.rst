@@ -70,7 +70,7 @@ First review
        series so its filter stays charged.
      - The series tail switch is in ``spice/vco_core.spice``. The relock row is timed by the relock
        bench at 125 C: 2.12 / no value / 2.28 us with the oscillator still 0.6 to 0.8% off after wake
-       (open, ``relock``, ``wake_settling``).
+       (then; the relock figures now are in F10's row and the README's results table).
    * - R6
      - A coverage of 4.70 to 5.30 GHz at tt allows 3% of process shift, but the MIM corner alone is
        near 11.5%. The top band at ss_hot and the bottom band at ff_cold then miss 5.1 and 4.9 GHz.
@@ -245,7 +245,10 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        frequency, and the relock bench's model takes its measured error.
      - osc_wake (project row, at most 200 ppm at release): see the README's results table. The
        first pair met it at -20 / -0.7 / -34 ppm; with the standard-vt PMOS pair the keeper's
-       levels are set again (``doc/failures.rst``, ``wake_settling`` while open).
+       levels are set again. At ss_hot the first runs of the drawn block failed the bench's own
+       settling check, from the solver's charge error on the held vtrack and tail gate; in gear at
+       reltol=1e-4 the bench gave +44.0 / +23.4 / +27.6 ppm at release (``signoff sim`` osc_wake,
+       2026-12-22, ss_hot with a 450 ns run; ``doc/failures.rst``).
    * - F6
      - The ff_cold preset run given ``.ic`` 0.8806 V on vctrl and C1 came out of its operating
        point at 0.364 V, the bench used it, and the loop settled at +172 ps.
@@ -295,10 +298,12 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        /16's first-edge path in the detector's reference centres the first-edge error at every
        corner (``ref_replica``, with the first synchroniser of ``retime`` on the falling clk2 edge).
        ``make wake_all`` runs the transistor loop at all four restart phases with both /2 states.
-     - relock at 125 C: see the README's results table. At the 200 ppm budget the model gives
-       0.922 / 0.845 / 0.998 us with no case whose flag falls after rising (relock bench, schematic
-       blocks, 2026-12-22). The wake row on transistors: 86.3 ps at tt (wake bench, extracted block,
-       2026-12-22).
+     - relock at 125 C: 0.947 / 0.845 / 1.101 us with no case whose flag falls after rising, from
+       the oscillator's measured +48.0 / +24.1 / +52.9 ppm after wake; at the 200 ppm budget the
+       model gives 1.075 / 0.947 / 1.178 us, with one case of 64 at tt and at ff_cold whose flag
+       falls after rising (relock bench, ``signoff sim`` runs of 2026-12-22, extracted block;
+       ff_cold is open, ``relock``). The wake row on transistors: 140.2 ps at tt (wake bench,
+       ``signoff sim``, 2026-12-22, extracted block).
    * - F11
      - From a 38 mV preset the tt loop needed about 1.2 us after release, 32 to 37 core-minutes
        against a budget of 16.

@@ -438,6 +438,13 @@ CI over its CPU budget with the drawn block
    in start-up margin at ss_hot, which is 3.17 now. The whole of .ci/run took 265
    core-minutes (CI run of 2026-12-22), over the 180 of the budget (``ci_cpu_budget``).
 
+   A second round cut the detector and pump lock run of the model and relock benches to a 10 ps
+   step (363 to 173 s of CPU for the model bench at tt; reset 190.2 to 191.0 ps, window
+   unchanged, ripple 0.034 to 0.036 mV), the oscillator wake runs to 460 ns in gear, the wake
+   bench's standby to four reference periods (its row 140.2 ps at tt against 141.7), and put KLU
+   in the tuning sweeps (a tenth off, the same frequencies to 1e-9). The loop decks at
+   reltol=1e-4 add about a sixth to the loop run (``signoff sim`` runs, 2026-12-22).
+
 Loop at ss_hot not settled in the CI run
    In the CI run of 2026-12-22 the ss_hot loop ended with its preset 7.6 mV from its settled
    vctrl, a drift of +4.35 ps over the last 100 ns (loop_drift, at most 3 ps) and a model error of
@@ -445,8 +452,23 @@ Loop at ss_hot not settled in the CI run
    went in. tt and ff_cold met both (preset 0.7 and 2.2 mV off). The likely cause is vtrack, held
    on 60 pF during the loop run with no dc path: the oscillator wake bench showed ngspice's
    charge error moving it 0.45 mV per 100 ns at ss_hot at the default tolerance, which the loop
-   must follow through vctrl. Not yet tried: the whole-loop decks at reltol=1e-4, or vtrack held
-   through the preset switch in the loop bench's preset and loop runs.
+   must follow through vctrl. Holding vtrack through the preset switch was not tried, because the
+   preset and the filter's preset share the cal line, so vctrl would be held as well.
+
+   With the loop bench's settling, release and loop runs at reltol=1e-4 (``signoff sim`` loop at
+   ss_hot, extracted block, 2026-12-22) the preset ended 0.8 mV from the settled vctrl, the drift
+   was -2.78 ps and the model error 34.2%; the loop run took 1173 s of CPU against 1015 s. The
+   decks keep that tolerance. The model trails the transistor loop by up to 30 ps from 100 to
+   200 ns after the step, and its fitted parameters were probed against that run
+   (``bench.agreement`` on the run folder): the oscillator gain 1.5 times gives 14%, the pump
+   current 1.3 times 17%, C2 0.6 times with the current 1.15 times 16%, and no start error 41.9%.
+   Neither was found in the circuit. Runs of 250 ns at 30 mV either side of the preset, with the
+   settling deck, gave 150.8 MHz/V against the model's 156; a detector, pump and filter run with
+   20 ps errors of either sign gave about 98 uA of charge per error, against the 116 uA dc fit,
+   and scattered by a factor of two from cycle to cycle (scratch copies of the bench's decks with
+   its start-up file, ss_hot). model_agreement stays open at ss_hot (``doc/design_review.rst``).
+   The first of those scratch runs left out signoff's start-up file, and with it the kit's
+   ``hsa`` mode, which moved the tank 2400 ppm; they were run again with it.
 
 Drawn bank and varactors
 ------------------------
@@ -602,6 +624,15 @@ Held vtrack against the solver's tolerance
    0.16 mV per 100 ns while the tail gate had settled, so the tolerance there is not yet tight
    enough. The standby path is unchanged, because no change there removes a solver error.
    gm_ratio at ss_hot stays 3.17 (core bench).
+
+   At ss_hot with trap, reltol=1e-5 and 620 ns the bench gave -2.3 ppm at release and -0.9 ppm
+   over the last 100 ns in 1020 s of CPU; with trap, 1e-5, KLU and 450 ns -4.0 and -1.7 ppm in
+   656 s; with gear, 1e-4, KLU and 450 ns +23.4 and -7.5 ppm in 361 s (``signoff sim`` osc_wake,
+   extracted block, 2026-12-22). So the 125 ppm at ss_hot was the solver's. The decks now run
+   gear at 1e-4 for 460 ns: gear's own phase lag is common to the run, whose error is taken against
+   its own end, and the running frequency it prints is about 0.3% under trap's. tt and ff_cold
+   then gave +44.0 and +27.6 ppm at release, and the relock bench at ss_hot 0.845 us with no case
+   whose flag falls after rising (``signoff sim`` runs, 2026-12-22).
 
 
 Oscillator drift

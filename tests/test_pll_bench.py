@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bench import pll_bench
 from bench.measure import MeasurementError
 from bench.pll_bench import EDGE, PERIOD, local_slope, lock_point, logic_pwl, reference_pwl, track_start
 
@@ -101,3 +102,12 @@ def test_track_start_is_vmid():
     assert track_start(1.8) == pytest.approx(0.85)
     assert track_start(1.71) == pytest.approx(0.8075)
     assert track_start(1.89) == pytest.approx(0.8925)
+
+
+def test_loop_runs_tighten_the_tolerance_and_wake_runs_do_not():
+    ref = pll_bench.reference_pwl(1.8, 20e-9)
+    loop = pll_bench.body(1.8, 20e-9, 5, 0.85, ref, 10e-9, reltol=pll_bench.LOOP_RELTOL)
+    wake = pll_bench.body(1.8, 20e-9, 5, 0.85, ref, 10e-9, wake=5e-9)
+    assert ".options method=trap gmin=1e-10 klu reltol=0.0001\n" in loop + "\n"
+    assert ".options method=trap gmin=1e-10 klu\n" in wake + "\n"
+    assert "reltol" not in wake

@@ -204,11 +204,13 @@ the last 100 ns; the lock window is cleared once settled and its sets are counte
 The oscillator wake bench runs the oscillator alone with its loads and vctrl at the lock point,
 from the settled standby state through wake, with vtrack preset to vmid and then held as in
 standby, and compares its frequency 16 reference cycles after wake (divider release) and at
-300 ns with the frequency it settles to by the end of the run. Its decks run at reltol=1e-4,
-because the default tolerance's charge error drifts the held vtrack and tail gate.
+300 ns with the frequency it settles to by the end of the run. Its decks run the gear method at
+reltol=1e-4: with trap, even at 1e-4, the solver's charge error walks the held vtrack and tail
+gate at ss_hot, and gear holds them at about half the CPU of trap at 1e-5 (`doc/failures.rst`).
+The loop bench's settling, release and loop runs are at reltol=1e-4 for the same reason.
 
 The wake bench starts the whole loop in standby with C1 at a preset from the tuning curve, wakes
-it at 40 ns, releases the divider 16 reference cycles later and measures the first ten reference
+it after four reference periods (14.4 ns), releases the divider 16 reference cycles later and measures the first ten reference
 cycles. Each restart phase delays the whole wake, enable and start-up kick, by a quarter of a tank
 period against the reference; one more tank period gives the /2's other state as the reference
 sees it. CI runs phases 0 and 2. `make wake_all` runs all four phases with both /2 states; its
