@@ -431,8 +431,7 @@ def driven_body(vdd, code, header, points):
         "xcoil coilp coiln 0 coil",
         "",
     ] + controls() + [
-        "* the KLU solver gives the same waveform at a tenth less time",
-        ".options method=trap klu",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
