@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 SIM := build/signoff/miyarc.sim
 
-BENCHES := tuning core divider output pump window standby model relock wake wake_all logic osc_wake track
+BENCHES := tuning core divider output pump window standby model relock wake wake_all logic flow osc_wake track
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -36,6 +36,10 @@ core divider output pump window standby model relock wake wake_all osc_wake trac
 
 logic: deps
 	signoff sim $(CONFIG) logic --out $(SIM).logic
+
+# the logic through the stock OpenROAD flow, timed at its slow and fast corners
+flow: deps
+	signoff sim $(CONFIG) flow --out $(SIM).flow
 
 # model parameters for the logic bench, one file a corner, from the model bench at that corner
 model-cases: deps

@@ -158,3 +158,74 @@ restart_during_search    enable cleared in the search turns everything off, and 
 register_readback        CONTROL and STATUS read back, standby semantics, an unmapped address
                          reads 0, and lock on an override band
 =======================  =======================================================================
+
+Flow
+----
+
+``flow/run.sh`` takes ``rtl/`` through the stock OpenROAD flow under ``$FLOW_HOME`` (platform
+sky130hd) to a routed and filled layout, in ``build/flow/work`` or the folder that it is given.
+``flow/config.mk`` holds the flow's settings and ``flow/pll_logic.sdc`` the constraints. Yosys reads
+the RTL with read_slang. The flow repairs setup and hold at two corners of the PDK's Liberty, with
+a hold margin of 0.1 ns:
+
+======  ======================  ==========================================================
+Corner  Liberty                 Note
+======  ======================  ==========================================================
+slow    ss_100C_1v60            the library has no view at 125 C, and 1.60 V lies below the
+                                supply's 1.71 V
+fast    ff_n40C_1v95            1.95 V lies above the supply's 1.89 V
+======  ======================  ==========================================================
+
+Both clocks have 0.2 ns of setup and 0.05 ns of hold uncertainty, and every cell and net has a 5%
+derate, early and late. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 10 fF.
+
+==========  ========  ===========================================
+Clock       Period    Source
+==========  ========  ===========================================
+clk_ref4    25.6 ns   ref_div4, the reference divided by four
+pclk        25.0 ns   register bus, at most 40 MHz
+==========  ========  ===========================================
+
+Port delays count from the clock ports, not from the tree's mean arrival, so the constraints are
+the same before and after the clock tree and the flow's own repair after the tree is kept.
+
+======================================  ========  ==================================================
+Ports                                   Clock     Budget
+======================================  ========  ==================================================
+psel penable pwrite paddr pwdata        pclk      input delay 10 ns (40% of the period), 0 ns min
+prdata pready pslverr                   pclk      output delay 10 ns, 0 ns min
+band vco_en cp_en hold park cal clear   clk_ref4  output delay 7.68 ns (30% of the period), 0 ns min
+track_hold lock
+div_release                             clk_ref4  3.2 ns from the clk_ref4 port, less the uncertainty
+tap_i tap_q lock_flag rst_n             none      2 ns to the first flip-flop, no hold check
+======================================  ========  ==================================================
+
+Every asynchronous input reaches only synchronisers: the tap flip-flops of band_search,
+flag_synchroniser and the two reset_sync instances. The two words that cross between the clocks
+each pass a sync2, control_synchroniser (pclk to clk_ref4, 7 bits) and
+registers.status_synchroniser (clk_ref4 to pclk, 11 bits). Paths into their first stage have a
+5 ns maximum delay without clock latency and no hold check, which keeps the skew between the bits
+of a word far under either period. Every other path between the clocks is timed as if the clocks
+were related, so a crossing without a synchroniser shows as a failing path. The SDC stops with an
+error when either first stage is missing from the netlist.
+
+``python3 -m bench.flow`` (``make flow``) runs the flow, then reads ``6_final.odb`` and the
+flow's extracted SPEF into one OpenROAD session for each corner, with the same SDC. The SPEF comes
+from the platform's nominal extraction rules at both corners. The bench prints the worst slack of
+each corner and of both, the violations left by detailed routing and check_antennas, and the
+logic cells (fill, tap and antenna cells left out) with their area. It fails when any step fails
+or any figure can't be read, and when check_setup reports an unconstrained or unclocked path.
+
+The figures below come from ``signoff sim signoff/miyarc.toml flow`` of 2026-12-22.
+
+============================  ========  ========
+Figure                        slow      fast
+============================  ========  ========
+worst setup slack             0.731 ns  1.786 ns
+worst hold slack              0.295 ns  0.101 ns
+============================  ========  ========
+
+The same run left no detailed-routing or antenna violations, with 965 logic cells of 10,279 um2,
+and took 265 s of CPU. The worst setup path is div_release at the slow corner, 2.27 ns from the
+clk_ref4 port against 3.0 ns. The worst hold check is the removal of clk_ref4's synchronised reset
+at the fast corner, where the flow stopped at its 0.1 ns margin.

@@ -15,8 +15,9 @@ edge's error at every corner, so the loop restarts close to lock without a cycle
 Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one block a file in
 `spice/`. The switched bank and both varactor sets are drawn in `layout/` and every bench
 simulates their extraction. The logic is synthesisable SystemVerilog in `rtl/`, and the
-edge-by-edge loop model is Python in `model/`. The noise estimate and the logic's flow are not
-built yet; `signoff/pending` lists every open item.
+edge-by-edge loop model is Python in `model/`, and `flow/` takes the logic through the stock
+OpenROAD flow to a routed layout. The noise estimate is not built yet; `signoff/pending` lists
+every open item.
 
 ## Block diagram
 
@@ -53,8 +54,8 @@ their own because Magic's extraction draws no device for them.
 ## Logic
 
 The logic runs on clk_ref4 (39.06 MHz) and on the register clock pclk (at most 40 MHz), with two
-flip-flops on every crossing. `doc/logic.rst` gives the sequencer's states, the band search and
-the lock detection.
+flip-flops on every crossing. `doc/logic.rst` gives the sequencer's states, the band search,
+the lock detection and the flow's constraints.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -119,7 +120,7 @@ fitted at that corner in the same run. Figures are given as tt / ss_hot / ff_col
 | power | at most 36 mW, tt | 20.2 mW | extracted block in the loop | loop | met |
 | wake | at most 800 ps | 141.7 / 81.3 / 131.1 ps (two restart phases) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | flow | flow | open |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 (signoff sim flow, 2026-12-22) | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 202.9 / 149.1 / 240.9 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 1.84 / 2.96 / 1.61 ps | model | tuning | met |
 | osc_wake (project) | at most 200 ppm at release | +30.0 ppm / no value / +38.6 ppm (at 300 ns +10.2 / no value / +14.5) | extracted block | osc_wake | open at ss_hot |
@@ -259,6 +260,7 @@ wall-time shares overstate the CPU of the benches that ran beside them.
 | divider | 3 | 9.2 | 2.1 |
 | window, standby, core, output, track | 18 | 2.5 | 8.4 |
 | logic (Icarus, Yosys) | 1 | 0.1 | 12 (with the flow) |
+| flow (OpenROAD, user and system time of signoff sim flow, 2026-12-22) | 1 | 4.4 | in the logic's 12 |
 
 The benches that simulate the oscillator run about 3.5 times slower on the drawn block's
 extraction than on its schematic (`doc/failures.rst`).
@@ -272,7 +274,8 @@ tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png`
 ## Set-up and use
 
 Two commands set up a fresh machine of this kind (Debian, ngspice 45, Icarus Verilog, Yosys with
-read_slang, the SKY130 kit under `$PDK_ROOT` and the `signoff` command on the PATH):
+read_slang, OpenROAD and KLayout, the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow under
+`$FLOW_HOME` and the `signoff` command on the PATH):
 
 ```
 make loop     # installs what it needs, runs the transistor loop at tt, writes doc/lock_transient_tt.png
@@ -280,7 +283,7 @@ make test     # installs what it needs, runs the tests, signoff on every configu
 ```
 
 `make CORNER=ss_hot loop` runs another corner, and `make tuning`, `make wake`, `make pump`,
-`make model`, `make relock`, `make logic` and the other bench names run one bench.
+`make model`, `make relock`, `make logic`, `make flow` and the other bench names run one bench.
 `make wake_all` runs the wake bench at all four restart phases with both /2 states, and
 `make model-cases` writes the model parameters of every corner to `tests/cases/` for the logic
 bench. `make bringup` repeats the loop's closure with behavioural blocks.
@@ -298,9 +301,10 @@ that everything that fails is on the open-items list, `signoff/pending`, which `
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `vco` and `pll`, and `behavioural/` (oscillator, divider, detector and pump for loop bring-up) |
-| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, logic, bring-up) and their measurement and ngspice code |
+| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, logic, flow, bring-up) and their measurement and ngspice code |
 | `model/` | the edge-by-edge loop model: parameters, filter, loop, transfer function, spur, cold start, relock, agreement |
 | `rtl/`, `tb/` | SystemVerilog logic; its cocotb bench and Icarus reset test |
+| `flow/` | the logic's OpenROAD settings, constraints and flow script |
 | `signoff/` | the configuration, the locked limits' copies and the open items |
 | `doc/` | design review table, failure notes, logic, bring-up notes and plots |
-| `tests/` | pytest of the measurement code, the model and the logic bench's parsing, with `cases/` |
+| `tests/` | pytest of the measurement code, the model and the logic and flow benches' parsing, with `cases/` |
