@@ -293,6 +293,18 @@ and `signoff/miyarc.limits.toml` and `signoff/tune.limits.toml` are exact copies
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means
 that everything that fails is on the open-items list, `signoff/pending`, which `make test` prints.
 
+The faults check plants each patch of `tests/faults/` in a copy of the project, remakes what the
+patch touches and reruns the check or row below at each of its corners, which must then fail. Each
+patch opens by stating that it is a deliberate test bug. The check adds about 9 core-minutes to a
+run, of which the model bench's three corners take 8.3.
+
+| Patch | Configuration | Slip | Fails |
+|---|---|---|---|
+| `c1_four_plates` | `miyarc.toml` | four of the eight C1 plates left out of `spice/lf.spice` | peaking (model bench) |
+| `window_cap_length` | `miyarc.toml` | dn window capacitor of `spice/lock_window.spice` at 0.84 um gate length | lock_window (window bench) |
+| `band_step_reversed` | `miyarc.toml` | band search counts the neighbour on the wrong side (`rtl/band_search.sv`) | logic_bench |
+| `plate_via_missing` | `tune.toml` | no via3 under the metal4 extensions of six plate lines (`layout/vco_tune.tcl`), rebuilt by `make layout` | LVS |
+
 ## Tree
 
 | Folder | Contents |
@@ -303,4 +315,4 @@ that everything that fails is on the open-items list, `signoff/pending`, which `
 | `rtl/`, `tb/` | SystemVerilog logic; its cocotb bench and Icarus reset test |
 | `signoff/` | the configuration, the locked limits' copies and the open items |
 | `doc/` | design review table, failure notes, logic, bring-up notes and plots |
-| `tests/` | pytest of the measurement code, the model and the logic bench's parsing, with `cases/` |
+| `tests/` | pytest of the measurement code, the model and the logic bench's parsing, with `cases/`, and the planted faults in `faults/` |
