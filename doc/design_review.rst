@@ -87,8 +87,9 @@ First review
        loop is timed at tt first.
      - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
        The first tt loop took 1365 to 1562 s in three runs and the first sign-off run 47 minutes
-       on 8 cores. Now the loop takes 12.8 to 14.2 core-minutes a corner and ``.ci/run`` 18 minutes
-       on 8 cores and 97 core-minutes (F4, F11).
+       on 8 cores. With the drawn block's extraction, the tracking path and the loop's runs at
+       reltol=1e-4, the loop takes 34 to 38 core-minutes a corner and ``.ci/run`` 53 minutes on 8
+       cores and 268 core-minutes (CI run of 2026-12-23; F4, F11, ``ci_cpu_budget``).
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
@@ -233,7 +234,12 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        after another), the divider bench cut to one restart run and three short ones, the pump
        bench to three short runs a sample, the KLU solver in the whole-loop decks, and each
        bench's minutes at least three times its measured CPU.
-     - ``time bash .ci/run`` on a clean clone: 18 min 18 s of wall time on eight cores and 97.0 core-minutes (user plus system), SIGNOFF OPEN with every failure on the pending list; the wake bench (8.4 to 8.8 core-minutes a corner against 8) and the divider bench (1.5 against 0.7) are over their budgets (``wake_cpu_budget``, ``divider_cpu_budget``). The README gives each bench's share.
+     - ``time bash .ci/run`` on a clean clone (2026-12-23): 53 min of wall time on eight cores and
+       268 core-minutes (user plus system), SIGNOFF OPEN with every failure on the pending list.
+       The schematic loop had taken 18 min and 97 core-minutes. The drawn block's extraction runs
+       the oscillator benches about 3.5 times slower, so the loop, wake, relock, tuning and divider
+       benches are over their budgets (``ci_cpu_budget``, ``wake_cpu_budget``,
+       ``divider_cpu_budget``). The README gives each bench's share.
    * - F5
      - After standby the oscillator comes back 1 to 2% off, so the loop meets up to 50 MHz of
        error at release and the wake error grows over ten cycles.
@@ -309,7 +315,11 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        against a budget of 16.
      - serious
      - A preset within 5 mV, a 100 ps step, 0.52 us after the step, and the KLU solver.
-     - The loop bench's preset_cpu_s and loop_cpu_s: 161 + 631 / 156 + 573 / 173 + 635 s, and 32 / 32 / 40 s for the model. The loop bench's whole run, 13.8 / 12.8 / 14.2 core-minutes, is inside its budget of 16.
+     - The loop bench's preset_cpu_s and loop_cpu_s on the schematic blocks were 161 + 631 /
+       156 + 573 / 173 + 635 s, inside its budget of 16 core-minutes a corner. With the drawn
+       block's extraction and the loop's runs at reltol=1e-4 they are 623 + 1397 / 600 + 1310 /
+       747 + 1467 s, and 68 / 57 / 58 s for the model (CI run of 2026-12-23), over the budget
+       (``ci_cpu_budget``).
    * - F12
      - The plan's CPU table summed to 217 core-minutes against 180, and 270 to 285 at the
        measured step cost.

@@ -443,7 +443,19 @@ CI over its CPU budget with the drawn block
    unchanged, ripple 0.034 to 0.036 mV), the oscillator wake runs to 460 ns in gear, the wake
    bench's standby to four reference periods (its row 140.2 ps at tt against 141.7), and put KLU
    in the tuning sweeps (a tenth off, the same frequencies to 1e-9). The loop decks at
-   reltol=1e-4 add about a sixth to the loop run (``signoff sim`` runs, 2026-12-22).
+   reltol=1e-4 add about a sixth to the loop run (``signoff sim`` runs, 2026-12-22). The
+   clean-clone CI run of 2026-12-23, with the logic's flow bench and the faults check added,
+   took 268 core-minutes, of which the loop bench took 105.7, so the budget is still missed
+   (``ci_cpu_budget``).
+
+KLU in the tuning bench's driven pieces
+   KLU went into both decks of the tuning bench with the second round, after a check on the
+   sweep deck alone. In the next clean-clone CI run the driven pieces deck, which drives each
+   piece of the tank from sine sources, failed its transient operating point ("timestep too
+   small") at every corner, and the tuning bench's five rows gave no value. That deck is back on
+   the default solver, and the tuning bench then gave its earlier figures at every corner
+   (``signoff sim`` tuning, 2026-12-22). That CI run's 248 core-minutes were measured with two
+   other jobs on the machine and without the tuning bench's drift runs.
 
 Loop at ss_hot not settled in the CI run
    In the CI run of 2026-12-22 the ss_hot loop ended with its preset 7.6 mV from its settled

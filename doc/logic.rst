@@ -9,26 +9,26 @@ passes two flip-flops. The top module is ``pll_logic``.
 Ports
 -----
 
-======================  =========  ==========================================================
-Port                    Direction  Function
-======================  =========  ==========================================================
-clk_ref4                in         sequencer clock from ref_div4
-pclk                    in         register clock
-rst_n                   in         asynchronous reset, released through a synchroniser in each domain
-psel penable pwrite     in         APB-style register access, no wait states
-paddr[3:0] pwdata[31:0] in
-prdata[31:0]            out        zero unless a read is selected
-pready pslverr          out        tied to 1 and 0
-tap_i tap_q             in         /128 tap of the feedback divider, quadrature
-lock_flag               in         sticky flag of lock_window
-band[3:0]               out        bank code
-vco_en cp_en            out        oscillator and pump enables
-hold park cal           out        loop filter switches
-div_release             out        divider release to retime (the net ``release`` in ``spice/pll.spice``)
-clear                   out        clear of lock_window's flag
-track_hold              out        holds vtrack (cal presets it to vmid)
-lock                    out        lock flag
-======================  =========  ==========================================================
+========================  =========  ==========================================================
+Port                      Direction  Function
+========================  =========  ==========================================================
+clk_ref4                  in         sequencer clock from ref_div4
+pclk                      in         register clock
+rst_n                     in         asynchronous reset, released through a synchroniser in each domain
+psel penable pwrite       in         APB-style register access, no wait states
+paddr[3:0] pwdata[31:0]   in
+prdata[31:0]              out        zero unless a read is selected
+pready pslverr            out        tied to 1 and 0
+tap_i tap_q               in         /128 tap of the feedback divider, quadrature
+lock_flag                 in         sticky flag of lock_window
+band[3:0]                 out        bank code
+vco_en cp_en              out        oscillator and pump enables
+hold park cal             out        loop filter switches
+div_release               out        divider release to retime (the net ``release`` in ``spice/pll.spice``)
+clear                     out        clear of lock_window's flag
+track_hold                out        holds vtrack (cal presets it to vmid)
+lock                      out        lock flag
+========================  =========  ==========================================================
 
 The release is named div_release because ``release`` is a Verilog keyword. The outputs to the
 analog blocks all come from flip-flops on the rising clk_ref4 edge, except clear. div_release is

@@ -91,9 +91,9 @@ the lock detection and the flow's constraints.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-22, eight cores, commit c315554; `signoff run signoff/miyarc.toml`), unless a row names
-another run. That run ended SIGNOFF FAIL: model_agreement and loop_drift, met before, missed at
-ss_hot (below and `doc/failures.rst`). The oscillator benches simulate the drawn block's
+(2026-12-23, eight cores, commit 0aac658; `signoff run signoff/miyarc.toml`), unless a row names
+another run. That run ended SIGNOFF OPEN, with relock at ff_cold, model_agreement at ss_hot and
+jitter (not built) on the open-items list, and every fault caught. The oscillator benches simulate the drawn block's
 extraction and the schematic of every other block; rows marked model come from the loop model
 fitted at that corner in the same run. Figures are given as tt / ss_hot / ff_cold.
 
@@ -109,21 +109,21 @@ fitted at that corner in the same run. Figures are given as tt / ss_hot / ff_col
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
 | cold_start | at most 40 us | 17.05 / 18.26 / 17.64 us | model | model | met |
-| relock | at most 1 us at 125 C | 0.922 us / no value (the oscillator wake run fails its settling check) / 1.101 us | model | relock | open |
+| relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us | model | relock | open at ff_cold |
 | bandwidth | 2 to 5 MHz | 3.05 / 2.44 / 3.18 MHz | model | model | met |
 | peaking | at most 2 dB | 1.21 / 1.26 / 1.36 dB | model | model | met |
 | jitter | at most 1.5 ps rms, tt, estimate | not built | estimate | noise | open |
-| reference_spur | at most -40 dBc | -93.1 / -99.8 / -86.1 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | 2.82 ps | extracted block in the loop | loop | met |
-| lock_corners | within 50 ps | 2.82 / 5.90 / 6.74 ps | extracted block in the loop | loop | met |
-| model_agreement | at most 20% | 18.39 / 41.69 / 9.55% | model and loop | loop | missed at ss_hot |
+| reference_spur | at most -40 dBc | -92.7 / -100.5 / -84.9 dBc | model | model | met |
+| lock_typical | within 50 ps, tt | 2.30 ps | extracted block in the loop | loop | met |
+| lock_corners | within 50 ps | 2.30 / 7.00 / 6.89 ps | extracted block in the loop | loop | met |
+| model_agreement | at most 20% | 18.16 / 34.23 / 8.98% | model and loop | loop | open at ss_hot |
 | power | at most 36 mW, tt | 20.2 mW | extracted block in the loop | loop | met |
-| wake | at most 800 ps | 141.7 / 81.3 / 131.1 ps (two restart phases) | extracted block in the loop | wake | met |
+| wake | at most 800 ps | 140.2 / 80.1 / 130.6 ps (two restart phases) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 (signoff sim flow, 2026-12-22) | routed logic | flow | met |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 202.9 / 149.1 / 240.9 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 1.84 / 2.96 / 1.61 ps | model | tuning | met |
-| osc_wake (project) | at most 200 ppm at release | +30.0 ppm / no value / +38.6 ppm (at 300 ns +10.2 / no value / +14.5) | extracted block | osc_wake | open at ss_hot |
+| osc_wake (project) | at most 200 ppm at release | +44.0 / +24.1 / +27.6 ppm (at 300 ns +12.9 / +10.6 / +4.8) | extracted block | osc_wake | met |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
 | track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | schematic | track | met |
 | track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | schematic | track | met |
@@ -132,12 +132,12 @@ fitted at that corner in the same run. Figures are given as tt / ss_hot / ff_col
 | park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | extracted block | standby | met |
 | window_floor, window_ceiling (project) | 35 to 45 ps | 38.75 and 37.5 / 42.5 and 41.25 / 37.5 and 38.75 ps | schematic | window | met |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | +0.91 / +4.35 / -0.31 ps | extracted block in the loop | loop | missed at ss_hot |
+| loop_drift (project) | within 3 ps over the last 100 ns | +0.32 / -2.78 / -0.04 ps | extracted block in the loop | loop | met |
 | window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | extracted block in the loop | loop | met |
-| settle_margin (project) | at most 35 ps | 10.07 / 15.17 / 14.03 ps | extracted block in the loop | loop | met |
+| settle_margin (project) | at most 35 ps | 9.58 / 15.33 / 14.09 ps | extracted block in the loop | loop | met |
 
 The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
-67.1 / 38.0 / 82.7 and the wells check.
+67.1 / 38.0 / 82.7, the wells check and its fault.
 
 ### Tuning and tracking
 
@@ -184,19 +184,20 @@ and the real filter, as long as the loop run, moves vctrl by the band's local sl
 tank sits at 5.0 GHz over the last 100 ns. A short run finds the first feedback edge's error after
 release, and the loop run shifts the reference by it, so the loop starts from its 100 ps step
 alone. The divider is released at 30 ns, one reference period is lengthened by 100 ps at 60 ns,
-and the run goes 0.52 us past the step at a 4 ps step with trap integration and the KLU solver.
+and the run goes 0.52 us past the step at a 4 ps step with trap integration, reltol=1e-4 and
+the KLU solver.
 Every run that starts from an `.ic` checks its first time point. The settled error is the mean of
 the last 100 ns; the lock window is cleared once settled and its sets are counted over the last
 50 reference cycles. In the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code | 8 | 7 | 10 |
-| vctrl_final less the preset | 0.0 mV | -2.2 mV | -3.4 mV |
-| first feedback edge after release | +85.7 ps | +61.1 ps | -247.9 ps |
-| largest error after the step | -82.0 ps | -90.0 ps | -79.7 ps |
-| settled spread | 4.36 ps | 5.49 ps | 4.29 ps |
-| model's settled error, pump currents up / down | -12.6 ps, 146.6 / 146.9 uA | -12.7 ps, 116.1 / 116.5 uA | -12.7 ps, 183.4 / 183.8 uA |
+| band code | 6 | 9 | 3 |
+| vctrl_final less the preset | -0.2 mV | +0.8 mV | +2.3 mV |
+| first feedback edge after release | -154.9 ps | +119.1 ps | -197.4 ps |
+| largest error after the step | -109.9 ps | -98.6 ps | -109.2 ps |
+| settled spread | 4.56 ps | 6.67 ps | 4.39 ps |
+| model's settled error, pump currents up / down | -4.14 ps, 147.0 / 147.4 uA | -5.01 ps, 116.3 / 116.7 uA | -2.32 ps, 183.1 / 183.5 uA |
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -242,25 +243,25 @@ at each corner (runs of 2026-12-22, schematic).
 
 ### CPU
 
-`time bash .ci/run` on the clean clone: 43 min 0 s of wall time on eight cores, 263.4 min user
-and 1.6 min system, 265 core-minutes against the 180 of the budget (open, `ci_cpu_budget`).
+`time bash .ci/run` on the clean clone: 52 min 59 s of wall time on eight cores, 265.9 min user
+and 2.2 min system, 268 core-minutes against the 180 of the budget (open, `ci_cpu_budget`).
 Each bench's share below is the sum over its runs of the time from its run folder's creation to
-its last file. The same machine also ran the `make wake_all` runs for part of the time, so these
-wall-time shares overstate the CPU of the benches that ran beside them.
+its last file, with eight benches side by side; the faults check ran after them.
 
 | Bench | Runs | Core-minutes | Budget, all corners |
 |---|---|---|---|
-| loop | 3 | 86.2 | 48 |
-| relock | 3 | 49.9 | 12 |
-| wake (two restart phases) | 3 | 44.6 | 24 |
-| tuning | 3 | 42.5 | 15 |
-| osc_wake | 3 | 25.7 | |
-| model | 3 | 24.6 | 12 |
-| pump (20 samples and nominal) | 63 | 9.4 | 9 |
-| divider | 3 | 9.2 | 2.1 |
-| window, standby, core, output, track | 18 | 2.5 | 8.4 |
-| logic (Icarus, Yosys) | 1 | 0.1 | 12 (with the flow) |
-| flow (OpenROAD, user and system time of signoff sim flow, 2026-12-22) | 1 | 4.4 | in the logic's 12 |
+| loop | 3 | 105.7 | 48 |
+| wake (two restart phases) | 3 | 42.9 | 24 |
+| relock | 3 | 29.0 | 12 |
+| tuning | 3 | 25.5 | 15 |
+| osc_wake | 3 | 21.7 | |
+| model | 3 | 9.8 | 12 |
+| divider | 3 | 7.1 | 2.1 |
+| pump (20 samples and nominal) | 63 | 6.6 | 9 |
+| flow (OpenROAD) | 1 | 4.6 | 12 (with the logic) |
+| window, standby, core, output, track | 18 | 2.9 | 8.4 |
+| logic (Icarus, Yosys) | 1 | 0.1 | |
+| faults (model and window benches at three corners, logic bench) | 7 | about 9, from the model bench's printed CPU (the check took 384 s of wall time) | |
 
 The benches that simulate the oscillator run about 3.5 times slower on the drawn block's
 extraction than on its schematic (`doc/failures.rst`).
