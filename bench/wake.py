@@ -5,8 +5,8 @@ import sys
 from . import measure, ngspice, pll_bench
 from .loop import OFF_GRID
 
-# four reference periods, one period of the reference /4, so the wake meets the same state of
-# every reference divider as it did after the 40 ns of the earlier runs
+# four reference periods, a whole period of the reference /4, so the reference dividers meet the
+# wake in the same state as after any standby of whole 25.6 ns periods
 STANDBY = 14.4e-9
 ENABLE_CYCLES = 16
 CYCLES_AFTER = 10
