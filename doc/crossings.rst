@@ -1,0 +1,130 @@
+Crossing corners
+================
+
+The sign-off corners pair slow transistors with a hot die, low supply and high resistors and
+capacitors (ss_hot), and fast transistors with a cold die, high supply and low resistors and
+capacitors (ff_cold). The specification's ranges (1.8 V within 5%, -40 to 125 C) also allow the
+crossings below, where slow transistors meet a cold die, fast transistors meet a hot die at low
+supply, and the passives move against the transistors. Each block's shortest testbench was run once
+at each crossing by hand. CI does not run them.
+
+Corners
+-------
+
+The crossings are defined in ``crossings/miyarc_crossings.toml``, which includes
+``signoff/miyarc.toml`` and adds four corners to it. The Makefile and the tests read only
+``signoff/*.toml``, so the sign-off run keeps its three corners.
+
+================  =======  ======  ======  ===========  ==========================================
+Corner            Process  Supply  Temp    Res and cap  Crossing
+================  =======  ======  ======  ===========  ==========================================
+ss_cold           ss       1.71 V  -40 C   high         slow and cold
+ff_hot            ff       1.71 V  125 C   low          fast and hot at low supply
+ff_hot_rc_high    ff       1.71 V  125 C   high         passives against fast transistors
+ss_cold_rc_low    ss       1.71 V  -40 C   low          passives against slow transistors
+================  =======  ======  ======  ===========  ==========================================
+
+Runs
+----
+
+Every figure below comes from one run on 2026-12-23 of
+
+.. code-block:: sh
+
+   signoff sim crossings/miyarc_crossings.toml BENCH --corner CORNER --out build/cross/BENCH.CORNER
+
+with the kit's models and rows as in sign-off. The pump bench was run with ``--samples 0``, so its
+figures are one nominal sample without mismatch. The drawn tuning block (``vco_tune``) is simulated
+from its extraction of ``build/layout/vco_tune.gds`` in every bench that contains it (core,
+standby, track and tuning), and every other block is simulated from its schematic. A limit marked
+(spec) is the specification's and stands in ``signoff/miyarc.limits.toml``; the others are the
+project's own rows in ``signoff/miyarc.toml``. Rows with ``at = {temp = 125}`` are judged at 125 C
+at every crossing, whatever the corner's own temperature.
+
+Results
+-------
+
+A value in bold misses its limit.
+
+Core (``bench/core.sp``, extracted tuning block)
+
+================  ================  ===========  ==========  ==========  ==============  ==============
+Figure            Row               Limit        ss_cold     ff_hot      ff_hot_rc_high  ss_cold_rc_low
+================  ================  ===========  ==========  ==========  ==============  ==============
+gm_ratio          startup_margin    >= 3 (spec)  **1.845**   4.830       3.366           **2.155**
+headroom_mv       current_limited   >= 0 (spec)  106.5       **-118.4**  122.5           **-52.6**
+lowest_band_ghz                                  4.785       5.013       4.758           4.991
+core_current_ma                                  2.52        4.59        3.33            3.50
+================  ================  ===========  ==========  ==========  ==============  ==============
+
+The current_limited row is specified at ff_cold alone. Its figure is given here because the
+crossings take the tail device out of saturation at the highest band.
+
+Output buffer (``bench/output.sp``, schematic)
+
+================  ============  ===========  =======  =======  ==============  ==============
+Figure            Row           Limit        ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
+================  ============  ===========  =======  =======  ==============  ==============
+swing_mvpp        output_swing  >= 400 mV    1187.8   988.2    1171.0          997.4
+                                (spec)
+================  ============  ===========  =======  =======  ==============  ==============
+
+Lock window (``bench/window.sp``, schematic)
+
+================  ==============  ===========  ==========  ==========  ==============  ==============
+Figure            Row             Limit        ss_cold     ff_hot      ff_hot_rc_high  ss_cold_rc_low
+================  ==============  ===========  ==========  ==========  ==============  ==============
+min_ps            window_floor    >= 35 ps     50          **32.5**    37.5            35
+max_ps            window_ceiling  <= 45 ps     **48.75**   32.5        37.5            33.75
+max_ps            lock_window     <= 50 ps     48.75       32.5        37.5            33.75
+                                  (spec)
+================  ==============  ===========  ==========  ==========  ==============  ==============
+
+Detector and pump (``bench/pump.sp``, one nominal sample, schematic)
+
+================  ==================  ===========  =======  =======  ==============  ==============
+Figure            Row                 Limit        ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
+================  ==================  ===========  =======  =======  ==============  ==============
+reset_ps          reset_pulse         <= 300 ps    235.9    187.2    187.2           235.9
+static_error_ps   static_phase_error  +-40 ps      8.38     -1.85    -2.38           7.99
+                                      (spec)
+charge_slope_ua                                    214.8    252.2    194.3           284.5
+================  ==================  ===========  =======  =======  ==============  ==============
+
+The static_phase_error row is specified over 20 mismatch samples at the sign-off corners, so the
+nominal sample here shows the systematic part alone.
+
+Standby (``bench/standby.sp``, extracted tuning block, 125 C)
+
+================  ===========  ===========  =======  =======  ==============  ==============
+Figure            Row          Limit        ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
+================  ===========  ===========  =======  =======  ==============  ==============
+droop_mv          hold_droop   <= 20 mV     0.103    0.166    0.133           0.129
+park_offset_mv    park_offset  +-10 mV      4.00     6.57     7.19            -4.59
+================  ===========  ===========  =======  =======  ==============  ==============
+
+Tracking integrator (``bench/track.sp``, extracted tuning block)
+
+================  ================  ==============  =======  =======  ==============  ==============
+Figure            Row               Limit           ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
+================  ================  ==============  =======  =======  ==============  ==============
+rate_per_s        track_rate        1600 to 5630/s  2509     3677     2180            4201
+vtrack_low_v      track_reach_low   <= 0.40 V       0.020    0.067    0.055           0.024
+vtrack_high_v     track_reach_high  >= 1.30 V       1.690    1.655    1.664           1.687
+preset_error_mv   track_preset      +-5 mV          1.14     0.007    0.152           0.054
+droop_mv (125 C)  track_droop       <= 2 mV         1.183    1.5      1.194           1.486
+================  ================  ==============  =======  =======  ==============  ==============
+
+Dividers (``bench/divider.sp``, schematic)
+
+================  ==============  ===========  ==========  =======  ==============  ==============
+Figure            Row             Limit        ss_cold     ff_hot   ff_hot_rc_high  ss_cold_rc_low
+================  ==============  ===========  ==========  =======  ==============  ==============
+fmax_ghz          divider_range   >= 5.5 GHz   **5.0**     9.0      9.0             **none**
+                                  (spec)
+================  ==============  ===========  ==========  =======  ==============  ==============
+
+The bench bisects on a 0.1 GHz grid from 5.0 to 9.0 GHz, so 9.0 GHz means that the top of the
+grid divided correctly. At ss_cold the chain divides 5.0 GHz by 32 and 128 and fails at 5.1 GHz.
+At ss_cold_rc_low it gives no whole count at 5.0 GHz, the first frequency tried, so the bench
+prints no fmax_ghz.
