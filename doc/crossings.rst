@@ -33,7 +33,7 @@ Every figure below comes from one run on 2026-12-23 of
 
    signoff sim crossings/miyarc_crossings.toml BENCH --corner CORNER --out build/cross/BENCH.CORNER
 
-with the kit's models and rows as in sign-off. The pump bench was run with ``--samples 0``, so its
+which sets up the PDK models and netlists as the sign-off run does. The pump bench was run with ``--samples 0``, so its
 figures are one nominal sample without mismatch. The drawn tuning block (``vco_tune``) is simulated
 from its extraction of ``build/layout/vco_tune.gds`` in every bench that contains it (core,
 standby, track and tuning), and every other block is simulated from its schematic. A limit marked
@@ -128,3 +128,54 @@ The bench bisects on a 0.1 GHz grid from 5.0 to 9.0 GHz, so 9.0 GHz means that t
 grid divided correctly. At ss_cold the chain divides 5.0 GHz by 32 and 128 and fails at 5.1 GHz.
 At ss_cold_rc_low it gives no whole count at 5.0 GHz, the first frequency tried, so the bench
 prints no fmax_ghz.
+
+Tuning (``python3 -m bench.tuning``, extracted tuning block)
+
+====================  ============  ============  =======  =======  ==============  ==============
+Figure                Row           Limit         ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
+====================  ============  ============  =======  =======  ==============  ==============
+fmin_ghz              band_low      <= 4.9 GHz    4.761    4.789    4.645           4.850
+                                    (spec)
+fmax_ghz              band_high     >= 5.1 GHz    5.379    5.265    5.289           5.331
+                                    (spec)
+overlap_pct           band_overlap  >= 10 %       77.1     71.5     70.7            80.8
+                                    (spec)
+drift_margin_mv       drift_margin  >= 0 mV       149.1    240.9    232.4           153.0
+ramp_error_ps         ramp_error    <= 50 ps      2.73     1.82     3.06            1.33
+kvco_mhz_per_v                                    208.9    142.2    196.3           187.2
+reach_min_mhz                                     47.6     18.1     40.3            56.8
+slope_min_mhz_per_v                               53.5     -47.2    2.8             63.7
+====================  ============  ============  =======  =======  ==============  ==============
+
+Every tuning row holds at the crossings. Note that at ff_hot the loop varactor raises each band by only
+18 to 20 MHz from vmid to 1.3 V, and the bands fold near the top of the window (least slope
+-47.2 MHz/V), as at ss_hot. At ff_hot_rc_high the least slope is 2.8 MHz/V. No row bounds either
+figure.
+
+Misses
+------
+
+Every block works at every crossing except the divider chain at ss_cold_rc_low. The misses below
+are listed in ``signoff/pending`` and none is mended yet.
+
+Start-up margin when slow and cold
+   The active over tank conductance at the lowest band is 1.845 at ss_cold and 2.155 at
+   ss_cold_rc_low, against the specification's 3. The core draws 2.5 and 3.5 mA there, against
+   4.6 mA at ff_hot, while the tank conductance stays near 4 mS.
+
+Tail headroom when fast and hot, and with low passives
+   The tail device's headroom over its saturation voltage at the highest band is -118.4 mV at ff_hot
+   and -52.6 mV at ss_cold_rc_low, so the core leaves the current-limited regime there. The row is
+   judged at ff_cold alone, where it holds, and ss_hot already gives -33.4 mV.
+
+Lock window at the temperature ends
+   The window's least rejected error is 32.5 ps at ff_hot, under the 35 ps floor, and its widest
+   accepted error is 48.75 ps at ss_cold, over the 45 ps ceiling. Both stay inside the
+   specification's 50 ps. These are the temperature ends already seen at the sign-off corners
+   (ff_cold at 125 C and ss_hot at -40 C).
+
+Divider range when slow and cold
+   The divider chain divides 5.0 GHz but not 5.1 GHz at ss_cold, against the specification's
+   5.5 GHz. At ss_cold_rc_low it does not complete a count at 5.0 GHz, with the CML to CMOS
+   converter drawing 95 uA against 306 uA at ss_cold and the TSPC stages nearly idle, so the
+   feedback divider stops working there.

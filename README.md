@@ -272,6 +272,10 @@ the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make 
 tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png` and
 `doc/tuning_tt.png` are from an earlier CI run, before the drawn block and the tracking path.
 
+The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
+against transistors) are run by hand from `crossings/miyarc_crossings.toml`, outside CI, and their
+figures and misses are in `doc/crossings.rst`.
+
 ## Set-up and use
 
 Two commands set up a fresh machine of this kind (Debian, ngspice 45, Icarus Verilog, Yosys with
