@@ -33,11 +33,11 @@ Every figure below comes from one run on 2026-12-23 of
 
    signoff sim crossings/miyarc_crossings.toml BENCH --corner CORNER --out build/cross/BENCH.CORNER
 
-which sets up the PDK models and netlists as the sign-off run does. The pump bench was run with ``--samples 0``, so its
-figures are one nominal sample without mismatch. The drawn tuning block (``vco_tune``) is simulated
+which sets up the PDK models and netlists as the sign-off run does. The pump bench was run with
+``--samples 0``, so its figures are one nominal sample without mismatch. The drawn tuning block (``vco_tune``) is simulated
 from its extraction of ``build/layout/vco_tune.gds`` in every bench that contains it (core,
 standby, track and tuning), and every other block is simulated from its schematic. A limit marked
-(spec) is the specification's and stands in ``signoff/miyarc.limits.toml``; the others are the
+(spec) is the specification's and stands in ``signoff/miyarc.limits.toml``. The others are the
 project's own rows in ``signoff/miyarc.toml``. Rows with ``at = {temp = 125}`` are judged at 125 C
 at every crossing, whatever the corner's own temperature.
 
