@@ -6,7 +6,7 @@ capacitors (ss_hot), and fast transistors with a cold die, high supply and low r
 capacitors (ff_cold). The specification's ranges (1.8 V within 5%, -40 to 125 C) also allow the
 crossings below, where slow transistors meet a cold die, fast transistors meet a hot die at low
 supply, and the passives move against the transistors. Each block's shortest testbench was run once
-at each crossing by hand. CI does not run them.
+at each crossing, outside CI.
 
 Corners
 -------

@@ -273,7 +273,7 @@ tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png`
 `doc/tuning_tt.png` are from an earlier CI run, before the drawn block and the tracking path.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
-against transistors) are run by hand from `crossings/miyarc_crossings.toml`, outside CI, and their
+against transistors) are run from `crossings/miyarc_crossings.toml` with `signoff sim`, outside CI, and their
 figures and misses are in `doc/crossings.rst`.
 
 ## Set-up and use
