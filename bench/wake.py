@@ -5,8 +5,8 @@ import sys
 from . import measure, ngspice, pll_bench
 from .loop import OFF_GRID
 
-# four reference periods, a whole period of the reference /4, so the reference dividers meet the
-# wake in the same state as after any standby of whole 25.6 ns periods
+# standbys that differ by whole 25.6 ns periods of the reference /4 meet the reference dividers in
+# the same state at wake; 14.4 ns is the shortest such standby of 40 ns
 STANDBY = 14.4e-9
 ENABLE_CYCLES = 16
 CYCLES_AFTER = 10

@@ -441,8 +441,10 @@ CI over its CPU budget with the drawn block
    A second round cut the detector and pump lock run of the model and relock benches to a 10 ps
    step (363 to 173 s of CPU for the model bench at tt; reset 190.2 to 191.0 ps, window
    unchanged, ripple 0.034 to 0.036 mV), the oscillator wake runs to 460 ns in gear, the wake
-   bench's standby to four reference periods (its row 140.2 ps at tt against 141.7), and put KLU
-   in the tuning sweeps (a tenth off, the same frequencies to 1e-9). The loop decks at
+   bench's standby to 14.4 ns, 40 ns less one 25.6 ns period of the reference /4 (its row 140.2 ps at tt against 141.7), and put KLU
+   in the tuning sweeps (a tenth off, the same frequencies to 1e-9, in scratch copies of the sweep
+   deck run without signoff's start-up file; the CI run of 2026-12-23 gave the tuning bench's earlier
+   band figures). The loop decks at
    reltol=1e-4 add about a sixth to the loop run (``signoff sim`` runs, 2026-12-22). The
    clean-clone CI run of 2026-12-23, with the logic's flow bench and the faults check added,
    took 268 core-minutes, of which the loop bench took 105.7, so the budget is still missed

@@ -212,7 +212,7 @@ gate at ss_hot, and gear holds them at about half the CPU of trap at 1e-5 (`doc/
 The loop bench's settling, release and loop runs are at reltol=1e-4 for the same reason.
 
 The wake bench starts the whole loop in standby with C1 at a preset from the tuning curve, wakes
-it after four reference periods (14.4 ns), releases the divider 16 reference cycles later and measures the first ten reference
+it after 14.4 ns, releases the divider 16 reference cycles later and measures the first ten reference
 cycles. Each restart phase delays the whole wake, enable and start-up kick, by a quarter of a tank
 period against the reference; one more tank period gives the /2's other state as the reference
 sees it. CI runs phases 0 and 2. `make wake_all` runs all four phases with both /2 states; its
