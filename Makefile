@@ -8,7 +8,7 @@ BENCHES := tuning core divider output pump window standby model relock wake wake
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean layout layout-png tune
+.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean layout layout-png tune area power
 
 all: loop
 
@@ -40,6 +40,14 @@ logic: deps
 # the logic through the stock OpenROAD flow, timed at its slow and fast corners
 flow: deps
 	signoff sim $(CONFIG) flow --out $(SIM).flow
+
+# supply power of each block at tt, one short run of the whole loop; it carries no row
+power: deps
+	signoff sim $(CONFIG) power --corner tt --out $(SIM).power.tt
+
+# device area of the blocks not drawn, times a layout factor
+area:
+	$(PYTHON) -m bench.area
 
 # model parameters for the logic bench, one file a corner, from the model bench at that corner
 model-cases: deps

@@ -1,0 +1,1069 @@
+Miyarc datasheet
+================
+
+Miyarc is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V. It is the transmit clock of a
+serial-link PHY that parks its lanes between bursts. It keeps its band code and its loop-filter
+voltage through standby and must be locked again within 1 us of a wake. A 156.25 MHz reference is
+multiplied by 32 with a complementary NMOS/PMOS LC oscillator. The tank is tuned by a 4-bit
+switched MIM bank, a pfet_01v8 accumulation varactor on vctrl and a second varactor set on vtrack.
+A band search in the logic picks the bank code at a cold start. A slow integrator of vctrl less
+vmid drives vtrack and takes up the tank's drift with temperature and supply, and the band never
+changes while the clock runs.
+
+On wake a transistor retiming flop releases a preset feedback divider on a reference edge. A
+replica of the divider's first-edge path sits in the detector's reference input. It centres the
+first edge's error at every corner, and the loop restarts close to lock without a cycle slip.
+In standby the oscillator's tail current and bias points keep running, which brings the frequency
+back within 200 ppm by the time the divider is released.
+
+Every circuit is hand-written SPICE for ngspice 45 on the PDK's devices (``spice/``). The switched
+bank and both varactor sets are one drawn block, ``vco_tune`` (``layout/``), whose extraction
+replaces its schematic in every testbench. The logic is synthesisable SystemVerilog (``rtl/``) and
+the loop model is an edge-by-edge time-domain model in Python (``model/``).
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    ref ──┬──► ref_replica ──► pfd ──up/dn──► cp ──► lf ──vctrl──► vco ──► outbuf ──► clk_outp/n
+          │                     ▲   │          ▲      ▲ hold park cal  │ ▲ tankp/n
+          │                     fb  └─► lock_window   vmid             │ └─ vtrack ◄── track ◄── vctrl, vmid
+          │                     │                                      ▼
+          │                 tspc_div16 ◄──────────── cml2cmos ◄──── div2_cml
+          │                  ▲      │
+          │   release ──► retime    └─► tspc_div4 ──► tap_i/q ──► logic
+          └──► ref_div4 (falling edge) ──► clk_ref4 ──────────► logic
+    bias ──► every analog block    logic ──► band[3:0] vco_en cp_en hold park cal release clear track_hold
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Block
+     - Cell
+     - Contents
+   * - bias
+     - ``bias``
+     - beta multiplier, vmid divider (17/36 of vdd), pump reference across res_high_po units of the
+       filter's type, and a window line from a core of its own with an n-diffusion resistor
+   * - oscillator
+     - ``coil``, ``vco_core``, ``vco_tune``, ``vco_wells``
+     - pi-model coil (0.934 nH, Q of 10), lvt NMOS and standard-vt PMOS cross-coupled pairs with a
+       3.5 mA tail, the drawn bank and varactor sets, and the varactor wells' junctions
+   * - tracking path
+     - ``track``
+     - degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM on vtrack, with
+       hold and preset switches
+   * - feedback divider
+     - ``div2_cml``, ``cml2cmos``, ``tspc_div16``, ``tspc_div4``
+     - CML /2, converter to CMOS levels, TSPC /16 preset for its first edge, Johnson /4 tap
+   * - retiming
+     - ``retime``, ``ref_replica``
+     - one reference flop and two clk2 flops, and a copy of the /16's first-edge path in the
+       detector's reference
+   * - detector and pump
+     - ``pfd``, ``cp``, ``lock_window``
+     - tri-state detector of dynamic flip-flops with a 150 to 250 ps reset, current-steering pump
+       of 150 uA with a parking buffer, and a lock window of 35 to 45 ps
+   * - loop filter
+     - ``lf``
+     - 14.9 kohm of res_high_po, C1 of 40 pF and C2 of 2.4 pF of MIM, with hold, park and
+       calibration switches
+   * - reference divider
+     - ``ref_div4``
+     - Johnson /4 on the falling reference edge, the logic's clock
+   * - output
+     - ``outbuf``
+     - CML buffer into the serializer load
+   * - logic
+     - ``pll_logic``
+     - sequencer, band search, lock detection and register block
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.8 V within 5% (1.71 to 1.89 V)
+   * - Temperature
+     - -40 to 125 C
+   * - Reference
+     - 156.25 MHz square wave from a 50 ohm source with 100 ps edges
+   * - Output
+     - 5.0 GHz differential into the serializer load (120 fF a side in the testbenches)
+   * - Division
+     - N = 32 (CML /2 to 2.5 GHz, TSPC /16 to 156.25 MHz), band-search tap at /128
+   * - Logic clocks
+     - clk_ref4 (39.06 MHz, from ref_div4) and pclk (at most 40 MHz)
+   * - Sign-off corners
+     - tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high),
+       ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low)
+
+Ports
+-----
+
+The analog top level is the subcircuit ``pll`` in ``spice/pll.spice``. Its control inputs come
+from the logic and its flag and taps go back to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+   * - ref
+     - in
+     - 156.25 MHz reference
+   * - clk_outp, clk_outn
+     - out
+     - 5.0 GHz differential clock
+   * - band0 to band3
+     - in
+     - bank code with band0 as the least significant bit (the bands fall as the code rises)
+   * - vco_en, cp_en
+     - in
+     - oscillator, divider and output enable, and pump enable
+   * - hold, park, cal
+     - in
+     - filter switches (hold isolates C1, park lets the pump's buffer drive vctrl to the held C1
+       voltage, and cal ties vctrl to vmid and presets vtrack)
+   * - track_hold
+     - in
+     - holds vtrack on its capacitor
+   * - release
+     - in
+     - divider release, taken by retime on the next rising reference edge
+   * - clear
+     - in
+     - clears the lock window's flag
+   * - lock_flag
+     - out
+     - sticky flag, set when a detector error exceeds the lock window
+   * - tap_i, tap_q
+     - out
+     - quadrature /128 tap of the feedback divider
+   * - clk_ref4
+     - out
+     - reference divided by four on its falling edge
+
+The logic's top module is ``pll_logic`` in ``rtl/pll_logic.sv``. ``doc/logic.rst`` gives its
+constraints and sequences in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref4
+     - in
+     - sequencer clock from ref_div4
+   * - pclk
+     - in
+     - register clock
+   * - rst_n
+     - in
+     - asynchronous reset, released through a synchroniser in each clock domain
+   * - psel, penable, pwrite, paddr[3:0], pwdata[31:0]
+     - in
+     - APB-style register access without wait states
+   * - prdata[31:0]
+     - out
+     - read data, zero unless a read is selected
+   * - pready, pslverr
+     - out
+     - tied to 1 and 0
+   * - tap_i, tap_q
+     - in
+     - /128 tap of the feedback divider
+   * - lock_flag
+     - in
+     - flag of lock_window
+   * - band[3:0]
+     - out
+     - bank code
+   * - vco_en, cp_en
+     - out
+     - oscillator and pump enables
+   * - hold, park, cal
+     - out
+     - loop-filter switches
+   * - div_release
+     - out
+     - divider release (the net ``release`` of ``spice/pll.spice``)
+   * - clear
+     - out
+     - clear of lock_window's flag
+   * - track_hold
+     - out
+     - holds vtrack
+   * - lock
+     - out
+     - lock flag
+
+Registers
+---------
+
+Both registers are 32 bits wide. Unmapped addresses read 0.
+
+.. list-table:: CONTROL, address 0x0, read and write
+   :header-rows: 1
+   :widths: 10 20 10 60
+
+   * - Bits
+     - Field
+     - Reset
+     - Function
+   * - 0
+     - enable
+     - 0
+     - starts a cold start when set, and turns everything off when cleared
+   * - 1
+     - standby
+     - 0
+     - writing 1 enters standby once the loop is closed, and the bit reads 1 until a wake
+   * - 2
+     - wake
+     - 0
+     - writing 1 leaves standby, and the bit reads 0
+   * - 3
+     - band_override
+     - 0
+     - skips the band search and uses band_value
+   * - 7:4
+     - band_value
+     - 0
+     - band used with band_override, read 80 clk_ref4 cycles after enable is set
+
+Writing 0 to the standby bit does not wake the PLL. Only a wake write or clearing enable ends
+standby.
+
+.. list-table:: STATUS, address 0x4, read only
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Bits
+     - Field
+     - Function
+   * - 3:0
+     - state
+     - sequencer state (0 OFF, 1 BIAS, 2 START, 3 SEARCH, 4 ALIGN, 5 TRACK, 6 STANDBY, 7 WAKE,
+       8 FAIL)
+   * - 7:4
+     - band
+     - band code driven to the bank
+   * - 8
+     - lock
+     - lock flag
+   * - 9
+     - cal_fail
+     - the band search failed
+   * - 10
+     - lost
+     - lock was lost since the last cold start
+
+STATUS passes two flip-flops into the pclk domain and is updated only when two samples agree. A
+read never mixes two states, and STATUS lags the sequencer by about four pclk cycles.
+
+Operation
+---------
+
+Cold start
+~~~~~~~~~~
+
+Setting enable starts the sequence OFF, BIAS, START, SEARCH, ALIGN and TRACK. The bias settles for
+80 clk_ref4 cycles (2.05 us) and the oscillator runs for 8 cycles (0.2 us) before the band search.
+Through the search, cal ties vctrl to vmid and presets vtrack, the pump is off and the divider
+runs free. Four binary trials from code 8 each count the /128 tap for 64 cycles (19.5 MHz a
+count). The chosen code and its neighbour on the side of 5.0 GHz are then counted for 128 cycles
+each (9.8 MHz a count), and the nearer band is kept. The search takes about 565 cycles (14.5 us).
+In ALIGN the divider is held for two cycles and released through retime, and the loop closes on a
+reference edge. Lock is set after 16 clean clk_ref4 cycles of the lock window.
+
+The model gives 17.05 / 18.26 / 17.64 us from the enable write to lock at tt / ss_hot / ff_cold
+(model bench, CI run of 2026-12-23 on ca67e93), against the specification's 40 us. With
+band_override set, START goes straight to ALIGN on band_value.
+
+Tracking
+~~~~~~~~
+
+In TRACK the loop is closed and the tracking integrator runs. Its unity gain lies at 0.0064 to
+0.0067 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench). The loop model holds lock
+through a 165 K ramp in 1 ms from either extreme of temperature and supply after one band search,
+with a largest phase error of 1.84 / 2.96 / 1.61 ps (tuning bench, model, CI run of 2026-12-23 on
+ca67e93).
+
+Standby
+~~~~~~~
+
+A standby write is taken in TRACK. hold opens C1's switch and leaves C1 alone on its node, park
+lets the pump's buffer drive vctrl to the held C1 voltage, and track_hold holds vtrack. vco_en
+and cp_en fall, which stops the dividers, the pump and the output buffer. The oscillator's tail
+current is steered into a follower that holds the tail and the tank at their running bias points.
+The band code stays in its register. Bias, ref_div4 and the logic stay on. Standby power has not
+been simulated.
+
+Wake
+~~~~
+
+A wake write moves the sequencer to WAKE. The oscillator and pump are enabled with hold and park
+still high for four clk_ref4 cycles (16 reference cycles, 102.4 ns) while the tank settles to its
+running frequency. hold and park then fall on the edge where div_release rises, and retime lets
+the first detector edge through on the next reference edge. Lock is qualified on 8 clean cycles
+after a wake.
+
+.. list-table:: Wake figures (125 C for relock, each corner's own temperature otherwise)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - oscillator error at divider release (osc_wake, extracted block)
+     - +44.0 ppm
+     - +24.1 ppm
+     - +27.6 ppm
+   * - largest phase error in ten reference cycles after wake (wake, extracted block in the loop)
+     - 140.2 ps
+     - 80.1 ps
+     - 130.6 ps
+   * - wake write to lock flag after 100 us of standby at 125 C (relock, model)
+     - 0.947 us
+     - 0.845 us
+     - 1.101 us (unmet)
+
+All three are from the CI run of 2026-12-23 on ca67e93. The relock figure is the latest lock
+flag over the whole range of first-edge errors, both /2 states and the measured oscillator error
+either way. It misses the specification's 1 us at ff_cold, where the lock window at 125 C is
+31.25 ps.
+
+Loss of lock and failed search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Lock is cleared after 4 dirty clk_ref4 cycles in a row and STATUS.lost is set until the next cold
+start. The loop stays closed and lock is qualified again after 16 clean cycles. A new band search
+needs enable cleared and set. The search sets cal_fail and stops in FAIL, with the oscillator,
+pump and divider off, when the nearer band lies more than 39 MHz from 5.0 GHz, when the tap does
+not toggle in a count, or when it moves half a cycle between two samples.
+
+Performance
+-----------
+
+Sources and runs
+~~~~~~~~~~~~~~~~
+
+Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on ca67e93
+(``bash .ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on
+``signoff/miyarc.toml`` and ``signoff/tune.toml``), unless the row names another run. Its verdict was SIGNOFF OPEN for
+``miyarc`` and SIGNOFF PASS for ``tune``. The source of each figure is one of these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Source
+     - Meaning
+   * - extracted block
+     - a testbench with the drawn tuning block's capacitance extraction and every other block's
+       schematic
+   * - loop
+     - the whole loop on transistors, with the extracted tuning block and every other block's
+       schematic
+   * - schematic
+     - a testbench with schematics alone
+   * - model
+     - the loop model, fitted at the same corner in the same run to the block testbenches, the
+       oscillator's with the extracted tuning block
+   * - logic, routed logic
+     - the RTL in Icarus against the model, and the routed logic timed by OpenROAD
+   * - estimate
+     - an estimate from simulated sensitivities and device noise, or from device area
+
+Figures are given as tt / ss_hot / ff_cold. An unmet row gives its best figure.
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+These are the rows of ``signoff/miyarc.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 17 30 14 22
+
+   * - Row
+     - Limit
+     - tt / ss_hot / ff_cold
+     - Source
+     - Status
+   * - band_low
+     - at most 4.9 GHz
+     - 4.687 / 4.727 / 4.668 GHz
+     - extracted block
+     - met
+   * - band_high
+     - at least 5.1 GHz
+     - 5.254 / 5.344 / 5.162 GHz
+     - extracted block
+     - met
+   * - band_overlap
+     - at least 10%
+     - 77.9 / 66.7 / 81.7%
+     - extracted block
+     - met
+   * - startup_margin
+     - at least 3
+     - 4.30 / 3.17 / 5.30
+     - extracted block
+     - met
+   * - current_limited
+     - above 0 mV, ff_cold
+     - 192.1 mV at ff_cold
+     - extracted block
+     - met
+   * - divider_range
+     - at least 5.5 GHz
+     - 8.7 / 6.9 / 9.0 GHz
+     - schematic
+     - met (9.0 GHz is the top of the sweep)
+   * - output_swing
+     - at least 400 mVpp
+     - 1132 / 1014 / 1228 mVpp
+     - schematic
+     - met
+   * - static_phase_error
+     - within 40 ps, 20 mismatch samples
+     - -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps
+     - schematic
+     - met
+   * - lock_window
+     - at most 50 ps
+     - 37.5 / 41.25 / 38.75 ps
+     - schematic
+     - met
+   * - cold_start
+     - at most 40 us
+     - 17.05 / 18.26 / 17.64 us
+     - model
+     - met
+   * - relock
+     - at most 1 us, 125 C
+     - 0.947 / 0.845 / 1.101 us
+     - model
+     - unmet at ff_cold, best figure 1.101 us
+   * - relock_fast (stretch)
+     - at most 0.5 us, 125 C
+     - 0.947 / 0.845 / 1.101 us
+     - model
+     - unmet at every corner, best figure 0.845 us at ss_hot
+   * - bandwidth
+     - 2 to 5 MHz
+     - 3.05 / 2.44 / 3.18 MHz
+     - model
+     - met
+   * - peaking
+     - at most 2 dB
+     - 1.21 / 1.26 / 1.36 dB
+     - model
+     - met
+   * - jitter
+     - at most 1.5 ps rms, 10 kHz to 100 MHz, tt
+     - 0.866 ps at tt, partial (first noise run of 2026-12-23, see Jitter and phase noise)
+     - estimate
+     - not judged, the noise testbench is not in CI
+   * - jitter_low (stretch)
+     - at most 1.2 ps rms, tt
+     - as jitter
+     - estimate
+     - not judged
+   * - reference_spur
+     - at most -40 dBc
+     - -92.7 / -100.5 / -84.9 dBc
+     - model
+     - met
+   * - lock_typical
+     - within 50 ps, tt
+     - 2.30 ps at tt
+     - loop
+     - met
+   * - lock_corners
+     - within 50 ps
+     - 2.30 / 7.00 / 6.89 ps
+     - loop
+     - met
+   * - model_agreement
+     - at most 20%
+     - 18.16 / 34.23 / 8.98%
+     - model and loop
+     - unmet at ss_hot, best figure 34.23%
+   * - power
+     - at most 36 mW, tt
+     - 20.19 mW at tt
+     - loop
+     - met
+   * - wake
+     - at most 800 ps
+     - 140.2 / 80.1 / 130.6 ps
+     - loop
+     - met
+   * - logic_bench
+     - 0 failed checks
+     - 0
+     - logic
+     - met
+   * - logic_cases
+     - at least 6 cases
+     - 12
+     - logic
+     - met
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - logic
+     - met
+   * - setup_slack
+     - at least 0 ns, slow and fast
+     - 0.731 ns (slow corner)
+     - routed logic
+     - met
+   * - hold_slack
+     - at least 0 ns, slow and fast
+     - 0.101 ns (fast corner)
+     - routed logic
+     - met
+   * - route_violations
+     - 0
+     - 0
+     - routed logic
+     - met
+
+The static phase error is given as the least and greatest of the 20 samples at each corner. The
+wake row runs two oscillator restart phases in CI. The flow times the logic at the Liberty corners
+ss_100C_1v60 and ff_n40C_1v95 with a 5% derate.
+
+Drawn block row
+~~~~~~~~~~~~~~~
+
+This is the row of ``signoff/tune.limits.toml``, judged on the drawn block alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 17 30 14 22
+
+   * - Row
+     - Limit
+     - tt / ss_hot / ff_cold
+     - Source
+     - Status
+   * - tune_q
+     - at least 10
+     - 67.08 / 37.97 / 82.74
+     - extracted block
+     - met
+
+The same configuration passed DRC, LVS (70 devices and 9 ports) and its own well_match row
+(0 mismatches). The Q leaves out the varactor gates' poly resistance, and the extracted fingers
+each carry the model's fixed body network. It may therefore be optimistic (see Limitations).
+
+Project rows
+~~~~~~~~~~~~
+
+These are the project's own rows in ``signoff/miyarc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 17 30 14 22
+
+   * - Row
+     - Limit
+     - tt / ss_hot / ff_cold
+     - Source
+     - Status
+   * - drift_margin
+     - at least 0 mV
+     - 202.9 / 149.1 / 240.9 mV
+     - extracted block
+     - met
+   * - ramp_error
+     - at most 50 ps
+     - 1.84 / 2.96 / 1.61 ps
+     - model
+     - met
+   * - hold_droop
+     - at most 20 mV in 100 us, 125 C
+     - 0.126 / 0.103 / 0.157 mV
+     - extracted block
+     - met
+   * - park_offset
+     - within 10 mV, 125 C
+     - +6.2 / +4.0 / +9.1 mV
+     - extracted block
+     - met
+   * - window_floor
+     - at least 35 ps
+     - 38.75 / 42.5 / 37.5 ps
+     - schematic
+     - met
+   * - window_ceiling
+     - at most 45 ps
+     - 37.5 / 41.25 / 38.75 ps
+     - schematic
+     - met
+   * - reset_pulse
+     - at most 300 ps
+     - 190.6 / 249.8 / 149.2 ps
+     - schematic
+     - met
+   * - loop_drift
+     - within 3 ps over 100 ns
+     - +0.32 / -2.78 / -0.04 ps
+     - loop
+     - met
+   * - window_sets
+     - 0 in 50 cycles
+     - 0 / 0 / 0
+     - loop
+     - met
+   * - settle_margin
+     - at most 35 ps
+     - 9.58 / 15.33 / 14.09 ps
+     - loop
+     - met
+   * - osc_wake
+     - at most 200 ppm
+     - 44.0 / 24.1 / 27.6 ppm
+     - extracted block
+     - met
+   * - track_droop
+     - at most 2 mV in 100 us, 125 C
+     - 1.33 / 1.18 / 1.50 mV
+     - extracted block
+     - met
+   * - track_rate
+     - 1600 to 5630 /s
+     - 3071 / 2338 / 4020 /s
+     - extracted block
+     - met
+   * - track_reach_low
+     - at most 0.40 V
+     - 0.036 / 0.048 / 0.029 V
+     - extracted block
+     - met
+   * - track_reach_high
+     - at least 1.30 V
+     - 1.766 / 1.668 / 1.861 V
+     - extracted block
+     - met
+   * - track_preset
+     - within 5 mV
+     - 0.03 / 0.20 / 0.002 mV
+     - extracted block
+     - met
+   * - track_unity
+     - at most 0.01
+     - 0.00674 / 0.00655 / 0.00643
+     - model
+     - met
+
+Loop parameters
+~~~~~~~~~~~~~~~
+
+The model bench measures these on the blocks at each corner and fits the model to them (CI run of
+2026-12-23 on ca67e93). C2 includes the loop varactors and their wells on vctrl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band nearest 5.0 GHz at vmid
+     - 6
+     - 8
+     - 3
+   * - Kvco near lock
+     - 200.9 MHz/V
+     - 181.5 MHz/V
+     - 199.6 MHz/V
+   * - pump current up / down
+     - 147.1 / 147.4 uA
+     - 115.7 / 116.2 uA
+     - 183.3 / 183.7 uA
+   * - R, C1, C2
+     - 14.90 kohm, 40.27 pF, 3.02 pF
+     - 16.98 kohm, 45.07 pF, 3.49 pF
+     - 12.23 kohm, 35.70 pF, 2.79 pF
+   * - natural frequency, damping
+     - 4.79 Mrad/s, 1.44
+     - 3.82 Mrad/s, 1.46
+     - 5.66 Mrad/s, 1.24
+
+Oscillator margins
+------------------
+
+The core must start with an active conductance at least three times the tank's at the lowest band
+at the slow, hot corner, and stay current-limited at the highest band at the fast corner. The core
+testbench drives the oscillator with the extracted tuning block and measures both (CI run of
+2026-12-23 on ca67e93).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start-up margin, active over tank conductance, lowest band
+     - 4.30
+     - **3.17**
+     - 5.30
+   * - active conductance of the core, tank conductance
+     - 16.8 mS, 3.91 mS
+     - 13.2 mS, 4.15 mS
+     - 20.5 mS, 3.87 mS
+   * - tail headroom over its saturation voltage, highest band (least over a cycle)
+     - 70.9 mV
+     - -33.4 mV
+     - **192.1 mV**
+   * - core current
+     - 3.53 mA
+     - 3.46 mA
+     - 3.53 mA
+   * - differential swing, highest band
+     - 2.66 Vpp
+     - 2.56 Vpp
+     - 2.70 Vpp
+
+The start-up margin at ss_hot is 3.17 against 3, and the current-limited margin at ff_cold is
+192 mV of tail headroom. The headroom is specified at ff_cold alone. It is negative at ss_hot,
+where the tail leaves saturation for part of the cycle at the highest band.
+
+Jitter and phase noise
+----------------------
+
+Every jitter and phase-noise figure here is an estimate. ngspice has no periodic noise analysis
+and its devices are silent in transient, so the noise testbench combines simulated sensitivities
+with device noise. The oscillator's impulse sensitivity comes from small charge kicks into the
+tank in one transient, and its device noise from .noise at the cycle's bias points. The pump,
+bias and filter noise come from .noise, and every source is shaped by the loop model's transfer
+functions at tt and integrated from 10 kHz to 100 MHz.
+
+The figures below are from the first run of that testbench at tt (``bench/noise.py``, not yet
+merged, ``signoff sim`` at tt on 2026-12-23). They will be replaced when the testbench lands. The
+sum includes the oscillator, the pump with its bias, and the filter resistor. The dividers, the
+detector, the retiming and the tracking path are not yet in it, and the jitter row is not judged
+until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source, 10 kHz to 100 MHz, tt
+     - rms jitter
+     - share of the variance
+     - budget
+   * - oscillator
+     - 0.775 ps
+     - 80%
+     - 0.3 ps
+   * - pump and bias
+     - 0.377 ps
+     - 19%
+     - 0.8 ps
+   * - filter resistor
+     - 0.084 ps
+     - 1%
+     - 0.2 ps
+   * - dividers, detector and retiming
+     - not yet estimated
+     -
+     - 0.3 ps
+   * - tracking path
+     - not yet estimated
+     -
+     - 0.1 ps
+   * - absolute jitter, root of the sum of squares
+     - 0.866 ps
+     -
+     - 0.94 ps
+
+The budget column is the architecture's jitter budget (Miyarc architecture, Jitter and power
+budgets). The oscillator's share is well above its budget. The first run's free-running
+oscillator estimate also falls faster than 20 dB a decade between 1 and 10 MHz offset, which is
+not yet explained, and that share is provisional. The phase noise by source and the period jitter
+are not given yet. They will come with the noise testbench and its phase-noise plot.
+
+Power
+-----
+
+The supply power of the locked loop is 20.19 mW at tt (loop, CI run of 2026-12-23 on ca67e93),
+against the specification's 36 mW.
+
+The power testbench (``python3 -m bench.power``, ``make power``) splits it by block. It runs the
+whole loop on transistors with each instance of ``spice/pll.spice`` on a supply source of its own,
+the reference from a 50 ohm source with 100 ps edges and the serializer load on the output. The
+band and vctrl are taken from three points of the tuning curve of the band nearest 5.0 GHz at
+vmid. The divider is released at 20 ns, and each block's mean power is taken over the four
+reference periods from 32.8 to 58.4 ns, one whole period of clk_ref4 and of the tap. The run
+starts without the loop testbench's correction of the first feedback edge, so the pump acts on
+that error through the window. Its power hardly depends on the error, because the pump steers its
+current whether up or dn is set.
+
+.. list-table:: Power by block at tt, loop with the extracted tuning block (``signoff sim signoff/miyarc.toml power --corner tt``, 2026-12-23)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - Instance
+     - mW
+     - budget, mW
+   * - oscillator core
+     - xvco
+     - 6.357
+     - 6.3
+   * - output buffer
+     - xout
+     - 6.252
+     - 7.2
+   * - CML /2
+     - xdiv2
+     - 3.181
+     - 5.4 with the converter
+   * - converter
+     - xconvert
+     - 0.805
+     -
+   * - TSPC /16
+     - xdiv16
+     - 0.236
+     - 1.2 with the tap, reference divider, retiming, detector and window
+   * - TSPC /4 tap
+     - xtap
+     - 0.012
+     -
+   * - reference /4
+     - xrefdiv
+     - 0.017
+     -
+   * - retiming
+     - xretime
+     - 0.079
+     -
+   * - reference replica
+     - xreplica
+     - 0.062
+     -
+   * - detector
+     - xpfd
+     - 0.154
+     -
+   * - lock window
+     - xwindow
+     - 1.511
+     -
+   * - pump
+     - xcp
+     - 0.913
+     - 1.9 with the bias and the tracking path
+   * - bias
+     - xbias
+     - 0.678
+     -
+   * - tracking integrator
+     - xtrack
+     - 0.007
+     -
+   * - loop filter
+     - xlf
+     - 0.000
+     -
+   * - total
+     -
+     - 20.266
+     - 22.0
+
+The blocks add up to 20.27 mW, within 0.4% of the loop testbench's 20.19 mW. The lock window
+draws 1.51 mW, and with it the group of TSPC dividers, retiming, detector and window takes
+2.07 mW against its budget of 1.2 mW (Miyarc architecture, Jitter and power budgets). The run took 27 s of CPU for the
+band and vctrl and 96 s for the loop.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - um2
+     - Source
+   * - drawn tuning block ``vco_tune``
+     - 21,322
+     - layout, tune configuration of the CI run of 2026-12-23 on ca67e93 (554 fF of extracted
+       wiring)
+   * - logic ``pll_logic``
+     - 10,279
+     - 965 standard cells after the OpenROAD flow (flow testbench, same run), fill, tap and
+       antenna cells left out
+   * - every other analog block
+     - 141,677
+     - estimate, device area from ``spice/*.spice`` times a layout factor of 2
+   * - coil
+     - not included
+     - ``spice/coil.spice`` is a pi model and gives no footprint
+   * - total without the coil
+     - 173,278
+     -
+
+The estimate is written by ``python3 -m bench.area`` (``make area``). It sums the gate area and the
+drain and source areas of every transistor (w is the total width over its fingers in the PDK's
+models), the plate area of every MIM capacitor, the body area of every resistor and the LEF size
+of every standard cell, and multiplies the sum by 2. The factor is assumed, not taken from a
+layout. It stands for placement, wiring, guard rings and spacing. The drawn tuning block holds
+1,413 um2 of devices in 21,322 um2, a ratio of 15, because its small devices are spread along
+the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is the assumption.
+
+.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-23)
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Block
+     - Devices
+     - Device area, um2
+     - Estimate, um2
+   * - track
+     - 61
+     - 30,725
+     - 61,450
+   * - lf
+     - 22
+     - 21,251
+     - 42,503
+   * - vco_core
+     - 29
+     - 10,191
+     - 20,383
+   * - cp
+     - 81
+     - 5,466
+     - 10,931
+   * - bias
+     - 77
+     - 1,364
+     - 2,728
+   * - outbuf
+     - 6
+     - 601
+     - 1,202
+   * - div2_cml
+     - 21
+     - 542
+     - 1,083
+   * - lock_window
+     - 45
+     - 247
+     - 494
+   * - cml2cmos
+     - 25
+     - 186
+     - 371
+   * - pfd
+     - 42
+     - 69
+     - 137
+   * - ref_replica
+     - 69
+     - 57
+     - 114
+   * - tspc_div16
+     - 66
+     - 50
+     - 101
+   * - retime
+     - 47
+     - 46
+     - 91
+   * - tspc_div4
+     - 32
+     - 23
+     - 45
+   * - ref_div4
+     - 30
+     - 22
+     - 44
+   * - total
+     - 653
+     - 70,839
+     - 141,677
+
+The tracking integrator's 60 pF and the filter's C1 of 40 pF hold 71% of the device area. The
+varactor wells' junctions (``vco_wells``) belong to the drawn block and are not counted again.
+
+Plots
+-----
+
+The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
+``layout/render.py``. The lock transients are from the clean-clone CI run of 2026-12-22 and the
+tuning curves from the first whole sign-off run of 2026-12-22. Both runs came before the drawn
+block and the tracking path. They show the schematic oscillator, and their figures differ from the
+tables above.
+
+.. figure:: tuning_tt.png
+
+   Tuning curves of the 16 bands at tt over vctrl 0.40 to 1.30 V (tuning testbench, schematic,
+   first whole sign-off run of 2026-12-22).
+
+.. figure:: lock_transient_tt.png
+
+   Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
+   (loop testbench, schematic, CI run of 2026-12-22).
+
+.. figure:: lock_transient_ss_hot.png
+
+   The same at ss_hot.
+
+.. figure:: lock_transient_ff_cold.png
+
+   The same at ff_cold.
+
+.. figure:: layout_vco_tune.png
+
+   The drawn tuning block ``vco_tune`` (``make layout-png``), tankp half on the left and tankn
+   half on the right, varactor row above the buses and the MIM columns with their switches below.
+
+Limitations
+-----------
+
+The items below stand open in ``signoff/pending`` with their figures. ``doc/crossings.rst`` and
+``doc/failures.rst`` give the runs behind them.
+
+- relock misses 1 us at ff_cold (1.101 us), and the stretch row's 0.5 us at every corner.
+- The model trails the transistor loop at ss_hot by 34.23% on a phase step, against 20%.
+- The jitter estimate leaves out the dividers, detector, retiming and tracking path.
+- At the crossing corners the start-up margin falls to 1.845 (ss, -40 C, 1.71 V), the tail
+  headroom to -118.4 mV (ff, 125 C, 1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the
+  divider's top frequency falls to 5.0 GHz at ss, -40 C. None of these corners is a sign-off
+  corner.
+- The lock window misses 35 to 45 ps at the far end of the temperature range at ss_hot and
+  ff_cold.
+- At 0.63 and 1.72 times the nominal loop gain the model misses the bandwidth or peaking row at
+  every corner.
+- The drawn block's Q leaves out the varactor gates' poly resistance, and the PDK's model gives
+  every extracted varactor finger the same body network. The oscillator's loss on the extracted
+  block may therefore be optimistic.
+- At ff_cold the whole-loop operating point converges only with gmin=1e-10, because ref_div4's
+  dynamic nodes have no DC path at -40 C.
