@@ -299,10 +299,10 @@ Tracking
 ~~~~~~~~
 
 In TRACK the loop is closed and the tracking integrator runs. Its unity gain lies at 0.0064 to
-0.0067 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench). The loop model holds lock
-through a 165 K ramp in 1 ms from either extreme of temperature and supply after one band search,
-with a largest phase error of 1.84 / 2.96 / 1.61 ps (tuning bench, model, CI run of 2026-12-23 on
-ca67e93).
+0.0067 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench, model, CI
+run of 2026-12-23 on ca67e93). The loop model holds lock through a 165 K ramp in 1 ms from either
+extreme of temperature and supply after one band search, with a largest phase error of 1.84 / 2.96 /
+1.61 ps (tuning bench, model, CI run of 2026-12-23 on ca67e93).
 
 Standby
 ~~~~~~~
@@ -364,9 +364,9 @@ Performance
 Sources and runs
 ~~~~~~~~~~~~~~~~
 
-Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on ca67e93
-(``bash .ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on
-``signoff/miyarc.toml`` and ``signoff/tune.toml``), unless the row names another run. Its verdict was SIGNOFF OPEN for
+Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on ca67e93 (``bash
+.ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
+and ``signoff/tune.toml``), unless the row names another run. Its verdict was SIGNOFF OPEN for
 ``miyarc`` and SIGNOFF PASS for ``tune``. The source of each figure is one of these:
 
 .. list-table::
@@ -679,7 +679,8 @@ These are the project's own rows in ``signoff/miyarc.toml``.
 Loop parameters
 ~~~~~~~~~~~~~~~
 
-The model bench measures these on the blocks at each corner and fits the model to them (CI run of
+The model bench measures these on the block testbenches at each corner, the oscillator's with the
+extracted tuning block and the rest on schematics, and fits the model to them (CI run of
 2026-12-23 on ca67e93). C2 includes the loop varactors and their wells on vctrl.
 
 .. list-table::
@@ -821,9 +822,10 @@ vmid. The divider is released at 20 ns, and each block's mean power is taken ove
 reference periods from 32.8 to 58.4 ns, one whole period of clk_ref4 and of the tap. The run
 starts without the loop testbench's correction of the first feedback edge, so the pump acts on
 that error through the window. Its power hardly depends on the error, because the pump steers its
-current whether up or dn is set.
+current whether up or dn is set. The figures below are from one run of ``signoff sim
+signoff/miyarc.toml power --corner tt`` on 2026-12-23, which chose band 6 and vctrl at 0.8471 V.
 
-.. list-table:: Power by block at tt, loop with the extracted tuning block (``signoff sim signoff/miyarc.toml power --corner tt``, 2026-12-23)
+.. list-table:: Power by block at tt (power testbench, loop with the extracted tuning block)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -896,10 +898,10 @@ current whether up or dn is set.
      - 20.266
      - 22.0
 
-The blocks add up to 20.27 mW, within 0.4% of the loop testbench's 20.19 mW. The lock window
-draws 1.51 mW, and with it the group of TSPC dividers, retiming, detector and window takes
-2.07 mW against its budget of 1.2 mW (Miyarc architecture, Jitter and power budgets). The run took 27 s of CPU for the
-band and vctrl and 96 s for the loop.
+The blocks add up to 20.27 mW, within 0.4% of the loop testbench's 20.19 mW. The lock window draws
+1.51 mW, and with it the group of TSPC dividers, retiming, detector and window takes 2.07 mW against
+its budget of 1.2 mW (Miyarc architecture, Jitter and power budgets). The run took 27 s of CPU for
+the band and vctrl and 96 s for the loop.
 
 Area
 ----
