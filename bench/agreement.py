@@ -2,7 +2,6 @@
 
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -17,12 +16,6 @@ START_WINDOW = 10e-9
 LEAST_WINDOW = 35e-12
 SWEEP_RUN = re.compile(r"^alter vvctrl dc = (\S+)\s*$.*?^wrdata (\S+)\.dat swing\s*$", re.M | re.S)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read_series(path):
@@ -200,7 +193,7 @@ def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_prese
     """Figures of the model against the transistor run in folder. The model's series is written
     to model_error.csv in the bench's own folder."""
     folder = pathlib.Path(folder)
-    cpu = cpu_seconds()
+    cpu = ngspice.cpu_seconds()
     times, errors = read_series(folder / "phase_error.csv")
     try:
         parameters = fitted(folder, corner, band, vctrl, preset)
@@ -224,7 +217,7 @@ def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_prese
         "model_c1_pf": 1e12 * parameters.c1_f,
         "model_c2_pf": 1e12 * parameters.c2_f,
         "start_error_ppm": 1e6 * parameters.start_error(age),
-        "model_cpu_s": cpu_seconds() - cpu,
+        "model_cpu_s": ngspice.cpu_seconds() - cpu,
     }
 
 

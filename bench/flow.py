@@ -4,10 +4,11 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
+
+from . import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -169,9 +170,7 @@ def main():
     print("cell_area_um2 = %.1f" % layout["cell_area_um2"])
     print("cells = %d" % layout["cells"])
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print("flow bench took %.0f s of cpu" % sum(use.ru_utime + use.ru_stime for use in usage),
-          file=sys.stderr)
+    print("flow bench took %.0f s of cpu" % ngspice.cpu_seconds(), file=sys.stderr)
 
 
 if __name__ == "__main__":

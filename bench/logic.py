@@ -4,11 +4,12 @@ import json
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+
+from . import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -183,9 +184,7 @@ def main():
     print("failures = %d" % len(failures))
     print("cases = %d" % cases)
     print("unknowns = %d" % unknowns)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print("logic bench took %.0f s of cpu" % sum(use.ru_utime + use.ru_stime for use in usage),
-          file=sys.stderr)
+    print("logic bench took %.0f s of cpu" % ngspice.cpu_seconds(), file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ def main():
     stop = STEP_AT + RUN + OFF_GRID
     code, vctrl = pll_bench.preset("loop_preset", vdd, stop)
     first_edge, first_error = release_error(vdd, code, vctrl)
-    preset_cpu = pll_bench.cpu_seconds()
+    preset_cpu = ngspice.cpu_seconds(own=False)
 
     # run
     count_from = stop - WINDOW_CYCLES * pll_bench.PERIOD
@@ -74,7 +74,7 @@ def main():
                                        clear=[(clear_at, CLEAR_WIDTH)], reltol=pll_bench.LOOP_RELTOL),
                         levels=("vco", "pll"))
     table = pll_bench.simulate(text, "loop", folder, vctrl, vdd)
-    cpu = pll_bench.cpu_seconds()
+    cpu = ngspice.cpu_seconds(own=False)
 
     # phase error
     ref_edges, fb_edges = pll_bench.edges(table)

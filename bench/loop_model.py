@@ -1,6 +1,5 @@
 """The model bench: block measurements at the bench's corner, the fitted loop model, and its rows."""
 
-import resource
 import sys
 
 import numpy as np
@@ -12,12 +11,6 @@ from . import fit, measure, ngspice
 
 TARGET_HZ = 5.0e9
 GAIN_SPREAD = (0.63, 1.72)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def measured(corner, with_wake=False):
@@ -110,8 +103,8 @@ def main():
     print("wn_mrad_per_s = %.4f" % (wn / 1e6))
     print("zeta = %.4f" % zeta)
     print_parameters(parameters, extra)
-    print("model bench took %.0f s of cpu" % cpu_seconds(), file=sys.stderr)
-    print("cpu_s = %.0f" % cpu_seconds())
+    print("model bench took %.0f s of cpu" % ngspice.cpu_seconds(), file=sys.stderr)
+    print("cpu_s = %.0f" % ngspice.cpu_seconds())
 
 
 if __name__ == "__main__":

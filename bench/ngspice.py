@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -59,3 +60,10 @@ def run(text, name, folder=None, timeout=None):
         what = found.group(0) if found else "exit %d" % result.returncode
         raise SimulationError("%s: ngspice failed (%s), see %s" % (name, what, log))
     return result.stdout
+
+
+def cpu_seconds(own=True):
+    """User and system time of the simulations this process has run, and its own unless own is false."""
+    who = [resource.RUSAGE_CHILDREN] + ([resource.RUSAGE_SELF] if own else [])
+    usage = [resource.getrusage(one) for one in who]
+    return sum(use.ru_utime + use.ru_stime for use in usage)

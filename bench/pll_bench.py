@@ -1,7 +1,6 @@
 """Stimulus and deck of the whole loop on transistors, shared by the loop and wake benches."""
 
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -255,12 +254,6 @@ def simulate(text, name, folder, vctrl, vdd):
     wanted[TRACK_NODE] = track_start(vdd)
     measure.check_start(table, wanted, IC_TOLERANCE)
     return table
-
-
-def cpu_seconds():
-    """User and system time of every simulation this process has run so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def edges(table):

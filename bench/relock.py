@@ -44,7 +44,7 @@ def main():
         print("time_at_budget_us = %.4f" % (budget_worst * 1e6))
     print("failed_cases_at_budget = %d" % len(budget_failures))
     loop_model.print_parameters(parameters, extra)
-    print("cpu_s = %.0f" % loop_model.cpu_seconds())
+    print("cpu_s = %.0f" % ngspice.cpu_seconds())
     if failures or worst is None:
         for case in failures:
             print("relock: flag fell after rising or never stayed up: static %+.0f ps, %+.0f ppm, phase %.3f"

@@ -94,7 +94,7 @@ def main(which):
     # the wake row is set by the first edges, which a preset from the tuning curve alone places
     # within a few ps, so the preset's settling run, as long as the loop's, is left out
     code, vctrl = pll_bench.preset("wake_preset", corner["vdd"], settle=False)
-    preset_cpu = pll_bench.cpu_seconds()
+    preset_cpu = ngspice.cpu_seconds(own=False)
 
     plan = ALL_RUNS if which == "all" else CI_RUNS
     runs = {}
@@ -109,7 +109,7 @@ def main(which):
             print("divider_shift_ps_%d = %.0f" % (phase, shift * 1e12), flush=True)
     print("error_ps = %.1f" % (largest_error(list(runs.values())) * 1e12))
     print("wake_preset_cpu_s = %.0f" % preset_cpu)
-    print("wake_cpu_s = %.0f" % pll_bench.cpu_seconds())
+    print("wake_cpu_s = %.0f" % ngspice.cpu_seconds(own=False))
 
 
 if __name__ == "__main__":

@@ -111,3 +111,15 @@ def test_loop_runs_tighten_the_tolerance_and_wake_runs_do_not():
     assert ".options method=trap gmin=1e-10 klu reltol=0.0001\n" in loop + "\n"
     assert ".options method=trap gmin=1e-10 klu\n" in wake + "\n"
     assert "reltol" not in wake
+
+
+def test_cpu_seconds_counts_children_and_own():
+    import subprocess
+    import sys
+    from bench import ngspice
+
+    before = ngspice.cpu_seconds(own=False)
+    subprocess.run([sys.executable, "-c", "sum(k * k for k in range(3000000))"], check=True)
+    children = ngspice.cpu_seconds(own=False) - before
+    assert children > 0.05
+    assert ngspice.cpu_seconds() >= ngspice.cpu_seconds(own=False) + 0.0
