@@ -820,3 +820,93 @@ Phase error timed at the reference pad
    detector reference edge after 60 ns (at the pad's 60 ns the comparison puts the step one
    period early and reads 104.95 %). Open until the benches take the detector's reference.
 
+
+
+Rows still open
+---------------
+
+Each row below fails in the last CI run and stands on signoff/pending. Its analysis and attempts
+are written so that each attempt can be one record of an ``out_of_reach`` entry.
+
+relock (1 us after 100 us of standby at 125 C)
+   Worst 1.101 us at ff_cold (relock bench, CI run of 2026-12-23), 0.947 and 0.845 us at tt and
+   ss_hot. ff_cold's lock window at 125 C is 31.25 ps and its latency spread puts the first-edge
+   error at -194 to +191 ps, so the window qualifies late. Attempts:
+
+   1. 36 filters scanned in the model (C1 of 8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of
+      2.0 to 2.8 pF): each left 1 to 4 cases whose flag falls after rising (relock bench
+      parameters, CI run of 2026-12-22).
+   2. Lock after a wake qualified on 8 clean cycles instead of 4: no case falls after rising at
+      200 ppm, 0.947 / 0.973 / 1.178 us (relock bench, 2026-12-22).
+   3. The window line from a core of its own (n-diffusion resistor): 0.896 / 0.973 / 1.126 us, and
+      with the oscillator's measured error after wake 0.947 / 0.845 / 1.101 us (CI run of
+      2026-12-23).
+
+   The model gives 0.947 us at ff_cold with a 35 ps window and the latency at tt's value, so the
+   row needs the window held over temperature (window_floor) and a latency replica in the
+   reference path together.
+
+model_agreement (model within 20% of the transistor loop on a phase step)
+   34.23% at ss_hot, 18.16% at tt and 8.98% at ff_cold (loop bench, CI run of 2026-12-23). The
+   fitted model trails the transistor loop by up to 30 ps from 100 to 200 ns after the step.
+   Attempts (entry "Loop at ss_hot not settled in the CI run"):
+
+   1. Loop runs at reltol=1e-4 against the solver's charge error on vtrack: 41.69% to 34.23%.
+   2. The oscillator gain measured in the loop's own conditions (250 ns runs 30 mV either side of
+      the preset): 150.8 MHz/V against the model's 156, which would widen the gap.
+   3. The pump's charge per error from detector, pump and filter runs with 20 ps errors of either
+      sign: about 98 uA against the 116 uA dc fit, which would widen it too.
+
+   Probes of the fitted model want about 1.3 times its loop gain, and no block run supplies it.
+   The next step is a model comparison driven by the loop run's own vctrl and pump current
+   records, to find which edge-to-edge term the model lacks.
+
+bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63 to 1.72 of the loop gain)
+   At 0.63 times the loop gain the bandwidth is 1.99 / 1.61 / 2.04 MHz, at 1.72 times it is
+   4.66 / 3.70 / 5.06 MHz with 1.92 / 2.10 / 1.44 dB of peaking, at tt / ss_hot / ff_cold (model
+   bench, CI run of 2026-12-23). The gain spread is applied on top of each corner's measured gain,
+   and the corners already differ: I R Kvco is 0.81 of tt's at ss_hot and 1.02 at ff_cold, with R
+   from 12.2 to 17.0 kohm. The rows allow a bandwidth ratio of 2.5, the spread is 2.73, and the
+   bandwidth of this loop moves nearly in proportion to the gain. Attempts:
+
+   1. Resistor units of 13.25 um and C2 of 2.4 pF for the peaking at 1.72 times the gain: 2.25 to
+      1.94 dB at tt (entry "Peaking at the top of the gain spread").
+   2. 693 filters in the model with each corner's parameters from the CI run of 2026-12-23 (R 0.6
+      to 1.6 times, C1 0.5 to 2 times, C2 0.4 to 2 times the design's, scratch scan of
+      ``model.transfer.response``): the best (C1 0.75 and C2 0.8 times) still gives 1.63 MHz at
+      ss_hot and 0.63 times and 5.27 MHz at ff_cold and 1.72 times.
+   3. The same scan with the pump current scaled at each corner so that I R Kvco equals tt's, as a
+      pump referred to the filter's resistor would give: the best still misses by 0.2 MHz (5.21 MHz
+      at ff_cold and 1.72 times, 2.15 dB at ff_cold and 0.63 times with C1 0.75 times).
+
+   With the filter alone the rows can't hold at every corner. tt alone holds them with C1 and C2
+   at 0.75 and 0.8 times (2.01 and 4.93 MHz, 1.75 and 1.52 dB), so the rows need the loop gain and
+   the filter's time constants both held over corners.
+
+window_floor and window_ceiling (the lock window from -40 to 125 C)
+   33.75 ps at ff_cold and 125 C against 35 ps, and 48.75 ps at ss_hot and -40 C against 45 ps
+   (window bench at -40, 27 and 125 C, ``signoff sim`` of 2026-12-23 at ff_cold and the entries
+   above). Attempts (entries "Lock window narrower when hot" and "Window line from a core of its
+   own"):
+
+   1. The window line from a beta-multiplier core of its own with an n-diffusion resistor: the
+      spread over corners and temperature narrowed from 30 to 53.75 ps to 32.5 to 50 ps.
+   2. Resistor units of 17, 19, 20.5 and 23 um: 30, 33.75, 32.5 and 37.5 ps at ff_cold and 125 C,
+      trading one end for the other.
+   3. A core in stronger inversion (l = 2 um), and a pfet gate capacitor in place of the nfet one:
+      9% temperature rise at tt but 60% between ss and ff, and 42% between ss and ff at -40 C.
+
+   Both ends need the line current at ff and 125 C within 1.3 times that at ss and -40 C, and any
+   current referred to a resistor spreads as far as the resistor does. A window referred to the
+   reference period is the next step.
+
+Static error aim (goal, 12 ps)
+   +13.61 ps at ss_hot over 20 mismatch samples (pump bench, CI run of 2026-12-23), inside the
+   40 ps row. The three recorded attempts at the row and the five with the project's own
+   flip-flops are listed under "Static phase error with mismatch" and "Detector of own
+   flip-flops". The replica sink and source of the pump hold the largest shares of the spread.
+
+Crossings
+   startup_margin (1.845 at ss_cold), divider_range (5.0 GHz at ss_cold) and the window's two rows
+   at ff_hot and ss_cold stand under the crossings configuration (doc/crossings.rst). No attempt
+   has been made at them yet.
