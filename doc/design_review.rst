@@ -30,7 +30,7 @@ First review
      - The V/R reference is in ``spice/bias.spice`` and ``spice/cp.spice``. The bandwidth and peaking
        rows come from the loop model fitted at each corner (model bench, CI run of 2026-12-22): 3.19 /
        2.83 / 2.97 MHz and 1.18 / 1.33 / 1.39 dB at tt / ss_hot / ff_cold. With the 0.63 to 1.72
-       gain spread applied again on top of ss_hot and ff_cold the rows are missed (``gain_spread``).
+       gain spread applied again on top of ss_hot and ff_cold the rows are missed (``bandwidth_gain_low``, ``bandwidth_gain_high``, ``peaking_gain_high``).
    * - R2
      - Four binary trials resolve 19.5 MHz and end one step from the crossing. A band 50 MHz low at
        vmid leaves vctrl at the pump's limit with no cal_fail, or halves Kvco.
@@ -89,7 +89,7 @@ First review
        The first tt loop took 1365 to 1562 s in three runs and the first sign-off run 47 minutes
        on 8 cores. With the drawn block's extraction, the tracking path and the loop's runs at
        reltol=1e-4, the loop takes 34 to 38 core-minutes a corner and ``.ci/run`` 53 minutes on 8
-       cores and 268 core-minutes (CI run of 2026-12-23; F4, F11, ``ci_cpu_budget``).
+       cores and 268 core-minutes (CI run of 2026-12-23; F4, F11, ``ci:cpu:total``).
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
@@ -211,7 +211,7 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
      - ``pfd`` is two dynamic flip-flops of its own, with devices sized for matching and matched
        drivers into the pump, and a reset pulse of 150 to 250 ps. The pump's up and down lines
        carry equal wire loads.
-     - The pump bench, 20 mismatch samples a corner: static error -5.06 to +9.57 / -3.73 to +14.63 / -6.77 to +4.50 ps (the 12 ps aim is missed at ss_hot, ``static_error_aim``), reset pulse 190.6 / 249.8 / 149.2 ps
+     - The pump bench, 20 mismatch samples a corner: static error -5.06 to +9.57 / -3.73 to +14.63 / -6.77 to +4.50 ps (the 12 ps aim is missed at ss_hot, the goal on ``static_phase_error``), reset pulse 190.6 / 249.8 / 149.2 ps
        (row reset_pulse, at most 300 ps). The loop bench's window_sets after a clear: 0 / 0 / 0
        (row window_sets).
    * - F3
@@ -238,8 +238,8 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        268 core-minutes (user plus system), SIGNOFF OPEN with every failure on the pending list.
        The schematic loop had taken 18 min and 97 core-minutes. The drawn block's extraction runs
        the oscillator benches about 3.5 times slower, so the loop, wake, relock, tuning and divider
-       benches are over their budgets (``ci_cpu_budget``, ``wake_cpu_budget``,
-       ``divider_cpu_budget``). The README gives each bench's share.
+       benches are over their budgets (``ci:cpu:total``, ``ci:cpu:wake``,
+       ``ci:cpu:divider``). The README gives each bench's share.
    * - F5
      - After standby the oscillator comes back 1 to 2% off, so the loop meets up to 50 MHz of
        error at release and the wake error grows over ten cycles.
@@ -264,7 +264,7 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        Johnson ring whose dynamic nodes have no DC path at -40 C: Newton, gmin and source stepping
        fail, and ngspice falls back on a transient operating point that drops the ``.ic``. The
        whole-loop decks carry ``gmin=1e-10``, with which gmin stepping converges. A DC path in
-       ``ref_div4`` itself is open (``ref_div4_dc_path``).
+       ``ref_div4`` itself is not built (datasheet, Limitations).
      - lock_corners at ff_cold: -15.21 ps settled, 4.29 ps spread, with vctrl_final 3.4 mV from the preset; the wake row at ff_cold: 343.7 ps; ``tests/test_measure.py``
        for the start check.
    * - F7
@@ -319,7 +319,7 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        156 + 573 / 173 + 635 s, inside its budget of 16 core-minutes a corner. With the drawn
        block's extraction and the loop's runs at reltol=1e-4 they are 623 + 1397 / 600 + 1310 /
        747 + 1467 s, and 68 / 57 / 58 s for the model (CI run of 2026-12-23), over the budget
-       (``ci_cpu_budget``).
+       (``ci:cpu:total``).
    * - F12
      - The plan's CPU table summed to 217 core-minutes against 180, and 270 to 285 at the
        measured step cost.
@@ -334,7 +334,7 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
      - The lock window is raced at four times its former current for 35 to 45 ps at every corner,
        with a floor of 35 ps, and the settled error's magnitude plus half its spread plus 5 ps
        stays under it.
-     - The window bench's min_ps and max_ps: 37.5 and 38.75 / 41.25 and 41.25 / 38.75 and 37.5 ps (max and min). At 125 C the relock bench reads 33.75 ps at tt and 28.75 ps at ff, under the floor (``window_hot``) (rows window_floor and window_ceiling). The
+     - The window bench's min_ps and max_ps: 37.5 and 38.75 / 41.25 and 41.25 / 38.75 and 37.5 ps (max and min). At 125 C the relock bench reads 33.75 ps at tt and 28.75 ps at ff, under the floor (rows window_floor and window_ceiling, judged at -40, 27 and 125 C). The
        loop bench's window_need_ps: 22.16 / 21.16 / 22.35 ps (row settle_margin, at most 35 ps).
    * - F14
      - The pump bench's charge slope read 242 to 282 uA where the pump is designed for 150 uA, a

@@ -436,7 +436,7 @@ CI over its CPU budget with the drawn block
    tail gate are still settling there. The cost is the extracted block's 170 transistors; fewer,
    longer varactor fingers would halve it only with gates contacted at both ends and at some cost
    in start-up margin at ss_hot, which is 3.17 now. The whole of .ci/run took 265
-   core-minutes (CI run of 2026-12-22), over the 180 of the budget (``ci_cpu_budget``).
+   core-minutes (CI run of 2026-12-22), over the 180 of the budget (``ci:cpu:total``).
 
    A second round cut the detector and pump lock run of the model and relock benches to a 10 ps
    step (363 to 173 s of CPU for the model bench at tt; reset 190.2 to 191.0 ps, window
@@ -448,7 +448,7 @@ CI over its CPU budget with the drawn block
    reltol=1e-4 add about a sixth to the loop run (``signoff sim`` runs, 2026-12-22). The
    clean-clone CI run of 2026-12-23, with the logic's flow bench and the faults check added,
    took 268 core-minutes, of which the loop bench took 105.7, so the budget is still missed
-   (``ci_cpu_budget``).
+   (``ci:cpu:total``).
 
 KLU in the tuning bench's driven pieces
    KLU went into both decks of the tuning bench with the second round, after a check on the
@@ -529,7 +529,7 @@ Extracted block three and a half times slower to simulate
    1.7 s with the schematic (scratch run of one sweep point at tt), and the tuning bench went from
    147 s to 503 s of CPU at tt. Fewer, wider varactor fingers would run faster, but each finger's
    gate is contacted at one end, and a longer finger's poly resistance would cost Q that the
-   kit's model does not show (``varactor_gate``), so the fingers were kept.
+   kit's model does not show (datasheet, Limitations), so the fingers were kept.
 
 Top band lowered by the extracted block
    With the extracted vco_tune, the tuning bench's top band fell from 5.2913, 5.2569 and

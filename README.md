@@ -244,7 +244,7 @@ at each corner (runs of 2026-12-22, schematic).
 ### CPU
 
 `time bash .ci/run` on the clean clone: 52 min 59 s of wall time on eight cores, 265.9 min user
-and 2.2 min system, 268 core-minutes against the 180 of the budget (open, `ci_cpu_budget`).
+and 2.2 min system, 268 core-minutes against the 180 of the budget (open, `ci:cpu:total`).
 Each bench's share below is the sum over its runs of the time from its run folder's creation to
 its last file, with eight benches side by side; the faults check ran after them.
 
