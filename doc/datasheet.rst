@@ -1019,20 +1019,18 @@ Plots
 -----
 
 The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
-``layout/render.py``. The lock transients are from the clean-clone CI run of 2026-12-22 and the
-tuning curves from the first whole sign-off run of 2026-12-22. Both runs came before the drawn
-block and the tracking path. They show the schematic oscillator, and their figures differ from the
-tables above.
+``layout/render.py``. The lock transients and the tuning curves are from the clean-clone CI run of
+2026-12-23 on ca67e93, with the extracted tuning block.
 
 .. figure:: tuning_tt.png
 
-   Tuning curves of the 16 bands at tt over vctrl 0.40 to 1.30 V (tuning testbench, schematic,
-   first whole sign-off run of 2026-12-22).
+   Tuning curves of the 16 bands at tt over vctrl 0.40 to 1.30 V (tuning testbench, extracted
+   block, CI run of 2026-12-23 on ca67e93).
 
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
-   (loop testbench, schematic, CI run of 2026-12-22).
+   (loop testbench, extracted block in the loop, CI run of 2026-12-23 on ca67e93).
 
 .. figure:: lock_transient_ss_hot.png
 
@@ -1050,22 +1048,38 @@ tables above.
 Limitations
 -----------
 
-The items below stand open in ``signoff/pending`` with their figures. ``doc/crossings.rst`` and
-``doc/failures.rst`` give the runs behind them.
+These rows stand open in ``signoff/pending`` with their figures, and ``doc/failures.rst`` gives
+the analysis and attempts behind each one (section "Rows still open").
 
 - relock misses 1 us at ff_cold (1.101 us), and the stretch row's 0.5 us at every corner.
 - The model trails the transistor loop at ss_hot by 34.23% on a phase step, against 20%.
-- The jitter estimate leaves out the dividers, detector, retiming and tracking path.
-- At the crossing corners the start-up margin falls to 1.845 (ss, -40 C, 1.71 V), the tail
-  headroom to -118.4 mV (ff, 125 C, 1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the
-  divider's top frequency falls to 5.0 GHz at ss, -40 C. None of these corners is a sign-off
-  corner.
-- The lock window misses 35 to 45 ps at the far end of the temperature range at ss_hot and
-  ff_cold.
-- At 0.63 and 1.72 times the nominal loop gain the model misses the bandwidth or peaking row at
-  every corner.
-- The drawn block's Q leaves out the varactor gates' poly resistance, and the PDK's model gives
-  every extracted varactor finger the same body network. The oscillator's loss on the extracted
-  block may therefore be optimistic.
+- At 0.63 and 1.72 times each corner's loop gain the model misses the bandwidth row (1.61 MHz at
+  ss_hot, 5.06 MHz at ff_cold) and the peaking row (2.10 dB at ss_hot).
+- The lock window misses 35 to 45 ps at the far end of the temperature range: 33.75 ps at
+  ff_cold and 125 C, 48.75 ps at ss_hot and -40 C.
+- The untrimmed static error reaches +13.61 ps at ss_hot against the loop budget's 12 ps aim,
+  inside the 40 ps row.
+- At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
+  1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
+  5.0 GHz at ss, -40 C. None of these corners is a sign-off corner.
+- CI takes more than its budget of 180 core-minutes.
+
+These are known weaknesses that no row judges:
+
+- The drawn block's Q leaves out the varactor gates' poly resistance, because each 4 um finger is
+  contacted at one end and neither the PDK's pfet model nor a capacitance-only extraction carries
+  it. Magic extracts each varactor finger as its own pfet_01v8, and the model gives every instance
+  the same fixed body network (rbodymod = 1), so the extracted block carries six times the
+  schematic's body conductance. The real well resistance of the drawn fingers is not
+  established, and the oscillator's loss on the extracted block may be optimistic.
 - At ff_cold the whole-loop operating point converges only with gmin=1e-10, because ref_div4's
-  dynamic nodes have no DC path at -40 C.
+  dynamic nodes have no DC path at -40 C. A DC path in ref_div4 is not built (a candidate broke
+  the divider testbench's start state).
+- At ss_hot the loop varactor reaches only 26 to 32 MHz above vmid, and the bands fold above
+  about 1.1 V, because the standard-vt PMOS pair sets the tank's common mode near 0.9 V. A wider
+  PMOS pair raised the reach but brought the drift back.
+- The tail device's headroom at the highest band is -33.4 mV at ss_hot (core testbench, CI run of
+  2026-12-22) and -118.4 mV at ff, 125 C, 1.71 V with low resistors and capacitors (crossings).
+  The current-limited row, judged at ff_cold alone, holds at +192 mV.
+- The tracking rate at the crossings spans 2180 to 4201 /s, inside its row, but neither the
+  filter nor the tracking gain was run there.
