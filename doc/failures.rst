@@ -906,6 +906,20 @@ Static error aim (goal, 12 ps)
    flip-flops are listed under "Static phase error with mismatch" and "Detector of own
    flip-flops". The replica sink and source of the pump hold the largest shares of the spread.
 
+CI's CPU budget (180 core-minutes)
+   .ci/run took 265.5 core-minutes in the clean-clone CI run of 2026-12-23 on ca67e93, of which
+   the loop bench took 106.7, the wake bench 43.8 and the relock bench 31.1 by their run folders.
+   Two rounds of cuts are recorded under "CI over its CPU budget with the drawn block". The whole
+   loop takes 33 to 37 core-minutes a corner, of which about 600 s is the preset's settling run
+   and 1280 to 1470 s the loop run, nearly every step at the 4 ps cap. Both the step and the
+   reltol of 1e-4 are shared with the model's fitted runs, and the settling run sets the preset
+   to within a millivolt, which loop_drift at ss_hot (-2.78 ps against 3 ps) needs, so neither
+   was cut. The architecture's two-run form (a settling run with a behavioural oscillator and
+   dividers fitted at the corner, then ten reference cycles on transistors) would take about two
+   thirds of the loop bench away, but its settling run would be fitted from the same block runs as
+   the model, so model_agreement and the lock rows would no longer judge the transistor
+   oscillator in the loop. It was not adopted while model_agreement is open at ss_hot.
+
 Crossings
    startup_margin (1.845 at ss_cold), divider_range (5.0 GHz at ss_cold) and the window's two rows
    at ff_hot and ss_cold stand under the crossings configuration (doc/crossings.rst). No attempt
