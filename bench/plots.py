@@ -1,6 +1,7 @@
 """The few plots kept in doc/: tuning curves and the lock transient."""
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -31,6 +32,23 @@ def lock_transient(path, times, errors, vctrl_time, vctrl, title):
     bottom.plot(vctrl_time * 1e6, vctrl, linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def phase_noise(path, frequency, spectra, title):
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    total = sum(spectra.values())
+    for name, psd in spectra.items():
+        axes.semilogx(frequency, 10 * np.log10(psd / 2), linewidth=0.9, label=name.replace("_", " "))
+    axes.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=1.4, label="total")
+    axes.axvspan(10e3, 100e6, color="grey", alpha=0.1)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz), estimate")
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
