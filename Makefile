@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 SIM := build/signoff/miyarc.sim
 
-BENCHES := tuning core divider output pump window standby model relock wake wake_all logic flow osc_wake track
+BENCHES := tuning core divider output pump window standby model relock wake wake_all logic flow osc_wake track noise
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -30,6 +30,12 @@ tuning: deps
 
 bringup: deps
 	signoff sim $(CONFIG) bringup_behavioural bringup_pump --corner $(CORNER) --out $(SIM).bringup.$(CORNER)
+
+# the jitter estimate is specified at tt alone
+noise: deps
+	signoff sim $(CONFIG) noise --corner tt --out $(SIM).noise.tt \
+	  || test -f $(SIM).noise.tt/spec/noise/tt/phase_noise.png
+	cp $(SIM).noise.tt/spec/noise/tt/phase_noise.png doc/phase_noise_tt.png
 
 core divider output pump window standby model relock wake wake_all osc_wake track: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(SIM).$@.$(CORNER)
