@@ -47,7 +47,7 @@ def oscillator_lines(band, vctrl):
         "cwirep tankp 0 18f",
         "cwiren tankn 0 18f",
         "",
-    ] + tuning.controls(False)
+    ] + tuning.controls(True)
     return lines
 
 
@@ -97,8 +97,10 @@ def isf(band, vctrl, frequency_hz):
         "let swing = v(tankp) - v(tankn)",
         "wrdata noise_kicked.dat swing",
         "destroy all",
+        # reset drops every alter, so the band and vctrl are set again
         "alterparam kick=0",
         "reset",
+    ] + conditions(band, vctrl) + [
         "tran %g %.9e 0 %g" % (STEP, stop, STEP),
         "let swing = v(tankp) - v(tankn)",
         "wrdata noise_reference.dat swing v(tankp) v(tankn)",

@@ -98,15 +98,17 @@ def kick_shifts(kick_times, kicked_rising, reference_rising, carrier_hz, settle_
     kick_times = np.asarray(kick_times, dtype=float)
     kicked_rising = np.asarray(kicked_rising, dtype=float)
     reference_rising = np.asarray(reference_rising, dtype=float)
-    count = min(kicked_rising.size, reference_rising.size)
-    if count < 4:
-        raise ParameterError("%d rising crossings, too few to judge a kick" % count)
-    delay = kicked_rising[:count] - reference_rising[:count]
+    if min(kicked_rising.size, reference_rising.size) < 4:
+        raise ParameterError("too few rising crossings to judge a kick")
     period = 1 / _positive("carrier", carrier_hz)
-    if np.max(np.abs(delay)) > period / 4:
-        raise ParameterError("the kicked run slips %.3g s from the reference: crossings are not paired"
-                             % np.max(np.abs(delay)))
-    times = reference_rising[:count]
+    times = reference_rising
+    nearest = np.clip(np.searchsorted(kicked_rising, times), 1, kicked_rising.size - 1)
+    pick = np.where(np.abs(kicked_rising[nearest - 1] - times) < np.abs(kicked_rising[nearest] - times),
+                    nearest - 1, nearest)
+    delay = kicked_rising[pick] - times
+    if np.max(np.abs(np.diff(delay))) > period / 4:
+        raise ParameterError("the kicked run slips %.3g s against the reference between crossings"
+                             % np.max(np.abs(np.diff(delay))))
     shifts = []
     for kick in kick_times:
         before = np.flatnonzero(times < kick)
