@@ -190,6 +190,8 @@ def read_spectra(names):
 
 def pump_noise(vctrl):
     """Current noise into the filter node in A^2/Hz with the pump both on and both off."""
+    # after setplot the vdd vector is gone, so the control lines take the supply as a number
+    vdd = ngspice.corner()["vdd"]
     body = fit.supplies() + """
 vup up 0 0
 vupb upb 0 {vdd}
@@ -211,15 +213,15 @@ noise v(sense) vout %s
 setplot noise1
 wrdata noise_pump_off.dat onoise_spectrum
 destroy all
-alter vup dc = {vdd}
+alter vup dc = %g
 alter vupb dc = 0
-alter vdn dc = {vdd}
+alter vdn dc = %g
 alter vdnb dc = 0
 noise v(sense) vout %s
 setplot noise1
 wrdata noise_pump_on.dat onoise_spectrum
 .endc
-""" % (vctrl, vctrl, NOISE_SWEEP, NOISE_SWEEP)
+""" % (vctrl, vctrl, NOISE_SWEEP, vdd, vdd, NOISE_SWEEP)
     fit.session("pump and bias noise", body, "noise_pump")
     frequency, rows = read_spectra(["noise_pump_off.dat", "noise_pump_on.dat"])
     return frequency, rows[0], rows[1]
