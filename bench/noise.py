@@ -6,7 +6,6 @@ ngspice's devices are silent in transient, so every figure here is an estimate."
 import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -31,10 +30,6 @@ BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1k 10g"
 # the grid reaches half the carrier for the period and cycle-to-cycle figures
 OFFSETS = np.logspace(3, math.log10(2.5e9), 65)
-
-
-def cpu_seconds():
-    return loop_model.cpu_seconds()
 
 
 def oscillator_lines(band, vctrl):
@@ -738,7 +733,7 @@ def main():
     print("oscillator_ghz = %.4f" % (running / 1e9))
     print("every figure is an estimate from .noise and the impulse sensitivity, because ngspice's devices "
           "are silent in transient; the largest share is %s" % name, file=sys.stderr)
-    print("cpu_s = %.0f" % cpu_seconds())
+    print("cpu_s = %.0f" % ngspice.cpu_seconds())
 
 
 if __name__ == "__main__":
