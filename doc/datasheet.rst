@@ -479,14 +479,14 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - jitter
      - at most 1.5 ps rms, 10 kHz to 100 MHz, tt
-     - 0.866 ps at tt, partial (first noise run of 2026-12-23, see Jitter and phase noise)
+     - 1.179 ps at tt (``make noise`` of 2026-12-23, see Jitter and phase noise)
      - estimate
-     - not judged, the noise testbench is not in CI
+     - met
    * - jitter_low (stretch)
      - at most 1.2 ps rms, tt
      - as jitter
      - estimate
-     - not judged
+     - met
    * - reference_spur
      - at most -40 dBc
      - -92.7 / -100.5 / -84.9 dBc
@@ -757,17 +757,19 @@ Jitter and phase noise
 ----------------------
 
 Every jitter and phase-noise figure here is an estimate. ngspice has no periodic noise analysis
-and its devices are silent in transient, so the noise testbench combines simulated sensitivities
-with device noise. The oscillator's impulse sensitivity comes from small charge kicks into the
-tank in one transient, and its device noise from .noise at the cycle's bias points. The pump,
-bias and filter noise come from .noise, and every source is shaped by the loop model's transfer
-functions at tt and integrated from 10 kHz to 100 MHz.
+and its devices are silent in transient, so the noise testbench (``bench/noise.py``, ``make
+noise``) combines simulated sensitivities with device noise. The oscillator's impulse sensitivity
+comes from 24 charge kicks of 10 fC into tankp in one transient of the oscillator with the
+extracted tuning block (trap, 1 ps steps, 200 a cycle), each judged 10 cycles later. Its device
+noise comes from .noise with both tank nodes held at 16 bias points of the cycle, sensed as
+common-mode, differential and tankp currents. The pump with its bias, the filter, the tracking
+integrator and every stage that makes an edge on the feedback and reference paths (div2_cml,
+cml2cmos, tspc_div16, ref_replica and the detector) come from .noise at their bias points. Each
+source is shaped by the loop model's transfer functions at tt and integrated from 10 kHz to
+100 MHz. retime and ref_div4 carry no edge of the locked loop.
 
-The figures below are from the first run of that testbench at tt (``bench/noise.py``, not yet
-merged, ``signoff sim`` at tt on 2026-12-23). They will be replaced when the testbench lands. The
-sum includes the oscillator, the pump with its bias, and the filter resistor. The dividers, the
-detector, the retiming and the tracking path are not yet in it, and the jitter row is not judged
-until they are.
+The figures below are from ``make noise`` (``signoff sim signoff/miyarc.toml noise --corner tt``)
+on 2026-12-23, on the commit that merged the testbench, which took 522 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -778,35 +780,90 @@ until they are.
      - share of the variance
      - budget
    * - oscillator
-     - 0.775 ps
-     - 80%
+     - 1.163 ps
+     - 97.3%
      - 0.3 ps
    * - pump and bias
-     - 0.377 ps
-     - 19%
+     - 0.139 ps
+     - 1.4%
      - 0.8 ps
    * - filter resistor
      - 0.084 ps
-     - 1%
+     - 0.5%
      - 0.2 ps
-   * - dividers, detector and retiming
-     - not yet estimated
-     -
+   * - dividers and detector
+     - 0.100 ps
+     - 0.7%
      - 0.3 ps
    * - tracking path
-     - not yet estimated
-     -
+     - 0.030 ps
+     - 0.06%
      - 0.1 ps
    * - absolute jitter, root of the sum of squares
-     - 0.866 ps
+     - 1.179 ps
      -
      - 0.94 ps
 
-The budget column is the architecture's jitter budget (Miyarc architecture, Jitter and power
-budgets). The oscillator's share is well above its budget. The first run's free-running
-oscillator estimate also falls faster than 20 dB a decade between 1 and 10 MHz offset, which is
-not yet explained, and that share is provisional. The phase noise by source and the period jitter
-are not given yet. They will come with the noise testbench and its phase-noise plot.
+The jitter row (1.5 ps) and its stretch (1.2 ps) are met at tt. The period jitter is 4.6 fs and the
+cycle-to-cycle jitter 5.7 fs, from the same output spectrum. The budget column is the
+architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
+
+.. list-table:: Free-running oscillator, tt (noise testbench, estimate)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Offset
+     - Phase noise
+     - Figure of merit, 6.41 mW core
+   * - 100 kHz
+     - -61.0 dBc/Hz
+     -
+   * - 1 MHz
+     - -90.2 dBc/Hz
+     - -156.1 dB
+   * - 10 MHz
+     - -129.9 dBc/Hz
+     - -175.8 dB
+
+.. list-table:: Edge jitter of each stage on the loop's paths, tt (noise testbench, estimate)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Path
+     - Stage
+     - rms edge jitter
+   * - feedback
+     - div2_cml
+     - 48 fs
+   * - feedback
+     - cml2cmos
+     - 183 fs
+   * - feedback
+     - tspc_div16
+     - 236 fs
+   * - feedback
+     - pfd
+     - 90 fs
+   * - reference
+     - ref_replica
+     - 241 fs
+   * - reference
+     - pfd
+     - 97 fs
+
+The oscillator dominates, at four times its budget, and it does so through its close-in noise.
+From 100 kHz to a few MHz the tank's noise is mostly the bias block's noise, mirrored 75 times into
+the tail through vco_core's 3.6 kohm and 18 pF filter on nb_vco, whose corner near 2.4 MHz was
+set for the tail gate's settling after a wake. The common-mode current that reaches both tank
+nodes is summed coherently over the cycle, which is the conservative reading. Summed as
+uncorrelated with the differential current it gives -102.9 dBc/Hz at 1 MHz in place of -90.2, so
+the oscillator's share is uncertain by up to 12 dB near the loop bandwidth. The mean of the
+impulse sensitivity, which carries the slow noise, is about 12% of its rms, and a residual
+settling error of 1 to 2% in the kicks moves the low-offset figure by about 1.5 dB.
+
+.. figure:: phase_noise_tt.png
+
+   Output phase noise by source at tt (noise testbench, estimate, ``make noise`` of 2026-12-23).
 
 Power
 -----
