@@ -89,7 +89,8 @@ First review
        The first tt loop took 1365 to 1562 s in three runs and the first sign-off run 47 minutes
        on 8 cores. With the drawn block's extraction, the tracking path and the loop's runs at
        reltol=1e-4, the loop takes 34 to 38 core-minutes a corner and ``.ci/run`` 53 minutes on 8
-       cores and 268 core-minutes (CI run of 2026-12-23; F4, F11, ``ci:cpu:total``).
+       cores and 268 core-minutes (CI run of 2026-12-23; F4, F11, ``ci:cpu:total``). The noise
+       bench runs at tt alone and took 522 s of CPU (``make noise``, 2026-12-23).
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
