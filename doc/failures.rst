@@ -822,6 +822,19 @@ Phase error timed at the reference pad
 
 
 
+Oscillator noise from the bias line
+   The first complete noise bench at tt estimated 1.179 ps of jitter, 1.163 ps of it from the
+   oscillator, four times its budget (``make noise``, 2026-12-23). The free-running estimate fell
+   from -90.2 dBc/Hz at 1 MHz to -129.9 at 10 MHz, 40 dB a decade, because the bias block's
+   noise reached the tail through the nb_vco filter of 3.6 kohm and 18 pF, whose corner near
+   2.4 MHz let it through up to the loop's bandwidth. Fifty 1.8 pF units in place of ten put the
+   corner near 0.5 MHz: the estimate is 0.596 ps, of which the oscillator is 0.564 ps, with
+   -99.6 dBc/Hz at 1 MHz and -135.9 at 10 MHz, and the oscillator wake error at release is
+   +28.05 ppm at tt and +21.96 ppm at ss_hot against +44.0 and +24.1 ppm before, since the larger
+   capacitor also takes a smaller share of the tail's cgd kick (``signoff sim`` noise at tt and
+   osc_wake at tt and ss_hot on a scratch clone with the change, 2026-12-23). The filter costs
+   about 36,000 um2 more of MIM.
+
 Rows still open
 ---------------
 

@@ -1,9 +1,9 @@
 .subckt vco_core vdd vss tankp tankn nb en
 
 * tail bias filter
-xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=10.8 $ near 3.6 kohm, corner near 2 MHz with the tail gate
+xrfilter nb nb_filtered vss sky130_fd_pr__res_high_po w=1 l=10.8 $ near 3.6 kohm, corner near 0.5 MHz with the 90 pF, which keeps the bias line's noise out of the tail above the loop's bandwidth
 * the wake step and the tank's ripple on the tail drain reach the gate through cgd, so the filter is mostly capacitor
-xcfilter0 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, ten make 18 pF against about 0.1 pF of cgd
+xcfilter0 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, fifty make 90 pF against about 0.1 pF of cgd
 xcfilter1 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter2 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter3 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
@@ -13,6 +13,46 @@ xcfilter6 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter7 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter8 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 xcfilter9 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter10 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter11 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter12 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter13 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter14 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter15 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter16 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter17 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter18 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter19 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter20 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter21 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter22 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter23 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter24 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter25 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter26 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter27 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter28 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter29 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter30 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter31 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter32 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter33 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter34 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter35 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter36 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter37 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter38 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter39 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter40 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter41 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter42 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter43 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter44 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter45 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter46 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter47 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter48 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xcfilter49 nb_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 
 * tail
 xtail sink nb_filtered vss vss sky130_fd_pr__nfet_01v8 w=375 l=1 nf=75 ad=55.1 as=55.1 pd=402 ps=402 $ 75 x the 50 uA diode, about 3.5 mA at its 0.3 V of vds, vdsat near 0.23 V
