@@ -979,13 +979,13 @@ Area
      - 965 standard cells after the OpenROAD flow (flow testbench, same run), fill, tap and
        antenna cells left out
    * - every other analog block
-     - 141,677
+     - 213,677
      - estimate, device area from ``spice/*.spice`` times a layout factor of 2
    * - coil
      - not included
      - ``spice/coil.spice`` is a pi model and gives no footprint
    * - total without the coil
-     - 173,278
+     - 245,278
      -
 
 The estimate is written by ``python3 -m bench.area`` (``make area``). It sums the gate area and the
@@ -1004,6 +1004,10 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - Devices
      - Device area, um2
      - Estimate, um2
+   * - vco_core
+     - 69
+     - 46,191
+     - 92,383
    * - track
      - 61
      - 30,725
@@ -1012,10 +1016,6 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 22
      - 21,251
      - 42,503
-   * - vco_core
-     - 29
-     - 10,191
-     - 20,383
    * - cp
      - 81
      - 5,466
@@ -1065,11 +1065,13 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 22
      - 44
    * - total
-     - 653
-     - 70,839
-     - 141,677
+     - 693
+     - 106,839
+     - 213,677
 
-The tracking integrator's 60 pF and the filter's C1 of 40 pF hold 71% of the device area. The
+The oscillator's 90 pF tail filter, the tracking integrator's 60 pF and the filter's C1 of
+40 pF hold about 90% of the device area. MIM sits between metal3 and metal4, so in a drawn layout these
+plates can lie over the transistors, and the flat sum overstates the area by up to their share. The
 varactor wells' junctions (``vco_wells``) belong to the drawn block and are not counted again.
 
 Plots
