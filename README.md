@@ -289,7 +289,9 @@ make test     # installs what it needs, runs the tests, signoff on every configu
 ```
 
 `make CORNER=ss_hot loop` runs another corner, and `make tuning`, `make wake`, `make pump`,
-`make model`, `make relock`, `make logic`, `make flow` and the other bench names run one bench.
+`make model`, `make relock`, `make noise`, `make logic`, `make flow` and the other bench names run one bench.
+`make noise` also copies the phase noise plot to `doc/phase_noise_tt.png`, `make power` splits the
+locked loop's power by block at tt, and `make area` estimates the area of the blocks that are not drawn.
 `make wake_all` runs the wake bench at all four restart phases with both /2 states, and
 `make model-cases` writes the model parameters of every corner to `tests/cases/` for the logic
 bench. `make bringup` repeats the loop's closure with behavioural blocks.
@@ -319,10 +321,10 @@ run, of which the model bench's three corners take 8.3.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `vco` and `pll`, and `behavioural/` (oscillator, divider, detector and pump for loop bring-up) |
-| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, logic, flow, bring-up) and their measurement and ngspice code |
-| `model/` | the edge-by-edge loop model: parameters, filter, loop, transfer function, spur, cold start, relock, agreement |
+| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, noise, power, logic, flow, bring-up), the area estimate and their measurement and ngspice code |
+| `model/` | the edge-by-edge loop model: parameters, filter, loop, transfer function, spur, cold start, relock, agreement, and the jitter estimate's phase noise and loop shaping |
 | `rtl/`, `tb/` | SystemVerilog logic; its cocotb bench and Icarus reset test |
 | `flow/` | the logic's OpenROAD settings, constraints and flow script |
 | `signoff/` | the configuration, the locked limits' copies and the open items |
-| `doc/` | design review table, failure notes, logic, bring-up notes and plots |
+| `doc/` | datasheet, design review table, failure notes, crossings, logic, bring-up notes and plots |
 | `tests/` | pytest of the measurement code, the model and the logic and flow benches' parsing, with `cases/`, and the planted faults in `faults/` |
