@@ -91,53 +91,73 @@ the lock detection and the flow's constraints.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, eight cores, commit 0aac658; `signoff run signoff/miyarc.toml`), unless a row names
-another run. That run ended SIGNOFF OPEN, with relock at ff_cold, model_agreement at ss_hot and
-jitter (not built) on the open-items list, and every fault caught. The oscillator benches simulate the drawn block's
-extraction and the schematic of every other block; rows marked model come from the loop model
-fitted at that corner in the same run. Figures are given as tt / ss_hot / ff_cold.
+(2026-12-23, eight cores, commit 6c302e0; `signoff run signoff/miyarc.toml`), unless a row names
+another run. That run ended SIGNOFF OPEN, with every failing row on the open-items list and every
+fault caught. The oscillator benches simulate the drawn block's extraction and the schematic of
+every other block; rows marked model come from the loop model fitted at that corner in the same
+run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.9 GHz | 4.687 / 4.727 / 4.668 GHz | extracted block | tuning | met |
-| band_high | at least 5.1 GHz | 5.254 / 5.344 / 5.162 GHz | extracted block | tuning | met |
-| band_overlap | at least 10% | 77.9 / 66.7 / 81.7% | extracted block | tuning | met |
+| band_low | at most 4.9 GHz | 4.688 / 4.728 / 4.669 GHz | extracted block | tuning | met |
+| band_high | at least 5.1 GHz | 5.257 / 5.346 / 5.164 GHz | extracted block | tuning | met |
+| band_overlap | at least 10% | 78.1 / 67.0 / 81.8% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
-| current_limited | above 0 mV, ff_cold | 192 mV | extracted block | core | met |
+| current_limited | above 0 mV, ff_cold | 201 mV | extracted block | core | met |
 | divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
-| cold_start | at most 40 us | 17.05 / 18.26 / 17.64 us | model | model | met |
+| cold_start | at most 40 us | 16.95 / 18.31 / 17.64 us | model | model | met |
 | relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us | model | relock | open at ff_cold |
-| bandwidth | 2 to 5 MHz | 3.05 / 2.44 / 3.18 MHz | model | model | met |
+| bandwidth | 2 to 5 MHz | 3.07 / 2.46 / 3.19 MHz | model | model | met |
 | peaking | at most 2 dB | 1.21 / 1.26 / 1.36 dB | model | model | met |
-| jitter | at most 1.5 ps rms, tt, estimate | not built | estimate | noise | open |
-| reference_spur | at most -40 dBc | -92.7 / -100.5 / -84.9 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | 2.30 ps | extracted block in the loop | loop | met |
-| lock_corners | within 50 ps | 2.30 / 7.00 / 6.89 ps | extracted block in the loop | loop | met |
-| model_agreement | at most 20% | 18.16 / 34.23 / 8.98% | model and loop | loop | open at ss_hot |
+| jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
+| reference_spur | at most -40 dBc | -92.6 / -100.4 / -84.8 dBc | model | model | met |
+| lock_typical | within 50 ps, tt | 4.00 ps | extracted block in the loop | loop | met |
+| lock_corners | within 50 ps | 4.00 / 7.96 / 7.42 ps | extracted block in the loop | loop | met |
+| model_agreement | at most 20% | 19.66 / 38.67 / 9.15% | model and loop | loop | open at ss_hot |
 | power | at most 36 mW, tt | 20.2 mW | extracted block in the loop | loop | met |
-| wake | at most 800 ps | 140.2 / 80.1 / 130.6 ps (two restart phases) | extracted block in the loop | wake | met |
+| wake | at most 800 ps | 103.1 / 66.4 / 106.8 ps (two restart phases) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
-| drift_margin (project) | at least 0 mV | 202.9 / 149.1 / 240.9 mV | extracted block | tuning | met |
-| ramp_error (project) | at most 50 ps | 1.84 / 2.96 / 1.61 ps | model | tuning | met |
-| osc_wake (project) | at most 200 ppm at release | +44.0 / +24.1 / +27.6 ppm (at 300 ns +12.9 / +10.6 / +4.8) | extracted block | osc_wake | met |
+| drift_margin (project) | at least 0 mV | 203.9 / 152.1 / 239.7 mV | extracted block | tuning | met |
+| ramp_error (project) | at most 50 ps | 2.56 / 3.03 / 1.96 ps | model | tuning | met |
+| osc_wake (project) | at most 200 ppm at release | +28.1 / +22.0 / +12.5 ppm | extracted block | osc_wake | met |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
-| track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | schematic | track | met |
-| track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | schematic | track | met |
-| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.67 V, 0.20 mV at worst | schematic | track | met |
+| track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | extracted block | track | met |
+| track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | extracted block | track | met |
+| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.67 V, 0.20 mV at worst | extracted block | track | met |
 | hold_droop (project) | at most 20 mV after 100 us at 125 C | 0.126 / 0.103 / 0.157 mV | extracted block | standby | met |
 | park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | extracted block | standby | met |
-| window_floor, window_ceiling (project) | 35 to 45 ps | 38.75 and 37.5 / 42.5 and 41.25 / 37.5 and 38.75 ps | schematic | window | met |
+| window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.5 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
+| window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | +0.32 / -2.78 / -0.04 ps | extracted block in the loop | loop | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | +0.21 / -1.85 / -0.31 ps | extracted block in the loop | loop | met |
 | window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | extracted block in the loop | loop | met |
-| settle_margin (project) | at most 35 ps | 9.58 / 15.33 / 14.09 ps | extracted block in the loop | loop | met |
+| settle_margin (project) | at most 35 ps | 11.32 / 15.90 / 14.70 ps | extracted block in the loop | loop | met |
+| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 2.01 / 1.62 / 2.05 MHz | model | model | open at ss_hot |
+| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.44 / 1.44 / 1.75 dB | model | model | met |
+| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.69 / 3.72 / 5.07 MHz | model | model | open at ff_cold |
+| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.94 / 2.12 / 1.45 dB | model | model | open at ss_hot |
+| static error aim (goal) | within 12 ps | +13.61 ps at ss_hot | schematic | pump | open |
 
 The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
 67.1 / 38.0 / 82.7, the wells check and its fault.
+
+The release check, `signoff run --release` on each configuration in a clean clone (2026-12-23),
+ended with these last lines. Only the specification's owner can record a row as out of reach, and
+`doc/failures.rst` (Rows still open) gives each failing row's analysis and attempts.
+
+| Configuration | Commit | Last line |
+|---|---|---|
+| `signoff/tune.toml` | a7ccd15 | SIGNOFF PASS tune: 6 passed; not applicable: lef, rebuilt, goals |
+| `signoff/miyarc.toml` | 69e647f | SIGNOFF FAIL miyarc (not signed off): 2 passed; failed: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt |
+
+The miyarc release check failed on the rows of the open-items list (relock, model_agreement,
+window_floor, window_ceiling, the three gain-spread rows and the static error goal), and on the
+goal's open item, which was then keyed by the goal's bound (`spec.static_phase_error/max`). Its
+figures are those of the table above.
 
 ### Tuning and tracking
 
@@ -193,11 +213,11 @@ the last 100 ns; the lock window is cleared once settled and its sets are counte
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band code | 6 | 9 | 3 |
-| vctrl_final less the preset | -0.2 mV | +0.8 mV | +2.3 mV |
-| first feedback edge after release | -154.9 ps | +119.1 ps | -197.4 ps |
-| largest error after the step | -109.9 ps | -98.6 ps | -109.2 ps |
-| settled spread | 4.56 ps | 6.67 ps | 4.39 ps |
-| model's settled error, pump currents up / down | -4.14 ps, 147.0 / 147.4 uA | -5.01 ps, 116.3 / 116.7 uA | -2.32 ps, 183.1 / 183.5 uA |
+| vctrl_final less the preset | -0.2 mV | -0.3 mV | +2.1 mV |
+| first feedback edge after release | -166.2 ps | +107.2 ps | -204.4 ps |
+| largest error after the step | -116.4 ps | -104.8 ps | -112.6 ps |
+| settled spread | 4.65 ps | 5.89 ps | 4.56 ps |
+| model's settled error, pump currents up / down | -4.90 ps, 147.1 / 147.4 uA | -7.50 ps, 116.3 / 116.7 uA | -2.86 ps, 183.2 / 183.5 uA |
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
