@@ -838,13 +838,16 @@ Oscillator noise from the bias line
 Rows still open
 ---------------
 
-Each row below fails in the last CI run and stands on signoff/pending. Its analysis and attempts
-are written so that each attempt can be one record of an ``out_of_reach`` entry.
+Each row below fails in the CI run of 2026-12-23 on 6c302e0, the first with the oscillator's
+90 pF tail filter, and stands on signoff/pending. Its analysis and attempts are written so that
+each attempt can be one record of an ``out_of_reach`` entry.
 
 relock (1 us after 100 us of standby at 125 C)
-   Worst 1.101 us at ff_cold (relock bench, CI run of 2026-12-23), 0.947 and 0.845 us at tt and
-   ss_hot. ff_cold's lock window at 125 C is 31.25 ps and its latency spread puts the first-edge
-   error at -194 to +191 ps, so the window qualifies late. Attempts:
+   Worst 1.101 us at ff_cold (relock bench, CI run of 2026-12-23 on 6c302e0), 0.947 and 0.845 us
+   at tt and ss_hot. ff_cold's lock window at 125 C is 31.25 ps and its latency spread puts the
+   first-edge error at -193 to +190 ps, so the window qualifies late. The 90 pF tail filter cut
+   the oscillator's error after wake at 125 C from +52.9 to +43.1 ppm at ff_cold and left the
+   relock time as it was. Attempts:
 
    1. 36 filters scanned in the model (C1 of 8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of
       2.0 to 2.8 pF): each left 1 to 4 cases whose flag falls after rising (relock bench
@@ -860,8 +863,10 @@ relock (1 us after 100 us of standby at 125 C)
    reference path together.
 
 model_agreement (model within 20% of the transistor loop on a phase step)
-   34.23% at ss_hot, 18.16% at tt and 8.98% at ff_cold (loop bench, CI run of 2026-12-23). The
-   fitted model trails the transistor loop by up to 30 ps from 100 to 200 ns after the step.
+   38.67% at ss_hot, 19.66% at tt and 9.15% at ff_cold (loop bench, CI run of 2026-12-23 on
+   6c302e0), against 34.23%, 18.16% and 8.98% with the 18 pF tail filter (CI run of 2026-12-23 on
+   ca67e93). The fitted model trails the transistor loop by up to 30 ps from 100 to 200 ns after
+   the step.
    Attempts (entry "Loop at ss_hot not settled in the CI run"):
 
    1. Loop runs at reltol=1e-4 against the solver's charge error on vtrack: 41.69% to 34.23%.
@@ -875,16 +880,17 @@ model_agreement (model within 20% of the transistor loop on a phase step)
    records, to find which edge-to-edge term the model lacks.
 
 bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63 to 1.72 of the loop gain)
-   At 0.63 times the loop gain the bandwidth is 1.99 / 1.61 / 2.04 MHz, at 1.72 times it is
-   4.66 / 3.70 / 5.06 MHz with 1.92 / 2.10 / 1.44 dB of peaking, at tt / ss_hot / ff_cold (model
-   bench, CI run of 2026-12-23). The gain spread is applied on top of each corner's measured gain,
+   At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is
+   4.69 / 3.72 / 5.07 MHz with 1.94 / 2.12 / 1.45 dB of peaking, at tt / ss_hot / ff_cold (model
+   bench, CI run of 2026-12-23 on 6c302e0). The gain spread is applied on top of each corner's measured gain,
    and the corners already differ: I R Kvco is 0.81 of tt's at ss_hot and 1.02 at ff_cold, with R
    from 12.2 to 17.0 kohm. The rows allow a bandwidth ratio of 2.5, the spread is 2.73, and the
    bandwidth of this loop moves nearly in proportion to the gain. Attempts:
 
    1. Resistor units of 13.25 um and C2 of 2.4 pF for the peaking at 1.72 times the gain: 2.25 to
       1.94 dB at tt (entry "Peaking at the top of the gain spread").
-   2. 693 filters in the model with each corner's parameters from the CI run of 2026-12-23 (R 0.6
+   2. 693 filters in the model with each corner's parameters from the CI run of 2026-12-23 on
+      ca67e93 (R 0.6
       to 1.6 times, C1 0.5 to 2 times, C2 0.4 to 2 times the design's, scratch scan of
       ``model.transfer.response``): the best (C1 0.75 and C2 0.8 times) still gives 1.63 MHz at
       ss_hot and 0.63 times and 5.27 MHz at ff_cold and 1.72 times.
@@ -898,7 +904,7 @@ bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63
 
 window_floor and window_ceiling (the lock window from -40 to 125 C)
    33.75 ps at ff_cold and 125 C against 35 ps, and 48.75 ps at ss_hot and -40 C against 45 ps
-   (window bench at -40, 27 and 125 C, ``signoff sim`` of 2026-12-23 at ff_cold and the entries
+   (window bench at -40, 27 and 125 C, CI run of 2026-12-23 on 6c302e0, and the entries
    above). Attempts (entries "Lock window narrower when hot" and "Window line from a core of its
    own"):
 
@@ -914,7 +920,7 @@ window_floor and window_ceiling (the lock window from -40 to 125 C)
    reference period is the next step.
 
 Static error aim (goal, 12 ps)
-   +13.61 ps at ss_hot over 20 mismatch samples (pump bench, CI run of 2026-12-23), inside the
+   +13.61 ps at ss_hot over 20 mismatch samples (pump bench, CI run of 2026-12-23 on 6c302e0), inside the
    40 ps row. The three recorded attempts at the row and the five with the project's own
    flip-flops are listed under "Static phase error with mismatch" and "Detector of own
    flip-flops". The replica sink and source of the pump hold the largest shares of the spread.
@@ -926,7 +932,7 @@ CI's CPU budget (180 core-minutes)
    loop takes 33 to 37 core-minutes a corner, of which about 600 s is the preset's settling run
    and 1280 to 1470 s the loop run, nearly every step at the 4 ps cap. Both the step and the
    reltol of 1e-4 are shared with the model's fitted runs, and the settling run sets the preset
-   to within a millivolt, which loop_drift at ss_hot (-2.78 ps against 3 ps) needs, so neither
+   to within a millivolt, which loop_drift at ss_hot (-2.78 ps against 3 ps in that run) needs, so neither
    was cut. The architecture's two-run form (a settling run with a behavioural oscillator and
    dividers fitted at the corner, then ten reference cycles on transistors) would take about two
    thirds of the loop bench away, but its settling run would be fitted from the same block runs as
