@@ -291,8 +291,8 @@ each (9.8 MHz a count), and the nearer band is kept. The search takes about 565 
 In ALIGN the divider is held for two cycles and released through retime, and the loop closes on a
 reference edge. Lock is set after 16 clean clk_ref4 cycles of the lock window.
 
-The model gives 17.05 / 18.26 / 17.64 us from the enable write to lock at tt / ss_hot / ff_cold
-(model bench, CI run of 2026-12-23 on ca67e93), against the specification's 40 us. With
+The model gives 16.95 / 18.31 / 17.64 us from the enable write to lock at tt / ss_hot / ff_cold
+(model bench, CI run of 2026-12-23 on 6c302e0), against the specification's 40 us. With
 band_override set, START goes straight to ALIGN on band_value.
 
 Tracking
@@ -300,9 +300,9 @@ Tracking
 
 In TRACK the loop is closed and the tracking integrator runs. Its unity gain lies at 0.0064 to
 0.0067 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench, model, CI
-run of 2026-12-23 on ca67e93). The loop model holds lock through a 165 K ramp in 1 ms from either
-extreme of temperature and supply after one band search, with a largest phase error of 1.84 / 2.96 /
-1.61 ps (tuning bench, model, CI run of 2026-12-23 on ca67e93).
+run of 2026-12-23 on 6c302e0). The loop model holds lock through a 165 K ramp in 1 ms from either
+extreme of temperature and supply after one band search, with a largest phase error of 2.56 / 3.03 /
+1.96 ps (tuning bench, model, CI run of 2026-12-23 on 6c302e0).
 
 Standby
 ~~~~~~~
@@ -332,19 +332,19 @@ after a wake.
      - ss_hot
      - ff_cold
    * - oscillator error at divider release (osc_wake, extracted block)
-     - +44.0 ppm
-     - +24.1 ppm
-     - +27.6 ppm
+     - +28.05 ppm
+     - +21.96 ppm
+     - +12.47 ppm
    * - largest phase error in ten reference cycles after wake (wake, extracted block in the loop)
-     - 140.2 ps
-     - 80.1 ps
-     - 130.6 ps
+     - 103.1 ps
+     - 66.4 ps
+     - 106.8 ps
    * - wake write to lock flag after 100 us of standby at 125 C (relock, model)
      - 0.947 us
      - 0.845 us
-     - 1.101 us (unmet)
+     - 1.101 us (open)
 
-All three are from the CI run of 2026-12-23 on ca67e93. The relock figure is the latest lock
+All three are from the CI run of 2026-12-23 on 6c302e0. The relock figure is the latest lock
 flag over the whole range of first-edge errors, both /2 states and the measured oscillator error
 either way. It misses the specification's 1 us at ff_cold, where the lock window at 125 C is
 31.25 ps.
@@ -364,10 +364,10 @@ Performance
 Sources and runs
 ~~~~~~~~~~~~~~~~
 
-Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on ca67e93 (``bash
+Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on 6c302e0 (``bash
 .ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
-and ``signoff/tune.toml``), unless the row names another run. Its verdict was SIGNOFF OPEN for
-``miyarc`` and SIGNOFF PASS for ``tune``. The source of each figure is one of these:
+and ``signoff/tune.toml``), unless the row names another run. The rows that this run misses are
+among the open items under Limitations. The source of each figure is one of these:
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ and ``signoff/tune.toml``), unless the row names another run. Its verdict was SI
    * - estimate
      - an estimate from simulated sensitivities and device noise, or from device area
 
-Figures are given as tt / ss_hot / ff_cold. An unmet row gives its best figure.
+Figures are given as tt / ss_hot / ff_cold. A row that misses its limit at any corner is open.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -409,17 +409,17 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - Status
    * - band_low
      - at most 4.9 GHz
-     - 4.687 / 4.727 / 4.668 GHz
+     - 4.6882 / 4.7278 / 4.6691 GHz
      - extracted block
      - met
    * - band_high
      - at least 5.1 GHz
-     - 5.254 / 5.344 / 5.162 GHz
+     - 5.2569 / 5.3460 / 5.1635 GHz
      - extracted block
      - met
    * - band_overlap
      - at least 10%
-     - 77.9 / 66.7 / 81.7%
+     - 78.1 / 67.0 / 81.8%
      - extracted block
      - met
    * - startup_margin
@@ -429,7 +429,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - current_limited
      - above 0 mV, ff_cold
-     - 192.1 mV at ff_cold
+     - 200.6 mV at ff_cold
      - extracted block
      - met
    * - divider_range
@@ -454,22 +454,22 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - cold_start
      - at most 40 us
-     - 17.05 / 18.26 / 17.64 us
+     - 16.95 / 18.31 / 17.64 us
      - model
      - met
    * - relock
      - at most 1 us, 125 C
      - 0.947 / 0.845 / 1.101 us
      - model
-     - unmet at ff_cold, best figure 1.101 us
+     - open at ff_cold
    * - relock_fast (stretch)
      - at most 0.5 us, 125 C
      - 0.947 / 0.845 / 1.101 us
      - model
-     - unmet at every corner, best figure 0.845 us at ss_hot
+     - open at every corner
    * - bandwidth
      - 2 to 5 MHz
-     - 3.05 / 2.44 / 3.18 MHz
+     - 3.07 / 2.46 / 3.19 MHz
      - model
      - met
    * - peaking
@@ -479,7 +479,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - jitter
      - at most 1.5 ps rms, 10 kHz to 100 MHz, tt
-     - 1.179 ps at tt (``make noise`` of 2026-12-23, see Jitter and phase noise)
+     - 0.596 ps at tt (see Jitter and phase noise)
      - estimate
      - met
    * - jitter_low (stretch)
@@ -489,32 +489,32 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - reference_spur
      - at most -40 dBc
-     - -92.7 / -100.5 / -84.9 dBc
+     - -92.6 / -100.4 / -84.8 dBc
      - model
      - met
    * - lock_typical
      - within 50 ps, tt
-     - 2.30 ps at tt
+     - 4.00 ps at tt
      - loop
      - met
    * - lock_corners
      - within 50 ps
-     - 2.30 / 7.00 / 6.89 ps
+     - 4.00 / 7.96 / 7.42 ps
      - loop
      - met
    * - model_agreement
      - at most 20%
-     - 18.16 / 34.23 / 8.98%
+     - 19.66 / 38.67 / 9.15%
      - model and loop
-     - unmet at ss_hot, best figure 34.23%
+     - open at ss_hot
    * - power
      - at most 36 mW, tt
-     - 20.19 mW at tt
+     - 20.199 mW at tt
      - loop
      - met
    * - wake
      - at most 800 ps
-     - 140.2 / 80.1 / 130.6 ps
+     - 103.1 / 66.4 / 106.8 ps
      - loop
      - met
    * - logic_bench
@@ -579,7 +579,8 @@ each carry the model's fixed body network. It may therefore be optimistic (see L
 Project rows
 ~~~~~~~~~~~~
 
-These are the project's own rows in ``signoff/miyarc.toml``.
+These are the project's own rows and its goal in ``signoff/miyarc.toml``. The window rows are
+judged at -40, 27 and 125 C at every corner, and each gives the worst of the three temperatures.
 
 .. list-table::
    :header-rows: 1
@@ -592,12 +593,12 @@ These are the project's own rows in ``signoff/miyarc.toml``.
      - Status
    * - drift_margin
      - at least 0 mV
-     - 202.9 / 149.1 / 240.9 mV
+     - 203.9 / 152.1 / 239.7 mV
      - extracted block
      - met
    * - ramp_error
      - at most 50 ps
-     - 1.84 / 2.96 / 1.61 ps
+     - 2.56 / 3.03 / 1.96 ps
      - model
      - met
    * - hold_droop
@@ -611,15 +612,15 @@ These are the project's own rows in ``signoff/miyarc.toml``.
      - extracted block
      - met
    * - window_floor
-     - at least 35 ps
-     - 38.75 / 42.5 / 37.5 ps
+     - at least 35 ps, -40 to 125 C
+     - 36.25 / 42.5 / 33.75 ps, each at 125 C
      - schematic
-     - met
+     - open at ff_cold and 125 C
    * - window_ceiling
-     - at most 45 ps
-     - 37.5 / 41.25 / 38.75 ps
+     - at most 45 ps, -40 to 125 C
+     - 41.25 / 48.75 / 38.75 ps, each at -40 C
      - schematic
-     - met
+     - open at ss_hot and -40 C
    * - reset_pulse
      - at most 300 ps
      - 190.6 / 249.8 / 149.2 ps
@@ -627,7 +628,7 @@ These are the project's own rows in ``signoff/miyarc.toml``.
      - met
    * - loop_drift
      - within 3 ps over 100 ns
-     - +0.32 / -2.78 / -0.04 ps
+     - +0.21 / -1.85 / -0.31 ps
      - loop
      - met
    * - window_sets
@@ -637,12 +638,12 @@ These are the project's own rows in ``signoff/miyarc.toml``.
      - met
    * - settle_margin
      - at most 35 ps
-     - 9.58 / 15.33 / 14.09 ps
+     - 11.32 / 15.90 / 14.70 ps
      - loop
      - met
    * - osc_wake
      - at most 200 ppm
-     - 44.0 / 24.1 / 27.6 ppm
+     - 28.05 / 21.96 / 12.47 ppm
      - extracted block
      - met
    * - track_droop
@@ -675,13 +676,41 @@ These are the project's own rows in ``signoff/miyarc.toml``.
      - 0.00674 / 0.00655 / 0.00643
      - model
      - met
+   * - bandwidth_gain_low
+     - 2 to 5 MHz at 0.63 times the loop gain
+     - 2.01 / 1.62 / 2.05 MHz
+     - model
+     - open at ss_hot
+   * - peaking_gain_low
+     - at most 2 dB at 0.63 times the loop gain
+     - 1.44 / 1.44 / 1.75 dB
+     - model
+     - met
+   * - bandwidth_gain_high
+     - 2 to 5 MHz at 1.72 times the loop gain
+     - 4.69 / 3.72 / 5.07 MHz
+     - model
+     - open at ff_cold
+   * - peaking_gain_high
+     - at most 2 dB at 1.72 times the loop gain
+     - 1.94 / 2.12 / 1.45 dB
+     - model
+     - open at ss_hot
+   * - static_phase_error (goal)
+     - within 12 ps, 20 mismatch samples
+     - -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps
+     - schematic
+     - open at ss_hot
+
+The gain rows run the model at 0.63 and 1.72 times the loop gain measured at each corner. The goal
+is the loop budget's aim for the untrimmed static error, inside the specification's 40 ps.
 
 Loop parameters
 ~~~~~~~~~~~~~~~
 
 The model bench measures these on the block testbenches at each corner, the oscillator's with the
 extracted tuning block and the rest on schematics, and fits the model to them (CI run of
-2026-12-23 on ca67e93). C2 includes the loop varactors and their wells on vctrl.
+2026-12-23 on 6c302e0). C2 includes the loop varactors and their wells on vctrl.
 
 .. list-table::
    :header-rows: 1
@@ -696,21 +725,21 @@ extracted tuning block and the rest on schematics, and fits the model to them (C
      - 8
      - 3
    * - Kvco near lock
-     - 200.9 MHz/V
-     - 181.5 MHz/V
-     - 199.6 MHz/V
+     - 202.7 MHz/V
+     - 183.1 MHz/V
+     - 200.5 MHz/V
    * - pump current up / down
      - 147.1 / 147.4 uA
-     - 115.7 / 116.2 uA
-     - 183.3 / 183.7 uA
+     - 115.7 / 116.1 uA
+     - 183.3 / 183.6 uA
    * - R, C1, C2
      - 14.90 kohm, 40.27 pF, 3.02 pF
      - 16.98 kohm, 45.07 pF, 3.49 pF
      - 12.23 kohm, 35.70 pF, 2.79 pF
    * - natural frequency, damping
-     - 4.79 Mrad/s, 1.44
-     - 3.82 Mrad/s, 1.46
-     - 5.66 Mrad/s, 1.24
+     - 4.81 Mrad/s, 1.44
+     - 3.84 Mrad/s, 1.47
+     - 5.67 Mrad/s, 1.24
 
 Oscillator margins
 ------------------
@@ -718,7 +747,7 @@ Oscillator margins
 The core must start with an active conductance at least three times the tank's at the lowest band
 at the slow, hot corner, and stay current-limited at the highest band at the fast corner. The core
 testbench drives the oscillator with the extracted tuning block and measures both (CI run of
-2026-12-23 on ca67e93).
+2026-12-23 on 6c302e0).
 
 .. list-table::
    :header-rows: 1
@@ -737,20 +766,20 @@ testbench drives the oscillator with the extracted tuning block and measures bot
      - 13.2 mS, 4.15 mS
      - 20.5 mS, 3.87 mS
    * - tail headroom over its saturation voltage, highest band (least over a cycle)
-     - 70.9 mV
-     - -33.4 mV
-     - **192.1 mV**
+     - 80.7 mV
+     - -27.7 mV
+     - **200.6 mV**
    * - core current
-     - 3.53 mA
-     - 3.46 mA
-     - 3.53 mA
+     - 3.49 mA
+     - 3.43 mA
+     - 3.49 mA
    * - differential swing, highest band
-     - 2.66 Vpp
-     - 2.56 Vpp
-     - 2.70 Vpp
+     - 2.64 Vpp
+     - 2.55 Vpp
+     - 2.68 Vpp
 
 The start-up margin at ss_hot is 3.17 against 3, and the current-limited margin at ff_cold is
-192 mV of tail headroom. The headroom is specified at ff_cold alone. It is negative at ss_hot,
+200.6 mV of tail headroom. The headroom is specified at ff_cold alone. It is negative at ss_hot,
 where the tail leaves saturation for part of the cycle at the highest band.
 
 Jitter and phase noise
@@ -768,8 +797,9 @@ cml2cmos, tspc_div16, ref_replica and the detector) come from .noise at their bi
 source is shaped by the loop model's transfer functions at tt and integrated from 10 kHz to
 100 MHz. retime and ref_div4 carry no edge of the locked loop.
 
-The figures below are from ``make noise`` (``signoff sim signoff/miyarc.toml noise --corner tt``)
-on 2026-12-23, on the commit that merged the testbench, which took 522 s of CPU.
+The figures below are from the noise testbench in the CI run of 2026-12-23 on 6c302e0, where it
+took 610 s of CPU with eight benches side by side. ``make noise`` (``signoff sim signoff/miyarc.toml noise --corner tt``) runs
+it alone.
 
 .. list-table::
    :header-rows: 1
@@ -780,32 +810,32 @@ on 2026-12-23, on the commit that merged the testbench, which took 522 s of CPU.
      - share of the variance
      - budget
    * - oscillator
-     - 1.163 ps
-     - 97.3%
+     - 0.564 ps
+     - 89.4%
      - 0.3 ps
    * - pump and bias
-     - 0.139 ps
-     - 1.4%
+     - 0.140 ps
+     - 5.5%
      - 0.8 ps
    * - filter resistor
-     - 0.084 ps
-     - 0.5%
+     - 0.085 ps
+     - 2.0%
      - 0.2 ps
    * - dividers and detector
      - 0.100 ps
-     - 0.7%
+     - 2.8%
      - 0.3 ps
    * - tracking path
      - 0.030 ps
-     - 0.06%
+     - 0.24%
      - 0.1 ps
    * - absolute jitter, root of the sum of squares
-     - 1.179 ps
+     - 0.596 ps
      -
      - 0.94 ps
 
-The jitter row (1.5 ps) and its stretch (1.2 ps) are met at tt. The period jitter is 4.6 fs and the
-cycle-to-cycle jitter 5.7 fs, from the same output spectrum. The budget column is the
+The jitter row (1.5 ps) and its stretch (1.2 ps) are met at tt. The period jitter is 4.15 fs and
+the cycle-to-cycle jitter 5.72 fs, from the same output spectrum. The budget column is the
 architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
 
 .. list-table:: Free-running oscillator, tt (noise testbench, estimate)
@@ -814,16 +844,16 @@ architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
 
    * - Offset
      - Phase noise
-     - Figure of merit, 6.41 mW core
+     - Figure of merit, 6.32 mW core
    * - 100 kHz
-     - -61.0 dBc/Hz
+     - -61.3 dBc/Hz
      -
    * - 1 MHz
-     - -90.2 dBc/Hz
-     - -156.1 dB
+     - -99.6 dBc/Hz
+     - -165.6 dB
    * - 10 MHz
-     - -129.9 dBc/Hz
-     - -175.8 dB
+     - -135.9 dBc/Hz
+     - -181.9 dB
 
 .. list-table:: Edge jitter of each stage on the loop's paths, tt (noise testbench, estimate)
    :header-rows: 1
@@ -837,13 +867,13 @@ architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
      - 48 fs
    * - feedback
      - cml2cmos
-     - 183 fs
+     - 182 fs
    * - feedback
      - tspc_div16
      - 236 fs
    * - feedback
      - pfd
-     - 90 fs
+     - 89 fs
    * - reference
      - ref_replica
      - 241 fs
@@ -851,24 +881,31 @@ architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
      - pfd
      - 97 fs
 
-The oscillator dominates, at four times its budget, and it does so through its close-in noise.
-From 100 kHz to a few MHz the tank's noise is mostly the bias block's noise, mirrored 75 times into
-the tail through vco_core's 3.6 kohm and 18 pF filter on nb_vco, whose corner near 2.4 MHz was
-set for the tail gate's settling after a wake. The common-mode current that reaches both tank
-nodes is summed coherently over the cycle, which is the conservative reading. Summed as
-uncorrelated with the differential current it gives -102.9 dBc/Hz at 1 MHz in place of -90.2, so
-the oscillator's share is uncertain by up to 12 dB near the loop bandwidth. The mean of the
-impulse sensitivity, which carries the slow noise, is about 12% of its rms, and a residual
-settling error of 1 to 2% in the kicks moves the low-offset figure by about 1.5 dB.
+The oscillator still holds most of the variance, at nearly twice its budget. The bias block's
+noise is mirrored 75 times into the tail, and vco_core filters it on nb_vco with 3.6 kohm and
+90 pF, which puts the corner near 0.5 MHz, well under the loop bandwidth. The previous filter of
+18 pF, with its corner near 2.4 MHz, let that noise through up to the loop bandwidth and gave
+1.179 ps, 1.163 ps of it from the oscillator (``make noise`` run of 2026-12-23). The larger
+capacitor also shrinks the step that the tail's cgd couples onto its gate at a wake, which lowers
+the oscillator's error at divider release (osc_wake).
+
+The common-mode current that reaches both tank nodes is summed coherently over the cycle, which is
+the conservative reading. Its weight was judged only in the earlier ``make noise`` run with the
+18 pF filter. Summed as uncorrelated with the differential current, that run gave -102.9 dBc/Hz at
+1 MHz in place of -90.2, so the oscillator's share was uncertain by up to 12 dB near the loop
+bandwidth. The mean of its impulse sensitivity, which carries the slow noise, was about 12% of its
+rms, and a residual settling error of 1 to 2% in the kicks moved the low-offset figure by about
+1.5 dB.
 
 .. figure:: phase_noise_tt.png
 
-   Output phase noise by source at tt (noise testbench, estimate, ``make noise`` of 2026-12-23).
+   Output phase noise by source at tt (noise testbench, estimate, CI run of 2026-12-23 on
+   6c302e0).
 
 Power
 -----
 
-The supply power of the locked loop is 20.19 mW at tt (loop, CI run of 2026-12-23 on ca67e93),
+The supply power of the locked loop is 20.199 mW at tt (loop, CI run of 2026-12-23 on 6c302e0),
 against the specification's 36 mW.
 
 The power testbench (``python3 -m bench.power``, ``make power``) splits it by block. It runs the
@@ -880,7 +917,8 @@ reference periods from 32.8 to 58.4 ns, one whole period of clk_ref4 and of the 
 starts without the loop testbench's correction of the first feedback edge, so the pump acts on
 that error through the window. Its power hardly depends on the error, because the pump steers its
 current whether up or dn is set. The figures below are from one run of ``signoff sim
-signoff/miyarc.toml power --corner tt`` on 2026-12-23, which chose band 6 and vctrl at 0.8471 V.
+signoff/miyarc.toml power --corner tt`` on 2026-12-23, made with the earlier 18 pF tail filter,
+which chose band 6 and vctrl at 0.8471 V. The filter carries no DC current.
 
 .. list-table:: Power by block at tt (power testbench, loop with the extracted tuning block)
    :header-rows: 1
@@ -955,7 +993,7 @@ signoff/miyarc.toml power --corner tt`` on 2026-12-23, which chose band 6 and vc
      - 20.266
      - 22.0
 
-The blocks add up to 20.27 mW, within 0.4% of the loop testbench's 20.19 mW. The lock window draws
+The blocks add up to 20.27 mW, within 0.4% of the loop testbench's 20.199 mW. The lock window draws
 1.51 mW, and with it the group of TSPC dividers, retiming, detector and window takes 2.07 mW against
 its budget of 1.2 mW (Miyarc architecture, Jitter and power budgets). The run took 27 s of CPU for
 the band and vctrl and 96 s for the loop.
@@ -972,7 +1010,7 @@ Area
      - Source
    * - drawn tuning block ``vco_tune``
      - 21,322
-     - layout, tune configuration of the CI run of 2026-12-23 on ca67e93 (554 fF of extracted
+     - layout, tune configuration of the CI run of 2026-12-23 on 6c302e0 (554 fF of extracted
        wiring)
    * - logic ``pll_logic``
      - 10,279
@@ -1079,17 +1117,17 @@ Plots
 
 The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
 ``layout/render.py``. The lock transients and the tuning curves are from the clean-clone CI run of
-2026-12-23 on ca67e93, with the extracted tuning block.
+2026-12-23 on 6c302e0, with the extracted tuning block.
 
 .. figure:: tuning_tt.png
 
    Tuning curves of the 16 bands at tt over vctrl 0.40 to 1.30 V (tuning testbench, extracted
-   block, CI run of 2026-12-23 on ca67e93).
+   block, CI run of 2026-12-23 on 6c302e0).
 
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
-   (loop testbench, extracted block in the loop, CI run of 2026-12-23 on ca67e93).
+   (loop testbench, extracted block in the loop, CI run of 2026-12-23 on 6c302e0).
 
 .. figure:: lock_transient_ss_hot.png
 
@@ -1111,13 +1149,14 @@ These rows stand open in ``signoff/pending`` with their figures, and ``doc/failu
 the analysis and attempts behind each one (section "Rows still open").
 
 - relock misses 1 us at ff_cold (1.101 us), and the stretch row's 0.5 us at every corner.
-- The model trails the transistor loop at ss_hot by 34.23% on a phase step, against 20%.
-- At 0.63 and 1.72 times each corner's loop gain the model misses the bandwidth row (1.61 MHz at
-  ss_hot, 5.06 MHz at ff_cold) and the peaking row (2.10 dB at ss_hot).
+- The model trails the transistor loop at ss_hot by 38.67% on a phase step, against 20%.
+- The model's bandwidth leaves 2 to 5 MHz at 1.62 MHz at ss_hot and 0.63 times the loop gain, and
+  at 5.07 MHz at ff_cold and 1.72 times (bandwidth_gain_low and bandwidth_gain_high). Its peaking
+  reaches 2.12 dB at ss_hot and 1.72 times against 2 dB (peaking_gain_high).
 - The lock window misses 35 to 45 ps at the far end of the temperature range: 33.75 ps at
   ff_cold and 125 C, 48.75 ps at ss_hot and -40 C.
-- The untrimmed static error reaches +13.61 ps at ss_hot against the loop budget's 12 ps aim,
-  inside the 40 ps row.
+- The untrimmed static error reaches +13.61 ps at ss_hot against the goal's 12 ps, inside the
+  40 ps row.
 - At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
   1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
   5.0 GHz at ss, -40 C. None of these corners is a sign-off corner.
@@ -1137,8 +1176,8 @@ These are known weaknesses that no row judges:
 - At ss_hot the loop varactor reaches only 26 to 32 MHz above vmid, and the bands fold above
   about 1.1 V, because the standard-vt PMOS pair sets the tank's common mode near 0.9 V. A wider
   PMOS pair raised the reach but brought the drift back.
-- The tail device's headroom at the highest band is -33.4 mV at ss_hot (core testbench, CI run of
-  2026-12-22) and -118.4 mV at ff, 125 C, 1.71 V with low resistors and capacitors (crossings).
-  The current-limited row, judged at ff_cold alone, holds at +192 mV.
+- The tail device's headroom at the highest band is -27.7 mV at ss_hot (core testbench, CI run of
+  2026-12-23 on 6c302e0) and -118.4 mV at ff, 125 C, 1.71 V with low resistors and capacitors
+  (crossings). The current-limited row, judged at ff_cold alone, holds at +200.6 mV.
 - The tracking rate at the crossings spans 2180 to 4201 /s, inside its row, but neither the
   filter nor the tracking gain was run there.

@@ -289,9 +289,9 @@ extraction than on its schematic (`doc/failures.rst`).
 Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
 `doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
 the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make loop`, `make
-tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png` and
-`doc/tuning_tt.png` are from the clean-clone CI run of 2026-12-23 on ca67e93, with the extracted
-tuning block.
+tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png`,
+`doc/tuning_tt.png` and `doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of
+2026-12-23 on 6c302e0, with the extracted tuning block.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
 against transistors) are run from `crossings/miyarc_crossings.toml` with `signoff sim`, outside CI, and their
