@@ -88,9 +88,9 @@ First review
      - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
        The first tt loop took 1365 to 1562 s in three runs and the first sign-off run 47 minutes
        on 8 cores. With the drawn block's extraction, the tracking path and the loop's runs at
-       reltol=1e-4, the loop takes 34 to 38 core-minutes a corner and ``.ci/run`` 53 minutes on 8
-       cores and 268 core-minutes (CI run of 2026-12-23; F4, F11, ``ci:cpu:total``). The noise
-       bench runs at tt alone and took 522 s of CPU (``make noise``, 2026-12-23).
+       reltol=1e-4, the loop takes 39 to 44 core-minutes a corner and ``.ci/run`` 62 minutes on 8
+       cores and 325 core-minutes (CI run of 2026-12-23 on 6c302e0; F4, F11, ``ci:cpu:total``).
+       The noise bench runs at tt alone and took 610 s of CPU in that run.
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
@@ -235,8 +235,9 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        after another), the divider bench cut to one restart run and three short ones, the pump
        bench to three short runs a sample, the KLU solver in the whole-loop decks, and each
        bench's minutes at least three times its measured CPU.
-     - ``time bash .ci/run`` on a clean clone (2026-12-23): 53 min of wall time on eight cores and
-       268 core-minutes (user plus system), SIGNOFF OPEN with every failure on the pending list.
+     - ``time bash .ci/run`` on a clean clone (2026-12-23, 6c302e0): 62 min of wall time on eight
+       cores and 325 core-minutes (user plus system), SIGNOFF OPEN with every failure on the
+       pending list, and 282 core-minutes for the release check of the same design.
        The schematic loop had taken 18 min and 97 core-minutes. The drawn block's extraction runs
        the oscillator benches about 3.5 times slower, so the loop, wake, relock, tuning and divider
        benches are over their budgets (``ci:cpu:total``, ``ci:cpu:wake``,
@@ -318,9 +319,9 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
      - A preset within 5 mV, a 100 ps step, 0.52 us after the step, and the KLU solver.
      - The loop bench's preset_cpu_s and loop_cpu_s on the schematic blocks were 161 + 631 /
        156 + 573 / 173 + 635 s, inside its budget of 16 core-minutes a corner. With the drawn
-       block's extraction and the loop's runs at reltol=1e-4 they are 623 + 1397 / 600 + 1310 /
-       747 + 1467 s, and 68 / 57 / 58 s for the model (CI run of 2026-12-23), over the budget
-       (``ci:cpu:total``).
+       block's extraction and the loop's runs at reltol=1e-4 they are 803 + 1577 / 767 + 1562 /
+       865 + 1742 s, and 60 / 69 / 70 s for the model (CI run of 2026-12-23 on 6c302e0), over the
+       budget (``ci:cpu:total``).
    * - F12
      - The plan's CPU table summed to 217 core-minutes against 180, and 270 to 285 at the
        measured step cost.

@@ -928,6 +928,9 @@ Static error aim (goal, 12 ps)
 CI's CPU budget (180 core-minutes)
    .ci/run took 265.5 core-minutes in the clean-clone CI run of 2026-12-23 on ca67e93, of which
    the loop bench took 106.7, the wake bench 43.8 and the relock bench 31.1 by their run folders.
+   With the noise bench and the window at three temperatures it took 325 core-minutes in the CI
+   run on 6c302e0 (loop 125.7, wake 51.5, relock 37.2), and the release check of the same design
+   an hour earlier 282, so the machine's own speed moved the figure by about 15%.
    Two rounds of cuts are recorded under "CI over its CPU budget with the drawn block". The whole
    loop takes 33 to 37 core-minutes a corner, of which about 600 s is the preset's settling run
    and 1280 to 1470 s the loop run, nearly every step at the 4 ps cap. Both the step and the

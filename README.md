@@ -263,25 +263,29 @@ at each corner (runs of 2026-12-22, schematic).
 
 ### CPU
 
-`time bash .ci/run` on the clean clone: 52 min 59 s of wall time on eight cores, 265.9 min user
-and 2.2 min system, 268 core-minutes against the 180 of the budget (open, `ci:cpu:total`).
-Each bench's share below is the sum over its runs of the time from its run folder's creation to
-its last file, with eight benches side by side; the faults check ran after them.
+`time bash .ci/run` on the clean clone: 61 min 34 s of wall time on eight cores, 322.5 min user
+and 2.7 min system, 325 core-minutes against the 180 of the budget (open, `ci:cpu:total`). The
+release check of the same design (`signoff run --release`, 2026-12-23, same eight cores) took
+279.7 min user and 2.5 min system for the same benches and faults, so the CI run's benches ran
+about 15% slower than the same runs an hour earlier. Each bench's share below is the sum over its
+runs of the time from its run folder's first file to its last, with eight benches side by side;
+the faults check ran after them.
 
 | Bench | Runs | Core-minutes | Budget, all corners |
 |---|---|---|---|
-| loop | 3 | 105.7 | 48 |
-| wake (two restart phases) | 3 | 42.9 | 24 |
-| relock | 3 | 29.0 | 12 |
-| tuning | 3 | 25.5 | 15 |
-| osc_wake | 3 | 21.7 | |
-| model | 3 | 9.8 | 12 |
-| divider | 3 | 7.1 | 2.1 |
-| pump (20 samples and nominal) | 63 | 6.6 | 9 |
-| flow (OpenROAD) | 1 | 4.6 | 12 (with the logic) |
-| window, standby, core, output, track | 18 | 2.9 | 8.4 |
+| loop | 3 | 125.7 | 48 |
+| wake (two restart phases) | 3 | 51.5 | 24 |
+| relock | 3 | 37.2 | 12 |
+| tuning | 3 | 28.2 | 15 |
+| osc_wake | 3 | 23.4 | |
+| model | 3 | 11.7 | 12 |
+| noise (tt) | 1 | 10.2 | 10 |
+| pump (20 samples and nominal) | 63 | 7.1 | 9 |
+| divider | 3 | 7.0 | 2.1 |
+| flow (OpenROAD) | 1 | 5.0 | 12 (with the logic) |
+| window (three temperatures a corner), standby, core, output, track | 27 | 5.6 | 8.4 |
 | logic (Icarus, Yosys) | 1 | 0.1 | |
-| faults (model and window benches at three corners, logic bench) | 7 | about 9, from the model bench's printed CPU (the check took 384 s of wall time) | |
+| faults (model and window benches at three corners, logic bench) | 7 | about 10 (the check took 413 s of wall time) | 15 |
 
 The benches that simulate the oscillator run about 3.5 times slower on the drawn block's
 extraction than on its schematic (`doc/failures.rst`).
