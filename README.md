@@ -16,8 +16,9 @@ Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one blo
 `spice/`. The switched bank and both varactor sets are drawn in `layout/` and every bench
 simulates their extraction. The logic is synthesisable SystemVerilog in `rtl/`, and the
 edge-by-edge loop model is Python in `model/`, and `flow/` takes the logic through the stock
-OpenROAD flow to a routed layout. The noise estimate is not built yet; `signoff/pending` lists
-every open item.
+OpenROAD flow to a routed layout. A noise bench estimates the jitter at tt from the oscillator's
+impulse sensitivity and .noise of every block. `doc/datasheet.rst` is the reference manual, and
+`signoff/pending` lists every open item.
 
 ## Block diagram
 
