@@ -945,4 +945,9 @@ CI's CPU budget (180 core-minutes)
 Crossings
    startup_margin (1.845 at ss_cold), divider_range (5.0 GHz at ss_cold) and the window's two rows
    at ff_hot and ss_cold stand under the crossings configuration (doc/crossings.rst). No attempt
-   has been made at them yet.
+   has been made at them yet. At ss_cold the core draws 2.42 mA against 3.43 mA at ss_hot and the
+   tank sits at 0.731 V of common mode against 0.906 V, so the pairs give 7.5 mS against the
+   tank's 4.05 mS (``signoff sim crossings/miyarc_crossings.toml core --corner ss_cold`` on the
+   design with the 90 pF tail filter, 2026-12-23). The tail current follows the beta multiplier,
+   which falls by about 30% from 125 C to -40 C, so the start-up margin at the cold crossing needs
+   a tail current held flat over temperature, or more gm from the pairs at a low common mode.
