@@ -942,6 +942,14 @@ CI's CPU budget (180 core-minutes)
    the model, so model_agreement and the lock rows would no longer judge the transistor
    oscillator in the loop. It was not adopted while model_agreement is open at ss_hot.
 
+   A third attempt shortened the preset's settling run from 580 to 320 ns, since the 90 pF tail
+   filter settles the tank sooner. The preset moved by 0.1 mV at tt and 0.4 mV at ss_hot, and
+   the preset took 511 and 494 s of CPU against 803 and 767 s in the CI run on 6c302e0. The loop
+   gave 3.86 and 8.59 ps settled, drift +0.20 and -1.78 ps and model errors of 19.98% and 37.65%
+   (``signoff sim`` loop at tt and ss_hot on a scratch clone, 2026-12-23, run beside one other
+   loop). It would save about 14 core-minutes of the 145 that are over, and it puts tt's
+   model_agreement 0.02% inside its row, so it was not adopted.
+
 Crossings
    startup_margin (1.845 at ss_cold), divider_range (5.0 GHz at ss_cold) and the window's two rows
    at ff_hot and ss_cold stand under the crossings configuration (doc/crossings.rst). No attempt
