@@ -331,8 +331,8 @@ that everything that fails is on the open-items list, `signoff/pending`, which `
 
 The faults check plants each patch of `tests/faults/` in a copy of the project, remakes what the
 patch touches and reruns the check or row below at each of its corners, which must then fail. Each
-patch opens by stating that it is a deliberate test bug. The check adds about 9 core-minutes to a
-run, of which the model bench's three corners take 8.3.
+patch opens by stating that it is a deliberate test bug. The check took 413 s of wall time in the CI run on 6c302e0, about 10 core-minutes, most of it
+the model bench's three corners under the C1 fault.
 
 | Patch | Configuration | Slip | Fails |
 |---|---|---|---|
