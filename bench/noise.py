@@ -662,9 +662,9 @@ def main():
         band, lock, parameters.band_hz[band] + kvco * (lock - parameters.vmid_v))
     bias_frequency, tank_psd = oscillator_noise(band, lock, tankp, tankn)
     on_bias = resample(phases, sensitivity, BIAS_POINTS)
-    # tankn's sensitivity is taken as tankp's half a cycle later. Up to about 10 MHz the tank
-    # current is mostly the bias block's noise, mirrored 75 times into the tail through
-    # vco_core's 2 MHz filter on nb_vco and reaching both nodes at once, so the free-running
+    # tankn's sensitivity is taken as tankp's half a cycle later. Near the carrier the tank current
+    # is mostly the bias block's noise, mirrored 75 times into the tail through vco_core's filter
+    # on nb_vco (corner near 0.5 MHz) and reaching both nodes at once, so the free-running
     # spectrum falls faster than 30 dB a decade above that corner.
     at_offsets = [np.array([on_grid(bias_frequency, row, OFFSETS) for row in rows]) for rows in tank_psd]
     white = [np.array([on_grid(bias_frequency, row, np.array([running]))[0] for row in rows]) for rows in tank_psd]
