@@ -68,6 +68,8 @@ layout:
 	mkdir -p build/layout
 	$(MAGIC) layout/vco_tune.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/vco_tune.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	signoff extract signoff/tune.toml vco_tune
+	$(PYTHON) -m layout.merge build/extracted/vco_tune.spice build/layout/vco_tune_merged.spice
 
 layout-png: layout
 	klayout -zz -r layout/render.py
