@@ -1,4 +1,4 @@
-"""The wake bench: the transistor loop from standby through wake, at several oscillator restart phases."""
+"""The wake bench: the transistor loop from standby through wake, at one or every oscillator restart phase."""
 
 import sys
 
@@ -13,8 +13,8 @@ CYCLES_AFTER = 10
 PHASES = 4
 TANK_PERIOD = 200e-12
 
-# two restart phases half a tank cycle apart in CI, every phase and both /2 states by make
-CI_RUNS = ((0, False), (2, False))
+# one restart phase in CI, every phase and both /2 states by make (make wake_all)
+CI_RUNS = ((0, False),)
 ALL_RUNS = tuple((phase, flipped) for phase in range(PHASES) for flipped in (False, True))
 
 # A start-up kick one tank period later moved the first feedback edge by 34 to 41 ps, not 200 ps,
