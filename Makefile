@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 SIM := build/signoff/miyarc.sim
 
-BENCHES := tuning core divider output pump window standby model relock wake wake_all logic flow osc_wake track noise
+BENCHES := loop_full tuning core divider output pump window standby model relock wake wake_all logic flow osc_wake track noise
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -17,11 +17,18 @@ deps:
 
 # signoff sim exits 1 while a row of the bench is open, so the run counts as made when the bench
 # wrote its plot
-# main job: the transistor loop at one corner, and its lock transient
+# main job: the loop bench at one corner, settling run and ten cycles on transistors, and its lock transient
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(SIM).loop.$(CORNER) \
 	  || test -f $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png
 	cp $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png doc/lock_transient_$(CORNER).png
+
+# the whole transistor loop at every corner, run before a release and whenever a loop block changes
+loop_full: deps
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) loop_full --corner $$corner --out $(SIM).loop_full.$$corner \
+	    || test -f $(SIM).loop_full.$$corner/spec/loop_full/$$corner/lock_transient.png || exit 1; \
+	done
 
 tuning: deps
 	signoff sim $(CONFIG) tuning --corner $(CORNER) --out $(SIM).tuning.$(CORNER) \

@@ -62,13 +62,12 @@ def logic_pwl(vdd, changes, stop):
     return pwl_text(points)
 
 
-def preset(name, vdd, until=SETTLE_STOP, settle=True):
+def preset(name, vdd, until=SETTLE_STOP, settle=True, window=SETTLE_WINDOW):
     """Band code and vctrl that put this corner's oscillator at 5.0 GHz at the end of a run.
 
     The tuning sweep picks the band and a first vctrl. Unless settle is false, one run of the
     oscillator with its loads and the real filter then moves vctrl by the local slope of the band
-    to where the tank sits at 5.0 GHz over the last 100 ns before until, the window where the loop
-    is judged.
+    to where the tank sits at 5.0 GHz over the window before until, where the loop is judged.
     """
     from . import tuning
 
@@ -82,12 +81,12 @@ def preset(name, vdd, until=SETTLE_STOP, settle=True):
     if not settle:
         return code, first
 
-    ghz = settled_ghz(vdd, code, first, until, name + "_settle")
+    ghz = settled_ghz(vdd, code, first, until, name + "_settle", window)
     vctrl = first - (ghz - TARGET_HZ / 1e9) / local_slope(grid, curve, first)
     if not 0.40 <= vctrl <= 1.30:
         raise measure.MeasurementError("preset vctrl %.4f V lies outside the tuning window" % vctrl)
-    print("preset: band %d, tuning bench %.4f V, %.5f GHz there after %.0f ns, preset %.4f V"
-          % (code, first, ghz, until * 1e9, vctrl), file=sys.stderr)
+    print("preset: band %d, tuning bench %.4f V, %.5f GHz there from %.0f to %.0f ns, preset %.4f V"
+          % (code, first, ghz, (until - window) * 1e9, until * 1e9, vctrl), file=sys.stderr)
     return code, vctrl
 
 
@@ -104,8 +103,8 @@ def local_slope(grid, curve, vctrl):
     return float(slope)
 
 
-def settled_ghz(vdd, code, vctrl, stop, name):
-    """Tank frequency over the last 100 ns of a run with C1 held at vctrl and vtrack held at vmid.
+def settled_ghz(vdd, code, vctrl, stop, name, window=SETTLE_WINDOW):
+    """Tank frequency over the window that ends a run with C1 held at vctrl and vtrack held at vmid.
 
     vctrl reaches the varactor wells through the filter, as in the loop, because the filter node
     also carries the tank's second harmonic, which a source on the wells would short. The tank
@@ -157,7 +156,7 @@ def settled_ghz(vdd, code, vctrl, stop, name):
     measure.check_start(table, {"v(vtrack)": track_start(vdd)}, IC_TOLERANCE)
     time = table["time"]
     swing = table["v(tankp)"] - table["v(tankn)"]
-    start = time[-1] - SETTLE_WINDOW
+    start = time[-1] - window
     return measure.frequency(time, swing, 0.0, start=start) / 1e9
 
 
@@ -227,14 +226,14 @@ def track_start(vdd):
     return round(VMID_SHARE * vdd, 4)
 
 
-def transient(stop, data, probes, reltol=None):
-    """The transient at the loop's step and method, writing probes to data, at ngspice's default
+def transient(stop, data, probes, reltol=None, maxstep=STEP):
+    """The transient at the loop's method, writing probes to data, at ngspice's default
     tolerance unless reltol is given."""
     return [
         "* without a larger gmin the ff_cold operating point fails, and the transient op that ngspice",
         "* falls back on drops the .ic; the KLU solver takes a fifth off each step",
         ".options method=trap gmin=1e-10 klu" + (" reltol=%g" % reltol if reltol else ""),
-        ".tran %g %g 0 %g" % (STEP, stop, STEP),
+        ".tran %g %g 0 %g" % (STEP, stop, maxstep),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

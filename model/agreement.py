@@ -49,7 +49,7 @@ def model_errors(parameters, band, vctrl, first_error_s, first_edge_s, step_s, s
 
 
 def compare(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at_preset=True,
-            settled_s=SETTLED_S, passes=STATIC_PASSES):
+            settled_s=SETTLED_S, passes=STATIC_PASSES, static_s=None):
     """The model run that model_error_pct judges, as a dict: its errors at the series' reference
     edges (model_errors_s), the static error it was fitted with, and the figure itself.
 
@@ -60,6 +60,7 @@ def compare(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at
     lock_at_preset, with the preset as its lock point. Its pump mismatch is fitted so that its
     mean error over the last settled_s matches the transistor loop's. The oscillator can still
     be drifting there, which adds to the static error, so the fit is repeated passes times.
+    A series too short to settle takes static_s, fitted on a longer run, as it is.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -76,8 +77,8 @@ def compare(times, errors, step_s, step_time_s, band, vctrl, parameters, lock_at
 
     half = 0.5 * parameters.period_s
     target = float(np.mean(errors[settled]))
-    static = target
-    for _ in range(passes):
+    static = target if static_s is None else float(static_s)
+    for _ in range(passes if static_s is None else 1):
         used = static
         fitted = with_static_error(parameters, used)
         model_times, model = model_errors(fitted, band, vctrl, errors[0], times[0], step_s,

@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+from bench import loop
 from bench.loop import window_need
 from bench.measure import MeasurementError
 
@@ -18,3 +20,54 @@ def test_window_need(settled, spread, expected):
 def test_window_need_rejects_garbled(settled, spread):
     with pytest.raises(MeasurementError):
         window_need(settled, spread)
+
+
+# ten cycles on transistors
+
+def tank(periods, cycles_each, tank_period=200e-12):
+    """A tank swing with cycles_each cycles in each of periods, and feedback edges between them."""
+    edges, time, swing, start = [0.0], [], [], 0.0
+    for cycles in cycles_each[:periods]:
+        t = np.linspace(start, start + cycles * tank_period, cycles * 40, endpoint=False)
+        time.append(t)
+        swing.append(np.sin(2 * np.pi * (t - start) / tank_period - 0.1))
+        start += cycles * tank_period
+        edges.append(start)
+    return np.concatenate(time), np.concatenate(swing), np.array(edges[:-1]) + 10e-12
+
+
+def test_divide_ratios_known_answer():
+    time, swing, edges = tank(4, [32, 32, 31, 33])
+    assert list(loop.divide_ratios(time, swing, edges)) == [32, 32, 31]
+
+
+def test_divide_ratios_need_the_tank_over_every_period():
+    time, swing, edges = tank(3, [32, 32, 32])
+    with pytest.raises(MeasurementError):
+        loop.divide_ratios(time, swing, np.append(edges, time[-1] + 1e-9))
+    with pytest.raises(MeasurementError):
+        loop.divide_ratios(time, swing, edges[::-1])
+
+
+STEP_AT = 60e-9
+TIMES = 40e-9 + 6.4e-9 * np.arange(10)
+
+
+def test_correction_known_answer_and_sign():
+    errors = np.array([0, 1, -1, 0, -100, -96, -92, -88, -84, -80]) * 1e-12
+    assert loop.correction(TIMES, errors, STEP_AT) == pytest.approx(20e-12)
+    assert loop.correction(TIMES, -errors, STEP_AT) == pytest.approx(20e-12)
+    growing = np.array([0, 1, -1, 0, -100, -104, -108, -112, -116, -120]) * 1e-12
+    assert loop.correction(TIMES, growing, STEP_AT) == pytest.approx(-20e-12)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (TIMES[:3], np.zeros(3)),
+    (TIMES, np.zeros(9)),
+    (TIMES, np.zeros(10)),
+    (TIMES, np.array([0, 0, 0, 0, -1e-10, np.nan, 0, 0, 0, 0])),
+    (TIMES[4:], np.linspace(-1e-10, -8e-11, 6)),
+])
+def test_correction_rejects_garbled(times, errors):
+    with pytest.raises(MeasurementError):
+        loop.correction(times, errors, STEP_AT)
