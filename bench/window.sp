@@ -54,9 +54,13 @@ let side = 0
 let failed = 0
 
 * the run stops in the cycle in which the sticky flag rises, which gives the first error rejected, and the cycle before it the last accepted
+* the feedback source is altered for each side, so the netlist is read once
+let vdd = @vpfd[dc]
+let fb_width = period / 2 - 100e-12
 foreach sign 1 -1
-  alterparam sign = $sign
-  reset
+  let fb_delay = first + $sign * start
+  let fb_period = period + $sign * slip
+  alter @vfb[pulse] = [ $&vdd 0 $&fb_delay 100p 100p $&fb_width $&fb_period ]
   stop when v(flag) > 0.9
 * with a 10 ps or 40 ps maximum step, trap once stopped with timestep too small at ff_cold, so 20 ps is used
   tran 4p 136.4015n 0 20p
