@@ -484,6 +484,28 @@ Loop at ss_hot not settled in the CI run
    The first of those scratch runs left out signoff's start-up file, and with it the kit's
    ``hsa`` mode, which moved the tank 2400 ppm; they were run again with it.
 
+Loop bench in two runs
+   The whole transistor loop took 33 to 37 core-minutes a corner on the drawn block's extraction,
+   so CI's loop bench became two runs: a settling run with the oscillator and dividers fitted at
+   the corner (``spice/behavioural/pll_settle.spice``) and every other block on transistors, and
+   ten reference cycles of the whole transistor loop started in lock with a 100 ps step. Two
+   failures on the way:
+
+   - The first fit took the oscillator's frequency over the whole 0.40 to 1.30 V sweep of the
+     preset band. At ss_hot band 9 peaks near 1.2 V and falls above it, so the fitted curve was
+     not monotonic and the settling run's oscillator turned the loop's sign above the peak. The
+     fit now keeps only the rising stretch of the curve around the preset, and refuses a band
+     that does not reach 0.1 V either side of it.
+   - With the settling run ending 0.52 us after the step, ff_cold's drift over the last 100 ns was
+     -3.22 ps against loop_drift's 3 ps. The model gives -2.8 ps there as well: a type-II tail
+     with a time constant near 170 ns, which the whole transistor loop had hidden under its
+     start. The settling run now ends 0.62 us after the step.
+
+   With both fixes (``signoff sim`` loop at each corner, c265aa4, 2026-12-23, merged extraction)
+   the settled error is 2.09 / 3.38 / 2.25 ps, the drift -1.91 / -1.70 / -2.58 ps, the ten-cycle
+   run divides by 32 every cycle and pulls the step's error back by 20.9 / 15.5 / 22.7 ps by its
+   last edge, and the bench took 562 / 500 / 522 s of CPU at tt / ss_hot / ff_cold.
+
 Drawn bank and varactors
 ------------------------
 
@@ -863,10 +885,15 @@ relock (1 us after 100 us of standby at 125 C)
    reference path together.
 
 model_agreement (model within 20% of the transistor loop on a phase step)
-   38.67% at ss_hot, 19.66% at tt and 9.15% at ff_cold (loop bench, CI run of 2026-12-23 on
-   6c302e0), against 34.23%, 18.16% and 8.98% with the 18 pF tail filter (CI run of 2026-12-23 on
-   ca67e93). The fitted model trails the transistor loop by up to 30 ps from 100 to 200 ns after
-   the step.
+   With the whole transistor loop: 38.67% at ss_hot, 19.66% at tt and 9.15% at ff_cold (loop
+   bench, CI run of 2026-12-23 on 6c302e0), against 34.23%, 18.16% and 8.98% with the 18 pF tail
+   filter (CI run of 2026-12-23 on ca67e93). The fitted model trails the transistor loop by up to
+   30 ps from 100 to 200 ns after the step. In the loop bench's two-run form the worse of its two
+   comparisons is 15.92 / 31.77 / 11.34% at tt / ss_hot / ff_cold, all from the settling run; the
+   ten-cycle transistor run gives 3.21 / 7.18 / 2.95% (``signoff sim`` loop, c265aa4, 2026-12-23,
+   merged extraction). The settling run's oscillator is the model's own fitted curve, with the
+   model's Kvco, and its dividers are behavioural, so the 31.77% at ss_hot lies in the pump,
+   filter or detector terms of the model, not in the oscillator.
    Attempts (entry "Loop at ss_hot not settled in the CI run"):
 
    1. Loop runs at reltol=1e-4 against the solver's charge error on vtrack: 41.69% to 34.23%.
@@ -901,6 +928,21 @@ bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63
    With the filter alone the rows can't hold at every corner. tt alone holds them with C1 and C2
    at 0.75 and 0.8 times (2.01 and 4.93 MHz, 1.75 and 1.52 dB), so the rows need the loop gain and
    the filter's time constants both held over corners.
+
+lock_window with 20 mismatch samples (at most 50 ps)
+   52.5 ps at ss_hot (sample 10, three of the 20 samples over 50 ps), 47.5 ps at tt and 43.75 ps
+   at ff_cold (window bench, ``signoff sim`` on 1bb026e, 2026-12-23, schematic). The locked row
+   took one nominal run until it was given 20 samples at every corner; no attempt at the sampled
+   row has been made yet. Its planted fault (``window_cap_length``) can catch nothing while the
+   clean row fails, and stands on the open-items list beside it.
+
+   The window bench's figures move with its maximum time step. One tt sample (sample 14, run
+   outside signoff's start-up file) gave max_ps and min_ps of 46.25 and 33.75 ps at 20 ps, 45 and
+   33.75 ps at 40 and 100 ps, 42.5 and 31.25 ps at 30 ps, and with gear 47.5 and 33.75 ps at 20 ps
+   and 45 and 35 ps at 10 ps; trap at 10 ps and gear at 5 ps stopped with "timestep too small"
+   (scratch copies of the bench's deck, 2026-12-23). A figure of the bench is therefore good to
+   about two steps of its 1.25 ps scan, and a window design for the sampled row needs that much
+   margin or a bench that resolves the race better. The bench keeps its 20 ps step.
 
 window_floor and window_ceiling (the lock window from -40 to 125 C)
    33.75 ps at ff_cold and 125 C against 35 ps, and 48.75 ps at ss_hot and -40 C against 45 ps

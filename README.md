@@ -192,33 +192,57 @@ wiring capacitance, and its lowest Q at 5.0 GHz over every code with both wells 
 their window is 67.1 / 38.0 / 82.7 at tt / ss_hot / ff_cold (tune bench, extracted). In
 `signoff/miyarc.toml` the block carries its layout, so every bench simulates its
 capacitance-only extraction; its schematic had no estimated wire load of its own, and the loads
-between blocks in `spice/pll.spice` stay. Magic extracts every finger as a device, so the
-extracted block runs about 3.5 times slower than its schematic in the oscillator benches.
+between blocks in `spice/pll.spice` stay. Magic extracts every finger as a device, which ran
+the oscillator benches about 3.5 times slower than the schematic, so `make layout` merges parallel
+fingers and MIM units of the same model, size and nets into one device with m=N and their areas
+shared (`layout/merge.py`: 244 devices into 32), and the benches simulate that netlist through
+`extracted =`. The tuning bench at tt gave band ends of 4.6882 and 5.2567 GHz on it against
+4.6882 and 5.2569 GHz on Magic's netlist, in 3.5 against 8.7 core-minutes (`signoff sim` tuning,
+70d0afb, 2026-12-23).
 
 ![drawn tuning block](doc/layout_vco_tune.png)
 
 ### Loop
 
-The loop bench presets its band and vctrl from its own runs at its corner: a tuning sweep picks
-the band nearest 5.0 GHz at vmid and a first vctrl, and one run of the oscillator with its loads
-and the real filter, as long as the loop run, moves vctrl by the band's local slope to where the
-tank sits at 5.0 GHz over the last 100 ns. A short run finds the first feedback edge's error after
-release, and the loop run shifts the reference by it, so the loop starts from its 100 ps step
-alone. The divider is released at 30 ns, one reference period is lengthened by 100 ps at 60 ns,
-and the run goes 0.52 us past the step at a 4 ps step with trap integration, reltol=1e-4 and
-the KLU solver.
-Every run that starts from an `.ic` checks its first time point. The settled error is the mean of
-the last 100 ns; the lock window is cleared once settled and its sets are counted over the last
-50 reference cycles. In the same run:
+The loop bench runs the loop in two runs at each corner. It presets its band and vctrl from its
+own runs: a tuning sweep picks the band nearest 5.0 GHz at vmid and a first vctrl, and one run of
+the oscillator with its loads and the real filter moves vctrl by the band's local slope to where
+the tank sits at 5.0 GHz over the span of the short run. A release run finds the first feedback
+edge's error, and the reference is shifted by it, so each run starts from its 100 ps step alone.
+
+- **Ten cycles on transistors.** The whole transistor loop, released at 30 ns and started in
+  lock, with one reference period lengthened by 100 ps at 60 ns, for ten compared reference
+  cycles at a 4 ps step, trap, reltol=1e-4 and KLU. It gives the count of tank cycles in each
+  feedback period (divide_count), how far the loop pulls the step's error back by its last edge
+  (short_correction, which is negative for a correction of the wrong sign) and the supply power
+  over the last five periods.
+- **Settling run.** `spice/behavioural/pll_settle.spice`: every block on transistors but the
+  oscillator and its dividers, which are an XSPICE oscillator at the feedback frequency read
+  from the preset band's measured tuning curve (its rising stretch about the preset), driving a
+  kit buffer. It runs 0.62 us past the step at a 100 ps step and reltol=3e-4. The settled error
+  is the mean of the last 100 ns; the lock window is cleared once settled and its sets are
+  counted over the last 50 reference cycles.
+
+The model is fitted once at the corner and compared with both runs, and the worse figure is
+model_agreement. `make loop_full` runs the whole transistor loop through the step at every
+corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 33 to 37 core-minutes a
+corner), before a release and whenever a loop block changes. The figures of both runs at each
+corner (`signoff sim signoff/miyarc.toml loop`, c265aa4, 2026-12-23, merged extraction of the
+drawn block, schematic elsewhere):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code | 6 | 9 | 3 |
-| vctrl_final less the preset | -0.2 mV | -0.3 mV | +2.1 mV |
-| first feedback edge after release | -166.2 ps | +107.2 ps | -204.4 ps |
-| largest error after the step | -116.4 ps | -104.8 ps | -112.6 ps |
-| settled spread | 4.65 ps | 5.89 ps | 4.56 ps |
-| model's settled error, pump currents up / down | -4.90 ps, 147.1 / 147.4 uA | -7.50 ps, 116.3 / 116.7 uA | -2.86 ps, 183.2 / 183.5 uA |
+| band code, preset vctrl | 6, 0.8211 V | 9, 0.8926 V | 3, 0.8111 V |
+| first feedback edge after release, transistors | -150.6 ps | +114.4 ps | -190.3 ps |
+| tank cycles a feedback period, ten cycles | 32 to 32 | 32 to 32 | 32 to 32 |
+| step's error pulled back by the last edge | 20.9 ps | 15.5 ps | 22.7 ps |
+| power over the last five periods | 20.18 mW | 17.05 mW | 22.14 mW |
+| settled error, settling run | 2.09 ps | 3.38 ps | 2.25 ps |
+| settled spread, drift over the last 100 ns | 6.67, -1.91 ps | 8.34, -1.70 ps | 7.28, -2.58 ps |
+| model error against the settling run, ten cycles | 15.92, 3.21% | 31.77, 7.18% | 11.34, 2.95% |
+| CPU: preset, ten cycles, settling, model | 141, 158, 191, 33 s | 141, 148, 179, 34 s | 161, 167, 197, 38 s |
+
+The lock transient below is the settling run's.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -236,7 +260,7 @@ The wake bench starts the whole loop in standby with C1 at a preset from the tun
 it after 14.4 ns, releases the divider 16 reference cycles later and measures the first ten reference
 cycles. Each restart phase delays the whole wake, enable and start-up kick, by a quarter of a tank
 period against the reference; one more tank period gives the /2's other state as the reference
-sees it. CI runs phases 0 and 2. `make wake_all` runs all four phases with both /2 states; its
+sees it. CI runs phase 0. `make wake_all` runs all four phases with both /2 states; its
 runs at each corner (commit 75af3ed, 2026-12-22, `signoff sim signoff/miyarc.toml wake_all`,
 extracted block, schematic elsewhere) gave:
 
@@ -345,11 +369,12 @@ the model bench's three corners under the C1 fault.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, the levels `vco` and `pll`, and `behavioural/` (oscillator, divider, detector and pump for loop bring-up) |
+| `spice/` | one subcircuit a block, the levels `vco` and `pll`, and `behavioural/` (oscillator, divider, detector and pump for loop bring-up, and `pll_settle`, the loop bench's settling level) |
 | `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, noise, power, logic, flow, bring-up), the area estimate and their measurement and ngspice code |
 | `model/` | the edge-by-edge loop model: parameters, filter, loop, transfer function, spur, cold start, relock, agreement, and the jitter estimate's phase noise and loop shaping |
 | `rtl/`, `tb/` | SystemVerilog logic; its cocotb bench and Icarus reset test |
 | `flow/` | the logic's OpenROAD settings, constraints and flow script |
+| `layout/` | the drawn tuning block's Magic script, its finger merge for simulation and its plot |
 | `signoff/` | the configuration, the locked limits' copies and the open items |
 | `doc/` | datasheet, design review table, failure notes, crossings, logic, bring-up notes and plots |
 | `tests/` | pytest of the measurement code, the model and the logic and flow benches' parsing, with `cases/`, and the planted faults in `faults/` |
