@@ -8,7 +8,7 @@ BENCHES := loop_full tuning core divider output pump window standby model relock
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean layout layout-png tune area power
+.PHONY: all deps loop bringup $(BENCHES) model-cases test signoff pending clean gds layout layout-png tune area power
 
 all: loop
 
@@ -17,17 +17,19 @@ deps:
 
 # signoff sim exits 1 while a row of the bench is open, so the run counts as made when the bench
 # wrote its plot
-# main job: the loop bench at one corner, settling run and ten cycles on transistors, and its lock transient
+# main job: the loop bench at one corner, settling run and ten cycles on transistors, and the
+# settling run's lock transient
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(SIM).loop.$(CORNER) \
 	  || test -f $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png
-	cp $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png doc/lock_transient_$(CORNER).png
+	cp $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/lock_transient.png doc/lock_settle_$(CORNER).png
 
 # the whole transistor loop at every corner, run before a release and whenever a loop block changes
 loop_full: deps
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) loop_full --corner $$corner --out $(SIM).loop_full.$$corner \
 	    || test -f $(SIM).loop_full.$$corner/spec/loop_full/$$corner/lock_transient.png || exit 1; \
+	  cp $(SIM).loop_full.$$corner/spec/loop_full/$$corner/lock_transient.png doc/lock_transient_$$corner.png; \
 	done
 
 tuning: deps
@@ -70,15 +72,19 @@ model-cases: deps
 	done
 
 # drawn block: Magic writes no useful exit code, so the GDS is removed first and must reappear
-layout:
+gds:
 	rm -rf build/layout
 	mkdir -p build/layout
 	$(MAGIC) layout/vco_tune.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/vco_tune.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+
+# the extraction for the loop benches, which signoff extract writes only for a layout that matches
+# its schematic
+layout: gds
 	signoff extract signoff/tune.toml vco_tune
 	$(PYTHON) -m layout.merge build/extracted/vco_tune.spice build/layout/vco_tune_merged.spice
 
-layout-png: layout
+layout-png: gds
 	klayout -zz -r layout/render.py
 	@test -s doc/layout_vco_tune.png
 

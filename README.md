@@ -242,9 +242,27 @@ drawn block, schematic elsewhere):
 | model error against the settling run, ten cycles | 15.92, 3.21% | 31.77, 7.18% | 11.34, 2.95% |
 | CPU: preset, ten cycles, settling, model | 141, 158, 191, 33 s | 141, 148, 179, 34 s | 161, 167, 197, 38 s |
 
-The lock transient below is the settling run's.
+The whole transistor loop through the step, from `make loop_full` at each corner (`signoff sim
+signoff/miyarc.toml loop_full`, c265aa4, 2026-12-23, merged extraction), gave:
 
-![lock transient at tt](doc/lock_transient_tt.png)
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band code, preset vctrl | 6, 0.8308 V | 9, 0.8989 V | 3, 0.8198 V |
+| largest error after the step | -116.3 ps | -105.0 ps | -112.9 ps |
+| settled error, spread | 4.08, 4.66 ps | 7.21, 6.07 ps | 4.01, 4.65 ps |
+| drift over the last 100 ns, window sets | +0.18 ps, 0 | -2.07 ps, 0 | -0.48 ps, 0 |
+| power | 20.20 mW | 17.07 mW | 22.16 mW |
+| model error | 19.67% | 39.47% | 11.05% |
+| CPU: preset, loop, model | 349, 1039, 40 s | 354, 963, 42 s | 392, 1156, 40 s |
+
+Its preset comes from a settling run of the transistor oscillator as long as the loop run, so
+its band and vctrl differ a little from the two-run form's, whose preset spans the ten cycles.
+The plot below is the whole transistor loop at tt; `make loop` writes the settling run's plot to
+`doc/lock_settle_tt.png`.
+
+![lock transient at tt, whole transistor loop](doc/lock_transient_tt.png)
+
+![settling run at tt](doc/lock_settle_tt.png)
 
 ### Wake
 
@@ -318,9 +336,11 @@ extraction than on its schematic (`doc/failures.rst`).
 Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
 `doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
 the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make loop`, `make
-tuning` and `make layout-png` copy them there. `doc/lock_transient_<corner>.png`,
-`doc/tuning_tt.png` and `doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of
-2026-12-23 on 6c302e0, with the extracted tuning block.
+tuning`, `make loop_full` and `make layout-png` copy them there. `doc/tuning_tt.png` and
+`doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of 2026-12-23 on 6c302e0,
+with the extracted tuning block; `doc/lock_transient_<corner>.png` from `make loop_full`'s runs
+and `doc/lock_settle_tt.png` from the loop bench at tt (`signoff sim`, c265aa4, 2026-12-23),
+both with the merged extraction.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
 against transistors) are run from `crossings/miyarc_crossings.toml` with `signoff sim`, outside CI, and their
@@ -333,7 +353,7 @@ read_slang, OpenROAD and KLayout, the SKY130 kit under `$PDK_ROOT`, the OpenROAD
 `$FLOW_HOME` and the `signoff` command on the PATH):
 
 ```
-make loop     # installs what it needs, runs the transistor loop at tt, writes doc/lock_transient_tt.png
+make loop     # installs what it needs, runs the loop bench at tt, writes doc/lock_settle_tt.png
 make test     # installs what it needs, runs the tests, signoff on every configuration, prints the open items
 ```
 
@@ -363,7 +383,7 @@ the model bench's three corners under the C1 fault.
 | `c1_four_plates` | `miyarc.toml` | four of the eight C1 plates left out of `spice/lf.spice` | peaking (model bench) |
 | `window_cap_length` | `miyarc.toml` | dn window capacitor of `spice/lock_window.spice` at 0.84 um gate length | lock_window (window bench) |
 | `band_step_reversed` | `miyarc.toml` | band search counts the neighbour on the wrong side (`rtl/band_search.sv`) | logic_bench |
-| `plate_via_missing` | `tune.toml` | no via3 under the metal4 extensions of six plate lines (`layout/vco_tune.tcl`), rebuilt by `make layout` | LVS |
+| `plate_via_missing` | `tune.toml` | no via3 under the metal4 extensions of six plate lines (`layout/vco_tune.tcl`), redrawn by `make gds` | LVS |
 
 ## Tree
 
