@@ -367,7 +367,12 @@ Sources and runs
 Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on 6c302e0 (``bash
 .ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
 and ``signoff/tune.toml``), unless the row names another run. The rows that this run misses are
-among the open items under Limitations. The source of each figure is one of these:
+among the open items under Limitations. The loop bench's rows (lock_typical, lock_corners,
+model_agreement, power, loop_drift, window_sets, settle_margin, divide_count, divide_count_max and
+short_correction) and lock_window with its 20 mismatch samples come from the later CI run of
+2026-12-23 on de1c045, the first with the loop bench in two runs; the whole transistor loop's figures
+of the earlier run are kept under Whole transistor loop. The source of each figure is one of
+these:
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +385,11 @@ among the open items under Limitations. The source of each figure is one of thes
        schematic
    * - loop
      - the whole loop on transistors, with the extracted tuning block and every other block's
-       schematic
+       schematic (ten reference cycles in the loop bench, or through the whole step by ``make
+       loop_full``)
+   * - settling run
+     - the loop bench's settling run: every block on transistors but the oscillator and its
+       dividers, which follow the corner's measured tuning curve of the preset band
    * - schematic
      - a testbench with schematics alone
    * - model
@@ -448,10 +457,10 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - schematic
      - met
    * - lock_window
-     - at most 50 ps
-     - 37.5 / 41.25 / 38.75 ps
+     - at most 50 ps, 20 mismatch samples
+     - 47.5 / 52.5 / 43.75 ps
      - schematic
-     - met
+     - open at ss_hot
    * - cold_start
      - at most 40 us
      - 16.95 / 18.31 / 17.64 us
@@ -494,22 +503,22 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - lock_typical
      - within 50 ps, tt
-     - 4.00 ps at tt
-     - loop
+     - 2.09 ps at tt
+     - settling run
      - met
    * - lock_corners
      - within 50 ps
-     - 4.00 / 7.96 / 7.42 ps
-     - loop
+     - 2.09 / 3.38 / 2.25 ps
+     - settling run
      - met
    * - model_agreement
      - at most 20%
-     - 19.66 / 38.67 / 9.15%
-     - model and loop
+     - 15.92 / 31.77 / 11.34%, the worse of the settling run and ten cycles
+     - model, settling run and loop
      - open at ss_hot
    * - power
      - at most 36 mW, tt
-     - 20.199 mW at tt
+     - 20.176 mW at tt
      - loop
      - met
    * - wake
@@ -628,17 +637,27 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - loop_drift
      - within 3 ps over 100 ns
-     - +0.21 / -1.85 / -0.31 ps
-     - loop
+     - -1.91 / -1.70 / -2.58 ps
+     - settling run
      - met
    * - window_sets
      - 0 in 50 cycles
      - 0 / 0 / 0
-     - loop
+     - settling run
      - met
    * - settle_margin
      - at most 35 ps
-     - 11.32 / 15.90 / 14.70 ps
+     - 10.42 / 12.55 / 10.89 ps
+     - settling run
+     - met
+   * - divide_count, divide_count_max
+     - 32 tank cycles in every feedback period
+     - 32 to 32 at every corner
+     - loop
+     - met
+   * - short_correction
+     - at least 10 ps
+     - 20.86 / 15.50 / 22.67 ps
      - loop
      - met
    * - osc_wake
@@ -781,6 +800,56 @@ testbench drives the oscillator with the extracted tuning block and measures bot
 The start-up margin at ss_hot is 3.17 against 3, and the current-limited margin at ff_cold is
 200.6 mV of tail headroom. The headroom is specified at ff_cold alone. It is negative at ss_hot,
 where the tail leaves saturation for part of the cycle at the highest band.
+
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+CI's loop bench runs the settling run and ten cycles of the whole transistor loop (see Sources
+and runs). ``make loop_full`` runs the whole loop on transistors, the extracted tuning block
+included, from release through the 100 ps step and 0.52 us beyond it. Two runs of it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - settled error (lock_corners), ``make loop_full`` of 2026-12-23
+     - 4.08 ps
+     - 7.21 ps
+     - 4.01 ps
+   * - drift over the last 100 ns (loop_drift), same run
+     - +0.18 ps
+     - -2.07 ps
+     - -0.48 ps
+   * - window needed (settle_margin), same run
+     - 11.41 ps
+     - 15.24 ps
+     - 11.34 ps
+   * - model error (model_agreement), same run
+     - 19.67%
+     - 39.47%
+     - 11.05%
+   * - power, same run
+     - 20.20 mW
+     - 17.07 mW
+     - 22.16 mW
+   * - settled error, CI run of 2026-12-23 on 6c302e0
+     - 4.00 ps
+     - 7.96 ps
+     - 7.42 ps
+   * - model error, CI run of 2026-12-23 on 6c302e0
+     - 19.66%
+     - 38.67%
+     - 9.15%
+
+``make loop_full`` ran as ``signoff sim signoff/miyarc.toml loop_full`` at each corner on c265aa4
+with the merged extraction of the tuning block, and took 24, 23 and 26 core-minutes at tt, ss_hot
+and ff_cold. The CI run on 6c302e0 simulated Magic's extraction finger by finger. The model trails
+the whole transistor loop at ss_hot by more than it trails the settling run (31.77%), and neither
+meets model_agreement there.
 
 Jitter and phase noise
 ----------------------
@@ -1116,8 +1185,9 @@ Plots
 -----
 
 The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
-``layout/render.py``. The lock transients and the tuning curves are from the clean-clone CI run of
-2026-12-23 on 6c302e0, with the extracted tuning block.
+``layout/render.py``. The tuning curves are from the clean-clone CI run of 2026-12-23 on 6c302e0,
+with the extracted tuning block; the lock transients from ``make loop_full`` (``signoff sim``
+loop_full on c265aa4, 2026-12-23, merged extraction of the tuning block).
 
 .. figure:: tuning_tt.png
 
@@ -1127,7 +1197,7 @@ The plots below were written by the loop and tuning testbenches (``bench/plots.p
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
-   (loop testbench, extracted block in the loop, CI run of 2026-12-23 on 6c302e0).
+   (``make loop_full``, extracted block in the loop, c265aa4, 2026-12-23).
 
 .. figure:: lock_transient_ss_hot.png
 

@@ -570,6 +570,15 @@ Top band lowered by the extracted block
    later floorplans raised the top band at tt only from 5.1095 to 5.1109 and then 5.1163 GHz, so
    the band plan must take up the extracted capacitance.
 
+Missing-via fault refused by its own build
+   Once ``make layout`` ran ``signoff extract`` and the finger merge after drawing the block, the
+   fault ``plate_via_missing``, whose build was ``make layout``, stopped at the extraction, which
+   refuses a layout that does not match its schematic, and the faults check of the tune
+   configuration reported a failed build, which is no catch (clean-clone CI run of 2026-12-23 on
+   bfad112). ``make gds`` now draws the block alone and is the fault's build, so LVS judges the
+   faulty GDS; ``make layout`` draws, extracts and merges. ``signoff run signoff/tune.toml --only
+   faults`` then caught it again (2026-12-23).
+
 Oscillator wake
 ---------------
 
@@ -931,10 +940,15 @@ bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63
 
 lock_window with 20 mismatch samples (at most 50 ps)
    52.5 ps at ss_hot (sample 10, three of the 20 samples over 50 ps), 47.5 ps at tt and 43.75 ps
-   at ff_cold (window bench, ``signoff sim`` on 1bb026e, 2026-12-23, schematic). The locked row
-   took one nominal run until it was given 20 samples at every corner; no attempt at the sampled
-   row has been made yet. Its planted fault (``window_cap_length``) can catch nothing while the
-   clean row fails, and stands on the open-items list beside it.
+   at ff_cold (window bench, clean-clone CI run of 2026-12-23 on de1c045, schematic, as in the
+   ``signoff sim`` runs on 1bb026e). The locked row took one nominal run until it was given 20
+   samples at every corner; no attempt at the sampled row has been made yet.
+
+   The planted fault ``window_cap_length`` was aimed at lock_window. With the clean row failing
+   it could catch nothing, and its 60 runs took 15.3 of the faults check's minutes of wall time in
+   that CI run. It is now aimed at window_ceiling, which judges the same widened side on nine
+   nominal runs, three temperatures a corner. That row fails without the fault too (48.75 ps at
+   ss_hot and -40 C), so the fault stays on the open-items list until the window holds.
 
    The window bench's figures move with its maximum time step. One tt sample (sample 14, run
    outside signoff's start-up file) gave max_ps and min_ps of 46.25 and 33.75 ps at 20 ps, 45 and

@@ -381,7 +381,7 @@ the model bench's three corners under the C1 fault.
 | Patch | Configuration | Slip | Fails |
 |---|---|---|---|
 | `c1_four_plates` | `miyarc.toml` | four of the eight C1 plates left out of `spice/lf.spice` | peaking (model bench) |
-| `window_cap_length` | `miyarc.toml` | dn window capacitor of `spice/lock_window.spice` at 0.84 um gate length | lock_window (window bench) |
+| `window_cap_length` | `miyarc.toml` | dn window capacitor of `spice/lock_window.spice` at 0.84 um gate length | window_ceiling (window bench); a listed miss while window_ceiling fails without it |
 | `band_step_reversed` | `miyarc.toml` | band search counts the neighbour on the wrong side (`rtl/band_search.sv`) | logic_bench |
 | `plate_via_missing` | `tune.toml` | no via3 under the metal4 extensions of six plate lines (`layout/vco_tune.tcl`), redrawn by `make gds` | LVS |
 
