@@ -370,8 +370,9 @@ and ``signoff/tune.toml``), unless the row names another run. The rows that this
 among the open items under Limitations. The loop bench's rows (lock_typical, lock_corners,
 model_agreement, power, loop_drift, window_sets, settle_margin, divide_count, divide_count_max and
 short_correction) and lock_window with its 20 mismatch samples come from the later CI run of
-2026-12-23 on de1c045, the first with the loop bench in two runs; the whole transistor loop's figures
-of the earlier run are kept under Whole transistor loop. The source of each figure is one of
+2026-12-23 on 9caa0c9, with the loop bench in two runs, whose figures equal those of the
+``signoff sim`` runs on c265aa4; the whole transistor loop's figures of ``make loop_full`` and of
+the earlier run are kept under Whole transistor loop. The source of each figure is one of
 these:
 
 .. list-table::
@@ -1219,7 +1220,9 @@ These rows stand open in ``signoff/pending`` with their figures, and ``doc/failu
 the analysis and attempts behind each one (section "Rows still open").
 
 - relock misses 1 us at ff_cold (1.101 us), and the stretch row's 0.5 us at every corner.
-- The model trails the transistor loop at ss_hot by 38.67% on a phase step, against 20%.
+- The model differs from the loop bench's settling run at ss_hot by 31.77% on a phase step,
+  against 20% (CI run on 9caa0c9), and from the whole transistor loop by 39.47% (``make
+  loop_full``, 2026-12-23).
 - The model's bandwidth leaves 2 to 5 MHz at 1.62 MHz at ss_hot and 0.63 times the loop gain, and
   at 5.07 MHz at ff_cold and 1.72 times (bandwidth_gain_low and bandwidth_gain_high). Its peaking
   reaches 2.12 dB at ss_hot and 1.72 times against 2 dB (peaking_gain_high).
@@ -1230,7 +1233,11 @@ the analysis and attempts behind each one (section "Rows still open").
 - At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
   1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
   5.0 GHz at ss, -40 C. None of these corners is a sign-off corner.
-- CI takes more than its budget of 180 core-minutes.
+- With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
+  50 ps (window bench, CI run on 9caa0c9).
+- CI takes 170.5 core-minutes against its 180 (CI run on 9caa0c9), a margin smaller than the
+  machine's own speed spread, and the loop, window, wake, relock and faults shares are over the
+  plan's budgets.
 
 These are known weaknesses that no row judges:
 

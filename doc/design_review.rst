@@ -88,9 +88,11 @@ First review
      - The loop bench prints its own CPU time (loop_cpu_s), and every bench has its minutes set.
        The first tt loop took 1365 to 1562 s in three runs and the first sign-off run 47 minutes
        on 8 cores. With the drawn block's extraction, the tracking path and the loop's runs at
-       reltol=1e-4, the loop takes 39 to 44 core-minutes a corner and ``.ci/run`` 62 minutes on 8
-       cores and 325 core-minutes (CI run of 2026-12-23 on 6c302e0; F4, F11, ``ci:cpu:total``).
-       The noise bench runs at tt alone and took 610 s of CPU in that run.
+       reltol=1e-4, the loop took 39 to 44 core-minutes a corner and ``.ci/run`` 62 minutes on 8
+       cores and 325 core-minutes (CI run of 2026-12-23 on 6c302e0). With the loop bench in two
+       runs and the merged extraction, ``.ci/run`` took 26.6 minutes and 170.5 core-minutes, the
+       loop bench 39.7 for three corners and the noise bench 6.0 at tt (clean-clone CI run of
+       2026-12-23 on 9caa0c9; F4, F11, ``ci:cpu:benches``).
    * - m1
      - The logic samples the /128 tap on clk_ref4 while the tap changes.
      - minor
@@ -235,13 +237,12 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        after another), the divider bench cut to one restart run and three short ones, the pump
        bench to three short runs a sample, the KLU solver in the whole-loop decks, and each
        bench's minutes at least three times its measured CPU.
-     - ``time bash .ci/run`` on a clean clone (2026-12-23, 6c302e0): 62 min of wall time on eight
-       cores and 325 core-minutes (user plus system), SIGNOFF OPEN with every failure on the
-       pending list, and 282 core-minutes for the release check of the same design.
-       The schematic loop had taken 18 min and 97 core-minutes. The drawn block's extraction runs
-       the oscillator benches about 3.5 times slower, so the loop, wake, relock, tuning and divider
-       benches are over their budgets (``ci:cpu:total``, ``ci:cpu:wake``,
-       ``ci:cpu:divider``). The README gives each bench's share.
+     - ``time bash .ci/run`` on a clean clone (2026-12-23, 9caa0c9): 26.6 min of wall time on
+       eight cores and 170.5 core-minutes (user plus system), SIGNOFF OPEN with every failure on
+       the pending list, against 62 min and 325 core-minutes on 6c302e0 before the loop bench's
+       two runs and the merged extraction; 174.0 core-minutes on de1c045. The loop, window, wake,
+       relock and faults shares are over the plan's budgets (``ci:cpu:benches``). The README gives
+       each bench's share.
    * - F5
      - After standby the oscillator comes back 1 to 2% off, so the loop meets up to 50 MHz of
        error at release and the wake error grows over ten cycles.
@@ -321,14 +322,18 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        156 + 573 / 173 + 635 s, inside its budget of 16 core-minutes a corner. With the drawn
        block's extraction and the loop's runs at reltol=1e-4 they are 803 + 1577 / 767 + 1562 /
        865 + 1742 s, and 60 / 69 / 70 s for the model (CI run of 2026-12-23 on 6c302e0), over the
-       budget (``ci:cpu:total``).
+       budget. In two runs the bench takes 222 + 255 + 271 + 34 / 206 + 263 + 232 + 48 /
+       243 + 297 + 252 + 43 s for preset, ten cycles, settling run and model (CI run of 2026-12-23
+       on 9caa0c9; 141 + 158 + 191 + 33 s at tt in a ``signoff sim`` run beside two others), and ``make loop_full`` keeps the whole loop at 23 to 26 core-minutes a
+       corner.
    * - F12
      - The plan's CPU table summed to 217 core-minutes against 180, and 270 to 285 at the
        measured step cost.
      - serious
      - Budgets from measured CPU, two restart phases in CI and all four by make, and a model bench
        that measures only what its rows need.
-     - As F4: the README's table of core-minutes per bench from that run.
+     - As m2: the README's table of core-minutes per bench beside the plan's budgets, from the CI
+       run on 9caa0c9.
    * - F13
      - A pump error of +10 ps, a loop error of +25 ps and a 7.4 ps spread peak at 28.7 ps, inside
        every stated rule, yet a 25 ps window would set and lock never qualify.

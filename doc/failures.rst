@@ -436,7 +436,7 @@ CI over its CPU budget with the drawn block
    tail gate are still settling there. The cost is the extracted block's 170 transistors; fewer,
    longer varactor fingers would halve it only with gates contacted at both ends and at some cost
    in start-up margin at ss_hot, which is 3.17 now. The whole of .ci/run took 265
-   core-minutes (CI run of 2026-12-22), over the 180 of the budget (``ci:cpu:total``).
+   core-minutes (CI run of 2026-12-22), over the 180 of the budget (open until the loop bench's two runs).
 
    A second round cut the detector and pump lock run of the model and relock benches to a 10 ps
    step (363 to 173 s of CPU for the model bench at tt; reset 190.2 to 191.0 ps, window
@@ -448,7 +448,7 @@ CI over its CPU budget with the drawn block
    reltol=1e-4 add about a sixth to the loop run (``signoff sim`` runs, 2026-12-22). The
    clean-clone CI run of 2026-12-23, with the logic's flow bench and the faults check added,
    took 268 core-minutes, of which the loop bench took 105.7, so the budget is still missed
-   (``ci:cpu:total``).
+   (open until the loop bench's two runs).
 
 KLU in the tuning bench's driven pieces
    KLU went into both decks of the tuning bench with the second round, after a check on the
@@ -505,6 +505,46 @@ Loop bench in two runs
    the settled error is 2.09 / 3.38 / 2.25 ps, the drift -1.91 / -1.70 / -2.58 ps, the ten-cycle
    run divides by 32 every cycle and pulls the step's error back by 20.9 / 15.5 / 22.7 ps by its
    last edge, and the bench took 562 / 500 / 522 s of CPU at tt / ss_hot / ff_cold.
+
+CI's CPU budget (180 core-minutes) before the two-run loop bench
+   .ci/run took 265.5 core-minutes in the clean-clone CI run of 2026-12-23 on ca67e93, of which
+   the loop bench took 106.7, the wake bench 43.8 and the relock bench 31.1 by their run folders.
+   With the noise bench and the window at three temperatures it took 325 core-minutes in the CI
+   run on 6c302e0 (loop 125.7, wake 51.5, relock 37.2), and the release check of the same design
+   an hour earlier 282, so the machine's own speed moved the figure by about 15%.
+   Two rounds of cuts are recorded under "CI over its CPU budget with the drawn block". The whole
+   loop takes 33 to 37 core-minutes a corner, of which about 600 s is the preset's settling run
+   and 1280 to 1470 s the loop run, nearly every step at the 4 ps cap. Both the step and the
+   reltol of 1e-4 are shared with the model's fitted runs, and the settling run sets the preset
+   to within a millivolt, which loop_drift at ss_hot (-2.78 ps against 3 ps in that run) needs, so neither
+   was cut. The architecture's two-run form (a settling run with a behavioural oscillator and
+   dividers fitted at the corner, then ten reference cycles on transistors) would take about two
+   thirds of the loop bench away, but its settling run would be fitted from the same block runs as
+   the model, so model_agreement and the lock rows would no longer judge the transistor
+   oscillator in the loop. It was not adopted while model_agreement is open at ss_hot.
+
+   A third attempt shortened the preset's settling run from 580 to 320 ns, since the 90 pF tail
+   filter settles the tank sooner. The preset moved by 0.1 mV at tt and 0.4 mV at ss_hot, and
+   the preset took 511 and 494 s of CPU against 803 and 767 s in the CI run on 6c302e0. The loop
+   gave 3.86 and 8.59 ps settled, drift +0.20 and -1.78 ps and model errors of 19.98% and 37.65%
+   (``signoff sim`` loop at tt and ss_hot on a scratch clone, 2026-12-23, run beside one other
+   loop). It would save about 14 core-minutes of the 145 that are over, and it puts tt's
+   model_agreement 0.02% inside its row, so it was not adopted.
+
+   The architecture then made the two-run form the plan's CI loop bench, with the whole
+   transistor loop kept as ``make loop_full`` and its figures beside the two-run figures, and
+   the drawn block's parallel fingers merged for simulation; the ten-cycle run keeps the
+   transistor oscillator in the loop under model_agreement, though over ten cycles only. With the
+   merged extraction ``make loop_full`` took 23 to 26 core-minutes a corner (2026-12-23, c265aa4).
+   With the loop bench in two runs,
+   the merged extraction, the wake bench at one restart phase and the window fault aimed at its
+   nine nominal runs, ``.ci/run`` took 170.5 core-minutes and 26.6 minutes of wall time (clean-clone
+   CI run of 2026-12-23 on 9caa0c9), and 174.0 core-minutes in the run before it on de1c045,
+   whose window fault still reran 60 sampled runs. The same benches ran 15 to 30% slower in the
+   later run, so the 9.5 core-minutes of margin is smaller than the machine's own spread. The
+   loop, window, wake, relock and faults shares stay over the plan's budgets
+   (``ci:cpu:benches``); the window bench's 20 samples, at 23 s of CPU a run, are the largest
+   overrun against their plan.
 
 Drawn bank and varactors
 ------------------------
@@ -980,31 +1020,6 @@ Static error aim (goal, 12 ps)
    40 ps row. The three recorded attempts at the row and the five with the project's own
    flip-flops are listed under "Static phase error with mismatch" and "Detector of own
    flip-flops". The replica sink and source of the pump hold the largest shares of the spread.
-
-CI's CPU budget (180 core-minutes)
-   .ci/run took 265.5 core-minutes in the clean-clone CI run of 2026-12-23 on ca67e93, of which
-   the loop bench took 106.7, the wake bench 43.8 and the relock bench 31.1 by their run folders.
-   With the noise bench and the window at three temperatures it took 325 core-minutes in the CI
-   run on 6c302e0 (loop 125.7, wake 51.5, relock 37.2), and the release check of the same design
-   an hour earlier 282, so the machine's own speed moved the figure by about 15%.
-   Two rounds of cuts are recorded under "CI over its CPU budget with the drawn block". The whole
-   loop takes 33 to 37 core-minutes a corner, of which about 600 s is the preset's settling run
-   and 1280 to 1470 s the loop run, nearly every step at the 4 ps cap. Both the step and the
-   reltol of 1e-4 are shared with the model's fitted runs, and the settling run sets the preset
-   to within a millivolt, which loop_drift at ss_hot (-2.78 ps against 3 ps in that run) needs, so neither
-   was cut. The architecture's two-run form (a settling run with a behavioural oscillator and
-   dividers fitted at the corner, then ten reference cycles on transistors) would take about two
-   thirds of the loop bench away, but its settling run would be fitted from the same block runs as
-   the model, so model_agreement and the lock rows would no longer judge the transistor
-   oscillator in the loop. It was not adopted while model_agreement is open at ss_hot.
-
-   A third attempt shortened the preset's settling run from 580 to 320 ns, since the 90 pF tail
-   filter settles the tank sooner. The preset moved by 0.1 mV at tt and 0.4 mV at ss_hot, and
-   the preset took 511 and 494 s of CPU against 803 and 767 s in the CI run on 6c302e0. The loop
-   gave 3.86 and 8.59 ps settled, drift +0.20 and -1.78 ps and model errors of 19.98% and 37.65%
-   (``signoff sim`` loop at tt and ss_hot on a scratch clone, 2026-12-23, run beside one other
-   loop). It would save about 14 core-minutes of the 145 that are over, and it puts tt's
-   model_agreement 0.02% inside its row, so it was not adopted.
 
 Crossings
    startup_margin (1.845 at ss_cold), divider_range (5.0 GHz at ss_cold) and the window's two rows

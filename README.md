@@ -92,39 +92,39 @@ the lock detection and the flow's constraints.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, eight cores, commit 6c302e0; `signoff run signoff/miyarc.toml`), unless a row names
-another run. That run ended SIGNOFF OPEN, with every failing row on the open-items list and every
-fault caught. The oscillator benches simulate the drawn block's extraction and the schematic of
+(2026-12-23, eight cores, commit 9caa0c9; `signoff run signoff/miyarc.toml`), unless a row names
+another run. That run ended SIGNOFF OPEN, with every failing row on the open-items list, three
+faults caught and the window fault listed as a miss, since its row fails without it. The oscillator benches simulate the drawn block's extraction and the schematic of
 every other block; rows marked model come from the loop model fitted at that corner in the same
 run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
 | band_low | at most 4.9 GHz | 4.688 / 4.728 / 4.669 GHz | extracted block | tuning | met |
-| band_high | at least 5.1 GHz | 5.257 / 5.346 / 5.164 GHz | extracted block | tuning | met |
-| band_overlap | at least 10% | 78.1 / 67.0 / 81.8% | extracted block | tuning | met |
+| band_high | at least 5.1 GHz | 5.257 / 5.346 / 5.163 GHz | extracted block | tuning | met |
+| band_overlap | at least 10% | 78.0 / 66.8 / 81.7% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
-| current_limited | above 0 mV, ff_cold | 201 mV | extracted block | core | met |
+| current_limited | above 0 mV, ff_cold | 202 mV | extracted block | core | met |
 | divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
-| lock_window | at most 50 ps | 37.5 / 41.25 / 38.75 ps | schematic | window | met |
-| cold_start | at most 40 us | 16.95 / 18.31 / 17.64 us | model | model | met |
+| lock_window | at most 50 ps, 20 mismatch samples | 47.5 / 52.5 / 43.75 ps | schematic | window | open at ss_hot |
+| cold_start | at most 40 us | 17.10 / 18.28 / 17.57 us | model | model | met |
 | relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us | model | relock | open at ff_cold |
 | bandwidth | 2 to 5 MHz | 3.07 / 2.46 / 3.19 MHz | model | model | met |
 | peaking | at most 2 dB | 1.21 / 1.26 / 1.36 dB | model | model | met |
 | jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
 | reference_spur | at most -40 dBc | -92.6 / -100.4 / -84.8 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | 4.00 ps | extracted block in the loop | loop | met |
-| lock_corners | within 50 ps | 4.00 / 7.96 / 7.42 ps | extracted block in the loop | loop | met |
-| model_agreement | at most 20% | 19.66 / 38.67 / 9.15% | model and loop | loop | open at ss_hot |
-| power | at most 36 mW, tt | 20.2 mW | extracted block in the loop | loop | met |
-| wake | at most 800 ps | 103.1 / 66.4 / 106.8 ps (two restart phases) | extracted block in the loop | wake | met |
+| lock_typical | within 50 ps, tt | 2.09 ps | settling run | loop | met |
+| lock_corners | within 50 ps | 2.09 / 3.38 / 2.25 ps | settling run | loop | met |
+| model_agreement | at most 20% | 15.92 / 31.77 / 11.34% | model against the settling run and ten cycles, the worse | loop | open at ss_hot |
+| power | at most 36 mW, tt | 20.18 mW | extracted block in the loop, ten cycles | loop | met |
+| wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
-| drift_margin (project) | at least 0 mV | 203.9 / 152.1 / 239.7 mV | extracted block | tuning | met |
+| drift_margin (project) | at least 0 mV | 203.7 / 151.9 / 239.3 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 2.56 / 3.03 / 1.96 ps | model | tuning | met |
-| osc_wake (project) | at most 200 ppm at release | +28.1 / +22.0 / +12.5 ppm | extracted block | osc_wake | met |
+| osc_wake (project) | at most 200 ppm at release | +31.7 / +29.3 / +12.5 ppm | extracted block | osc_wake | met |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
 | track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | extracted block | track | met |
 | track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | extracted block | track | met |
@@ -134,9 +134,11 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.5 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | +0.21 / -1.85 / -0.31 ps | extracted block in the loop | loop | met |
-| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | extracted block in the loop | loop | met |
-| settle_margin (project) | at most 35 ps | 11.32 / 15.90 / 14.70 ps | extracted block in the loop | loop | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | -1.91 / -1.70 / -2.58 ps | settling run | loop | met |
+| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | settling run | loop | met |
+| settle_margin (project) | at most 35 ps | 10.42 / 12.55 / 10.89 ps | settling run | loop | met |
+| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 / 32 to 32 / 32 to 32 | extracted block in the loop, ten cycles | loop | met |
+| short_correction (project) | at least 10 ps | 20.86 / 15.50 / 22.67 ps | extracted block in the loop, ten cycles | loop | met |
 | bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 2.01 / 1.62 / 2.05 MHz | model | model | open at ss_hot |
 | peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.44 / 1.44 / 1.75 dB | model | model | met |
 | bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.69 / 3.72 / 5.07 MHz | model | model | open at ff_cold |
@@ -225,7 +227,7 @@ edge's error, and the reference is shifted by it, so each run starts from its 10
 
 The model is fitted once at the corner and compared with both runs, and the worse figure is
 model_agreement. `make loop_full` runs the whole transistor loop through the step at every
-corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 33 to 37 core-minutes a
+corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 23 to 26 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
 corner (`signoff sim signoff/miyarc.toml loop`, c265aa4, 2026-12-23, merged extraction of the
 drawn block, schematic elsewhere):
@@ -251,7 +253,7 @@ signoff/miyarc.toml loop_full`, c265aa4, 2026-12-23, merged extraction), gave:
 | largest error after the step | -116.3 ps | -105.0 ps | -112.9 ps |
 | settled error, spread | 4.08, 4.66 ps | 7.21, 6.07 ps | 4.01, 4.65 ps |
 | drift over the last 100 ns, window sets | +0.18 ps, 0 | -2.07 ps, 0 | -0.48 ps, 0 |
-| power | 20.20 mW | 17.07 mW | 22.16 mW |
+| power | at most 36 mW, tt | 20.18 mW | extracted block in the loop, ten cycles | loop | met |
 | model error | 19.67% | 39.47% | 11.05% |
 | CPU: preset, loop, model | 349, 1039, 40 s | 354, 963, 42 s | 392, 1156, 40 s |
 
@@ -306,32 +308,38 @@ at each corner (runs of 2026-12-22, schematic).
 
 ### CPU
 
-`time bash .ci/run` on the clean clone: 61 min 34 s of wall time on eight cores, 322.5 min user
-and 2.7 min system, 325 core-minutes against the 180 of the budget (open, `ci:cpu:total`). The
-release check of the same design (`signoff run --release`, 2026-12-23, same eight cores) took
-279.7 min user and 2.5 min system for the same benches and faults, so the CI run's benches ran
-about 15% slower than the same runs an hour earlier. Each bench's share below is the sum over its
-runs of the time from its run folder's first file to its last, with eight benches side by side;
-the faults check ran after them.
+`time bash .ci/run` on the clean clone (2026-12-23, 9caa0c9, eight cores): 26 min 36 s of wall
+time, 168.5 min user and 2.0 min system, 170.5 core-minutes against the 180 of the budget. The
+run before it (de1c045), whose window fault still reran lock_window's 60 sampled runs, took
+171.8 min user and 2.2 min system, 174.0 core-minutes, in 34 min 33 s. The same benches took 15
+to 30% longer in the later run (loop 39.7 against 35.0 core-minutes), so the machine's own speed
+moves the total by more than the margin of 9.5 core-minutes. Each bench's share below is the sum
+over its runs of the time from its run folder's first file to its last, with eight runs side by
+side; the faults check ran after them. The budgets are the architecture's plan.
 
-| Bench | Runs | Core-minutes | Budget, all corners |
+| Bench | Runs | Core-minutes | Plan, all corners |
 |---|---|---|---|
-| loop | 3 | 125.7 | 48 |
-| wake (two restart phases) | 3 | 51.5 | 24 |
-| relock | 3 | 37.2 | 12 |
-| tuning | 3 | 28.2 | 15 |
-| osc_wake | 3 | 23.4 | |
-| model | 3 | 11.7 | 12 |
-| noise (tt) | 1 | 10.2 | 10 |
-| pump (20 samples and nominal) | 63 | 7.1 | 9 |
-| divider | 3 | 7.0 | 2.1 |
-| flow (OpenROAD) | 1 | 5.0 | 12 (with the logic) |
-| window (three temperatures a corner), standby, core, output, track | 27 | 5.6 | 8.4 |
-| logic (Icarus, Yosys) | 1 | 0.1 | |
-| faults (model and window benches at three corners, logic bench) | 7 | about 10 (the check took 413 s of wall time) | 15 |
+| loop, two runs | 3 | 39.7 | 24 |
+| window, 20 samples and three temperatures a corner | 69 | 26.6 | 9 |
+| wake, restart phase 0 | 3 | 21.3 | 12 |
+| relock | 3 | 17.8 | 9 |
+| tuning with drift | 3 | 11.4 | 12 |
+| osc_wake | 3 | 9.2 | with the other decks |
+| model | 3 | 7.5 | 9 |
+| pump, 20 samples and nominal | 63 | 7.3 | 9 |
+| divider | 3 | 7.0 | with the other decks |
+| core, output, standby, track | 15 | 0.8 | 12 with divider and osc_wake |
+| noise, tt | 1 | 6.0 | 8 |
+| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 5.8 | 12 |
+| faults: model at three corners, window at nine runs, logic | 13 | 9.6 (218 s of wall time) | 6 |
+| tune configuration: DRC, LVS, extraction, Q and wells | 6 | about 1 | 8 |
+| pick, crossings | | not built | 28 |
 
-The benches that simulate the oscillator run about 3.5 times slower on the drawn block's
-extraction than on its schematic (`doc/failures.rst`).
+The loop, window, wake, relock and faults shares are over their plan budgets
+(`ci:cpu:benches`). The oscillator benches simulate the drawn block's extraction with its
+parallel fingers merged (`layout/merge.py`); with Magic's netlist as it stands they ran about
+3.5 times slower than the schematic, and the CI run on 6c302e0 took 325 core-minutes
+(`doc/failures.rst`).
 
 Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
 `doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
@@ -375,8 +383,12 @@ that everything that fails is on the open-items list, `signoff/pending`, which `
 
 The faults check plants each patch of `tests/faults/` in a copy of the project, remakes what the
 patch touches and reruns the check or row below at each of its corners, which must then fail. Each
-patch opens by stating that it is a deliberate test bug. The check took 413 s of wall time in the CI run on 6c302e0, about 10 core-minutes, most of it
-the model bench's three corners under the C1 fault.
+patch opens by stating that it is a deliberate test bug. The check took 218 s of wall time in the
+CI run on 9caa0c9, about 9.6 core-minutes, most of it the model bench's three corners under the
+C1 fault. Three faults are caught; `window_cap_length` is a listed miss on `signoff/pending`,
+because window_ceiling fails at ss_hot and -40 C without it. Under the fault the window bench
+reads 52.5 ps, the end of its scan, at eight of its nine runs (`signoff run --only faults`,
+2026-12-23).
 
 | Patch | Configuration | Slip | Fails |
 |---|---|---|---|
