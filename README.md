@@ -154,13 +154,15 @@ ended with these last lines. Only the specification's owner can record a row as 
 
 | Configuration | Commit | Last line |
 |---|---|---|
-| `signoff/tune.toml` | a7ccd15 | SIGNOFF PASS tune: 6 passed; not applicable: lef, rebuilt, goals |
-| `signoff/miyarc.toml` | 69e647f | SIGNOFF FAIL miyarc (not signed off): 2 passed; failed: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt |
+| `signoff/tune.toml` | 7dbcb2f | SIGNOFF PASS tune: 6 passed; not applicable: lef, rebuilt, goals |
+| `signoff/miyarc.toml` | 7dbcb2f | SIGNOFF FAIL miyarc (not signed off): 1 passed; failed: spec, goals, faults; not applicable: logic, liberty, arcs, reference, rebuilt |
 
-The miyarc release check failed on the rows of the open-items list (relock, model_agreement,
-window_floor, window_ceiling, the three gain-spread rows and the static error goal), and on the
-goal's open item, which was then keyed by the goal's bound (`spec.static_phase_error/max`). Its
-figures are those of the table above.
+The miyarc release check (151.4 min user and 1.8 min system, 25 min 40 s of wall time on eight
+cores) failed on the rows of the open-items list (lock_window, relock, model_agreement,
+window_floor, window_ceiling, the three gain-spread rows and the static error goal) and on the
+window fault, which can catch nothing while window_ceiling fails without it. Its figures are
+those of the table above. The release check on 69e647f, before the loop bench's two runs, had
+failed on the same rows but lock_window and the fault.
 
 ### Tuning and tracking
 
