@@ -157,8 +157,7 @@ def fitted(folder, corner, band, vctrl, preset="loop_preset", start_window=pll_b
     The band sweep and tuning curve are read from the preset's files, the oscillator's start
     settling from its settle run against the frequency over its last start_window, and the pump,
     filter and detector are simulated here. The settle run put the band at 5.0 GHz at the preset
-    vctrl, which the comparison takes as the model's lock point. A start_window of None is an
-    oscillator with no start settling, the behavioural one of the settling run.
+    vctrl, which the comparison takes as the model's lock point.
     """
     folder = pathlib.Path(folder)
     bands = read_sweep(folder, preset + "_bands")
@@ -173,12 +172,10 @@ def fitted(folder, corner, band, vctrl, preset="loop_preset", start_window=pll_b
         raise measure.MeasurementError("%s: no tuning curve of band %d" % (folder, band))
     kvco = gain(*curves[band], vctrl)
 
-    start_times, start_errors = [], []
-    if start_window is not None:
-        settle = folder / (preset + "_settle") / (preset + "_settle.dat")
-        table = measure.read_table(settle)
-        start_times, start_errors = start_settling(table["time"], table["v(tankp)"] - table["v(tankn)"],
-                                                   start_window)
+    settle = folder / (preset + "_settle") / (preset + "_settle.dat")
+    table = measure.read_table(settle)
+    start_times, start_errors = start_settling(table["time"], table["v(tankp)"] - table["v(tankn)"],
+                                               start_window)
 
     up, down, idle = fit.pump_currents(vctrl)
     r, c1, c2 = fit.filter_values()
@@ -194,17 +191,16 @@ def fitted(folder, corner, band, vctrl, preset="loop_preset", start_window=pll_b
 
 
 def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_preset",
-            series="phase_error.csv", start_window=pll_bench.SETTLE_WINDOW, static_s=None,
-            output="model_error.csv", parameters=None):
+            series="phase_error.csv", static_s=None, output="model_error.csv", parameters=None):
     """Figures of the model against the run whose series is in folder. The model's series is
-    written to output in the bench's own folder. start_window is that of fitted, static_s that
-    of the model's comparison, and parameters, when given, stand in for the fit."""
+    written to output in the bench's own folder. static_s is that of the model's comparison, and
+    parameters, when given, stand in for the fit."""
     folder = pathlib.Path(folder)
     cpu = ngspice.cpu_seconds()
     times, errors = read_series(folder / series)
     try:
         if parameters is None:
-            parameters = fitted(folder, corner, band, vctrl, preset, start_window)
+            parameters = fitted(folder, corner, band, vctrl, preset)
         result = agreement.compare(times, errors, step_s, step_time_s, band, vctrl, parameters,
                                    static_s=static_s)
     except ParameterError as error:
@@ -227,7 +223,6 @@ def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_prese
         "model_c2_pf": 1e12 * parameters.c2_f,
         "start_error_ppm": 1e6 * parameters.start_error(age),
         "model_cpu_s": ngspice.cpu_seconds() - cpu,
-        "parameters": parameters,
     }
 
 
@@ -260,8 +255,7 @@ def main():
     figures = compare(folder, corner, int(found["band_code"]), float(found["vctrl_preset_v"]),
                       loop.STEP_PS * 1e-12, loop.STEP_AT + 1e-12 * float(found["reference_delay_ps"]))
     for name, value in figures.items():
-        if name != "parameters":
-            print("%s = %.4f" % (name, value))
+        print("%s = %.4f" % (name, value))
 
 
 if __name__ == "__main__":
