@@ -370,7 +370,7 @@ and ``signoff/tune.toml``), unless the row names another run. The rows that this
 among the open items under Limitations. The loop bench's rows (lock_typical, lock_corners,
 model_agreement, power, loop_drift, window_sets, settle_margin, divide_count, divide_count_max and
 short_correction) and lock_window with its 20 mismatch samples come from the later CI run of
-2026-12-23 on 9caa0c9, with the loop bench in two runs, whose figures equal those of the
+2026-12-23 on 9caa0c9, with the loop bench in two runs, whose loop figures equal those of the
 ``signoff sim`` runs on c265aa4; the whole transistor loop's figures of ``make loop_full`` and of
 the earlier run are kept under Whole transistor loop. The source of each figure is one of
 these:

@@ -492,9 +492,8 @@ Loop bench in two runs
    failures on the way:
 
    - The first fit took the oscillator's frequency over the whole 0.40 to 1.30 V sweep of the
-     preset band. At ss_hot band 9 peaks near 1.2 V and falls above it, so the fitted curve was
-     not monotonic and the settling run's oscillator turned the loop's sign above the peak. The
-     fit now keeps only the rising stretch of the curve around the preset, and refuses a band
+     preset band. At ss_hot band 9 peaks near 1.2 V and falls above it, and that fold broke the
+     fit, which assumed a curve rising over the whole sweep. The fit now keeps only the rising stretch of the curve around the preset, and refuses a band
      that does not reach 0.1 V either side of it.
    - With the settling run ending 0.52 us after the step, ff_cold's drift over the last 100 ns was
      -3.22 ps against loop_drift's 3 ps. The model gives -2.8 ps there as well: a type-II tail
@@ -940,9 +939,10 @@ model_agreement (model within 20% of the transistor loop on a phase step)
    30 ps from 100 to 200 ns after the step. In the loop bench's two-run form the worse of its two
    comparisons is 15.92 / 31.77 / 11.34% at tt / ss_hot / ff_cold, all from the settling run; the
    ten-cycle transistor run gives 3.21 / 7.18 / 2.95% (``signoff sim`` loop, c265aa4, 2026-12-23,
-   merged extraction). The settling run's oscillator is the model's own fitted curve, with the
-   model's Kvco, and its dividers are behavioural, so the 31.77% at ss_hot lies in the pump,
-   filter or detector terms of the model, not in the oscillator.
+   merged extraction). The settling run's oscillator follows the same measured tuning curve as
+   the model's Kvco, and its dividers are behavioural, so the 31.77% at ss_hot is not the
+   transistor oscillator's: it lies in the model's pump, filter or detector terms, or in its
+   linear gain against the curve.
    Attempts (entry "Loop at ss_hot not settled in the CI run"):
 
    1. Loop runs at reltol=1e-4 against the solver's charge error on vtrack: 41.69% to 34.23%.
