@@ -315,7 +315,9 @@ time, 168.5 min user and 2.0 min system, 170.5 core-minutes against the 180 of t
 run before it (de1c045), whose window fault still reran lock_window's 60 sampled runs, took
 171.8 min user and 2.2 min system, 174.0 core-minutes, in 34 min 33 s. The same benches took 15
 to 30% longer in the later run (loop 39.7 against 35.0 core-minutes), so the machine's own speed
-moves the total by more than the margin of 9.5 core-minutes. Each bench's share below is the sum
+moves the total by more than the margin of 9.5 core-minutes. A last clean-clone run on fc09f6f,
+whose only code change drops unused arguments of the model comparison, took 165.3 min user and
+2.1 min system, 167.4 core-minutes, in 26 min 55 s, and ended as the run on 9caa0c9 did. Each bench's share below is the sum
 over its runs of the time from its run folder's first file to its last, with eight runs side by
 side; the faults check ran after them. The budgets are the architecture's plan.
 
