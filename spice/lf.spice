@@ -4,18 +4,25 @@
 rstrap cp_out vctrl sky130_fd_pr__res_generic_m1 w=0.5 l=4 $ short m1 strap, about 1 ohm
 
 * series resistor
-xr1 vctrl r12 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ 4.9 kohm unit of the bias pump reference's type, so Icp x R tracks
-xr2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ three units for 14.8 kohm, which centres the bandwidth over the 0.63 to 1.72 gain spread
+xr1 vctrl r12 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ 4.7 kohm unit at tt of the bias pump reference's type, so Icp x R tracks
+xr2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ three units for 14.1 kohm at tt, which centres the bandwidth over the 0.63 to 1.72 gain spread
 xr3 r23 zero vss sky130_fd_pr__res_high_po w=1 l=13.25 $ third unit
 
 * control inverters
-xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_1
+xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_2 $ drives the nfet switch, the pfet dummy and xhold_buf, about 0.25 pF
+xhold_buf hold_n vss vss vdd vdd hold_local sky130_fd_sc_hd__inv_2 $ drives the pfet switch and the nfet dummy, so hold itself sees one inverter
 xpark_inv park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
 xcal_inv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
 
 * hold switch
-xhold_n zero hold_n c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xhold_p under 300 ohm across the window, 2% of R
-xhold_p zero hold c1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for the upper half of the window
+xhold_n c1 hold_n zero vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt pair keeps the switch under 1.5% of R over the window at every corner
+xhold_p c1 hold_local zero vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ shortest lvt pfet the model takes, twice the nfet for the upper half
+
+* injection dummies
+* nearly all of the switch's channel charge lands on C1 when it opens, so a copy of each device
+* with both ends on c1 turns on as it turns off and takes the charge back
+xdummy_n c1 hold_local c1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of xhold_n
+xdummy_p c1 hold_n c1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ copy of xhold_p
 
 * capacitors
 xc1a c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ eight 5 pF plates make C1
