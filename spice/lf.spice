@@ -9,20 +9,20 @@ xr2 r12 r23 vss sky130_fd_pr__res_high_po w=1 l=13.25 $ three units for 14.1 koh
 xr3 r23 zero vss sky130_fd_pr__res_high_po w=1 l=13.25 $ third unit
 
 * control inverters
-xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_2 $ drives the nfet switch, the pfet dummy and xhold_buf, about 0.25 pF
+xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_2 $ drives the nfet switch, the pfet dummy and xhold_buf, about 0.5 pF
 xhold_buf hold_n vss vss vdd vdd hold_local sky130_fd_sc_hd__inv_2 $ drives the pfet switch and the nfet dummy, so hold itself sees one inverter
 xpark_inv park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
 xcal_inv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
 
 * hold switch
-xhold_n c1 hold_n zero vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt pair keeps the switch under 1.5% of R over the window at every corner
-xhold_p c1 hold_local zero vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ shortest lvt pfet the model takes, twice the nfet for the upper half
+xhold_n c1 hold_n zero vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ lvt pair keeps the switch under 1.5% of R over the window, ss at -40 C and low R included
+xhold_p c1 hold_local zero vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ shortest lvt pfet the model takes, wide because its junction leaks far less onto C1 than the nfet's
 
 * injection dummies
 * nearly all of the switch's channel charge lands on C1 when it opens, so a copy of each device
 * with both ends on c1 turns on as it turns off and takes the charge back
 xdummy_n c1 hold_local c1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of xhold_n
-xdummy_p c1 hold_n c1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ copy of xhold_p
+xdummy_p c1 hold_n c1 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ copy of xhold_p
 
 * capacitors
 xc1a c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ eight 5 pF plates make C1

@@ -63,5 +63,5 @@ def test_filter_from_the_tree():
     cells = read_netlists(sorted((ROOT / "spice").glob("*.spice")))
     area, devices = block_area("lf", cells, cell_areas())
     # eight 50 um plates of C1 and a 34.3 um C2 hold nearly all of it
-    assert 21150 < area < 21350
+    assert 21330 < area < 21530
     assert devices == 25
