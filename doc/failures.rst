@@ -905,6 +905,41 @@ Oscillator noise from the bias line
    osc_wake at tt and ss_hot on a scratch clone with the change, 2026-12-23). The filter costs
    about 36,000 um2 more of MIM.
 
+Loop filter
+-----------
+
+Hold switch an eighth of the filter's resistor
+   The hold switch in series with C1 was a transmission gate of a 4 um nfet and an 8 um pfet,
+   both standard-Vt at 0.15 um. In the middle of the vctrl window both devices sit near their
+   threshold, the pfet more so with its well at vdd, and the switch read 1.86 kohm at tt and
+   2.50 kohm at ss_hot with vctrl at 0.9 V. Its worst share of the resistance in series with C1
+   was 16.8%, 13.0% and 16.5% at tt, ss_hot and ff_cold (at 1.00, 0.90 and 1.05 V), so that
+   resistance moved by 17.9%, 12.0% and 18.2% with the band's lock point (filter bench with the
+   filter of 1fa1357, schematic). Standard-Vt devices would need about 84 um each for 1.5%
+   (scratch sweep of each device's conductance over the window at every corner), so the switch
+   is now a low-Vt pair. With a 24 um nfet and a 48 um pfet the share was 1.12%, 1.32% and 0.90%
+   at tt, ss_hot and ff_cold, but 2.84% at ss, -40 C and low resistors (filter bench on 8526930,
+   and the crossings configuration's ss_cold_rc_low). The pfet is now 120 um at 0.35 um, the
+   shortest that the model takes, and the share is 0.50%, 0.61% and 0.38% with a spread of the
+   resistance over the window of 0.21%, 0.22% and 0.16% (filter bench on 4a8c208, schematic),
+   and 1.07% and 1.41% at ss_cold and ss_cold_rc_low (crossings configuration, same commit).
+
+Charge of the wider switch on C1
+   The 24 um and 48 um low-Vt pair without dummies raised C1 by 2.6 mV at 1.2 V and 3.0 mV at 1.3 V
+   as hold opened, at ff_cold and 125 C (scratch copy of the standby bench's deck, schematic,
+   2026-12-23). The standby bench's droop_mv rose to 1.90, 1.49 and 2.42 mV at tt, ss_hot and
+   ff_cold (standby bench on 1fa1357 with that pair in place of the gate, schematic), against 2.5 mV
+   for C1's share of the wake budget. The zero node holds only junction capacitance and reaches C2
+   through the 15 kohm resistor, and the gate edge is slow against the channel's time constant, so
+   most of the channel charge lands on C1 rather than half of it. Half-size dummies left 1.6 mV at
+   1.3 V, and copies of both devices at full size with both ends on c1, which turn on as the switch
+   turns off, leave 0.07 to -0.28 mV from 0.4 to 1.3 V (same scratch deck). The dummies' junctions
+   add leakage, nearly all of it from the nfets (79 pA for the switch and 251 pA for its dummy
+   against 6 and 29 pA from the 48 um pfets, an operating point at ff, 1.89 V and 125 C), which is
+   why the pfet rather than the nfet was widened. droop_mv is 0.945, 0.812 and 1.077 mV and
+   park_offset_mv 6.17, 4.01 and 9.08 mV at tt, ss_hot and ff_cold (standby bench at 125 C on
+   4a8c208, schematic).
+
 Rows still open
 ---------------
 
