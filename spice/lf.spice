@@ -19,7 +19,7 @@ xhold_n c1 hold_n zero vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 
 xhold_p c1 hold_local zero vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ shortest lvt pfet the model takes, wide because its junction leaks far less onto C1 than the nfet's
 
 * injection dummies
-* nearly all of the switch's channel charge lands on C1 when it opens, so a copy of each device
+* most of the switch's channel charge lands on C1 when it opens, so a copy of each device
 * with both ends on c1 turns on as it turns off and takes the charge back
 xdummy_n c1 hold_local c1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of xhold_n
 xdummy_p c1 hold_n c1 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ copy of xhold_p
