@@ -50,7 +50,7 @@ let vdd = @vpfd[dc]
 * error of index i is start + i * slip, from 30 ps (index 2) to 52.5 ps (index 20)
 * decision[i + 22 * side]: 0 not run, 1 accepted, 2 flag set; side 0 is the reference leading
 * at a 20 ps step the decision is not monotonic near the edge, so an edge is the lowest index that
-* set the flag with both indices below it accepted, which is where the old upward scan stopped
+* set the flag with both indices below it accepted, which is where an upward scan from 30 ps stops
 let decision = 0 * vector(44)
 let lowest = vector(2)
 let highest = vector(2)
@@ -148,32 +148,21 @@ while done = 0
 
 * the first margin on a side narrows where its edge is likely to be: the margin rises by 1 to 1.7 ps
 * for each ps of error and the flag sets at a margin of 4 to 16 ps, with mismatch
-* a likely stretch that the decisions already rule out gives way to the margin's own
   if tries[side] = 1 & race_slow < 1 & race_fast < 1
     let shortfall = 4e-12 - race_fast + race_slow
     let excess = 16e-12 - race_fast + race_slow
     let nearest = ceil((index * slip + min(shortfall, shortfall / 1.7)) / slip)
     let farthest = ceil((index * slip + max(excess, excess / 1.7)) / slip)
-    let likely_low[side] = max(nearest, likely_low[side])
-    let likely_high[side] = min(farthest, likely_high[side])
-    if max(clear_at + 1, likely_low[side]) > min(set_at, likely_high[side])
-      let likely_low[side] = nearest
-      let likely_high[side] = farthest
-    end
+    let likely_low[side] = nearest
+    let likely_high[side] = farthest
   end
 
-* next index: the middle of the edges still possible, kept to the likely ones while any are left and
-* then to four more either side, and last the second index below the edge
+* next index: the middle of the edges still possible, kept to the likely ones while any are left,
+* and last the second index below the edge
   let next = 0
   if set_at - clear_at > 1
     let fewest = max(clear_at + 1, likely_low[side])
     let most = min(set_at, likely_high[side])
-    if fewest > most
-      let likely_low[side] = likely_low[side] - 4
-      let likely_high[side] = likely_high[side] + 4
-      let fewest = max(clear_at + 1, likely_low[side])
-      let most = min(set_at, likely_high[side])
-    end
     if fewest > most
       let fewest = clear_at + 1
       let most = set_at
@@ -188,12 +177,7 @@ while done = 0
   end
 
 * a side is done when nothing is left to run
-* the other side starts two indices below the first side's edge and looks first within one index of it
-* a flag at 30 ps leaves the accepted side unseen, so the run ends without figures
-  if set_at = 2
-    let failed = 1
-    break
-  end
+* the other side starts two indices below the first side's edge
   let index = next
   if next = 0
     let lowest[side] = set_at - 1
@@ -203,8 +187,6 @@ while done = 0
     else
       let side = 1
       let index = min(max(set_at - 2, 2), 20)
-      let likely_low[1] = set_at - 1
-      let likely_high[1] = set_at + 1
     end
   end
   if done = 0
@@ -223,6 +205,7 @@ while done = 0
   end
 end
 
+* a flag already set at 30 ps gives 30 ps as the least error rejected, which fails window_floor
 * a flag that never sets up to 52.5 ps gives 52.5 ps as the widest error accepted, which fails the rows
 let accepted = start + lowest * slip
 let rejected = start + highest * slip

@@ -48,14 +48,21 @@ def test_window_never_set_reads_end_of_scan(tmp_path):
     assert figures["min_ps"] == pytest.approx(53.75)
 
 
-@pytest.mark.parametrize("params, last", [
-    ({"wide_up": "29p"}, "side 0 error 30 ps margin 11 ps flag 1"),
-    ({"wide_dn": "29p"}, "side 1 error 30 ps margin 11 ps flag 1"),
-    ({"stuck": "1"}, "flag_before"),
+@pytest.mark.parametrize("params, lead, lag, widest", [
+    ({"wide_up": "29p"}, 30, 37.5, 36.25),
+    ({"wide_dn": "29p"}, 41.25, 30, 40),
 ])
-def test_window_without_accepted_side_prints_nothing(tmp_path, params, last):
-    figures, log = window_bench(tmp_path, **params)
-    assert last in log
+def test_window_set_at_least_error_reads_30_ps(tmp_path, params, lead, lag, widest):
+    figures, _ = window_bench(tmp_path, **params)
+    assert figures["ref_lead_set_ps"] == pytest.approx(lead)
+    assert figures["fb_lead_set_ps"] == pytest.approx(lag)
+    assert figures["min_ps"] == pytest.approx(30)
+    assert figures["max_ps"] == pytest.approx(widest)
+
+
+def test_window_flag_stuck_prints_nothing(tmp_path):
+    figures, log = window_bench(tmp_path, stuck="1")
+    assert "flag_before" in log
     assert "a measurement failed, no figures" in log
     assert not set(FIGURES) & set(figures)
 
