@@ -309,6 +309,42 @@ Window line from a core of its own
    of static error at tt, ss_hot and ff_cold, against -5.06 to +9.57, -3.73 to +14.63 and -6.77 to
    +4.50 ps before. The nominal runs are unchanged (0.67 ps and a 190.6 ps reset pulse at tt).
 
+Window bench run time
+   The window bench ramped the detector error by 1.25 ps a cycle from 27.5 ps, in one transient a
+   side that stopped when the sticky flag rose, after two cycles under clear. Its 69 runs in CI
+   (20 samples and three temperatures at each corner) took 26.6 core-minutes against a plan of 9.
+   Nearly every step of the run sits at the 20 ps cap, about 345 steps and 0.66 s of CPU for each
+   6.4 ns cycle at tt, and neither KLU nor device bypass made a step cheaper (scratch copies of the
+   bench's deck, 2026-12-23). The cost is therefore the count of simulated cycles: about 130 ns a
+   run, of which 30 ns went to the clear hold and the first cycles of each side. Twelve cycles at
+   one error, judged from the first reference edge with clear pulsed between cycles, read the same
+   decision in every cycle and a race margin within 0.03 ps of the settled one at tt, so no
+   settling stretch is needed.
+
+   The bench now runs one transient that pauses 1.6 ns after each reference edge, reads the flag
+   and writes the next feedback edge before it resumes, with clear pulsed between cycles so that
+   each cycle is judged alone. The first cycle of a side also gives the race margin, which places
+   the edge to within about ten 1.25 ps steps, and a bisection over those steps finds it. Two
+   failures on the way:
+
+   1. At tt and -40 C a plain bisection read 45 ps as the widest error accepted, where the scan had
+      read 41.25 ps. At the 20 ps step the flag set at 41.25, 43.75 and 46.25 ps but not at 45 ps,
+      because the race is resolved on a step grid that shifts with the error's breakpoints. An edge
+      now counts only when both errors below it are accepted, which is where an upward scan stops.
+   2. A pause set with ``stop when time = T`` was passed without stopping when the step that landed
+      on T carried a rounding error (the bench's ideal stand-in in ``tests/test_window.py``). Each
+      pause now waits for the first step past its time and is deleted once met.
+
+   A run now simulates about 54 ns in 6 to 12 judged cycles. The nominal runs at -40, 27 and 125 C
+   of every corner give the same min_ps and max_ps as the scan, and every figure of four mismatch
+   samples at each corner is unchanged (``signoff sim`` window on eb33819 against the same on
+   1fa1357, schematic). Only tt at -40 C moves its two sides by one step each, 41.25 and 42.5 ps
+   for the reference and the feedback leading against 42.5 and 41.25 ps. Run beside each other on
+   five tt runs, the scan took 17.4 s and the search 8.5 s of CPU a run. All 69 runs took 11.1
+   core-minutes (232.7, 206.9 and 224.2 s at tt, ss_hot and ff_cold, eb33819, on a machine with a
+   load near 6), against a projection of 20.8 for the scan from the paired runs, so the share is
+   still over its plan of 9.
+
 Loop model
 ----------
 
