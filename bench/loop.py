@@ -195,8 +195,8 @@ def settle_body(vdd, stop, code, vctrl, ref, oscillator, probes, data, clear=())
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, pll_bench.logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))
-    lines.append(".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f"
-                 % (vctrl, vctrl, pll_bench.track_start(vdd)))
+    lines.append(".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f v(xpll.xtrack.held)=%.4f"
+                 % (vctrl, vctrl, pll_bench.track_start(vdd), pll_bench.track_start(vdd)))
     lines += pll_bench.transient(stop, data, probes, SETTLE_RELTOL, SETTLE_MAXSTEP)
     return "\n".join(lines)
 

@@ -6,19 +6,108 @@ import sys
 from model import relock
 from model.parameters import ParameterError
 
-from . import loop_model, measure, ngspice
+from . import fit, loop_model, measure, ngspice
 
 PHASES = 16
-# the oscillator's budget for its frequency error at release after wake
+# the budget for the whole frequency error at release after wake
 BUDGET_PPM = 200.0
+
+# vtrack held at either end of its working range, with vctrl pushing the integrator through the hold
+TRACK_LEVELS = (0.5, 1.2)
+HOLD_START = 1e-6
+TRACK_PUSH = 0.3
+# vtrack is read 10 ns before the hold and 0.5 us after the wake, once the wells and the held
+# capacitor have shared their charge
+BEFORE = 10e-9
+AFTER = 0.5e-6
+
+
+def track_droop():
+    """vtrack's droop rate in V/s over 100 us of hold, from tracking before the hold to tracking
+    after the wake, with the tracking wells on the hold buffer; the larger of TRACK_LEVELS."""
+    wake = HOLD_START + relock.STANDBY_S
+    times = {"push": HOLD_START + 1e-6, "settle": wake - 1e-6}
+    body = fit.supplies() + """
+vhold hold_drive 0 pwl(0 0 %(start)g 0 %(start_edge)g {vdd} %(wake)g {vdd} %(wake_edge)g 0)
+rhold hold_drive hold 200
+* the oscillator stops as the hold starts and restarts 100 ns before it ends, as at a wake
+venable enable_drive 0 pwl(0 {vdd} %(start)g {vdd} %(start_edge)g 0 %(enable)g 0 %(enable_edge)g {vdd})
+renable enable_drive enable 200
+vpreset preset 0 0
+vstep vctrl vmid pwl(0 0 %(push)g 0 %(push_edge)g %(level)g %(settle)g %(level)g %(settle_edge)g 0)
+xtrack vctrl vmid vtrack hold preset enable nb_cml vdd 0 track
+* tracking wells and their junction on vtrack, tank held at its running common mode
+xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
+xwells vctrl vtrack 0 vco_wells
+voff_bank off 0 0
+vtank tank 0 1.1
+rtankp tank tankp 1k
+rtankn tank tankn 1k
+cwire_vtrack vtrack 0 35f
+.param level=0.5
+.ic v(vtrack)={level} v(xtrack.held)={level}
+.options method=trap
+.save v(vtrack) v(xtrack.held)
+.control
+set num_threads=1
+""" % {"start": HOLD_START, "start_edge": HOLD_START + 0.1e-6, "wake": wake, "wake_edge": wake + 0.1e-6,
+       "push": times["push"], "push_edge": times["push"] + 0.1e-6, "settle": times["settle"],
+       "settle_edge": times["settle"] + 0.1e-6, "level": TRACK_PUSH,
+       "enable": wake - 0.1e-6, "enable_edge": wake}
+    marks = {"first": ("xtrack.held", 0.0), "before": ("vtrack", HOLD_START - BEFORE),
+             "after": ("vtrack", wake + 0.1e-6 + AFTER)}
+    for k, level in enumerate(TRACK_LEVELS):
+        body += "alterparam level = %g\nreset\ntran 100n %g 0 500n\n" % (level, wake + 0.1e-6 + AFTER + 0.4e-6)
+        for name, (node, time) in marks.items():
+            body += ("let %s = 1e99\nmeas tran %s find v(%s) at=%g\necho \"fit %s_%d = $&%s\"\n"
+                     % (name, name, node, time, name, k, name))
+    body += ".endc\n"
+    names = ["%s_%d" % (name, k) for k in range(len(TRACK_LEVELS)) for name in marks]
+    found = fit.figures(fit.session("tracking hold and wake", body, "relock_track"), names)
+    return droop_rate(found, TRACK_LEVELS, relock.STANDBY_S)
+
+
+def droop_rate(found, levels, hold_s):
+    """Signed droop rate in V/s (positive for a falling vtrack) of the level that moved most,
+    from 'first', 'before' and 'after' figures suffixed with each level's index."""
+    if not hold_s > 0:
+        raise measure.MeasurementError("the hold must last a positive time, not %r" % (hold_s,))
+    if not levels:
+        raise measure.MeasurementError("no hold levels")
+    rates = []
+    for k, level in enumerate(levels):
+        try:
+            first, before, after = (found["%s_%d" % (name, k)] for name in ("first", "before", "after"))
+        except KeyError as error:
+            raise measure.MeasurementError("no %s figure for the hold at %g V" % (error, level)) from None
+        # an initial condition can be lost without a message, so the start is checked
+        if abs(first - level) > 5e-3:
+            raise measure.MeasurementError("the held node started at %.4f V, not at its initial %g V" % (first, level))
+        rates.append((before - after) / hold_s)
+    return max(rates, key=abs)
 
 
 def main():
     corner = ngspice.corner()
     parameters, extra = loop_model.measured(corner, with_wake=True)
     parameters.to_json(ngspice.workdir() / "parameters.json", loop_model.describe(corner, "relock"))
+    band = extra["band"]
+    track = track_droop()
+    terms = relock.wake_terms(parameters, band, track)
+    standby_us = relock.STANDBY_S * 1e6
+    print("c1_droop_mv = %.4f" % (parameters.droop_v_per_s * relock.STANDBY_S * 1e3))
+    print("vtrack_droop_mv = %.4f" % (track * relock.STANDBY_S * 1e3))
+    print("osc_wake_ppm = %.2f" % terms["oscillator"])
+    print("c1_droop_ppm = %.2f" % terms["c1"])
+    print("c1_droop_abs_ppm = %.2f" % abs(terms["c1"]))
+    print("vtrack_droop_ppm = %.2f" % terms["vtrack"])
+    print("vtrack_droop_abs_ppm = %.2f" % abs(terms["vtrack"]))
+    print("release_error_ppm = %.2f" % terms["total"])
+    print("frequency error at release after %.0f us of standby: oscillator %+.2f, C1 %+.2f, vtrack %+.2f, "
+          "sizes added %.2f ppm" % (standby_us, terms["oscillator"], terms["c1"], terms["vtrack"], terms["total"]),
+          file=sys.stderr)
 
-    results = relock.cases(parameters, band=extra["band"], phases=PHASES)
+    results = relock.cases(parameters, band=band, phases=PHASES, track_droop_v_per_s=track)
     worst, failures = relock.judge(results)
     for (static, ppm, phase), result in results:
         print("case static %+.0f ps, %+.0f ppm, phase %.3f: first edge %s ps, rises %s, falls %s"
@@ -28,9 +117,11 @@ def main():
               file=sys.stderr)
     firsts = [result.first_error_s for _, result in results if result.first_error_s is not None]
 
-    # the same cases with the oscillator inside its wake budget, to separate its share
-    budget = dataclasses.replace(parameters, wake_error_ppm=BUDGET_PPM, wake_settle_s=0.0)
-    budget_worst, budget_failures = relock.judge(relock.cases(budget, band=extra["band"], phases=PHASES))
+    # the same cases with the oscillator's share raised until the whole error meets its budget
+    droops = terms["total"] - abs(terms["oscillator"])
+    budget = dataclasses.replace(parameters, wake_error_ppm=max(BUDGET_PPM - droops, 0.0), wake_settle_s=0.0)
+    budget_worst, budget_failures = relock.judge(
+        relock.cases(budget, band=band, phases=PHASES, track_droop_v_per_s=track))
     for case in budget_failures:
         print("at %.0f ppm the flag fell after rising or never stayed up: static %+.0f ps, %+.0f ppm, phase %.3f"
               % (BUDGET_PPM, case[0] * 1e12, case[1], case[2]), file=sys.stderr)

@@ -1,6 +1,6 @@
 Miyarc tracking integrator bench: rate, reach, preset, hold droop and power
 
-.param level=0.5 hold_start=1 hold_end=0 preset_start=1 preset_end=0 change=10u wake=1
+.param level=0.5 hold_start=1 hold_end=0 preset_start=1 preset_end=0 change=10u wake=1 enable_held=1
 .param delta=0 step=0.05 step_up=10u step_down=30u turn=-1
 .options method=trap
 
@@ -12,6 +12,9 @@ vtrack_supply vdd_track 0 {vdd}
 vhold hold_drive 0 pwl(0 {hold_start*vdd} {change} {hold_start*vdd} {change+0.1u} {hold_end*vdd} {wake} {hold_end*vdd} {wake+0.1u} {hold_start*vdd})
 vpreset preset_drive 0 pwl(0 {preset_start*vdd} {change} {preset_start*vdd} {change+0.1u} {preset_end*vdd})
 rhold hold_drive hold 200
+* the oscillator stops as hold starts and restarts 100 ns before it ends, as at a wake
+venable enable_drive 0 pwl(0 {vdd} {change} {vdd} {change+0.1u} {enable_held*vdd} {wake-0.1u} {enable_held*vdd} {wake} {vdd})
+renable enable_drive enable 200
 rpreset preset_drive preset 200
 
 * vctrl at delta from vmid, then a step up and a turn down from there
@@ -19,7 +22,7 @@ vstep vctrl vmid pwl(0 {delta} {step_up} {delta} {step_up+0.1u} {delta+step} {st
 
 * circuit
 xbias vdd_bias 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
-xtrack vctrl vmid vtrack hold preset nb_cml vdd_track 0 track
+xtrack vctrl vmid vtrack hold preset enable nb_cml vdd_track 0 track
 
 * tracking wells and their junction on vtrack, tank held at its running common mode
 xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
@@ -99,6 +102,7 @@ let figures[6] = 1e3 * (-0.05 - 0.1 * fall / (rise - fall))
 * switches, and at vmid either side, so vtrack moves only by the integrator's offset there
 alterparam hold_start = 0
 alterparam hold_end = 1
+alterparam enable_held = 0
 alterparam preset_start = 0
 alterparam change = 1u
 alterparam wake = 101u

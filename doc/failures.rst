@@ -877,6 +877,55 @@ Preset of 60 pF at ss, -40 C
    (20 um and 40 um left 1.4 mV, 24 um and 24 um left 1.1 mV). The switch is now 24 um each, which
    leaves 1.14 mV there and raises the droop at ff_cold from 1.46 to 1.50 mV.
 
+Tracking wells drooping the held vtrack
+   vtrack's 60 pF lost 1.33 / 1.18 / 1.50 mV in 100 us of hold at 125 C (track bench, tt / ss_hot
+   / ff_cold), 196 / 144 / 218 ppm at the tracking gain of 735 / 611 / 728 MHz/V, more than the
+   whole wake budget. An operating point at 125 C gave 739 pA from the tracking wells and their
+   junction and 73 pA from the integrator, 66 pA of it from the preset switch's junctions
+   (scratch decks with the sign-off mode, tt). The capacitor now sits on a node of its own, and in
+   hold a follower of it drives the wells and the preset switch, so that only the output switches
+   and the pass gate to the wells leak onto it.
+
+One-stage hold follower
+   The first follower, an lvt nmos pair on a pmos mirror of 8 um length, was 7.65 mV off at
+   0.5 V and 0.09 mV at 1.2 V (tt, 125 C), because the mirror's two drains differ by the output
+   level. At wake that offset reaches the held voltage through the wells' capacitor, and vtrack
+   came back 0.98 mV off (track bench, tt, 125 C). The follower now has a second stage, whose gate
+   holds the first stage's drains where the mirror sets them: -0.7 to -0.9 mV at 0.5 V and under
+   0.15 mV from 0.7 to 1.3 V at every corner and at -40, 27 and 125 C (dc sweeps in scratch decks).
+
+Ringing hold follower
+   With 3 pF of Miller capacitance and an output stage of 16 um by 8 um the two-stage follower
+   overshot a 10 mV step by 47 to 69% into 7 pF (scratch transients at the three corners, 125 C),
+   because the output stage's 2 pF of gate capacitance held its second pole under the unity gain.
+   The output stage is now 4 um long and the 6 pF Miller capacitor has a 40 kohm res_high_po in
+   series, which moves the zero into the left half plane: at most 2.6% overshoot at every corner
+   and at -40, 27 and 125 C, into 7 pF and into the follower's own node.
+
+Held node left free at the operating point
+   Benches that start the loop in hold from an ``.ic`` on vtrack left the new held node to the
+   operating point, which put it at half the supply, 45 to 135 mV from vtrack's start, and the
+   follower then moved vtrack by up to 144 mV within 20 ns (scratch decks at the three corners and
+   -40, 27 and 125 C). The loop, settling and oscillator settling decks now set the held node to
+   vtrack's start as well (``bench/loop.py``, ``bench/pll_bench.py``).
+
+Tank swing pumped onto buffered wells
+   The tank's swing pumps about 110 fC onto the tracking wells through the varactors' curvature:
+   with the wells on 5 pF they rose 15 mV when a 5 GHz swing of 0.5 V a side and a 70 mV second
+   harmonic were switched on (scratch deck with the tank driven by sources, tt, 125 C). On the old
+   floating 60 pF the same charge moved vtrack 1.8 mV down at standby and back up at wake. With the
+   follower driving the wells from the start of hold, it took that charge at standby and had to
+   give it again at wake with a unity gain near 0.5 MHz. The relock bench at tt then stopped in its
+   oscillator wake run, whose frequency still moved -127.5 ppm over its last 100 ns
+   (``signoff sim`` relock, tt, 125 C). A 50 kohm resistor between the wells and the switches,
+   tried first against what looked like rectification in the pass gates, only slowed the wells'
+   settling. The block now takes the oscillator's enable. The follower drives the wells only in
+   hold with the oscillator stopped, about 140 ns after the enable falls (400 kohm and 0.5 pF),
+   and lets go as the enable rises, so the wells float on the whole capacitor whenever the swing
+   comes or goes. Through running, hold and wake with the swing switched by sources, vtrack came
+   back within 0.027 mV, against 0.019 mV for the old floating capacitor in the same deck. A lag
+   near 14 ns had left 0.37 mV (scratch decks, tt, 125 C).
+
 Phase error timed at the reference pad
    The loop and wake benches time fb against the reference pad. With the latency replica the
    detector compares fb with the replica's output, 557, 713 and 460 ps after the pad at tt, ss_hot

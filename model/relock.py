@@ -1,5 +1,6 @@
 import copy
 import dataclasses
+import math
 
 import numpy as np
 
@@ -54,16 +55,47 @@ def nearest_band(parameters):
     return int(np.argmin([abs(f - target) for f in parameters.band_hz]))
 
 
-def parked(parameters, band, standby_s=STANDBY_S):
-    """A settled loop taken into standby for standby_s."""
+def parked(parameters, band, standby_s=STANDBY_S, track_droop_v_per_s=0.0):
+    """A settled loop taken into standby for standby_s.
+
+    C1 droops in the filter at the parameters' rate. vtrack falls by track_droop_v_per_s over the
+    standby, counted as C1's droop is (positive for a falling voltage); nothing reads it until the
+    oscillator restarts, so it is moved once at the end.
+    """
     loop = Loop(parameters, band=band, vctrl=lock_vctrl(parameters, band))
     running = Controls(band=band, vco_en=True, cp_en=True, release=True)
     for _ in range(round(SETTLE_S / parameters.period_s)):
         loop.period(running)
     standby = Controls(band=band, hold=True, park=True)
-    for _ in range(round(standby_s / parameters.period_s)):
+    periods = round(standby_s / parameters.period_s)
+    for _ in range(periods):
         loop.period(standby)
+    loop.vtrack -= track_droop_v_per_s * periods * parameters.period_s
     return loop
+
+
+def wake_terms(parameters, band, track_droop_v_per_s, standby_s=STANDBY_S):
+    """Frequency error at divider release in ppm of N times the reference, by source: the
+    oscillator's own, C1's droop through Kvco and vtrack's droop through the tracking gain.
+
+    Each term keeps its sign; the total adds their sizes, since the relock cases span it either way.
+    """
+    p = parameters
+    if not 0 <= band < len(p.band_hz):
+        raise ParameterError("band %r is not a code of the parameters" % (band,))
+    if isinstance(track_droop_v_per_s, bool) or not isinstance(track_droop_v_per_s, (int, float)) \
+            or not math.isfinite(track_droop_v_per_s):
+        raise ParameterError("vtrack's droop must be a finite number, not %r" % (track_droop_v_per_s,))
+    if not standby_s > 0:
+        raise ParameterError("the standby must last a positive time, not %r" % (standby_s,))
+    target = p.n_divide * p.f_ref_hz
+    terms = {
+        "oscillator": float(p.wake_error_ppm),
+        "c1": -1e6 * p.droop_v_per_s * standby_s * p.kvco_hz_per_v[band] / target,
+        "vtrack": -1e6 * track_droop_v_per_s * standby_s * p.ktrack_hz_per_v[band] / target,
+    }
+    terms["total"] = sum(abs(value) for value in terms.values())
+    return terms
 
 
 def wake(standby_loop, phase, wake_error_ppm, observe_s=OBSERVE_S):
@@ -104,18 +136,33 @@ def wake(standby_loop, phase, wake_error_ppm, observe_s=OBSERVE_S):
     return Relock(time, rises, falls, first)
 
 
-def cases(parameters, band=None, phases=16, static_s=STATIC_ERROR_S):
+def parked_either_way(parameters, band, sign, track_droop_v_per_s=0.0):
+    """The parked loop with the sizes of C1's and vtrack's droops turned so that each moves the
+    frequency at release up for a positive sign and down for a negative one."""
+    if sign not in (-1, 1):
+        raise ParameterError("sign must be -1 or 1, not %r" % (sign,))
+    turned = dataclasses.replace(parameters, droop_v_per_s=-sign * abs(parameters.droop_v_per_s))
+    return parked(turned, band, track_droop_v_per_s=-sign * abs(track_droop_v_per_s))
+
+
+def cases(parameters, band=None, phases=16, static_s=STATIC_ERROR_S, track_droop_v_per_s=0.0):
     """Every first-edge phase over two oscillator cycles, with the static error and the
-    frequency error at release either way."""
+    frequency error at release either way.
+
+    The oscillator's error and both droops take one sign together, so each case starts from the
+    whole of wake_terms' total, above or below the running frequency. A case is keyed by its
+    static error, that signed total in ppm and its phase.
+    """
     band = nearest_band(parameters) if band is None else band
+    total = wake_terms(parameters, band, track_droop_v_per_s)["total"]
     frequency = abs(parameters.wake_error_ppm)
     results = []
     for static in (-static_s, static_s):
-        loop = parked(with_static_error(parameters, static), band)
-        for ppm in (-frequency, frequency):
+        for sign in (-1, 1):
+            loop = parked_either_way(with_static_error(parameters, static), band, sign, track_droop_v_per_s)
             for phase in np.arange(phases) * 2.0 / phases:
-                result = wake(loop, phase, ppm)
-                results.append(((static, ppm, float(phase)), result))
+                result = wake(loop, phase, sign * frequency)
+                results.append(((static, sign * total, float(phase)), result))
     return results
 
 

@@ -1,13 +1,19 @@
-.subckt track vctrl vmid vtrack hold preset nb vdd vss
+.subckt track vctrl vmid vtrack hold preset vco_en nb vdd vss
 
 * controls
 * the output switches close only while tracking, so a preset never fights the integrator
 xrun hold preset vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
 xrun_inv run vss vss vdd vdd run_n sky130_fd_sc_hd__inv_1
 xpreset_inv preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1
-* park connects the buffer to vtrack in hold, except while a preset drives vtrack and the capacitor together
+* park connects the buffer to vtrack only in hold with the oscillator stopped, and never while a
+* preset drives vtrack and the capacitor together. The tank's swing pumps about 110 fC onto the
+* wells, and the wells must float on the whole capacitor while it comes and goes, so it comes back
+* at wake exactly as it went at standby. The lagged enable keeps park low until the swing has died
+* and the wells have given its charge back to the capacitor
 xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_1
-xpark hold_n preset vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
+xlag vco_en lag vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm with xlag_cap, 200 ns, so park waits near 140 ns, ten times the wells' settling on the capacitor
+xlag_cap lag vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+xpark hold_n preset vco_en lag vss vss vdd vdd park sky130_fd_sc_hd__nor4_1
 xpark_inv park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
 
 * bias
@@ -82,13 +88,13 @@ xcap9 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap10 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wells' own capacitor
-* it shorts the tank's second harmonic on the tracking wells in hold as in tracking, so the tank does not move when the buffer takes over
+* it takes the tank's second harmonic on the tracking wells, whether the wells sit on the buffer or the capacitor
 xcap_wells vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, a twelfth of the total, so the buffer's offset reaches the held voltage divided by 12 at wake
 
 * capacitor to wells
-* a small pass gate: its junctions are the only ones left on the held node, and its drop stays near the buffer's offset in hold
-xconnect_n held park_n vtrack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm beside 60 pF is far faster than the preset needs
-xconnect_p held park vtrack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for the top of the window
+* its junctions are the only ones left on the held node, and its drop stays near the buffer's offset in hold
+xconnect_n held park_n vtrack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near 1 kohm, so the charge that the tank's swing pumps onto the wells reaches the capacitor in about 10 ns
+xconnect_p held park vtrack vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for the top of the window
 
 * hold buffer
 * a two-stage follower of the held node, always on so that it has settled before hold, drives the
