@@ -53,8 +53,9 @@ Block diagram
        3.5 mA tail, the drawn bank and varactor sets, and the varactor wells' junctions
    * - tracking path
      - ``track``
-     - degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM on vtrack, with
-       hold and preset switches
+     - degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM, with hold and
+       preset switches, and a two-stage follower that drives the tracking wells from the held
+       capacitor in standby
    * - feedback divider
      - ``div2_cml``, ``cml2cmos``, ``tspc_div16``, ``tspc_div4``
      - CML /2, converter to CMOS levels, TSPC /16 preset for its first edge, Johnson /4 tap
@@ -309,7 +310,11 @@ Standby
 
 A standby write is taken in TRACK. hold opens C1's switch and leaves C1 alone on its node, park
 lets the pump's buffer drive vctrl to the held C1 voltage, and track_hold holds vtrack. vco_en
-and cp_en fall, which stops the dividers, the pump and the output buffer. The oscillator's tail
+and cp_en fall, which stops the dividers, the pump and the output buffer. About 140 ns after
+vco_en falls, once the tank's swing has died and the tracking wells have given its charge back
+to the tracking capacitor, the track block parts the wells from that capacitor and drives them
+from a follower of it, so the wells' leakage never reaches the held charge. The wells float on the
+capacitor again as soon as vco_en rises at a wake. The oscillator's tail
 current is steered into a follower that holds the tail and the tank at their running bias points.
 The band code stays in its register. Bias, ref_div4 and the logic stay on. Standby power has not
 been simulated.
@@ -344,7 +349,11 @@ after a wake.
      - 0.845 us
      - 1.101 us (open)
 
-All three are from the CI run of 2026-12-23 on 6c302e0. The relock figure is the latest lock
+All three are from the CI run of 2026-12-23 on 6c302e0. The relock bench on bb76d6f, with
+vtrack's droop carried and the cases spanning the whole wake error, gives 0.9472 / 0.8448 /
+1.1008 us. At release the oscillator is +70.18 / +26.30 / +71.02 ppm off at 125 C, C1's droop
+adds 1.55 / 1.76 / 3.45 ppm and vtrack's 4.75 / 0.27 / 6.41 ppm, 76.48 / 28.32 / 80.88 ppm in
+all against the 200 ppm budget (model, extracted tuning block). The relock figure is the latest lock
 flag over the whole range of first-edge errors, both /2 states and the measured oscillator error
 either way. It misses the specification's 1 us at ff_cold, where the lock window at 125 C is
 31.25 ps.
@@ -612,9 +621,14 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - model
      - met
    * - hold_droop
-     - at most 20 mV in 100 us, 125 C
-     - 0.126 / 0.103 / 0.157 mV
-     - extracted block
+     - C1's droop in 100 us at 125 C times Kvco, at most 100 ppm
+     - 1.55 / 1.76 / 3.45 ppm (relock bench, bb76d6f)
+     - schematic, extracted tuning block
+     - met
+   * - wake_error
+     - at most 200 ppm at release after 100 us at 125 C
+     - 76.48 / 28.32 / 80.88 ppm (relock bench, bb76d6f)
+     - extracted tuning block, schematic elsewhere
      - met
    * - park_offset
      - within 10 mV, 125 C
@@ -667,9 +681,9 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - extracted block
      - met
    * - track_droop
-     - at most 2 mV in 100 us, 125 C
-     - 1.33 / 1.18 / 1.50 mV
-     - extracted block
+     - at most 0.25 mV over 100 us of hold and the wake, 125 C
+     - 0.039 / 0.005 / 0.057 mV (track bench, bb76d6f)
+     - schematic, extracted wells
      - met
    * - track_rate
      - 1600 to 5630 /s
@@ -1053,7 +1067,7 @@ which chose band 6 and vctrl at 0.8471 V. The filter carries no DC current.
    * - tracking integrator
      - xtrack
      - 0.007
-     -
+     - before the hold follower; the block alone now draws 0.019 (track bench, tt, bb76d6f), and the power bench was not rerun
    * - loop filter
      - xlf
      - 0.000
@@ -1087,13 +1101,13 @@ Area
      - 965 standard cells after the OpenROAD flow (flow testbench, same run), fill, tap and
        antenna cells left out
    * - every other analog block
-     - 213,677
+     - 221,571
      - estimate, device area from ``spice/*.spice`` times a layout factor of 2
    * - coil
      - not included
      - ``spice/coil.spice`` is a pi model and gives no footprint
    * - total without the coil
-     - 245,278
+     - 253,172
      -
 
 The estimate is written by ``python3 -m bench.area`` (``make area``). It sums the gate area and the
@@ -1104,7 +1118,7 @@ layout. It stands for placement, wiring, guard rings and spacing. The drawn tuni
 1,413 um2 of devices in 21,322 um2, a ratio of 15, because its small devices are spread along
 the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is the assumption.
 
-.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-23)
+.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-23, the tracking block as of bb76d6f)
    :header-rows: 1
    :widths: 30 20 25 25
 
@@ -1117,9 +1131,9 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 46,191
      - 92,383
    * - track
-     - 61
-     - 30,725
-     - 61,450
+     - 83
+     - 34,672
+     - 69,344
    * - lf
      - 22
      - 21,251
@@ -1173,9 +1187,9 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 22
      - 44
    * - total
-     - 693
-     - 106,839
-     - 213,677
+     - 715
+     - 110,785
+     - 221,571
 
 The oscillator's 90 pF tail filter, the tracking integrator's 60 pF and the filter's C1 of
 40 pF hold about 90% of the device area. MIM sits between metal3 and metal4, so in a drawn layout these

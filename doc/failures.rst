@@ -915,9 +915,10 @@ Tank swing pumped onto buffered wells
    harmonic were switched on (scratch deck with the tank driven by sources, tt, 125 C). On the old
    floating 60 pF the same charge moved vtrack 1.8 mV down at standby and back up at wake. With the
    follower driving the wells from the start of hold, it took that charge at standby and had to
-   give it again at wake with a unity gain near 0.5 MHz. The relock bench at tt then stopped in its
-   oscillator wake run, whose frequency still moved -127.5 ppm over its last 100 ns
-   (``signoff sim`` relock, tt, 125 C). A 50 kohm resistor between the wells and the switches,
+   give it again at wake with a unity gain near 0.5 MHz. In the oscillator wake run the preset's
+   release, 1 ns before the wake, also left a 51 mV kick on the 5 pF for the follower to work off.
+   The relock bench at tt then stopped in that run, whose frequency was +950 ppm off at release and
+   still moved -127.5 ppm over its last 100 ns (``signoff sim`` relock, tt, 125 C). A 50 kohm resistor between the wells and the switches,
    tried first against what looked like rectification in the pass gates, only slowed the wells'
    settling. The block now takes the oscillator's enable. The follower drives the wells only in
    hold with the oscillator stopped, about 140 ns after the enable falls (400 kohm and 0.5 pF),

@@ -7,8 +7,8 @@ accumulation varactor. A band search in the logic picks the bank code at a cold 
 varactor set on vtrack, driven by a slow integrator of vctrl less vmid, takes up the tank's drift
 with temperature and supply, so the band never changes while the clock runs. In standby the band
 code stays in its register, the hold switch isolates the filter's C1, the pump's buffer parks
-vctrl on the held voltage and vtrack is held, while the oscillator's tail current and bias points
-run on. On wake a transistor retiming flop releases a preset feedback divider on a reference edge,
+vctrl on the held voltage, and a follower of the tracking capacitor drives the tracking wells,
+while the oscillator's tail current and bias points run on. On wake a transistor retiming flop releases a preset feedback divider on a reference edge,
 and a replica of the divider's first-edge path in the detector's reference centres the first
 edge's error at every corner, so the loop restarts close to lock without a cycle slip.
 
@@ -38,7 +38,7 @@ impulse sensitivity and .noise of every block. `doc/datasheet.rst` is the refere
 |---|---|---|
 | bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type, and a line for the lock window from a core of its own with an n-diffusion resistor |
 | oscillator | `spice/vco.spice` | `coil` (pi model, 0.934 nH, Q = 10), `vco_core` (lvt NMOS and standard-vt PMOS pairs, tail kept running in standby), `vco_tune` (the drawn block: switched bank, 3 loop varactors a side on vctrl, 11 tracking varactors a side on vtrack) and `vco_wells` (the two sets' well junctions) |
-| tracking | `spice/track.spice` | degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM on vtrack, with hold and preset switches |
+| tracking | `spice/track.spice` | degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM, with hold and preset switches; in hold with the oscillator stopped a two-stage follower drives the tracking wells from the held capacitor |
 | feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, TSPC /16 preset for its 15th edge, Johnson /4 tap |
 | retiming | `spice/retime.spice`, `ref_replica` | one reference flop, then two flops on clk2, the first on its falling edge; a copy of the /16's first-edge path in the detector's reference |
 | detector | `spice/pfd.spice` | tri-state detector of two dynamic flip-flops of its own, sized for matching, with matched drivers; reset pulse 150 to 250 ps |
@@ -110,7 +110,7 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.5 / 52.5 / 43.75 ps | schematic | window | open at ss_hot |
 | cold_start | at most 40 us | 17.10 / 18.28 / 17.57 us | model | model | met |
-| relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us | model | relock | open at ff_cold |
+| relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us (also on bb76d6f, 0.9472 / 0.8448 / 1.1008 us) | model | relock | open at ff_cold |
 | bandwidth | 2 to 5 MHz | 3.07 / 2.46 / 3.19 MHz | model | model | met |
 | peaking | at most 2 dB | 1.21 / 1.26 / 1.36 dB | model | model | met |
 | jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
@@ -126,10 +126,11 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | ramp_error (project) | at most 50 ps | 2.56 / 3.03 / 1.96 ps | model | tuning | met |
 | osc_wake (project) | at most 200 ppm at release | +31.7 / +29.3 / +12.5 ppm | extracted block | osc_wake | met |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
-| track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | extracted block | track | met |
+| track_droop (project) | at most 0.25 mV from before 100 us of hold at 125 C to after the wake | 0.039 / 0.005 / 0.057 mV (`signoff sim` track, bb76d6f) | schematic, extracted wells | track | met |
 | track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | extracted block | track | met |
 | track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.67 V, 0.20 mV at worst | extracted block | track | met |
-| hold_droop (project) | at most 20 mV after 100 us at 125 C | 0.126 / 0.103 / 0.157 mV | extracted block | standby | met |
+| hold_droop (project) | C1's droop over 100 us at 125 C times Kvco, at most 100 ppm | 1.55 / 1.76 / 3.45 ppm (`signoff sim` relock, bb76d6f) | schematic filter and pump, extracted tuning block | relock | met |
+| wake_error (project) | at most 200 ppm at release after 100 us at 125 C, sizes of the three terms added | 76.48 / 28.32 / 80.88 ppm (`signoff sim` relock, bb76d6f) | extracted tuning block, schematic elsewhere | relock | met |
 | park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | extracted block | standby | met |
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.5 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
@@ -183,6 +184,25 @@ source, so the PMOS pair is standard-vt pfet_01v8 at 0.15 um, which cut the drif
 through a 165 K ramp in 1 ms from each extreme with the band chosen there, and prints the largest
 phase error as ramp_error. The loop holds the whole 165 K after one calibration at every corner,
 so no smaller temperature change needs to be given.
+
+In standby the tracking wells leak about 0.74 nA at 125 C, which drooped the old 60 pF on vtrack
+by 1.2 to 1.5 mV in 100 us, up to 218 ppm at the tracking gain. The capacitor now sits on a node
+of its own (55 pF, with 5 pF on vtrack), and once hold is set and the oscillator has been stopped
+for about 140 ns a two-stage follower of that node drives the wells and the preset switch, so
+only a pass gate and the open output switches leak onto the held charge. The follower lets go as
+vco_en rises, and the wells float on the whole capacitor while the tank's swing returns, because
+that swing pumps about 110 fC onto them and must leave exactly as it came (`doc/failures.rst`).
+The track bench reads vtrack from just before a hold of 100 us at 125 C to 0.5 us after the
+return to tracking, with vctrl 0.3 V above vmid through the hold, and keeps the worse of 0.5 and
+1.2 V. The follower and its bias add 6.5 uA; the block draws 19.3 uW at tt against its 50 uW
+budget (track bench, tt, 27 C).
+
+| Figure, track bench at 125 C (schematic, bb76d6f) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vtrack droop from before the hold to after the wake (droop_mv) | 0.039 mV | 0.005 mV | 0.057 mV |
+| droop of the held node alone | 0.022 mV | 0.023 mV | 0.018 mV |
+| follower offset in hold, worse level | -0.63 mV | -0.57 mV | -0.79 mV |
+| rate | 2908 /s | 2336 /s | 3750 /s |
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
@@ -304,7 +324,32 @@ model: a cold start with the band search, the transfer function with and without
 path, and the 156.25 MHz component of vctrl. The relock bench measures at 125 C what the wake
 case needs, the oscillator's error after wake included, and runs the model from the wake write
 over the whole first-edge range, both /2 states and the static and frequency errors either way.
-Lock after a wake is qualified on 8 clean cycles. `tests/cases/model_<corner>.json`, the
+Lock after a wake is qualified on 8 clean cycles.
+
+The frequency error at divider release has three measured terms at 125 C after 100 us of
+standby: the oscillator's own (its wake run's error at release), C1's droop at the lock point
+times Kvco, and vtrack's change over a hold and wake of the track block times the tracking gain,
+the worse of 0.5 and 1.2 V. The relock bench prints each in ppm of 5.0 GHz and adds their sizes
+(release_error_ppm, the wake_error row), and the model's cases start from that sum either way,
+with the oscillator's error and both droops turned to one sign. The standby deck still prints
+C1's droop in mV (0.126 / 0.103 / 0.157 mV, the worse of 0.78 and 1.2 V).
+
+| Relock bench at 125 C (`signoff sim` relock, bb76d6f) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| oscillator at release (extracted block) | +70.18 ppm | +26.30 ppm | +71.02 ppm |
+| C1, its change over standby, times Kvco | +1.55 ppm (+0.045 mV, 172.0 MHz/V) | +1.76 ppm (+0.048 mV, 182.9 MHz/V) | +3.45 ppm (+0.111 mV, 155.2 MHz/V) |
+| vtrack, its change over standby, times the tracking gain | +4.75 ppm (+0.038 mV, 625.0 MHz/V) | +0.27 ppm (+0.002 mV, 664.1 MHz/V) | +6.41 ppm (+0.057 mV, 562.7 MHz/V) |
+| sizes added (release_error_ppm) | 76.48 ppm | 28.32 ppm | 80.88 ppm |
+| relock time, model, 64 cases | 0.9472 us | 0.8448 us | 1.1008 us (open) |
+| relock time with the oscillator's share raised to a 200 ppm sum | 1.0752 us, 1 case falls | 0.9472 us | 1.1776 us, 1 case falls |
+| CPU | 373 s | 320 s | 352 s |
+
+C1 and vtrack both rose a little over standby at every corner. In the same oscillator wake deck at tt and 125 C the tracking
+block as it stood before gave +75.9 ppm at release and missed the bench's own settling check by
+2 ppm (-22.0 ppm over the last 100 ns), so the oscillator's term is the oscillator's, not the
+hold's (scratch copies of the relock bench's deck, 2026-12-23).
+
+`tests/cases/model_<corner>.json`, the
 parameters that the logic bench reads, are generated by `make model-cases` from the model bench
 at each corner (runs of 2026-12-22, schematic).
 
