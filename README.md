@@ -204,6 +204,17 @@ budget (track bench, tt, 27 C).
 | follower offset in hold, worse level | -0.63 mV | -0.57 mV | -0.79 mV |
 | rate | 2908 /s | 2336 /s | 3750 /s |
 
+With 5 pF on the wells in place of the whole 60 pF, the wells follow more of the tank's second
+harmonic and the tank runs about 0.5% faster. On bb76d6f the tuning bench gave band ends of
+4.7131 and 5.2899 / 4.741 and 5.3638 / 4.6953 and 5.1965 GHz (against 4.688 and 5.257 / 4.728 and
+5.346 / 4.669 and 5.163 GHz in the CI run on 9caa0c9), overlap 77.8 / 66.9 / 81.4%, drift_margin
+203.7 / 151.9 / 239.3 mV and ramp_error 2.56 / 3.04 / 1.95 ps, and the oscillator wake bench
++21.62 ppm at tt (`signoff sim` tuning at each corner and osc_wake at tt, extracted block).
+The loop bench at tt then presets band 7 at 0.9272 V in place of band 6 at 0.8211 V, and its
+settling run locks at 1.61 ps with 0 window sets, -1.85 ps of drift and 20.197 mW, while its
+model comparison reads 20.77% against the 15.92% of band 6, over the 20% row (`signoff sim` loop,
+tt, bb76d6f, 774 s of CPU). The other corners' loop runs were not repeated.
+
 ![tuning curves at tt](doc/tuning_tt.png)
 
 ### Drawn block
