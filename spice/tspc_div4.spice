@@ -25,9 +25,18 @@ xno q qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as
 
 .subckt tspc_div4 clk rst_n out_i out_q vdd vss
 
+* clock buffer
+* the flops' clock load changes with their state, which moved the feedback edge by about 2.5 ps
+* in a four-cycle pattern, so fb sees one inverter whose load is the same every cycle. Its gate
+* area is that of the flops' clock devices, which ref_replica's dummy load copies.
+xpclk_a clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the flops' clock pfets, as the replica's dummy
+xnclk_a clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the flops' clock nfets, as the replica's dummy
+xpclk_b clk_tap clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two flops' clocks, fanout near four
+xnclk_b clk_tap clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two flops' clocks, fanout near four
+
 * johnson ring, every one of its four states is in the count
-xin qb_q clk rst_n in_i vdd vss tspc_div4_flop scale=1
-xqu in_i clk rst_n in_q vdd vss tspc_div4_flop scale=1
+xin qb_q clk_tap rst_n in_i vdd vss tspc_div4_flop scale=1
+xqu in_i clk_tap rst_n in_q vdd vss tspc_div4_flop scale=1
 
 * outputs
 xpout_i out_i in_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic input and wire
