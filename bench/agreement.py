@@ -14,6 +14,7 @@ from . import fit, measure, ngspice, pll_bench, tuning
 
 START_WINDOW = 10e-9
 LEAST_WINDOW = 35e-12
+LEAST_SWING = 2e-3
 SWEEP_RUN = re.compile(r"^alter vvctrl dc = (\S+)\s*$.*?^wrdata (\S+)\.dat swing\s*$", re.M | re.S)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -77,22 +78,53 @@ def gain(grid, curve, vctrl):
     return slope
 
 
-def start_settling(time, swing, settled=pll_bench.SETTLE_WINDOW, window=START_WINDOW):
+def chord_gain(grid, curve, low, high):
+    """Oscillator gain in Hz/V over the loop's swing from low to high, the chord of a cubic
+    spline through the tuning curve; a swing under LEAST_SWING takes the slope at its middle."""
+    grid = measure._increasing("vctrl grid", grid, 4)
+    curve = measure._array("tuning curve", curve, 4)
+    low, high = measure._number("swing's low end", low), measure._number("swing's high end", high)
+    if curve.size != grid.size or not grid[0] <= low <= high <= grid[-1]:
+        raise measure.MeasurementError("the swing %.4f to %.4f V is not inside the tuning grid" % (low, high))
+    if high - low < LEAST_SWING:
+        return gain(grid, curve, 0.5 * (low + high))
+    spline = interpolate.CubicSpline(grid, curve)
+    slope = 1e9 * float(spline(high) - spline(low)) / (high - low)
+    if slope <= 0:
+        raise measure.MeasurementError("the band falls from %.4f to %.4f V" % (low, high))
+    return slope
+
+
+def start_settling(time, swing, settled=pll_bench.SETTLE_WINDOW, window=START_WINDOW, control=None,
+                   gain_per_v=0.0):
     """Frequency error in ppm of each window of a run from the oscillator's start, against its
-    frequency over the last settled seconds, with the times of the window centres."""
+    frequency over the last settled seconds, with the times of the window centres.
+
+    With control, the run's vctrl record, each window's error less gain_per_v (the fractional
+    gain, Kvco over the frequency) times vctrl's mean there against its settled mean, which
+    leaves the oscillator's own settling. The loop model moves vctrl itself.
+    """
     edges = measure.crossings(time, swing, 0.0, "rise")
     end = float(time[-1])
     if end < settled + 2 * window:
         raise measure.MeasurementError("the run is %.0f ns long, too short to show settling" % (end * 1e9))
     final = measure.frequency(time, swing, 0.0, start=end - settled)
+    if control is not None:
+        control = measure._array("vctrl record", control, 2)
+        if control.shape != np.shape(time):
+            raise measure.MeasurementError("the vctrl record does not match the run's time points")
+        resting = measure.time_mean(time, control, end - settled, end)
     times, errors = [], []
     for start in np.arange(float(time[0]), end - window / 2, window):
         inside = edges[(edges >= start) & (edges < start + window)]
         if inside.size < 3:
             raise measure.MeasurementError("%d rising crossings from %.1f ns, needs 3"
                                            % (inside.size, start * 1e9))
+        error = 1e6 * ((inside.size - 1) / (inside[-1] - inside[0]) / final - 1)
+        if control is not None:
+            error -= 1e6 * gain_per_v * (measure.time_mean(time, control, inside[0], inside[-1]) - resting)
         times.append(float(start + window / 2))
-        errors.append(1e6 * ((inside.size - 1) / (inside[-1] - inside[0]) / final - 1))
+        errors.append(error)
     return times, errors
 
 
@@ -156,7 +188,9 @@ def fitted(folder, corner, band, vctrl, preset="loop_preset", start_window=pll_b
 
     The band sweep and tuning curve are read from the preset's files, the oscillator's start
     settling from its settle run against the frequency over its last start_window, and the pump,
-    filter and detector are simulated here. The settle run put the band at 5.0 GHz at the preset
+    filter and detector are simulated here. The pump's current per unit error and its dummy node
+    come from a held-error run, because its dc currents miss the replica loop's part in each
+    cycle's charge while vctrl moves. The settle run put the band at 5.0 GHz at the preset
     vctrl, which the comparison takes as the model's lock point.
     """
     folder = pathlib.Path(folder)
@@ -174,20 +208,26 @@ def fitted(folder, corner, band, vctrl, preset="loop_preset", start_window=pll_b
 
     settle = folder / (preset + "_settle") / (preset + "_settle.dat")
     table = measure.read_table(settle)
+    running = pll_bench.TARGET_HZ
     start_times, start_errors = start_settling(table["time"], table["v(tankp)"] - table["v(tankn)"],
-                                               start_window)
+                                               start_window, control=table["v(vctrl)"],
+                                               gain_per_v=kvco / running)
 
     up, down, idle = fit.pump_currents(vctrl)
-    r, c1, c2 = fit.filter_values()
+    r, c1, c2 = fit.filter_values(vctrl)
     reset = reset_pulse()
+    # the held error's current per unit error, with the dc currents' mismatch
+    hold = fit.pump_hold(vctrl)
+    scale = hold["current_a"] / (0.5 * (up + down))
     # hold, park, cal and the flag play no part in the comparison, so droop, park offset and the
     # window are left at zero or the design's least window, and the first-edge latency is set
     # from the series itself
     return Parameters(
         corner=corner["corner"], band_hz=band_hz, kvco_hz_per_v=fit.gains(band_hz, band, kvco),
-        vmid_v=middle, up_a=up, down_a=down, reset_s=reset, leakage_a=idle, r_ohm=r, c1_f=c1, c2_f=c2,
-        latency_s=0.0, window_s=LEAST_WINDOW, droop_v_per_s=0.0, park_offset_v=0.0,
-        start_times_s=start_times, start_error_ppm=start_errors)
+        vmid_v=middle, up_a=scale * up, down_a=scale * down, reset_s=reset, leakage_a=idle, r_ohm=r,
+        c1_f=c1, c2_f=c2, latency_s=0.0, window_s=LEAST_WINDOW, droop_v_per_s=0.0, park_offset_v=0.0,
+        start_times_s=start_times, start_error_ppm=start_errors, dummy_charge_f=hold["dummy_charge_f"],
+        dummy_feedback=hold["dummy_feedback"], dummy_feedforward=hold["dummy_feedforward"])
 
 
 def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_preset",
@@ -221,6 +261,7 @@ def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_prese
         "model_r_kohm": 1e-3 * parameters.r_ohm,
         "model_c1_pf": 1e12 * parameters.c1_f,
         "model_c2_pf": 1e12 * parameters.c2_f,
+        "model_dummy_charge_ff": 1e15 * parameters.dummy_charge_f,
         "start_error_ppm": 1e6 * parameters.start_error(age),
         "model_cpu_s": ngspice.cpu_seconds() - cpu,
     }

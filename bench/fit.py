@@ -18,12 +18,28 @@ TARGET_HZ = 5.0e9
 # a stop time on the 4 ps grid can end a run with 'timestep too small' at its last point
 OFF_GRID = 1.5e-12
 KVCO_SPAN = 0.1
+# vctrl's hold in the filter fit, far above the filter's 370 kohm at 10 kHz, and how far the
+# wells' leakage may pull vctrl from its level through it
+HOLD_OHM = 10e6
+HOLD_TOLERANCE = 10e-3
 
 # settling and ripple cycles at lock, then the window scan
 FIRST_EDGE = 5e-9
 SETTLE_CYCLES = 4
 RIPPLE_CYCLES = 6
 WINDOW_STEPS = np.arange(20.0, 50.1, 2.5) * 1e-12
+
+# held-error run: locked cycles, the error held ten cycles either way, then locked again; the
+# first cycles are left out while the enable settles, and the dummy node's fit looks back two
+# excesses and three steps of vctrl
+HOLD_LOCKED = 5
+HOLD_CYCLES = 10
+HOLD_AFTER = 7
+HOLD_ERROR = 20e-12
+HOLD_SKIP = 2
+HOLD_SAMPLE = 0.3e-9
+HOLD_FEEDBACK = 2
+HOLD_FEEDFORWARD = 3
 
 # tracking integrator steps: preset, then vctrl 50 mV above and below vmid
 TRACK_STEP = 0.05
@@ -173,9 +189,16 @@ echo "fit down = $&down"
     return found["up"], found["down"], found["idle"]
 
 
-def filter_values():
-    """R, C1 and C2 of the filter with its real loads, from its impedance at vctrl."""
-    body = supplies() + LOADS + """
+def filter_values(level=None):
+    """R, C1 and C2 of the filter with its real loads, from its impedance at vctrl.
+
+    vctrl is held at level (vmid when none is given) through HOLD_OHM, whose admittance is taken
+    out before the fit. Left floating, the wells' leakage takes vctrl to 0.05 V at 125 C, where
+    the hold switch and the wells are far from their values at the lock point.
+    """
+    hold = "vhold_source hold_source 0 %g\nrhold hold_source vctrl %g\n" % (level, HOLD_OHM) if level is not None \
+        else "rhold vmid vctrl %g\n" % HOLD_OHM
+    body = supplies() + LOADS + hold + """
 vlow low 0 0
 xlf vctrl vctrl c1 buf low low low vmid 0 vdd lf
 vbuf buf 0 0.85
@@ -184,25 +207,34 @@ iprobe 0 vctrl dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+echo "fit held = $&v(vctrl)"
+echo "fit wanted = $&v(%s)"
 ac dec 10 10k 100meg
 let zr = real(v(vctrl))
 let zi = imag(v(vctrl))
 wrdata fit_filter.dat zr zi
 .endc
-"""
-    session("filter impedance", body, "fit_filter", levels=("vco",))
+""" % ("hold_source" if level is not None else "vmid")
+    found = figures(session("filter impedance", body, "fit_filter", levels=("vco",)), ["held", "wanted"])
+    if abs(found["held"] - found["wanted"]) > HOLD_TOLERANCE:
+        raise measure.MeasurementError("the filter fit holds vctrl at %.4f V, not at %.4f V"
+                               % (found["held"], found["wanted"]))
     table = read_columns(ngspice.workdir() / "fit_filter.dat")
-    return fit_filter(table["frequency"], table["zr"] + 1j * table["zi"])
+    return fit_filter(table["frequency"], table["zr"] + 1j * table["zi"], HOLD_OHM)
 
 
-def fit_filter(frequency, impedance):
-    """R, C1 and C2 from impedance samples, through the admittance s C2 + s C1 / (1 + s R C1)."""
+def fit_filter(frequency, impedance, hold_ohm=None):
+    """R, C1 and C2 from impedance samples, through the admittance s C2 + s C1 / (1 + s R C1),
+    less that of a resistor hold_ohm from vctrl to an ac ground."""
     frequency = measure._array("frequency", frequency, 8)
     impedance = np.asarray(impedance, dtype=complex)
     if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
         raise measure.MeasurementError("impedance samples do not match the frequencies")
+    if hold_ohm is not None and not measure._number("hold resistance", hold_ohm) > 0:
+        raise measure.MeasurementError("the hold resistance must be positive, not %r" % hold_ohm)
     s = 2j * math.pi * frequency
-    admittance = 1 / impedance
+    admittance = 1 / impedance - (0 if hold_ohm is None else 1 / hold_ohm)
 
     def residual(x):
         r, c1, c2 = np.exp(x)
@@ -220,6 +252,111 @@ def fit_filter(frequency, impedance):
     if not result.success or worst > 0.05:
         raise measure.MeasurementError("the filter fit is off by %.1f%%" % (100 * worst))
     return tuple(float(value) for value in np.exp(result.x))
+
+
+def pump_hold(level):
+    """Charge per cycle of detector and pump with an error held for ten cycles either way, and
+    the dummy node's motion against vctrl, from vctrl at level.
+
+    Each cycle's charge fits a current times the error plus a capacitance times the dummy node's
+    excess over its resting offset, and that excess fits a difference equation driven by vctrl's
+    steps between reference edges (Parameters.dummy_feedforward).
+    """
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    offsets = [0.0] * HOLD_LOCKED + [HOLD_ERROR] * HOLD_CYCLES + [-HOLD_ERROR] * HOLD_CYCLES + [0.0] * HOLD_AFTER
+    reference = [FIRST_EDGE + k * PERIOD for k in range(len(offsets))]
+    feedback = [edge + offset for edge, offset in zip(reference, offsets)]
+    stop = reference[-1] + PERIOD / 2 + OFF_GRID
+
+    def square(edges):
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 100e-12, 0.0)]
+        return " ".join("%.9e %.4g" % point for point in points)
+
+    body = supplies() + LOADS + """
+vref ref_source 0 pwl(%s)
+vfb fb_source 0 pwl(%s)
+rref ref_source ref_pad 50
+rfb fb_source fb_pad 50
+xref_drive ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xfb_drive fb_pad 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vclear clear 0 {vdd}
+vlow low 0 0
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+xwindow up dn clear flag nb_win vdd 0 lock_window
+xcp up upb dn dnb pump_out buf c1 low vdd nb_cp vdd 0 cp
+* zero-volt source reads the pump charge
+vcharge pump_out filter_in 0
+xlf filter_in vctrl c1 buf low low low vmid 0 vdd lf
+.ic v(vctrl)=%g v(c1)=%g v(xlf.zero)=%g
+.options method=trap reltol=1e-4
+.save v(vctrl) v(buf) i(vcharge)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran %g %.9e 0 %g
+wrdata fit_hold.dat v(vctrl) v(buf) i(vcharge)
+.endc
+""" % (square(reference), square(feedback), level, level, level, STEP, stop, LOCK_STEP)
+    session("pump with a held error", body, "fit_hold", levels=("vco",))
+    table = measure.read_table(ngspice.workdir() / "fit_hold.dat")
+    measure.check_start(table, {"v(vctrl)": level}, 5e-3)
+    return analyse_hold(table, reference, offsets)
+
+
+def analyse_hold(table, reference, offsets):
+    """Pump current, dummy charge and the dummy node's coefficients from a held-error run.
+
+    Each cycle runs from 1 ns before its reference edge to 1 ns before the next, and vctrl and
+    the dummy node are read HOLD_SAMPLE before the edge, after the last cycle's pulses.
+    """
+    missing = [name for name in ("time", "v(vctrl)", "v(buf)", "i(vcharge)") if name not in table]
+    if missing:
+        raise measure.MeasurementError("held-error run lacks %s" % ", ".join(missing))
+    time = table["time"]
+    reference = np.asarray(reference, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if reference.size != offsets.size or reference.size < HOLD_SKIP + 8:
+        raise measure.MeasurementError("%d reference edges for %d errors" % (reference.size, offsets.size))
+    if time[0] > reference[0] - 1e-9 or time[-1] < reference[-1] - HOLD_SAMPLE:
+        raise measure.MeasurementError("the run does not cover its %d cycles" % reference.size)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * np.diff(time) * (table["i(vcharge)"][1:] + table["i(vcharge)"][:-1]))))
+    per_cycle = np.diff(np.interp(reference - 1e-9, time, charge))
+    sample = reference - HOLD_SAMPLE
+    vctrl = np.interp(sample, time, table["v(vctrl)"])
+    excess = np.interp(sample, time, table["v(buf)"]) - vctrl
+    excess -= np.mean(excess[HOLD_SKIP:HOLD_LOCKED])
+
+    # charge per cycle: offset, current times error, capacitance times the excess
+    used = slice(HOLD_SKIP, reference.size - 1)
+    rows = np.column_stack([np.ones(per_cycle.size), offsets[:-1], excess[:-1]])[used]
+    solution, *_ = np.linalg.lstsq(rows, per_cycle[used], rcond=None)
+    _, current, capacitance = (float(value) for value in solution)
+    charge_rms = float(np.sqrt(np.mean((rows @ solution - per_cycle[used]) ** 2)))
+
+    # the excess against vctrl's steps
+    steps = np.diff(vctrl)
+    rows, wanted = [], []
+    for n in range(HOLD_SKIP + max(HOLD_FEEDBACK, HOLD_FEEDFORWARD), reference.size):
+        rows.append([excess[n - 1 - j] for j in range(HOLD_FEEDBACK)]
+                    + [steps[n - 1 - j] for j in range(HOLD_FEEDFORWARD)])
+        wanted.append(excess[n])
+    rows, wanted = np.array(rows), np.array(wanted)
+    coefficients, *_ = np.linalg.lstsq(rows, wanted, rcond=None)
+    excess_rms = float(np.sqrt(np.mean((rows @ coefficients - wanted) ** 2)))
+    feedback = [float(value) for value in coefficients[:HOLD_FEEDBACK]]
+    if not current > 0:
+        raise measure.MeasurementError("the held error draws %.1f uA of pump current" % (current * 1e6))
+    if np.max(np.abs(np.roots([1.0] + [-a for a in feedback]))) >= 1:
+        raise measure.MeasurementError("the dummy node's fit %s does not settle" % feedback)
+    return {"current_a": current, "dummy_charge_f": capacitance, "dummy_feedback": feedback,
+            "dummy_feedforward": [float(value) for value in coefficients[HOLD_FEEDBACK:]],
+            "charge_rms_c": charge_rms, "excess_rms_v": excess_rms,
+            "excess_peak_v": float(np.max(np.abs(excess)))}
 
 
 def pfd_ripple_window():

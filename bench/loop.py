@@ -27,6 +27,8 @@ WINDOW_CYCLES = 50
 CLEAR_WIDTH = 2e-9
 MARGIN_PS = 5.0
 SHORT_CYCLES = 10
+# the settling run's last 32 compared cycles, about 205 ns, for the pattern that the /4 tap left
+FOUR_CYCLE_SPAN = 32
 DIVIDE = 32
 POWER_CYCLES = 5
 
@@ -55,6 +57,33 @@ def window_need(settled, spread):
     if spread < 0:
         raise measure.MeasurementError("spread is negative: %g" % spread)
     return abs(settled) + spread / 2 + MARGIN_PS * 1e-12
+
+
+def four_cycle(times, errors, cycles=FOUR_CYCLE_SPAN):
+    """Half the peak-to-peak of the error's pattern over four reference cycles, from the last
+    cycles of a series with its straight-line trend removed; the cycles must run unbroken."""
+    times = measure._increasing("edge times", times, cycles)
+    errors = measure._array("errors", errors, cycles)
+    if errors.size != times.size:
+        raise measure.MeasurementError("%d errors for %d edges" % (errors.size, times.size))
+    if cycles < 8 or cycles % 4:
+        raise measure.MeasurementError("the pattern needs a multiple of four cycles, at least 8, not %d" % cycles)
+    times, errors = times[-cycles:], errors[-cycles:]
+    if np.any(np.abs(np.diff(times) / pll_bench.PERIOD - 1) > 0.1):
+        raise measure.MeasurementError("the last %d compared edges are not one period apart" % cycles)
+    rest = errors - np.polyval(np.polyfit(times, errors, 1), times)
+    pattern = rest.reshape(-1, 4).mean(axis=0)
+    return 0.5 * float(pattern.max() - pattern.min())
+
+
+def period_swing(time, vctrl, ref_edges, after):
+    """Lowest and highest of vctrl's means over the reference periods that start after a time."""
+    edges = measure._increasing("reference edges", ref_edges, 2)
+    edges = edges[edges > after]
+    if edges.size < 3:
+        raise measure.MeasurementError("%d reference edges after %.1f ns, needs 3" % (edges.size, after * 1e9))
+    means = [measure.time_mean(time, vctrl, start, stop) for start, stop in zip(edges, edges[1:])]
+    return min(means), max(means)
 
 
 def divide_ratios(time, swing, fb_edges):
@@ -168,6 +197,17 @@ def oscillator_fitted(vdd, table, curve):
         "rtankn tank tankn 1k",
         ".ends oscillator_fitted",
     ])
+
+
+def swing_gain(parameters, grid, curve, band, table, after):
+    """Parameters with the band's gain taken over the swing of the run's vctrl after a time,
+    and that swing."""
+    ref_edges, _ = pll_bench.edges(table)
+    low, high = period_swing(table["time"], table["v(xpll.vctrl)"], ref_edges, after)
+    kvco = agreement.chord_gain(grid, curve, low, high)
+    gains = list(parameters.kvco_hz_per_v)
+    gains = [gain * kvco / gains[band] for gain in gains]
+    return dataclasses.replace(parameters, kvco_hz_per_v=gains), (low, high)
 
 
 def settle_body(vdd, stop, code, vctrl, ref, oscillator, probes, data, clear=()):
@@ -293,7 +333,10 @@ def two_runs():
     settle_delay = pll_bench.reference_delay(settle)
     model_cpu = ngspice.cpu_seconds()
     transistor = agreement.fitted(folder, corner, code, vctrl, start_window=span)
-    fitted = dataclasses.replace(transistor, start_times_s=[], start_error_ppm=[])
+    grid, curve = agreement.read_sweep(folder, "loop_preset_curve")[code]
+    fitted, settle_swing = swing_gain(dataclasses.replace(transistor, start_times_s=[], start_error_ppm=[]),
+                                      grid, curve, code, settle, STEP_AT + settle_delay)
+    transistor, short_swing = swing_gain(transistor, grid, curve, code, table, STEP_AT + delay)
     against_settle = agreement.compare(folder, corner, code, vctrl, step, STEP_AT + settle_delay,
                                        output="model_error.csv", parameters=fitted)
     against_short = agreement.compare(folder, corner, code, vctrl, step, STEP_AT + delay,
@@ -319,8 +362,13 @@ def two_runs():
     print("model_error_settle_pct = %.2f" % against_settle["model_error_pct"])
     print("model_error_short_pct = %.2f" % against_short["model_error_pct"])
     print("model_error_pct = %.2f" % max(against_settle["model_error_pct"], against_short["model_error_pct"]))
-    for name in ("model_static_error_ps", "model_kvco_mhz_per_v", "model_up_ua", "model_down_ua"):
+    for name in ("model_static_error_ps", "model_kvco_mhz_per_v", "model_up_ua", "model_down_ua",
+                 "model_r_kohm", "model_c1_pf", "model_c2_pf", "model_dummy_charge_ff"):
         print("%s = %.2f" % (name, against_settle[name]))
+    print("model_kvco_short_mhz_per_v = %.2f" % against_short["model_kvco_mhz_per_v"])
+    print("settle_swing_mv = %.1f" % (1e3 * (settle_swing[1] - settle_swing[0])))
+    print("short_swing_mv = %.1f" % (1e3 * (short_swing[1] - short_swing[0])))
+    print("four_cycle_ps = %.2f" % (four_cycle(times, errors) * 1e12))
     print("start_error_ppm = %.2f" % against_short["start_error_ppm"])
     print("preset_cpu_s = %.0f" % preset_cpu)
     print("short_cpu_s = %.0f" % short_cpu)
@@ -353,7 +401,12 @@ def full():
     # the model from the same preset and step, fitted from this run's own preset and block runs
     # the detector sees the step behind the reference replica
     delay = pll_bench.reference_delay(table)
-    model = agreement.compare(folder, corner, code, vctrl, STEP_PS * 1e-12, STEP_AT + delay)
+    model_cpu = ngspice.cpu_seconds()
+    grid, curve = agreement.read_sweep(folder, "loop_preset_curve")[code]
+    parameters, _ = swing_gain(agreement.fitted(folder, corner, code, vctrl), grid, curve, code, table,
+                               STEP_AT + delay)
+    model = agreement.compare(folder, corner, code, vctrl, STEP_PS * 1e-12, STEP_AT + delay,
+                              parameters=parameters)
 
     time = table["time"]
     power = measure.supply_power(time, table["i(vdd)"], vdd, time[-1] - 2 * SETTLED, time[-1])
@@ -373,7 +426,7 @@ def full():
     for name in ("model_static_error_ps", "model_kvco_mhz_per_v", "model_up_ua", "model_down_ua",
                  "start_error_ppm"):
         print("%s = %.2f" % (name, model[name]))
-    print("model_cpu_s = %.0f" % model["model_cpu_s"])
+    print("model_cpu_s = %.0f" % (ngspice.cpu_seconds() - model_cpu))
     print("preset_cpu_s = %.0f" % preset_cpu)
     print("loop_cpu_s = %.0f" % (cpu - preset_cpu))
 

@@ -72,6 +72,12 @@ class Loop:
         self.flag = False
         self.shift = 0.0
 
+        # the pump's dummy node: excess and vctrl steps, newest first, and the charge still to come
+        self.dummy = [0.0] * len(parameters.dummy_feedback)
+        self.steps = [0.0] * len(parameters.dummy_feedforward)
+        self.edge_vctrl = None
+        self.dummy_charge = 0.0
+
     def shift_reference(self, seconds):
         self.shift += float(seconds)
 
@@ -108,6 +114,7 @@ class Loop:
             self._release()
 
         # reference edge
+        self._dummy(controls)
         if self.detector_on:
             if self.down_since is not None and self.up_since is None:
                 self.up_since = 0.0
@@ -138,6 +145,7 @@ class Loop:
             t = stop
             if self.reset_at is not None and t >= self.reset_at:
                 self.up_since = self.down_since = self.reset_at = None
+                self._dummy_charge(controls)
 
         # a pulse still open at the end is an error at least as long as it has lasted
         pending = None
@@ -203,6 +211,33 @@ class Loop:
         rate = self.frequency() if self.running else self.p.band_hz[self.band]
         self.next_feedback = clk2 + rate * (self.p.period_s + self.p.latency_s)
         self.feedback_count = 0
+
+    def _dummy(self, controls):
+        """The dummy node's excess at this reference edge, from vctrl's steps between edges."""
+        p = self.p
+        if not (self.detector_on and controls.cp_en and p.dummy_charge_f):
+            self.dummy = [0.0] * len(self.dummy)
+            self.steps = [0.0] * len(self.steps)
+            self.edge_vctrl = self.vctrl
+            self.dummy_charge = 0.0
+            return
+        if self.edge_vctrl is None:
+            self.edge_vctrl = self.vctrl
+        if self.steps:
+            self.steps = [self.vctrl - self.edge_vctrl] + self.steps[:-1]
+        self.edge_vctrl = self.vctrl
+        excess = (sum(a * x for a, x in zip(p.dummy_feedback, self.dummy))
+                  + sum(b * step for b, step in zip(p.dummy_feedforward, self.steps)))
+        if self.dummy:
+            self.dummy = [excess] + self.dummy[:-1]
+        self.dummy_charge = p.dummy_charge_f * excess
+
+    def _dummy_charge(self, controls):
+        # the charge lands on C2 when the pulses end, the filter's resistor keeping C1 out of it
+        if self.dummy_charge and not (controls.cal or controls.park):
+            p = self.p
+            self.vctrl = min(max(self.vctrl + self.dummy_charge / p.c2_f, p.vctrl_min_v), p.vctrl_max_v)
+        self.dummy_charge = 0.0
 
     def _current(self, controls):
         if not controls.cp_en:

@@ -4,6 +4,8 @@ import json
 import math
 import pathlib
 
+import numpy as np
+
 BANDS = 16
 
 
@@ -43,6 +45,12 @@ class Parameters:
     ktrack_hz_per_v: list | float = 0.0
     vtrack_min_v: float = 0.40
     vtrack_max_v: float = 1.30
+    # the pump's dummy node (buf) against vctrl: its excess x over its resting offset is
+    # x[n] = sum(dummy_feedback[j] x[n-1-j]) + sum(dummy_feedforward[j] (vctrl[n-j] - vctrl[n-1-j]))
+    # at each compared reference edge n, and each cycle's pulses add dummy_charge_f x[n] to vctrl
+    dummy_charge_f: float = 0.0
+    dummy_feedback: list = dataclasses.field(default_factory=list)
+    dummy_feedforward: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -65,6 +73,14 @@ class Parameters:
             if _finite(name, getattr(self, name)) < 0:
                 raise ParameterError("%s must not be negative, not %r" % (name, getattr(self, name)))
         self.start_times_s, self.start_error_ppm = _table(self.start_times_s, self.start_error_ppm)
+        _finite("dummy_charge_f", self.dummy_charge_f)
+        self.dummy_feedback = _coefficients("dummy_feedback", self.dummy_feedback)
+        self.dummy_feedforward = _coefficients("dummy_feedforward", self.dummy_feedforward)
+        if self.dummy_charge_f and not (self.dummy_feedback or self.dummy_feedforward):
+            raise ParameterError("dummy_charge_f needs the dummy node's coefficients")
+        # the dummy node settles after every step of vctrl only if its poles lie inside the unit circle
+        if self.dummy_feedback and np.max(np.abs(np.roots([1.0] + [-a for a in self.dummy_feedback]))) >= 1:
+            raise ParameterError("dummy_feedback %s does not settle" % self.dummy_feedback)
         self._start_area = [0.0]
         for k in range(1, len(self.start_times_s)):
             width = self.start_times_s[k] - self.start_times_s[k - 1]
@@ -170,6 +186,12 @@ def _gains(name, values):
     if min(values) < 0:
         raise ParameterError("%s must not be negative: %s" % (name, values))
     return values
+
+
+def _coefficients(name, values):
+    if not isinstance(values, (list, tuple)):
+        raise ParameterError("%s must be a list, not %r" % (name, values))
+    return [float(_finite(name, value)) for value in values]
 
 
 def _table(times, values):

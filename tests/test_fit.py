@@ -214,3 +214,79 @@ def test_first_edge_follows_the_replica_not_the_pad():
 def test_first_edge_without_its_edges_fails(run):
     with pytest.raises(MeasurementError):
         fit.first_edge(run)
+
+
+def test_filter_fit_takes_out_the_hold():
+    frequency = np.logspace(4, 8, 41)
+    held = 1 / (1 / impedance(frequency, 15.6e3, 40.3e-12, 3.02e-12) + 1 / 10e6)
+    r, c1, c2 = fit.fit_filter(frequency, held, 10e6)
+    assert (r, c1, c2) == pytest.approx((15.6e3, 40.3e-12, 3.02e-12), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        fit.fit_filter(frequency, held, -10e6)
+    with pytest.raises(MeasurementError):
+        fit.fit_filter(frequency, held, float("nan"))
+
+
+# held-error pump run
+
+HOLD_CURRENT = 127e-6
+HOLD_CAPACITANCE = 150e-15
+HOLD_FEEDBACK = [0.8, -0.5]
+HOLD_FEEDFORWARD = [-0.7, 4.6, 2.1]
+
+
+def held_run(current=HOLD_CURRENT, capacitance=HOLD_CAPACITANCE, sign=1):
+    """A held-error run whose charges and dummy node follow the fit's own equations: vctrl takes
+    each cycle's charge on 3 pF, and the dummy node's excess answers vctrl's steps."""
+    offsets = ([0.0] * fit.HOLD_LOCKED + [sign * 20e-12] * fit.HOLD_CYCLES
+               + [-sign * 20e-12] * fit.HOLD_CYCLES + [0.0] * fit.HOLD_AFTER)
+    reference = 5e-9 + 6.4e-9 * np.arange(len(offsets))
+    vctrl, excess, charges = [0.9], [0.0], []
+    steps = [0.0, 0.0, 0.0]
+    history = [0.0, 0.0]
+    for k, offset in enumerate(offsets):
+        charges.append(current * offset + capacitance * excess[-1])
+        vctrl.append(vctrl[-1] + charges[-1] / 3e-12)
+        steps = [vctrl[-1] - vctrl[-2]] + steps[:-1]
+        value = sum(a * x for a, x in zip(HOLD_FEEDBACK, history)) + sum(b * s for b, s in zip(HOLD_FEEDFORWARD, steps))
+        history = [value] + history[:-1]
+        excess.append(value)
+    # samples 0.3 ns before each edge, each cycle's charge as a 0.5 ns pulse 0.2 ns after its edge
+    time = np.arange(0.0, reference[-1] + 3e-9, 10e-12)
+    current_wave = np.zeros(time.size)
+    for edge, charge in zip(reference, charges):
+        current_wave[(time >= edge + 0.2e-9) & (time < edge + 0.7e-9)] = charge / 0.5e-9
+    index = np.searchsorted(reference, time - 0.7e-9, side="right")
+    table = {"time": time, "v(vctrl)": np.array(vctrl)[index], "i(vcharge)": current_wave,
+             "v(buf)": np.array(vctrl)[index] + 1e-3 + np.array(excess)[index]}
+    return table, list(reference), offsets
+
+
+def test_pump_hold_known_answer():
+    table, reference, offsets = held_run()
+    found = fit.analyse_hold(table, reference, offsets)
+    assert found["current_a"] == pytest.approx(HOLD_CURRENT, rel=0.02)
+    assert found["dummy_charge_f"] == pytest.approx(HOLD_CAPACITANCE, rel=0.05)
+    assert found["dummy_feedback"] == pytest.approx(HOLD_FEEDBACK, abs=0.05)
+    assert found["dummy_feedforward"] == pytest.approx(HOLD_FEEDFORWARD, abs=0.1)
+
+
+def test_pump_hold_either_sign_first():
+    table, reference, offsets = held_run(sign=-1)
+    found = fit.analyse_hold(table, reference, offsets)
+    assert found["current_a"] == pytest.approx(HOLD_CURRENT, rel=0.02)
+    assert found["dummy_charge_f"] == pytest.approx(HOLD_CAPACITANCE, rel=0.05)
+
+
+def test_pump_hold_rejects_garbled_runs():
+    table, reference, offsets = held_run()
+    with pytest.raises(MeasurementError):
+        fit.analyse_hold({name: value for name, value in table.items() if name != "v(buf)"}, reference, offsets)
+    with pytest.raises(MeasurementError):
+        fit.analyse_hold(table, reference, offsets[:-1])
+    short = {name: value[: value.size // 2] for name, value in table.items()}
+    with pytest.raises(MeasurementError):
+        fit.analyse_hold(short, reference, offsets)
+    reversed_pump = dict(table, **{"i(vcharge)": -table["i(vcharge)"]})
+    with pytest.raises(MeasurementError):
+        fit.analyse_hold(reversed_pump, reference, offsets)

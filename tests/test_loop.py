@@ -71,3 +71,60 @@ def test_correction_known_answer_and_sign():
 def test_correction_rejects_garbled(times, errors):
     with pytest.raises(MeasurementError):
         loop.correction(times, errors, STEP_AT)
+
+
+# four-cycle pattern of the settled error
+
+def settled_series(pattern_ps, cycles=40, trend_ps=3.0, offset_ps=2.0):
+    times = 1e-6 + np.arange(cycles) * 6.4e-9
+    errors = [offset_ps + pattern_ps[k % 4] + trend_ps * k / cycles for k in range(cycles)]
+    return times, 1e-12 * np.array(errors)
+
+
+def test_four_cycle_known_answer():
+    times, errors = settled_series([2.5, 0.5, -2.5, -0.5])
+    assert loop.four_cycle(times, errors) == pytest.approx(2.5e-12, rel=0.02)
+
+
+def test_four_cycle_takes_the_pattern_in_any_order():
+    for pattern in ([0.0, 4.0, 0.0, -1.0], [-1.0, 0.0, 4.0, 0.0], [4.0, -1.0, 0.0, 0.0]):
+        times, errors = settled_series(pattern)
+        assert loop.four_cycle(times, errors) == pytest.approx(2.5e-12, rel=0.03)
+
+
+def test_four_cycle_ignores_a_steady_error_and_trend():
+    times, errors = settled_series([0.0] * 4, trend_ps=5.0, offset_ps=-20.0)
+    assert loop.four_cycle(times, errors) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_four_cycle_rejects_broken_series():
+    times, errors = settled_series([2.5, 0.5, -2.5, -0.5])
+    with pytest.raises(MeasurementError):
+        loop.four_cycle(times[:20], errors[:20])
+    with pytest.raises(MeasurementError):
+        loop.four_cycle(np.delete(times, 30), np.delete(errors, 30))
+    with pytest.raises(MeasurementError):
+        loop.four_cycle(times, np.where(np.arange(errors.size) == 35, np.nan, errors))
+    with pytest.raises(MeasurementError):
+        loop.four_cycle(times, errors[:-1])
+    with pytest.raises(MeasurementError):
+        loop.four_cycle(times, errors, cycles=30)
+
+
+# vctrl's swing over the periods after the step
+
+def test_period_swing_known_answer():
+    time = np.linspace(0.0, 100e-9, 10001)
+    vctrl = 0.9 + 0.02 * np.sin(2 * np.pi * time / 80e-9) + 0.01 * np.sin(2 * np.pi * 5e9 * time)
+    edges = np.arange(0.0, 100e-9, 10e-9)
+    low, high = loop.period_swing(time, vctrl, edges, 15e-9)
+    means = [np.mean(vctrl[(time >= a) & (time <= b)]) for a, b in zip(edges[2:], edges[3:])]
+    assert low == pytest.approx(min(means), abs=2e-5)
+    assert high == pytest.approx(max(means), abs=2e-5)
+    assert high - low > 0.03
+
+
+def test_period_swing_needs_periods_after_the_step():
+    time = np.linspace(0.0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        loop.period_swing(time, np.full(time.size, 0.9), np.array([10e-9, 20e-9, 90e-9]), 50e-9)

@@ -353,3 +353,80 @@ def test_clear_for_a_whole_period_keeps_the_flag_low():
     assert max(abs(period.error_s) for period in cleared) > 2 * nominal().window_s
     assert not any(period.lock_flag for period in cleared)
     assert loop.period(closed).lock_flag
+
+
+# the pump's dummy node
+
+def dummy_loop(**changes):
+    values = dict(dummy_charge_f=100e-15, dummy_feedback=[0.5], dummy_feedforward=[1.0])
+    values.update(changes)
+    loop = Loop(nominal(**values), band=8, vctrl=0.9)
+    loop.detector_on = True
+    return loop
+
+
+def test_dummy_charge_follows_vctrl_steps():
+    loop = dummy_loop()
+    running = Controls(band=8, vco_en=True, cp_en=True, release=True)
+    loop._dummy(running)
+    assert loop.dummy_charge == 0.0
+    loop.vctrl = 0.902
+    loop._dummy(running)
+    assert loop.dummy == pytest.approx([2e-3])
+    assert loop.dummy_charge == pytest.approx(0.2e-15)
+    loop._dummy_charge(running)
+    assert loop.vctrl == pytest.approx(0.902 + 0.2e-15 / 2.5e-12)
+    loop._dummy(running)
+    assert loop.dummy == pytest.approx([0.5 * 2e-3 + 0.08e-3])
+
+
+def test_dummy_charge_falls_with_vctrl():
+    loop = dummy_loop()
+    running = Controls(band=8, vco_en=True, cp_en=True, release=True)
+    loop._dummy(running)
+    loop.vctrl = 0.898
+    loop._dummy(running)
+    loop._dummy_charge(running)
+    assert loop.vctrl == pytest.approx(0.898 - 0.2e-15 / 2.5e-12)
+
+
+def test_dummy_charge_off_with_the_pump_or_in_calibration():
+    loop = dummy_loop()
+    loop._dummy(Controls(band=8, vco_en=True, cp_en=True, release=True))
+    loop.vctrl = 0.902
+    loop._dummy(Controls(band=8, vco_en=True, cp_en=False, release=True))
+    assert loop.dummy_charge == 0.0
+    loop = dummy_loop()
+    loop._dummy(Controls(band=8, vco_en=True, cp_en=True, release=True))
+    loop.vctrl = 0.902
+    loop._dummy(Controls(band=8, vco_en=True, cp_en=True, release=True))
+    loop._dummy_charge(Controls(band=8, vco_en=True, cp_en=True, cal=True))
+    assert loop.vctrl == pytest.approx(0.902)
+
+
+def test_dummy_charge_speeds_the_first_correction():
+    plain_times, plain = step_response(nominal(), 100e-12, 10)
+    _, faster = step_response(nominal(dummy_charge_f=150e-15, dummy_feedback=[0.8, -0.5],
+                                      dummy_feedforward=[-0.7, 4.6, 2.1]), 100e-12, 10)
+    assert abs(faster[5]) < abs(plain[5])
+    assert np.all(np.abs(faster - plain) < 30e-12)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(dummy_charge_f=1e-13),
+    dict(dummy_charge_f=1e-13, dummy_feedback=[1.2], dummy_feedforward=[1.0]),
+    dict(dummy_charge_f=1e-13, dummy_feedback=[0.5, 0.6], dummy_feedforward=[1.0]),
+    dict(dummy_charge_f=1e-13, dummy_feedback=0.5, dummy_feedforward=[1.0]),
+    dict(dummy_charge_f=float("nan"), dummy_feedforward=[1.0]),
+    dict(dummy_charge_f=1e-13, dummy_feedforward=[1.0, float("inf")]),
+])
+def test_garbled_dummy_node_fails(changes):
+    with pytest.raises(ParameterError):
+        nominal(**changes)
+
+
+def test_dummy_node_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters = nominal(dummy_charge_f=150e-15, dummy_feedback=[0.8, -0.5], dummy_feedforward=[-0.7, 4.6, 2.1])
+    parameters.to_json(path, "dummy node of a held-error run")
+    assert Parameters.from_json(path) == parameters
