@@ -142,6 +142,17 @@ First-edge error spread over corners
    -169 to +181 ps from the detector's reference at tt, ss_hot and ff_cold over its eight restart
    phases 50 ps apart, against -245 to +105 ps at tt before, with fmax unchanged at tt (8.7 GHz).
 
+Four-cycle pattern on the feedback edge
+   The /4 tap's two TSPC flops were clocked by fb itself, and their clock load changes with the
+   state they hold, so the settled detector error repeated every four reference cycles by about
+   2.5 ps either way (probed ss_hot loop run of the design review, third table). The tap now clocks
+   its flops through two inverters, and fb sees only the first, whose gate area is that of the
+   flops' clock devices, which the dummy load in ``ref_replica`` copies. The loop bench prints the
+   pattern as four_cycle_ps, half the peak-to-peak of the settling run's last 32 errors folded over
+   four cycles: 0.07 / 0.32 / 0.04 ps at tt / ss_hot / ff_cold, and the settled spread fell from
+   6.67 / 8.34 / 7.28 ps to 1.06 / 1.90 / 1.71 ps (``signoff sim`` loop, 8b523c1, merged
+   extraction).
+
 Detector, pump and bias
 -----------------------
 
@@ -348,6 +359,47 @@ Static error fitted where the oscillator still drifts
    model settling at -32 ps against -23 ps. The mismatch is now fitted in three passes, for 8.4% at
    tt with the bench's own fit.
 
+Filter fitted with vctrl floating
+   The filter's impedance run drove its ac probe into vctrl with no dc path, and at 125 C the
+   wells' leakage took vctrl to 0.05 V, where the hold switch is far from its resistance at lock.
+   At ss_hot R was fitted at 16.98 kohm against 19.21 kohm at the loop's 0.898 V, and C2 11% high
+   (design review, third table). The fit now holds vctrl at the lock point through 10 Mohm, whose
+   admittance is taken out before the fit, and fails when vctrl sits more than 10 mV off. The loop
+   bench's fit at its preset gives R of 15.02 / 19.20 / 12.17 kohm at tt / ss_hot / ff_cold
+   (``signoff sim`` loop, 8b523c1).
+
+Start table read from the settle run's own vctrl push
+   The oscillator's start table came from the preset's settle run, whose vctrl is pushed away from
+   C1 at start and relaxes through R, so at ss_hot 195 of the 240 ppm at 55 ns was that push and not
+   the tank settling (design review, third table). The loop model moves vctrl itself, so the table
+   now takes away Kvco times vctrl's mean in each 10 ns window against its settled mean.
+
+Oscillator gain at the preset against the loop's swing
+   The model took Kvco as the tuning curve's slope at the preset, 159.4 MHz/V at ss_hot, while the
+   settling run swings vctrl over 28.2 mV after the step, where the curve's chord gives
+   163.8 MHz/V (loop bench at ss_hot, 8b523c1). The model now takes the chord over the lowest and
+   highest of each run's vctrl means per reference period after the step. At tt the two differ by
+   under 0.1%.
+
+Pump charge that follows vctrl's motion
+   With 20 ps held for 16 cycles at ss_hot, the detector, pump and filter delivered 113 uA per unit
+   error in the first cycle, 191 uA in the fifth and 134 uA in the sixteenth, while the dummy node
+   buf rose 9.5 mV above vctrl and the replica node lagged vctrl by up to 1.5 mV (scratch copy of
+   the held-error deck with signoff's start-up file, ss_hot, on 1fa1357). The pump's source follows
+   vctrl through its 8 pF replica loop, so while vctrl moves the source and sink currents differ,
+   and the difference moves buf through its buffer and lands on vctrl in each cycle's pulses. Each
+   cycle's charge fits 127.9 uA per unit error plus 153 fF times buf's excess over its resting
+   offset, within 0.09 fC rms, and the excess fits a difference equation of its two last values and
+   vctrl's three last steps. The model's dc currents left that charge out, and with the filter
+   fit and start table above it still differed from the settling run by 19.41% at ss_hot and
+   12.87% at tt (``signoff sim`` loop on the tree of ce15c99 with those two changes). A change of
+   the pump was not tried, since its replica loop also sets the static error, park offset and
+   noise that other benches sign off. The loop bench now fits the current, the charge and the difference equation from its own
+   held-error run at the preset (20 ps for ten cycles either way), and the model adds that charge
+   at every reference cycle. The model's error is 2.88 / 2.64 / 3.05% against the settling run
+   and 3.02 / 1.13 / 2.09% against the ten cycles at tt / ss_hot / ff_cold (``signoff sim``
+   loop, 8b523c1, merged extraction).
+
 Relock with the flag falling after it rises
    With the oscillator inside its 200 ppm budget at release, 3 to 5 of the relock bench's 64 cases
    still see the lock flag fall after it has risen (5 / 3 / 5 at tt / ss_hot / ff_cold, relock
@@ -480,7 +532,8 @@ Loop at ss_hot not settled in the CI run
    settling deck, gave 150.8 MHz/V against the model's 156; a detector, pump and filter run with
    20 ps errors of either sign gave about 98 uA of charge per error, against the 116 uA dc fit,
    and scattered by a factor of two from cycle to cycle (scratch copies of the bench's decks with
-   its start-up file, ss_hot). model_agreement stays open at ss_hot (``doc/design_review.rst``).
+   its start-up file, ss_hot). That charge per cycle moves with vctrl's motion, and the model now
+   carries it (entry "Pump charge that follows vctrl's motion"), which meets model_agreement.
    The first of those scratch runs left out signoff's start-up file, and with it the kit's
    ``hsa`` mode, which moved the tank 2400 ppm; they were run again with it.
 
@@ -932,33 +985,12 @@ relock (1 us after 100 us of standby at 125 C)
    row needs the window held over temperature (window_floor) and a latency replica in the
    reference path together.
 
-model_agreement (model within 20% of the transistor loop on a phase step)
-   With the whole transistor loop: 38.67% at ss_hot, 19.66% at tt and 9.15% at ff_cold (loop
-   bench, CI run of 2026-12-23 on 6c302e0), against 34.23%, 18.16% and 8.98% with the 18 pF tail
-   filter (CI run of 2026-12-23 on ca67e93). The fitted model trails the transistor loop by up to
-   30 ps from 100 to 200 ns after the step. In the loop bench's two-run form the worse of its two
-   comparisons is 15.92 / 31.77 / 11.34% at tt / ss_hot / ff_cold, all from the settling run; the
-   ten-cycle transistor run gives 3.21 / 7.18 / 2.95% (``signoff sim`` loop, c265aa4, 2026-12-23,
-   merged extraction). The settling run's oscillator follows the same measured tuning curve as
-   the model's Kvco, and its dividers are behavioural, so the 31.77% at ss_hot is not the
-   transistor oscillator's: it lies in the model's pump, filter or detector terms, or in its
-   linear gain against the curve.
-   Attempts (entry "Loop at ss_hot not settled in the CI run"):
-
-   1. Loop runs at reltol=1e-4 against the solver's charge error on vtrack: 41.69% to 34.23%.
-   2. The oscillator gain measured in the loop's own conditions (250 ns runs 30 mV either side of
-      the preset): 150.8 MHz/V against the model's 156, which would widen the gap.
-   3. The pump's charge per error from detector, pump and filter runs with 20 ps errors of either
-      sign: about 98 uA against the 116 uA dc fit, which would widen it too.
-
-   Probes of the fitted model want about 1.3 times its loop gain, and no block run supplies it.
-   The next step is a model comparison driven by the loop run's own vctrl and pump current
-   records, to find which edge-to-edge term the model lacks.
-
 bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63 to 1.72 of the loop gain)
    At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is
    4.69 / 3.72 / 5.07 MHz with 1.94 / 2.12 / 1.45 dB of peaking, at tt / ss_hot / ff_cold (model
-   bench, CI run of 2026-12-23 on 6c302e0). The gain spread is applied on top of each corner's measured gain,
+   bench, CI run of 2026-12-23 on 6c302e0), and with the filter fitted at the lock point 2.04 /
+   1.70 / 2.05 MHz, 4.74 / 3.89 / 5.08 MHz and 1.99 / 2.15 / 1.45 dB (``signoff sim`` model,
+   8b523c1). The gain spread is applied on top of each corner's measured gain,
    and the corners already differ: I R Kvco is 0.81 of tt's at ss_hot and 1.02 at ff_cold, with R
    from 12.2 to 17.0 kohm. The rows allow a bandwidth ratio of 2.5, the spread is 2.73, and the
    bandwidth of this loop moves nearly in proportion to the gain. Attempts:
