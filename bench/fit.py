@@ -196,8 +196,10 @@ def filter_values(level=None):
     out before the fit. Left floating, the wells' leakage takes vctrl to 0.05 V at 125 C, where
     the hold switch and the wells are far from their values at the lock point.
     """
-    hold = "vhold_source hold_source 0 %g\nrhold hold_source vctrl %g\n" % (level, HOLD_OHM) if level is not None \
-        else "rhold vmid vctrl %g\n" % HOLD_OHM
+    if level is None:
+        hold = "rhold vmid vctrl %g\n" % HOLD_OHM
+    else:
+        hold = "vhold_source hold_source 0 %g\nrhold hold_source vctrl %g\n" % (level, HOLD_OHM)
     body = supplies() + LOADS + hold + """
 vlow low 0 0
 xlf vctrl vctrl c1 buf low low low vmid 0 vdd lf
@@ -219,7 +221,7 @@ wrdata fit_filter.dat zr zi
     found = figures(session("filter impedance", body, "fit_filter", levels=("vco",)), ["held", "wanted"])
     if abs(found["held"] - found["wanted"]) > HOLD_TOLERANCE:
         raise measure.MeasurementError("the filter fit holds vctrl at %.4f V, not at %.4f V"
-                               % (found["held"], found["wanted"]))
+                                       % (found["held"], found["wanted"]))
     table = read_columns(ngspice.workdir() / "fit_filter.dat")
     return fit_filter(table["frequency"], table["zr"] + 1j * table["zi"], HOLD_OHM)
 
