@@ -340,11 +340,12 @@ after a wake.
      - 66.4 ps
      - 106.8 ps
    * - wake write to lock flag after 100 us of standby at 125 C (relock, model)
-     - 0.947 us
-     - 0.845 us
+     - 0.896 us
+     - 0.819 us
      - 1.101 us (open)
 
-All three are from the CI run of 2026-12-23 on 6c302e0. The relock figure is the latest lock
+The first two are from the CI run of 2026-12-23 on 6c302e0 and relock from ``signoff sim`` relock
+at each corner on 8b523c1. The relock figure is the latest lock
 flag over the whole range of first-edge errors, both /2 states and the measured oscillator error
 either way. It misses the specification's 1 us at ff_cold, where the lock window at 125 C is
 31.25 ps.
@@ -369,10 +370,10 @@ Every figure in the tables below comes from the clean-clone CI run of 2026-12-23
 and ``signoff/tune.toml``), unless the row names another run. The rows that this run misses are
 among the open items under Limitations. The loop bench's rows (lock_typical, lock_corners,
 model_agreement, power, loop_drift, window_sets, settle_margin, divide_count, divide_count_max and
-short_correction) come from ``signoff sim`` loop at each corner on 8b523c1, and the model bench's
+short_correction) come from ``signoff sim`` loop at each corner on 8b523c1, the model bench's
 rows (cold_start, bandwidth, peaking, reference_spur, track_unity and the four gain-spread rows)
 from ``signoff sim`` model at each corner on 8b523c1, whose filter fit holds vctrl at the lock
-point. lock_window with its 20 mismatch samples comes from the later CI run of 2026-12-23 on
+point, and relock from ``signoff sim`` relock at each corner on 8b523c1. lock_window with its 20 mismatch samples comes from the later CI run of 2026-12-23 on
 9caa0c9. The whole transistor loop's figures of ``make loop_full`` and of the earlier run are kept
 under Whole transistor loop. The source of each figure is one of these:
 
@@ -470,12 +471,12 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - relock
      - at most 1 us, 125 C
-     - 0.947 / 0.845 / 1.101 us
+     - 0.896 / 0.819 / 1.101 us
      - model
      - open at ff_cold
    * - relock_fast (stretch)
      - at most 0.5 us, 125 C
-     - 0.947 / 0.845 / 1.101 us
+     - 0.896 / 0.819 / 1.101 us
      - model
      - open at every corner
    * - bandwidth
@@ -1221,7 +1222,8 @@ Limitations
 These rows stand open in ``signoff/pending`` with their figures, and ``doc/failures.rst`` gives
 the analysis and attempts behind each one (section "Rows still open").
 
-- relock misses 1 us at ff_cold (1.101 us), and the stretch row's 0.5 us at every corner.
+- relock misses 1 us at ff_cold (1.101 us, ``signoff sim`` relock on 8b523c1), and the stretch
+  row's 0.5 us at every corner.
 - The model's bandwidth leaves 2 to 5 MHz at 1.70 MHz at ss_hot and 0.63 times the loop gain, and
   at 5.08 MHz at ff_cold and 1.72 times (bandwidth_gain_low and bandwidth_gain_high). Its peaking
   reaches 2.15 dB at ss_hot and 1.72 times against 2 dB (peaking_gain_high).

@@ -110,7 +110,7 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.5 / 52.5 / 43.75 ps | schematic | window | open at ss_hot |
 | cold_start | at most 40 us | 17.10 / 18.31 / 17.57 us (`signoff sim` model, 8b523c1) | model | model | met |
-| relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us | model | relock | open at ff_cold |
+| relock | at most 1 us at 125 C | 0.896 / 0.819 / 1.101 us (`signoff sim` relock, 8b523c1) | model | relock | open at ff_cold |
 | bandwidth | 2 to 5 MHz | 3.11 / 2.58 / 3.19 MHz (`signoff sim` model, 8b523c1) | model | model | met |
 | peaking | at most 2 dB | 1.20 / 1.20 / 1.36 dB (`signoff sim` model, 8b523c1) | model | model | met |
 | jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
