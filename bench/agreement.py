@@ -95,36 +95,25 @@ def chord_gain(grid, curve, low, high):
     return slope
 
 
-def start_settling(time, swing, settled=pll_bench.SETTLE_WINDOW, window=START_WINDOW, control=None,
-                   gain_per_v=0.0):
+def start_settling(time, swing, settled=pll_bench.SETTLE_WINDOW, window=START_WINDOW):
     """Frequency error in ppm of each window of a run from the oscillator's start, against its
     frequency over the last settled seconds, with the times of the window centres.
 
-    With control, the run's vctrl record, each window's error less gain_per_v (the fractional
-    gain, Kvco over the frequency) times vctrl's mean there against its settled mean, which
-    leaves the oscillator's own settling. The loop model moves vctrl itself.
+    The error includes vctrl's push at start, which the whole loop sees as well.
     """
     edges = measure.crossings(time, swing, 0.0, "rise")
     end = float(time[-1])
     if end < settled + 2 * window:
         raise measure.MeasurementError("the run is %.0f ns long, too short to show settling" % (end * 1e9))
     final = measure.frequency(time, swing, 0.0, start=end - settled)
-    if control is not None:
-        control = measure._array("vctrl record", control, 2)
-        if control.shape != np.shape(time):
-            raise measure.MeasurementError("the vctrl record does not match the run's time points")
-        resting = measure.time_mean(time, control, end - settled, end)
     times, errors = [], []
     for start in np.arange(float(time[0]), end - window / 2, window):
         inside = edges[(edges >= start) & (edges < start + window)]
         if inside.size < 3:
             raise measure.MeasurementError("%d rising crossings from %.1f ns, needs 3"
                                            % (inside.size, start * 1e9))
-        error = 1e6 * ((inside.size - 1) / (inside[-1] - inside[0]) / final - 1)
-        if control is not None:
-            error -= 1e6 * gain_per_v * (measure.time_mean(time, control, inside[0], inside[-1]) - resting)
         times.append(float(start + window / 2))
-        errors.append(error)
+        errors.append(1e6 * ((inside.size - 1) / (inside[-1] - inside[0]) / final - 1))
     return times, errors
 
 
@@ -208,10 +197,8 @@ def fitted(folder, corner, band, vctrl, preset="loop_preset", start_window=pll_b
 
     settle = folder / (preset + "_settle") / (preset + "_settle.dat")
     table = measure.read_table(settle)
-    running = pll_bench.TARGET_HZ
     start_times, start_errors = start_settling(table["time"], table["v(tankp)"] - table["v(tankn)"],
-                                               start_window, control=table["v(vctrl)"],
-                                               gain_per_v=kvco / running)
+                                               start_window)
 
     up, down, idle = fit.pump_currents(vctrl)
     r, c1, c2 = fit.filter_values(vctrl)

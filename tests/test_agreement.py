@@ -114,19 +114,6 @@ def test_chord_gain_rejects_a_reversed_or_outside_swing():
         bench_agreement.chord_gain(grid, 5.0 - 0.2 * grid, 0.8, 0.9)
 
 
-def test_start_settling_takes_out_the_vctrl_push():
-    tau = 30e-9
-    time, swing = settling_swing(-1000e-6, tau, 400e-9)
-    # the whole error is a vctrl push at 1e-3 per volt: 1 V less 1000 ppm over the same decay
-    control = 0.9 - 1.0 * np.exp(-time / tau)
-    _, raw = bench_agreement.start_settling(time, swing)
-    _, own = bench_agreement.start_settling(time, swing, control=control, gain_per_v=1e-3)
-    assert raw[0] < -500
-    assert max(abs(error) for error in own) < 0.02 * abs(raw[0])
-    with pytest.raises(MeasurementError):
-        bench_agreement.start_settling(time, swing, control=control[:-1], gain_per_v=1e-3)
-
-
 def pulses(starts, width, stop=80e-9, step=4e-12):
     time = np.arange(0.0, stop, step)
     value = np.zeros_like(time)
