@@ -370,7 +370,7 @@ Every figure in the tables below comes from the clean-clone CI run of 2026-12-23
 and ``signoff/tune.toml``), unless the row names another run. The rows that this run misses are
 among the open items under Limitations. The loop bench's rows (lock_typical, lock_corners,
 model_agreement, power, loop_drift, window_sets, settle_margin, divide_count, divide_count_max and
-short_correction) come from ``signoff sim`` loop at each corner on 8b523c1, the model bench's
+short_correction) come from ``signoff sim`` loop at each corner on 4484246, the model bench's
 rows (cold_start, bandwidth, peaking, reference_spur, track_unity and the four gain-spread rows)
 from ``signoff sim`` model at each corner on 8b523c1, whose filter fit holds vctrl at the lock
 point, and relock from ``signoff sim`` relock at each corner on 8b523c1. lock_window with its 20 mismatch samples comes from the later CI run of 2026-12-23 on
@@ -516,7 +516,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - model_agreement
      - at most 20%
-     - 3.02 / 2.64 / 3.05%, the worse of the settling run and ten cycles
+     - 2.88 / 2.64 / 3.05%, the worse of the settling run and ten cycles
      - model, settling run and loop
      - met
    * - power
@@ -839,6 +839,26 @@ included, from release through the 100 ps step and 0.52 us beyond it. Two runs o
      - 20.20 mW
      - 17.07 mW
      - 22.16 mW
+   * - settled error, ``signoff sim`` loop_full on 8b523c1
+     - 1.65 ps
+     - 4.79 ps
+     - not run
+   * - drift over the last 100 ns, same run
+     - -0.51 ps
+     - -1.06 ps
+     - not run
+   * - window needed, same run
+     - 6.89 ps
+     - 10.30 ps
+     - not run
+   * - model error of 4484246 on the same run's records
+     - 3.88%
+     - 4.11%
+     - not run
+   * - power, same run
+     - 20.21 mW
+     - 17.08 mW
+     - not run
    * - settled error, CI run of 2026-12-23 on 6c302e0
      - 4.00 ps
      - 7.96 ps
@@ -850,10 +870,12 @@ included, from release through the 100 ps step and 0.52 us beyond it. Two runs o
 
 ``make loop_full`` ran as ``signoff sim signoff/miyarc.toml loop_full`` at each corner on c265aa4
 with the merged extraction of the tuning block, and took 24, 23 and 26 core-minutes at tt, ss_hot
-and ff_cold. The CI run on 6c302e0 simulated Magic's extraction finger by finger. The model trails
-the whole transistor loop at ss_hot by more than it trailed the settling run then (31.77%). These
-runs predate the model's filter fit at the lock point and its held-error pump fit (8b523c1), and
-the whole transistor loop has not been run again with them.
+and ff_cold. The CI run on 6c302e0 simulated Magic's extraction finger by finger. Those runs
+predate the buffered /4 tap and the model's filter fit at the lock point and held-error pump fit.
+The runs on 8b523c1 carry them and took 29 and 28 core-minutes at tt and ss_hot. Their model error
+was computed again on their own records with the model of 4484246, whose start table keeps
+vctrl's push at start; the bench printed 18.66% and 9.15% with the table of 8b523c1. ff_cold was
+not run on 8b523c1.
 
 Jitter and phase noise
 ----------------------

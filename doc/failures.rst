@@ -368,11 +368,17 @@ Filter fitted with vctrl floating
    bench's fit at its preset gives R of 15.02 / 19.20 / 12.17 kohm at tt / ss_hot / ff_cold
    (``signoff sim`` loop, 8b523c1).
 
-Start table read from the settle run's own vctrl push
-   The oscillator's start table came from the preset's settle run, whose vctrl is pushed away from
-   C1 at start and relaxes through R, so at ss_hot 195 of the 240 ppm at 55 ns was that push and not
-   the tank settling (design review, third table). The loop model moves vctrl itself, so the table
-   now takes away Kvco times vctrl's mean in each 10 ns window against its settled mean.
+Start table without vctrl's push
+   The oscillator's start table comes from the preset's settle run, whose vctrl is pushed away
+   from C1 when the tank starts and relaxes through R. At ss_hot 195 of the 240 ppm at 55 ns was
+   that push (design review, third table), so the table was changed to take away Kvco times
+   vctrl's mean in each 10 ns window against its settled mean, since the model moves vctrl itself.
+   The whole transistor loop sees the same push, which the model does not, and the comparison with
+   it got worse: 18.66% at tt and 9.15% at ss_hot against 3.88% and 4.11% with the push left in
+   the table (``signoff sim`` loop_full on 8b523c1, and the same runs' records compared again with
+   the table changed back). Against the ten cycles the model read 3.02 / 1.13 / 2.09% without the
+   push and 2.26 / 0.89 / 2.96% with it at tt / ss_hot / ff_cold (loop bench on 8b523c1 and
+   4484246). The table keeps the push.
 
 Oscillator gain at the preset against the loop's swing
    The model took Kvco as the tuning curve's slope at the preset, 159.4 MHz/V at ss_hot, while the
@@ -391,14 +397,14 @@ Pump charge that follows vctrl's motion
    cycle's charge fits 127.9 uA per unit error plus 153 fF times buf's excess over its resting
    offset, within 0.09 fC rms, and the excess fits a difference equation of its two last values and
    vctrl's three last steps. The model's dc currents left that charge out, and with the filter
-   fit and start table above it still differed from the settling run by 19.41% at ss_hot and
-   12.87% at tt (``signoff sim`` loop on the tree of ce15c99 with those two changes). A change of
+   fit above it still differed from the settling run by 19.41% at ss_hot and 12.87% at tt
+   (``signoff sim`` loop on the tree of ce15c99 with the filter fit changed). A change of
    the pump was not tried, since its replica loop also sets the static error, park offset and
    noise that other benches sign off. The loop bench now fits the current, the charge and the difference equation from its own
    held-error run at the preset (20 ps for ten cycles either way), and the model adds that charge
    at every reference cycle. The model's error is 2.88 / 2.64 / 3.05% against the settling run
-   and 3.02 / 1.13 / 2.09% against the ten cycles at tt / ss_hot / ff_cold (``signoff sim``
-   loop, 8b523c1, merged extraction).
+   and 2.26 / 0.89 / 2.96% against the ten cycles at tt / ss_hot / ff_cold (``signoff sim``
+   loop, 4484246, merged extraction).
 
 Relock with the flag falling after it rises
    With the oscillator inside its 200 ppm budget at release, 3 to 5 of the relock bench's 64 cases

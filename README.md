@@ -115,10 +115,10 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | peaking | at most 2 dB | 1.20 / 1.20 / 1.36 dB (`signoff sim` model, 8b523c1) | model | model | met |
 | jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
 | reference_spur | at most -40 dBc | -92.6 / -100.4 / -84.8 dBc (`signoff sim` model, 8b523c1) | model | model | met |
-| lock_typical | within 50 ps, tt | -0.16 ps (`signoff sim` loop, 8b523c1) | settling run | loop | met |
-| lock_corners | within 50 ps | -0.16 / 0.82 / 2.00 ps (`signoff sim` loop, 8b523c1) | settling run | loop | met |
-| model_agreement | at most 20% | 3.02 / 2.64 / 3.05% (`signoff sim` loop, 8b523c1) | model against the settling run and ten cycles, the worse | loop | met |
-| power | at most 36 mW, tt | 20.19 mW (`signoff sim` loop, 8b523c1) | extracted block in the loop, ten cycles | loop | met |
+| lock_typical | within 50 ps, tt | -0.16 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| lock_corners | within 50 ps | -0.16 / 0.82 / 2.00 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| model_agreement | at most 20% | 2.88 / 2.64 / 3.05% (`signoff sim` loop, 4484246) | model against the settling run and ten cycles, the worse | loop | met |
+| power | at most 36 mW, tt | 20.19 mW (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
 | wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
@@ -134,11 +134,11 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.5 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | -0.50 / -0.45 / -1.48 ps (`signoff sim` loop, 8b523c1) | settling run | loop | met |
-| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 (`signoff sim` loop, 8b523c1) | settling run | loop | met |
-| settle_margin (project) | at most 35 ps | 5.69 / 6.77 / 7.85 ps (`signoff sim` loop, 8b523c1) | settling run | loop | met |
-| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 / 32 to 32 / 32 to 32 (`signoff sim` loop, 8b523c1) | extracted block in the loop, ten cycles | loop | met |
-| short_correction (project) | at least 10 ps | 22.28 / 12.78 / 24.29 ps (`signoff sim` loop, 8b523c1) | extracted block in the loop, ten cycles | loop | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | -0.50 / -0.45 / -1.48 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 (`signoff sim` loop, 4484246) | settling run | loop | met |
+| settle_margin (project) | at most 35 ps | 5.69 / 6.77 / 7.85 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 / 32 to 32 / 32 to 32 (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
+| short_correction (project) | at least 10 ps | 22.28 / 12.78 / 24.29 ps (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
 | bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 2.04 / 1.70 / 2.05 MHz (`signoff sim` model, 8b523c1) | model | model | open at ss_hot |
 | peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.41 / 1.32 / 1.75 dB (`signoff sim` model, 8b523c1) | model | model | met |
 | bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.74 / 3.89 / 5.08 MHz (`signoff sim` model, 8b523c1) | model | model | open at ff_cold |
@@ -237,7 +237,7 @@ vctrl's steps (`doc/failures.rst`, "Pump charge that follows vctrl's motion"). T
 the settled error's pattern over four reference cycles as four_cycle_ps. `make loop_full` runs the whole transistor loop through the step at every
 corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 23 to 26 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
-corner (`signoff sim signoff/miyarc.toml loop`, 8b523c1, 2026-12-23, merged extraction of the
+corner (`signoff sim signoff/miyarc.toml loop`, 4484246, 2026-12-23, merged extraction of the
 drawn block, schematic elsewhere):
 
 | Figure | tt | ss_hot | ff_cold |
@@ -250,27 +250,30 @@ drawn block, schematic elsewhere):
 | settled error, settling run | -0.16 ps | 0.82 ps | 2.00 ps |
 | settled spread, drift over the last 100 ns | 1.06, -0.50 ps | 1.90, -0.45 ps | 1.71, -1.48 ps |
 | four-cycle pattern of the settled error | 0.07 ps | 0.32 ps | 0.04 ps |
-| model error against the settling run, ten cycles | 2.88, 3.02% | 2.64, 1.13% | 3.05, 2.09% |
+| model error against the settling run, ten cycles | 2.88, 2.26% | 2.64, 0.89% | 3.05, 2.96% |
 | model's R, Kvco over the settling run's swing | 15.02 kohm, 204.4 MHz/V | 19.20 kohm, 163.8 MHz/V | 12.17 kohm, 193.2 MHz/V |
 | model's pump current, dummy charge | 162.0 uA, 123 fF | 129.3 uA, 145 fF | 201.1 uA, 117 fF |
-| CPU: preset, ten cycles, settling, model | 190, 218, 237, 100 s | 160, 228, 229, 114 s | 184, 255, 228, 121 s |
+| CPU: preset, ten cycles, settling, model | 163, 218, 232, 91 s | 169, 180, 238, 87 s | 184, 215, 248, 102 s |
 
 The model's fit now includes a held-error run of about 75 s. The ten-cycle and settling runs took
-20 to 55% more CPU than on c265aa4 while the machine carried other runs, and the two causes were
+15 to 40% more CPU than on c265aa4 while the machine carried other runs, and the two causes were
 not separated.
 
-The whole transistor loop through the step, from `make loop_full` at each corner (`signoff sim
-signoff/miyarc.toml loop_full`, c265aa4, 2026-12-23, merged extraction), gave:
+The whole transistor loop through the step (`signoff sim signoff/miyarc.toml loop_full`, merged
+extraction) was run at tt and ss_hot on 8b523c1, with the buffered /4 tap; ff_cold's column is
+from c265aa4, before it. The model error of the runs on 8b523c1 was computed again on their own
+records with the model of 4484246, whose start table keeps vctrl's push at start (the bench itself
+printed 18.66% and 9.15% with the table of 8b523c1, `doc/failures.rst`).
 
-| Figure | tt | ss_hot | ff_cold |
+| Figure | tt, 8b523c1 | ss_hot, 8b523c1 | ff_cold, c265aa4 |
 |---|---|---|---|
 | band code, preset vctrl | 6, 0.8308 V | 9, 0.8989 V | 3, 0.8198 V |
-| largest error after the step | -116.3 ps | -105.0 ps | -112.9 ps |
-| settled error, spread | 4.08, 4.66 ps | 7.21, 6.07 ps | 4.01, 4.65 ps |
-| drift over the last 100 ns, window sets | +0.18 ps, 0 | -2.07 ps, 0 | -0.48 ps, 0 |
-| power | at most 36 mW, tt | 20.19 mW (`signoff sim` loop, 8b523c1) | extracted block in the loop, ten cycles | loop | met |
-| model error | 19.67% | 39.47% | 11.05% |
-| CPU: preset, loop, model | 349, 1039, 40 s | 354, 963, 42 s | 392, 1156, 40 s |
+| largest error after the step | -114.8 ps | -105.5 ps | -112.9 ps |
+| settled error, spread | 1.65, 0.49 ps | 4.79, 1.03 ps | 4.01, 4.65 ps |
+| drift over the last 100 ns, window sets | -0.51 ps, 0 | -1.06 ps, 0 | -0.48 ps, 0 |
+| power | 20.21 mW | 17.08 mW | 22.16 mW |
+| model error | 3.88% | 4.11% | 11.05% |
+| CPU: preset, loop, model | 378, 1275, 112 s | 372, 1238, 101 s | 392, 1156, 40 s |
 
 Its preset comes from a settling run of the transistor oscillator as long as the loop run, so
 its band and vctrl differ a little from the two-run form's, whose preset spans the ten cycles.
@@ -364,8 +367,8 @@ the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make 
 tuning`, `make loop_full` and `make layout-png` copy them there. `doc/tuning_tt.png` and
 `doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of 2026-12-23 on 6c302e0,
 with the extracted tuning block; `doc/lock_transient_<corner>.png` from `make loop_full`'s runs
-and `doc/lock_settle_tt.png` from the loop bench at tt (`signoff sim`, c265aa4, 2026-12-23),
-both with the merged extraction.
+on c265aa4, but tt's from `signoff sim` loop_full on 8b523c1, and `doc/lock_settle_tt.png` from
+the loop bench at tt (`signoff sim`, 4484246, 2026-12-23), all with the merged extraction.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
 against transistors) are run from `crossings/miyarc_crossings.toml` with `signoff sim`, outside CI, and their
