@@ -109,24 +109,24 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.5 / 52.5 / 43.75 ps | schematic | window | open at ss_hot |
-| cold_start | at most 40 us | 17.10 / 18.28 / 17.57 us | model | model | met |
-| relock | at most 1 us at 125 C | 0.947 / 0.845 / 1.101 us (also on bb76d6f, 0.9472 / 0.8448 / 1.1008 us) | model | relock | open at ff_cold |
-| bandwidth | 2 to 5 MHz | 3.07 / 2.46 / 3.19 MHz | model | model | met |
-| peaking | at most 2 dB | 1.21 / 1.26 / 1.36 dB | model | model | met |
+| cold_start | at most 40 us | 17.10 / 18.31 / 17.57 us (`signoff sim` model, 8b523c1) | model | model | met |
+| relock | at most 1 us at 125 C | 0.896 / 0.819 / 1.101 us (`signoff sim` relock, 8b523c1) | model | relock | open at ff_cold |
+| bandwidth | 2 to 5 MHz | 3.11 / 2.58 / 3.19 MHz (`signoff sim` model, 8b523c1) | model | model | met |
+| peaking | at most 2 dB | 1.20 / 1.20 / 1.36 dB (`signoff sim` model, 8b523c1) | model | model | met |
 | jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
-| reference_spur | at most -40 dBc | -92.6 / -100.4 / -84.8 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | 2.09 ps | settling run | loop | met |
-| lock_corners | within 50 ps | 2.09 / 3.38 / 2.25 ps | settling run | loop | met |
-| model_agreement | at most 20% | 15.92 / 31.77 / 11.34% | model against the settling run and ten cycles, the worse | loop | open at ss_hot |
-| power | at most 36 mW, tt | 20.18 mW | extracted block in the loop, ten cycles | loop | met |
+| reference_spur | at most -40 dBc | -92.6 / -100.4 / -84.8 dBc (`signoff sim` model, 8b523c1) | model | model | met |
+| lock_typical | within 50 ps, tt | -0.16 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| lock_corners | within 50 ps | -0.16 / 0.82 / 2.00 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| model_agreement | at most 20% | 2.88 / 2.64 / 3.05% (`signoff sim` loop, 4484246) | model against the settling run and ten cycles, the worse | loop | met |
+| power | at most 36 mW, tt | 20.19 mW (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
 | wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 203.7 / 151.9 / 239.3 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 2.56 / 3.03 / 1.96 ps | model | tuning | met |
 | osc_wake (project) | at most 200 ppm at release | +31.7 / +29.3 / +12.5 ppm | extracted block | osc_wake | met |
-| track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
 | track_droop (project) | at most 0.25 mV from before 100 us of hold at 125 C to after the wake | 0.039 / 0.005 / 0.057 mV (`signoff sim` track, bb76d6f) | schematic, extracted wells | track | met |
+| track_unity (project) | at most 0.01 of the filter zero | 0.00687 / 0.00688 / 0.00643 (`signoff sim` model, 8b523c1) | model | model | met |
 | track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | extracted block | track | met |
 | track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.67 V, 0.20 mV at worst | extracted block | track | met |
 | hold_droop (project) | C1's droop over 100 us at 125 C times Kvco, at most 100 ppm | 1.55 / 1.76 / 3.45 ppm (`signoff sim` relock, bb76d6f) | schematic filter and pump, extracted tuning block | relock | met |
@@ -135,15 +135,15 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.5 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | -1.91 / -1.70 / -2.58 ps | settling run | loop | met |
-| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | settling run | loop | met |
-| settle_margin (project) | at most 35 ps | 10.42 / 12.55 / 10.89 ps | settling run | loop | met |
-| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 / 32 to 32 / 32 to 32 | extracted block in the loop, ten cycles | loop | met |
-| short_correction (project) | at least 10 ps | 20.86 / 15.50 / 22.67 ps | extracted block in the loop, ten cycles | loop | met |
-| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 2.01 / 1.62 / 2.05 MHz | model | model | open at ss_hot |
-| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.44 / 1.44 / 1.75 dB | model | model | met |
-| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.69 / 3.72 / 5.07 MHz | model | model | open at ff_cold |
-| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.94 / 2.12 / 1.45 dB | model | model | open at ss_hot |
+| loop_drift (project) | within 3 ps over the last 100 ns | -0.50 / -0.45 / -1.48 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 (`signoff sim` loop, 4484246) | settling run | loop | met |
+| settle_margin (project) | at most 35 ps | 5.69 / 6.77 / 7.85 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
+| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 / 32 to 32 / 32 to 32 (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
+| short_correction (project) | at least 10 ps | 22.28 / 12.78 / 24.29 ps (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
+| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 2.04 / 1.70 / 2.05 MHz (`signoff sim` model, 8b523c1) | model | model | open at ss_hot |
+| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.41 / 1.32 / 1.75 dB (`signoff sim` model, 8b523c1) | model | model | met |
+| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.74 / 3.89 / 5.08 MHz (`signoff sim` model, 8b523c1) | model | model | open at ff_cold |
+| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.99 / 2.15 / 1.45 dB (`signoff sim` model, 8b523c1) | model | model | open at ss_hot |
 | static error aim (goal) | within 12 ps | +13.61 ps at ss_hot | schematic | pump | open |
 
 The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
@@ -259,36 +259,52 @@ edge's error, and the reference is shifted by it, so each run starts from its 10
   counted over the last 50 reference cycles.
 
 The model is fitted once at the corner and compared with both runs, and the worse figure is
-model_agreement. `make loop_full` runs the whole transistor loop through the step at every
+model_agreement. Its filter is fitted with vctrl held at the preset through 10 Mohm, its
+oscillator gain is the tuning curve's chord over each run's own vctrl swing after the step, and
+its pump current comes from a held-error run of the detector, pump and filter at the preset
+(20 ps for ten cycles either way). That run also fits the charge that the pump's dummy node adds
+to every cycle while vctrl moves, which the model carries as a difference equation driven by
+vctrl's steps (`doc/failures.rst`, "Pump charge that follows vctrl's motion"). The bench prints
+the settled error's pattern over four reference cycles as four_cycle_ps. `make loop_full` runs the whole transistor loop through the step at every
 corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 23 to 26 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
-corner (`signoff sim signoff/miyarc.toml loop`, c265aa4, 2026-12-23, merged extraction of the
+corner (`signoff sim signoff/miyarc.toml loop`, 4484246, 2026-12-23, merged extraction of the
 drawn block, schematic elsewhere):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band code, preset vctrl | 6, 0.8211 V | 9, 0.8926 V | 3, 0.8111 V |
-| first feedback edge after release, transistors | -150.6 ps | +114.4 ps | -190.3 ps |
+| first feedback edge after release, transistors | -145.9 ps | +122.2 ps | -185.0 ps |
 | tank cycles a feedback period, ten cycles | 32 to 32 | 32 to 32 | 32 to 32 |
-| step's error pulled back by the last edge | 20.9 ps | 15.5 ps | 22.7 ps |
-| power over the last five periods | 20.18 mW | 17.05 mW | 22.14 mW |
-| settled error, settling run | 2.09 ps | 3.38 ps | 2.25 ps |
-| settled spread, drift over the last 100 ns | 6.67, -1.91 ps | 8.34, -1.70 ps | 7.28, -2.58 ps |
-| model error against the settling run, ten cycles | 15.92, 3.21% | 31.77, 7.18% | 11.34, 2.95% |
-| CPU: preset, ten cycles, settling, model | 141, 158, 191, 33 s | 141, 148, 179, 34 s | 161, 167, 197, 38 s |
+| step's error pulled back by the last edge | 22.3 ps | 12.8 ps | 24.3 ps |
+| power over the last five periods | 20.19 mW | 17.06 mW | 22.16 mW |
+| settled error, settling run | -0.16 ps | 0.82 ps | 2.00 ps |
+| settled spread, drift over the last 100 ns | 1.06, -0.50 ps | 1.90, -0.45 ps | 1.71, -1.48 ps |
+| four-cycle pattern of the settled error | 0.07 ps | 0.32 ps | 0.04 ps |
+| model error against the settling run, ten cycles | 2.88, 2.26% | 2.64, 0.89% | 3.05, 2.96% |
+| model's R, Kvco over the settling run's swing | 15.02 kohm, 204.4 MHz/V | 19.20 kohm, 163.8 MHz/V | 12.17 kohm, 193.2 MHz/V |
+| model's pump current, dummy charge | 162.0 uA, 123 fF | 129.3 uA, 145 fF | 201.1 uA, 117 fF |
+| CPU: preset, ten cycles, settling, model | 163, 218, 232, 91 s | 169, 180, 238, 87 s | 184, 215, 248, 102 s |
 
-The whole transistor loop through the step, from `make loop_full` at each corner (`signoff sim
-signoff/miyarc.toml loop_full`, c265aa4, 2026-12-23, merged extraction), gave:
+The model's fit now includes a held-error run of about 75 s. The ten-cycle and settling runs took
+15 to 40% more CPU than on c265aa4 while the machine carried other runs, and the two causes were
+not separated.
 
-| Figure | tt | ss_hot | ff_cold |
+The whole transistor loop through the step (`signoff sim signoff/miyarc.toml loop_full`, merged
+extraction) was run at tt and ss_hot on 8b523c1, with the buffered /4 tap; ff_cold's column is
+from c265aa4, before it. The model error of the runs on 8b523c1 was computed again on their own
+records with the model of 4484246, whose start table keeps vctrl's push at start (the bench itself
+printed 18.66% and 9.15% with the table of 8b523c1, `doc/failures.rst`).
+
+| Figure | tt, 8b523c1 | ss_hot, 8b523c1 | ff_cold, c265aa4 |
 |---|---|---|---|
 | band code, preset vctrl | 6, 0.8308 V | 9, 0.8989 V | 3, 0.8198 V |
-| largest error after the step | -116.3 ps | -105.0 ps | -112.9 ps |
-| settled error, spread | 4.08, 4.66 ps | 7.21, 6.07 ps | 4.01, 4.65 ps |
-| drift over the last 100 ns, window sets | +0.18 ps, 0 | -2.07 ps, 0 | -0.48 ps, 0 |
-| power | at most 36 mW, tt | 20.18 mW | extracted block in the loop, ten cycles | loop | met |
-| model error | 19.67% | 39.47% | 11.05% |
-| CPU: preset, loop, model | 349, 1039, 40 s | 354, 963, 42 s | 392, 1156, 40 s |
+| largest error after the step | -114.8 ps | -105.5 ps | -112.9 ps |
+| settled error, spread | 1.65, 0.49 ps | 4.79, 1.03 ps | 4.01, 4.65 ps |
+| drift over the last 100 ns, window sets | -0.51 ps, 0 | -1.06 ps, 0 | -0.48 ps, 0 |
+| power | 20.21 mW | 17.08 mW | 22.16 mW |
+| model error | 3.88% | 4.11% | 11.05% |
+| CPU: preset, loop, model | 378, 1275, 112 s | 372, 1238, 101 s | 392, 1156, 40 s |
 
 Its preset comes from a settling run of the transistor oscillator as long as the loop run, so
 its band and vctrl differ a little from the two-run form's, whose preset spans the ten cycles.
@@ -329,8 +345,8 @@ and -286 to +71 ps before it.
 
 ### Loop model
 
-The model bench measures each band at vmid, the pump, filter, window, latency, droop, Kvco and the
-tracking set's gain near lock and the tracking integrator's rate at its corner, and runs the
+The model bench measures each band at vmid, the pump, the filter (with vctrl held at the lock
+point), window, latency, droop, Kvco and the tracking set's gain near lock and the tracking integrator's rate at its corner, and runs the
 model: a cold start with the band search, the transfer function with and without the tracking
 path, and the 156.25 MHz component of vctrl. The relock bench measures at 125 C what the wake
 case needs, the oscillator's error after wake included, and runs the model from the wake write
@@ -433,8 +449,8 @@ the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make 
 tuning`, `make loop_full` and `make layout-png` copy them there. `doc/tuning_tt.png` and
 `doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of 2026-12-23 on 6c302e0,
 with the extracted tuning block; `doc/lock_transient_<corner>.png` from `make loop_full`'s runs
-and `doc/lock_settle_tt.png` from the loop bench at tt (`signoff sim`, c265aa4, 2026-12-23),
-both with the merged extraction.
+on c265aa4, but tt's from `signoff sim` loop_full on 8b523c1, and `doc/lock_settle_tt.png` from
+the loop bench at tt (`signoff sim`, 4484246, 2026-12-23), all with the merged extraction.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
 against transistors) are run from `crossings/miyarc_crossings.toml` with `signoff sim`, outside CI, and their
