@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 SIM := build/signoff/miyarc.sim
 
-BENCHES := loop_full tuning core divider output pump window standby model relock wake wake_all logic flow osc_wake track noise
+BENCHES := loop_full tuning core divider output pump window standby model relock wake wake_all pick pick_all logic flow osc_wake track noise
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -46,8 +46,15 @@ noise: deps
 	  || test -f $(SIM).noise.tt/spec/noise/tt/phase_noise.png
 	cp $(SIM).noise.tt/spec/noise/tt/phase_noise.png doc/phase_noise_tt.png
 
-core divider output pump window standby model relock wake wake_all osc_wake track: deps
+core divider output pump window standby model relock wake wake_all pick osc_wake track: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(SIM).$@.$(CORNER)
+
+# the pick bench with both /2 states and the aperture points at every corner; it carries no row,
+# and a corner whose run fails does not stop the others
+pick_all: deps
+	@status=0; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) pick_all --corner $$corner --out $(SIM).pick_all.$$corner || status=1; \
+	done; exit $$status
 
 logic: deps
 	signoff sim $(CONFIG) logic --out $(SIM).logic

@@ -9,10 +9,12 @@ xvco vddosc 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco
 * tracking integrator preset to vmid on its capacitor
 xtrack vctrl vmid vtrack en en nb_cml vdd 0 track
 cwire_vtrack vtrack 0 35f
-xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml
+xdivider tankp tankn div2p div2n div2qp div2qn nb_cml en vdd 0 div2_cml
 xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf
 cdiv2p div2p 0 6f
 cdiv2n div2n 0 6f
+cdiv2qp div2qp 0 6f
+cdiv2qn div2qn 0 6f
 cloadp clk_outp 0 120f
 cloadn clk_outn 0 120f
 cwirep tankp 0 18f
@@ -42,10 +44,12 @@ vtankp tankp2 0 dc 1.0 ac 0.5
 vtankn tankn2 0 dc 1.0 ac 0.5 180
 xcoil2 tankp2 tankn2 0 coil
 xtune2 tankp2 tankn2 vctrl vtrack b0 b1 b2 b3 0 vco_tune
-xdivider2 tankp2 tankn2 div2p2 div2n2 nb_cml en vdd 0 div2_cml
+xdivider2 tankp2 tankn2 div2p2 div2n2 div2qp2 div2qn2 nb_cml en vdd 0 div2_cml
 xoutput2 tankp2 tankn2 clk_outp2 clk_outn2 nb_out en vdd 0 outbuf
 cdiv2p2 div2p2 0 6f
 cdiv2n2 div2n2 0 6f
+cdiv2qp2 div2qp2 0 6f
+cdiv2qn2 div2qn2 0 6f
 cloadp2 clk_outp2 0 120f
 cloadn2 clk_outn2 0 120f
 cwirep2 tankp2 0 18f

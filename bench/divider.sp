@@ -7,6 +7,7 @@ ven en 0 {vdd}
 
 * block supplies
 vmeter_half vdd supply_half 0
+vmeter_pick vdd supply_pick 0
 vmeter_convert vdd supply_convert 0
 vmeter_div16 vdd supply_div16 0
 vmeter_div4 vdd supply_div4 0
@@ -25,8 +26,9 @@ rtankp sourcep tankp 100
 rtankn sourcen tankn 100
 
 * chain
-xhalf tankp tankn halfp halfn nb en supply_half 0 div2_cml
-xconvert halfp halfn clk2 en supply_convert 0 cml2cmos
+xhalf tankp tankn halfp halfn halfqp halfqn nb en supply_half 0 div2_cml
+xpick halfp halfn halfqp halfqn ref release pickp pickn nb en supply_pick 0 phase_pick
+xconvert pickp pickn clk2 en supply_convert 0 cml2cmos
 xdiv16 clk2 rst_n fb supply_div16 0 tspc_div16
 xdiv4 fb rst_n tap_i tap_q supply_div4 0 tspc_div4
 
@@ -39,7 +41,7 @@ xref4 ref clk_ref4 supply_ref4 0 ref_div4
 * release from the logic
 vrelease releasesource 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xreleasebuffer releasesource 0 0 vdd vdd release sky130_fd_sc_hd__buf_1
-xretime ref clk2 release rst_n pfd_en supply_retime 0 retime
+xretime ref late clk2 release rst_n pfd_en supply_retime 0 retime
 xreplica ref late supply_replica 0 ref_replica
 
 * detector and logic loads
@@ -51,6 +53,10 @@ xsync_q clk_ref4 tap_q 0 0 vdd vdd sync_q sky130_fd_sc_hd__dfxtp_1
 * wire estimates
 cwire_half_p halfp 0 5f
 cwire_half_n halfn 0 5f
+cwire_half_qp halfqp 0 5f
+cwire_half_qn halfqn 0 5f
+cwire_pick_p pickp 0 5f
+cwire_pick_n pickn 0 5f
 cwire_clk2 clk2 0 10f
 cwire_fb fb 0 20f
 cwire_ref ref 0 20f
@@ -62,14 +68,17 @@ cwire_ref4 clk_ref4 0 10f
 
 .options method=trap
 
+* phase_pick's latches start on one phase, as a previous pick leaves them
+.ic v(xpick.isign)={vdd} v(xpick.isignb)=0 v(xpick.qsign)=0 v(xpick.qsignb)={vdd}
+
 .control
 set num_threads=1
 set failed = 0
 
 * edges are counted before any measure, so that no measure can fail
 
-* first edge after release at restart phase 0
-tran 1p 9.202n 0 4p
+* first edge after release at restart phase 0, armed on the first reference edge and taken on the second
+tran 1p 15.602n 0 4p
 let above = v(fb) gt 0.9
 let size = length(above)
 let last = size - 1
@@ -78,7 +87,7 @@ let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
 let above = v(rst_n) gt 0.9
 let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
 if (fb_edges gt 0.5) * (rst_edges gt 0.5)
-  meas tran ref_edge when v(late)=0.9 rise=2
+  meas tran ref_edge when v(late)=0.9 rise=3
   meas tran fb_edge when v(fb)=0.9 rise=1
   meas tran release_edge when v(rst_n)=0.9 rise=1
   let start = release_edge - 400p
@@ -87,61 +96,21 @@ if (fb_edges gt 0.5) * (rst_edges gt 0.5)
   set stash_first = "$&value"
   let value = (fb_edge - clock_edge) * 1e12
   set stash_latency = "$&value"
-  set stash_clock = "$&clock_edge"
   set stash_fb = "$&fb_edge"
 else
   echo "no first edge at phase 0"
   set failed = 1
   set stash_first = 0
   set stash_latency = 0
-  set stash_clock = 0
   set stash_fb = 0
 end
 setplot const
 let first0 = $stash_first
 let latency0 = $stash_latency
-let clock0 = $stash_clock
 let fb0 = $stash_fb
 destroy all
 
-* restart phases 50 ps apart
-* The count from the launching clk2 edge to fb is the same at every phase, and that edge follows
-* the tank phase until it wraps back by one clk2 period. Short runs that stop at release bisect
-* for the wrap, so no other phase is run to its first edge.
-let low = 0
-let high = 8
-while (high - low gt 1) * ($failed eq 0)
-  let middle = floor((low + high) / 2)
-  let shift = middle * 50e-12
-  alterparam delay = $&shift
-  reset
-  tran 1p 2.502n 0 4p
-  let above = v(rst_n) gt 0.9
-  let size = length(above)
-  let last = size - 1
-  let prior = size - 2
-  let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  set stash_wrapped = 0
-  if rst_edges gt 0.5
-    meas tran release_edge when v(rst_n)=0.9 rise=1
-    let start = release_edge - 400p
-    meas tran clock_edge when v(clk2)=0.9 rise=1 from=$&start
-    let wrapped = clock_edge lt clock0 + shift - 200e-12
-    set stash_wrapped = "$&wrapped"
-  else
-    echo "no release at phase $&shift"
-    set failed = 1
-  end
-  setplot const
-  if $stash_wrapped
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-end
-let phases = vector(8) * 50e-12
-let first = first0 + 1e12 * (phases - 400e-12 * (vector(8) ge high))
+* the release's phase against the tank is swept by the pick bench
 
 * block currents at 5 GHz
 * Nothing is timed here, so the step is 10 ps (within 0.2% of a 4 ps run, retime within 2 nA).
@@ -150,7 +119,7 @@ let first = first0 + 1e12 * (phases - 400e-12 * (vector(8) ge high))
 * since nb settles for about 20 ns after the tails start switching.
 alterparam delay = 0
 reset
-tran 1p 31.802n 0 10p
+tran 1p 38.202n 0 10p
 let above = v(clk_ref4) gt 0.9
 let size = length(above)
 let last = size - 1
@@ -158,15 +127,18 @@ let prior = size - 2
 let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
 let above = v(fb) gt 0.9
 let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-meas tran half_supply avg i(vmeter_half) from=25.2n to=31.6n
-meas tran convert_supply avg i(vmeter_convert) from=25.2n to=31.6n
-meas tran div16_supply avg i(vmeter_div16) from=6n to=31.6n
-meas tran div4_supply avg i(vmeter_div4) from=6n to=31.6n
-meas tran retime_supply avg i(vmeter_retime) from=6n to=31.6n
-meas tran replica_supply avg i(vmeter_replica) from=6n to=31.6n
-meas tran ref4_supply avg i(vmeter_ref4) from=6n to=31.6n
+meas tran half_supply avg i(vmeter_half) from=31.6n to=38.0n
+meas tran pick_supply avg i(vmeter_pick) from=31.6n to=38.0n
+meas tran convert_supply avg i(vmeter_convert) from=31.6n to=38.0n
+meas tran div16_supply avg i(vmeter_div16) from=12.4n to=38.0n
+meas tran div4_supply avg i(vmeter_div4) from=12.4n to=38.0n
+meas tran retime_supply avg i(vmeter_retime) from=12.4n to=38.0n
+meas tran replica_supply avg i(vmeter_replica) from=12.4n to=38.0n
+meas tran ref4_supply avg i(vmeter_ref4) from=12.4n to=38.0n
 let value = half_supply * 1e3
 set stash_half = "$&value"
+let value = pick_supply * 1e3
+set stash_pick = "$&value"
 let value = convert_supply * 1e3
 set stash_convert = "$&value"
 let value = div16_supply * 1e6
@@ -247,7 +219,7 @@ while (high - low gt 1) * ($failed eq 0)
   * Near fmax at the slow corner the clk2 flops of retime take extra cycles, and release comes
   * up to a nanosecond late. The run is paused where the taps should be done, and goes on while
   * its fb edges are still on time.
-  let check = fb0 - 30 / 5e9 + 94 / trial + 0.6n
+  let check = fb0 - 32 / 5e9 + 96 / trial + 0.6n
   let tstop = check + 4n
   stop when time > $&check
   tran 1p $&tstop 0 4p
@@ -330,18 +302,15 @@ let fmax = 5e9 + low * 0.1e9
 * figures
 if $failed eq 0
   let fmax_ghz = fmax / 1e9
-  let first_edge_ps = mean(first)
-  let first_edge_min_ps = vecmin(first)
-  let first_edge_max_ps = vecmax(first)
+  let first_edge_ps = first0
   let latency_ps = latency0
   let ref_div_ratio = ratio
   echo "fmax_ghz = $&fmax_ghz"
   echo "first_edge_ps = $&first_edge_ps"
-  echo "first_edge_min_ps = $&first_edge_min_ps"
-  echo "first_edge_max_ps = $&first_edge_max_ps"
   echo "latency_ps = $&latency_ps"
   echo "ref_div_ratio = $&ref_div_ratio"
   echo "half_ma = $stash_half"
+  echo "pick_ma = $stash_pick"
   echo "convert_ma = $stash_convert"
   echo "div16_ua = $stash_div16"
   echo "div4_ua = $stash_div4"

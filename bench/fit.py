@@ -331,11 +331,12 @@ def window_width(flags):
 
 def latency():
     """First feedback edge less the detector's reference edge after the release edge, less the
-    wait for the synchroniser clock edge that takes the release, plus the least such wait.
+    wait for the picked clk2 edge that takes the release, plus the least such wait.
 
     The model adds its own wait for the next clk2 edge, so this stands for the first-edge error
     with the shortest wait. Two oscillator phases half a clk2 period apart are run and the
-    earlier result kept.
+    earlier result kept. retime arms on the first reference edge and samples on the second,
+    where phase_pick has already picked the phase.
     """
     body = supplies() + """
 ven en 0 {vdd}
@@ -343,8 +344,9 @@ vtankp sourcep 0 sin(1.0 0.5 5e9 {delay} 0 0)
 vtankn sourcen 0 sin(1.0 0.5 5e9 {delay} 0 180)
 rtankp sourcep tankp 100
 rtankn sourcen tankn 100
-xhalf tankp tankn halfp halfn nb_cml en vdd 0 div2_cml
-xconvert halfp halfn clk2 en vdd 0 cml2cmos
+xhalf tankp tankn halfp halfn halfqp halfqn nb_cml en vdd 0 div2_cml
+xpick halfp halfn halfqp halfqn ref release pickp pickn nb_cml en vdd 0 phase_pick
+xconvert pickp pickn clk2 en vdd 0 cml2cmos
 xdiv16 clk2 rst_n fb vdd 0 tspc_div16
 xdiv4 fb rst_n tap_i tap_q vdd 0 tspc_div4
 vref refsource 0 pulse(0 {vdd} 3.15n 100p 100p 3.1n 6.4n)
@@ -352,13 +354,17 @@ rref refsource refpad 50
 xrefbuffer refpad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 vrelease releasesource 0 pwl(0 0 1.5n 0 1.6n {vdd})
 xreleasebuffer releasesource 0 0 vdd vdd release sky130_fd_sc_hd__buf_1
-xretime ref clk2 release rst_n pfd_en vdd 0 retime
+xretime ref late clk2 release rst_n pfd_en vdd 0 retime
 xreplica ref late vdd 0 ref_replica
 * detector and logic loads
 xdetectref late vdd pfd_en 0 0 vdd vdd upflag sky130_fd_sc_hd__dfrtp_1
 xdetectfb fb vdd pfd_en 0 0 vdd vdd downflag sky130_fd_sc_hd__dfrtp_1
 cwire_half_p halfp 0 5f
 cwire_half_n halfn 0 5f
+cwire_half_qp halfqp 0 5f
+cwire_half_qn halfqn 0 5f
+cwire_pick_p pickp 0 5f
+cwire_pick_n pickn 0 5f
 cwire_clk2 clk2 0 9f
 cwire_fb fb 0 20f
 cwire_ref ref 0 40f
@@ -368,15 +374,15 @@ cwire_tap_i tap_i 0 10f
 cwire_tap_q tap_q 0 10f
 .param delay=0
 .options method=trap
-.save v(ref) v(late) v(fb) v(xretime.clk2b) v(xretime.sampled)
+.save v(ref) v(late) v(fb) v(clk2) v(xretime.sampled)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
     for phase in range(LATENCY_PHASES):
-        body += "alterparam delay = %g\nreset\ntran %g %.9e 0 %g\nwrdata fit_latency%d.dat v(ref) v(late) v(fb) v(xretime.clk2b) v(xretime.sampled)\ndestroy all\n" % (
-            phase * 200e-12, STEP, 11.4e-9 + OFF_GRID, STEP, phase)
+        body += "alterparam delay = %g\nreset\ntran %g %.9e 0 %g\nwrdata fit_latency%d.dat v(ref) v(late) v(fb) v(clk2) v(xretime.sampled)\ndestroy all\n" % (
+            phase * 200e-12, STEP, 17.8e-9 + OFF_GRID, STEP, phase)
     body += ".endc\n"
     session("divider and retime latency", body, "fit_latency")
     found = []
@@ -388,7 +394,7 @@ set wr_vecnames
 
 def first_edge(table, vdd=1.8):
     """Latency with the shortest synchroniser wait, and the first-edge error of this run."""
-    missing = [name for name in ("time", "v(ref)", "v(late)", "v(fb)", "v(xretime.sampled)", "v(xretime.clk2b)")
+    missing = [name for name in ("time", "v(ref)", "v(late)", "v(fb)", "v(xretime.sampled)", "v(clk2)")
                if name not in table]
     if missing:
         raise measure.MeasurementError("latency run lacks %s" % ", ".join(missing))
@@ -398,21 +404,21 @@ def first_edge(table, vdd=1.8):
     late = measure.crossings(time, table["v(late)"], half, "rise")
     fb = measure.crossings(time, table["v(fb)"], half, "rise")
     sampled = measure.crossings(time, table["v(xretime.sampled)"], half, "rise")
-    clock = measure.crossings(time, table["v(xretime.clk2b)"], half, "rise")
-    if ref.size < 2 or fb.size < 1 or sampled.size < 1:
+    clock = measure.crossings(time, table["v(clk2)"], half, "rise")
+    if ref.size < 3 or fb.size < 1 or sampled.size < 1:
         raise measure.MeasurementError("no feedback edge after release (%d reference, %d feedback, %d sampled)"
                                        % (ref.size, fb.size, sampled.size))
     taken = clock[clock > sampled[0]]
-    if taken.size < 1 or not ref[0] < sampled[0] < ref[1]:
-        raise measure.MeasurementError("release was not taken on the first reference edge")
-    # the detector compares fb with the replica's copy of the second reference edge
-    delays = [late[late > edge][:1] - edge for edge in ref[:2]]
+    if taken.size < 1 or not ref[1] < sampled[0] < ref[2]:
+        raise measure.MeasurementError("release was not taken on the second reference edge")
+    # the detector compares fb with the replica's copy of the third reference edge
+    delays = [late[late > edge][:1] - edge for edge in ref[:3]]
     if any(delay.size < 1 or delay[0] > PERIOD / 2 for delay in delays):
         raise measure.MeasurementError("the replica does not follow each reference edge within half a period")
-    compared = ref[1] + delays[1][0]
+    compared = ref[2] + delays[2][0]
     error = float(fb[0] - compared)
-    wait = float(taken[0] - ref[0])
-    least = float(sampled[0] - ref[0])
+    wait = float(taken[0] - ref[1])
+    least = float(sampled[0] - ref[1])
     return error - wait + least, error
 
 

@@ -13,7 +13,7 @@ import numpy as np
 from model import jitter
 from model.parameters import ParameterError
 
-from . import fit, loop_model, measure, ngspice, plots, tuning
+from . import fit, loop_model, measure, ngspice, pll_bench, plots, tuning
 
 TARGET_HZ = 5.0e9
 STEP = 1e-12
@@ -40,10 +40,12 @@ def oscillator_lines(band, vctrl):
         "xvco vdd_core 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco",
         "",
         "* loads",
-        "xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml",
+        "xdivider tankp tankn div2p div2n div2qp div2qn nb_cml en vdd 0 div2_cml",
         "xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf",
         "cdiv2p div2p 0 6f",
         "cdiv2n div2n 0 6f",
+        "cdiv2qp div2qp 0 6f",
+        "cdiv2qn div2qn 0 6f",
         "cloadp clk_outp 0 120f",
         "cloadn clk_outn 0 120f",
         "cwirep tankp 0 18f",
@@ -311,8 +313,8 @@ RAILS = ("vdd", "vss")
 
 def tspc(path, kind, output):
     """The rising output edge of one TSPC stage: its clocked stack pulls qb down, then the inverter."""
-    stack = ["xp4", "xn4", "xn5", "xnq" if "clear" in kind else "xpq"]
-    if kind == "ref_replica_clear":
+    stack = ["xp4", "xn4", "xn5", "xnq"]
+    if kind.startswith("ref_replica"):
         stack.append("xpr")
     return [(path, stack, ["qb"]), (path, ["xpo", "xno"], [output])]
 
@@ -338,15 +340,15 @@ def edge_paths():
     # the /2 output moves when the tank switches the slave latch, whose data has long settled, so
     # the master is left out; the pump's upb and dnb lines follow up and dn through a pass gate
     # and are left out too
-    feedback = [("xdiv2", ["xslave", "xtrim", "xtails", "xens"], ["outp", "outn"]),
+    feedback = [("xdiv2", ["xslave", "xtrim", "xtails", "xens"], ["outip", "outin"]),
                 ("xconvert", ["xpn", "xnn", "xfbn", "xoffn"], ["firstp"]),
                 ("xconvert", ["xp2n", "xn2n", "xlpn", "xlnn"], ["secondn"]),
                 ("xconvert", ["xpo", "xno"], ["out"])]
-    feedback += tspc("xdiv16.xstage1", "tspc_div16_set", "out")
+    feedback += tspc("xdiv16.xstage1", "tspc_div16_first", "out")
     for stage in (2, 3, 4):
         feedback += tspc("xdiv16.xstage%d" % stage, "tspc_div16_clear", "out")
     feedback += output_buffer("xdiv16", "out") + detector("dn")
-    reference = tspc("xreplica.xstage1", "ref_replica_set", "out")
+    reference = tspc("xreplica.xstage1", "ref_replica_first", "out")
     for stage in (2, 3, 4):
         reference += tspc("xreplica.xstage%d" % stage, "ref_replica_clear", "out")
     reference += output_buffer("xreplica", "late") + detector("up")
@@ -366,8 +368,10 @@ def edge_lines(lock, tank_common, tank_amplitude, frequency_hz, reference_hz):
         "rtankn sourcen tankn 50",
         "",
         "* feedback path and its loads",
-        "xdiv2 tankp tankn div2p div2n nb_cml en vdd 0 div2_cml",
-        "xconvert div2p div2n clk2 en vdd 0 cml2cmos",
+        "xdiv2 tankp tankn div2p div2n div2qp div2qn nb_cml en vdd 0 div2_cml",
+        "xpick div2p div2n div2qp div2qn ref release pickp pickn nb_cml en vdd 0 phase_pick",
+        pll_bench.pick_start("xpick", "{vdd}"),
+        "xconvert pickp pickn clk2 en vdd 0 cml2cmos",
         "xdiv16 clk2 rst_n fb vdd 0 tspc_div16",
         "xtap fb rst_n tap_i tap_q vdd 0 tspc_div4",
         "vrst rst_source 0 pwl(0 0 %g 0 %g {vdd})" % (RELEASE, RELEASE + 50e-12),
@@ -381,7 +385,7 @@ def edge_lines(lock, tank_common, tank_amplitude, frequency_hz, reference_hz):
         "xrefdiv ref clk_ref4 vdd 0 ref_div4",
         "* retime idle, for its clock and reference load",
         "vrelease release 0 0",
-        "xretime ref clk2 release retime_rst_n retime_pfd_en vdd 0 retime",
+        "xretime ref ref_late clk2 release retime_rst_n retime_pfd_en vdd 0 retime",
         "",
         "* detector with the pump and window on its outputs",
         "xpfd ref_late fb en up upb dn dnb vdd 0 pfd",
@@ -396,6 +400,10 @@ def edge_lines(lock, tank_common, tank_amplitude, frequency_hz, reference_hz):
         "* wire loads as in the loop",
         "cwire_div2p div2p 0 6f",
         "cwire_div2n div2n 0 6f",
+        "cwire_div2qp div2qp 0 6f",
+        "cwire_div2qn div2qn 0 6f",
+        "cwire_pickp pickp 0 6f",
+        "cwire_pickn pickn 0 6f",
         "cwire_clk2 clk2 0 9f",
         "cwire_fb fb 0 20f",
         "cwire_ref ref 0 40f",

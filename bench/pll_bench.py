@@ -116,8 +116,9 @@ def settled_ghz(vdd, code, vctrl, stop, name, window=SETTLE_WINDOW):
         "xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias",
         "xvco vdd 0 tankp tankn vctrl vtrack band0 band1 band2 band3 nb_vco vco_en vco",
         "xout tankp tankn clk_outp clk_outn nb_out vco_en vdd 0 outbuf",
-        "xdiv2 tankp tankn div2p div2n nb_cml vco_en vdd 0 div2_cml",
-        "xconvert div2p div2n clk2 vco_en vdd 0 cml2cmos",
+        "xdiv2 tankp tankn div2p div2n div2qp div2qn nb_cml vco_en vdd 0 div2_cml",
+        "xpick div2p div2n div2qp div2qn off off pickp pickn nb_cml vco_en vdd 0 phase_pick",
+        "xconvert pickp pickn clk2 vco_en vdd 0 cml2cmos",
         "xlf vctrl vctrl c1 c1 off off off vmid 0 vdd lf",
         "vc1 c1 0 %.4f" % vctrl,
         "voff off 0 0",
@@ -128,6 +129,10 @@ def settled_ghz(vdd, code, vctrl, stop, name, window=SETTLE_WINDOW):
         "cwire_tankn tankn 0 18f",
         "cwire_div2p div2p 0 6f",
         "cwire_div2n div2n 0 6f",
+        "cwire_div2qp div2qp 0 6f",
+        "cwire_div2qn div2qn 0 6f",
+        "cwire_pickp pickp 0 6f",
+        "cwire_pickn pickn 0 6f",
         "cclk2 clk2 0 30f",
         "cwire_vctrl vctrl 0 35f",
         "cwire_vtrack vtrack 0 35f",
@@ -139,6 +144,7 @@ def settled_ghz(vdd, code, vctrl, stop, name, window=SETTLE_WINDOW):
         "vtrack_hold track_hold_drive 0 {vdd}",
         "rtrack_hold track_hold_drive track_hold 200",
         ".ic v(vtrack)=%.4f" % track_start(vdd),
+        pick_start("xpick", vdd),
     ]
     for k in range(4):
         lines.append("vband%d band%d_drive 0 %g" % (k, k, vdd * bits[k]))
@@ -217,8 +223,17 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
     lines.append(start)
+    lines.append(pick_start("xpll.xpick", vdd))
     lines += transient(stop, data, probes, reltol)
     return "\n".join(lines)
+
+
+def pick_start(instance, vdd):
+    """phase_pick's latches on one phase, as a previous pick leaves them. Left to the operating
+    point they sit balanced, every select line half on, and the converter takes nanoseconds to
+    recover once the first pick resolves them."""
+    return ".ic v(%s.isign)=%s v(%s.isignb)=0 v(%s.qsign)=0 v(%s.qsignb)=%s" % (
+        instance, vdd, instance, instance, instance, vdd)
 
 
 def track_start(vdd):

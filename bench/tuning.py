@@ -74,11 +74,13 @@ def body(vdd, runs):
         "xvco vdd 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco",
         "",
         "* loads",
-        "xdivider tankp tankn div2p div2n nb_cml en vdd 0 div2_cml",
+        "xdivider tankp tankn div2p div2n div2qp div2qn nb_cml en vdd 0 div2_cml",
         "xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf",
         "* converter input and wire behind the divider",
         "cdiv2p div2p 0 6f",
         "cdiv2n div2n 0 6f",
+        "cdiv2qp div2qp 0 6f",
+        "cdiv2qn div2qn 0 6f",
         "* serializer load and wire",
         "cloadp clk_outp 0 120f",
         "cloadn clk_outn 0 120f",
@@ -420,10 +422,12 @@ def driven_body(vdd, code, header, points):
                                            % " ".join(header))
         lines.append("x%s %s tune_%s" % (group, " ".join(nodes), group))
     lines += [
-        "xdivider loadsp loadsn div2p div2n nb_cml en vdd 0 div2_cml",
+        "xdivider loadsp loadsn div2p div2n div2qp div2qn nb_cml en vdd 0 div2_cml",
         "xoutput loadsp loadsn clk_outp clk_outn nb_out en vdd 0 outbuf",
         "cdiv2p div2p 0 6f",
         "cdiv2n div2n 0 6f",
+        "cdiv2qp div2qp 0 6f",
+        "cdiv2qn div2qn 0 6f",
         "cloadp clk_outp 0 120f",
         "cloadn clk_outn 0 120f",
         "cwirep loadsp 0 18f",

@@ -142,6 +142,37 @@ First-edge error spread over corners
    -169 to +181 ps from the detector's reference at tt, ss_hot and ff_cold over its eight restart
    phases 50 ps apart, against -245 to +105 ps at tt before, with fmax unchanged at tt (8.7 GHz).
 
+Pick of the next rising phase
+   phase_pick first selected the phase whose edge followed its sampling instant, and its samplers
+   ran about 100 ps behind the release data through two inverters. The selector and the converter
+   add 185 ps at tt and 222 ps at ss_hot between a /2 phase and clk2, so the release was captured
+   324 to 384 ps after its data at tt, and at ss_hot the picked phase's previous edge already came
+   after the data. There the capture moved by a whole clk2 period (pick bench, 4 points, schematic,
+   working tree). The sampler clock now comes from a copy of retime's sample flop at the same scale
+   and load, with no inverter after it, and the decoder selects the phase before the next rising
+   one. The gap is now 114 to 224 ps at tt (pick bench, 16 points, schematic, working tree).
+
+First counted clk2 edge lost
+   Preset for its 16th edge, the /16 first used a clear stage as its first stage, whose sample node
+   must charge through three pull-ups between the release and the next clk2 edge. At tt and at
+   ss_hot it missed that edge and the first feedback edge came one clk2 period late (e0 of 446 ps
+   at tt). The first stage is now ``tspc_div16_first``, which keeps its sample node at its running
+   level and is released by a gate in its discharge stack, and ``ref_replica_first`` copies it.
+
+Select lines half on from the operating point
+   Left to the operating point, the samplers' output latches sit balanced, every select line is
+   near 0.55 V and the selector's common mode is near vdd. When the latches resolve, the
+   converter's coupling capacitors take nanoseconds to follow, and at ss_hot clk2 stopped for
+   1.5 ns. In silicon a previous pick leaves the latches set, so every deck with phase_pick now
+   sets them with an ``.ic`` on one phase.
+
+Reference replica without the pick's path
+   With only the /16's stages in ``ref_replica``, the first-edge error's centre moved from 133 ps
+   at tt to 22 ps at ff_cold (pick bench, 4 points, working tree), because the release now also
+   waits for the sampler clock and for the selector and converter. The replica now starts with a
+   copy of the sample flop at the samplers' load and four inverters sized as the converter's
+   stages, so the centres move by about 20 ps between tt and ff_cold.
+
 Detector, pump and bias
 -----------------------
 

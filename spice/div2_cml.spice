@@ -18,15 +18,15 @@ xrqn vdd qn vss sky130_fd_pr__res_high_po w=1.41 l=1.4 $ near 600 ohm, 0.6 V swi
 
 .ends div2_cml_latch
 
-.subckt div2_cml inp inn outp outn nb en vdd vss
+.subckt div2_cml inp inn outip outin outqp outqn nb en vdd vss
 
-* master tracks while inp is high
-xmaster outn outp inp inn mq mqn tailm vdd vss div2_cml_latch
+* master tracks while inp is high, and its outputs are the q phases
+xmaster outin outip inp inn outqp outqn tailm vdd vss div2_cml_latch
 
-* slave, with one load 2% low
+* slave, the i phases, with one load 2% low
 * a noiseless simulation otherwise keeps both latches at their balanced point and never divides
-xslave mq mqn inn inp outp outn tails vdd vss div2_cml_latch
-xtrim vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=120 $ 28 kohm beside 600 ohm
+xslave outqp outqn inn inp outip outin tails vdd vss div2_cml_latch
+xtrim vdd outin vss sky130_fd_pr__res_high_po w=1.41 l=120 $ 28 kohm beside 600 ohm
 
 * tails, 1 mA a latch
 xtailm mirm nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=15.95 as=15.95 pd=123.2 ps=123.2 $ 20 x the 50 uA diode

@@ -8,12 +8,13 @@ xvco vdd vss tankp tankn vctrl vtrack band0 band1 band2 band3 nb_vco vco_en vco
 xout tankp tankn clk_outp clk_outn nb_out vco_en vdd vss outbuf
 
 * feedback divider
-xdiv2 tankp tankn div2p div2n nb_cml vco_en vdd vss div2_cml
-xconvert div2p div2n clk2 vco_en vdd vss cml2cmos
+xdiv2 tankp tankn div2ip div2in div2qp div2qn nb_cml vco_en vdd vss div2_cml
+xpick div2ip div2in div2qp div2qn ref release pickp pickn nb_cml vco_en vdd vss phase_pick
+xconvert pickp pickn clk2 vco_en vdd vss cml2cmos
 xdiv16 clk2 rst_n fb vdd vss tspc_div16
 xtap fb rst_n tap_i tap_q vdd vss tspc_div4
 xrefdiv ref clk_ref4 vdd vss ref_div4
-xretime ref clk2 release rst_n pfd_en vdd vss retime
+xretime ref ref_late clk2 release rst_n pfd_en vdd vss retime
 xreplica ref ref_late vdd vss ref_replica
 
 * detector, pump and filter
@@ -29,14 +30,18 @@ xtrack vctrl vmid vtrack track_hold cal nb_cml vdd vss track
 * tank to divider and output buffer, 120 um of m5 each side
 cwire_tankp tankp vss 18f
 cwire_tankn tankn vss 18f
-* divider to converter, 40 um pair
-cwire_div2p div2p vss 6f
-cwire_div2n div2n vss 6f
+* divider to phase_pick, 40 um each, and phase_pick to converter, 40 um pair
+cwire_div2ip div2ip vss 6f
+cwire_div2in div2in vss 6f
+cwire_div2qp div2qp vss 6f
+cwire_div2qn div2qn vss 6f
+cwire_pickp pickp vss 6f
+cwire_pickn pickn vss 6f
 * clk2 to /16 and retime, 60 um
 cwire_clk2 clk2 vss 9f
 * fb to detector and tap, 150 um
 cwire_fb fb vss 20f
-* ref pad to replica, retime and reference divider, 300 um
+* ref pad to replica, retime, phase_pick and reference divider, 300 um
 cwire_ref ref vss 40f
 * replica beside the /16 to detector, 150 um as fb
 cwire_ref_late ref_late vss 20f

@@ -1,28 +1,29 @@
-.subckt tspc_div16_set clk rst_n out vdd vss params: scale=1
+.subckt tspc_div16_first clk rst_n rst out vdd vss params: scale=1
 
-* sample, held high by the preset
+* sample
 xp1 x1 qb vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series against one nfet
 xp2 a clk x1 vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series against one nfet
-xn1 a qb y1 vss sky130_fd_pr__nfet_01v8 w={0.8*scale} l=0.15 ad={0.23*scale} as={0.23*scale} pd={1.6*scale+0.58} ps={1.6*scale+0.58} $ stacked with the preset block
-xnb y1 rst_n vss vss sky130_fd_pr__nfet_01v8 w={0.8*scale} l=0.15 ad={0.23*scale} as={0.23*scale} pd={1.6*scale+0.58} ps={1.6*scale+0.58} $ opens the pull-down while preset
-xpa a rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
+xn1 a qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as={0.15*scale} pd={1*scale+0.58} ps={1*scale+0.58} $ single pull-down
 
-* precharge
+* precharge, its evaluation opened by the release
+* The held stage keeps a high and is released by a gate in the discharge stack, so nothing has to
+* charge between the release and the first counted edge.
 xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ precharge in half a 2.5 GHz cycle
-xn2 b a y2 vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ fast discharge ends the output glitch
-xn3 y2 clk vss vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ fast discharge ends the output glitch
+xn2 b a y2 vss sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series
+xn3 y2 clk y1 vss sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series
+xnr y1 rst_n vss vss sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series, opens on release
 
-* output latch, held high by the preset
+* output latch, held low by the preset
 xp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ rising output edge sets the ripple delay
 xn4 qb clk y3 vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series
 xn5 y3 b vss vss sky130_fd_pr__nfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ two in series
-xpq qb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
+xnq qb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static preset, minimum
 
 * next stage clock
 xpo out qb vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ drives the next stage clock
 xno out qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as={0.15*scale} pd={1*scale+0.58} ps={1*scale+0.58} $ drives the next stage clock
 
-.ends tspc_div16_set
+.ends tspc_div16_first
 
 .subckt tspc_div16_clear clk rst out vdd vss params: scale=1
 
@@ -53,11 +54,11 @@ xno out qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} 
 .subckt tspc_div16 clk rst_n out vdd vss
 
 * reset polarity
-xrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three stage presets
-xrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives three stage presets
+xrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four stage presets
+xrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four stage presets
 
-* stage outputs held at 0, 1, 1, 1 put the first rising output edge on the 15th clock edge after release
-xstage1 clk rst_n first vdd vss tspc_div16_set scale=1.5
+* stage outputs held at 1, 1, 1, 1 put the first rising output edge on the 16th clock edge after release
+xstage1 clk rst_n rst first vdd vss tspc_div16_first scale=1.5
 xstage2 first rst second vdd vss tspc_div16_clear scale=1
 xstage3 second rst third vdd vss tspc_div16_clear scale=1
 xstage4 third rst fourth vdd vss tspc_div16_clear scale=1

@@ -90,28 +90,6 @@ def square(time, edges, vdd=1.8, width=3.2e-9):
     return level
 
 
-def test_first_edge_known_answer():
-    time = np.arange(0, 20e-9, 5e-12)
-    reference = [3.2e-9 + k * 6.4e-9 for k in range(3)]
-    clock = [0.1e-9 + k * 0.4e-9 for k in range(48)]
-    table = {"time": time, "v(ref)": square(time, reference, width=3.2e-9),
-             "v(xretime.sampled)": square(time, [3.25e-9], width=10e-9),
-             "v(clk2)": square(time, clock, width=0.2e-9),
-             "v(fb)": square(time, [9.6e-9 + 150e-12])}
-    # release sampled 50 ps after the reference edge and taken by the clk2 edge 100 ps after it
-    latency, error = fit.first_edge(table)
-    assert error == pytest.approx(150e-12, abs=6e-12)
-    assert latency == pytest.approx(100e-12, abs=6e-12)
-    table["v(clk2)"] = square(time, [c + 0.25e-9 for c in clock], width=0.2e-9)
-    latency, error = fit.first_edge(table)
-    assert latency == pytest.approx(150e-12 - 350e-12 + 50e-12, abs=6e-12)
-    table["v(fb)"] = square(time, [9.6e-9 - 150e-12])
-    assert fit.first_edge(table)[1] == pytest.approx(-150e-12, abs=6e-12)
-    table["v(fb)"] = np.zeros_like(time)
-    with pytest.raises(MeasurementError):
-        fit.first_edge(table)
-
-
 def test_gains_scale_as_frequency_cubed():
     band_hz = [5.4e9 - 50e6 * k for k in range(16)]
     gains = fit.gains(band_hz, 8, 200e6)
@@ -168,8 +146,8 @@ def test_track_rate_output():
     with pytest.raises(MeasurementError):
         fit.figures(text.replace("fit down_end", "fit down_stop"), names)
 
-def latency_run(late_delay=600e-12, fb_at=10.0e-9, sampled_at=3.3e-9, columns=None):
-    time = np.arange(0, 12e-9, 1e-12)
+def latency_run(late_delay=600e-12, fb_at=16.4e-9, sampled_at=9.7e-9, columns=None):
+    time = np.arange(0, 18e-9, 1e-12)
 
     def rising(*edges, width=200e-12):
         wave = np.zeros(time.size)
@@ -177,13 +155,14 @@ def latency_run(late_delay=600e-12, fb_at=10.0e-9, sampled_at=3.3e-9, columns=No
             wave[(time >= edge) & (time < edge + width)] = 1.8
         return wave
 
+    references = (3.2e-9, 9.6e-9, 16.0e-9)
     table = {
         "time": time,
-        "v(ref)": rising(3.2e-9, 9.6e-9, width=3.2e-9),
-        "v(late)": rising(3.2e-9 + late_delay, 9.6e-9 + late_delay, width=3.2e-9),
+        "v(ref)": rising(*references, width=3.2e-9),
+        "v(late)": rising(*(edge + late_delay for edge in references), width=3.2e-9),
         "v(fb)": rising(fb_at),
         "v(xretime.sampled)": rising(sampled_at, width=8e-9),
-        "v(xretime.clk2b)": rising(*(0.15e-9 + 0.4e-9 * np.arange(29))),
+        "v(clk2)": rising(*(0.15e-9 + 0.4e-9 * np.arange(44))),
     }
     if columns is not None:
         table = {name: table[name] for name in columns}
@@ -191,7 +170,7 @@ def latency_run(late_delay=600e-12, fb_at=10.0e-9, sampled_at=3.3e-9, columns=No
 
 
 def test_first_edge_known_answer():
-    # fb 200 ps ahead of the replica's edge, and 50 ps from the sampled release to clk2b
+    # fb 200 ps ahead of the replica's edge, and 50 ps from the sampled release to clk2
     latency, error = fit.first_edge(latency_run())
     assert error == pytest.approx(-200e-12, abs=2e-12)
     assert latency == pytest.approx(-250e-12, abs=2e-12)
@@ -200,15 +179,16 @@ def test_first_edge_known_answer():
 def test_first_edge_follows_the_replica_not_the_pad():
     _, error = fit.first_edge(latency_run(late_delay=300e-12))
     assert error == pytest.approx(100e-12, abs=2e-12)
-    latency, _ = fit.first_edge(latency_run(fb_at=10.3e-9, sampled_at=3.5e-9))
+    latency, _ = fit.first_edge(latency_run(fb_at=16.7e-9, sampled_at=9.9e-9))
     assert latency == pytest.approx(100e-12 - 250e-12, abs=2e-12)
 
 
 @pytest.mark.parametrize("run", [
-    latency_run(columns=["time", "v(ref)", "v(fb)", "v(xretime.sampled)", "v(xretime.clk2b)"]),
+    latency_run(columns=["time", "v(ref)", "v(fb)", "v(xretime.sampled)", "v(clk2)"]),
     latency_run(late_delay=-3.3e-9),
     latency_run(late_delay=7e-9),
-    latency_run(sampled_at=9.7e-9),
+    latency_run(sampled_at=3.3e-9),
+    latency_run(sampled_at=16.1e-9),
     latency_run(fb_at=20e-9),
 ])
 def test_first_edge_without_its_edges_fails(run):

@@ -42,17 +42,17 @@ def test_split_supplies_rejects(text):
 
 def test_rewire_the_loop_deck():
     split, ports, new_ports, blocks = split_supplies((ROOT / "spice" / "pll.spice").read_text())
-    assert len(blocks) == 15 and "vco" in blocks and "cp" in blocks
+    assert len(blocks) == 16 and "vco" in blocks and "cp" in blocks and "pick" in blocks
     body = pll_bench.body(1.8, 20e-9, 6, 0.83, "0 0 1e-9 1.8", 10e-9, probes=("v(ref)",), data="x.dat")
     wired = rewire(body, ports, new_ports, blocks)
     lines = wired.splitlines()
     assert not any(line.startswith("vdd ") for line in lines)
-    assert sum(line.startswith("vsupply_") for line in lines) == 15
+    assert sum(line.startswith("vsupply_") for line in lines) == 16
     instance = [line.split() for line in lines if line.startswith("xpll ")][0]
     assert instance[-1] == "pll_power"
-    assert instance[1:16] == ["vdd_" + block for block in blocks]
+    assert instance[1:17] == ["vdd_" + block for block in blocks]
     original = [line.split() for line in body.splitlines() if line.startswith("xpll ")][0]
-    assert instance[16:-1] == original[2:-1]
+    assert instance[17:-1] == original[2:-1]
 
 
 def test_rewire_needs_the_supply():

@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from bench import pick
+from bench.measure import MeasurementError
+
+
+def square(time, edges, width, vdd=1.8):
+    level = np.zeros_like(time)
+    for edge in edges:
+        level[(time >= edge) & (time < edge + width)] = vdd
+    return level
+
+
+def quadrature(time, lead):
+    """Four /2 phases as CML pairs, the i pair rising at lead plus whole clk2 periods and the q pair
+    a quarter period before it, in div2_cml's order."""
+    angle = 2 * np.pi * (time - lead) / pick.CLK2_PERIOD
+    i = 0.3 * np.sin(angle)
+    q = 0.3 * np.cos(angle)
+    return {"v(outip)": 1.5 + i, "v(outin)": 1.5 - i, "v(outqp)": 1.5 + q, "v(outqn)": 1.5 - q}
+
+
+def test_phase_edges_in_order():
+    time = np.arange(0, 2e-9, 1e-12)
+    edges = pick.phase_edges(dict(time=time, **quadrature(time, 0.25e-9)))
+    assert edges["ip"][0] == pytest.approx(0.25e-9, abs=1e-12)
+    assert edges["qn"][0] == pytest.approx(0.35e-9, abs=1e-12)
+    assert edges["in"][0] == pytest.approx(0.05e-9, abs=1e-12)
+    assert edges["qp"][0] == pytest.approx(0.15e-9, abs=1e-12)
+
+
+def test_pick_offset_known_answer():
+    edges = {"ip": [100e-12, 500e-12], "qn": [200e-12, 600e-12],
+             "in": [300e-12, 700e-12], "qp": [400e-12, 800e-12]}
+    assert pick.pick_offset(edges, 150e-12, "qn") == 0
+    assert pick.pick_offset(edges, 150e-12, "in") == 1
+    assert pick.pick_offset(edges, 150e-12, "ip") == -1
+    assert pick.pick_offset(edges, 150e-12, "qp") == 2
+    assert pick.pick_offset(edges, 450e-12, "ip") == 0
+    assert pick.pick_offset(edges, 450e-12, "qp") == -1
+
+
+def test_pick_offset_refuses_a_missing_phase():
+    edges = {"ip": [100e-12], "qn": [200e-12], "in": [300e-12], "qp": [50e-12]}
+    with pytest.raises(MeasurementError):
+        pick.pick_offset(edges, 150e-12, "ip")
+    with pytest.raises(MeasurementError):
+        pick.pick_offset({"ip": [900e-12], "qn": [200e-12], "in": [300e-12]}, 150e-12, "ip")
+    with pytest.raises(MeasurementError):
+        pick.pick_offset({k: [900e-12] for k in pick.PHASES}, 150e-12, "i")
+
+
+def test_picked_phase_one_hot():
+    assert pick.picked_phase({"ip": 0.01, "in": 1.79, "qp": 0.0, "qn": 0.02}) == "in"
+    with pytest.raises(MeasurementError):
+        pick.picked_phase({"ip": 1.7, "in": 1.79, "qp": 0.0, "qn": 0.02})
+    with pytest.raises(MeasurementError):
+        pick.picked_phase({"ip": 0.1, "in": 0.2, "qp": 0.0, "qn": 0.02})
+    with pytest.raises(MeasurementError):
+        pick.picked_phase({"ip": 0.1, "in": 1.8, "qp": 0.0})
+    with pytest.raises(MeasurementError):
+        pick.picked_phase({"ip": "x", "in": 1.8, "qp": 0.0, "qn": 0.0})
+
+
+def test_capture_gap_and_late_edge():
+    clock = 50e-12 + 400e-12 * np.arange(10)
+    edge, gap, first = pick.capture(clock, 1.02e-9, 1.35e-9)
+    assert edge == pytest.approx(1.25e-9)
+    assert gap == pytest.approx(230e-12)
+    assert first
+    # data inside the aperture of the first edge: captured one clk2 period later
+    edge, gap, first = pick.capture(clock, 1.24e-9, 1.75e-9)
+    assert edge == pytest.approx(1.65e-9)
+    assert gap == pytest.approx(410e-12)
+    assert not first
+    with pytest.raises(MeasurementError):
+        pick.capture(clock, 1.4e-9, 1.3e-9)
+    with pytest.raises(MeasurementError):
+        pick.capture([], 1.0e-9, 1.3e-9)
+
+
+def test_first_error_sign():
+    late = [1e-9, 7.4e-9, 13.8e-9]
+    assert pick.first_error([5e-9, 13.85e-9], late, 8e-9) == pytest.approx(50e-12)
+    assert pick.first_error([13.74e-9], late, 8e-9) == pytest.approx(-60e-12)
+    with pytest.raises(MeasurementError):
+        pick.first_error([5e-9], late, 8e-9)
+    with pytest.raises(MeasurementError):
+        pick.first_error([17.5e-9], late, 8e-9)
+
+
+def test_first_pulse_width():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = square(time, [0.5e-9, 2.0e-9], 300e-12)
+    assert pick.first_pulse(time, wave, 1e-9) == pytest.approx(300e-12, abs=2e-12)
+    assert pick.first_pulse(time, square(time, [0.5e-9, 2.0e-9], 180e-12), 0) \
+        == pytest.approx(180e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        pick.first_pulse(time, square(time, [3.9e-9], 300e-12), 3e-9)
+    with pytest.raises(MeasurementError):
+        pick.first_pulse(time, wave, 2.5e-9)
+
+
+def test_summary_takes_the_worst_of_either_order():
+    base = {"picked": "ip", "offset": 0, "gap": 300e-12, "first": True, "path": 180e-12,
+            "error": 10e-12, "up": 200e-12, "down": 150e-12, "current": 0.5e-3}
+    low = dict(base, error=-40e-12, gap=250e-12, up=320e-12, picked="qn", path=186e-12)
+    high = dict(base, error=55e-12, offset=2, down=400e-12, first=False)
+    for results in ([base, low, high], [high, low, base]):
+        figures = pick.summary(results)
+        assert figures["e0_min_ps"] == pytest.approx(-40)
+        assert figures["e0_max_ps"] == pytest.approx(55)
+        assert figures["gap_min_ps"] == pytest.approx(250)
+        assert figures["wrong_picks"] == 1
+        assert figures["far_picks"] == 1
+        assert figures["late_captures"] == 1
+        assert figures["up_first_ps"] == pytest.approx(320)
+        assert figures["down_first_ps"] == pytest.approx(400)
+        assert figures["path_spread_ps"] == pytest.approx(6)
+    with pytest.raises(MeasurementError):
+        pick.summary([])
+
+
+def test_aperture_points_fill_each_change():
+    results = [{"delay": 1e-9 + k * 25e-12, "picked": phase}
+               for k, phase in enumerate(["ip", "ip", "qn", "qn"])]
+    extra = pick.aperture_points(list(reversed(results)))
+    assert extra == pytest.approx([1.03e-9, 1.035e-9, 1.04e-9, 1.045e-9])
+    assert pick.aperture_points(results[:2]) == []
