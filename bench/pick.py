@@ -19,7 +19,6 @@ STEP = 4e-12
 ARMING = 5 * CLK2_PERIOD
 # a stop on the tank's grid ends the run with "timestep too small"
 STOP = FIRST_EDGE + CLK2_PERIOD + ARMING + REFERENCE_PERIOD + 2.2e-9 + 1.5e-12
-LEVEL = 0.5
 
 # rising order of the four /2 phases is measured, never assumed
 PHASES = ("ip", "in", "qp", "qn")

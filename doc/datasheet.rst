@@ -30,8 +30,8 @@ Block diagram
           │                     ▲   │          ▲      ▲ hold park cal  │ ▲ tankp/n
           │                     fb  └─► lock_window   vmid             │ └─ vtrack ◄── track ◄── vctrl, vmid
           │                     │                                      ▼
-          │                 tspc_div16 ◄──────────── cml2cmos ◄──── div2_cml
-          │                  ▲      │
+          │                 tspc_div16 ◄── cml2cmos ◄── phase_pick ◄── div2_cml (i and q)
+          │                  ▲      │                    ▲ ref, release
           │   release ──► retime    └─► tspc_div4 ──► tap_i/q ──► logic
           └──► ref_div4 (falling edge) ──► clk_ref4 ──────────► logic
     bias ──► every analog block    logic ──► band[3:0] vco_en cp_en hold park cal release clear track_hold
@@ -57,11 +57,14 @@ Block diagram
        hold and preset switches
    * - feedback divider
      - ``div2_cml``, ``cml2cmos``, ``tspc_div16``, ``tspc_div4``
-     - CML /2, converter to CMOS levels, TSPC /16 preset for its first edge, Johnson /4 tap
+     - CML /2 with both latches' outputs (i and q), converter to CMOS levels, TSPC /16 preset for
+       its 16th edge, Johnson /4 tap
    * - retiming
-     - ``retime``, ``ref_replica``
-     - one reference flop and two clk2 flops, and a copy of the /16's first-edge path in the
-       detector's reference
+     - ``phase_pick``, ``retime``, ``ref_replica``
+     - two sense-amplifier samplers, a decoder and a CML selector that pass the /2 phase for the
+       release, four static flops (arm and sample on the reference, capture on clk2, detector
+       enable on the delayed reference), and a copy of the release path in the detector's
+       reference (``doc/pick.rst``)
    * - detector and pump
      - ``pfd``, ``cp``, ``lock_window``
      - tri-state detector of dynamic flip-flops with a 150 to 250 ps reset, current-steering pump
@@ -142,7 +145,8 @@ from the logic and its flag and taps go back to it.
      - holds vtrack on its capacitor
    * - release
      - in
-     - divider release, taken by retime on the next rising reference edge
+     - divider release, armed by retime on the next rising reference edge, where phase_pick picks
+       the /2 phase, and taken on the one after
    * - clear
      - in
      - clears the lock window's flag
@@ -319,9 +323,10 @@ Wake
 
 A wake write moves the sequencer to WAKE. The oscillator and pump are enabled with hold and park
 still high for four clk_ref4 cycles (16 reference cycles, 102.4 ns) while the tank settles to its
-running frequency. hold and park then fall on the edge where div_release rises, and retime lets
-the first detector edge through on the next reference edge. Lock is qualified on 8 clean cycles
-after a wake.
+running frequency. hold and park then fall on the edge where div_release rises. retime arms on the
+next reference edge, where phase_pick picks the /2 phase, takes the release on the edge after it
+and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock is qualified on
+8 clean cycles after a wake.
 
 .. list-table:: Wake figures (125 C for relock, each corner's own temperature otherwise)
    :header-rows: 1
@@ -344,10 +349,12 @@ after a wake.
      - 0.845 us
      - 1.101 us (open)
 
-All three are from the CI run of 2026-12-23 on 6c302e0. The relock figure is the latest lock
-flag over the whole range of first-edge errors, both /2 states and the measured oscillator error
-either way. It misses the specification's 1 us at ff_cold, where the lock window at 125 C is
-31.25 ps.
+All three are from the CI run of 2026-12-23 on 6c302e0, before the release on the picked phase.
+With it, the wake bench at tt reads 12.1 ps (``signoff sim`` wake at tt on e3b4102, extracted
+tuning block in the loop), and the other figures have not been run again. The relock figure is the
+latest lock flag over the whole range of first-edge errors, both /2 states and the measured
+oscillator error either way. It misses the specification's 1 us at ff_cold, where the lock window
+at 125 C is 31.25 ps.
 
 Loss of lock and failed search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1087,13 +1094,13 @@ Area
      - 965 standard cells after the OpenROAD flow (flow testbench, same run), fill, tap and
        antenna cells left out
    * - every other analog block
-     - 213,677
+     - 214,230
      - estimate, device area from ``spice/*.spice`` times a layout factor of 2
    * - coil
      - not included
      - ``spice/coil.spice`` is a pi model and gives no footprint
    * - total without the coil
-     - 245,278
+     - 245,831
      -
 
 The estimate is written by ``python3 -m bench.area`` (``make area``). It sums the gate area and the
@@ -1148,22 +1155,26 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 25
      - 186
      - 371
+   * - phase_pick
+     - 98
+     - 185
+     - 370
    * - pfd
      - 42
      - 69
      - 137
    * - ref_replica
-     - 69
-     - 57
-     - 114
+     - 109
+     - 105
+     - 209
    * - tspc_div16
-     - 66
-     - 50
-     - 101
+     - 65
+     - 55
+     - 110
    * - retime
-     - 47
-     - 46
-     - 91
+     - 114
+     - 85
+     - 170
    * - tspc_div4
      - 32
      - 23
@@ -1173,9 +1184,9 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 22
      - 44
    * - total
-     - 693
-     - 106,839
-     - 213,677
+     - 891
+     - 107,115
+     - 214,230
 
 The oscillator's 90 pF tail filter, the tracking integrator's 60 pF and the filter's C1 of
 40 pF hold about 90% of the device area. MIM sits between metal3 and metal4, so in a drawn layout these

@@ -147,10 +147,11 @@ Pick of the next rising phase
    ran about 100 ps behind the release data through two inverters. The selector and the converter
    add 185 ps at tt and 222 ps at ss_hot between a /2 phase and clk2, so the release was captured
    324 to 384 ps after its data at tt, and at ss_hot the picked phase's previous edge already came
-   after the data. There the capture moved by a whole clk2 period (pick bench, 4 points, schematic,
-   working tree). The sampler clock now comes from a copy of retime's sample flop at the same scale
-   and load, with no inverter after it, and the decoder selects the phase before the next rising
-   one. The gap is now 114 to 224 ps at tt (pick bench, 16 points, schematic, working tree).
+   after the data. There the capture moved by a whole clk2 period (pick bench at tt with 16 points
+   and ss_hot with 4, schematic, tree before e3b4102). The sampler clock now comes from a copy of
+   retime's sample flop at the same scale and load, with no inverter after it, and the decoder
+   selects the phase before the next rising one. The gap is now 114 to 224 ps at tt (pick bench, 16
+   points, schematic, e3b4102).
 
 First counted clk2 edge lost
    Preset for its 16th edge, the /16 first used a clear stage as its first stage, whose sample node
@@ -168,10 +169,11 @@ Select lines half on from the operating point
 
 Reference replica without the pick's path
    With only the /16's stages in ``ref_replica``, the first-edge error's centre moved from 133 ps
-   at tt to 22 ps at ff_cold (pick bench, 4 points, working tree), because the release now also
+   at tt to 22 ps at ff_cold (pick bench, 4 points, tree before e3b4102), because the release also
    waits for the sampler clock and for the selector and converter. The replica now starts with a
    copy of the sample flop at the samplers' load and four inverters sized as the converter's
-   stages, so the centres move by about 20 ps between tt and ff_cold.
+   stages. The centres now lie at +6.7, +8.9 and -16.6 ps at tt, ss_hot and ff_cold (pick bench,
+   16 points, schematic, e3b4102).
 
 Detector, pump and bias
 -----------------------

@@ -1,0 +1,224 @@
+Release on the picked phase
+===========================
+
+The feedback divider is released on the /2 phase that puts its first edge closest to its place.
+``div2_cml`` brings out both latches' outputs, the slave's as the i pair and the master's as the
+q pair, so four phases 100 ps apart reach ``phase_pick``. Their rising edges come in the order
+ip, qn, in, qp. On a reference edge ``phase_pick`` samples the two pairs, decodes which phase to
+pass and steers it through a CML selector to ``cml2cmos``, whose output is clk2. ``retime``
+releases the /16 on that phase, and ``ref_replica`` delays the detector's reference by a copy of
+the path that the release takes. The first feedback edge then lies within a quarter clk2 period,
+not half a clk2 period, of its place.
+
+Sequence
+--------
+
+The release from the logic (``release``) is taken over three reference edges.
+
+#. On the first edge after release rises, ``retime``'s arm flop switches. ``phase_pick``'s copy
+   of the sample flop switches with it and clocks both samplers as the release data would be
+   valid one edge later. The samplers' latches and the decoder hold the select lines from then
+   on, while the /16 is still held, so a selector glitch never reaches a count.
+#. On the next edge the sample flop switches. Because the reference period is a whole number of
+   clk2 periods, the /2 phases stand where they stood on the first edge, and the picked phase's
+   next clk2 edge takes the release in the capture flop. ``rst_n`` rises and the /16 counts from
+   the following clk2 edge.
+#. The open flop, clocked by the delayed reference, takes the sampled release on the delayed
+   copy of that edge, after the copy has reached the detector, so pfd_en rises between two
+   delayed reference edges and the detector never sees a reference edge alone.
+#. The /16 is preset to 1, 1, 1, 1 and gives its first rising edge on the 16th counted clk2 edge,
+   next to the delayed copy of the third reference edge.
+
+Release low clears every flop in ``retime`` at once, and ``phase_pick``'s copy with them, which
+precharges the samplers. Their latches keep the last pick.
+
+Blocks
+------
+
+.. list-table:: phase_pick ports
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - outip, outin, outqp, outqn
+     - in
+     - the /2's i and q pairs, each line loaded with one sampler gate and two selector gates
+   * - ref
+     - in
+     - reference, clock of the copy of retime's sample flop
+   * - pick
+     - in
+     - release from the logic; its rising edge is sampled on the next reference edge
+   * - outp, outn
+     - out
+     - the selected phase as a CML pair into ``cml2cmos``
+   * - nb
+     - in
+     - CML bias (50 uA diode), mirrored ten times into the selector's tail
+   * - en
+     - in
+     - selector enable, low in standby; not in the plan's port list, added so that the 0.5 mA
+       tail is off with the rest of the divider
+   * - vdd, vss
+     - supply
+     -
+
+The samplers are StrongARM sense amplifiers with a static NAND latch behind each. Each samples
+one pair differentially, so two samplers decide all four phases, and their two bits form a Gray
+code of the quadrant: a sample inside a sampler's aperture changes one bit and picks one of two
+neighbouring phases. The clock comes straight from ``pick_flop``, device for device
+``retime_flop`` at the sample flop's scale, loaded as the sample flop is.
+
+The selector and the converter put a phase's edge on clk2 about 185 ps after the samplers see it
+at tt (145 ps at ff_cold, 222 ps at ss_hot), so the phase whose edge follows the sampling instant
+first would reach the capture flop 185 to 285 ps after its data and, at ss_hot, close to its
+next edge. The decoder therefore selects the phase before it, whose clk2 edge comes a quarter
+clk2 period earlier. The four selector paths are one cell repeated, and the /2's phase lines see
+equal loads.
+
+.. list-table:: retime ports
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - reference, clock of the arm and sample flops
+   * - ref_delayed
+     - in
+     - ``ref_replica``'s output, clock of the open flop
+   * - clk2
+     - in
+     - the picked phase after the converter, clock of the capture flop
+   * - release
+     - in
+     - release from the logic, data of the arm flop and clear of every flop
+   * - rst_n
+     - out
+     - /16 and /4 release
+   * - pfd_en
+     - out
+     - detector enable
+   * - vdd, vss
+     - supply
+     -
+
+``retime_flop`` is a static master-slave flip-flop of transmission gates with a NAND in the master
+and a NOR in the slave for the clear. Both latches regenerate, so a sample in the aperture resolves
+instead of leaving a mid level. The sample flop runs at twice the base scale with a dummy of the
+samplers' clock gates on its output, so that it and its copy in ``phase_pick`` switch together.
+
+``tspc_div16``'s first stage, ``tspc_div16_first``, is held with its sample node at its running
+level and released by a gate in its discharge stack, so the first clk2 edge after ``rst_n`` rises
+is counted at every corner. ``ref_replica`` is the copy of the path from a reference edge to the
+first feedback edge: a copy of the sample flop cleared while ref is low, four inverters sized as
+the converter's stages in place of the selector and the converter, and the /16's four stages and
+output buffer. The first inverter's width sets the centre of the first-edge error at tt.
+
+Pick bench
+----------
+
+The pick bench (``bench/pick.py``) runs ``phase_pick``, ``retime``, the held /16 with its /4
+tap, ``ref_replica`` and the detector into the pump and filter on transistors, with the bias
+block. ``div2_cml`` is driven by a 5 GHz tank source through 100 ohm a side (0.5 V a side at
+1.0 V common mode, as the divider bench), and the reference by a 50 ohm source through a kit
+buffer. The arming edge comes five clk2 periods ahead of the sampling edge instead of a reference
+period, which keeps the /2 in the same phase and saves a third of each run. The reference is
+swept over one clk2 period in 16 steps of 25 ps with the /2 in one state, in one ngspice session.
+
+.. list-table:: Pick bench figures
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - e0_min_ps, e0_max_ps
+     - first feedback edge after release less the delayed reference edge next to it (positive
+       when feedback lags)
+   * - wrong_picks, far_picks
+     - picks other than the phase that the decoder aims at, judged from the sampler clock's
+       mid-swing, and picks more than one phase from it
+   * - gap_min_ps, gap_max_ps
+     - time from the sample flop's output edge to the clk2 edge that captures it
+   * - late_captures
+     - captures on a later clk2 edge than the first after the data
+   * - up_first_ps, down_first_ps
+     - widths of the detector's first up and down pulses, the largest over the sweep
+   * - path_spread_ps
+     - spread of the delay from a /2 phase to clk2 over the phases used
+   * - pick_ma
+     - ``phase_pick``'s supply current
+
+The project rows are first_edge_low and first_edge_high (e0 within 65 ps either way), pick_far
+(no pick more than one phase off) and release_gap (at least 20 ps), at every corner.
+``make pick_all`` adds the /2's other state (the tank delayed by one of its periods) and four
+points 5 ps apart inside every 25 ps step where the pick changes.
+
+Results
+-------
+
+Every figure below is from the schematic of every block (``signoff sim signoff/miyarc.toml pick
+--corner CORNER`` on e3b4102, one /2 state, 16 reference phases).
+
+.. list-table:: Pick bench results
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - first-edge error e0, ps
+     - -44.1 to +57.5
+     - -30.2 to +48.0
+     - -54.6 to +21.5
+   * - picks off the aim, more than one phase off
+     - 6, 0
+     - 8, 0
+     - 4, 0
+   * - release data to capture edge, ps
+     - 113.6 to 223.6
+     - 183.3 to 266.2
+     - 62.2 to 140.4
+   * - captures on a later clk2 edge
+     - 0
+     - 0
+     - 0
+   * - first up and down pulses, widest, ps
+     - 238.5, 225.8
+     - 281.3, 265.0
+     - 165.8, 200.3
+   * - spread of the four phase paths, ps
+     - 2.1
+     - 6.1
+     - 1.7
+   * - phase_pick supply current, mA
+     - 0.494
+     - 0.457
+     - 0.505
+   * - CPU, core-minutes
+     - 5.4
+     - 5.4
+     - 5.4
+
+Every row is met at every corner. Each pick off the aim is the next phase, and each comes where
+the aimed phase's edge follows the sampler clock's mid-swing by less than the samplers' own
+delay, which the bench finds near 35 ps at tt, between 32 and 55 ps at ss_hot and between 6 and
+30 ps at ff_cold. Such a pick moves the first edge 100 ps later, which the ranges above include.
+The first up and down pulses are reset pulses plus the first edge's error, so the detector opens
+on a pair of edges and never on a reference edge alone. At tt ``phase_pick`` draws 0.494 mA
+(0.89 mW) in the pick bench and 0.487 mA in the divider bench (``signoff sim`` divider on
+e3b4102's tree), against the plan's 0.6 mA.
+
+In the whole transistor loop (``spice/pll.spice``, the extracted tuning block and every other
+block's schematic), the wake bench at tt releases the divider on the picked phase and locks with
+a first-edge error of -12.1 ps, the largest over ten reference cycles (error_ps 12.1 ps against
+the 800 ps row; ``signoff sim signoff/miyarc.toml wake --corner tt`` on e3b4102, 8.9 core-minutes).
+Before the pick the same bench read 103.2 ps at tt. The wake bench has not been run at ss_hot or
+ff_cold with the pick.
+
+RESULTS_ALL

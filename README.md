@@ -27,8 +27,8 @@ impulse sensitivity and .noise of every block. `doc/datasheet.rst` is the refere
        │                     ▲   │          ▲      ▲ hold park cal  │ ▲ tankp/n
        │                     fb  └─► lock_window   vmid             │ └─ vtrack ◄── track ◄── vctrl, vmid
        │                     │                                      ▼
-       │                 tspc_div16 ◄──────────── cml2cmos ◄──── div2_cml
-       │                  ▲      │
+       │                 tspc_div16 ◄── cml2cmos ◄── phase_pick ◄── div2_cml (i and q)
+       │                  ▲      │                    ▲ ref, release
        │   release ──► retime    └─► tspc_div4 ──► tap_i/q ──► logic
        └──► ref_div4 (falling edge) ──► clk_ref4 ──────────► logic
  bias ──► every analog block    logic ──► band[3:0] vco_en cp_en hold park cal release clear track_hold
@@ -39,8 +39,8 @@ impulse sensitivity and .noise of every block. `doc/datasheet.rst` is the refere
 | bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type, and a line for the lock window from a core of its own with an n-diffusion resistor |
 | oscillator | `spice/vco.spice` | `coil` (pi model, 0.934 nH, Q = 10), `vco_core` (lvt NMOS and standard-vt PMOS pairs, tail kept running in standby), `vco_tune` (the drawn block: switched bank, 3 loop varactors a side on vctrl, 11 tracking varactors a side on vtrack) and `vco_wells` (the two sets' well junctions) |
 | tracking | `spice/track.spice` | degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM on vtrack, with hold and preset switches |
-| feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2, converter, TSPC /16 preset for its 15th edge, Johnson /4 tap |
-| retiming | `spice/retime.spice`, `ref_replica` | one reference flop, then two flops on clk2, the first on its falling edge; a copy of the /16's first-edge path in the detector's reference |
+| feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2 with i and q outputs, converter, TSPC /16 preset for its 16th edge, Johnson /4 tap |
+| retiming | `spice/phase_pick.spice`, `retime`, `ref_replica` | sense-amplifier samplers, decoder and CML selector that pass the /2 phase for the release; static arm, sample, capture and detector-enable flops; a copy of the release path in the detector's reference (`doc/pick.rst`) |
 | detector | `spice/pfd.spice` | tri-state detector of two dynamic flip-flops of its own, sized for matching, with matched drivers; reset pulse 150 to 250 ps |
 | pump and filter | `spice/cp.spice`, `lf`, `lock_window` | current-steering pump (150 uA) with a parking buffer; passive filter of 14.9 kohm (three res_high_po units), C1 of 40 pF and C2 of 2.4 pF with hold, park and calibration switches; lock window of current-starved delays, 35 to 45 ps |
 | reference divider | `spice/ref_div4.spice` | Johnson /4 on the falling reference edge |
@@ -119,11 +119,13 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | lock_corners | within 50 ps | 2.09 / 3.38 / 2.25 ps | settling run | loop | met |
 | model_agreement | at most 20% | 15.92 / 31.77 / 11.34% | model against the settling run and ten cycles, the worse | loop | open at ss_hot |
 | power | at most 36 mW, tt | 20.18 mW | extracted block in the loop, ten cycles | loop | met |
-| wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0) | extracted block in the loop | wake | met |
+| wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0); 12.1 ps at tt with the release on the picked phase (signoff sim wake on e3b4102) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 203.7 / 151.9 / 239.3 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 2.56 / 3.03 / 1.96 ps | model | tuning | met |
+| first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -44.1 to +57.5 / -30.2 to +48.0 / -54.6 to +21.5 ps (signoff sim pick on e3b4102) | schematic | pick | met |
+| pick_far, release_gap (project) | 0, at least 20 ps | 0, 113.6 / 0, 183.3 / 0, 62.2 ps (same runs) | schematic | pick | met |
 | osc_wake (project) | at most 200 ppm at release | +31.7 / +29.3 / +12.5 ppm | extracted block | osc_wake | met |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00674 / 0.00655 / 0.00643 | model | model | met |
 | track_droop (project) | at most 2 mV in 100 us at 125 C | 1.33 / 1.18 / 1.50 mV | extracted block | track | met |
