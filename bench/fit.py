@@ -346,6 +346,7 @@ rtankp sourcep tankp 100
 rtankn sourcen tankn 100
 xhalf tankp tankn halfp halfn halfqp halfqn nb_cml en vdd 0 div2_cml
 xpick halfp halfn halfqp halfqn ref release pickp pickn nb_cml en vdd 0 phase_pick
+.ic v(xpick.isign)={vdd} v(xpick.isignb)=0 v(xpick.qsign)=0 v(xpick.qsignb)={vdd}
 xconvert pickp pickn clk2 en vdd 0 cml2cmos
 xdiv16 clk2 rst_n fb vdd 0 tspc_div16
 xdiv4 fb rst_n tap_i tap_q vdd 0 tspc_div4

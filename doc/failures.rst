@@ -175,6 +175,13 @@ Reference replica without the pick's path
    stages. The centres now lie at +6.7, +8.9 and -16.6 ps at tt, ss_hot and ff_cold (pick bench,
    16 points, schematic, e3b4102).
 
+Divider bench after the two-edge release
+   With the release armed on one reference edge and taken on the next, the divider bench's 31.8 ns
+   current run held three feedback edges instead of the four that its Johnson check needs, and the
+   bench printed no fmax. The run is one reference period longer, its windows start after the /16
+   runs, and its restart-phase runs, whose wrap no longer follows the tank's phase, are left to
+   the pick bench.
+
 Detector, pump and bias
 -----------------------
 
