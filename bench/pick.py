@@ -17,6 +17,7 @@ STEP = 4e-12
 # periods apart, so the bench arms five clk2 periods ahead instead of a reference period, which
 # saves a third of every run.
 ARMING = 5 * CLK2_PERIOD
+BISECTIONS = 10
 # a stop on the tank's grid ends the run with "timestep too small"
 STOP = FIRST_EDGE + CLK2_PERIOD + ARMING + REFERENCE_PERIOD + 2.2e-9 + 1.5e-12
 
@@ -295,15 +296,32 @@ def sweep(corner, label, flipped, extra=(), steps=STEPS):
     return results
 
 
-def aperture_points(results):
-    """Reference delays 5 ps apart inside every step of the sweep where the pick changes, so that
-    a sampler sits in its aperture at one of them."""
-    extra = []
+def boundaries(results):
+    """Pairs of neighbouring reference delays whose picks differ, in delay order."""
     ordered = sorted(results, key=lambda r: r["delay"])
-    for before, after in zip(ordered, ordered[1:]):
-        if before["picked"] != after["picked"]:
-            extra += [before["delay"] + k * 5e-12 for k in range(1, 5)]
-    return extra
+    return [(before, after) for before, after in zip(ordered, ordered[1:])
+            if before["picked"] != after["picked"]]
+
+
+def bisect(corner, label, before, after):
+    """Halve the step between two delays whose picks differ until a sampler sits in its aperture
+    or the step is under 0.03 ps, one run at a time. Returns every run's figures."""
+    low, high = before, after
+    found = []
+    for k in range(BISECTIONS):
+        middle = 0.5 * (low["delay"] + high["delay"])
+        result = sweep(corner, "%s_%02d" % (label, k), False, [middle], steps=0)[0]
+        found.append(result)
+        if result["picked"] == low["picked"]:
+            low = result
+        elif result["picked"] == high["picked"]:
+            high = result
+        else:
+            break
+    print("%s: picks %s and %s %.3f ps apart at +%.3f ps"
+          % (label, low["picked"], high["picked"], (high["delay"] - low["delay"]) * 1e12,
+             (low["delay"] - FIRST_EDGE) * 1e12), file=sys.stderr, flush=True)
+    return found
 
 
 def main(which):
@@ -311,10 +329,13 @@ def main(which):
     results = sweep(corner, "plain", False)
     if which == "all":
         results += sweep(corner, "flipped", True)
-        extra = aperture_points(results[:STEPS])
-        if not extra:
-            raise measure.MeasurementError("the pick never changes over the sweep")
-        results += sweep(corner, "aperture", False, extra, steps=0)
+        # one change of each sampler's bit, since neighbouring changes alternate between them
+        changes = boundaries(results[:STEPS])
+        if len(changes) < 2:
+            raise measure.MeasurementError("the pick changes %d times over the sweep"
+                                           % len(changes))
+        for k, (before, after) in enumerate(changes[:2]):
+            results += bisect(corner, "aperture%d" % k, before, after)
     figures = summary(results)
     for name, value in figures.items():
         print("%s = %s" % (name, ("%.1f" % value) if isinstance(value, float) else value))

@@ -122,9 +122,10 @@ def test_summary_takes_the_worst_of_either_order():
         pick.summary([])
 
 
-def test_aperture_points_fill_each_change():
+def test_boundaries_in_delay_order():
     results = [{"delay": 1e-9 + k * 25e-12, "picked": phase}
-               for k, phase in enumerate(["ip", "ip", "qn", "qn"])]
-    extra = pick.aperture_points(list(reversed(results)))
-    assert extra == pytest.approx([1.03e-9, 1.035e-9, 1.04e-9, 1.045e-9])
-    assert pick.aperture_points(results[:2]) == []
+               for k, phase in enumerate(["ip", "ip", "qn", "qn", "in"])]
+    changes = pick.boundaries(list(reversed(results)))
+    assert [edge for pair in changes for edge in (pair[0]["delay"], pair[1]["delay"])] \
+        == pytest.approx([1.025e-9, 1.05e-9, 1.075e-9, 1.1e-9])
+    assert pick.boundaries(results[:2]) == []
