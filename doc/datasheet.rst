@@ -451,7 +451,8 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - divider_range
      - at least 5.5 GHz
-     - 8.7 / 6.9 / 9.0 GHz
+     - 8.7 / 6.9 / 9.0 GHz; with phase_pick 8.9 / 7.0 / 9.0 GHz (``signoff sim`` divider on
+       93cf9a8 at tt, e3b4102 at the others)
      - schematic
      - met (9.0 GHz is the top of the sweep)
    * - output_swing

@@ -13,15 +13,15 @@ not half a clk2 period, of its place.
 Sequence
 --------
 
-The release from the logic (``release``) is taken over three reference edges.
+A release from the logic (``release``) takes effect over three reference edges.
 
 #. On the first edge after release rises, ``retime``'s arm flop switches. ``phase_pick``'s copy
    of the sample flop switches with it and clocks both samplers as the release data would be
    valid one edge later. The samplers' latches and the decoder hold the select lines from then
    on, while the /16 is still held, so a selector glitch never reaches a count.
 #. On the next edge the sample flop switches. Because the reference period is a whole number of
-   clk2 periods, the /2 phases stand where they stood on the first edge, and the picked phase's
-   next clk2 edge takes the release in the capture flop. ``rst_n`` rises and the /16 counts from
+   clk2 periods, the /2 phases stand where they stood on the first edge (within 1.3 ps at
+   200 ppm), and the picked phase's next clk2 edge takes the release in the capture flop. ``rst_n`` rises and the /16 counts from
    the following clk2 edge.
 #. The open flop, clocked by the delayed reference, takes the sampled release on the delayed
    copy of that edge, after the copy has reached the detector, so pfd_en rises between two
@@ -155,8 +155,9 @@ swept over one clk2 period in 16 steps of 25 ps with the /2 in one state, in one
 
 The project rows are first_edge_low and first_edge_high (e0 within 65 ps either way), pick_far
 (no pick more than one phase off) and release_gap (at least 20 ps), at every corner.
-``make pick_all`` adds the /2's other state (the tank delayed by one of its periods) and four
-points 5 ps apart inside every 25 ps step where the pick changes.
+``make pick_all`` adds the /2's other state (the tank delayed by one of its periods) and, one run
+at a time, halves the step at one pick change of each sampler ten times, down to 0.024 ps, so
+that a sampler decides on an input difference of a fraction of a millivolt.
 
 Results
 -------
@@ -211,8 +212,8 @@ delay, which the bench finds near 35 ps at tt, between 32 and 55 ps at ss_hot an
 30 ps at ff_cold. Such a pick moves the first edge 100 ps later, which the ranges above include.
 The first up and down pulses are reset pulses plus the first edge's error, so the detector opens
 on a pair of edges and never on a reference edge alone. At tt ``phase_pick`` draws 0.494 mA
-(0.89 mW) in the pick bench and 0.487 mA in the divider bench (``signoff sim`` divider on
-e3b4102's tree), against the plan's 0.6 mA.
+(0.89 mW) in the pick bench and 0.487 mA in the divider bench (``signoff sim`` divider at tt on
+93cf9a8), against the plan's 0.6 mA.
 
 In the whole transistor loop (``spice/pll.spice``, the extracted tuning block and every other
 block's schematic), the wake bench at tt releases the divider on the picked phase and locks with
@@ -221,4 +222,53 @@ the 800 ps row; ``signoff sim signoff/miyarc.toml wake --corner tt`` on e3b4102,
 Before the pick the same bench read 103.2 ps at tt. The wake bench has not been run at ss_hot or
 ff_cold with the pick.
 
-RESULTS_ALL
+``make pick_all`` was run once at every corner (``signoff sim signoff/miyarc.toml pick_all``,
+schematic, 48 points a corner: both /2 states and, in this first form, four points 5 ps apart in
+each 25 ps step where the pick changes; on e3b4102 at tt and on 703af08 at ss_hot and ff_cold,
+which carry the same circuits).
+
+.. list-table:: make pick_all results
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - first-edge error e0, ps
+     - -44.1 to +57.5
+     - -40.1 to +62.0
+     - -59.5 to +41.3
+   * - picks off the aim, more than one phase off
+     - 20, 0
+     - 26, 0
+     - 22, 0
+   * - release data to capture edge, ps
+     - 113.6 to 223.6
+     - 176.1 to 279.6
+     - 57.9 to 167.0
+   * - captures on a later clk2 edge
+     - 0
+     - 0
+     - 0
+   * - first up and down pulses, widest, ps
+     - 238.5, 225.8
+     - 295.6, 274.8
+     - 186.6, 205.4
+   * - spread of the four phase paths, ps
+     - 3.2
+     - 5.8
+     - 1.9
+   * - CPU, core-minutes
+     - 17.3
+     - 17.4
+     - 19.3
+
+The /2's other state only relabels the phases, as expected: the same reference delays pick the
+opposite phases with the same errors. Every point of the 5 ps grid fell on one side of a pick
+change, so no sampler decided inside its aperture there, and the error stays inside the rows at
+every point. ss_hot comes within 3 ps of the 65 ps row at the point 5 ps after a pick change,
+where the later phase is taken. The 5 ps grid was then replaced by the bisection described
+above.
+
+BISECTION

@@ -105,7 +105,7 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | band_overlap | at least 10% | 78.0 / 66.8 / 81.7% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
 | current_limited | above 0 mV, ff_cold | 202 mV | extracted block | core | met |
-| divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
+| divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep); with phase_pick 8.9 / 7.0 / 9.0 GHz (signoff sim divider on 93cf9a8 at tt, e3b4102 at the others) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.5 / 52.5 / 43.75 ps | schematic | window | open at ss_hot |
