@@ -353,3 +353,50 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        model takes the settled up and down currents from the model bench at its corner.
      - The model bench's pump currents: 146.9 / 116.2 / 183.6 uA up and 147.2 / 116.5 / 184.0 uA down, where the pump bench's slope still reads 246 / 195 / 259 uA. The loop bench's model_error_pct, with the model
        fitted from its own runs: 10.51 / 17.68 / 9.42% (row model_agreement, under 20%).
+
+Review of the release on the picked phase
+-----------------------------------------
+
+The release on the nearest quadrature phase was reviewed with the static wake crossing of the
+third review (G4). Figures come from the pick bench on the schematic, tt / ss_hot / ff_cold, on
+e3b4102.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G4
+     - The reference-to-clk2 handoff in ``retime`` used TSPC flops with no regenerative node, so
+       a sample in the aperture left a mid level and moved the release by a clk2 period or more.
+     - serious
+     - Every flop in ``retime`` is a static master-slave flop whose latches regenerate, and the
+       capture clock is the picked phase, whose edge follows the data by a fixed gap.
+     - The pick bench's release_gap: 113.6 / 183.3 / 62.2 ps (at least 20 ps), no capture on a
+       later edge. No resolution time constant has been measured.
+   * - H1
+     - The picked phase's first edge came 0 to 100 ps after the reference edge, inside the
+       capture flop's aperture at ff_cold, so the first edge moved by 400 ps.
+     - serious
+     - The samplers are clocked by a copy of retime's sample flop at its load, and the decoder
+       selects the phase before the next rising one, because the selector and the converter add
+       145 to 222 ps between a phase and clk2.
+     - release_gap as above, and first_edge_low and first_edge_high: -44.1 to +57.5 / -30.2 to
+       +48.0 / -54.6 to +21.5 ps (within 65 ps).
+   * - H2
+     - pfd_en came from the undelayed reference, so the detector could take a reference edge
+       alone and pump for a whole period.
+     - serious
+     - pfd_en comes from a flop clocked by the delayed reference.
+     - The pick bench's first pulses: 238.5 and 225.8 / 281.3 and 265.0 / 165.8 and 200.3 ps
+       (up and down, widest over the sweep).
+   * - H4
+     - Sixteen steps with both /2 states cost near 10 core-minutes a corner.
+     - minor
+     - The /2 in one state in CI, both states and the aperture points by ``make pick_all``, and
+       an arming edge five clk2 periods ahead in the bench.
+     - The pick bench: 5.4 core-minutes a corner.

@@ -271,4 +271,11 @@ every point. ss_hot comes within 3 ps of the 65 ps row at the point 5 ps after a
 where the later phase is taken. The 5 ps grid was then replaced by the bisection described
 above.
 
-BISECTION
+With the bisection (``signoff sim signoff/miyarc.toml pick_all --corner tt`` on 93cf9a8,
+schematic, 52 points, 18.0 core-minutes), the pick changes from qn to in at +51.587 ps and from in
+to qp at +151.636 ps of reference delay, each located to 0.024 ps. On either side of each change
+the samplers resolve and the select lines are one-hot, the pick is one of the two neighbours, the
+first-edge error is -45.7 or +56.1 ps (-43.8 or +54.1 ps at the second change) and the capture
+gap stays above 111.9 ps. Over all 52 points e0 runs from -45.7 to +57.5 ps with no pick more
+than one phase off. The bisection has not been run at ss_hot or ff_cold, and no sampler's
+resolution time constant has been extracted from it.
