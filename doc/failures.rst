@@ -89,7 +89,9 @@ Stop time on the step grid
    "timestep too small" at its last point. Every deck now stops 1.5 ps off that grid. The other
    way round, a wake run whose enable edge began 2 ps off the grid (a restart phase 50 ps late)
    stopped there with "timestep too small" on a body node of the pump's buffer, at every corner;
-   the restart phases now fall on the grid (48, 100 and 152 ps).
+   the restart phases now fall on the grid (48, 100 and 152 ps). The pick bench's first stop,
+   11.4 ns, lay on the 5 GHz tank's grid and ended every run at ss_hot and ff_cold the same way,
+   so it stops 1.5 ps later.
 
 Divider supply window
    The divider bench averaged each block's supply current over 8 to 12 ns, five eighths of a

@@ -6,8 +6,8 @@ xp2 a clk x1 vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={
 xn1 a qb vss vss sky130_fd_pr__nfet_01v8 w={0.5*scale} l=0.15 ad={0.15*scale} as={0.15*scale} pd={1*scale+0.58} ps={1*scale+0.58} $ single pull-down
 
 * precharge, its evaluation opened by the release
-* The held stage keeps a high and is released by a gate in the discharge stack, so nothing has to
-* charge between the release and the first counted edge.
+* The held stage keeps its sample node at its running level and is released by a gate in the
+* discharge stack, so nothing has to charge between the release and the first counted edge.
 xp3 b clk vdd vdd sky130_fd_pr__pfet_01v8 w={1*scale} l=0.15 ad={0.29*scale} as={0.29*scale} pd={2*scale+0.58} ps={2*scale+0.58} $ precharge in half a 2.5 GHz cycle
 xn2 b a y2 vss sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series
 xn3 y2 clk y1 vss sky130_fd_pr__nfet_01v8 w={1.5*scale} l=0.15 ad={0.44*scale} as={0.44*scale} pd={3*scale+0.58} ps={3*scale+0.58} $ three in series
