@@ -89,7 +89,9 @@ Stop time on the step grid
    "timestep too small" at its last point. Every deck now stops 1.5 ps off that grid. The other
    way round, a wake run whose enable edge began 2 ps off the grid (a restart phase 50 ps late)
    stopped there with "timestep too small" on a body node of the pump's buffer, at every corner;
-   the restart phases now fall on the grid (48, 100 and 152 ps).
+   the restart phases now fall on the grid (48, 100 and 152 ps). The pick bench's first stop,
+   11.4 ns, lay on the 5 GHz tank's grid and ended every run at ss_hot and ff_cold the same way,
+   so it stops 1.5 ps later.
 
 Divider supply window
    The divider bench averaged each block's supply current over 8 to 12 ns, five eighths of a
@@ -152,6 +154,45 @@ Four-cycle pattern on the feedback edge
    four cycles: 0.07 / 0.32 / 0.04 ps at tt / ss_hot / ff_cold, and the settled spread fell from
    6.67 / 8.34 / 7.28 ps to 1.06 / 1.90 / 1.71 ps (``signoff sim`` loop, 8b523c1, merged
    extraction).
+Pick of the next rising phase
+   phase_pick first selected the phase whose edge followed its sampling instant, and its samplers
+   ran about 100 ps behind the release data through two inverters. The selector and the converter
+   add 185 ps at tt and 222 ps at ss_hot between a /2 phase and clk2, so the release was captured
+   324 to 384 ps after its data at tt, and at ss_hot the picked phase's previous edge already came
+   after the data. There the capture moved by a whole clk2 period (pick bench at tt with 16 points
+   and ss_hot with 4, schematic, tree before e3b4102). The sampler clock now comes from a copy of
+   retime's sample flop at the same scale and load, with no inverter after it, and the decoder
+   selects the phase before the next rising one. The gap is now 114 to 224 ps at tt (pick bench, 16
+   points, schematic, e3b4102).
+
+First counted clk2 edge lost
+   Preset for its 16th edge, the /16 first used a clear stage as its first stage, whose sample node
+   must charge through three pull-ups between the release and the next clk2 edge. At tt and at
+   ss_hot it missed that edge and the first feedback edge came one clk2 period late (e0 of 446 ps
+   at tt). The first stage is now ``tspc_div16_first``, which keeps its sample node at its running
+   level and is released by a gate in its discharge stack, and ``ref_replica_first`` copies it.
+
+Select lines half on from the operating point
+   Left to the operating point, the samplers' output latches sit balanced, every select line is
+   near 0.55 V and the selector's common mode is near vdd. When the latches resolve, the
+   converter's coupling capacitors take nanoseconds to follow, and at ss_hot clk2 stopped for
+   1.5 ns. In silicon a previous pick leaves the latches set, so every deck with phase_pick now
+   sets them with an ``.ic`` on one phase.
+
+Reference replica without the pick's path
+   With only the /16's stages in ``ref_replica``, the first-edge error's centre moved from 133 ps
+   at tt to 22 ps at ff_cold (pick bench, 4 points, tree before e3b4102), because the release also
+   waits for the sampler clock and for the selector and converter. The replica now starts with a
+   copy of the sample flop at the samplers' load and four inverters sized as the converter's
+   stages. The centres now lie at +6.7, +8.9 and -16.6 ps at tt, ss_hot and ff_cold (pick bench,
+   16 points, schematic, e3b4102).
+
+Divider bench after the two-edge release
+   With the release armed on one reference edge and taken on the next, the divider bench's 31.8 ns
+   current run held three feedback edges instead of the four that its Johnson check needs, and the
+   bench printed no fmax. The run is one reference period longer, its windows start after the /16
+   runs, and its restart-phase runs, whose wrap no longer follows the tank's phase, are left to
+   the pick bench.
 
 Detector, pump and bias
 -----------------------
