@@ -350,11 +350,11 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - 1.101 us (open)
 
 All three are from the CI run of 2026-12-23 on 6c302e0, before the release on the picked phase.
-With it, the wake bench at tt reads 12.1 ps (``signoff sim`` wake at tt on e3b4102, extracted
-tuning block in the loop), and the other figures have not been run again. The relock figure is the
-latest lock flag over the whole range of first-edge errors, both /2 states and the measured
-oscillator error either way. It misses the specification's 1 us at ff_cold, where the lock window
-at 125 C is 31.25 ps.
+With it, the wake bench reads 12.1 / 62.6 / 46.9 ps (``signoff sim`` wake on e3b4102 at tt and
+49161a1 at the others, extracted tuning block in the loop), and the other figures have not been run
+again. The relock figure is the latest lock flag over the whole range of first-edge errors, both /2
+states and the measured oscillator error either way. It misses the specification's 1 us at ff_cold,
+where the lock window at 125 C is 31.25 ps.
 
 Loss of lock and failed search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -216,11 +216,12 @@ on a pair of edges and never on a reference edge alone. At tt ``phase_pick`` dra
 93cf9a8), against the plan's 0.6 mA.
 
 In the whole transistor loop (``spice/pll.spice``, the extracted tuning block and every other
-block's schematic), the wake bench at tt releases the divider on the picked phase and locks with
-a first-edge error of -12.1 ps, the largest over ten reference cycles (error_ps 12.1 ps against
-the 800 ps row; ``signoff sim signoff/miyarc.toml wake --corner tt`` on e3b4102, 8.9 core-minutes).
-Before the pick the same bench read 103.2 ps at tt. The wake bench has not been run at ss_hot or
-ff_cold with the pick.
+block's schematic), the wake bench releases the divider on the picked phase and the loop pulls
+in from there. Its largest error over ten reference cycles after release (error_ps, against the
+800 ps row) is 12.1 / 62.6 / 46.9 ps, with first errors of -12.1 / +44.6 / -46.9 ps (``signoff
+sim signoff/miyarc.toml wake``, restart phase 0, on e3b4102 at tt and 49161a1 at the others,
+which carry the same circuits; 9.0 / 7.3 / 9.2 core-minutes). Before the pick the same bench read
+103.2 / 47.4 / 107.0 ps.
 
 ``make pick_all`` was run once at every corner (``signoff sim signoff/miyarc.toml pick_all``,
 schematic, 48 points a corner: both /2 states and, in this first form, four points 5 ps apart in

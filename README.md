@@ -119,7 +119,7 @@ run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
 | lock_corners | within 50 ps | 2.09 / 3.38 / 2.25 ps | settling run | loop | met |
 | model_agreement | at most 20% | 15.92 / 31.77 / 11.34% | model against the settling run and ten cycles, the worse | loop | open at ss_hot |
 | power | at most 36 mW, tt | 20.18 mW | extracted block in the loop, ten cycles | loop | met |
-| wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0); 12.1 ps at tt with the release on the picked phase (signoff sim wake on e3b4102) | extracted block in the loop | wake | met |
+| wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0); 12.1 / 62.6 / 46.9 ps with the release on the picked phase (signoff sim wake on e3b4102 at tt, 49161a1 at the others) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 203.7 / 151.9 / 239.3 mV | extracted block | tuning | met |
