@@ -235,8 +235,8 @@ def settle_body(vdd, stop, code, vctrl, ref, oscillator, probes, data, clear=())
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, pll_bench.logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))
-    lines.append(".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f v(xpll.xtrack.held)=%.4f"
-                 % (vctrl, vctrl, pll_bench.track_start(vdd), pll_bench.track_start(vdd)))
+    lines.append(".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f"
+                 % (vctrl, vctrl, pll_bench.track_start(vdd)))
     lines += pll_bench.transient(stop, data, probes, SETTLE_RELTOL, SETTLE_MAXSTEP)
     return "\n".join(lines)
 
@@ -278,8 +278,9 @@ def two_runs():
     folder = ngspice.workdir()
     vdd = corner["vdd"]
 
-    # preset at 5.0 GHz over the short run, from release on
-    short_stop = RELEASE + (SHORT_CYCLES + 1.5) * pll_bench.PERIOD + OFF_GRID
+    # preset at 5.0 GHz over the short run, from release on; retime arms the release on one
+    # reference edge and takes it on the next, so the run holds one period more than its cycles
+    short_stop = RELEASE + (SHORT_CYCLES + 2.5) * pll_bench.PERIOD + OFF_GRID
     span = short_stop - RELEASE
     code, vctrl = pll_bench.preset("loop_preset", vdd, short_stop, window=span)
     edge, error = release_error(vdd, code, vctrl)

@@ -6,11 +6,15 @@ import sys
 from model import relock
 from model.parameters import ParameterError
 
-from . import fit, loop_model, measure, ngspice
+from . import fit, loop_model, measure, ngspice, pick
 
-PHASES = 16
 # the budget for the whole frequency error at release after wake
 BUDGET_PPM = 200.0
+# the specification's stretch relock time
+FAST_US = 0.5
+# least and greatest static error of the pump bench's 20 mismatch samples at each corner (pump
+# bench, release check of 2026-12-23 on 69e647f)
+STATIC_RANGE_PS = {"tt": (-9.90, 9.22), "ss_hot": (-11.17, 13.61), "ff_cold": (-9.16, 4.66)}
 
 # vtrack held at either end of its working range, with vctrl pushing the integrator through the hold
 TRACK_LEVELS = (0.5, 1.2)
@@ -24,18 +28,15 @@ AFTER = 0.5e-6
 
 def track_droop():
     """vtrack's droop rate in V/s over 100 us of hold, from tracking before the hold to tracking
-    after the wake, with the tracking wells on the hold buffer; the larger of TRACK_LEVELS."""
+    after it, with the tracking wells and their junction on vtrack; the larger of TRACK_LEVELS."""
     wake = HOLD_START + relock.STANDBY_S
     times = {"push": HOLD_START + 1e-6, "settle": wake - 1e-6}
     body = fit.supplies() + """
 vhold hold_drive 0 pwl(0 0 %(start)g 0 %(start_edge)g {vdd} %(wake)g {vdd} %(wake_edge)g 0)
 rhold hold_drive hold 200
-* the oscillator stops as the hold starts and restarts 100 ns before it ends, as at a wake
-venable enable_drive 0 pwl(0 {vdd} %(start)g {vdd} %(start_edge)g 0 %(enable)g 0 %(enable_edge)g {vdd})
-renable enable_drive enable 200
 vpreset preset 0 0
 vstep vctrl vmid pwl(0 0 %(push)g 0 %(push_edge)g %(level)g %(settle)g %(level)g %(settle_edge)g 0)
-xtrack vctrl vmid vtrack hold preset enable nb_cml vdd 0 track
+xtrack vctrl vmid vtrack hold preset nb_cml vdd 0 track
 * tracking wells and their junction on vtrack, tank held at its running common mode
 xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
 xwells vctrl vtrack 0 vco_wells
@@ -45,16 +46,15 @@ rtankp tank tankp 1k
 rtankn tank tankn 1k
 cwire_vtrack vtrack 0 35f
 .param level=0.5
-.ic v(vtrack)={level} v(xtrack.held)={level}
+.ic v(vtrack)={level}
 .options method=trap
-.save v(vtrack) v(xtrack.held)
+.save v(vtrack)
 .control
 set num_threads=1
 """ % {"start": HOLD_START, "start_edge": HOLD_START + 0.1e-6, "wake": wake, "wake_edge": wake + 0.1e-6,
        "push": times["push"], "push_edge": times["push"] + 0.1e-6, "settle": times["settle"],
-       "settle_edge": times["settle"] + 0.1e-6, "level": TRACK_PUSH,
-       "enable": wake - 0.1e-6, "enable_edge": wake}
-    marks = {"first": ("xtrack.held", 0.0), "before": ("vtrack", HOLD_START - BEFORE),
+       "settle_edge": times["settle"] + 0.1e-6, "level": TRACK_PUSH}
+    marks = {"first": ("vtrack", 0.0), "before": ("vtrack", HOLD_START - BEFORE),
              "after": ("vtrack", wake + 0.1e-6 + AFTER)}
     for k, level in enumerate(TRACK_LEVELS):
         body += "alterparam level = %g\nreset\ntran 100n %g 0 500n\n" % (level, wake + 0.1e-6 + AFTER + 0.4e-6)
@@ -87,6 +87,14 @@ def droop_rate(found, levels, hold_s):
     return max(rates, key=abs)
 
 
+def static_range(corner):
+    """The pump bench's static error range at a sign-off corner, in seconds."""
+    if corner not in STATIC_RANGE_PS:
+        raise measure.MeasurementError("no static error range of the pump bench at corner %r" % (corner,))
+    low, high = STATIC_RANGE_PS[corner]
+    return low * 1e-12, high * 1e-12
+
+
 def main():
     corner = ngspice.corner()
     parameters, extra = loop_model.measured(corner, with_wake=True)
@@ -107,44 +115,49 @@ def main():
           "sizes added %.2f ppm" % (standby_us, terms["oscillator"], terms["c1"], terms["vtrack"], terms["total"]),
           file=sys.stderr)
 
-    results = relock.cases(parameters, band=band, phases=PHASES, track_droop_v_per_s=track)
+    # first-edge errors of the release on the picked phase, with the reference swept over one
+    # clk2 period at this corner and temperature
+    sweep = pick.sweep(corner, "pick", False)
+    picked = pick.summary(sweep)
+    firsts = [point["error"] for point in sweep]
+    print("first_error_min_ps = %.1f" % picked["e0_min_ps"])
+    print("first_error_max_ps = %.1f" % picked["e0_max_ps"])
+    print("far_picks = %d" % picked["far_picks"])
+
+    # the measured error at release, then the oscillator's share raised until the whole error
+    # meets its budget, which the row judges
+    statics = static_range(corner["corner"])
+    measured = relock.cases(parameters, firsts, band=band, statics_s=statics, track_droop_v_per_s=track)
+    droops = terms["total"] - abs(terms["oscillator"])
+    budget = dataclasses.replace(parameters, wake_error_ppm=max(BUDGET_PPM - droops, 0.0), wake_settle_s=0.0)
+    results = relock.cases(budget, firsts, band=band, statics_s=statics, track_droop_v_per_s=track)
+    measured_worst, measured_failures = relock.judge(measured)
     worst, failures = relock.judge(results)
-    for (static, ppm, phase), result in results:
-        print("case static %+.0f ps, %+.0f ppm, phase %.3f: first edge %s ps, rises %s, falls %s"
-              % (static * 1e12, ppm, phase,
+    for (static, ppm, first), result in results:
+        print("case static %+.0f ps, %+.0f ppm, first edge %+.1f ps: model's first error %s ps, rises %s, falls %s"
+              % (static * 1e12, ppm, first * 1e12,
                  "%.1f" % (result.first_error_s * 1e12) if result.first_error_s is not None else "none",
                  ["%.3f" % (t * 1e6) for t in result.rises], ["%.3f" % (t * 1e6) for t in result.falls]),
               file=sys.stderr)
-    firsts = [result.first_error_s for _, result in results if result.first_error_s is not None]
-
-    # the same cases with the oscillator's share raised until the whole error meets its budget
-    droops = terms["total"] - abs(terms["oscillator"])
-    budget = dataclasses.replace(parameters, wake_error_ppm=max(BUDGET_PPM - droops, 0.0), wake_settle_s=0.0)
-    budget_worst, budget_failures = relock.judge(
-        relock.cases(budget, band=band, phases=PHASES, track_droop_v_per_s=track))
-    for case in budget_failures:
-        print("at %.0f ppm the flag fell after rising or never stayed up: static %+.0f ps, %+.0f ppm, phase %.3f"
-              % (BUDGET_PPM, case[0] * 1e12, case[1], case[2]), file=sys.stderr)
 
     print("cases = %d" % len(results))
     print("failed_cases = %d" % len(failures))
-    print("static_error_ps = %.1f" % (relock.STATIC_ERROR_S * 1e12))
-    print("first_error_min_ps = %.1f" % (min(firsts) * 1e12))
-    print("first_error_max_ps = %.1f" % (max(firsts) * 1e12))
-    if budget_worst is not None:
-        print("time_at_budget_us = %.4f" % (budget_worst * 1e6))
-    print("failed_cases_at_budget = %d" % len(budget_failures))
+    print("static_error_min_ps = %.2f" % (statics[0] * 1e12))
+    print("static_error_max_ps = %.2f" % (statics[1] * 1e12))
+    if measured_worst is not None:
+        print("time_measured_us = %.4f" % (measured_worst * 1e6))
+    print("failed_cases_measured = %d" % len(measured_failures))
     loop_model.print_parameters(parameters, extra)
     print("cpu_s = %.0f" % ngspice.cpu_seconds())
     if failures or worst is None:
         for case in failures:
-            print("relock: flag fell after rising or never stayed up: static %+.0f ps, %+.0f ppm, phase %.3f"
-                  % (case[0] * 1e12, case[1], case[2]), file=sys.stderr)
+            print("relock: flag fell after rising or never stayed up: static %+.0f ps, %+.0f ppm, first edge %+.1f ps"
+                  % (case[0] * 1e12, case[1], case[2] * 1e12), file=sys.stderr)
         if worst is not None:
             print("time_us = %.4f" % (worst * 1e6))
         sys.exit(1)
     print("time_us = %.4f" % (worst * 1e6))
-
+    print("fast_margin_us = %.4f" % (FAST_US - worst * 1e6))
 
 if __name__ == "__main__":
     try:

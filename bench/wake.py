@@ -108,6 +108,7 @@ def main(which):
             shift = divider_moved(runs[phase, False][0], errors[0])
             print("divider_shift_ps_%d = %.0f" % (phase, shift * 1e12), flush=True)
     print("error_ps = %.1f" % (largest_error(list(runs.values())) * 1e12))
+    print("first_error_abs_ps = %.1f" % (max(abs(errors[0]) for errors in runs.values()) * 1e12))
     print("wake_preset_cpu_s = %.0f" % preset_cpu)
     print("wake_cpu_s = %.0f" % ngspice.cpu_seconds(own=False))
 

@@ -11,6 +11,8 @@ QUARTER = 4
 # a write arriving just after a clk_ref4 edge waits a third cycle
 WRITE_SYNC_CYCLES = 3
 ENABLE_PERIODS = 16
+# retime arms the release on one reference edge and samples it on the next
+ARM_PERIODS = 1
 QUALIFY_CYCLES = 8
 LOSS_CYCLES = 4
 FLAG_SYNC_CYCLES = 1
@@ -98,21 +100,26 @@ def wake_terms(parameters, band, track_droop_v_per_s, standby_s=STANDBY_S):
     return terms
 
 
-def wake(standby_loop, phase, wake_error_ppm, observe_s=OBSERVE_S):
-    """From the wake write to a lock flag that stays up, with the logic's lock rules."""
+def wake(standby_loop, first_error_s, wake_error_ppm, observe_s=OBSERVE_S):
+    """From the wake write to a lock flag that stays up, with the logic's lock rules.
+
+    The divider is released on the picked /2 phase, so the first feedback edge lies first_error_s
+    after its reference edge, less what the frequency error adds over one period.
+    """
     loop = copy.deepcopy(standby_loop)
-    loop.p = dataclasses.replace(loop.p, wake_error_ppm=wake_error_ppm)
-    loop.phase = float(phase)
+    loop.p = dataclasses.replace(loop.p, wake_error_ppm=wake_error_ppm, latency_s=float(first_error_s))
     band = loop.band
     start = loop.time
     standby = Controls(band=band, hold=True, park=True)
     for _ in range(WRITE_SYNC_CYCLES * QUARTER):
         loop.period(standby)
     enabled = Controls(band=band, vco_en=True, cp_en=True)
-    for _ in range(ENABLE_PERIODS):
+    for _ in range(ENABLE_PERIODS + ARM_PERIODS):
         loop.period(enabled)
 
     closed = Controls(band=band, vco_en=True, cp_en=True, release=True)
+    # an even phase puts a clk2 edge on the release edge, so the first error is the latency
+    loop.phase = 0.0
     locked = False
     clean = dirty = 0
     rises, falls = [], []
@@ -145,24 +152,27 @@ def parked_either_way(parameters, band, sign, track_droop_v_per_s=0.0):
     return parked(turned, band, track_droop_v_per_s=-sign * abs(track_droop_v_per_s))
 
 
-def cases(parameters, band=None, phases=16, static_s=STATIC_ERROR_S, track_droop_v_per_s=0.0):
-    """Every first-edge phase over two oscillator cycles, with the static error and the
+def cases(parameters, first_errors_s, band=None, statics_s=(-STATIC_ERROR_S, STATIC_ERROR_S),
+          track_droop_v_per_s=0.0):
+    """Every first-edge error of first_errors_s, with each static error of statics_s and the
     frequency error at release either way.
 
     The oscillator's error and both droops take one sign together, so each case starts from the
     whole of wake_terms' total, above or below the running frequency. A case is keyed by its
-    static error, that signed total in ppm and its phase.
+    static error, that signed total in ppm and its first-edge error.
     """
+    if len(first_errors_s) == 0:
+        raise ParameterError("no first-edge error to wake with")
     band = nearest_band(parameters) if band is None else band
     total = wake_terms(parameters, band, track_droop_v_per_s)["total"]
     frequency = abs(parameters.wake_error_ppm)
     results = []
-    for static in (-static_s, static_s):
+    for static in statics_s:
         for sign in (-1, 1):
             loop = parked_either_way(with_static_error(parameters, static), band, sign, track_droop_v_per_s)
-            for phase in np.arange(phases) * 2.0 / phases:
-                result = wake(loop, phase, sign * frequency)
-                results.append(((static, sign * total, float(phase)), result))
+            for first in first_errors_s:
+                result = wake(loop, first, sign * frequency)
+                results.append(((static, sign * total, float(first)), result))
     return results
 
 

@@ -251,16 +251,16 @@ def test_cold_start_out_of_range_fails_calibration():
 def test_relock_within_budget():
     parameters = nominal(wake_error_ppm=100.0, droop_v_per_s=100.0, park_offset_v=5e-3, window_s=38e-12)
     loop = relock.parked(parameters, 8, standby_s=10e-6)
-    result = relock.wake(loop, 0.5, 100.0)
+    result = relock.wake(loop, 50e-12, 100.0)
     assert not result.falls
     assert 0.3e-6 < result.time_s < 1.0e-6
 
 
 def test_flag_that_falls_after_rising_is_a_failure():
     # a large first-edge error with little damping rings back out of the window after lock
-    parameters = nominal(r_ohm=2e3, window_s=45e-12, latency_s=100e-12)
+    parameters = nominal(r_ohm=2e3, window_s=45e-12)
     loop = relock.parked(parameters, 8, standby_s=1e-6)
-    result = relock.wake(loop, 0.0, 0.0)
+    result = relock.wake(loop, 100e-12, 0.0)
     assert result.rises and result.falls
     worst, failures = relock.judge([(("case",), result)])
     assert failures == [("case",)]

@@ -79,9 +79,29 @@ def test_parked_loop_carries_vtrack_droop():
 
 def test_cases_span_the_whole_error_either_way():
     parameters = nominal(wake_error_ppm=30.0, droop_v_per_s=5.0, ktrack_hz_per_v=700e6, window_s=38e-12)
-    results = relock.cases(parameters, band=8, phases=1, track_droop_v_per_s=-1.0)
+    results = relock.cases(parameters, [0.0], band=8, track_droop_v_per_s=-1.0)
     keys = sorted(key for key, _ in results)
     assert [(round(static * 1e12), round(ppm)) for static, ppm, _ in keys] == [(-12, -64), (-12, 64), (12, -64), (12, 64)]
+
+
+@pytest.mark.parametrize("first", [-40e-12, 25e-12])
+def test_wake_starts_from_the_given_first_error(first):
+    parameters = nominal(window_s=38e-12)
+    loop = relock.parked(parameters, 8, standby_s=1e-6)
+    result = relock.wake(loop, first, 0.0)
+    assert result.first_error_s == pytest.approx(first, abs=2e-12)
+
+
+def test_cases_take_every_first_error():
+    parameters = nominal(window_s=38e-12)
+    results = relock.cases(parameters, [30e-12, -50e-12], band=8, track_droop_v_per_s=0.0)
+    assert len(results) == 8
+    assert sorted({round(key[2] * 1e12) for key, _ in results}) == [-50, 30]
+
+
+def test_cases_need_a_first_error():
+    with pytest.raises(ParameterError):
+        relock.cases(nominal(), [], band=8)
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
@@ -100,3 +120,20 @@ def test_parked_either_way_moves_the_frequency_with_the_sign(sign):
 def test_parked_either_way_rejects_a_sign_that_is_not_one():
     with pytest.raises(ParameterError):
         relock.parked_either_way(nominal(), 8, 0)
+
+
+def test_static_range_of_each_corner():
+    assert relock_bench.static_range("ss_hot") == pytest.approx((-11.17e-12, 13.61e-12))
+    low, high = relock_bench.static_range("ff_cold")
+    assert low < 0 < high
+
+
+def test_static_range_of_an_unknown_corner_fails():
+    with pytest.raises(MeasurementError):
+        relock_bench.static_range("sf_hot")
+
+
+def test_cases_take_each_static_error():
+    parameters = nominal(window_s=38e-12)
+    results = relock.cases(parameters, [0.0], band=8, statics_s=(-5e-12, 9e-12))
+    assert sorted({round(key[0] * 1e12) for key, _ in results}) == [-5, 9]
