@@ -10,9 +10,11 @@ A band search in the logic picks the bank code at a cold start. A slow integrato
 vmid drives vtrack and takes up the tank's drift with temperature and supply, and the band never
 changes while the clock runs.
 
-On wake a transistor retiming flop releases a preset feedback divider on a reference edge. A
-replica of the divider's first-edge path sits in the detector's reference input. It centres the
-first edge's error at every corner, and the loop restarts close to lock without a cycle slip.
+On wake the preset feedback divider is released on the one of the /2's four phases whose edge
+puts its first feedback edge nearest its place. Sense-amplifier samplers pick the phase on a
+reference edge, and static flops take the release on it. A replica of the release path in the
+detector's reference centres the first edge's error, which stays within about 55 ps either way at
+every corner, and the loop restarts close to lock without a cycle slip.
 In standby the oscillator's tail current and bias points keep running, which brings the frequency
 back within 200 ppm by the time the divider is released.
 
@@ -1131,13 +1133,13 @@ Area
      - 965 standard cells after the OpenROAD flow (flow testbench, same run), fill, tap and
        antenna cells left out
    * - every other analog block
-     - 221,571
+     - 214,601
      - estimate, device area from ``spice/*.spice`` times a layout factor of 2
    * - coil
      - not included
      - ``spice/coil.spice`` is a pi model and gives no footprint
    * - total without the coil
-     - 253,172
+     - 246,202
      -
 
 The estimate is written by ``python3 -m bench.area`` (``make area``). It sums the gate area and the
@@ -1148,7 +1150,7 @@ layout. It stands for placement, wiring, guard rings and spacing. The drawn tuni
 1,413 um2 of devices in 21,322 um2, a ratio of 15, because its small devices are spread along
 the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is the assumption.
 
-.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-23, the tracking block as of bb76d6f)
+.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-23)
    :header-rows: 1
    :widths: 30 20 25 25
 
@@ -1161,13 +1163,13 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 46,191
      - 92,383
    * - track
-     - 83
-     - 34,672
-     - 69,344
+     - 61
+     - 30,725
+     - 61,450
    * - lf
-     - 22
-     - 21,251
-     - 42,503
+     - 25
+     - 21,428
+     - 42,856
    * - cp
      - 81
      - 5,466
@@ -1213,17 +1215,17 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 85
      - 170
    * - tspc_div4
-     - 32
-     - 23
-     - 45
+     - 36
+     - 31
+     - 63
    * - ref_div4
      - 30
      - 22
      - 44
    * - total
-     - 715
-     - 110,785
-     - 221,571
+     - 904
+     - 107,301
+     - 214,601
 
 The oscillator's 90 pF tail filter, the tracking integrator's 60 pF and the filter's C1 of
 40 pF hold about 90% of the device area. MIM sits between metal3 and metal4, so in a drawn layout these

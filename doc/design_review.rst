@@ -354,12 +354,11 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
      - The model bench's pump currents: 146.9 / 116.2 / 183.6 uA up and 147.2 / 116.5 / 184.0 uA down, where the pump bench's slope still reads 246 / 195 / 259 uA. The loop bench's model_error_pct, with the model
        fitted from its own runs: 10.51 / 17.68 / 9.42% (row model_agreement, under 20%).
 
-Review of the release on the picked phase
------------------------------------------
+Review against every allowed condition
+--------------------------------------
 
-The release on the nearest quadrature phase was reviewed with the static wake crossing of the
-third review (G4). Figures come from the pick bench on the schematic, tt / ss_hot / ff_cold, on
-e3b4102.
+The third review read the whole built specification against every supply, temperature and wafer
+that the specification allows. Rows marked open stand in ``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -370,33 +369,164 @@ e3b4102.
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - vtrack's held 60 pF lost 1.33 / 1.18 / 1.50 mV in 100 us at 125 C through the tracking wells,
+       144 to 218 ppm at the tracking gain, on top of the oscillator's own error after wake. The
+       relock model held vtrack exact, and the plan allowed 2 mV against a 200 ppm wake budget.
+     - serious
+     - A follower of the held capacitor that drove the wells in hold was built and met 0.25 mV, but
+       it moved the tuning bench's bands by about 0.5% against the whole loop and was withdrawn
+       (``doc/failures.rst``). The relock model carries vtrack's droop, and the relock bench prints
+       the wake error by source.
+     - track_droop, at most 0.25 mV (open; track bench at 125 C). The relock bench's c1_droop_ppm,
+       vtrack_droop_ppm and release_error_ppm (row wake_error, at most 200 ppm): RELOCK_TERMS.
+   * - G2
+     - A band folds inside the pump's window at ss_hot: the least slope over 0.40 to 1.30 V was
+       -37.9 MHz/V there and -47.2 MHz/V at ff, 125 C, 1.71 V. Past the fold the loop's feedback
+       changes sign and vctrl latches at the rail.
+     - serious
+     - Not built yet: a curve that rises over the whole window, a band search on each band's
+       reach either way, and a model on each band's measured curve.
+     - Not built yet: a least-slope row of 50 MHz/V at every corner and crossing, and a cold-start
+       model case at the edge of a band's reach.
+   * - G3
+     - Eight mismatch samples at ss, 1.71 V, -40 C gave max_ps of 45 to 52.5 ps, five of them over
+       the specification's 50 ps.
+     - serious
+     - Not built yet: race paths of the project's own matched devices and a delay referred to a
+       quantity that holds over process and temperature.
+     - lock_window with 20 samples at every corner (open, ``lock_window``; window bench).
    * - G4
-     - The reference-to-clk2 handoff in ``retime`` used TSPC flops with no regenerative node, so
-       a sample in the aperture left a mid level and moved the release by a clk2 period or more.
+     - retime's reference-to-clk2 handoff used dynamic flops, so a wake sample in the aperture left
+       an intermediate level and moved the release by a clk2 period or more.
      - serious
      - Every flop in ``retime`` is a static master-slave flop whose latches regenerate, and the
        capture clock is the picked phase, whose edge follows the data by a fixed gap.
-     - The pick bench's release_gap: 113.6 / 183.3 / 62.2 ps (at least 20 ps), no capture on a
-       later edge. No resolution time constant has been measured.
+     - The pick bench's release_gap: 113.6 / 183.3 / 62.2 ps (at least 20 ps), with no capture on a
+       later edge (``signoff sim`` pick on e3b4102, schematic). No resolution time constant has
+       been measured, and the retime bench of this finding is not built.
+   * - G5
+     - The divider and output benches drove 1.0 V of common mode while the tank sits at 0.73 V at
+       ss, -40 C, so the divider's range there may be optimistic.
+     - serious
+     - Not built yet: both benches driven from the core's measured common mode and swing, with CML
+       stages that hold their swing over that range.
+     - Not built yet: divider_range and output_swing at every corner and crossing.
+   * - G6
+     - The hold switch in series with C1 measured 1.84 kohm at tt and 2.49 kohm at ss_hot with vctrl
+       at 0.9 V, an eighth of R, so the zero and gain moved with the lock point.
+     - serious
+     - A low-Vt switch (24 um nfet, 120 um pfet) with full-size dummies for its charge on C1, its
+       gate driven by two local inverters.
+     - The filter bench's rows filter_switch (at most 2% of R) and filter_r_window (R's spread over
+       0.40 to 1.30 V, at most 2%): 0.498 / 0.606 / 0.384% and 0.210 / 0.216 / 0.159% (``signoff
+       sim`` filter on bf95cab, schematic). The standby bench's droop rose to 0.945 / 0.812 / 1.077
+       mV, inside C1's 100 ppm.
+   * - G7
+     - The filter was fitted with vctrl floating, which leakage takes to 0.05 V at 125 C, so R at
+       ss_hot was fitted 13% low and C2 11% high.
+     - serious
+     - The fit holds vctrl at the lock point through 10 Mohm, subtracts that resistor's admittance,
+       and fails if vctrl sits more than 10 mV away.
+     - The model bench's R at the lock point: 19.20 kohm at ss_hot against 16.98 kohm before
+       (``signoff sim`` model on 8b523c1, the former hold switch), with bandwidth and peaking from
+       the same runs.
+   * - G8
+     - The model's start table carried the settling run's own vctrl push, its gain was taken at the
+       preset rather than over the loop's 35 mV swing, and the pump's charge per error over the
+       first 90 ns was about 165 uA against the model's 116 uA.
+     - serious
+     - The oscillator's gain is the tuning curve's chord over each run's own swing, and the pump's
+       charge per cycle carries a term in the dummy node's excess over vctrl, fitted from a pump
+       run that holds 20 ps for ten cycles either way. The start table keeps vctrl's push, because
+       the whole transistor loop sees it too; without it the comparison with the whole loop read
+       18.66% at tt.
+     - model_agreement, the worse of the settling run and the ten cycles: 2.88 / 2.64 / 3.05%
+       (``signoff sim`` loop on 4484246); AGREEMENT_CI.
+   * - G9
+     - The gain-spread rows applied 0.63 and 1.72 on top of each corner's own gain, so no filter
+       can meet them.
+     - serious
+     - Not built yet: the rows at 0.63 and 1.72 times tt's measured gain with each corner's own
+       filter, and a row that each corner's gain lies inside that spread.
+     - Open: ``bandwidth_gain_low``, ``bandwidth_gain_high`` and ``peaking_gain_high``.
+   * - G10
+     - At ss, -40 C the core's gm ratio is 1.85, at ff, 125 C, 1.71 V the tail has -118 mV of
+       headroom, and at ss, -40 C with low passives the divider gives no count.
+     - serious
+     - Not built yet: a tail current held over temperature or an amplitude loop.
+     - The crossings configuration (``crossings/miyarc_crossings.toml`` by hand, open rows in
+       ``signoff/pending``, ``doc/crossings.rst``); not yet in CI.
+   * - G11
+     - The /4 tap loaded the /16's output, so the settled error repeated every four reference
+       cycles by about 2.5 ps either way.
+     - minor
+     - The /4 tap's flops are clocked through two inverters, and fb sees only the first.
+     - The loop bench's four_cycle_ps: 0.07 / 0.32 / 0.04 ps, and the settled spread fell from 6.67
+       / 8.34 / 7.28 ps to 1.06 / 1.90 / 1.71 ps (``signoff sim`` loop on 8b523c1).
+   * - G12
+     - The CML /2 carried a 28 kohm start-up resistor beside one load, a systematic offset in
+       silicon.
+     - minor
+     - Not built yet: a symmetric netlist, with the divider bench started by a kick.
+     - Not built yet: the divider bench from a kicked start.
+
+Review of the quadrature release
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - H1
-     - The picked phase's first edge came 0 to 100 ps after the reference edge, inside the
-       capture flop's aperture at ff_cold, so the first edge moved by 400 ps.
+     - A picked phase 0 to 100 ps after the reference edge can land in retime's release data as
+       it switches, one clock-to-output delay after that edge, so the /16 starts 400 ps early or
+       the flop goes metastable.
      - serious
      - The samplers are clocked by a copy of retime's sample flop at its load, and the decoder
-       selects the phase before the next rising one, because the selector and the converter add
-       145 to 222 ps between a phase and clk2.
-     - release_gap as above, and first_edge_low and first_edge_high: -44.1 to +57.5 / -30.2 to
-       +48.0 / -54.6 to +21.5 ps (within 65 ps).
+       selects the phase before the next rising one, because the selector and the converter add 145
+       to 222 ps between a phase and clk2.
+     - release_gap as in G4, and first_edge_low and first_edge_high: -44.1 to +57.5 / -30.2 to
+       +48.0 / -54.6 to +21.5 ps (within 65 ps; pick bench on e3b4102). ``make pick_all`` with both
+       /2 states gives -44.1 to +57.5 / -40.1 to +62.0 / -54.6 to +41.3 ps with no pick more than
+       one phase off (``doc/pick.rst``).
    * - H2
-     - pfd_en came from the undelayed reference, so the detector could take a reference edge
-       alone and pump for a whole period.
+     - pfd_en from the undelayed reference can open the detector before the replica-delayed
+       reference edge arrives, about 6.4 ns of up pulse, 24 mV on C1.
      - serious
      - pfd_en comes from a flop clocked by the delayed reference.
-     - The pick bench's first pulses: 238.5 and 225.8 / 281.3 and 265.0 / 165.8 and 200.3 ps
-       (up and down, widest over the sweep).
+     - The pick bench's widest first pulses, up and down: 238.5 and 225.8 / 281.3 and 265.0 / 165.8
+       and 200.3 ps (pick bench on e3b4102).
+   * - H3
+     - The 20 mV hold-droop row allowed about 800 ppm, four times the wake budget of 200 ppm for
+       three terms.
+     - serious
+     - hold_droop is C1's droop over 100 us at 125 C times the corner's own Kvco, at most 100 ppm,
+       printed by the relock bench.
+     - hold_droop: HOLD_FIGURES.
    * - H4
-     - Sixteen steps with both /2 states cost near 10 core-minutes a corner.
+     - A pick bench with both /2 states at 16 steps would take about 10 core-minutes a corner, and
+       the crossings were missing from the CPU table.
+     - serious
+     - One /2 state in CI, both states and the aperture points by ``make pick_all``.
+     - The pick bench took 5.4 core-minutes a corner (``signoff sim`` pick on e3b4102). CI's shares
+       are in the README.
+   * - H5
+     - phase_pick's 1.1 mW was missing from the power sum.
      - minor
-     - The /2 in one state in CI, both states and the aperture points by ``make pick_all``, and
-       an arming edge five clk2 periods ahead in the bench.
-     - The pick bench: 5.4 core-minutes a corner.
+     - Counted in the power budget.
+     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench (e3b4102); POWER_CI.
+   * - H6
+     - The whole transistor loop took 76 core-minutes at tt on one machine, so no cut of the
+       extraction fits it into CI.
+     - serious
+     - The loop bench in two runs in CI, the whole loop by ``make loop_full``.
+     - The loop bench at every corner (lock_corners 2.09 / 3.38 / 2.25 ps, drift -1.91 / -1.70 /
+       -2.58 ps; ``signoff sim`` on c265aa4, schematic blocks with the merged extraction), and
+       ``make loop_full`` (settled error 4.08 / 7.21 / 4.01 ps, model error 19.67 / 39.47 /
+       11.05%, 23 to 26 core-minutes a corner, same commit).

@@ -519,6 +519,21 @@ Relock flag that falls after an early qualification
    still falls after rising and the worst times grow to 1.00, 1.13 and 1.23 us (model, relock
    bench parameters with the window line's own core, 64 phases).
 
+Relock model on the former release
+   With phase_pick in place, the relock model still released the divider on the next clk2 edge
+   over two oscillator cycles of restart phase, which spans about 200 ps either way. The relock
+   bench now runs the pick bench's sweep at its own corner and 125 C, and the model starts one
+   case from each of its 16 first-edge errors, with the static error at the least and greatest of
+   the pump bench's samples and the frequency error either way. The model also waits one
+   reference period more before the release, since retime arms on one edge and samples on the
+   next.
+
+Ten-cycle run one cycle short after the two-edge release
+   The loop bench's run of the whole transistor loop stopped 11.5 reference periods after the
+   release, so with the release armed on one edge and taken on the next it held 9 compared cycles,
+   not 10, and the bench stopped (``signoff sim`` loop at tt on 123f1de). The run is one period
+   longer.
+
 Loop bring-up
 -------------
 
@@ -1018,32 +1033,33 @@ Tracking wells drooping the held vtrack
    / ff_cold), 196 / 144 / 218 ppm at the tracking gain of 735 / 611 / 728 MHz/V, more than the
    whole wake budget. An operating point at 125 C gave 739 pA from the tracking wells and their
    junction and 73 pA from the integrator, 66 pA of it from the preset switch's junctions
-   (scratch decks with the sign-off mode, tt). The capacitor now sits on a node of its own, and in
-   hold a follower of it drives the wells and the preset switch, so that only the output switches
-   and the pass gate to the wells leak onto it.
+   (scratch decks with the sign-off mode, tt). The capacitor was moved to a node of its own, and in
+   hold a follower of it drove the wells and the preset switch, so that only the output switches
+   and the pass gate to the wells leaked onto it. That follower was later withdrawn (below), and
+   the row stays open.
 
 One-stage hold follower
    The first follower, an lvt nmos pair on a pmos mirror of 8 um length, was 7.65 mV off at
    0.5 V and 0.09 mV at 1.2 V (tt, 125 C), because the mirror's two drains differ by the output
    level. At wake that offset reaches the held voltage through the wells' capacitor, and vtrack
-   came back 0.98 mV off (track bench, tt, 125 C). The follower now has a second stage, whose gate
-   holds the first stage's drains where the mirror sets them: -0.7 to -0.9 mV at 0.5 V and under
+   came back 0.98 mV off (track bench, tt, 125 C). A second stage, whose gate held the first
+   stage's drains where the mirror sets them, gave -0.7 to -0.9 mV at 0.5 V and under
    0.15 mV from 0.7 to 1.3 V at every corner and at -40, 27 and 125 C (dc sweeps in scratch decks).
 
 Ringing hold follower
    With 3 pF of Miller capacitance and an output stage of 16 um by 8 um the two-stage follower
    overshot a 10 mV step by 47 to 69% into 7 pF (scratch transients at the three corners, 125 C),
    because the output stage's 2 pF of gate capacitance held its second pole under the unity gain.
-   The output stage is now 4 um long and the 6 pF Miller capacitor has a 40 kohm res_high_po in
-   series, which moves the zero into the left half plane: at most 2.6% overshoot at every corner
+   An output stage 4 um long and a 40 kohm res_high_po in series with the 6 pF Miller capacitor,
+   which moves the zero into the left half plane, gave at most 2.6% overshoot at every corner
    and at -40, 27 and 125 C, into 7 pF and into the follower's own node.
 
 Held node left free at the operating point
    Benches that start the loop in hold from an ``.ic`` on vtrack left the new held node to the
    operating point, which put it at half the supply, 45 to 135 mV from vtrack's start, and the
    follower then moved vtrack by up to 144 mV within 20 ns (scratch decks at the three corners and
-   -40, 27 and 125 C). The loop, settling and oscillator settling decks now set the held node to
-   vtrack's start as well (``bench/loop.py``, ``bench/pll_bench.py``).
+   -40, 27 and 125 C). The loop, settling and oscillator settling decks then set the held node to
+   vtrack's start as well.
 
 Tank swing pumped onto buffered wells
    The tank's swing pumps about 110 fC onto the tracking wells through the varactors' curvature:
@@ -1056,12 +1072,24 @@ Tank swing pumped onto buffered wells
    The relock bench at tt then stopped in that run, whose frequency was +950 ppm off at release and
    still moved -127.5 ppm over its last 100 ns (``signoff sim`` relock, tt, 125 C). A 50 kohm resistor between the wells and the switches,
    tried first against what looked like rectification in the pass gates, only slowed the wells'
-   settling. The block now takes the oscillator's enable. The follower drives the wells only in
-   hold with the oscillator stopped, about 140 ns after the enable falls (400 kohm and 0.5 pF),
-   and lets go as the enable rises, so the wells float on the whole capacitor whenever the swing
-   comes or goes. Through running, hold and wake with the swing switched by sources, vtrack came
+   settling. The block then took the oscillator's enable. The follower drove the wells only in
+   hold with the oscillator stopped, about 140 ns after the enable fell (400 kohm and 0.5 pF),
+   and let go as the enable rose, so the wells floated on the whole capacitor whenever the swing
+   came or went. Through running, hold and wake with the swing switched by sources, vtrack came
    back within 0.027 mV, against 0.019 mV for the old floating capacitor in the same deck. A lag
    near 14 ns had left 0.37 mV (scratch decks, tt, 125 C).
+
+Hold follower withdrawn after the tank moved
+   With the follower and the split capacitor (5 pF on vtrack, 55 pF on the held node) the block
+   met track_droop at 0.039 / 0.005 / 0.057 mV (track bench, tt / ss_hot / ff_cold, 125 C), but
+   the tuning bench's bands rose by about 0.5% while the whole loop's tank did not. The loop
+   bench's preset at tt then moved from the curve's 0.8237 V to 0.9275 V to reach 5.0 GHz, and the
+   wake bench, which presets from the curve alone, woke about 5000 ppm slow at ff_cold: its first
+   error was 32.5 ps and then grew by about 30 ps a cycle to 274 ps (``signoff sim`` loop at tt
+   and wake at ff_cold on the tree merged as 123f1de). The oscillator settling run inside the
+   relock bench at ff_cold and 125 C also stopped, still moving 21 ppm over its last 100 ns. The
+   cause was not found before the block went back to its single 60 pF capacitor on vtrack, so
+   track_droop and the tracking share of the wake error stand as measured with that capacitor.
 
 Phase error timed at the reference pad
    The loop and wake benches time fb against the reference pad. With the latency replica the
@@ -1153,12 +1181,32 @@ relock (1 us after 100 us of standby at 125 C)
    row needs the window held over temperature (window_floor) and a latency replica in the
    reference path together.
 
-bandwidth_gain_low, bandwidth_gain_high, peaking_gain_high (the filter over 0.63 to 1.72 of the loop gain)
+track_droop (at most 0.25 mV) and wake_error (at most 200 ppm)
+   vtrack droops 1.36 / 1.21 mV over 100 us of hold at 125 C at tt / ss_hot (relock bench's own
+   hold deck, ``signoff sim`` relock on the working tree after the follower was withdrawn), about
+   170 and 162 ppm at the tracking gain, so the sum at release is 236.96 / 220.48 ppm against
+   200 ppm. The relock row is judged with the oscillator's share cut so that the sum is 200 ppm
+   or the droops alone where they exceed it. Attempts (entries under "Tracking integrator"):
+
+   1. A one-stage follower of the held capacitor driving the wells in hold: 7.65 mV of offset at
+      0.5 V.
+   2. A two-stage follower: 47 to 69% overshoot into the wells until its Miller zero was moved.
+   3. The two-stage follower with a 140 ns lag after the oscillator stops and the split capacitor:
+      0.039 / 0.005 / 0.057 mV, but the tuning bench's bands rose about 0.5% against the whole
+      loop, and the wake bench woke 5000 ppm slow at ff_cold, so it was withdrawn.
+
+   The follower needs the wells' state at the oscillator's restart to match the state that the
+   tuning and loop benches see while it runs; the next attempt starts from that comparison.
+
+bandwidth_gain_low (the filter over 0.63 to 1.72 of the loop gain)
    At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is
    4.69 / 3.72 / 5.07 MHz with 1.94 / 2.12 / 1.45 dB of peaking, at tt / ss_hot / ff_cold (model
    bench, CI run of 2026-12-23 on 6c302e0), and with the filter fitted at the lock point 2.04 /
    1.70 / 2.05 MHz, 4.74 / 3.89 / 5.08 MHz and 1.99 / 2.15 / 1.45 dB (``signoff sim`` model,
-   8b523c1). The gain spread is applied on top of each corner's measured gain,
+   8b523c1). With the low-Vt hold switch the filter's R at the lock point fell by about 1.8 kohm
+   at tt, and the rows at 1.72 times the gain are met (4.59 / 3.79 / 4.98 MHz, 1.65 / 1.84 /
+   1.35 dB) while 0.63 times gives 1.90 / 1.61 / 1.98 MHz (``signoff sim`` model, 64106ad). The
+   gain spread is applied on top of each corner's measured gain,
    and the corners already differ: I R Kvco is 0.81 of tt's at ss_hot and 1.02 at ff_cold, with R
    from 12.2 to 17.0 kohm. The rows allow a bandwidth ratio of 2.5, the spread is 2.73, and the
    bandwidth of this loop moves nearly in proportion to the gain. Attempts:
