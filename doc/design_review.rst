@@ -379,7 +379,8 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        (``doc/failures.rst``). The relock model carries vtrack's droop, and the relock bench prints
        the wake error by source.
      - track_droop, at most 0.25 mV (open; track bench at 125 C). The relock bench's c1_droop_ppm,
-       vtrack_droop_ppm and release_error_ppm (row wake_error, at most 200 ppm): RELOCK_TERMS.
+       vtrack_droop_ppm and release_error_ppm (row wake_error, at most 200 ppm): 236.96 / 220.48 / 259.17 ppm, of which vtrack's droop gives
+       169.98 / 162.17 / 174.07 ppm (``signoff sim`` relock on 64106ad; open, ``wake_error``).
    * - G2
      - A band folds inside the pump's window at ss_hot: the least slope over 0.40 to 1.30 V was
        -37.9 MHz/V there and -47.2 MHz/V at ff, 125 C, 1.71 V. Past the fold the loop's feedback
@@ -442,7 +443,8 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        the whole transistor loop sees it too; without it the comparison with the whole loop read
        18.66% at tt.
      - model_agreement, the worse of the settling run and the ten cycles: 2.88 / 2.64 / 3.05%
-       (``signoff sim`` loop on 4484246); AGREEMENT_CI.
+       (``signoff sim`` loop on 4484246); 2.89% at tt on 64106ad
+       (``signoff sim`` loop, with phase_pick and the low-Vt hold switch).
    * - G9
      - The gain-spread rows applied 0.63 and 1.72 on top of each corner's own gain, so no filter
        can meet them.
@@ -508,7 +510,8 @@ Review of the quadrature release
      - serious
      - hold_droop is C1's droop over 100 us at 125 C times the corner's own Kvco, at most 100 ppm,
        printed by the relock bench.
-     - hold_droop: HOLD_FIGURES.
+     - hold_droop: 30.69 / 29.08 / 30.25 ppm, at most 100 ppm (``signoff sim`` relock on
+       64106ad, with the low-Vt hold switch).
    * - H4
      - A pick bench with both /2 states at 16 steps would take about 10 core-minutes a corner, and
        the crossings were missing from the CPU table.
@@ -520,7 +523,8 @@ Review of the quadrature release
      - phase_pick's 1.1 mW was missing from the power sum.
      - minor
      - Counted in the power budget.
-     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench (e3b4102); POWER_CI.
+     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench (e3b4102); the loop bench's power at tt is 21.08 mW
+       against 36 mW (``signoff sim`` loop on 64106ad).
    * - H6
      - The whole transistor loop took 76 core-minutes at tt on one machine, so no cut of the
        extraction fits it into CI.
