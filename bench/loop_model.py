@@ -13,8 +13,11 @@ TARGET_HZ = 5.0e9
 GAIN_SPREAD = (0.63, 1.72)
 
 
-def measured(corner, with_wake=False):
-    """Parameters of the loop from the block runs at this corner, and what else they printed."""
+def measured(corner, with_wake=False, with_latency=True):
+    """Parameters of the loop from the block runs at this corner, and what else they printed.
+
+    Without the latency run the latency is zero, for a caller that sets every first-edge error
+    itself."""
     middle = fit.vmid()
     band_hz = fit.bands(middle)
     band = int(np.argmin(np.abs(band_hz - TARGET_HZ)))
@@ -24,11 +27,13 @@ def measured(corner, with_wake=False):
     up, down, idle = fit.pump_currents(lock)
     r, c1, c2 = fit.filter_values(lock)
     reset, ripple, (window, sides) = fit.pfd_ripple_window()
-    latency, firsts = fit.latency()
     droop, park = fit.standby(lock)
     extra = {"band": band, "lock_vctrl_v": lock, "ripple_mv": 1e3 * ripple,
-             "window_lag_ps": 1e12 * sides[0], "window_lead_ps": 1e12 * sides[1],
-             "first_edge_min_ps": 1e12 * min(firsts), "first_edge_max_ps": 1e12 * max(firsts)}
+             "window_lag_ps": 1e12 * sides[0], "window_lead_ps": 1e12 * sides[1]}
+    latency = 0.0
+    if with_latency:
+        latency, firsts = fit.latency()
+        extra.update(first_edge_min_ps=1e12 * min(firsts), first_edge_max_ps=1e12 * max(firsts))
     wake = settle = 0.0
     if with_wake:
         running = band_hz[band] + kvco * (lock - middle)
@@ -59,12 +64,12 @@ def print_parameters(parameters, extra):
         ("reset_ps", p.reset_s * 1e12), ("r_kohm", p.r_ohm / 1e3), ("c1_pf", p.c1_f * 1e12),
         ("c2_pf", p.c2_f * 1e12), ("latency_ps", p.latency_s * 1e12), ("window_ps", p.window_s * 1e12),
         ("window_lag_ps", extra["window_lag_ps"]), ("window_lead_ps", extra["window_lead_ps"]),
-        ("first_edge_min_ps", extra["first_edge_min_ps"]), ("first_edge_max_ps", extra["first_edge_max_ps"]),
         ("droop_mv_per_100us", p.droop_v_per_s * 1e-4 * 1e3), ("park_offset_mv", p.park_offset_v * 1e3),
         ("wake_error_ppm", p.wake_error_ppm), ("wake_settle_ns", p.wake_settle_s * 1e9),
         ("ktrack_mhz_per_v", p.ktrack_hz_per_v[band] / 1e6), ("track_rate_per_s", p.track_rate_per_s),
         ("ripple_mv", extra["ripple_mv"]),
     ]
+    rows += [(name, extra[name]) for name in ("first_edge_min_ps", "first_edge_max_ps") if name in extra]
     for name, value in rows:
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
 

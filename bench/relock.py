@@ -97,7 +97,7 @@ def static_range(corner):
 
 def main():
     corner = ngspice.corner()
-    parameters, extra = loop_model.measured(corner, with_wake=True)
+    parameters, extra = loop_model.measured(corner, with_wake=True, with_latency=False)
     parameters.to_json(ngspice.workdir() / "parameters.json", loop_model.describe(corner, "relock"))
     band = extra["band"]
     track = track_droop()
