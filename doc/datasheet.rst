@@ -335,7 +335,7 @@ next reference edge, where phase_pick picks the /2 phase, takes the release on t
 and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock is qualified on
 8 clean cycles after a wake.
 
-.. list-table:: Wake figures (125 C for relock, each corner's own temperature otherwise)
+.. list-table:: Wake figures (125 C for the relock bench, each corner's own temperature otherwise)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -343,27 +343,63 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - tt
      - ss_hot
      - ff_cold
-   * - oscillator error at divider release (osc_wake, extracted block)
-     - +28.05 ppm
-     - +21.96 ppm
-     - +12.47 ppm
-   * - largest phase error in ten reference cycles after wake (wake, extracted block in the loop)
-     - 103.1 ps
-     - 66.4 ps
-     - 106.8 ps
-   * - wake write to lock flag after 100 us of standby at 125 C (relock, model)
-     - 0.896 us
-     - 0.819 us
-     - 1.101 us (open)
+   * - first feedback edge over the reference swept across one clk2 period (pick, schematic)
+     - -44.1 to +57.5 ps
+     - -30.2 to +48.0 ps
+     - -54.6 to +21.5 ps
+   * - the same at 125 C (relock bench's sweep)
+     - -49.1 to +28.6 ps
+     - -22.3 to +55.8 ps
+     - -60.2 to +16.8 ps
+   * - oscillator error at divider release, 125 C (relock, extracted block)
+     - +36.29 ppm
+     - +29.22 ppm
+     - +54.86 ppm
+   * - C1's droop times Kvco, 125 C (row hold_droop)
+     - -30.69 ppm
+     - -29.08 ppm
+     - -30.25 ppm
+   * - vtrack's droop times the tracking gain, 125 C
+     - -169.98 ppm
+     - -162.17 ppm
+     - -174.07 ppm
+   * - sizes added (row wake_error, at most 200 ppm)
+     - 236.96 ppm (open)
+     - 220.48 ppm (open)
+     - 259.17 ppm (open)
+   * - first phase error and largest in ten cycles after wake, restart phase 0 (wake, extracted
+       block in the loop)
+     - -8.0 and 10.4 ps
+     - WAKE_SS
+     - -42.8 and 42.8 ps
+   * - wake write to lock flag after 100 us of standby at 125 C, 200 ppm either way (relock, model)
+     - 0.5696 us
+     - 0.5696 us
+     - 0.7488 us, 4 of 64 cases fall (open)
 
-All three are from the CI run of 2026-12-23 on 6c302e0. The relock bench on bb76d6f, with
-vtrack's droop carried and the cases spanning the whole wake error, gives 0.9472 / 0.8448 /
-1.1008 us. At release the oscillator is +70.18 / +26.30 / +71.02 ppm off at 125 C, C1's droop
-adds 1.55 / 1.76 / 3.45 ppm and vtrack's 4.75 / 0.27 / 6.41 ppm, 76.48 / 28.32 / 80.88 ppm in
-all against the 200 ppm budget (model, extracted tuning block). The relock figure is the latest lock
-flag over the whole range of first-edge errors, both /2 states and the measured oscillator error
-either way. It misses the specification's 1 us at ff_cold, where the lock window at 125 C is
-31.25 ps.
+The pick rows are from ``signoff sim`` pick on e3b4102, the relock and wake rows from ``signoff
+sim`` relock and wake on 64106ad (WAKE_SS_RUN). The relock figure is the latest lock flag over
+the pick sweep's first-edge errors, the pump bench's static error range at that corner and a
+frequency error at release of 200 ppm either way, made of the droops and the oscillator's share.
+vtrack's droop takes most of the budget, because its 60 pF floats on the tracking wells in
+standby (track_droop, open). At ff_cold four cases see the flag fall after rising, with a window
+of 31.25 ps at 125 C (window_floor, open).
+
+.. list-table:: Wake steps at tt, from the wake write to a lock flag that stays up
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Step
+     - ns
+   * - wake write synchronised to clk_ref4 (up to 3 cycles)
+     - 76.8
+   * - oscillator, dividers and pump enabled with hold and park high (16 reference cycles)
+     - 102.4
+   * - release armed and picked on one reference edge, taken on the next
+     - 6.4
+   * - settling until the error stays inside the window, and 8 clean cycles with the flag
+       synchronised (relock model)
+     - the rest of 569.6
 
 Loss of lock and failed search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1021,8 +1057,11 @@ rms, and a residual settling error of 1 to 2% in the kicks moved the low-offset 
 Power
 -----
 
-The supply power of the locked loop is 20.199 mW at tt (loop, CI run of 2026-12-23 on 6c302e0),
-against the specification's 36 mW.
+The supply power of the locked loop is 21.08 mW at tt with phase_pick in the divider path
+(``signoff sim`` loop at tt on 64106ad, ten cycles of the whole transistor loop), against the
+specification's 36 mW. phase_pick draws 0.494 mA (0.89 mW) at tt in the pick bench, against its
+budget of 1.1 mW. The split by block below was made before phase_pick and has not been run
+again.
 
 The power testbench (``python3 -m bench.power``, ``make power``) splits it by block. It runs the
 whole loop on transistors with each instance of ``spice/pll.spice`` on a supply source of its own,

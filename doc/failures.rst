@@ -1157,16 +1157,16 @@ Charge of the wider switch on C1
 Rows still open
 ---------------
 
-Each row below fails in the CI run of 2026-12-23 on 6c302e0, the first with the oscillator's
-90 pF tail filter, and stands on signoff/pending. Its analysis and attempts are written so that
-each attempt can be one record of an ``out_of_reach`` entry.
+Each row below fails in the run that its entry names and stands on signoff/pending. Its analysis
+and attempts are written so that each attempt can be one record of an ``out_of_reach`` entry.
 
 relock (1 us after 100 us of standby at 125 C)
-   Worst 1.101 us at ff_cold (relock bench, CI run of 2026-12-23 on 6c302e0), 0.947 and 0.845 us
-   at tt and ss_hot. ff_cold's lock window at 125 C is 31.25 ps and its latency spread puts the
-   first-edge error at -193 to +190 ps, so the window qualifies late. The 90 pF tail filter cut
-   the oscillator's error after wake at 125 C from +52.9 to +43.1 ppm at ff_cold and left the
-   relock time as it was. Attempts:
+   With the release on the picked phase the relock bench gives 0.5696 us at tt and at ss_hot.
+   At ff_cold 4 of its 64 cases see the lock flag fall after it has risen (static error
+   -9.16 ps, +204 ppm, first-edge errors of +14.7 to +16.8 ps), and the worst time is 0.7488 us
+   otherwise; with the measured error of 259 ppm no case falls and the worst is 0.8512 us
+   (``signoff sim`` relock on 64106ad). Its window at 125 C is 31.25 ps, and vtrack's droop
+   alone is 174 ppm of the 200 ppm sum. Attempts:
 
    1. 36 filters scanned in the model (C1 of 8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of
       2.0 to 2.8 pF): each left 1 to 4 cases whose flag falls after rising (relock bench
@@ -1176,10 +1176,11 @@ relock (1 us after 100 us of standby at 125 C)
    3. The window line from a core of its own (n-diffusion resistor): 0.896 / 0.973 / 1.126 us, and
       with the oscillator's measured error after wake 0.947 / 0.845 / 1.101 us (CI run of
       2026-12-23).
+   4. The release on the nearest quadrature phase (phase_pick), which cuts the first-edge error
+      from about 190 ps either way to -60.2 to +16.8 ps at ff_cold and 125 C: the figures above.
 
-   The model gives 0.947 us at ff_cold with a 35 ps window and the latency at tt's value, so the
-   row needs the window held over temperature (window_floor) and a latency replica in the
-   reference path together.
+   The failing cases at ff_cold need the window held over temperature (window_floor) or the
+   wake error inside its budget with vtrack parked (track_droop).
 
 track_droop (at most 0.25 mV) and wake_error (at most 200 ppm)
    vtrack droops 1.36 / 1.21 mV over 100 us of hold at 125 C at tt / ss_hot (relock bench's own

@@ -328,12 +328,19 @@ gate at ss_hot, and gear holds them at about half the CPU of trap at 1e-5 (`doc/
 The loop bench's settling, release and loop runs are at reltol=1e-4 for the same reason.
 
 The wake bench starts the whole loop in standby with C1 at a preset from the tuning curve, wakes
-it after 14.4 ns, releases the divider 16 reference cycles later and measures the first ten reference
-cycles. Each restart phase delays the whole wake, enable and start-up kick, by a quarter of a tank
-period against the reference; one more tank period gives the /2's other state as the reference
-sees it. CI runs phase 0. `make wake_all` runs all four phases with both /2 states; its
-runs at each corner (commit 75af3ed, 2026-12-22, `signoff sim signoff/miyarc.toml wake_all`,
-extracted block, schematic elsewhere) gave:
+it after 14.4 ns, releases the divider 16 reference cycles later and measures the first ten
+reference cycles. The release is armed on one reference edge, where phase_pick picks the /2
+phase, and taken on the next (`doc/pick.rst`). Each restart phase delays the whole wake, enable
+and start-up kick, by a quarter of a tank period against the reference; one more tank period
+gives the /2's other state as the reference sees it. CI runs phase 0, and its first-edge error
+is a project row (wake_first_edge, within the pick bench's 65 ps). With the release on the picked
+phase, phase 0 gives first-edge errors of -8.0 ps at tt and -42.8 ps at ff_cold, and largest
+errors in ten cycles of 10.4 and 42.8 ps (`signoff sim` wake on 64106ad, extracted block in the
+loop, schematic elsewhere).
+
+`make wake_all` runs all four phases with both /2 states. It has not been run on the release on
+the picked phase. Its runs on the former release, on one clk2 phase (commit 75af3ed,
+2026-12-22), gave:
 
 | Corner | first-edge errors, phases 0 to 3 | with the /2's other state | largest error in ten cycles |
 |---|---|---|---|
@@ -341,42 +348,41 @@ extracted block, schematic elsewhere) gave:
 | ss_hot | -81.3, -33.1, +18.7, +70.9 ps | +118.7, +170.9, -181.3, -129.2 ps | 181.3 ps |
 | ff_cold | -131.1, -83.1, -31.1, +21.1 ps | +69.0, +121.1, +169.0, -178.9 ps | 178.9 ps |
 
-Every flipped run moved its first edge by 200 to 204 ps, one tank period modulo the clk2 period.
-With the reference replica the first-edge error is centred at every corner, against +26 to +284
-and -286 to +71 ps before it.
-
 ### Loop model
 
 The model bench measures each band at vmid, the pump, the filter (with vctrl held at the lock
 point), window, latency, droop, Kvco and the tracking set's gain near lock and the tracking integrator's rate at its corner, and runs the
 model: a cold start with the band search, the transfer function with and without the tracking
 path, and the 156.25 MHz component of vctrl. The relock bench measures at 125 C what the wake
-case needs, the oscillator's error after wake included, and runs the model from the wake write
-over the whole first-edge range, both /2 states and the static and frequency errors either way.
-Lock after a wake is qualified on 8 clean cycles.
+case needs, the oscillator's error after wake included, runs the pick bench's sweep of the
+reference over one clk2 period at its corner and 125 C, and runs the model from the wake write
+with one case for each of the sweep's 16 first-edge errors, with the static error at the least
+and greatest of the pump bench's 20 samples at that corner, and with the frequency error either
+way. Lock after a wake is qualified on 8 clean cycles.
 
 The frequency error at divider release has three measured terms at 125 C after 100 us of
 standby: the oscillator's own (its wake run's error at release), C1's droop at the lock point
-times Kvco, and vtrack's change over a hold and wake of the track block times the tracking gain,
-the worse of 0.5 and 1.2 V. The relock bench prints each in ppm of 5.0 GHz and adds their sizes
-(release_error_ppm, the wake_error row), and the model's cases start from that sum either way,
-with the oscillator's error and both droops turned to one sign. The standby deck still prints
-C1's droop in mV (0.126 / 0.103 / 0.157 mV, the worse of 0.78 and 1.2 V).
+times Kvco, and vtrack's change over a hold of the track block times the tracking gain, the
+worse of 0.5 and 1.2 V. The relock bench prints each in ppm of 5.0 GHz and adds their sizes
+(release_error_ppm, the wake_error row). The relock row is judged with the oscillator's share
+set so that the sum is 200 ppm, or with the droops alone where they pass 200 ppm, either way;
+the cases at the measured sum are printed beside it (time_measured_us).
 
-| Relock bench at 125 C (`signoff sim` relock, bb76d6f) | tt | ss_hot | ff_cold |
+| Relock bench at 125 C (`signoff sim` relock, 64106ad) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator at release (extracted block) | +70.18 ppm | +26.30 ppm | +71.02 ppm |
-| C1, its change over standby, times Kvco | +1.55 ppm (+0.045 mV, 172.0 MHz/V) | +1.76 ppm (+0.048 mV, 182.9 MHz/V) | +3.45 ppm (+0.111 mV, 155.2 MHz/V) |
-| vtrack, its change over standby, times the tracking gain | +4.75 ppm (+0.038 mV, 625.0 MHz/V) | +0.27 ppm (+0.002 mV, 664.1 MHz/V) | +6.41 ppm (+0.057 mV, 562.7 MHz/V) |
-| sizes added (release_error_ppm) | 76.48 ppm | 28.32 ppm | 80.88 ppm |
-| relock time, model, 64 cases | 0.9472 us | 0.8448 us | 1.1008 us (open) |
-| relock time with the oscillator's share raised to a 200 ppm sum | 1.0752 us, 1 case falls | 0.9472 us | 1.1776 us, 1 case falls |
-| CPU | 373 s | 320 s | 352 s |
+| oscillator at release (extracted block) | +36.29 ppm | +29.22 ppm | +54.86 ppm |
+| C1, its droop over standby, times Kvco | -30.69 ppm (0.898 mV, 170.9 MHz/V) | -29.08 ppm (0.794 mV, 183.1 MHz/V) | -30.25 ppm (0.972 mV, 155.6 MHz/V) |
+| vtrack, its droop over standby, times the tracking gain | -169.98 ppm (1.36 mV, 624.9 MHz/V) | -162.17 ppm (1.21 mV, 670.1 MHz/V) | -174.07 ppm (1.53 mV, 568.8 MHz/V) |
+| sizes added (release_error_ppm, row wake_error) | 236.96 ppm (open) | 220.48 ppm (open) | 259.17 ppm (open) |
+| first-edge errors of the pick sweep | -49.1 to +28.6 ps | -22.3 to +55.8 ps | -60.2 to +16.8 ps |
+| lock window at 125 C | 36.25 ps | 41.25 ps | 31.25 ps |
+| relock time at 200 ppm, 64 cases (row relock) | 0.5696 us | 0.5696 us | 0.7488 us, 4 cases fall (open) |
+| relock time at the measured sum | 0.5952 us | 0.7488 us | 0.8512 us |
+| CPU | 598 s | 589 s | 638 s |
 
-C1 and vtrack both rose a little over standby at every corner. In the same oscillator wake deck at tt and 125 C the tracking
-block as it stood before gave +75.9 ppm at release and missed the bench's own settling check by
-2 ppm (-22.0 ppm over the last 100 ns), so the oscillator's term is the oscillator's, not the
-hold's (scratch copies of the relock bench's deck, 2026-12-23).
+Each figure is from the loop model with parameters measured on transistors at that corner and
+125 C. The four cases at ff_cold that see the flag fall after it has risen have -9.16 ps of
+static error, +204 ppm and first-edge errors of +14.7 to +16.8 ps.
 
 `tests/cases/model_<corner>.json`, the
 parameters that the logic bench reads, are generated by `make model-cases` from the model bench
