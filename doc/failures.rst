@@ -1160,13 +1160,15 @@ Rows still open
 Each row below fails in the run that its entry names and stands on signoff/pending. Its analysis
 and attempts are written so that each attempt can be one record of an ``out_of_reach`` entry.
 
-relock (1 us after 100 us of standby at 125 C)
-   With the release on the picked phase the relock bench gives 0.5696 us at tt and at ss_hot.
-   At ff_cold 4 of its 64 cases see the lock flag fall after it has risen (static error
-   -9.16 ps, +204 ppm, first-edge errors of +14.7 to +16.8 ps), and the worst time is 0.7488 us
-   otherwise; with the measured error of 259 ppm no case falls and the worst is 0.8512 us
-   (``signoff sim`` relock on 64106ad). Its window at 125 C is 31.25 ps, and vtrack's droop
-   alone is 174 ppm of the 200 ppm sum. Attempts:
+relock_flag (no relock case whose lock flag falls after it has risen)
+   With the release on the picked phase the relock bench gives 0.5696 / 0.5696 / 0.7488 us at
+   tt / ss_hot / ff_cold, inside the relock row's 1 us. At ff_cold 4 of its 64 cases see the lock
+   flag rise at 0.416 us, fall at 0.518 us and rise to stay by 0.749 us (static error -9.16 ps,
+   +204 ppm, first-edge errors of +14.7 to +16.8 ps); with the measured error of 259 ppm no case
+   falls and the worst is 0.8512 us (relock bench at 125 C, clean-clone CI run of 2026-12-24 on
+   cf7a5aa, and ``signoff sim`` relock on 64106ad). Its window at 125 C is 31.25 ps, and vtrack's
+   droop alone is 174 ppm of the 200 ppm sum. The relock row takes the time at which each case's
+   flag rises to stay, and relock_flag counts the cases whose flag fell first. Attempts at both:
 
    1. 36 filters scanned in the model (C1 of 8 to 10 plates, resistor units 12.5 to 14.75 um, C2 of
       2.0 to 2.8 pF): each left 1 to 4 cases whose flag falls after rising (relock bench
