@@ -221,9 +221,25 @@ while (high - low gt 1) * ($failed eq 0)
   * its fb edges are still on time.
   let check = fb0 - 32 / 5e9 + 96 / trial + 0.6n
   let tstop = check + 4n
-  stop when time > $&check
+
+  * The three fb edges of a passing trial span more than 63.5 tank periods and come before tstop,
+  * so a trial with no fb edge 63.5 periods before tstop has failed, and is stopped there.
+  let hopeless = tstop - 63.5 / trial
+  stop when time > $&hopeless
   tran 1p $&tstop 0 4p
-  set stash_going = 1
+  let size = length(time)
+  let last = size - 1
+  let prior = size - 2
+  let above = v(fb) gt 0.9
+  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+  set stash_going = 0
+  if fb_edges gt 0.5
+    set stash_going = 1
+    delete all
+    stop when time > $&check
+    resume
+  end
+
   while $stash_going
     delete all
     set stash_going = 0
