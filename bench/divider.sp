@@ -222,22 +222,40 @@ while (high - low gt 1) * ($failed eq 0)
   let check = fb0 - 32 / 5e9 + 96 / trial + 0.6n
   let tstop = check + 4n
 
-  * The three fb edges of a passing trial span more than 63.5 tank periods and come before tstop,
-  * so a trial with no fb edge 63.5 periods before tstop has failed, and is stopped there.
+  * The fb edges of a passing trial come 32 tank periods apart, within half a period, and the
+  * third comes before tstop. The run is stopped as soon as the next edge is too late for that.
   let hopeless = tstop - 63.5 / trial
   stop when time > $&hopeless
   tran 1p $&tstop 0 4p
-  let size = length(time)
-  let last = size - 1
-  let prior = size - 2
-  let above = v(fb) gt 0.9
-  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+  set stash_early = 1
   set stash_going = 0
-  if fb_edges gt 0.5
-    set stash_going = 1
+  while $stash_early
     delete all
-    stop when time > $&check
-    resume
+    set stash_early = 0
+    let size = length(time)
+    let last = size - 1
+    let prior = size - 2
+    let now = time[last]
+    let above = v(fb) gt 0.9
+    let rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+    let fb_edges = mean(rising) * last
+    let deadline = hopeless
+    if fb_edges gt 0.5
+      let deadline = vecmax(time[1,$&last] * rising) + 32.5 / trial
+    end
+    if (fb_edges gt 2.5) + (now lt deadline)
+      if now lt check
+        let pause = check
+        if (fb_edges lt 2.5) * (deadline lt check)
+          let pause = deadline
+        end
+        set stash_early = 1
+        stop when time > $&pause
+        resume
+      else
+        set stash_going = 1
+      end
+    end
   end
 
   while $stash_going
