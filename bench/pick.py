@@ -12,7 +12,9 @@ REFERENCE_PERIOD = 6.4e-9
 TANK_HZ = 5e9
 STEPS = 16
 FIRST_EDGE = 1e-9
-STEP = 4e-12
+# The step limit, not the truncation error, sets almost every step. At 7 ps the edges stay within
+# 0.5 ps of a run at 4 ps at every corner, where 8 ps moves the first down pulse by 1.2 ps at ff_cold.
+STEP = 7e-12
 # The arming edge and the sampling edge see the /2 in the same phase whenever they lie whole clk2
 # periods apart, so the bench arms five clk2 periods ahead instead of a reference period, which
 # saves a third of every run.
@@ -33,11 +35,29 @@ PROBES = ["v(ref)", "v(ref_late)", "v(fb)", "v(clk2)", "v(up)", "v(dn)", "v(pfd_
           "i(vmeter_pick)"]
 
 
-def netlist(vdd):
-    """Bench circuit: every parameter that a sweep point moves is a .param."""
+def reference(delay, vdd):
+    """Corners of the reference source's waveform, whose arming edge starts at delay."""
+    delay = measure._number("reference delay", delay)
+    vdd = measure._number("supply", vdd)
+    if delay <= 0:
+        raise measure.MeasurementError("reference delay must be positive, not %g s" % delay)
+    second = ARMING + REFERENCE_PERIOD
+    shape = [(0, 0), (100e-12, vdd), (1e-9, vdd), (1.1e-9, 0),
+             (ARMING, 0), (ARMING + 100e-12, vdd), (ARMING + 3.2e-9, vdd), (ARMING + 3.3e-9, 0),
+             (second, 0), (second + 100e-12, vdd)]
+    return [(0.0, 0.0)] + [(delay + time, level) for time, level in shape]
+
+
+def pwl(corners):
+    return " ".join("%.6e %.6e" % corner for corner in corners)
+
+
+def netlist(vdd, tank_delay, first_delay):
+    """Bench circuit with the tank delay of the /2 state and the reference of the first point."""
     return """
-.param refdelay=%(first)g tankdelay=0
-.options method=trap
+* the operating point never converges without gmin stepping, so noopiter skips the direct attempt,
+* which leaves the solution unchanged
+.options method=trap klu noopiter
 
 * the pick latches start on the in phase, as a previous pick leaves them, because with no pick
 * taken every select line sits half on and the converter's coupling takes nanoseconds to recover
@@ -51,15 +71,13 @@ ven en 0 %(vdd)g
 xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 
 * tank drive, 0.5 V a side at a 1.0 V common mode, as the divider bench
-vtankp sourcep 0 sin(1.0 0.5 %(tank)g {tankdelay} 0 0)
-vtankn sourcen 0 sin(1.0 0.5 %(tank)g {tankdelay} 0 180)
+vtankp sourcep 0 sin(1.0 0.5 %(tank)g %(tankdelay).6e 0 0)
+vtankn sourcen 0 sin(1.0 0.5 %(tank)g %(tankdelay).6e 0 180)
 rtankp sourcep tankp 100
 rtankn sourcen tankn 100
 
 * reference through a kit buffer, release from the logic before the arming edge
-vref refsource 0 pwl(0 0 {refdelay} 0 {refdelay+100p} %(vdd)g {refdelay+1n} %(vdd)g {refdelay+1.1n} 0
-+ {refdelay+%(arming)g} 0 {refdelay+%(arming)g+100p} %(vdd)g {refdelay+%(arming)g+3.2n} %(vdd)g
-+ {refdelay+%(arming)g+3.3n} 0 {refdelay+%(second)g} 0 {refdelay+%(second)g+100p} %(vdd)g)
+vref refsource 0 pwl(%(reference)s)
 rref refsource refpad 50
 xrefbuffer refpad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 vrelease releasesource 0 pwl(0 0 0.5n 0 0.6n %(vdd)g)
@@ -98,8 +116,8 @@ cwire_up up 0 10f
 cwire_upb upb 0 10f
 cwire_dn dn 0 10f
 cwire_dnb dnb 0 10f
-""" % {"vdd": vdd, "first": FIRST_EDGE, "tank": TANK_HZ, "arming": ARMING,
-       "second": ARMING + REFERENCE_PERIOD}
+""" % {"vdd": vdd, "tank": TANK_HZ, "tankdelay": tank_delay,
+       "reference": pwl(reference(first_delay, vdd))}
 
 
 def points(flipped=False, extra=(), steps=STEPS):
@@ -111,12 +129,13 @@ def points(flipped=False, extra=(), steps=STEPS):
     return delays, (1 / TANK_HZ if flipped else 0.0)
 
 
-def control(runs, tank_delay):
+def control(runs, vdd):
     """One ngspice session that runs every point one after another."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "alterparam tankdelay = %.6e" % tank_delay]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, delay in runs:
-        lines += ["alterparam refdelay = %.6e" % delay, "reset",
+        # Alter the source in place instead of a reset, which parses the whole deck again. Every
+        # tran still solves its own operating point from the same start.
+        lines += ["alter @vref[pwl] = [ %s ]" % pwl(reference(delay, vdd)),
                   "tran 1p %.6e 0 %.6e" % (STOP, STEP),
                   "wrdata %s.dat %s" % (name, " ".join(PROBES)),
                   "destroy all"]
@@ -228,6 +247,9 @@ def judge(table):
     enabled = one(rising(table, "xretime.enabled"), "enabled")
     instant = one(rising(table, "xpick.clock"), "sampling clock")
     opened = one(rising(table, "pfd_en"), "pfd_en")
+    references = rising(table, "ref")
+    if references.size == 0:
+        raise measure.MeasurementError("no reference edge")
 
     edges = phase_edges(table)
     selects = {phase: table["v(xpick.select_%s)" % phase][-1] for phase in PHASES}
@@ -247,7 +269,21 @@ def judge(table):
     current = measure.time_mean(time, table["i(vmeter_pick)"], time[0], time[-1])
     return {"picked": picked, "offset": offset, "gap": gap, "first": on_first, "path": path,
             "error": error, "up": up, "down": down, "current": current,
-            "sampled_after": instant - (release - ARMING)}
+            "sampled_after": instant - (release - ARMING), "reference": float(references[0])}
+
+
+def reference_lag(results):
+    """Lag of the reference buffer's first edge behind the source's delay, which must be the same
+    at every point of a session."""
+    lags = np.array([measure._number("reference edge", r.get("reference"))
+                     - measure._number("reference delay", r.get("delay")) for r in results])
+    if lags.size == 0:
+        raise measure.MeasurementError("no sweep point to judge")
+    # a source that the session failed to move leaves the first point's edge in every run
+    if lags.max() - lags.min() > 1e-12:
+        raise measure.MeasurementError("the reference edge lags its delay by %.1f to %.1f ps"
+                                       % (lags.min() * 1e12, lags.max() * 1e12))
+    return float(np.mean(lags))
 
 
 def summary(results):
@@ -277,7 +313,7 @@ def summary(results):
 def sweep(corner, label, flipped, extra=(), steps=STEPS):
     delays, tank_delay = points(flipped, extra, steps)
     runs = [("%s_%02d" % (label, k), delay) for k, delay in enumerate(delays)]
-    body = netlist(corner["vdd"]) + "\n" + control(runs, tank_delay)
+    body = netlist(corner["vdd"], tank_delay, delays[0]) + "\n" + control(runs, corner["vdd"])
     folder = ngspice.workdir()
     text = ngspice.deck("pick bench, %s, %s" % (corner["corner"], label), body)
     ngspice.run(text, label, folder)
@@ -293,6 +329,7 @@ def sweep(corner, label, flipped, extra=(), steps=STEPS):
                  "" if result["first"] else " (late capture)", result["path"] * 1e12,
                  result["error"] * 1e12, result["up"] * 1e12, result["down"] * 1e12),
               file=sys.stderr, flush=True)
+    reference_lag(results)
     return results
 
 

@@ -129,3 +129,33 @@ def test_boundaries_in_delay_order():
     assert [edge for pair in changes for edge in (pair[0]["delay"], pair[1]["delay"])] \
         == pytest.approx([1.025e-9, 1.05e-9, 1.075e-9, 1.1e-9])
     assert pick.boundaries(results[:2]) == []
+
+
+def test_reference_edges_follow_the_delay():
+    corners = pick.reference(1.05e-9, 1.8)
+    times = [time for time, _ in corners]
+    assert np.all(np.diff(times) > 0)
+    starts = [t0 for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if v0 == 0 and v1 == 1.8]
+    assert starts == pytest.approx([1.05e-9, 3.05e-9, 9.45e-9], abs=1e-15)
+    assert corners[-1] == pytest.approx((9.55e-9, 1.8))
+    for delay, vdd in ((None, 1.8), ("x", 1.8), (0.0, 1.8), (-1e-9, 1.8), (1e-9, None)):
+        with pytest.raises(MeasurementError):
+            pick.reference(delay, vdd)
+
+
+def test_control_moves_the_reference_at_every_run():
+    text = pick.control([("plain_00", 1.0e-9), ("plain_01", 1.025e-9)], 1.8)
+    lines = text.splitlines()
+    assert sum(line.startswith("alter @vref[pwl]") for line in lines) == 2
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert "reset" not in lines
+    assert "1.025000e-09 0.000000e+00 1.125000e-09 1.800000e+00" in text
+
+
+def test_reference_lag_same_at_every_point():
+    results = [{"delay": 1e-9 + k * 25e-12, "reference": 1.2459e-9 + k * 25e-12} for k in range(4)]
+    assert pick.reference_lag(results) == pytest.approx(245.9e-12)
+    stuck = [dict(result, reference=1.2459e-9) for result in results]
+    for bad in (stuck, [], [{"delay": 1e-9}], [{"delay": 1e-9, "reference": "x"}]):
+        with pytest.raises(MeasurementError):
+            pick.reference_lag(bad)
