@@ -12,8 +12,8 @@ REFERENCE_PERIOD = 6.4e-9
 TANK_HZ = 5e9
 STEPS = 16
 FIRST_EDGE = 1e-9
-# The step limit, not the truncation error, sets almost every step. At 7 ps the edges stay within
-# 0.5 ps of a run at 4 ps at every corner, where 8 ps moves the first down pulse by 1.2 ps at ff_cold.
+# The step limit, not the truncation error, sets almost every step. At 7 ps every point's figures
+# stay within 0.6 ps of a run at 4 ps, where 8 ps moves the first down pulse by 1.2 ps at ff_cold.
 STEP = 7e-12
 # The arming edge and the sampling edge see the /2 in the same phase whenever they lie whole clk2
 # periods apart, so the bench arms five clk2 periods ahead instead of a reference period, which

@@ -129,6 +129,9 @@ block. ``div2_cml`` is driven by a 5 GHz tank source through 100 ohm a side (0.5
 buffer. The arming edge comes five clk2 periods ahead of the sampling edge instead of a reference
 period, which keeps the /2 in the same phase and saves a third of each run. The reference is
 swept over one clk2 period in 16 steps of 25 ps with the /2 in one state, in one ngspice session.
+Each point is a transient run from its own operating point, and the session alters the reference
+source between runs rather than parsing the deck again. The runs use KLU and a 7 ps step limit,
+which keeps every point's figures within 0.6 ps of a run at 4 ps at tt, ss_hot and ff_cold.
 
 .. list-table:: Pick bench figures
    :header-rows: 1

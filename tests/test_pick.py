@@ -159,3 +159,11 @@ def test_reference_lag_same_at_every_point():
     for bad in (stuck, [], [{"delay": 1e-9}], [{"delay": 1e-9, "reference": "x"}]):
         with pytest.raises(MeasurementError):
             pick.reference_lag(bad)
+
+
+def test_netlist_takes_the_tank_delay_and_first_reference():
+    text = pick.netlist(1.8, 1 / pick.TANK_HZ, 1.1e-9)
+    assert "sin(1.0 0.5 5e+09 2.000000e-10 0 180)" in text
+    assert "pwl(0.000000e+00 0.000000e+00 1.100000e-09 0.000000e+00 1.200000e-09 1.800000e+00" in text
+    with pytest.raises(MeasurementError):
+        pick.netlist(1.8, 0.0, None)
