@@ -56,8 +56,7 @@ Block diagram
    * - tracking path
      - ``track``
      - degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM, with hold and
-       preset switches, and a two-stage follower that drives the tracking wells from the held
-       capacitor in standby
+       preset switches
    * - feedback divider
      - ``div2_cml``, ``cml2cmos``, ``tspc_div16``, ``tspc_div4``
      - CML /2 with both latches' outputs (i and q), converter to CMOS levels, TSPC /16 preset for
@@ -316,11 +315,8 @@ Standby
 
 A standby write is taken in TRACK. hold opens C1's switch and leaves C1 alone on its node, park
 lets the pump's buffer drive vctrl to the held C1 voltage, and track_hold holds vtrack. vco_en
-and cp_en fall, which stops the dividers, the pump and the output buffer. About 140 ns after
-vco_en falls, once the tank's swing has died and the tracking wells have given its charge back
-to the tracking capacitor, the track block parts the wells from that capacitor and drives them
-from a follower of it, so the wells' leakage never reaches the held charge. The wells float on the
-capacitor again as soon as vco_en rises at a wake. The oscillator's tail
+and cp_en fall, which stops the dividers, the pump and the output buffer. vtrack stays on the
+tracking capacitor, whose only load is the tracking wells and their junctions. The oscillator's tail
 current is steered into a follower that holds the tail and the tank at their running bias points.
 The band code stays in its register. Bias, ref_div4 and the logic stay on. Standby power has not
 been simulated.
@@ -1138,7 +1134,7 @@ which chose band 6 and vctrl at 0.8471 V. The filter carries no DC current.
    * - tracking integrator
      - xtrack
      - 0.007
-     - before the hold follower; the block alone now draws 0.019 (track bench, tt, bb76d6f), and the power bench was not rerun
+     -
    * - loop filter
      - xlf
      - 0.000

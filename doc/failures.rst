@@ -1198,8 +1198,27 @@ track_droop (at most 0.25 mV) and wake_error (at most 200 ppm)
       0.039 / 0.005 / 0.057 mV, but the tuning bench's bands rose about 0.5% against the whole
       loop, and the wake bench woke 5000 ppm slow at ff_cold, so it was withdrawn.
 
-   The follower needs the wells' state at the oscillator's restart to match the state that the
-   tuning and loop benches see while it runs; the next attempt starts from that comparison.
+   4. The cause of the 0.5% was found. At the tank's start its common mode pumps charge through
+      the tracking varactors onto vtrack, which lifted the 5 pF about 35 mV, and the 1 kohm path
+      to the held node gave it back over about 8 ns. The tuning bench reads the tank 2.0 to 4.4 ns
+      after start, inside that recovery, and the loop reads it much later: 5.03114 GHz with the
+      split against 5.00195 GHz with the single 60 pF in the tuning window (scratch tuning decks
+      at tt, band 6, vctrl 0.85 V, under signoff's ngspice set-up). With 10 pF on the wells,
+      50 pF on the held node, a 28 um and 40 um switch between them with its bodies on vtrack,
+      and the follower letting go about 3 ns after the switch closes at a wake, the tuning bench
+      and the loop's preset agreed again (tt preset 0.8135 V from the curve's 0.8255 V, against
+      0.8223 from 0.8406 V with the single capacitor), track_droop gave 0.0875 / 0.1295 /
+      0.124 mV and wake_error 64.24 / 82.25 ppm at tt / ss_hot, with relock at 0.5696 us at
+      both, osc_wake 29.66 / 34.69 / 11.99 ppm and the wake bench's first error -27.7 ps at
+      ff_cold, shrinking every cycle (``signoff sim`` track, relock, osc_wake and wake on that
+      design, 2026-12-24, schematic with the extracted tuning block). At ff_cold and 125 C the
+      relock bench stopped in its oscillator wake run, whose frequency still moved -20.9 ppm over
+      its last 100 ns against the run's own 20 ppm settling check. With the single capacitor the
+      same deck gives -18.0 ppm. In both the frequency falls about 20 ppm every 100 ns from 60 to
+      440 ns while neither vtrack nor the tail's filtered bias moves by more than the tank's own
+      ripple (scratch runs of the relock bench's wake deck at ff, 1.89 V, 125 C with each track
+      block, 2026-12-24). The design was not merged, because relock would lose its figure at
+      ff_cold. The oscillator's slow ramp at ff and 125 C has to be found first.
 
 bandwidth_gain_low (the filter over 0.63 to 1.72 of the loop gain)
    At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is

@@ -7,7 +7,7 @@ accumulation varactor. A band search in the logic picks the bank code at a cold 
 varactor set on vtrack, driven by a slow integrator of vctrl less vmid, takes up the tank's drift
 with temperature and supply, so the band never changes while the clock runs. In standby the band
 code stays in its register, the hold switch isolates the filter's C1, the pump's buffer parks
-vctrl on the held voltage, and a follower of the tracking capacitor drives the tracking wells,
+vctrl on the held voltage, and vtrack holds on the tracking capacitor,
 while the oscillator's tail current and bias points run on. On wake a transistor retiming flop releases a preset feedback divider on a reference edge,
 and a replica of the divider's first-edge path in the detector's reference centres the first
 edge's error at every corner, so the loop restarts close to lock without a cycle slip.
@@ -38,7 +38,7 @@ impulse sensitivity and .noise of every block. `doc/datasheet.rst` is the refere
 |---|---|---|
 | bias | `spice/bias.spice` | beta multiplier, vmid divider, pump reference forcing a share of vdd across res_high_po units of the filter's type, and a line for the lock window from a core of its own with an n-diffusion resistor |
 | oscillator | `spice/vco.spice` | `coil` (pi model, 0.934 nH, Q = 10), `vco_core` (lvt NMOS and standard-vt PMOS pairs, tail kept running in standby), `vco_tune` (the drawn block: switched bank, 3 loop varactors a side on vctrl, 11 tracking varactors a side on vtrack) and `vco_wells` (the two sets' well junctions) |
-| tracking | `spice/track.spice` | degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM, with hold and preset switches; in hold with the oscillator stopped a two-stage follower drives the tracking wells from the held capacitor |
+| tracking | `spice/track.spice` | degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM, with hold and preset switches |
 | feedback divider | `spice/div2_cml.spice`, `cml2cmos`, `tspc_div16`, `tspc_div4` | CML /2 with i and q outputs, converter, TSPC /16 preset for its 16th edge, Johnson /4 tap |
 | retiming | `spice/phase_pick.spice`, `retime`, `ref_replica` | sense-amplifier samplers, decoder and CML selector that pass the /2 phase for the release; static arm, sample, capture and detector-enable flops; a copy of the release path in the detector's reference (`doc/pick.rst`) |
 | detector | `spice/pfd.spice` | tri-state detector of two dynamic flip-flops of its own, sized for matching, with matched drivers; reset pulse 150 to 250 ps |
@@ -187,35 +187,13 @@ through a 165 K ramp in 1 ms from each extreme with the band chosen there, and p
 phase error as ramp_error. The loop holds the whole 165 K after one calibration at every corner,
 so no smaller temperature change needs to be given.
 
-In standby the tracking wells leak about 0.74 nA at 125 C, which drooped the old 60 pF on vtrack
-by 1.2 to 1.5 mV in 100 us, up to 218 ppm at the tracking gain. The capacitor now sits on a node
-of its own (55 pF, with 5 pF on vtrack), and once hold is set and the oscillator has been stopped
-for about 140 ns a two-stage follower of that node drives the wells and the preset switch, so
-only a pass gate and the open output switches leak onto the held charge. The follower lets go as
-vco_en rises, and the wells float on the whole capacitor while the tank's swing returns, because
-that swing pumps about 110 fC onto them and must leave exactly as it came (`doc/failures.rst`).
-The track bench reads vtrack from just before a hold of 100 us at 125 C to 0.5 us after the
-return to tracking, with vctrl 0.3 V above vmid through the hold, and keeps the worse of 0.5 and
-1.2 V. The follower and its bias add 6.5 uA; the block draws 19.3 uW at tt against its 50 uW
-budget (track bench, tt, 27 C).
-
-| Figure, track bench at 125 C (schematic, bb76d6f) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vtrack droop from before the hold to after the wake (droop_mv) | 0.039 mV | 0.005 mV | 0.057 mV |
-| droop of the held node alone | 0.022 mV | 0.023 mV | 0.018 mV |
-| follower offset in hold, worse level | -0.63 mV | -0.57 mV | -0.79 mV |
-| rate | 2908 /s | 2336 /s | 3750 /s |
-
-With 5 pF on the wells in place of the whole 60 pF, the wells follow more of the tank's second
-harmonic and the tank runs about 0.5% faster. On bb76d6f the tuning bench gave band ends of
-4.7131 and 5.2899 / 4.741 and 5.3638 / 4.6953 and 5.1965 GHz (against 4.688 and 5.257 / 4.728 and
-5.346 / 4.669 and 5.163 GHz in the CI run on 9caa0c9), overlap 77.8 / 66.9 / 81.4%, drift_margin
-203.7 / 151.9 / 239.3 mV and ramp_error 2.56 / 3.04 / 1.95 ps, and the oscillator wake bench
-+21.62 ppm at tt (`signoff sim` tuning at each corner and osc_wake at tt, extracted block).
-The loop bench at tt then presets band 7 at 0.9272 V in place of band 6 at 0.8211 V, and its
-settling run locks at 1.61 ps with 0 window sets, -1.85 ps of drift and 20.197 mW, while its
-model comparison reads 20.77% against the 15.92% of band 6, over the 20% row (`signoff sim` loop,
-tt, bb76d6f, 774 s of CPU). The other corners' loop runs were not repeated.
+In standby the tracking wells leak about 0.74 nA at 125 C, which droops the 60 pF on vtrack by
+1.2 to 1.5 mV in 100 us, up to 174 ppm at the tracking gain (`track_droop` and `wake_error` are
+open). A follower of a held node that drives the wells in standby met the droop, but it is not in
+the design: the last such design lost the relock bench's oscillator settling check at ff_cold and
+125 C (`doc/failures.rst`, Rows still open). The track bench reads vtrack from just before a hold
+of 100 us at 125 C to 0.5 us after the return to tracking, with vctrl 0.3 V above vmid through the
+hold, and keeps the worse of 0.5 and 1.2 V.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
