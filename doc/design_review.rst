@@ -375,8 +375,11 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        relock model held vtrack exact, and the plan allowed 2 mV against a 200 ppm wake budget.
      - serious
      - A follower of the held capacitor that drove the wells in hold was built and met 0.25 mV, but
-       it moved the tuning bench's bands by about 0.5% against the whole loop and was withdrawn
-       (``doc/failures.rst``). The relock model carries vtrack's droop, and the relock bench prints
+       it moved the tuning bench's bands by about 0.5% against the whole loop and was withdrawn.
+       The shift came from the tank's start-up charge on a 5 pF vtrack; with 10 pF on the wells and
+       a wide switch to the held node the benches agreed and the droop was 0.09 to 0.13 mV, but the
+       relock bench's oscillator wake run at ff_cold and 125 C then missed its settling check
+       (-20.9 against 20 ppm in 100 ns), so that design was not merged (``doc/failures.rst``). The relock model carries vtrack's droop, and the relock bench prints
        the wake error by source.
      - track_droop, at most 0.25 mV (open; track bench at 125 C). The relock bench's c1_droop_ppm,
        vtrack_droop_ppm and release_error_ppm (row wake_error, at most 200 ppm): 236.96 / 220.48 / 259.17 ppm, of which vtrack's droop gives
