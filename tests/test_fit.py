@@ -270,3 +270,50 @@ def test_pump_hold_rejects_garbled_runs():
     reversed_pump = dict(table, **{"i(vcharge)": -table["i(vcharge)"]})
     with pytest.raises(MeasurementError):
         fit.analyse_hold(reversed_pump, reference, offsets)
+
+
+
+# lock and latency decks
+
+def capture(monkeypatch, build):
+    decks = []
+
+    def session(title, body, name, levels=()):
+        decks.append(body)
+        raise RuntimeError("stop after the deck")
+
+    monkeypatch.setattr(fit, "session", session)
+    monkeypatch.setattr(fit.ngspice, "corner", lambda: {"corner": "tt", "vdd": 1.8, "temp": 27.0})
+    with pytest.raises(RuntimeError):
+        build()
+    return decks[0]
+
+
+def test_lock_run_resets_once_before_its_transient(monkeypatch):
+    deck = capture(monkeypatch, fit.pfd_ripple_window)
+    control = deck[deck.index(".control"):]
+    assert control.count("reset") == 1 and control.count("\ntran ") == 1
+    assert control.index("reset") < control.index("\ntran ")
+
+def test_latency_resets_once_then_alters_the_tank_between_phases(monkeypatch):
+    deck = capture(monkeypatch, fit.latency)
+    assert "alterparam" not in deck and "{delay}" not in deck
+    assert "vtankp sourcep 0 sin(1.0 0.5 5e9 0 0 0)" in deck
+    runs = deck[deck.index(".control"):].split("\ntran ")
+    assert len(runs) == fit.LATENCY_PHASES + 1
+    assert "reset" in runs[0] and not any("reset" in run for run in runs[1:])
+    for phase, before in enumerate(runs[:-1]):
+        delay = "%g" % (phase * 200e-12)
+        assert "alter @vtankp[sin] = [ 1.0 0.5 5e9 %s 0 0 ]" % delay in before
+        assert "alter @vtankn[sin] = [ 1.0 0.5 5e9 %s 0 180 ]" % delay in before
+        assert "wrdata fit_latency%d.dat" % phase in runs[phase + 1]
+
+
+def test_latency_without_its_runs_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "session", lambda *args, **kwargs: "")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        fit.latency()
+    (tmp_path / "fit_latency0.dat").write_text("time v(ref)\n0 0\n1e-9 garbled\n")
+    with pytest.raises(MeasurementError):
+        fit.latency()

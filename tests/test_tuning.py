@@ -346,3 +346,10 @@ def test_body_presets_vtrack_through_the_integrator_or_drives_it():
 def test_body_rejects_both_kinds_in_one_session():
     with pytest.raises(MeasurementError):
         body(1.8, [Run("a", 3, 0.85, None, 27, 1.8), Run("b", 3, 0.85, 0.85, 27, 1.8)])
+
+
+def test_sweep_sessions_skip_the_direct_operating_point():
+    text = body(1.8, [Run("a", 3, 0.85, None, 27, 1.8), Run("b", 4, 0.70, None, -40, 1.71)])
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap klu noopiter"]
+    assert text.count("\ntran ") == 2 and "reset" not in text
