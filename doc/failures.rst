@@ -609,6 +609,14 @@ KLU in the tuning bench's driven pieces
    (``signoff sim`` tuning, 2026-12-22). That CI run's 248 core-minutes were measured with two
    other jobs on the machine and without the tuning bench's drift runs.
 
+No direct operating point in the fit decks
+   With noopiter, which skips the direct attempt at the operating point, the oscillator sweep
+   decks of the tuning and model benches gave the same waveforms to the bit at tt, ss_hot and
+   ff_cold, and each run takes about 100 fewer Newton iterations at ff_cold. In the lock and
+   latency decks of the fits and in the tuning bench's driven pieces deck it moved the operating
+   point in the ninth digit and the ff_cold latency by 0.1 fs (``signoff sim`` model and tuning,
+   2026-12-24), so only the sweep decks carry it.
+
 Loop at ss_hot not settled in the CI run
    In the CI run of 2026-12-22 the ss_hot loop ended with its preset 7.6 mV from its settled
    vctrl, a drift of +4.35 ps over the last 100 ns (loop_drift, at most 3 ps) and a model error of
