@@ -1168,6 +1168,43 @@ Rows still open
 Each row below fails in the run that its entry names and stands on signoff/pending. Its analysis
 and attempts are written so that each attempt can be one record of an ``out_of_reach`` entry.
 
+ci:cpu:benches (.ci/run at most 180 core-minutes)
+   The clean-clone CI run of 2026-12-24 on cf7a5aa took 228.8 core-minutes, against 170.5 on
+   9caa0c9 before phase_pick. The pick bench (18.6), the relock bench's own pick sweep at 125 C
+   (about 16) and 30 to 70% more CPU in each whole-loop run made the difference. Attempts:
+
+   1. The pick sweep alters the reference source between points in one session instead of a
+      reset, which parsed the deck again for every point, with KLU, no direct operating-point
+      attempt and a 7 ps step limit on its sine-driven tank. It took 33 to 47% less CPU with
+      every figure within 0.6 ps and every count unchanged (``signoff sim`` pick at the three
+      corners and at ff_cold and 125 C, 2026-12-24, before and after side by side). A 8 ps limit
+      moved ff_cold's first down pulse by 0.87 ps and was not kept. Adopted.
+   2. The divider bench stops an fmax trial as soon as its next feedback edge is too late for a
+      pass. Every printed figure stayed identical, and ss_hot fell from 238 to 183 s; tt and
+      ff_cold, whose trials pass or fail late, did not move (``signoff sim`` divider, 2026-12-24).
+      Adopted.
+   3. The loop bench's settling run at a reltol of 5e-4 and of 1e-3 took 17 and 44% fewer steps
+      than at 3e-4, but moved the error series by up to 1.7 and 3.5 ps and widened the settled
+      spread from 1.2 to 2.9 ps at the default. A chgtol of 1e-13 halved the steps and moved the
+      series by 13 ps. The steps are short for about 1.6 ns after each reference edge while the
+      pump and bias nodes settle, which sets the filter's charge (scratch runs of the tt settling
+      deck under signoff's ngspice set-up, 2026-12-24). Not adopted.
+   4. Device bypass (``.options bypass=1``) in the release run at tt took 21% less CPU but moved
+      vctrl's end from 0.845 to 0.603 V and the first feedback edge by 1.6 ns (scratch run,
+      2026-12-24). Saving only the probed nodes took 3% off. Neither was adopted. The release run,
+      which finds the first edge's error for the ten-cycle run, can't share the ten-cycle run's
+      session, because the reference edge that it moves comes before the feedback edge that
+      measures it when the error is positive.
+   5. The block fits and the tuning sweep reset once before the lock and latency runs, alter the
+      latency run's tank sources in place and skip the direct operating point in the sweep decks.
+      Every printed figure and data file stayed bit-identical at the three corners, and the model
+      and tuning benches took 4 to 9% and 3 to 4% less CPU (``signoff sim`` model, tuning and
+      relock, 2026-12-24, side by side with the tree before). Adopted. The rest of these benches
+      is transient simulation.
+
+   Nearly every step of the whole-loop runs sits at the 4 ps cap that the tank needs, so the
+   loop, wake and relock benches are set by that step and the 900 devices of the whole loop.
+
 relock_flag (no relock case whose lock flag falls after it has risen)
    With the release on the picked phase the relock bench gives 0.5696 / 0.5696 / 0.7488 us at
    tt / ss_hot / ff_cold, inside the relock row's 1 us. At ff_cold 4 of its 64 cases see the lock
