@@ -862,7 +862,10 @@ Whole transistor loop
 
 CI's loop bench runs the settling run and ten cycles of the whole transistor loop (see Sources
 and runs). ``make loop_full`` runs the whole loop on transistors, the extracted tuning block
-included, from release through the 100 ps step and 0.52 us beyond it. Two runs of it:
+included, from release through the 100 ps step and 0.52 us beyond it. The figures below are from
+``signoff sim signoff/miyarc.toml loop_full`` at each corner on 8f1cb13 (2026-12-24, merged
+extraction of the tuning block, schematic of every other block), the three corners side by side
+with other runs on eight cores. The model error is the model against this run's own records.
 
 .. list-table::
    :header-rows: 1
@@ -872,63 +875,46 @@ included, from release through the 100 ps step and 0.52 us beyond it. Two runs o
      - tt
      - ss_hot
      - ff_cold
-   * - settled error (lock_corners), ``make loop_full`` of 2026-12-23
-     - 4.08 ps
-     - 7.21 ps
-     - 4.01 ps
-   * - drift over the last 100 ns (loop_drift), same run
-     - +0.18 ps
-     - -2.07 ps
-     - -0.48 ps
-   * - window needed (settle_margin), same run
-     - 11.41 ps
-     - 15.24 ps
-     - 11.34 ps
-   * - model error (model_agreement), same run
-     - 19.67%
-     - 39.47%
-     - 11.05%
-   * - power, same run
-     - 20.20 mW
-     - 17.07 mW
-     - 22.16 mW
-   * - settled error, ``signoff sim`` loop_full on 8b523c1
-     - 1.65 ps
-     - 4.79 ps
-     - not run
-   * - drift over the last 100 ns, same run
-     - -0.51 ps
-     - -1.06 ps
-     - not run
-   * - window needed, same run
-     - 6.89 ps
-     - 10.30 ps
-     - not run
-   * - model error of 4484246 on the same run's records
-     - 3.88%
-     - 4.11%
-     - not run
-   * - power, same run
-     - 20.21 mW
-     - 17.08 mW
-     - not run
-   * - settled error, CI run of 2026-12-23 on 6c302e0
-     - 4.00 ps
-     - 7.96 ps
-     - 7.42 ps
-   * - model error, CI run of 2026-12-23 on 6c302e0
-     - 19.66%
-     - 38.67%
-     - 9.15%
+   * - settled error (lock_corners)
+     - 2.77 ps
+     - 8.94 ps
+     - 2.81 ps
+   * - spread of the settled error
+     - 0.88 ps
+     - 0.85 ps
+     - 1.35 ps
+   * - drift over the last 100 ns (loop_drift)
+     - -0.89 ps
+     - -0.91 ps
+     - -1.39 ps
+   * - window needed (settle_margin)
+     - 8.21 ps
+     - 14.36 ps
+     - 8.48 ps
+   * - lock-window sets in the last 50 cycles
+     - 0
+     - 0
+     - 0
+   * - first feedback edge before the reference is moved
+     - +20.40 ps
+     - +0.07 ps
+     - -43.31 ps
+   * - model error (model_agreement)
+     - 3.19%
+     - 3.24%
+     - 3.78%
+   * - power
+     - 21.10 mW
+     - 17.89 mW
+     - 23.12 mW
+   * - CPU (preset, loop run, model)
+     - 36.2 min
+     - 33.9 min
+     - 39.4 min
 
-``make loop_full`` ran as ``signoff sim signoff/miyarc.toml loop_full`` at each corner on c265aa4
-with the merged extraction of the tuning block, and took 24, 23 and 26 core-minutes at tt, ss_hot
-and ff_cold. The CI run on 6c302e0 simulated Magic's extraction finger by finger. Those runs
-predate the buffered /4 tap and the model's filter fit at the lock point and held-error pump fit.
-The runs on 8b523c1 carry them and took 29 and 28 core-minutes at tt and ss_hot. Their model error
-was computed again on their own records with the model of 4484246, whose start table keeps
-vctrl's push at start; the bench printed 18.66% and 9.15% with the table of 8b523c1. ff_cold was
-not run on 8b523c1.
+The two-run figures of the CI run stand in the specification rows above. The whole loop at
+ss_hot settles 8.9 ps late against 2.8 ps at the other corners, inside the 35 ps window floor
+with its 5 ps margin.
 
 Jitter and phase noise
 ----------------------
@@ -1283,7 +1269,7 @@ loop_full on c265aa4, 2026-12-23, merged extraction of the tuning block).
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
-   (``make loop_full``, extracted block in the loop, c265aa4, 2026-12-23).
+   (``make loop_full``, extracted block in the loop, 8f1cb13, 2026-12-24).
 
 .. figure:: lock_transient_ss_hot.png
 

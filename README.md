@@ -270,21 +270,21 @@ The model's fit now includes a held-error run of about 75 s. The ten-cycle and s
 15 to 40% more CPU than on c265aa4 while the machine carried other runs, and the two causes were
 not separated.
 
-The whole transistor loop through the step (`signoff sim signoff/miyarc.toml loop_full`, merged
-extraction) was run at tt and ss_hot on 8b523c1, with the buffered /4 tap; ff_cold's column is
-from c265aa4, before it. The model error of the runs on 8b523c1 was computed again on their own
-records with the model of 4484246, whose start table keeps vctrl's push at start (the bench itself
-printed 18.66% and 9.15% with the table of 8b523c1, `doc/failures.rst`).
+The whole transistor loop through the step (`make loop_full`, run as `signoff sim
+signoff/miyarc.toml loop_full` at each corner on 8f1cb13, 2026-12-24, merged extraction, the three
+corners side by side) gave the figures below. Its model error is the model against the run's own
+records.
 
-| Figure | tt, 8b523c1 | ss_hot, 8b523c1 | ff_cold, c265aa4 |
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code, preset vctrl | 6, 0.8308 V | 9, 0.8989 V | 3, 0.8198 V |
-| largest error after the step | -114.8 ps | -105.5 ps | -112.9 ps |
-| settled error, spread | 1.65, 0.49 ps | 4.79, 1.03 ps | 4.01, 4.65 ps |
-| drift over the last 100 ns, window sets | -0.51 ps, 0 | -1.06 ps, 0 | -0.48 ps, 0 |
-| power | 20.21 mW | 17.08 mW | 22.16 mW |
-| model error | 3.88% | 4.11% | 11.05% |
-| CPU: preset, loop, model | 378, 1275, 112 s | 372, 1238, 101 s | 392, 1156, 40 s |
+| band code, preset vctrl | 6, 0.8306 V | 9, 0.8993 V | 3, 0.8186 V |
+| first edge's error before the reference is moved | +20.40 ps | +0.07 ps | -43.31 ps |
+| largest error after the step | -109.2 ps | -104.4 ps | -107.9 ps |
+| settled error, spread | 2.77, 0.88 ps | 8.94, 0.85 ps | 2.81, 1.35 ps |
+| drift over the last 100 ns, window sets | -0.89 ps, 0 | -0.91 ps, 0 | -1.39 ps, 0 |
+| power | 21.10 mW | 17.89 mW | 23.12 mW |
+| model error | 3.19% | 3.24% | 3.78% |
+| CPU: preset, loop, model | 476, 1604, 89 s | 478, 1466, 86 s | 574, 1700, 96 s |
 
 Its preset comes from a settling run of the transistor oscillator as long as the loop run, so
 its band and vctrl differ a little from the two-run form's, whose preset spans the ten cycles.
@@ -435,7 +435,7 @@ the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make 
 tuning`, `make loop_full` and `make layout-png` copy them there. `doc/tuning_tt.png` and
 `doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of 2026-12-23 on 6c302e0,
 with the extracted tuning block; `doc/lock_transient_<corner>.png` from `make loop_full`'s runs
-on c265aa4, but tt's from `signoff sim` loop_full on 8b523c1, and `doc/lock_settle_tt.png` from
+on 8f1cb13 (2026-12-24), and `doc/lock_settle_tt.png` from
 the loop bench at tt (`signoff sim`, 4484246, 2026-12-23), all with the merged extraction.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
