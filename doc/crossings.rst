@@ -129,6 +129,12 @@ grid divided correctly. At ss_cold the chain divides 5.0 GHz by 32 and 128 and f
 At ss_cold_rc_low it gives no whole count at 5.0 GHz, the first frequency tried, so the bench
 prints no fmax_ghz.
 
+A later run of the same deck at ss_cold on 88189d2 (``signoff sim crossings/miyarc_crossings.toml
+divider --corner ss_cold``, 2026-12-24, schematic), and of the deck before its early stop on the
+same netlist, gave 5.2 GHz, failing at 5.3 GHz, and a ref_div_ratio of 1.0054: there ref_div4's
+output rises on every reference period and not on every fourth. No row judges ref_div_ratio, and
+the logic's clk_ref4 would run four times too fast at that crossing.
+
 Tuning (``python3 -m bench.tuning``, extracted tuning block)
 
 ====================  ============  ============  =======  =======  ==============  ==============

@@ -297,18 +297,18 @@ each (9.8 MHz a count), and the nearer band is kept. The search takes about 565 
 In ALIGN the divider is held for two cycles and released through retime, and the loop closes on a
 reference edge. Lock is set after 16 clean clk_ref4 cycles of the lock window.
 
-The model gives 16.95 / 18.31 / 17.64 us from the enable write to lock at tt / ss_hot / ff_cold
-(model bench, CI run of 2026-12-23 on 6c302e0), against the specification's 40 us. With
+The model gives 16.95 / 18.28 / 17.57 us from the enable write to lock at tt / ss_hot / ff_cold
+(model bench, CI run of 2026-12-24 on 6f6cdc7), against the specification's 40 us. With
 band_override set, START goes straight to ALIGN on band_value.
 
 Tracking
 ~~~~~~~~
 
-In TRACK the loop is closed and the tracking integrator runs. Its unity gain lies at 0.0064 to
-0.0067 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench, model, CI
-run of 2026-12-23 on 6c302e0). The loop model holds lock through a 165 K ramp in 1 ms from either
-extreme of temperature and supply after one band search, with a largest phase error of 2.56 / 3.03 /
-1.96 ps (tuning bench, model, CI run of 2026-12-23 on 6c302e0).
+In TRACK the loop is closed and the tracking integrator runs. Its unity gain lies at 0.0063 to
+0.0065 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench, model, CI
+run of 2026-12-24 on 6f6cdc7). The loop model holds lock through a 165 K ramp in 1 ms from either
+extreme of temperature and supply after one band search, with a largest phase error of 2.59 / 3.06 /
+1.99 ps (tuning bench, model, same run).
 
 Standby
 ~~~~~~~
@@ -340,13 +340,13 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - ss_hot
      - ff_cold
    * - first feedback edge over the reference swept across one clk2 period (pick, schematic)
-     - -44.1 to +57.5 ps
-     - -30.2 to +48.0 ps
-     - -54.6 to +21.5 ps
+     - -37.7 to +64.0 ps
+     - -22.4 to +55.8 ps
+     - -47.7 to +28.3 ps
    * - the same at 125 C (relock bench's sweep)
-     - -49.1 to +28.6 ps
-     - -22.3 to +55.8 ps
-     - -60.2 to +16.8 ps
+     - -49.2 to +28.4 ps
+     - -22.4 to +55.8 ps
+     - -60.5 to +16.6 ps
    * - oscillator error at divider release, 125 C (relock, extracted block)
      - +36.29 ppm
      - +29.22 ppm
@@ -366,15 +366,14 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
    * - first phase error and largest in ten cycles after wake, restart phase 0 (wake, extracted
        block in the loop)
      - -8.0 and 10.4 ps
-     - WAKE_SS
+     - +51.3 and 64.1 ps
      - -42.8 and 42.8 ps
    * - wake write to lock flag after 100 us of standby at 125 C, 200 ppm either way (relock, model)
      - 0.5696 us
      - 0.5696 us
      - 0.7488 us, 4 of 64 cases fall (open)
 
-The pick rows are from ``signoff sim`` pick on e3b4102, the relock and wake rows from ``signoff
-sim`` relock and wake on 64106ad (WAKE_SS_RUN). The relock figure is the latest lock flag over
+Every figure in this table is from the clean-clone CI run of 2026-12-24 on 6f6cdc7. The relock figure is the latest lock flag over
 the pick sweep's first-edge errors, the pump bench's static error range at that corner and a
 frequency error at release of 200 ppm either way, made of the droops and the oscillator's share.
 vtrack's droop takes most of the budget, because its 60 pF floats on the tracking wells in
@@ -412,16 +411,11 @@ Performance
 Sources and runs
 ~~~~~~~~~~~~~~~~
 
-Every figure in the tables below comes from the clean-clone CI run of 2026-12-23 on 6c302e0 (``bash
+Every figure in the tables below comes from the clean-clone CI run of 2026-12-24 on 6f6cdc7 (``bash
 .ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
-and ``signoff/tune.toml``), unless the row names another run. The rows that this run misses are
-among the open items under Limitations. The loop bench's rows (lock_typical, lock_corners,
-model_agreement, power, loop_drift, window_sets, settle_margin, divide_count, divide_count_max and
-short_correction) come from ``signoff sim`` loop at each corner on 4484246, the model bench's
-rows (cold_start, bandwidth, peaking, reference_spur, track_unity and the four gain-spread rows)
-from ``signoff sim`` model at each corner on 8b523c1, whose filter fit holds vctrl at the lock
-point, and relock from ``signoff sim`` relock at each corner on 8b523c1. lock_window with its 20 mismatch samples comes from the later CI run of 2026-12-23 on
-9caa0c9. The whole transistor loop's figures of ``make loop_full`` and of the earlier run are kept
+and ``signoff/tune.toml``). The rows that this run misses are among the open items under
+Limitations. The relock bench's rows are at 125 C at each corner. The whole transistor loop's
+figures of ``make loop_full`` are kept
 under Whole transistor loop. The source of each figure is one of these:
 
 .. list-table::
@@ -468,17 +462,17 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - Status
    * - band_low
      - at most 4.9 GHz
-     - 4.6882 / 4.7278 / 4.6691 GHz
+     - 4.6883 / 4.7279 / 4.6693 GHz
      - extracted block
      - met
    * - band_high
      - at least 5.1 GHz
-     - 5.2569 / 5.3460 / 5.1635 GHz
+     - 5.2568 / 5.3458 / 5.1635 GHz
      - extracted block
      - met
    * - band_overlap
      - at least 10%
-     - 78.1 / 67.0 / 81.8%
+     - 78.0 / 66.8 / 81.7%
      - extracted block
      - met
    * - startup_margin
@@ -488,128 +482,102 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - current_limited
      - above 0 mV, ff_cold
-     - 200.6 mV at ff_cold
+     - 201.6 mV
      - extracted block
      - met
    * - divider_range
      - at least 5.5 GHz
-     - 8.7 / 6.9 / 9.0 GHz; with phase_pick 8.9 / 7.0 / 9.0 GHz (``signoff sim`` divider on
-       93cf9a8 at tt, e3b4102 at the others)
+     - 8.9 / 7.0 / 9.0 GHz (9.0 is the top of the sweep)
      - schematic
-     - met (9.0 GHz is the top of the sweep)
+     - met
    * - output_swing
-     - at least 400 mVpp
-     - 1132 / 1014 / 1228 mVpp
+     - at least 400 mV
+     - 1132 / 1014 / 1228 mV
      - schematic
      - met
    * - static_phase_error
      - within 40 ps, 20 mismatch samples
-     - -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps
+     - -9.91 to 9.13 / -11.15 to 13.55 / -9.18 to 4.61 ps
      - schematic
      - met
    * - lock_window
      - at most 50 ps, 20 mismatch samples
-     - 47.5 / 52.5 / 43.75 ps
+     - 47.50 / 52.50 / 43.75 ps
      - schematic
      - open at ss_hot
    * - cold_start
      - at most 40 us
-     - 17.10 / 18.31 / 17.57 us
+     - 16.95 / 18.28 / 17.57 us
      - model
      - met
    * - relock
-     - at most 1 us, 125 C
-     - 0.896 / 0.819 / 1.101 us
+     - at most 1 us at 125 C
+     - 0.5696 / 0.5696 / 0.7488 us
      - model
-     - open at ff_cold
-   * - relock_fast (stretch)
-     - at most 0.5 us, 125 C
-     - 0.896 / 0.819 / 1.101 us
+     - met
+   * - relock_fast, stretch
+     - at most 0.5 us at 125 C
+     - 0.5696 / 0.5696 / 0.7488 us
      - model
-     - open at every corner
+     - missed at every corner
    * - bandwidth
      - 2 to 5 MHz
-     - 3.11 / 2.58 / 3.19 MHz
+     - 2.95 / 2.47 / 3.09 MHz
      - model
      - met
    * - peaking
      - at most 2 dB
-     - 1.20 / 1.20 / 1.36 dB
+     - 1.20 / 1.16 / 1.38 dB
      - model
      - met
    * - jitter
-     - at most 1.5 ps rms, 10 kHz to 100 MHz, tt
-     - 0.596 ps at tt (see Jitter and phase noise)
-     - estimate
-     - met
-   * - jitter_low (stretch)
-     - at most 1.2 ps rms, tt
-     - as jitter
+     - at most 1.5 ps rms, tt
+     - 0.614 ps (stretch 1.2 ps met)
      - estimate
      - met
    * - reference_spur
      - at most -40 dBc
-     - -92.6 / -100.4 / -84.8 dBc
+     - -92.7 / -100.4 / -84.9 dBc
      - model
      - met
    * - lock_typical
      - within 50 ps, tt
-     - -0.16 ps at tt
+     - 0.22 ps
      - settling run
      - met
    * - lock_corners
      - within 50 ps
-     - -0.16 / 0.82 / 2.00 ps
+     - 0.22 / 2.74 / 2.27 ps
      - settling run
      - met
    * - model_agreement
      - at most 20%
-     - 2.88 / 2.64 / 3.05%, the worse of the settling run and ten cycles
-     - model, settling run and loop
+     - 2.89 / 2.28 / 4.47%
+     - model against the settling run and ten cycles, the worse
      - met
    * - power
      - at most 36 mW, tt
-     - 20.19 mW at tt
-     - loop
+     - 21.08 mW
+     - extracted block in the loop, ten cycles
      - met
    * - wake
      - at most 800 ps
-     - 103.1 / 66.4 / 106.8 ps
-     - loop
+     - 10.4 / 64.1 / 42.8 ps (restart phase 0)
+     - extracted block in the loop
      - met
-   * - logic_bench
-     - 0 failed checks
-     - 0
+   * - logic_bench, logic_cases, logic_reset
+     - 0, at least 6, 0
+     - 0, 12, 0
      - logic
      - met
-   * - logic_cases
-     - at least 6 cases
-     - 12
-     - logic
-     - met
-   * - logic_reset
-     - 0 unknown outputs
-     - 0
-     - logic
-     - met
-   * - setup_slack
-     - at least 0 ns, slow and fast
-     - 0.731 ns (slow corner)
-     - routed logic
-     - met
-   * - hold_slack
-     - at least 0 ns, slow and fast
-     - 0.101 ns (fast corner)
-     - routed logic
-     - met
-   * - route_violations
-     - 0
-     - 0
+   * - setup_slack, hold_slack, route_violations
+     - 0 ns, 0 ns, 0, at the slow and fast corners
+     - 0.731 ns, 0.101 ns, 0
      - routed logic
      - met
 
 The static phase error is given as the least and greatest of the 20 samples at each corner. The
-wake row runs two oscillator restart phases in CI. The flow times the logic at the Liberty corners
+wake row runs one oscillator restart phase in CI. The flow times the logic at the Liberty corners
 ss_100C_1v60 and ff_n40C_1v95 with a 5% derate.
 
 Drawn block row
@@ -653,129 +621,149 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - Status
    * - drift_margin
      - at least 0 mV
-     - 203.9 / 152.1 / 239.7 mV
+     - 203.9 / 151.9 / 239.6 mV
      - extracted block
      - met
    * - ramp_error
      - at most 50 ps
-     - 2.56 / 3.03 / 1.96 ps
+     - 2.59 / 3.06 / 1.99 ps
      - model
      - met
-   * - hold_droop
-     - C1's droop in 100 us at 125 C times Kvco, at most 100 ppm
-     - 1.55 / 1.76 / 3.45 ppm (relock bench, bb76d6f)
-     - schematic, extracted tuning block
-     - met
-   * - wake_error
-     - at most 200 ppm at release after 100 us at 125 C
-     - 76.48 / 28.32 / 80.88 ppm (relock bench, bb76d6f)
-     - extracted tuning block, schematic elsewhere
-     - met
-   * - park_offset
-     - within 10 mV, 125 C
-     - +6.2 / +4.0 / +9.1 mV
-     - extracted block
-     - met
-   * - window_floor
-     - at least 35 ps, -40 to 125 C
-     - 36.25 / 42.5 / 33.75 ps, each at 125 C
-     - schematic
-     - open at ff_cold and 125 C
-   * - window_ceiling
-     - at most 45 ps, -40 to 125 C
-     - 41.25 / 48.75 / 38.75 ps, each at -40 C
-     - schematic
-     - open at ss_hot and -40 C
-   * - reset_pulse
-     - at most 300 ps
-     - 190.6 / 249.8 / 149.2 ps
+   * - first_edge_low, first_edge_high
+     - e0 within 65 ps either way
+     - -37.7 to 64.0 / -22.4 to 55.8 / -47.7 to 28.3 ps
      - schematic
      - met
-   * - loop_drift
-     - within 3 ps over 100 ns
-     - -0.50 / -0.45 / -1.48 ps
-     - settling run
+   * - pick_far, release_gap
+     - 0, at least 20 ps
+     - 113.7 / 183.4 / 62.3 ps, no far pick
+     - schematic
      - met
-   * - window_sets
-     - 0 in 50 cycles
-     - 0 / 0 / 0
-     - settling run
-     - met
-   * - settle_margin
-     - at most 35 ps
-     - 5.69 / 6.77 / 7.85 ps
-     - settling run
-     - met
-   * - divide_count, divide_count_max
-     - 32 tank cycles in every feedback period
-     - 32 to 32 at every corner
-     - loop
-     - met
-   * - short_correction
-     - at least 10 ps
-     - 22.28 / 12.78 / 24.29 ps
-     - loop
+   * - wake_first_edge
+     - at most 65 ps
+     - 8.0 / 51.3 / 42.8 ps
+     - extracted block in the loop
      - met
    * - osc_wake
-     - at most 200 ppm
-     - 28.05 / 21.96 / 12.47 ppm
+     - at most 200 ppm at release
+     - 28.40 / 29.22 / 12.51 ppm
      - extracted block
      - met
    * - track_droop
-     - at most 0.25 mV over 100 us of hold and the wake, 125 C
-     - 0.039 / 0.005 / 0.057 mV (track bench, bb76d6f)
+     - at most 0.25 mV over 100 us of hold at 125 C
+     - 1.326 / 1.183 / 1.500 mV
      - schematic, extracted wells
+     - open at every corner
+   * - track_unity
+     - at most 0.01 of the filter zero
+     - 0.00646 / 0.00654 / 0.00630
+     - model
      - met
    * - track_rate
      - 1600 to 5630 /s
      - 3071 / 2338 / 4020 /s
      - extracted block
      - met
-   * - track_reach_low
-     - at most 0.40 V
-     - 0.036 / 0.048 / 0.029 V
+   * - track_reach_low, track_reach_high, track_preset
+     - 0.40 V, 1.30 V, 5 mV
+     - 0.048 V, 1.668 V, 0.196 mV at worst
      - extracted block
      - met
-   * - track_reach_high
-     - at least 1.30 V
-     - 1.766 / 1.668 / 1.861 V
-     - extracted block
+   * - hold_droop
+     - C1's share at 125 C, at most 100 ppm
+     - 30.69 / 29.08 / 30.25 ppm
+     - schematic filter and pump, extracted tuning block
      - met
-   * - track_preset
-     - within 5 mV
-     - 0.03 / 0.20 / 0.002 mV
-     - extracted block
-     - met
-   * - track_unity
-     - at most 0.01
-     - 0.00687 / 0.00688 / 0.00643
+   * - wake_error
+     - at most 200 ppm at release after 100 us at 125 C
+     - 236.96 / 220.48 / 259.17 ppm
+     - extracted tuning block, schematic elsewhere
+     - open at every corner
+   * - relock_flag
+     - no relock case whose flag falls after rising, 125 C
+     - 0 / 0 / 4
      - model
+     - open at ff_cold
+   * - relock_first_edge_low, relock_first_edge_high
+     - e0 within 65 ps at 125 C
+     - -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps
+     - schematic
+     - met
+   * - park_offset
+     - within 10 mV at 125 C
+     - 6.17 / 4.01 / 9.08 mV
+     - extracted block
+     - met
+   * - filter_r_window, filter_switch
+     - at most 2%, at most 2%
+     - 0.210 / 0.216 / 0.159%, 0.498 / 0.606 / 0.384%
+     - schematic
+     - met
+   * - window_floor
+     - at least 35 ps at -40, 27 and 125 C
+     - 36.25 / 42.50 / 33.75 ps at worst
+     - schematic
+     - open at ff_cold, 125 C
+   * - window_ceiling
+     - at most 45 ps at -40, 27 and 125 C
+     - 41.25 / 48.75 / 38.75 ps at worst
+     - schematic
+     - open at ss_hot, -40 C
+   * - reset_pulse
+     - at most 300 ps
+     - 190.6 / 249.8 / 149.2 ps
+     - schematic
+     - met
+   * - loop_drift
+     - within 3 ps over the last 100 ns
+     - -1.15 / -0.23 / -1.59 ps
+     - settling run
+     - met
+   * - window_sets
+     - 0 in the last 50 cycles after a clear
+     - 0 / 0 / 0
+     - settling run
+     - met
+   * - settle_margin
+     - at most 35 ps
+     - 5.82 / 8.39 / 8.07 ps
+     - settling run
+     - met
+   * - divide_count, divide_count_max
+     - 32 tank cycles every feedback period
+     - 32 to 32 at every corner
+     - extracted block in the loop, ten cycles
+     - met
+   * - short_correction
+     - at least 10 ps
+     - 28.2 / 16.2 / 29.4 ps
+     - extracted block in the loop, ten cycles
      - met
    * - bandwidth_gain_low
      - 2 to 5 MHz at 0.63 times the loop gain
-     - 2.04 / 1.70 / 2.05 MHz
+     - 1.901 / 1.606 / 1.983 MHz
      - model
-     - open at ss_hot
+     - open at every corner
    * - peaking_gain_low
      - at most 2 dB at 0.63 times the loop gain
-     - 1.41 / 1.32 / 1.75 dB
+     - 1.51 / 1.40 / 1.80 dB
      - model
      - met
    * - bandwidth_gain_high
      - 2 to 5 MHz at 1.72 times the loop gain
-     - 4.74 / 3.89 / 5.08 MHz
+     - 4.59 / 3.79 / 4.98 MHz
      - model
-     - open at ff_cold
+     - met
    * - peaking_gain_high
      - at most 2 dB at 1.72 times the loop gain
-     - 1.99 / 2.15 / 1.45 dB
+     - 1.65 / 1.84 / 1.35 dB
      - model
-     - open at ss_hot
-   * - static_phase_error (goal)
-     - within 12 ps, 20 mismatch samples
-     - -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps
+     - met
+   * - static error aim (goal)
+     - within 12 ps
+     - +13.55 ps at ss_hot
      - schematic
-     - open at ss_hot
+     - open
 
 The gain rows run the model at 0.63 and 1.72 times the loop gain measured at each corner. The goal
 is the loop budget's aim for the untrimmed static error, inside the specification's 40 ps.
@@ -1290,23 +1278,27 @@ Limitations
 These rows stand open in ``signoff/pending`` with their figures, and ``doc/failures.rst`` gives
 the analysis and attempts behind each one (section "Rows still open").
 
-- relock misses 1 us at ff_cold (1.101 us, ``signoff sim`` relock on 8b523c1), and the stretch
-  row's 0.5 us at every corner.
-- The model's bandwidth leaves 2 to 5 MHz at 1.70 MHz at ss_hot and 0.63 times the loop gain, and
-  at 5.08 MHz at ff_cold and 1.72 times (bandwidth_gain_low and bandwidth_gain_high). Its peaking
-  reaches 2.15 dB at ss_hot and 1.72 times against 2 dB (peaking_gain_high).
+- vtrack droops 1.18 to 1.50 mV over 100 us of standby at 125 C against 0.25 mV (track_droop),
+  which puts the frequency error at release at 220.5 to 259.2 ppm against 200 ppm (wake_error).
+  relock is met at every corner, with the cases spanning 200 ppm either way, but at ff_cold 4 of
+  its 64 cases see the flag fall once after rising (relock_flag), and the stretch row's 0.5 us is
+  missed at every corner (0.5696 / 0.5696 / 0.7488 us).
+- The model's bandwidth at 0.63 times the loop gain is 1.90 / 1.61 / 1.98 MHz against 2 MHz
+  (bandwidth_gain_low).
 - The lock window misses 35 to 45 ps at the far end of the temperature range: 33.75 ps at
   ff_cold and 125 C, 48.75 ps at ss_hot and -40 C.
-- The untrimmed static error reaches +13.61 ps at ss_hot against the goal's 12 ps, inside the
+- The untrimmed static error reaches +13.55 ps at ss_hot against the goal's 12 ps, inside the
   40 ps row.
 - At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
   1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
-  5.0 GHz at ss, -40 C. None of these corners is a sign-off corner.
+  5.2 GHz at ss, -40 C, where ref_div4 also divides by one. None of these corners is a sign-off
+  corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
-  50 ps (window bench, CI run on 9caa0c9).
-- CI takes 170.5 core-minutes against its 180 (CI run on 9caa0c9), a margin smaller than the
-  machine's own speed spread, and the loop, window, wake, relock and faults shares are over the
-  plan's budgets.
+  50 ps.
+- CI takes 190.4 core-minutes against its 180, and the loop, wake, relock, divider and window
+  shares are over the plan's budgets.
+
+All figures in this list are from the CI run of 2026-12-24 on 6f6cdc7 unless they name a document.
 
 These are known weaknesses that no row judges:
 

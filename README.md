@@ -92,61 +92,67 @@ the lock detection and the flow's constraints.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, eight cores, commit 9caa0c9; `signoff run signoff/miyarc.toml`), unless a row names
-another run. That run ended SIGNOFF OPEN, with every failing row on the open-items list, three
-faults caught and the window fault listed as a miss, since its row fails without it. The oscillator benches simulate the drawn block's extraction and the schematic of
-every other block; rows marked model come from the loop model fitted at that corner in the same
-run, and the jitter is an estimate. Figures are given as tt / ss_hot / ff_cold.
+(2026-12-24, eight cores, commit 6f6cdc7; `signoff run signoff/miyarc.toml`). That run ended
+SIGNOFF OPEN, with every failing row on the open-items list, two faults caught and the window
+fault listed as a miss, since its row fails without it. The oscillator benches simulate the drawn
+block's extraction and the schematic of every other block. Rows marked model come from the loop
+model fitted at that corner in the same run, and the jitter is an estimate. Figures are given as
+tt / ss_hot / ff_cold, and the relock bench's rows are at 125 C at each corner.
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.9 GHz | 4.688 / 4.728 / 4.669 GHz | extracted block | tuning | met |
-| band_high | at least 5.1 GHz | 5.257 / 5.346 / 5.163 GHz | extracted block | tuning | met |
+| band_low | at most 4.9 GHz | 4.6883 / 4.7279 / 4.6693 GHz | extracted block | tuning | met |
+| band_high | at least 5.1 GHz | 5.2568 / 5.3458 / 5.1635 GHz | extracted block | tuning | met |
 | band_overlap | at least 10% | 78.0 / 66.8 / 81.7% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
-| current_limited | above 0 mV, ff_cold | 202 mV | extracted block | core | met |
-| divider_range | at least 5.5 GHz | 8.7 / 6.9 / 9.0 GHz (9.0 is the top of the sweep); with phase_pick 8.9 / 7.0 / 9.0 GHz (signoff sim divider on 93cf9a8 at tt, e3b4102 at the others) | schematic | divider | met |
+| current_limited | above 0 mV, ff_cold | 201.6 mV | extracted block | core | met |
+| divider_range | at least 5.5 GHz | 8.9 / 7.0 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
-| static_phase_error | within 40 ps, 20 mismatch samples | -9.90 to +9.22 / -11.17 to +13.61 / -9.16 to +4.66 ps | schematic | pump | met |
-| lock_window | at most 50 ps, 20 mismatch samples | 47.5 / 52.5 / 43.75 ps | schematic | window | open at ss_hot |
-| cold_start | at most 40 us | 17.10 / 18.31 / 17.57 us (`signoff sim` model, 8b523c1) | model | model | met |
-| relock | at most 1 us at 125 C | 0.896 / 0.819 / 1.101 us (`signoff sim` relock, 8b523c1) | model | relock | open at ff_cold |
-| bandwidth | 2 to 5 MHz | 3.11 / 2.58 / 3.19 MHz (`signoff sim` model, 8b523c1) | model | model | met |
-| peaking | at most 2 dB | 1.20 / 1.20 / 1.36 dB (`signoff sim` model, 8b523c1) | model | model | met |
-| jitter | at most 1.5 ps rms, tt | 0.596 ps (stretch 1.2 ps met) | estimate | noise | met |
-| reference_spur | at most -40 dBc | -92.6 / -100.4 / -84.8 dBc (`signoff sim` model, 8b523c1) | model | model | met |
-| lock_typical | within 50 ps, tt | -0.16 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
-| lock_corners | within 50 ps | -0.16 / 0.82 / 2.00 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
-| model_agreement | at most 20% | 2.88 / 2.64 / 3.05% (`signoff sim` loop, 4484246) | model against the settling run and ten cycles, the worse | loop | met |
-| power | at most 36 mW, tt | 20.19 mW (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
-| wake | at most 800 ps | 103.2 / 47.4 / 107.0 ps (restart phase 0); 12.1 / 62.6 / 46.9 ps with the release on the picked phase (signoff sim wake on e3b4102 at tt, 49161a1 at the others) | extracted block in the loop | wake | met |
+| static_phase_error | within 40 ps, 20 mismatch samples | -9.91 to 9.13 / -11.15 to 13.55 / -9.18 to 4.61 ps | schematic | pump | met |
+| lock_window | at most 50 ps, 20 mismatch samples | 47.50 / 52.50 / 43.75 ps | schematic | window | open at ss_hot |
+| cold_start | at most 40 us | 16.95 / 18.28 / 17.57 us | model | model | met |
+| relock | at most 1 us at 125 C | 0.5696 / 0.5696 / 0.7488 us | model | relock | met |
+| relock_fast (stretch) | at most 0.5 us at 125 C | 0.5696 / 0.5696 / 0.7488 us | model | relock | missed at every corner |
+| bandwidth | 2 to 5 MHz | 2.95 / 2.47 / 3.09 MHz | model | model | met |
+| peaking | at most 2 dB | 1.20 / 1.16 / 1.38 dB | model | model | met |
+| jitter | at most 1.5 ps rms, tt | 0.614 ps (stretch 1.2 ps met) | estimate | noise | met |
+| reference_spur | at most -40 dBc | -92.7 / -100.4 / -84.9 dBc | model | model | met |
+| lock_typical | within 50 ps, tt | 0.22 ps | settling run | loop | met |
+| lock_corners | within 50 ps | 0.22 / 2.74 / 2.27 ps | settling run | loop | met |
+| model_agreement | at most 20% | 2.89 / 2.28 / 4.47% | model against the settling run and ten cycles, the worse | loop | met |
+| power | at most 36 mW, tt | 21.08 mW | extracted block in the loop, ten cycles | loop | met |
+| wake | at most 800 ps | 10.4 / 64.1 / 42.8 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
-| drift_margin (project) | at least 0 mV | 203.7 / 151.9 / 239.3 mV | extracted block | tuning | met |
-| ramp_error (project) | at most 50 ps | 2.56 / 3.03 / 1.96 ps | model | tuning | met |
-| first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -44.1 to +57.5 / -30.2 to +48.0 / -54.6 to +21.5 ps (signoff sim pick on e3b4102) | schematic | pick | met |
-| pick_far, release_gap (project) | 0, at least 20 ps | 0, 113.6 / 0, 183.3 / 0, 62.2 ps (same runs) | schematic | pick | met |
-| osc_wake (project) | at most 200 ppm at release | +31.7 / +29.3 / +12.5 ppm | extracted block | osc_wake | met |
-| track_droop (project) | at most 0.25 mV from before 100 us of hold at 125 C to after the wake | 0.039 / 0.005 / 0.057 mV (`signoff sim` track, bb76d6f) | schematic, extracted wells | track | met |
-| track_unity (project) | at most 0.01 of the filter zero | 0.00687 / 0.00688 / 0.00643 (`signoff sim` model, 8b523c1) | model | model | met |
+| drift_margin (project) | at least 0 mV | 203.9 / 151.9 / 239.6 mV | extracted block | tuning | met |
+| ramp_error (project) | at most 50 ps | 2.59 / 3.06 / 1.99 ps | model | tuning | met |
+| first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -37.7 to 64.0 / -22.4 to 55.8 / -47.7 to 28.3 ps | schematic | pick | met |
+| pick_far, release_gap (project) | 0, at least 20 ps | 113.7 / 183.4 / 62.3 ps, no far pick | schematic | pick | met |
+| wake_first_edge (project) | at most 65 ps | 8.0 / 51.3 / 42.8 ps | extracted block in the loop | wake | met |
+| osc_wake (project) | at most 200 ppm at release | 28.40 / 29.22 / 12.51 ppm | extracted block | osc_wake | met |
+| track_droop (project) | at most 0.25 mV over 100 us of hold at 125 C | 1.326 / 1.183 / 1.500 mV | schematic, extracted wells | track | open at every corner |
+| track_unity (project) | at most 0.01 of the filter zero | 0.00646 / 0.00654 / 0.00630 | model | model | met |
 | track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | extracted block | track | met |
-| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.67 V, 0.20 mV at worst | extracted block | track | met |
-| hold_droop (project) | C1's droop over 100 us at 125 C times Kvco, at most 100 ppm | 1.55 / 1.76 / 3.45 ppm (`signoff sim` relock, bb76d6f) | schematic filter and pump, extracted tuning block | relock | met |
-| wake_error (project) | at most 200 ppm at release after 100 us at 125 C, sizes of the three terms added | 76.48 / 28.32 / 80.88 ppm (`signoff sim` relock, bb76d6f) | extracted tuning block, schematic elsewhere | relock | met |
-| park_offset (project) | within 10 mV at 125 C | +6.2 / +4.0 / +9.1 mV | extracted block | standby | met |
-| window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.5 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
+| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.668 V, 0.196 mV at worst | extracted block | track | met |
+| hold_droop (project) | C1's share at 125 C, at most 100 ppm | 30.69 / 29.08 / 30.25 ppm | schematic filter and pump, extracted tuning block | relock | met |
+| wake_error (project) | at most 200 ppm at release after 100 us at 125 C | 236.96 / 220.48 / 259.17 ppm | extracted tuning block, schematic elsewhere | relock | open at every corner |
+| relock_flag (project) | no relock case whose flag falls after rising, 125 C | 0 / 0 / 4 | model | relock | open at ff_cold |
+| relock_first_edge_low, relock_first_edge_high (project) | e0 within 65 ps at 125 C | -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps | schematic | relock | met |
+| park_offset (project) | within 10 mV at 125 C | 6.17 / 4.01 / 9.08 mV | extracted block | standby | met |
+| filter_r_window, filter_switch (project) | at most 2%, at most 2% | 0.210 / 0.216 / 0.159%, 0.498 / 0.606 / 0.384% | schematic | filter | met |
+| window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.50 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | -0.50 / -0.45 / -1.48 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
-| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 (`signoff sim` loop, 4484246) | settling run | loop | met |
-| settle_margin (project) | at most 35 ps | 5.69 / 6.77 / 7.85 ps (`signoff sim` loop, 4484246) | settling run | loop | met |
-| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 / 32 to 32 / 32 to 32 (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
-| short_correction (project) | at least 10 ps | 22.28 / 12.78 / 24.29 ps (`signoff sim` loop, 4484246) | extracted block in the loop, ten cycles | loop | met |
-| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 2.04 / 1.70 / 2.05 MHz (`signoff sim` model, 8b523c1) | model | model | open at ss_hot |
-| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.41 / 1.32 / 1.75 dB (`signoff sim` model, 8b523c1) | model | model | met |
-| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.74 / 3.89 / 5.08 MHz (`signoff sim` model, 8b523c1) | model | model | open at ff_cold |
-| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.99 / 2.15 / 1.45 dB (`signoff sim` model, 8b523c1) | model | model | open at ss_hot |
-| static error aim (goal) | within 12 ps | +13.61 ps at ss_hot | schematic | pump | open |
+| loop_drift (project) | within 3 ps over the last 100 ns | -1.15 / -0.23 / -1.59 ps | settling run | loop | met |
+| window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | settling run | loop | met |
+| settle_margin (project) | at most 35 ps | 5.82 / 8.39 / 8.07 ps | settling run | loop | met |
+| divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 at every corner | extracted block in the loop, ten cycles | loop | met |
+| short_correction (project) | at least 10 ps | 28.2 / 16.2 / 29.4 ps | extracted block in the loop, ten cycles | loop | met |
+| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 1.901 / 1.606 / 1.983 MHz | model | model | open at every corner |
+| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.51 / 1.40 / 1.80 dB | model | model | met |
+| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.59 / 3.79 / 4.98 MHz | model | model | met |
+| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.65 / 1.84 / 1.35 dB | model | model | met |
+| static error aim (goal) | within 12 ps | +13.55 ps at ss_hot | schematic | pump | open |
 
 The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
 67.1 / 38.0 / 82.7, the wells check and its fault.
@@ -246,29 +252,29 @@ its pump current comes from a held-error run of the detector, pump and filter at
 to every cycle while vctrl moves, which the model carries as a difference equation driven by
 vctrl's steps (`doc/failures.rst`, "Pump charge that follows vctrl's motion"). The bench prints
 the settled error's pattern over four reference cycles as four_cycle_ps. `make loop_full` runs the whole transistor loop through the step at every
-corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 23 to 26 core-minutes a
+corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 34 to 40 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
-corner (`signoff sim signoff/miyarc.toml loop`, 4484246, 2026-12-23, merged extraction of the
-drawn block, schematic elsewhere):
+corner, from the loop bench in the clean-clone CI run of 2026-12-24 on 6f6cdc7 (merged extraction
+of the drawn block, schematic elsewhere):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code, preset vctrl | 6, 0.8211 V | 9, 0.8926 V | 3, 0.8111 V |
-| first feedback edge after release, transistors | -145.9 ps | +122.2 ps | -185.0 ps |
+| band code, preset vctrl | 6, 0.8223 V | 9, 0.8938 V | 3, 0.8109 V |
+| first feedback edge after release, transistors | +35.83 ps | +7.64 ps | -28.89 ps |
 | tank cycles a feedback period, ten cycles | 32 to 32 | 32 to 32 | 32 to 32 |
-| step's error pulled back by the last edge | 22.3 ps | 12.8 ps | 24.3 ps |
-| power over the last five periods | 20.19 mW | 17.06 mW | 22.16 mW |
-| settled error, settling run | -0.16 ps | 0.82 ps | 2.00 ps |
-| settled spread, drift over the last 100 ns | 1.06, -0.50 ps | 1.90, -0.45 ps | 1.71, -1.48 ps |
-| four-cycle pattern of the settled error | 0.07 ps | 0.32 ps | 0.04 ps |
-| model error against the settling run, ten cycles | 2.88, 2.26% | 2.64, 0.89% | 3.05, 2.96% |
-| model's R, Kvco over the settling run's swing | 15.02 kohm, 204.4 MHz/V | 19.20 kohm, 163.8 MHz/V | 12.17 kohm, 193.2 MHz/V |
-| model's pump current, dummy charge | 162.0 uA, 123 fF | 129.3 uA, 145 fF | 201.1 uA, 117 fF |
-| CPU: preset, ten cycles, settling, model | 163, 218, 232, 91 s | 169, 180, 238, 87 s | 184, 215, 248, 102 s |
+| step's error pulled back by the last edge | 28.2 ps | 16.2 ps | 29.4 ps |
+| power over the last five periods | 21.08 mW | 17.87 mW | 23.10 mW |
+| settled error, settling run | 0.22 ps | 2.74 ps | 2.27 ps |
+| settled spread, drift over the last 100 ns | 1.21, -1.15 ps | 1.31, -0.23 ps | 1.60, -1.59 ps |
+| four-cycle pattern of the settled error | 0.09 ps | 0.18 ps | 0.11 ps |
+| model error against the settling run, ten cycles | 2.89, 1.97% | 2.28, 1.86% | 3.04, 4.47% |
+| model's R, Kvco over the settling run's swing | 14.09 kohm, 204.4 MHz/V | 16.81 kohm, 163.1 MHz/V | 11.81 kohm, 193.2 MHz/V |
+| model's pump current, dummy charge | 161.8 uA, 123 fF | 128.7 uA, 146 fF | 200.9 uA, 117 fF |
+| CPU: preset, ten cycles, settling, model | 271, 356, 328, 115 s | 278, 320, 310, 110 s | 296, 393, 384, 106 s |
 
-The model's fit now includes a held-error run of about 75 s. The ten-cycle and settling runs took
-15 to 40% more CPU than on c265aa4 while the machine carried other runs, and the two causes were
-not separated.
+The first feedback edge lies within the pick bench's range at every corner, because the release
+is taken on the picked /2 phase. The release run took about 126 s of the preset at tt (`signoff sim`
+loop on 7206586, 2026-12-24).
 
 The whole transistor loop through the step (`make loop_full`, run as `signoff sim
 signoff/miyarc.toml loop_full` at each corner on 8f1cb13, 2026-12-24, merged extraction, the three
@@ -312,9 +318,10 @@ phase, and taken on the next (`doc/pick.rst`). Each restart phase delays the who
 and start-up kick, by a quarter of a tank period against the reference; one more tank period
 gives the /2's other state as the reference sees it. CI runs phase 0, and its first-edge error
 is a project row (wake_first_edge, within the pick bench's 65 ps). With the release on the picked
-phase, phase 0 gives first-edge errors of -8.0 ps at tt and -42.8 ps at ff_cold, and largest
-errors in ten cycles of 10.4 and 42.8 ps (`signoff sim` wake on 64106ad, extracted block in the
-loop, schematic elsewhere).
+phase, phase 0 gives first-edge errors of -8.0 / +51.3 / -42.8 ps and largest errors in ten
+cycles of 10.4 / 64.1 / 42.8 ps at tt / ss_hot / ff_cold, and the oscillator wake bench +28.40 /
++29.22 / +12.51 ppm at release (clean-clone CI run of 2026-12-24 on 6f6cdc7, extracted block,
+schematic elsewhere).
 
 `make wake_all` runs all four phases with both /2 states. It has not been run on the release on
 the picked phase. Its runs on the former release, on one clk2 phase (commit 75af3ed,
@@ -346,17 +353,17 @@ worse of 0.5 and 1.2 V. The relock bench prints each in ppm of 5.0 GHz and adds 
 set so that the sum is 200 ppm, or with the droops alone where they pass 200 ppm, either way;
 the cases at the measured sum are printed beside it (time_measured_us).
 
-| Relock bench at 125 C (`signoff sim` relock, 64106ad) | tt | ss_hot | ff_cold |
+| Relock bench at 125 C (clean-clone CI run of 2026-12-24 on 6f6cdc7) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | oscillator at release (extracted block) | +36.29 ppm | +29.22 ppm | +54.86 ppm |
 | C1, its droop over standby, times Kvco | -30.69 ppm (0.898 mV, 170.9 MHz/V) | -29.08 ppm (0.794 mV, 183.1 MHz/V) | -30.25 ppm (0.972 mV, 155.6 MHz/V) |
 | vtrack, its droop over standby, times the tracking gain | -169.98 ppm (1.36 mV, 624.9 MHz/V) | -162.17 ppm (1.21 mV, 670.1 MHz/V) | -174.07 ppm (1.53 mV, 568.8 MHz/V) |
 | sizes added (release_error_ppm, row wake_error) | 236.96 ppm (open) | 220.48 ppm (open) | 259.17 ppm (open) |
-| first-edge errors of the pick sweep | -49.1 to +28.6 ps | -22.3 to +55.8 ps | -60.2 to +16.8 ps |
+| first-edge errors of the pick sweep | -49.2 to +28.4 ps | -22.4 to +55.8 ps | -60.5 to +16.6 ps |
 | lock window at 125 C | 36.25 ps | 41.25 ps | 31.25 ps |
 | relock time at 200 ppm, 64 cases (row relock) | 0.5696 us | 0.5696 us | 0.7488 us, 4 cases fall (open) |
 | relock time at the measured sum | 0.5952 us | 0.7488 us | 0.8512 us |
-| CPU | 598 s | 589 s | 638 s |
+| CPU | 461 s | 458 s | 469 s |
 
 Each figure is from the loop model with parameters measured on transistors at that corner and
 125 C. The four cases at ff_cold that see the flag fall after it has risen have -9.16 ps of
@@ -392,42 +399,40 @@ cycles a run and 232.7 / 206.9 / 224.2 s of CPU for its 23 runs.
 
 ### CPU
 
-`time bash .ci/run` on the clean clone (2026-12-23, 9caa0c9, eight cores): 26 min 36 s of wall
-time, 168.5 min user and 2.0 min system, 170.5 core-minutes against the 180 of the budget. The
-run before it (de1c045), whose window fault still reran lock_window's 60 sampled runs, took
-171.8 min user and 2.2 min system, 174.0 core-minutes, in 34 min 33 s. The same benches took 15
-to 30% longer in the later run (loop 39.7 against 35.0 core-minutes), so the machine's own speed
-moves the total by more than the margin of 9.5 core-minutes. A last clean-clone run on fc09f6f,
-whose only code change drops unused arguments of the model comparison, took 165.3 min user and
-2.1 min system, 167.4 core-minutes, in 26 min 55 s, and ended as the run on 9caa0c9 did. Each bench's share below is the sum
-over its runs of the time from its run folder's first file to its last, with eight runs side by
-side; the faults check ran after them. The budgets are the architecture's plan.
+`time bash .ci/run` on the clean clone (2026-12-24, 6f6cdc7, eight cores): 31 min 22 s of wall
+time, 188.4 min user and 2.0 min system, 190.4 core-minutes against the 180 of the budget
+(`ci:cpu:benches`). The run on cf7a5aa, before the pick sweep, the divider trials and the fits
+were made lighter, took 228.8 core-minutes in 35 min 34 s, and the run on 9caa0c9, before
+phase_pick, 170.5. Each bench's share below is the sum over its runs of the time from its run
+folder's first file to its last, with about six runs side by side; the faults check ran after
+them. The budgets are the architecture's plan.
 
 | Bench | Runs | Core-minutes | Plan, all corners |
 |---|---|---|---|
-| loop, two runs | 3 | 39.7 | 24 |
-| window, 20 samples and three temperatures a corner | 69 | 26.6 | 9 |
-| wake, restart phase 0 | 3 | 21.3 | 12 |
-| relock | 3 | 17.8 | 9 |
-| tuning with drift | 3 | 11.4 | 12 |
-| osc_wake | 3 | 9.2 | with the other decks |
-| model | 3 | 7.5 | 9 |
-| pump, 20 samples and nominal | 63 | 7.3 | 9 |
-| divider | 3 | 7.0 | with the other decks |
-| core, output, standby, track | 15 | 0.8 | 12 with divider and osc_wake |
-| noise, tt | 1 | 6.0 | 8 |
-| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 5.8 | 12 |
-| faults: model at three corners, window at nine runs, logic | 13 | 9.6 (218 s of wall time) | 6 |
-| tune configuration: DRC, LVS, extraction, Q and wells | 6 | about 1 | 8 |
-| pick, crossings | | not built | 28 |
+| loop, two runs | 3 | 54.7 | 24 |
+| wake, restart phase 0 | 3 | 26.7 | 12 |
+| relock, with its pick sweep at 125 C | 3 | 23.2 | 9 |
+| divider | 3 | 11.6 | with the other decks |
+| window, 20 samples and three temperatures a corner | 69 | 11.2 | 9 |
+| pick, 16 reference phases | 3 | 10.7 | 18 |
+| osc_wake | 3 | 9.7 | with the other decks |
+| tuning with drift | 3 | 8.7 | 12 |
+| model | 3 | 6.4 | 9 |
+| pump, 20 samples and nominal | 63 | 6.1 | 9 |
+| noise, tt | 1 | 5.9 | 8 |
+| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.9 | 12 |
+| core, output, standby, track, filter | 18 | 1.2 | 12 with divider and osc_wake |
+| faults: model at three corners, window at nine runs, logic | | 271 s of wall time | 6 |
+| tune configuration: DRC, LVS, extraction, Q and wells | | about 1 | 8 |
+| crossings | | not in CI | 10 |
 
-The loop, window, wake, relock and faults shares are over their plan budgets
-(`ci:cpu:benches`). The window bench has since been made a search in one paused run: its 69 runs
-took 11.1 core-minutes with `signoff sim` at each corner on eb33819 (machine load near 6), against
-20.8 projected for the former scan from five runs of each made side by side. The oscillator benches simulate the drawn block's extraction with its
-parallel fingers merged (`layout/merge.py`); with Magic's netlist as it stands they ran about
-3.5 times slower than the schematic, and the CI run on 6c302e0 took 325 core-minutes
-(`doc/failures.rst`).
+The loop, wake and relock benches are the overrun. Nearly every step of their whole-loop runs
+sits at the 4 ps cap that the tank needs, so their time is set by that step and the 900 devices of
+the whole loop; the wake's 190 ns of whole loop alone take about 8 core-minutes a corner against
+the plan's 4. The attempts at the budget are in `doc/failures.rst` (Rows still open). The
+oscillator benches simulate the drawn block's extraction with its parallel fingers merged
+(`layout/merge.py`); with Magic's netlist as it stands they ran about 3.5 times slower than the
+schematic.
 
 Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
 `doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
@@ -471,9 +476,9 @@ that everything that fails is on the open-items list, `signoff/pending`, which `
 
 The faults check plants each patch of `tests/faults/` in a copy of the project, remakes what the
 patch touches and reruns the check or row below at each of its corners, which must then fail. Each
-patch opens by stating that it is a deliberate test bug. The check took 218 s of wall time in the
-CI run on 9caa0c9, about 9.6 core-minutes, most of it the model bench's three corners under the
-C1 fault. Three faults are caught; `window_cap_length` is a listed miss on `signoff/pending`,
+patch opens by stating that it is a deliberate test bug. The check took 271 s of wall time in the
+CI run on 6f6cdc7, most of it the model bench's three corners under the C1 fault. Three faults are
+caught, one of them in the tune configuration; `window_cap_length` is a listed miss on `signoff/pending`,
 because window_ceiling fails at ss_hot and -40 C without it. Under the fault the window bench
 reads 52.5 ps, the end of its scan, at eight of its nine runs (`signoff run --only faults`,
 2026-12-23).
