@@ -1202,8 +1202,11 @@ ci:cpu:benches (.ci/run at most 180 core-minutes)
       relock, 2026-12-24, side by side with the tree before). Adopted. The rest of these benches
       is transient simulation.
 
-   Nearly every step of the whole-loop runs sits at the 4 ps cap that the tank needs, so the
-   loop, wake and relock benches are set by that step and the 900 devices of the whole loop.
+   With the first, second and fifth, the clean-clone CI run of 2026-12-24 on 6f6cdc7 took 190.4
+   core-minutes in 31 min 22 s (loop 54.7, wake 26.7, relock 23.2 by run folders). Nearly every
+   step of the whole-loop runs sits at the 4 ps cap that the tank needs, so the loop, wake and
+   relock benches are set by that step and the 900 devices of the whole loop; the wake's 190 ns
+   of whole loop alone take about 8 core-minutes a corner against the plan's 4.
 
 relock_flag (no relock case whose lock flag falls after it has risen)
    With the release on the picked phase the relock bench gives 0.5696 / 0.5696 / 0.7488 us at
