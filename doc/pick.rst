@@ -165,8 +165,8 @@ that a sampler decides on an input difference of a fraction of a millivolt.
 Results
 -------
 
-Every figure below is from the schematic of every block (``signoff sim signoff/miyarc.toml pick
---corner CORNER`` on e3b4102, one /2 state, 16 reference phases).
+Every figure below is from the schematic of every block (pick bench in the clean-clone CI run of
+2026-12-24 on 6f6cdc7, one /2 state, 16 reference phases, six runs side by side on eight cores).
 
 .. list-table:: Pick bench results
    :header-rows: 1
@@ -177,37 +177,37 @@ Every figure below is from the schematic of every block (``signoff sim signoff/m
      - ss_hot
      - ff_cold
    * - first-edge error e0, ps
-     - -44.1 to +57.5
-     - -30.2 to +48.0
-     - -54.6 to +21.5
+     - -37.7 to +64.0
+     - -22.4 to +55.8
+     - -47.7 to +28.3
    * - picks off the aim, more than one phase off
      - 6, 0
      - 8, 0
      - 4, 0
    * - release data to capture edge, ps
-     - 113.6 to 223.6
-     - 183.3 to 266.2
-     - 62.2 to 140.4
+     - 113.7 to 223.6
+     - 183.4 to 266.3
+     - 62.3 to 140.7
    * - captures on a later clk2 edge
      - 0
      - 0
      - 0
    * - first up and down pulses, widest, ps
-     - 238.5, 225.8
-     - 281.3, 265.0
-     - 165.8, 200.3
+     - 248.0, 216.7
+     - 292.5, 255.1
+     - 174.0, 192.6
    * - spread of the four phase paths, ps
      - 2.1
-     - 6.1
+     - 6.2
      - 1.7
    * - phase_pick supply current, mA
      - 0.494
      - 0.457
      - 0.505
    * - CPU, core-minutes
-     - 5.4
-     - 5.4
-     - 5.4
+     - 3.0
+     - 3.0
+     - 4.7
 
 Every row is met at every corner. Each pick off the aim is the next phase, and each comes where
 the aimed phase's edge follows the sampler clock's mid-swing by less than the samplers' own
@@ -221,15 +221,15 @@ on a pair of edges and never on a reference edge alone. At tt ``phase_pick`` dra
 In the whole transistor loop (``spice/pll.spice``, the extracted tuning block and every other
 block's schematic), the wake bench releases the divider on the picked phase and the loop pulls
 in from there. Its largest error over ten reference cycles after release (error_ps, against the
-800 ps row) is 12.1 / 62.6 / 46.9 ps, with first errors of -12.1 / +44.6 / -46.9 ps (``signoff
-sim signoff/miyarc.toml wake``, restart phase 0, on e3b4102 at tt and 49161a1 at the others,
-which carry the same circuits; 9.0 / 7.3 / 9.2 core-minutes). Before the pick the same bench read
+800 ps row) is 10.4 / 64.1 / 42.8 ps, with first errors of -8.0 / +51.3 / -42.8 ps (wake bench,
+restart phase 0, clean-clone CI run of 2026-12-24 on 6f6cdc7, about 9 core-minutes a corner). Before the pick the same bench read
 103.2 / 47.4 / 107.0 ps.
 
 ``make pick_all`` was run once at every corner (``signoff sim signoff/miyarc.toml pick_all``,
 schematic, 48 points a corner: both /2 states and, in this first form, four points 5 ps apart in
 each 25 ps step where the pick changes; on e3b4102 at tt and on 703af08 at ss_hot and ff_cold,
-which carry the same circuits).
+which carry the same circuits). Those runs predate the 7 ps step limit and the reference altered
+between points, and ``make pick_all`` has not been run again since.
 
 .. list-table:: make pick_all results
    :header-rows: 1
