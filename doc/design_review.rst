@@ -383,7 +383,7 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        the wake error by source.
      - track_droop, at most 0.25 mV (open; track bench at 125 C). The relock bench's c1_droop_ppm,
        vtrack_droop_ppm and release_error_ppm (row wake_error, at most 200 ppm): 236.96 / 220.48 / 259.17 ppm, of which vtrack's droop gives
-       169.98 / 162.17 / 174.07 ppm (``signoff sim`` relock on 64106ad; open, ``wake_error``).
+       169.98 / 162.17 / 174.07 ppm (relock bench, CI run on 6f6cdc7; open, ``wake_error``).
    * - G2
      - A band folds inside the pump's window at ss_hot: the least slope over 0.40 to 1.30 V was
        -37.9 MHz/V there and -47.2 MHz/V at ff, 125 C, 1.71 V. Past the fold the loop's feedback
@@ -445,9 +445,9 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        run that holds 20 ps for ten cycles either way. The start table keeps vctrl's push, because
        the whole transistor loop sees it too; without it the comparison with the whole loop read
        18.66% at tt.
-     - model_agreement, the worse of the settling run and the ten cycles: 2.88 / 2.64 / 3.05%
-       (``signoff sim`` loop on 4484246); 2.89% at tt on 64106ad
-       (``signoff sim`` loop, with phase_pick and the low-Vt hold switch).
+     - model_agreement, the worse of the settling run and the ten cycles: 2.89 / 2.28 / 4.47%
+       (loop bench, clean-clone CI run of 2026-12-24 on 6f6cdc7), and 3.19 / 3.24 / 3.78% against
+       the whole transistor loop (``make loop_full`` on 8f1cb13).
    * - G9
      - The gain-spread rows applied 0.63 and 1.72 on top of each corner's own gain, so no filter
        can meet them.
@@ -496,8 +496,8 @@ Review of the quadrature release
      - The samplers are clocked by a copy of retime's sample flop at its load, and the decoder
        selects the phase before the next rising one, because the selector and the converter add 145
        to 222 ps between a phase and clk2.
-     - release_gap as in G4, and first_edge_low and first_edge_high: -44.1 to +57.5 / -30.2 to
-       +48.0 / -54.6 to +21.5 ps (within 65 ps; pick bench on e3b4102). ``make pick_all`` with both
+     - release_gap as in G4, and first_edge_low and first_edge_high: -37.7 to +64.0 / -22.4 to
+       +55.8 / -47.7 to +28.3 ps (within 65 ps; pick bench, CI run on 6f6cdc7). ``make pick_all``, on e3b4102 and 703af08, with both
        /2 states gives -44.1 to +57.5 / -40.1 to +62.0 / -54.6 to +41.3 ps with no pick more than
        one phase off (``doc/pick.rst``).
    * - H2
@@ -505,35 +505,34 @@ Review of the quadrature release
        reference edge arrives, about 6.4 ns of up pulse, 24 mV on C1.
      - serious
      - pfd_en comes from a flop clocked by the delayed reference.
-     - The pick bench's widest first pulses, up and down: 238.5 and 225.8 / 281.3 and 265.0 / 165.8
-       and 200.3 ps (pick bench on e3b4102).
+     - The pick bench's widest first pulses, up and down: 248.0 and 216.7 / 292.5 and 255.1 / 174.0
+       and 192.6 ps (pick bench, CI run on 6f6cdc7).
    * - H3
      - The 20 mV hold-droop row allowed about 800 ppm, four times the wake budget of 200 ppm for
        three terms.
      - serious
      - hold_droop is C1's droop over 100 us at 125 C times the corner's own Kvco, at most 100 ppm,
        printed by the relock bench.
-     - hold_droop: 30.69 / 29.08 / 30.25 ppm, at most 100 ppm (``signoff sim`` relock on
-       64106ad, with the low-Vt hold switch).
+     - hold_droop: 30.69 / 29.08 / 30.25 ppm, at most 100 ppm (relock bench, CI run on 6f6cdc7).
    * - H4
      - A pick bench with both /2 states at 16 steps would take about 10 core-minutes a corner, and
        the crossings were missing from the CPU table.
      - serious
      - One /2 state in CI, both states and the aperture points by ``make pick_all``.
-     - The pick bench took 5.4 core-minutes a corner (``signoff sim`` pick on e3b4102). CI's shares
-       are in the README.
+     - The pick bench took 10.7 core-minutes at three corners in the CI run on 6f6cdc7, with its
+       points altered in one session at a 7 ps step. CI's shares are in the README.
    * - H5
      - phase_pick's 1.1 mW was missing from the power sum.
      - minor
      - Counted in the power budget.
-     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench (e3b4102); the loop bench's power at tt is 21.08 mW
-       against 36 mW (``signoff sim`` loop on 64106ad).
+     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench; the loop bench's power at tt is 21.08 mW
+       against 36 mW (CI run on 6f6cdc7).
    * - H6
      - The whole transistor loop took 76 core-minutes at tt on one machine, so no cut of the
        extraction fits it into CI.
      - serious
      - The loop bench in two runs in CI, the whole loop by ``make loop_full``.
-     - The loop bench at every corner (lock_corners 2.09 / 3.38 / 2.25 ps, drift -1.91 / -1.70 /
-       -2.58 ps; ``signoff sim`` on c265aa4, schematic blocks with the merged extraction), and
-       ``make loop_full`` (settled error 4.08 / 7.21 / 4.01 ps, model error 19.67 / 39.47 /
-       11.05%, 23 to 26 core-minutes a corner, same commit).
+     - The loop bench at every corner (lock_corners 0.22 / 2.74 / 2.27 ps, drift -1.15 / -0.23 /
+       -1.59 ps; CI run on 6f6cdc7, schematic blocks with the merged extraction), and ``make
+       loop_full`` (settled error 2.77 / 8.94 / 2.81 ps, model error 3.19 / 3.24 / 3.78%, 34 to
+       40 core-minutes a corner, on 8f1cb13). CI took 190.4 core-minutes (``ci:cpu:benches``).
