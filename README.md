@@ -401,7 +401,8 @@ cycles a run and 232.7 / 206.9 / 224.2 s of CPU for its 23 runs.
 
 `time bash .ci/run` on the clean clone (2026-12-24, 6f6cdc7, eight cores): 31 min 22 s of wall
 time, 188.4 min user and 2.0 min system, 190.4 core-minutes against the 180 of the budget
-(`ci:cpu:benches`). The run on cf7a5aa, before the pick sweep, the divider trials and the fits
+(`ci:cpu:benches`). A repeat on a46f79a, whose changes since are documents, took 190.7
+core-minutes in 30 min 28 s with the same verdict. The run on cf7a5aa, before the pick sweep, the divider trials and the fits
 were made lighter, took 228.8 core-minutes in 35 min 34 s, and the run on 9caa0c9, before
 phase_pick, 170.5. Each bench's share below is the sum over its runs of the time from its run
 folder's first file to its last, with about six runs side by side; the faults check ran after
