@@ -154,7 +154,7 @@ set wr_vecnames
 tran %g %.9e 0 %g
 wrdata agreement_reset.dat v(xpfd.q_up)
 .endc
-""" % (square, square, fit.STEP, stop, fit.STEP)
+""" % (square, square, fit.STEP, stop, fit.LOCK_STEP)
     fit.session("detector reset at lock", body, "agreement_reset", levels=("vco",))
     table = measure.read_table(ngspice.workdir() / "agreement_reset.dat")
     return pulse_width(table["time"], table["v(xpfd.q_up)"], vdd, reference[fit.SETTLE_CYCLES],

@@ -26,6 +26,10 @@ IC_TOLERANCE = 0.005
 # path, by about 0.7 mV per 100 ns at ss_hot, which the loop follows through vctrl; the loop's own
 # runs and the preset run that they are judged against therefore run at a tighter tolerance.
 LOOP_RELTOL = 1e-4
+# At that tolerance the truncation test rejects about one step in ten at the 4 ps cap, and the
+# shorter steps after each move the tank's phase by about 3 ps in 20 ns; a looser truncation
+# factor keeps every step on the cap and takes an eighth off the iterations
+LOOP_TRTOL = 20
 
 
 def reference_pwl(vdd, stop, start=2e-9, extend_at=None, extend=0.0, shifts=()):
@@ -247,7 +251,8 @@ def transient(stop, data, probes, reltol=None, maxstep=STEP):
     return [
         "* without a larger gmin the ff_cold operating point fails, and the transient op that ngspice",
         "* falls back on drops the .ic; the KLU solver takes a fifth off each step",
-        ".options method=trap gmin=1e-10 klu" + (" reltol=%g" % reltol if reltol else ""),
+        ".options method=trap gmin=1e-10 klu" + (" reltol=%g" % reltol if reltol else "")
+        + (" trtol=%g" % LOOP_TRTOL if reltol == LOOP_RELTOL else ""),
         ".tran %g %g 0 %g" % (STEP, stop, maxstep),
         ".control",
         "set num_threads=1",

@@ -108,9 +108,15 @@ def test_loop_runs_tighten_the_tolerance_and_wake_runs_do_not():
     ref = pll_bench.reference_pwl(1.8, 20e-9)
     loop = pll_bench.body(1.8, 20e-9, 5, 0.85, ref, 10e-9, reltol=pll_bench.LOOP_RELTOL)
     wake = pll_bench.body(1.8, 20e-9, 5, 0.85, ref, 10e-9, wake=5e-9)
-    assert ".options method=trap gmin=1e-10 klu reltol=0.0001\n" in loop + "\n"
+    assert ".options method=trap gmin=1e-10 klu reltol=0.0001 trtol=20\n" in loop + "\n"
     assert ".options method=trap gmin=1e-10 klu\n" in wake + "\n"
     assert "reltol" not in wake
+    assert "trtol" not in wake
+
+
+def test_truncation_factor_goes_with_the_loop_tolerance_alone():
+    lines = pll_bench.transient(1e-6, "settle.dat", ("v(x)",), 3e-4, 100e-12)
+    assert ".options method=trap gmin=1e-10 klu reltol=0.0003" in lines
 
 
 def test_cpu_seconds_counts_children_and_own():
