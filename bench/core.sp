@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 xvco vddosc 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco
 * tracking integrator preset to vmid on its capacitor
-xtrack vctrl vmid vtrack en en nb_cml vdd 0 track
+xtrack vctrl vmid vtrack en en en nb_cml vdd 0 track
 cwire_vtrack vtrack 0 35f
 xdivider tankp tankn div2p div2n div2qp div2qn nb_cml en vdd 0 div2_cml
 xoutput tankp tankn clk_outp clk_outn nb_out en vdd 0 outbuf

@@ -649,7 +649,7 @@ vpreset preset_drive 0 pwl(0 {vdd} %(up)g {vdd} %(edge)g 0)
 rhold hold_drive hold 200
 rpreset preset_drive preset 200
 vstep vctrl vmid pwl(0 0 %(up)g 0 %(edge)g %(step)g %(down)g %(step)g %(fall)g -%(step)g)
-xtrack vctrl vmid vtrack hold preset nb_cml vdd 0 track
+xtrack vctrl vmid vtrack hold preset vdd nb_cml vdd 0 track
 * tracking wells and their junction on vtrack, tank held at its running common mode
 xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
 xwells vctrl vtrack 0 vco_wells

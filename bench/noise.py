@@ -274,7 +274,7 @@ def track_noise(vctrl, vmid):
 vvctrl vctrl 0 %g
 vhold hold 0 0
 vpreset preset 0 0
-xtrack vctrl vmid vtrack hold preset nb_cml vdd 0 track
+xtrack vctrl vmid vtrack hold preset vdd nb_cml vdd 0 track
 cwire_vtrack vtrack 0 35f
 * vtrack held at its preset level, the current into it sensed
 vtrackhold vtrack 0 dc %g ac 1

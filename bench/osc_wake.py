@@ -41,7 +41,7 @@ def body(band, vctrl, vdd, name, stop=STOP):
         "xvco vdd 0 tankp tankn vctrl vtrack b0 b1 b2 b3 nb_vco en vco",
         "* tracking integrator held on its capacitor as in standby, after a preset to vmid; a preset",
         "* left on would pull back the step that the tank's common mode couples onto vtrack at wake",
-        "xtrack vctrl vmid vtrack held preset nb_cml vdd 0 track",
+        "xtrack vctrl vmid vtrack held preset en nb_cml vdd 0 track",
         "cwire_vtrack vtrack 0 35f",
         "",
         "* loads",

@@ -140,10 +140,10 @@ def settled_ghz(vdd, code, vctrl, stop, name, window=SETTLE_WINDOW):
         "rvco_en vco_en_drive vco_en 200",
         "* tracking integrator held at vmid as in the loop, since its capacitor shorts the tank's",
         "* second harmonic on the tracking wells, which moves the tank by a few hundred ppm",
-        "xtrack vctrl vmid vtrack track_hold off nb_cml vdd 0 track",
+        "xtrack vctrl vmid vtrack track_hold off vco_en nb_cml vdd 0 track",
         "vtrack_hold track_hold_drive 0 {vdd}",
         "rtrack_hold track_hold_drive track_hold 200",
-        ".ic v(vtrack)=%.4f" % track_start(vdd),
+        ".ic v(vtrack)=%.4f v(xtrack.held)=%.4f" % (track_start(vdd), track_start(vdd)),
         pick_start("xpick", vdd),
     ]
     for k in range(4):
@@ -219,7 +219,9 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))
-    start = ".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f" % (vctrl, vctrl, track_start(vdd))
+    # in standby the held node sits behind the open capacitor switch, so it takes vtrack's start too
+    start = (".ic v(xpll.vctrl)=%.4f v(xpll.c1)=%.4f v(xpll.vtrack)=%.4f v(xpll.xtrack.held)=%.4f"
+             % (vctrl, vctrl, track_start(vdd), track_start(vdd)))
     lines.append("ikick 0 xpll.tankp pwl(0 0 %.9e 0 %.9e 2m %.9e 2m %.9e 0)"
                  % (kick_at, kick_at + 5e-12, kick_at + 20e-12, kick_at + 25e-12))
     lines.append(start)

@@ -28,15 +28,18 @@ AFTER = 0.5e-6
 
 def track_droop():
     """vtrack's droop rate in V/s over 100 us of hold, from tracking before the hold to tracking
-    after it, with the tracking wells and their junction on vtrack; the larger of TRACK_LEVELS."""
+    after the wake, with the tracking wells on the hold buffer; the larger of TRACK_LEVELS."""
     wake = HOLD_START + relock.STANDBY_S
     times = {"push": HOLD_START + 1e-6, "settle": wake - 1e-6}
     body = fit.supplies() + """
 vhold hold_drive 0 pwl(0 0 %(start)g 0 %(start_edge)g {vdd} %(wake)g {vdd} %(wake_edge)g 0)
 rhold hold_drive hold 200
+* the oscillator stops as the hold starts and restarts 100 ns before it ends, as at a wake
+venable enable_drive 0 pwl(0 {vdd} %(start)g {vdd} %(start_edge)g 0 %(enable)g 0 %(enable_edge)g {vdd})
+renable enable_drive enable 200
 vpreset preset 0 0
 vstep vctrl vmid pwl(0 0 %(push)g 0 %(push_edge)g %(level)g %(settle)g %(level)g %(settle_edge)g 0)
-xtrack vctrl vmid vtrack hold preset nb_cml vdd 0 track
+xtrack vctrl vmid vtrack hold preset enable nb_cml vdd 0 track
 * tracking wells and their junction on vtrack, tank held at its running common mode
 xtune tankp tankn vctrl vtrack off off off off 0 vco_tune
 xwells vctrl vtrack 0 vco_wells
@@ -46,15 +49,16 @@ rtankp tank tankp 1k
 rtankn tank tankn 1k
 cwire_vtrack vtrack 0 35f
 .param level=0.5
-.ic v(vtrack)={level}
+.ic v(vtrack)={level} v(xtrack.held)={level}
 .options method=trap
-.save v(vtrack)
+.save v(vtrack) v(xtrack.held)
 .control
 set num_threads=1
 """ % {"start": HOLD_START, "start_edge": HOLD_START + 0.1e-6, "wake": wake, "wake_edge": wake + 0.1e-6,
        "push": times["push"], "push_edge": times["push"] + 0.1e-6, "settle": times["settle"],
-       "settle_edge": times["settle"] + 0.1e-6, "level": TRACK_PUSH}
-    marks = {"first": ("vtrack", 0.0), "before": ("vtrack", HOLD_START - BEFORE),
+       "settle_edge": times["settle"] + 0.1e-6, "level": TRACK_PUSH,
+       "enable": wake - 0.1e-6, "enable_edge": wake}
+    marks = {"first": ("xtrack.held", 0.0), "before": ("vtrack", HOLD_START - BEFORE),
              "after": ("vtrack", wake + 0.1e-6 + AFTER)}
     for k, level in enumerate(TRACK_LEVELS):
         body += "alterparam level = %g\nreset\ntran 100n %g 0 500n\n" % (level, wake + 0.1e-6 + AFTER + 0.4e-6)

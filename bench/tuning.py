@@ -127,7 +127,7 @@ def controls(preset=False):
     ]
     if preset:
         # the band search's state: the tracking integrator held and preset to vmid on its capacitor
-        lines += ["xtrack vctrl vmid vtrack en en nb_cml vdd 0 track",
+        lines += ["xtrack vctrl vmid vtrack en en en nb_cml vdd 0 track",
                   "cwire_vtrack vtrack 0 35f"]
     else:
         lines.append("vvtrack vtrack 0 %g" % VMID)

@@ -24,7 +24,7 @@ xcp up upb dn dnb cp_out buf c1 park cp_en nb_cp vdd vss cp
 xlf cp_out vctrl c1 buf hold park cal vmid vss vdd lf
 
 * tracking integrator
-xtrack vctrl vmid vtrack track_hold cal nb_cml vdd vss track
+xtrack vctrl vmid vtrack track_hold cal vco_en nb_cml vdd vss track
 
 * wire loads, estimated from the floorplan
 * tank to divider and output buffer, 120 um of m5 each side

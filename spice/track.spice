@@ -1,10 +1,27 @@
-.subckt track vctrl vmid vtrack hold preset nb vdd vss
+.subckt track vctrl vmid vtrack hold preset vco_en nb vdd vss
 
 * controls
 * the output switches close only while tracking, so a preset never fights the integrator
 xrun hold preset vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
 xrun_inv run vss vss vdd vdd run_n sky130_fd_sc_hd__inv_1
 xpreset_inv preset vss vss vdd vdd preset_n sky130_fd_sc_hd__inv_1
+* park connects the buffer to vtrack only in hold with the oscillator stopped, and never while a
+* preset drives vtrack and the capacitor together. The tank's swing pumps about 110 fC onto the
+* wells, and the wells must float on the whole capacitor while it comes and goes, so it comes back
+* at wake exactly as it went at standby. The lagged enable keeps park low until the swing has died
+* and the wells have given its charge back to the capacitor
+xhold_inv hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_1
+xlag vco_en lag vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm with xlag_cap, 200 ns, so park waits near 140 ns, ten times the wells' settling on the capacitor
+xlag_cap lag vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+xpark hold_n preset vco_en lag vss vss vdd vdd park sky130_fd_sc_hd__nor4_1
+xpark_inv park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
+* drive follows park up at once and lets go about 3 ns after it falls, so at a wake the buffer
+* still holds vtrack while the capacitor switch closes and gives the switch's channel charge on that
+* side. A longer overlap would let the buffer's offset charge the whole capacitor through the switches
+xdrive_lag park drive_lag vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm with xdrive_cap, 4 ns
+xdrive_cap drive_lag vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+xdrive park drive_lag vss vss vdd vdd drive_n sky130_fd_sc_hd__nor2_1
+xdrive_inv drive_n vss vss vdd vdd drive sky130_fd_sc_hd__inv_1
 
 * bias
 xref pbias nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 40th of the 50 uA nb diode, 1.3 uA from the beta multiplier
@@ -60,26 +77,61 @@ xturn_p turn turn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xpush push turn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xturn_p
 
 * output switches
-* long channels keep their leakage at 125 C well under the wells' own in hold
-xpush_on push run_n vtrack vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the push side
-xpull_on pull run vtrack vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the pull side
+* long channels keep their leakage at 125 C to a few pA on the held node
+xpush_on push run_n held vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the push side
+xpull_on pull run held vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the pull side
 
 * integrating capacitor
-xcap0 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ twelve 5 pF plates hold vtrack within 2 mV for 100 us at 125 C against the tracking wells' leakage
-xcap1 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap2 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap3 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap4 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap5 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap6 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap7 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap8 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap9 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap10 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap11 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap0 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ eleven 5 pF plates hold the integrator's state, and with the twelfth on vtrack make the 60 pF that sets the rate
+xcap1 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap2 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap3 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap4 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap5 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap6 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap7 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap8 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap9 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap10 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wells' own capacitor
+* it takes the tank's second harmonic on the tracking wells, whether the wells sit on the buffer or the capacitor
+xcap_wells vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF; the tank runs about 800 ppm faster with it than with all 60 pF on vtrack, and near 4000 ppm faster with the wells alone
+
+* capacitor to wells
+* near 150 ohm at vmid, so the wells and the held capacitor act as one within about 1 ns while the tank
+* runs. The tank's start couples about 250 fC onto the wells, and through 1 kohm it sat on the 5 pF
+* for tens of nanoseconds, where the tuning bench read the tank 0.5% fast
+* both bodies sit on vtrack, so in park the held side of each junction stands at the buffer's
+* offset alone and leaks nothing onto the held capacitor
+xconnect_n held park_n vtrack vtrack sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=22.32 ps=27.9 $ in a p-well of its own over deep n-well; 40 um left more channel charge after a park than the droop allows
+xconnect_p held park vtrack vtrack sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.07 pd=30.32 ps=37.9 $ in an n-well of its own; 1.4 times the nfet left the least charge after a park at every corner, and it takes the top of the window
+xconnect_well vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22 $ xconnect_p's n-well
+* the p-well's junction to its deep n-well, about 2 pA at 125 C into vtrack, is left out: a diode from
+* vtrack to vdd moves the tracking operating point to 0.03 V in ngspice 45
+
+* hold buffer
+* a two-stage follower of the held node, always on so that it has settled before hold, drives the
+* wells in hold. Its first stage's drains stay where the mirror sets them at any level, so the
+* offset stays under a millivolt from 0.5 to 1.3 V, which a one-stage follower missed by 8 mV
+xbuf_tail buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xref, 1.3 uA
+xbuf_a buf_mirror buf buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9 $ lvt pair in weak inversion works from vtrack near 0.4 V, its area for matching
+xbuf_b buf_first held buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9 $ matches xbuf_a
+xbuf_load_a buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long lvt mirror for matching with headroom at 1.71 V
+xbuf_load_b buf_first buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbuf_load_a
+xbuf_out buf buf_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64 $ eight times the loads' current density ratio for 5.2 uA, so its gate rests where the mirror's does
+xbuf_sink0 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of xref, 5.2 uA, a second pole near 2 MHz with the wells' 5 pF
+xbuf_sink1 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbuf_sink0
+xbuf_sink2 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbuf_sink0
+xbuf_sink3 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbuf_sink0
+xbuf_zero buf_first buf_null vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, above 1/gm of xbuf_out so the Miller zero moves into the left half plane
+xbuf_comp buf_null buf sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, under 3% overshoot at every corner and temperature into the wells' 5 pF and 2 pF of wells
+xbuf_cap buf vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF on the follower's own node while it is not connected
+xpark_on_n buf drive vtrack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the wells' and the preset switch's leakage
+xpark_on_p buf drive_n vtrack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * preset switch
-xpreset_n vmid preset vtrack vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ near vmid at ss, -40 C, 1.71 V it alone conducts, wide to settle 60 pF in 10 us there, long to cut its leakage in hold
+xpreset_n vmid preset vtrack vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ near vmid at ss, -40 C, 1.71 V it alone conducts, wide to settle 60 pF in 10 us there; on vtrack, so its junctions' 65 pA at 125 C fall on the buffer in hold
 xpreset_p vmid preset_n vtrack vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches xpreset_n, for the top of the window
 
 .ends track

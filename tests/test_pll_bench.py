@@ -113,6 +113,13 @@ def test_loop_runs_tighten_the_tolerance_and_wake_runs_do_not():
     assert "reltol" not in wake
 
 
+def test_wake_run_starts_the_held_node_with_vtrack():
+    ref = pll_bench.reference_pwl(1.71, 20e-9)
+    wake = pll_bench.body(1.71, 20e-9, 5, 0.8, ref, 10e-9, wake=5e-9)
+    assert "v(xpll.vtrack)=0.8075 v(xpll.xtrack.held)=0.8075" in wake
+    assert "v(xpll.vctrl)=0.8000 v(xpll.c1)=0.8000" in wake
+
+
 def test_cpu_seconds_counts_children_and_own():
     import subprocess
     import sys

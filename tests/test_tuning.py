@@ -337,7 +337,7 @@ def test_ramp_inputs_keys():
 def test_body_presets_vtrack_through_the_integrator_or_drives_it():
     preset = body(1.8, [Run("a", 3, 0.85, None, 27, 1.8)])
     driven = body(1.8, [Run("a", 3, 0.85, 0.7, 27, 1.8)])
-    assert "xtrack vctrl vmid vtrack en en nb_cml vdd 0 track" in preset
+    assert "xtrack vctrl vmid vtrack en en en nb_cml vdd 0 track" in preset
     assert "vvtrack" not in preset and "xtrack" not in driven
     assert "vvtrack vtrack 0 0.85" in driven and "alter vvtrack dc = 0.7\n" in driven
     assert "alter vb0 dc = 1.8\nalter vb1 dc = 1.8\nalter vb2 dc = 0\n" in driven

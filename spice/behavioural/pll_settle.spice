@@ -25,7 +25,7 @@ xcp up upb dn dnb cp_out buf c1 park cp_en nb_cp vdd vss cp
 xlf cp_out vctrl c1 buf hold park cal vmid vss vdd lf
 
 * tracking integrator
-xtrack vctrl vmid vtrack track_hold cal nb_cml vdd vss track
+xtrack vctrl vmid vtrack track_hold cal vdd nb_cml vdd vss track
 
 * wire loads of pll
 cwire_fb fb vss 20f
