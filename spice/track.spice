@@ -82,7 +82,7 @@ xpush_on push run_n held vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 xpull_on pull run held vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the pull side
 
 * integrating capacitor
-xcap0 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ eleven 5 pF plates hold the integrator's state, and with the twelfth on vtrack make the 60 pF that sets the rate
+xcap0 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ ten 5 pF plates hold the integrator's state, and with the two on vtrack make the 60 pF that sets the rate
 xcap1 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap2 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap3 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -92,20 +92,23 @@ xcap6 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap7 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap8 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcap9 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap10 held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wells' own capacitor
-* it takes the tank's second harmonic on the tracking wells, whether the wells sit on the buffer or the capacitor
-xcap_wells vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF; the tank runs about 800 ppm faster with it than with all 60 pF on vtrack, and near 4000 ppm faster with the wells alone
+* it takes the tank's second harmonic on the tracking wells, whether the wells sit on the buffer or
+* the capacitor. With 5 pF the tank ran about 650 ppm faster than on 60 pF, and at 125 C the ripple
+* pumped vtrack down by 1.5 mV/us while running, so the oscillator had not settled at the end of
+* the relock bench's wake run
+xcap_wells0 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF, 300 ppm fast and 0.2 mV/us at 125 C
+xcap_wells1 vtrack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * capacitor to wells
-* near 150 ohm at vmid, so the wells and the held capacitor act as one within about 1 ns while the tank
-* runs. The tank's start couples about 250 fC onto the wells, and through 1 kohm it sat on the 5 pF
-* for tens of nanoseconds, where the tuning bench read the tank 0.5% fast
+* the wells and the held capacitor act as one within about a nanosecond while the tank runs. The
+* tank's start couples about 250 fC onto the wells, and through 1 kohm it sat on 5 pF for tens of
+* nanoseconds, where the tuning bench read the tank 0.5% fast
 * both bodies sit on vtrack, so in park the held side of each junction stands at the buffer's
 * offset alone and leaks nothing onto the held capacitor
-xconnect_n held park_n vtrack vtrack sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=22.32 ps=27.9 $ in a p-well of its own over deep n-well; 40 um left more channel charge after a park than the droop allows
-xconnect_p held park vtrack vtrack sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.07 pd=30.32 ps=37.9 $ in an n-well of its own; 1.4 times the nfet left the least charge after a park at every corner, and it takes the top of the window
+xconnect_n held park_n vtrack vtrack sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.07 pd=30.32 ps=37.9 $ in a p-well of its own over deep n-well; 40 um left 0.2 mV of channel charge after a park at ss_hot
+xconnect_p held park vtrack vtrack sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ in an n-well of its own; 1.4 times the nfet left the least charge after a park at every corner, and it takes the top of the window
 xconnect_well vss vtrack sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22 $ xconnect_p's n-well
 * the p-well's junction to its deep n-well, about 2 pA at 125 C into vtrack, is left out: a diode from
 * vtrack to vdd moves the tracking operating point to 0.03 V in ngspice 45
@@ -120,12 +123,12 @@ xbuf_b buf_first held buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=
 xbuf_load_a buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long lvt mirror for matching with headroom at 1.71 V
 xbuf_load_b buf_first buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbuf_load_a
 xbuf_out buf buf_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64 $ eight times the loads' current density ratio for 5.2 uA, so its gate rests where the mirror's does
-xbuf_sink0 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of xref, 5.2 uA, a second pole near 2 MHz with the wells' 5 pF
+xbuf_sink0 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of xref, 5.2 uA, a second pole near 1 MHz with the wells' 10 pF
 xbuf_sink1 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbuf_sink0
 xbuf_sink2 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbuf_sink0
 xbuf_sink3 buf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xbuf_sink0
 xbuf_zero buf_first buf_null vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, above 1/gm of xbuf_out so the Miller zero moves into the left half plane
-xbuf_comp buf_null buf sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, under 3% overshoot at every corner and temperature into the wells' 5 pF and 2 pF of wells
+xbuf_comp buf_null buf sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, under 3% overshoot into 7 pF at every corner and temperature, near 7% into the wells' 10 pF and 2 pF of wells at ff, 125 C
 xbuf_cap buf vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF on the follower's own node while it is not connected
 xpark_on_n buf drive vtrack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the wells' and the preset switch's leakage
 xpark_on_p buf drive_n vtrack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
