@@ -94,5 +94,5 @@ def test_deck_wakes_the_chosen_band_through_a_driver():
     assert "ren en_drive en 200" in text
     assert "pwl(0 0 2.000000000e-09 0 2.100000000e-09 {vdd})" in text
     assert "vvctrl vctrl 0 0.883300" in text
-    assert "tran 4e-12 " in text and "method=gear" in text
+    assert "tran 4e-12 " in text and "method=trap reltol=3e-5" in text
     assert text.index("\nop\n") < text.index("\ntran ")
