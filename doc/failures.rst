@@ -877,6 +877,45 @@ Held vtrack against the solver's tolerance
    then gave +44.0 and +27.6 ppm at release, and the relock bench at ss_hot 0.845 us with no case
    whose flag falls after rising (``signoff sim`` runs, 2026-12-22).
 
+Held vtrack at ff and 125 C
+   In gear at reltol=1e-4 the oscillator wake run at ff, 1.89 V and 125 C, which the relock bench
+   makes at ff_cold, fell about 20 ppm every 100 ns from 60 to 440 ns after wake and missed its own
+   settling check at -20.9 ppm over the last 100 ns (``signoff sim`` osc_wake at ff_cold and
+   125 C on bac33b7, 2026-12-24). Means over whole tank periods in 8 ns windows showed vtrack and
+   the held node falling 0.147 mV per 100 ns, which needs 88 nA from their 60 pF. The tail gate rose
+   0.09 mV per 100 ns, the bank's open plates 0.03 mV, and vmid and the bias lines moved under
+   0.1 uV. With vtrack tied to a source the fall was 4.7 ppm per 100 ns, and tying it 1 mV higher
+   raised the tank by 565 kHz, so vtrack carried 16.6 ppm of the 20.5 ppm per 100 ns.
+
+   No leak supplies 88 nA, and the fall belongs to the solver, as at ss_hot before. Zero-volt
+   sources in every branch at vtrack and the held node cut it to 0.053 mV per 100 ns without
+   changing the circuit. With a tighter tolerance the same deck gave the figures below (scratch
+   copies of the bench's deck under the run's start-up file, 2026-12-24).
+
+   ==========  ==================  =================  =============  ===========
+   Solver      vtrack (mV/100 ns)  Last 100 ns (ppm)  Release (ppm)  Time points
+   ==========  ==================  =================  =============  ===========
+   gear, 1e-4  -0.147              -20.9              +68.1          154725
+   gear, 3e-5  -0.032              -7.0               +28.0          234028
+   trap, 3e-5  -0.013              -6.4               +11.1          167929
+   trap, 1e-5  -0.012              -3.7               +12.0          245433
+   gear, 1e-5  -0.002              +1.1               +3.8           359195
+   ==========  ==================  =================  =============  ===========
+
+   The release error is taken against the end of the run, so the solver's ramp had added about
+   60 ppm to it. The oscillator wake decks now run trap at reltol=3e-5 with KLU, 330 s of CPU
+   against 280 s for gear at 1e-4 in that deck.
+
+   With that setting the relock bench at 125 C gave 0.5696 / 0.5696 / 0.7232 us, a release error of
+   55.93 / 49.06 / 54.93 ppm and C1's share 31.34 / 29.76 / 29.77 ppm at tt / ss_hot / ff_cold,
+   and its wake run moved -6.9 / -1.7 / -6.4 ppm over the last 100 ns. At ff_cold 2 of its 64
+   cases still see the lock flag fall after rising (static -9 ps, +200 ppm, first edges +15.7 and
+   +16.6 ps). The track bench gave 0.0875 / 0.1295 / 0.124 mV of droop and the oscillator wake
+   bench 8.56 / 1.51 / 9.40 ppm at release, against +6.86 and -2.94 ppm at tt and ss_hot with trap
+   at 1e-5. The wake bench's first error at ff_cold was -27.7 ps and shrank every cycle to -1.0 ps
+   (``signoff sim`` relock, track, osc_wake and wake on e192932, 2026-12-24, schematic with the
+   extracted tuning block).
+
 
 Oscillator drift
 ----------------
