@@ -257,7 +257,9 @@ given as tt / ss_hot / ff_cold, unless the row names another run.
        levels are set again. At ss_hot the first runs of the drawn block failed the bench's own
        settling check, from the solver's charge error on the held vtrack and tail gate; in gear at
        reltol=1e-4 the bench gave +44.0 / +23.4 / +27.6 ppm at release (``signoff sim`` osc_wake,
-       2026-12-22, ss_hot with a 450 ns run; ``doc/failures.rst``).
+       2026-12-22, ss_hot with a 450 ns run; ``doc/failures.rst``). The same charge error still
+       made a 20 ppm fall every 100 ns at ff and 125 C, and the decks now run trap at reltol=3e-5,
+       which gave 8.56 / 1.51 / 9.40 ppm (``signoff sim`` osc_wake on e192932, 2026-12-24).
    * - F6
      - The ff_cold preset run given ``.ic`` 0.8806 V on vctrl and C1 came out of its operating
        point at 0.364 V, the bench used it, and the loop settled at +172 ps.

@@ -916,6 +916,11 @@ Held vtrack at ff and 125 C
    (``signoff sim`` relock, track, osc_wake and wake on e192932, 2026-12-24, schematic with the
    extracted tuning block).
 
+   At that tolerance the truncation test rejected about one step in five at the 4 ps cap. With
+   trtol=60 every step sits on the cap, for 40% fewer iterations, and the same decks at tt and at
+   ff_cold and 125 C gave +7.84 and +10.73 ppm at release and -1.96 and -0.79 ppm over the last
+   100 ns (scratch copies of the decks of those runs, 2026-12-24), so the decks run with it.
+
 
 Oscillator drift
 ----------------
@@ -1138,6 +1143,21 @@ Hold follower withdrawn after the tank moved
    cause was not found before the block went back to its single 60 pF capacitor on vtrack, so
    track_droop and the tracking share of the wake error stand as measured with that capacitor.
 
+Tracking wells parked in standby
+   The 0.5% came from the tank's start. Its common mode pumps charge through the tracking
+   varactors onto vtrack, which lifted the 5 pF about 35 mV, and the 1 kohm path to the held node
+   gave it back over about 8 ns. The tuning bench reads the tank 2.0 to 4.4 ns after start, inside
+   that recovery, and the loop reads it much later: 5.03114 GHz with the split against 5.00195 GHz
+   with the single 60 pF in the tuning window (scratch tuning decks at tt, band 6, vctrl 0.85 V,
+   under signoff's ngspice set-up, 2026-12-24). The block now has 10 pF on the wells and 50 pF on
+   the held node, joined by a 28 um nfet and a 40 um pfet whose bodies sit on vtrack, and the
+   follower lets go about 3 ns after that switch closes at a wake. The tuning bench and the loop's
+   preset agree again (tt preset 0.8135 V from the curve's 0.8255 V, against 0.8223 V from
+   0.8406 V with the single capacitor), and track_droop gave 0.0875 / 0.1295 / 0.124 mV at tt /
+   ss_hot / ff_cold (``signoff sim`` track on 44b2a02, 2026-12-24, schematic with the extracted
+   tuning block). At ff_cold and 125 C the relock bench then stopped in its oscillator wake run,
+   whose fall turned out to be the solver's (entry "Held vtrack at ff and 125 C").
+
 Phase error timed at the reference pad
    The loop and wake benches time fb against the reference pad. With the latency replica the
    detector compares fb with the replica's output, 557, 713 and 460 ps after the pad at tt, ss_hot
@@ -1247,6 +1267,24 @@ ci:cpu:benches (.ci/run at most 180 core-minutes)
    relock benches are set by that step and the 900 devices of the whole loop; the wake's 190 ns
    of whole loop alone take about 8 core-minutes a corner against the plan's 4.
 
+   6. At reltol=1e-4 the truncation test rejected about one step in ten of the whole-loop runs
+      at the 4 ps cap (582 of 5940 in the first 20 ns of the ten-cycle deck at tt), and one in five
+      in the oscillator wake decks. A truncation factor of 20 for the loop's runs and 60 for the
+      wake decks keeps every step on the cap: 13% and 40% fewer iterations (scratch runs with
+      ``rusage all``, 2026-12-24). The loop bench at tt then gave the same figures within 0.1 ps and
+      0.01%, with the preset 4.5 mV higher, and the wake decks moved under 1 ppm (``signoff sim``
+      loop on 8312584 and the scratch wake decks under "Held vtrack at ff and 125 C"). The
+      loop's reset-pulse run took the lock run's 10 ps step, which moved the pulse from 190.24 to
+      191.02 ps and halved its CPU. Adopted. A 6 ps step in the divider's fmax trials left every
+      trial's verdict as it was and saved no CPU, since the steps there are set by the truncation
+      error, and was not kept. The settling run's rejected steps (2159 of 8555 in 100 ns at tt)
+      did not move with the truncation factor or the iteration limit.
+   7. CPU time depends on how many runs share the machine. The first 20 ns of the ten-cycle deck
+      at tt took 49.2 s of user time with one other run on the machine, 54 to 64 s with two of it
+      side by side and 67 to 70 s with six, on the eight cores here (scratch runs, 2026-12-24). CI
+      on eight cores runs about six benches at once, so its core-minutes overstate what a two-core
+      machine, which runs two, spends on the same work.
+
 relock_flag (no relock case whose lock flag falls after it has risen)
    With the release on the picked phase the relock bench gives 0.5696 / 0.5696 / 0.7488 us at
    tt / ss_hot / ff_cold, inside the relock row's 1 us. At ff_cold 4 of its 64 cases see the lock
@@ -1267,45 +1305,39 @@ relock_flag (no relock case whose lock flag falls after it has risen)
       2026-12-23).
    4. The release on the nearest quadrature phase (phase_pick), which cuts the first-edge error
       from about 190 ps either way to -60.2 to +16.8 ps at ff_cold and 125 C: the figures above.
+   5. vtrack parked in standby and the oscillator wake decks at a tolerance that holds the
+      floating vtrack: the measured error at release fell to 55.93 / 49.06 / 54.93 ppm and relock
+      to 0.5696 / 0.5696 / 0.7232 us, but at ff_cold 2 of the 64 cases, judged at 200 ppm as the
+      row asks, still see the flag fall after rising (static -9 ps, +200 ppm, first edges +15.7 and
+      +16.6 ps). With the measured error no case falls and relock takes 0.544 us (``signoff sim``
+      relock on e192932, 2026-12-24).
 
-   The failing cases at ff_cold need the window held over temperature (window_floor) or the
-   wake error inside its budget with vtrack parked (track_droop).
+   The wake error is now well inside its budget, so the failing cases at ff_cold, which the row
+   judges at the full 200 ppm, need the window held over temperature (window_floor).
 
-track_droop (at most 0.25 mV) and wake_error (at most 200 ppm)
-   vtrack droops 1.36 / 1.21 mV over 100 us of hold at 125 C at tt / ss_hot (relock bench's own
-   hold deck, ``signoff sim`` relock on the working tree after the follower was withdrawn), about
-   170 and 162 ppm at the tracking gain, so the sum at release is 236.96 / 220.48 ppm against
-   200 ppm. The relock row is judged with the oscillator's share cut so that the sum is 200 ppm
-   or the droops alone where they exceed it. Attempts (entries under "Tracking integrator"):
+pick_all:first_edge (e0 within 65 ps between the CI sweep's points)
+   ``make pick_all`` at every corner on 8312584 located each pick change to 0.024 ps. At ss_hot the
+   point just before the second change, where the later phase is taken, gives e0 of +70.8 ps, over
+   first_edge_high's 65 ps, while the CI sweep's 25 ps grid reads the same sawtooth as +55.8 ps
+   (``signoff sim`` pick_all at each corner, 2026-12-24, schematic). The relock bench's own
+   16-point sweep understates e0's range in the same way. The sawtooth is 102 to 104 ps wide at
+   each corner and its centre moves from -2.7 ps at ff_cold to +19.8 ps at ss_hot, so the extremes
+   over the corners span 125.4 ps of the 130 ps that the rows allow (``doc/pick.rst``). No attempt
+   yet: the /16 preset moved by about 8 ps would leave about 2 ps either way, and the release
+   path's delay spread over corners has to come down for a margin.
 
-   1. A one-stage follower of the held capacitor driving the wells in hold: 7.65 mV of offset at
-      0.5 V.
-   2. A two-stage follower: 47 to 69% overshoot into the wells until its Miller zero was moved.
-   3. The two-stage follower with a 140 ns lag after the oscillator stops and the split capacitor:
-      0.039 / 0.005 / 0.057 mV, but the tuning bench's bands rose about 0.5% against the whole
-      loop, and the wake bench woke 5000 ppm slow at ff_cold, so it was withdrawn.
-
-   4. The cause of the 0.5% was found. At the tank's start its common mode pumps charge through
-      the tracking varactors onto vtrack, which lifted the 5 pF about 35 mV, and the 1 kohm path
-      to the held node gave it back over about 8 ns. The tuning bench reads the tank 2.0 to 4.4 ns
-      after start, inside that recovery, and the loop reads it much later: 5.03114 GHz with the
-      split against 5.00195 GHz with the single 60 pF in the tuning window (scratch tuning decks
-      at tt, band 6, vctrl 0.85 V, under signoff's ngspice set-up). With 10 pF on the wells,
-      50 pF on the held node, a 28 um and 40 um switch between them with its bodies on vtrack,
-      and the follower letting go about 3 ns after the switch closes at a wake, the tuning bench
-      and the loop's preset agreed again (tt preset 0.8135 V from the curve's 0.8255 V, against
-      0.8223 from 0.8406 V with the single capacitor), track_droop gave 0.0875 / 0.1295 /
-      0.124 mV and wake_error 64.24 / 82.25 ppm at tt / ss_hot, with relock at 0.5696 us at
-      both, osc_wake 29.66 / 34.69 / 11.99 ppm and the wake bench's first error -27.7 ps at
-      ff_cold, shrinking every cycle (``signoff sim`` track, relock, osc_wake and wake on that
-      design, 2026-12-24, schematic with the extracted tuning block). At ff_cold and 125 C the
-      relock bench stopped in its oscillator wake run, whose frequency still moved -20.9 ppm over
-      its last 100 ns against the run's own 20 ppm settling check. With the single capacitor the
-      same deck gives -18.0 ppm. In both the frequency falls about 20 ppm every 100 ns from 60 to
-      440 ns while neither vtrack nor the tail's filtered bias moves by more than the tank's own
-      ripple (scratch runs of the relock bench's wake deck at ff, 1.89 V, 125 C with each track
-      block, 2026-12-24). The design was not merged, because relock would lose its figure at
-      ff_cold. The oscillator's slow ramp at ff and 125 C has to be found first.
+wake_first_edge (the first edge after a wake within 65 ps)
+   With vtrack parked the wake bench's first feedback edge at restart phase 0 is +24.9 / +81.5 /
+   -27.7 ps at tt / ss_hot / ff_cold, against -8.0 / +51.3 / -42.8 ps with the single tracking
+   capacitor (``signoff sim`` wake on ad5ed59 and e192932, 2026-12-24, and the clean-clone CI run
+   on 6f6cdc7). The first feedback edges at ss_hot came 30.3 ps later than before while the
+   reference edges did not move, so the tank's phase at the sampling edge moved about 30 ps. The
+   first edge is one sample of the sawtooth of e0 against the tank's phase, which ``make
+   pick_all`` puts at -31.2 to +70.8 ps at ss_hot, and the bench's preset from the tuning curve
+   alone runs the tank about 700 ppm slow there (fb periods of 6.4044 ns), about 4.5 ps over the 16
+   clk2 periods before the first edge. A restart phase that samples the top of the sawtooth
+   therefore misses at ss_hot with either tracking design, and the row needs the same re-centring of e0
+   as pick_all:first_edge. No attempt yet.
 
 bandwidth_gain_low (the filter over 0.63 to 1.72 of the loop gain)
    At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is

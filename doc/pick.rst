@@ -225,11 +225,10 @@ in from there. Its largest error over ten reference cycles after release (error_
 restart phase 0, clean-clone CI run of 2026-12-24 on 6f6cdc7, about 9 core-minutes a corner). Before the pick the same bench read
 103.2 / 47.4 / 107.0 ps.
 
-``make pick_all`` was run once at every corner (``signoff sim signoff/miyarc.toml pick_all``,
-schematic, 48 points a corner: both /2 states and, in this first form, four points 5 ps apart in
-each 25 ps step where the pick changes; on e3b4102 at tt and on 703af08 at ss_hot and ff_cold,
-which carry the same circuits). Those runs predate the 7 ps step limit and the reference altered
-between points, and ``make pick_all`` has not been run again since.
+``make pick_all`` was run at every corner on 8312584, with the 7 ps step limit and the reference
+altered between points (``signoff sim signoff/miyarc.toml pick_all`` at each corner, 2026-12-24,
+schematic, three corners side by side). Each corner has 52 points: the 16 reference phases at each
+/2 state and, at two pick changes, ten runs that halve the reference step down to 0.024 ps.
 
 .. list-table:: make pick_all results
    :header-rows: 1
@@ -240,46 +239,48 @@ between points, and ``make pick_all`` has not been run again since.
      - ss_hot
      - ff_cold
    * - first-edge error e0, ps
-     - -44.1 to +57.5
-     - -40.1 to +62.0
-     - -59.5 to +41.3
+     - -39.1 to +64.0
+     - -31.2 to +70.8
+     - -54.6 to +49.2
    * - picks off the aim, more than one phase off
-     - 20, 0
-     - 26, 0
-     - 22, 0
+     - 23, 0
+     - 25, 0
+     - 21, 0
    * - release data to capture edge, ps
-     - 113.6 to 223.6
-     - 176.1 to 279.6
-     - 57.9 to 167.0
+     - 112.2 to 223.6
+     - 169.1 to 280.6
+     - 56.1 to 169.0
    * - captures on a later clk2 edge
      - 0
      - 0
      - 0
    * - first up and down pulses, widest, ps
-     - 238.5, 225.8
-     - 295.6, 274.8
-     - 186.6, 205.4
+     - 248.0, 218.2
+     - 307.9, 263.2
+     - 195.8, 199.7
    * - spread of the four phase paths, ps
-     - 3.2
-     - 5.8
-     - 1.9
+     - 2.6
+     - 9.2
+     - 1.8
+   * - pick changes located, ps of reference delay
+     - +51.392, +151.440
+     - +36.938, +133.887
+     - +28.149, +131.958
    * - CPU, core-minutes
-     - 17.3
-     - 17.4
-     - 19.3
+     - 11.7
+     - 11.5
+     - 15.3
 
-The /2's other state only relabels the phases, as expected: the same reference delays pick the
-opposite phases with the same errors. Every point of the 5 ps grid fell on one side of a pick
-change, so no sampler decided inside its aperture there, and the error stays inside the rows at
-every point. ss_hot comes within 3 ps of the 65 ps row at the point 5 ps after a pick change,
-where the later phase is taken. The 5 ps grid was then replaced by the bisection described
-above.
+The /2's other state only relabels the phases: the same reference delays pick the opposite phases
+with the same errors. On either side of each pick change the samplers resolve, the select lines
+are one-hot and the pick is one of the two neighbours, so no pick is more than one phase off at
+any point. The capture gap stays above 56 ps.
 
-With the bisection (``signoff sim signoff/miyarc.toml pick_all --corner tt`` on 93cf9a8,
-schematic, 52 points, 18.0 core-minutes), the pick changes from qn to in at +51.587 ps and from in
-to qp at +151.636 ps of reference delay, each located to 0.024 ps. On either side of each change
-the samplers resolve and the select lines are one-hot, the pick is one of the two neighbours, the
-first-edge error is -45.7 or +56.1 ps (-43.8 or +54.1 ps at the second change) and the capture
-gap stays above 111.9 ps. Over all 52 points e0 runs from -45.7 to +57.5 ps with no pick more
-than one phase off. The bisection has not been run at ss_hot or ff_cold, and no sampler's
-resolution time constant has been extracted from it.
+At ss_hot the point just before the second change, where the later phase is taken, gives e0 of
++70.8 ps, over the 65 ps of first_edge_high. The CI sweep's 25 ps grid reads the same sawtooth as
++55.8 ps, because its nearest point lies 16 ps from the change. The sawtooth of e0 is one
+quadrature phase wide (102 to 104 ps at each corner), and its centre moves from -2.7 ps at ff_cold
+to +19.8 ps at ss_hot, so the extremes over the three corners span 125.4 ps of the 130 ps that the
+rows allow. Moving the /16 preset by about 8 ps would bring every corner inside 65 ps with about
+2 ps to spare either way, so the spread of the release path's delay over corners has to come down
+as well. The item stands on signoff/pending (``pick_all:first_edge``).

@@ -193,13 +193,18 @@ through a 165 K ramp in 1 ms from each extreme with the band chosen there, and p
 phase error as ramp_error. The loop holds the whole 165 K after one calibration at every corner,
 so no smaller temperature change needs to be given.
 
-In standby the tracking wells leak about 0.74 nA at 125 C, which droops the 60 pF on vtrack by
-1.2 to 1.5 mV in 100 us, up to 174 ppm at the tracking gain (`track_droop` and `wake_error` are
-open). A follower of a held node that drives the wells in standby met the droop, but it is not in
-the design: the last such design lost the relock bench's oscillator settling check at ff_cold and
-125 C (`doc/failures.rst`, Rows still open). The track bench reads vtrack from just before a hold
-of 100 us at 125 C to 0.5 us after the return to tracking, with vctrl 0.3 V above vmid through the
-hold, and keeps the worse of 0.5 and 1.2 V.
+In standby the tracking wells leak about 0.74 nA at 125 C, which drooped the old 60 pF on vtrack
+by 1.2 to 1.5 mV in 100 us, up to 174 ppm at the tracking gain. The capacitor now sits mostly on a
+node of its own (50 pF, with 10 pF on vtrack), joined to the wells by a 28 um nfet and a 40 um pfet
+whose bodies sit on vtrack. Once hold is set and the oscillator has been stopped for about
+140 ns that switch opens and a two-stage follower of the held node drives the wells, so only the
+open switches leak onto the held charge. At a wake the switch closes first and the follower lets
+go about 3 ns later. The switch is wide because the tank's start moves its common mode and pumps
+charge through the tracking varactors onto vtrack, and the wells must give it back to the whole
+capacitor within a nanosecond, before the tuning bench reads the tank (`doc/failures.rst`,
+Tracking integrator). The track bench reads vtrack from just before a hold of 100 us at 125 C to
+0.5 us after the return to tracking, with vctrl 0.3 V above vmid through the hold, and keeps the
+worse of 0.5 and 1.2 V.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
@@ -306,10 +311,12 @@ The plot below is the whole transistor loop at tt; `make loop` writes the settli
 The oscillator wake bench runs the oscillator alone with its loads and vctrl at the lock point,
 from the settled standby state through wake, with vtrack preset to vmid and then held as in
 standby, and compares its frequency 16 reference cycles after wake (divider release) and at
-300 ns with the frequency it settles to by the end of the run. Its decks run the gear method at
-reltol=1e-4: with trap, even at 1e-4, the solver's charge error walks the held vtrack and tail
-gate at ss_hot, and gear holds them at about half the CPU of trap at 1e-5 (`doc/failures.rst`).
-The loop bench's settling, release and loop runs are at reltol=1e-4 for the same reason.
+300 ns with the frequency it settles to by the end of the run. Its decks run trap at
+reltol=3e-5: at looser tolerances the solver's charge error walks the floating vtrack and tail
+gate, which at ff and 125 C made a fall of 20 ppm every 100 ns that is not in the circuit and
+added about 60 ppm to the error at release (`doc/failures.rst`, Oscillator wake). A truncation
+factor of 60 keeps every step on the 4 ps cap. The loop bench's settling, release and loop runs
+are at reltol=1e-4 for the same reason, with a factor of 20.
 
 The wake bench starts the whole loop in standby with C1 at a preset from the tuning curve, wakes
 it after 14.4 ns, releases the divider 16 reference cycles later and measures the first ten
