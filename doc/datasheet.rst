@@ -55,8 +55,9 @@ Block diagram
        3.5 mA tail, the drawn bank and varactor sets, and the varactor wells' junctions
    * - tracking path
      - ``track``
-     - degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM, with hold and
-       preset switches
+     - degenerated transconductor integrating vctrl less vmid onto 60 pF of MIM (10 pF on the
+       tracking wells, 50 pF held), with hold and preset switches and a follower of the held node
+       that parks the wells in standby
    * - feedback divider
      - ``div2_cml``, ``cml2cmos``, ``tspc_div16``, ``tspc_div4``
      - CML /2 with both latches' outputs (i and q), converter to CMOS levels, TSPC /16 preset for
@@ -297,8 +298,8 @@ each (9.8 MHz a count), and the nearer band is kept. The search takes about 565 
 In ALIGN the divider is held for two cycles and released through retime, and the loop closes on a
 reference edge. Lock is set after 16 clean clk_ref4 cycles of the lock window.
 
-The model gives 16.95 / 18.28 / 17.57 us from the enable write to lock at tt / ss_hot / ff_cold
-(model bench, CI run of 2026-12-24 on 6f6cdc7), against the specification's 40 us. With
+The model gives 17.57 / 18.41 / 17.72 us from the enable write to lock at tt / ss_hot / ff_cold
+(model bench, CI run of 2026-12-24 on 0f927d7), against the specification's 40 us. With
 band_override set, START goes straight to ALIGN on band_value.
 
 Tracking
@@ -306,7 +307,7 @@ Tracking
 
 In TRACK the loop is closed and the tracking integrator runs. Its unity gain lies at 0.0063 to
 0.0065 of the filter zero, where it moves bandwidth and peaking by under 1% (model bench, model, CI
-run of 2026-12-24 on 6f6cdc7). The loop model holds lock through a 165 K ramp in 1 ms from either
+run of 2026-12-24 on 0f927d7). The loop model holds lock through a 165 K ramp in 1 ms from either
 extreme of temperature and supply after one band search, with a largest phase error of 2.59 / 3.06 /
 1.99 ps (tuning bench, model, same run).
 
@@ -348,37 +349,37 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - -22.4 to +55.8 ps
      - -60.5 to +16.6 ps
    * - oscillator error at divider release, 125 C (relock, extracted block)
-     - +36.29 ppm
-     - +29.22 ppm
-     - +54.86 ppm
+     - +3.22 ppm
+     - -1.93 ppm
+     - +10.73 ppm
    * - C1's droop times Kvco, 125 C (row hold_droop)
-     - -30.69 ppm
-     - -29.08 ppm
-     - -30.25 ppm
+     - -31.34 ppm
+     - -29.76 ppm
+     - -29.77 ppm
    * - vtrack's droop times the tracking gain, 125 C
-     - -169.98 ppm
-     - -162.17 ppm
-     - -174.07 ppm
+     - -11.00 ppm
+     - -17.80 ppm
+     - -14.11 ppm
    * - sizes added (row wake_error, at most 200 ppm)
-     - 236.96 ppm (open)
-     - 220.48 ppm (open)
-     - 259.17 ppm (open)
+     - 45.56 ppm
+     - 49.49 ppm
+     - 54.61 ppm
    * - first phase error and largest in ten cycles after wake, restart phase 0 (wake, extracted
        block in the loop)
-     - -8.0 and 10.4 ps
-     - +51.3 and 64.1 ps
-     - -42.8 and 42.8 ps
+     - +24.9 and 40.6 ps
+     - +81.5 and 98.8 ps (wake_first_edge open)
+     - -27.7 and 27.7 ps
    * - wake write to lock flag after 100 us of standby at 125 C, 200 ppm either way (relock, model)
      - 0.5696 us
      - 0.5696 us
-     - 0.7488 us, 4 of 64 cases fall (open)
+     - 0.7232 us, 2 of 64 cases fall (open)
 
-Every figure in this table is from the clean-clone CI run of 2026-12-24 on 6f6cdc7. The relock figure is the latest lock flag over
-the pick sweep's first-edge errors, the pump bench's static error range at that corner and a
-frequency error at release of 200 ppm either way, made of the droops and the oscillator's share.
-vtrack's droop takes most of the budget, because its 60 pF floats on the tracking wells in
-standby (track_droop, open). At ff_cold four cases see the flag fall after rising, with a window
-of 31.25 ps at 125 C (window_floor, open).
+Every figure in this table is from the clean-clone CI run of 2026-12-24 on 0f927d7. The relock
+figure is the latest lock flag over the pick sweep's first-edge errors, the pump bench's static
+error range at that corner and a frequency error at release of 200 ppm either way. The measured
+sum is 45.56 to 54.61 ppm, with vtrack parked on a follower of the held capacitor in standby, and
+at that sum every case locks by 0.5184 / 0.5184 / 0.5440 us. At ff_cold two cases at +200 ppm
+see the flag fall after rising, with a window of 31.25 ps at 125 C (window_floor, open).
 
 .. list-table:: Wake steps at tt, from the wake write to a lock flag that stays up
    :header-rows: 1
@@ -411,8 +412,8 @@ Performance
 Sources and runs
 ~~~~~~~~~~~~~~~~
 
-Every figure in the tables below comes from the clean-clone CI run of 2026-12-24 on 6f6cdc7 (``bash
-.ci/run`` with eight cores and an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
+Every figure in the tables below comes from the clean-clone CI run of 2026-12-24 on 0f927d7 (``bash
+.ci/run`` on two of the machine's eight cores and with an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
 and ``signoff/tune.toml``). The rows that this run misses are among the open items under
 Limitations. The relock bench's rows are at 125 C at each corner. The whole transistor loop's
 figures of ``make loop_full`` are kept
@@ -462,17 +463,17 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - Status
    * - band_low
      - at most 4.9 GHz
-     - 4.6883 / 4.7279 / 4.6693 GHz
+     - 4.6914 / 4.7305 / 4.6718 GHz
      - extracted block
      - met
    * - band_high
      - at least 5.1 GHz
-     - 5.2568 / 5.3458 / 5.1635 GHz
+     - 5.2606 / 5.3490 / 5.1665 GHz
      - extracted block
      - met
    * - band_overlap
      - at least 10%
-     - 78.0 / 66.8 / 81.7%
+     - 77.9 / 66.9 / 81.6%
      - extracted block
      - met
    * - startup_margin
@@ -482,7 +483,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - current_limited
      - above 0 mV, ff_cold
-     - 201.6 mV
+     - 201.1 mV
      - extracted block
      - met
    * - divider_range
@@ -507,62 +508,62 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - open at ss_hot
    * - cold_start
      - at most 40 us
-     - 16.95 / 18.28 / 17.57 us
+     - 17.57 / 18.41 / 17.72 us
      - model
      - met
    * - relock
      - at most 1 us at 125 C
-     - 0.5696 / 0.5696 / 0.7488 us
+     - 0.5696 / 0.5696 / 0.7232 us
      - model
      - met
    * - relock_fast, stretch
      - at most 0.5 us at 125 C
-     - 0.5696 / 0.5696 / 0.7488 us
+     - 0.5696 / 0.5696 / 0.7232 us
      - model
      - missed at every corner
    * - bandwidth
      - 2 to 5 MHz
-     - 2.95 / 2.47 / 3.09 MHz
+     - 2.94 / 2.48 / 3.08 MHz
      - model
      - met
    * - peaking
      - at most 2 dB
-     - 1.20 / 1.16 / 1.38 dB
+     - 1.21 / 1.12 / 1.39 dB
      - model
      - met
    * - jitter
      - at most 1.5 ps rms, tt
-     - 0.614 ps (stretch 1.2 ps met)
+     - 0.598 ps (stretch 1.2 ps met)
      - estimate
      - met
    * - reference_spur
      - at most -40 dBc
-     - -92.7 / -100.4 / -84.9 dBc
+     - -92.7 / -100.5 / -84.9 dBc
      - model
      - met
    * - lock_typical
      - within 50 ps, tt
-     - 0.22 ps
+     - 0.29 ps
      - settling run
      - met
    * - lock_corners
      - within 50 ps
-     - 0.22 / 2.74 / 2.27 ps
+     - 0.29 / 2.58 / 2.25 ps
      - settling run
      - met
    * - model_agreement
      - at most 20%
-     - 2.89 / 2.28 / 4.47%
+     - 2.78 / 2.24 / 4.50%
      - model against the settling run and ten cycles, the worse
      - met
    * - power
      - at most 36 mW, tt
-     - 21.08 mW
+     - 21.09 mW
      - extracted block in the loop, ten cycles
      - met
    * - wake
      - at most 800 ps
-     - 10.4 / 64.1 / 42.8 ps (restart phase 0)
+     - 40.6 / 98.8 / 27.7 ps (restart phase 0)
      - extracted block in the loop
      - met
    * - logic_bench, logic_cases, logic_reset
@@ -641,47 +642,47 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - wake_first_edge
      - at most 65 ps
-     - 8.0 / 51.3 / 42.8 ps
+     - 24.9 / 81.5 / 27.7 ps
      - extracted block in the loop
-     - met
+     - open at ss_hot
    * - osc_wake
      - at most 200 ppm at release
-     - 28.40 / 29.22 / 12.51 ppm
+     - 7.84 / 1.93 / 8.89 ppm
      - extracted block
      - met
    * - track_droop
      - at most 0.25 mV over 100 us of hold at 125 C
-     - 1.326 / 1.183 / 1.500 mV
+     - 0.0875 / 0.1295 / 0.124 mV
      - schematic, extracted wells
-     - open at every corner
+     - met
    * - track_unity
      - at most 0.01 of the filter zero
-     - 0.00646 / 0.00654 / 0.00630
+     - 0.00645 / 0.00654 / 0.00630
      - model
      - met
    * - track_rate
      - 1600 to 5630 /s
-     - 3071 / 2338 / 4020 /s
+     - 3064 / 2334 / 4012 /s
      - extracted block
      - met
    * - track_reach_low, track_reach_high, track_preset
      - 0.40 V, 1.30 V, 5 mV
-     - 0.048 V, 1.668 V, 0.196 mV at worst
+     - 0.048 V, 1.667 V, 0.200 mV at worst
      - extracted block
      - met
    * - hold_droop
      - C1's share at 125 C, at most 100 ppm
-     - 30.69 / 29.08 / 30.25 ppm
+     - 31.34 / 29.76 / 29.77 ppm
      - schematic filter and pump, extracted tuning block
      - met
    * - wake_error
      - at most 200 ppm at release after 100 us at 125 C
-     - 236.96 / 220.48 / 259.17 ppm
+     - 45.56 / 49.49 / 54.61 ppm
      - extracted tuning block, schematic elsewhere
-     - open at every corner
+     - met
    * - relock_flag
      - no relock case whose flag falls after rising, 125 C
-     - 0 / 0 / 4
+     - 0 / 0 / 2
      - model
      - open at ff_cold
    * - relock_first_edge_low, relock_first_edge_high
@@ -716,7 +717,7 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - loop_drift
      - within 3 ps over the last 100 ns
-     - -1.15 / -0.23 / -1.59 ps
+     - -0.65 / -0.38 / -1.28 ps
      - settling run
      - met
    * - window_sets
@@ -726,7 +727,7 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - settle_margin
      - at most 35 ps
-     - 5.82 / 8.39 / 8.07 ps
+     - 5.91 / 8.39 / 7.99 ps
      - settling run
      - met
    * - divide_count, divide_count_max
@@ -736,27 +737,27 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - short_correction
      - at least 10 ps
-     - 28.2 / 16.2 / 29.4 ps
+     - 28.3 / 17.5 / 29.4 ps
      - extracted block in the loop, ten cycles
      - met
    * - bandwidth_gain_low
      - 2 to 5 MHz at 0.63 times the loop gain
-     - 1.901 / 1.606 / 1.983 MHz
+     - 1.899 / 1.602 / 1.977 MHz
      - model
      - open at every corner
    * - peaking_gain_low
      - at most 2 dB at 0.63 times the loop gain
-     - 1.51 / 1.40 / 1.80 dB
+     - 1.52 / 1.38 / 1.81 dB
      - model
      - met
    * - bandwidth_gain_high
      - 2 to 5 MHz at 1.72 times the loop gain
-     - 4.59 / 3.79 / 4.98 MHz
+     - 4.58 / 3.82 / 4.96 MHz
      - model
      - met
    * - peaking_gain_high
      - at most 2 dB at 1.72 times the loop gain
-     - 1.65 / 1.84 / 1.35 dB
+     - 1.66 / 1.75 / 1.35 dB
      - model
      - met
    * - static error aim (goal)
@@ -1278,12 +1279,13 @@ Limitations
 These rows stand open in ``signoff/pending`` with their figures, and ``doc/failures.rst`` gives
 the analysis and attempts behind each one (section "Rows still open").
 
-- vtrack droops 1.18 to 1.50 mV over 100 us of standby at 125 C against 0.25 mV (track_droop),
-  which puts the frequency error at release at 220.5 to 259.2 ppm against 200 ppm (wake_error).
-  relock is met at every corner, with the cases spanning 200 ppm either way, but at ff_cold 4 of
+- relock is met at every corner, with the cases spanning 200 ppm either way, but at ff_cold 2 of
   its 64 cases see the flag fall once after rising (relock_flag), and the stretch row's 0.5 us is
-  missed at every corner (0.5696 / 0.5696 / 0.7488 us).
-- The model's bandwidth at 0.63 times the loop gain is 1.90 / 1.61 / 1.98 MHz against 2 MHz
+  missed at every corner (0.5696 / 0.5696 / 0.7232 us).
+- The first feedback edge after a wake at restart phase 0 is +81.5 ps at ss_hot against 65 ps
+  (wake_first_edge), and ``make pick_all`` finds e0 at +70.8 ps at ss_hot where a sampler hands
+  over to the later phase, between the CI sweep's points (``doc/pick.rst``).
+- The model's bandwidth at 0.63 times the loop gain is 1.90 / 1.60 / 1.98 MHz against 2 MHz
   (bandwidth_gain_low).
 - The lock window misses 35 to 45 ps at the far end of the temperature range: 33.75 ps at
   ff_cold and 125 C, 48.75 ps at ss_hot and -40 C.
@@ -1295,10 +1297,10 @@ the analysis and attempts behind each one (section "Rows still open").
   corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
-- CI takes 190.4 core-minutes against its 180, and the loop, wake, relock, divider and window
-  shares are over the plan's budgets.
+- CI takes 171.0 core-minutes on two cores against its 180, and the loop, wake, relock, tuning,
+  divider and window shares are over the plan's budgets.
 
-All figures in this list are from the CI run of 2026-12-24 on 6f6cdc7 unless they name a document.
+All figures in this list are from the CI run of 2026-12-24 on 0f927d7 unless they name a document.
 
 These are known weaknesses that no row judges:
 

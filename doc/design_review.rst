@@ -376,16 +376,19 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        144 to 218 ppm at the tracking gain, on top of the oscillator's own error after wake. The
        relock model held vtrack exact, and the plan allowed 2 mV against a 200 ppm wake budget.
      - serious
-     - A follower of the held capacitor that drove the wells in hold was built and met 0.25 mV, but
-       it moved the tuning bench's bands by about 0.5% against the whole loop and was withdrawn.
-       The shift came from the tank's start-up charge on a 5 pF vtrack; with 10 pF on the wells and
-       a wide switch to the held node the benches agreed and the droop was 0.09 to 0.13 mV, but the
-       relock bench's oscillator wake run at ff_cold and 125 C then missed its settling check
-       (-20.9 against 20 ppm in 100 ns), so that design was not merged (``doc/failures.rst``). The relock model carries vtrack's droop, and the relock bench prints
-       the wake error by source.
-     - track_droop, at most 0.25 mV (open; track bench at 125 C). The relock bench's c1_droop_ppm,
-       vtrack_droop_ppm and release_error_ppm (row wake_error, at most 200 ppm): 236.96 / 220.48 / 259.17 ppm, of which vtrack's droop gives
-       169.98 / 162.17 / 174.07 ppm (relock bench, CI run on 6f6cdc7; open, ``wake_error``).
+     - The capacitor is split, 10 pF on the tracking wells and 50 pF held, joined by a 28 um nfet
+       and a 40 um pfet with their bodies on vtrack, and a follower of the held node drives the
+       wells in standby once the oscillator has stopped, letting go about 3 ns after the switch
+       closes at a wake. An earlier split through 1 kohm moved the tuning bench's bands by about
+       0.5% against the whole loop, from the tank's start-up charge on a 5 pF vtrack. The
+       oscillator wake decks run trap at reltol=3e-5, since at looser tolerances the solver's
+       charge error on the floating vtrack made a 20 ppm fall every 100 ns at ff and 125 C
+       (``doc/failures.rst``). The relock model carries vtrack's droop, and the relock bench
+       prints the wake error by source.
+     - track_droop, at most 0.25 mV: 0.0875 / 0.1295 / 0.124 mV (track bench at 125 C). The relock
+       bench's c1_droop_ppm, vtrack_droop_ppm and release_error_ppm (row wake_error, at most
+       200 ppm): 45.56 / 49.49 / 54.61 ppm, of which vtrack's droop gives 11.00 / 17.80 /
+       14.11 ppm (clean-clone CI run on 0f927d7, schematic with the extracted tuning block).
    * - G2
      - A band folds inside the pump's window at ss_hot: the least slope over 0.40 to 1.30 V was
        -37.9 MHz/V there and -47.2 MHz/V at ff, 125 C, 1.71 V. Past the fold the loop's feedback
@@ -447,8 +450,8 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        run that holds 20 ps for ten cycles either way. The start table keeps vctrl's push, because
        the whole transistor loop sees it too; without it the comparison with the whole loop read
        18.66% at tt.
-     - model_agreement, the worse of the settling run and the ten cycles: 2.89 / 2.28 / 4.47%
-       (loop bench, clean-clone CI run of 2026-12-24 on 6f6cdc7), and 3.19 / 3.24 / 3.78% against
+     - model_agreement, the worse of the settling run and the ten cycles: 2.78 / 2.24 / 4.50%
+       (loop bench, clean-clone CI run of 2026-12-24 on 0f927d7), and 3.19 / 3.24 / 3.78% against
        the whole transistor loop (``make loop_full`` on 8f1cb13).
    * - G9
      - The gain-spread rows applied 0.63 and 1.72 on top of each corner's own gain, so no filter
@@ -499,42 +502,45 @@ Review of the quadrature release
        selects the phase before the next rising one, because the selector and the converter add 145
        to 222 ps between a phase and clk2.
      - release_gap as in G4, and first_edge_low and first_edge_high: -37.7 to +64.0 / -22.4 to
-       +55.8 / -47.7 to +28.3 ps (within 65 ps; pick bench, CI run on 6f6cdc7). ``make pick_all``, on e3b4102 and 703af08, with both
-       /2 states gives -44.1 to +57.5 / -40.1 to +62.0 / -54.6 to +41.3 ps with no pick more than
-       one phase off (``doc/pick.rst``).
+       +55.8 / -47.7 to +28.3 ps (within 65 ps; pick bench, CI runs on 6f6cdc7 and 0f927d7). ``make
+       pick_all`` on 8312584, with both /2 states and each sampler bisected into its aperture, gives
+       -39.1 to +64.0 / -31.2 to +70.8 / -54.6 to +49.2 ps with no pick more than one phase off; the
+       +70.8 ps at ss_hot, between the CI sweep's points, stands open (``pick_all:first_edge``,
+       ``doc/pick.rst``).
    * - H2
      - pfd_en from the undelayed reference can open the detector before the replica-delayed
        reference edge arrives, about 6.4 ns of up pulse, 24 mV on C1.
      - serious
      - pfd_en comes from a flop clocked by the delayed reference.
      - The pick bench's widest first pulses, up and down: 248.0 and 216.7 / 292.5 and 255.1 / 174.0
-       and 192.6 ps (pick bench, CI run on 6f6cdc7).
+       and 192.6 ps (pick bench, CI runs on 6f6cdc7 and 0f927d7).
    * - H3
      - The 20 mV hold-droop row allowed about 800 ppm, four times the wake budget of 200 ppm for
        three terms.
      - serious
      - hold_droop is C1's droop over 100 us at 125 C times the corner's own Kvco, at most 100 ppm,
        printed by the relock bench.
-     - hold_droop: 30.69 / 29.08 / 30.25 ppm, at most 100 ppm (relock bench, CI run on 6f6cdc7).
+     - hold_droop: 31.34 / 29.76 / 29.77 ppm, at most 100 ppm (relock bench, CI run on 0f927d7).
    * - H4
      - A pick bench with both /2 states at 16 steps would take about 10 core-minutes a corner, and
        the crossings were missing from the CPU table.
      - serious
      - One /2 state in CI, both states and the aperture points by ``make pick_all``.
-     - The pick bench took 10.7 core-minutes at three corners in the CI run on 6f6cdc7, with its
+     - The pick bench took 8.7 core-minutes at three corners in the CI run on 0f927d7, with its
        points altered in one session at a 7 ps step. CI's shares are in the README.
    * - H5
      - phase_pick's 1.1 mW was missing from the power sum.
      - minor
      - Counted in the power budget.
-     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench; the loop bench's power at tt is 21.08 mW
-       against 36 mW (CI run on 6f6cdc7).
+     - phase_pick draws 0.494 / 0.457 / 0.505 mA in the pick bench; the loop bench's power at tt is 21.09 mW
+       against 36 mW (CI run on 0f927d7).
    * - H6
      - The whole transistor loop took 76 core-minutes at tt on one machine, so no cut of the
        extraction fits it into CI.
      - serious
      - The loop bench in two runs in CI, the whole loop by ``make loop_full``.
-     - The loop bench at every corner (lock_corners 0.22 / 2.74 / 2.27 ps, drift -1.15 / -0.23 /
-       -1.59 ps; CI run on 6f6cdc7, schematic blocks with the merged extraction), and ``make
+     - The loop bench at every corner (lock_corners 0.29 / 2.58 / 2.25 ps, drift -0.65 / -0.38 /
+       -1.28 ps; CI run on 0f927d7, schematic blocks with the merged extraction), and ``make
        loop_full`` (settled error 2.77 / 8.94 / 2.81 ps, model error 3.19 / 3.24 / 3.78%, 34 to
-       40 core-minutes a corner, on 8f1cb13). CI took 190.4 core-minutes (``ci:cpu:benches``).
+       40 core-minutes a corner, on 8f1cb13). CI took 171.0 core-minutes on two cores (clean-clone
+       run on 0f927d7, ``doc/failures.rst``, CI time).

@@ -1221,11 +1221,8 @@ Charge of the wider switch on C1
    park_offset_mv 6.17, 4.01 and 9.08 mV at tt, ss_hot and ff_cold (standby bench at 125 C on
    4a8c208, schematic).
 
-Rows still open
----------------
-
-Each row below fails in the run that its entry names and stands on signoff/pending. Its analysis
-and attempts are written so that each attempt can be one record of an ``out_of_reach`` entry.
+CI time
+-------
 
 ci:cpu:benches (.ci/run at most 180 core-minutes)
    The clean-clone CI run of 2026-12-24 on cf7a5aa took 228.8 core-minutes, against 170.5 on
@@ -1281,9 +1278,29 @@ ci:cpu:benches (.ci/run at most 180 core-minutes)
       did not move with the truncation factor or the iteration limit.
    7. CPU time depends on how many runs share the machine. The first 20 ns of the ten-cycle deck
       at tt took 49.2 s of user time with one other run on the machine, 54 to 64 s with two of it
-      side by side and 67 to 70 s with six, on the eight cores here (scratch runs, 2026-12-24). CI
-      on eight cores runs about six benches at once, so its core-minutes overstate what a two-core
-      machine, which runs two, spends on the same work.
+      side by side and 67 to 70 s with six, on the eight cores here (scratch runs, 2026-12-24).
+      CI on eight cores runs about six benches at once, and a two-core machine runs two, so the
+      CI run was made on two of the eight cores (``taskset -c 0,1``), where signoff runs two
+      benches at a time as on such a machine.
+
+   The clean-clone CI run of 2026-12-24 on 0f927d7, with the sixth attempt and the parked
+   tracking wells, took 171.0 core-minutes (169.2 user + 1.8 system) in 89 min 7 s on two cores,
+   SIGNOFF OPEN with every failing row on signoff/pending. By run folders the loop took 42.5,
+   wake 22.0, relock 21.2, tuning 13.3 and divider 12.9 core-minutes. The loop's settling run,
+   whose deck did not change, took 255 to 285 s against 295 to 366 s on eight cores, and the
+   divider, which did not change either, 11% more, so the machine's load moves a bench by up to
+   about a sixth either way. The tuning bench rose from 8.7 to 13.3 core-minutes. Its tt run took
+   188 s with the parked wells and 154 s on cb05810, side by side (``signoff sim`` tuning at tt,
+   2026-12-24), so the follower and its logic in the sweep decks account for about a fifth, and
+   the rest is the machine. The loop, wake and relock benches stay over the plan's budgets, and the
+   margin to 180 is about 9 core-minutes, which the crossings configuration (about 10) would
+   take.
+
+Rows still open
+---------------
+
+Each row below fails in the run that its entry names and stands on signoff/pending. Its analysis
+and attempts are written so that each attempt can be one record of an ``out_of_reach`` entry.
 
 relock_flag (no relock case whose lock flag falls after it has risen)
    With the release on the picked phase the relock bench gives 0.5696 / 0.5696 / 0.7488 us at

@@ -166,7 +166,8 @@ Results
 -------
 
 Every figure below is from the schematic of every block (pick bench in the clean-clone CI run of
-2026-12-24 on 6f6cdc7, one /2 state, 16 reference phases, six runs side by side on eight cores).
+2026-12-24 on 0f927d7, one /2 state, 16 reference phases, two runs side by side on two cores; the
+run on 6f6cdc7 gave the same figures).
 
 .. list-table:: Pick bench results
    :header-rows: 1
@@ -205,9 +206,9 @@ Every figure below is from the schematic of every block (pick bench in the clean
      - 0.457
      - 0.505
    * - CPU, core-minutes
-     - 3.0
-     - 3.0
-     - 4.7
+     - 2.6
+     - 2.6
+     - 3.5
 
 Every row is met at every corner. Each pick off the aim is the next phase, and each comes where
 the aimed phase's edge follows the sampler clock's mid-swing by less than the samplers' own
@@ -221,9 +222,11 @@ on a pair of edges and never on a reference edge alone. At tt ``phase_pick`` dra
 In the whole transistor loop (``spice/pll.spice``, the extracted tuning block and every other
 block's schematic), the wake bench releases the divider on the picked phase and the loop pulls
 in from there. Its largest error over ten reference cycles after release (error_ps, against the
-800 ps row) is 10.4 / 64.1 / 42.8 ps, with first errors of -8.0 / +51.3 / -42.8 ps (wake bench,
-restart phase 0, clean-clone CI run of 2026-12-24 on 6f6cdc7, about 9 core-minutes a corner). Before the pick the same bench read
-103.2 / 47.4 / 107.0 ps.
+800 ps row) is 40.6 / 98.8 / 27.7 ps, with first errors of +24.9 / +81.5 / -27.7 ps (wake bench,
+restart phase 0, clean-clone CI run of 2026-12-24 on 0f927d7, about 7 core-minutes a corner).
+With the single tracking capacitor the first errors were -8.0 / +51.3 / -42.8 ps (CI run on
+6f6cdc7), and before the pick the largest errors were 103.2 / 47.4 / 107.0 ps. The first error at
+ss_hot misses wake_first_edge's 65 ps; see below.
 
 ``make pick_all`` was run at every corner on 8312584, with the 7 ps step limit and the reference
 altered between points (``signoff sim signoff/miyarc.toml pick_all`` at each corner, 2026-12-24,

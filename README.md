@@ -7,10 +7,10 @@ accumulation varactor. A band search in the logic picks the bank code at a cold 
 varactor set on vtrack, driven by a slow integrator of vctrl less vmid, takes up the tank's drift
 with temperature and supply, so the band never changes while the clock runs. In standby the band
 code stays in its register, the hold switch isolates the filter's C1, the pump's buffer parks
-vctrl on the held voltage, and vtrack holds on the tracking capacitor,
-while the oscillator's tail current and bias points run on. On wake a transistor retiming flop releases a preset feedback divider on a reference edge,
-and a replica of the divider's first-edge path in the detector's reference centres the first
-edge's error at every corner, so the loop restarts close to lock without a cycle slip.
+vctrl on the held voltage, and a follower of the held tracking capacitor parks vtrack,
+while the oscillator's tail current and bias points run on. On wake a transistor retiming flop releases a preset feedback divider on the /2 phase picked
+nearest the reference edge, and a replica of the divider's first-edge path in the detector's
+reference centres the first edge's error, so the loop restarts close to lock without a cycle slip.
 
 Every circuit is hand-written SPICE for ngspice 45 on the kit's devices, one block a file in
 `spice/`. The switched bank and both varactor sets are drawn in `layout/` and every bench
@@ -92,66 +92,67 @@ the lock detection and the flow's constraints.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-24, eight cores, commit 6f6cdc7; `signoff run signoff/miyarc.toml`). That run ended
-SIGNOFF OPEN, with every failing row on the open-items list, two faults caught and the window
-fault listed as a miss, since its row fails without it. The oscillator benches simulate the drawn
-block's extraction and the schematic of every other block. Rows marked model come from the loop
-model fitted at that corner in the same run, and the jitter is an estimate. Figures are given as
-tt / ss_hot / ff_cold, and the relock bench's rows are at 125 C at each corner.
+(2026-12-24, commit 0f927d7, on two of the machine's eight cores; `signoff run
+signoff/miyarc.toml`). That run ended SIGNOFF OPEN, with every failing row on the open-items
+list, two faults caught and the window fault listed as a miss, since its row fails without it.
+The oscillator benches simulate the drawn block's extraction and the schematic of every other
+block. Rows marked model come from the loop model fitted at that corner in the same run, and the
+jitter is an estimate. Figures are given as tt / ss_hot / ff_cold, and the relock bench's rows are
+at 125 C at each corner.
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.9 GHz | 4.6883 / 4.7279 / 4.6693 GHz | extracted block | tuning | met |
-| band_high | at least 5.1 GHz | 5.2568 / 5.3458 / 5.1635 GHz | extracted block | tuning | met |
-| band_overlap | at least 10% | 78.0 / 66.8 / 81.7% | extracted block | tuning | met |
+| band_low | at most 4.9 GHz | 4.6914 / 4.7305 / 4.6718 GHz | extracted block | tuning | met |
+| band_high | at least 5.1 GHz | 5.2606 / 5.3490 / 5.1665 GHz | extracted block | tuning | met |
+| band_overlap | at least 10% | 77.9 / 66.9 / 81.6% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
-| current_limited | above 0 mV, ff_cold | 201.6 mV | extracted block | core | met |
+| current_limited | above 0 mV, ff_cold | 201.1 mV | extracted block | core | met |
 | divider_range | at least 5.5 GHz | 8.9 / 7.0 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.91 to 9.13 / -11.15 to 13.55 / -9.18 to 4.61 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.50 / 52.50 / 43.75 ps | schematic | window | open at ss_hot |
-| cold_start | at most 40 us | 16.95 / 18.28 / 17.57 us | model | model | met |
-| relock | at most 1 us at 125 C | 0.5696 / 0.5696 / 0.7488 us | model | relock | met |
-| relock_fast (stretch) | at most 0.5 us at 125 C | 0.5696 / 0.5696 / 0.7488 us | model | relock | missed at every corner |
-| bandwidth | 2 to 5 MHz | 2.95 / 2.47 / 3.09 MHz | model | model | met |
-| peaking | at most 2 dB | 1.20 / 1.16 / 1.38 dB | model | model | met |
-| jitter | at most 1.5 ps rms, tt | 0.614 ps (stretch 1.2 ps met) | estimate | noise | met |
-| reference_spur | at most -40 dBc | -92.7 / -100.4 / -84.9 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | 0.22 ps | settling run | loop | met |
-| lock_corners | within 50 ps | 0.22 / 2.74 / 2.27 ps | settling run | loop | met |
-| model_agreement | at most 20% | 2.89 / 2.28 / 4.47% | model against the settling run and ten cycles, the worse | loop | met |
-| power | at most 36 mW, tt | 21.08 mW | extracted block in the loop, ten cycles | loop | met |
-| wake | at most 800 ps | 10.4 / 64.1 / 42.8 ps (restart phase 0) | extracted block in the loop | wake | met |
+| cold_start | at most 40 us | 17.57 / 18.41 / 17.72 us | model | model | met |
+| relock | at most 1 us at 125 C | 0.5696 / 0.5696 / 0.7232 us | model | relock | met |
+| relock_fast (stretch) | at most 0.5 us at 125 C | 0.5696 / 0.5696 / 0.7232 us | model | relock | missed at every corner |
+| bandwidth | 2 to 5 MHz | 2.94 / 2.48 / 3.08 MHz | model | model | met |
+| peaking | at most 2 dB | 1.21 / 1.12 / 1.39 dB | model | model | met |
+| jitter | at most 1.5 ps rms, tt | 0.598 ps (stretch 1.2 ps met) | estimate | noise | met |
+| reference_spur | at most -40 dBc | -92.7 / -100.5 / -84.9 dBc | model | model | met |
+| lock_typical | within 50 ps, tt | 0.29 ps | settling run | loop | met |
+| lock_corners | within 50 ps | 0.29 / 2.58 / 2.25 ps | settling run | loop | met |
+| model_agreement | at most 20% | 2.78 / 2.24 / 4.50% | model against the settling run and ten cycles, the worse | loop | met |
+| power | at most 36 mW, tt | 21.09 mW | extracted block in the loop, ten cycles | loop | met |
+| wake | at most 800 ps | 40.6 / 98.8 / 27.7 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 203.9 / 151.9 / 239.6 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 2.59 / 3.06 / 1.99 ps | model | tuning | met |
 | first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -37.7 to 64.0 / -22.4 to 55.8 / -47.7 to 28.3 ps | schematic | pick | met |
 | pick_far, release_gap (project) | 0, at least 20 ps | 113.7 / 183.4 / 62.3 ps, no far pick | schematic | pick | met |
-| wake_first_edge (project) | at most 65 ps | 8.0 / 51.3 / 42.8 ps | extracted block in the loop | wake | met |
-| osc_wake (project) | at most 200 ppm at release | 28.40 / 29.22 / 12.51 ppm | extracted block | osc_wake | met |
-| track_droop (project) | at most 0.25 mV over 100 us of hold at 125 C | 1.326 / 1.183 / 1.500 mV | schematic, extracted wells | track | open at every corner |
-| track_unity (project) | at most 0.01 of the filter zero | 0.00646 / 0.00654 / 0.00630 | model | model | met |
-| track_rate (project) | 1600 to 5630 /s | 3071 / 2338 / 4020 /s | extracted block | track | met |
-| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.668 V, 0.196 mV at worst | extracted block | track | met |
-| hold_droop (project) | C1's share at 125 C, at most 100 ppm | 30.69 / 29.08 / 30.25 ppm | schematic filter and pump, extracted tuning block | relock | met |
-| wake_error (project) | at most 200 ppm at release after 100 us at 125 C | 236.96 / 220.48 / 259.17 ppm | extracted tuning block, schematic elsewhere | relock | open at every corner |
-| relock_flag (project) | no relock case whose flag falls after rising, 125 C | 0 / 0 / 4 | model | relock | open at ff_cold |
+| wake_first_edge (project) | at most 65 ps | 24.9 / 81.5 / 27.7 ps | extracted block in the loop | wake | open at ss_hot |
+| osc_wake (project) | at most 200 ppm at release | 7.84 / 1.93 / 8.89 ppm | extracted block | osc_wake | met |
+| track_droop (project) | at most 0.25 mV over 100 us of hold at 125 C | 0.0875 / 0.1295 / 0.124 mV | schematic, extracted wells | track | met |
+| track_unity (project) | at most 0.01 of the filter zero | 0.00645 / 0.00654 / 0.00630 | model | model | met |
+| track_rate (project) | 1600 to 5630 /s | 3064 / 2334 / 4012 /s | extracted block | track | met |
+| track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.667 V, 0.200 mV at worst | extracted block | track | met |
+| hold_droop (project) | C1's share at 125 C, at most 100 ppm | 31.34 / 29.76 / 29.77 ppm | schematic filter and pump, extracted tuning block | relock | met |
+| wake_error (project) | at most 200 ppm at release after 100 us at 125 C | 45.56 / 49.49 / 54.61 ppm | extracted tuning block, schematic elsewhere | relock | met |
+| relock_flag (project) | no relock case whose flag falls after rising, 125 C | 0 / 0 / 2 | model | relock | open at ff_cold |
 | relock_first_edge_low, relock_first_edge_high (project) | e0 within 65 ps at 125 C | -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps | schematic | relock | met |
 | park_offset (project) | within 10 mV at 125 C | 6.17 / 4.01 / 9.08 mV | extracted block | standby | met |
 | filter_r_window, filter_switch (project) | at most 2%, at most 2% | 0.210 / 0.216 / 0.159%, 0.498 / 0.606 / 0.384% | schematic | filter | met |
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.50 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | -1.15 / -0.23 / -1.59 ps | settling run | loop | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | -0.65 / -0.38 / -1.28 ps | settling run | loop | met |
 | window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | settling run | loop | met |
-| settle_margin (project) | at most 35 ps | 5.82 / 8.39 / 8.07 ps | settling run | loop | met |
+| settle_margin (project) | at most 35 ps | 5.91 / 8.39 / 7.99 ps | settling run | loop | met |
 | divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 at every corner | extracted block in the loop, ten cycles | loop | met |
-| short_correction (project) | at least 10 ps | 28.2 / 16.2 / 29.4 ps | extracted block in the loop, ten cycles | loop | met |
-| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 1.901 / 1.606 / 1.983 MHz | model | model | open at every corner |
-| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.51 / 1.40 / 1.80 dB | model | model | met |
-| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.59 / 3.79 / 4.98 MHz | model | model | met |
-| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.65 / 1.84 / 1.35 dB | model | model | met |
+| short_correction (project) | at least 10 ps | 28.3 / 17.5 / 29.4 ps | extracted block in the loop, ten cycles | loop | met |
+| bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 1.899 / 1.602 / 1.977 MHz | model | model | open at every corner |
+| peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.52 / 1.38 / 1.81 dB | model | model | met |
+| bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.58 / 3.82 / 4.96 MHz | model | model | met |
+| peaking_gain_high (project) | at most 2 dB at 1.72 times the loop gain | 1.66 / 1.75 / 1.35 dB | model | model | met |
 | static error aim (goal) | within 12 ps | +13.55 ps at ss_hot | schematic | pump | open |
 
 The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
@@ -204,7 +205,8 @@ charge through the tracking varactors onto vtrack, and the wells must give it ba
 capacitor within a nanosecond, before the tuning bench reads the tank (`doc/failures.rst`,
 Tracking integrator). The track bench reads vtrack from just before a hold of 100 us at 125 C to
 0.5 us after the return to tracking, with vctrl 0.3 V above vmid through the hold, and keeps the
-worse of 0.5 and 1.2 V.
+worse of 0.5 and 1.2 V. It gives a droop of 0.0875 / 0.1295 / 0.124 mV at tt / ss_hot / ff_cold
+(clean-clone CI run on 0f927d7), about 11 to 18 ppm at the tracking gain.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
@@ -259,23 +261,23 @@ vctrl's steps (`doc/failures.rst`, "Pump charge that follows vctrl's motion"). T
 the settled error's pattern over four reference cycles as four_cycle_ps. `make loop_full` runs the whole transistor loop through the step at every
 corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 34 to 40 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
-corner, from the loop bench in the clean-clone CI run of 2026-12-24 on 6f6cdc7 (merged extraction
+corner, from the loop bench in the clean-clone CI run of 2026-12-24 on 0f927d7 (merged extraction
 of the drawn block, schematic elsewhere):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code, preset vctrl | 6, 0.8223 V | 9, 0.8938 V | 3, 0.8109 V |
-| first feedback edge after release, transistors | +35.83 ps | +7.64 ps | -28.89 ps |
+| band code, preset vctrl | 6, 0.8181 V | 9, 0.8900 V | 3, 0.8061 V |
+| first feedback edge after release, transistors | +33.18 ps | +6.83 ps | -31.53 ps |
 | tank cycles a feedback period, ten cycles | 32 to 32 | 32 to 32 | 32 to 32 |
-| step's error pulled back by the last edge | 28.2 ps | 16.2 ps | 29.4 ps |
-| power over the last five periods | 21.08 mW | 17.87 mW | 23.10 mW |
-| settled error, settling run | 0.22 ps | 2.74 ps | 2.27 ps |
-| settled spread, drift over the last 100 ns | 1.21, -1.15 ps | 1.31, -0.23 ps | 1.60, -1.59 ps |
-| four-cycle pattern of the settled error | 0.09 ps | 0.18 ps | 0.11 ps |
-| model error against the settling run, ten cycles | 2.89, 1.97% | 2.28, 1.86% | 3.04, 4.47% |
-| model's R, Kvco over the settling run's swing | 14.09 kohm, 204.4 MHz/V | 16.81 kohm, 163.1 MHz/V | 11.81 kohm, 193.2 MHz/V |
-| model's pump current, dummy charge | 161.8 uA, 123 fF | 128.7 uA, 146 fF | 200.9 uA, 117 fF |
-| CPU: preset, ten cycles, settling, model | 271, 356, 328, 115 s | 278, 320, 310, 110 s | 296, 393, 384, 106 s |
+| step's error pulled back by the last edge | 28.3 ps | 17.5 ps | 29.4 ps |
+| power over the last five periods | 21.09 mW | 17.87 mW | 23.11 mW |
+| settled error, settling run | 0.29 ps | 2.58 ps | 2.25 ps |
+| settled spread, drift over the last 100 ns | 1.23, -0.65 ps | 1.63, -0.38 ps | 1.47, -1.28 ps |
+| four-cycle pattern of the settled error | 0.06 ps | 0.07 ps | 0.12 ps |
+| model error against the settling run, ten cycles | 2.78, 1.73% | 2.24, 0.51% | 3.13, 4.50% |
+| model's R, Kvco over the settling run's swing | 14.09 kohm, 204.3 MHz/V | 16.81 kohm, 164.4 MHz/V | 11.81 kohm, 192.2 MHz/V |
+| model's pump current, dummy charge | 161.7 uA, 123 fF | 128.7 uA, 145 fF | 200.8 uA, 117 fF |
+| CPU: preset, ten cycles, settling, model | 249, 261, 276, 75 s | 245, 265, 255, 71 s | 214, 260, 285, 85 s |
 
 The first feedback edge lies within the pick bench's range at every corner, because the release
 is taken on the picked /2 phase. The release run took about 126 s of the preset at tt (`signoff sim`
@@ -293,7 +295,7 @@ records.
 | largest error after the step | -109.2 ps | -104.4 ps | -107.9 ps |
 | settled error, spread | 2.77, 0.88 ps | 8.94, 0.85 ps | 2.81, 1.35 ps |
 | drift over the last 100 ns, window sets | -0.89 ps, 0 | -0.91 ps, 0 | -1.39 ps, 0 |
-| power | 21.10 mW | 17.89 mW | 23.12 mW |
+| power | at most 36 mW, tt | 21.09 mW | extracted block in the loop, ten cycles | loop | met |
 | model error | 3.19% | 3.24% | 3.78% |
 | CPU: preset, loop, model | 476, 1604, 89 s | 478, 1466, 86 s | 574, 1700, 96 s |
 
@@ -324,11 +326,14 @@ reference cycles. The release is armed on one reference edge, where phase_pick p
 phase, and taken on the next (`doc/pick.rst`). Each restart phase delays the whole wake, enable
 and start-up kick, by a quarter of a tank period against the reference; one more tank period
 gives the /2's other state as the reference sees it. CI runs phase 0, and its first-edge error
-is a project row (wake_first_edge, within the pick bench's 65 ps). With the release on the picked
-phase, phase 0 gives first-edge errors of -8.0 / +51.3 / -42.8 ps and largest errors in ten
-cycles of 10.4 / 64.1 / 42.8 ps at tt / ss_hot / ff_cold, and the oscillator wake bench +28.40 /
-+29.22 / +12.51 ppm at release (clean-clone CI run of 2026-12-24 on 6f6cdc7, extracted block,
-schematic elsewhere).
+is a project row (wake_first_edge, within the pick bench's 65 ps). Phase 0 gives first-edge
+errors of +24.9 / +81.5 / -27.7 ps and largest errors in ten cycles of 40.6 / 98.8 / 27.7 ps at
+tt / ss_hot / ff_cold, and the oscillator wake bench +7.84 / -1.93 / +8.89 ppm at release
+(clean-clone CI run of 2026-12-24 on 0f927d7, extracted block, schematic elsewhere). With the
+single tracking capacitor phase 0 gave -8.0 / +51.3 / -42.8 ps. The parked wells moved the tank's
+phase at the sampling edge by about 30 ps, and at ss_hot phase 0 now samples the top of the
+sawtooth of e0, which `make pick_all` puts at +70.8 ps there (wake_first_edge and
+pick_all:first_edge are open, `doc/pick.rst`).
 
 `make wake_all` runs all four phases with both /2 states. It has not been run on the release on
 the picked phase. Its runs on the former release, on one clk2 phase (commit 75af3ed,
@@ -360,21 +365,22 @@ worse of 0.5 and 1.2 V. The relock bench prints each in ppm of 5.0 GHz and adds 
 set so that the sum is 200 ppm, or with the droops alone where they pass 200 ppm, either way;
 the cases at the measured sum are printed beside it (time_measured_us).
 
-| Relock bench at 125 C (clean-clone CI run of 2026-12-24 on 6f6cdc7) | tt | ss_hot | ff_cold |
+| Relock bench at 125 C (clean-clone CI run of 2026-12-24 on 0f927d7) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator at release (extracted block) | +36.29 ppm | +29.22 ppm | +54.86 ppm |
-| C1, its droop over standby, times Kvco | -30.69 ppm (0.898 mV, 170.9 MHz/V) | -29.08 ppm (0.794 mV, 183.1 MHz/V) | -30.25 ppm (0.972 mV, 155.6 MHz/V) |
-| vtrack, its droop over standby, times the tracking gain | -169.98 ppm (1.36 mV, 624.9 MHz/V) | -162.17 ppm (1.21 mV, 670.1 MHz/V) | -174.07 ppm (1.53 mV, 568.8 MHz/V) |
-| sizes added (release_error_ppm, row wake_error) | 236.96 ppm (open) | 220.48 ppm (open) | 259.17 ppm (open) |
+| oscillator at release (extracted block) | +3.22 ppm | -1.93 ppm | +10.73 ppm |
+| C1, its droop over standby, times Kvco | -31.34 ppm (0.915 mV, 171.3 MHz/V) | -29.76 ppm (0.819 mV, 181.7 MHz/V) | -29.77 ppm (0.950 mV, 156.7 MHz/V) |
+| vtrack, its droop over standby, times the tracking gain | -11.00 ppm (0.088 mV, 624.9 MHz/V) | -17.80 ppm (0.134 mV, 664.1 MHz/V) | -14.11 ppm (0.124 mV, 568.8 MHz/V) |
+| sizes added (release_error_ppm, row wake_error) | 45.56 ppm | 49.49 ppm | 54.61 ppm |
 | first-edge errors of the pick sweep | -49.2 to +28.4 ps | -22.4 to +55.8 ps | -60.5 to +16.6 ps |
 | lock window at 125 C | 36.25 ps | 41.25 ps | 31.25 ps |
-| relock time at 200 ppm, 64 cases (row relock) | 0.5696 us | 0.5696 us | 0.7488 us, 4 cases fall (open) |
-| relock time at the measured sum | 0.5952 us | 0.7488 us | 0.8512 us |
-| CPU | 461 s | 458 s | 469 s |
+| relock time at 200 ppm, 64 cases (row relock) | 0.5696 us | 0.5696 us | 0.7232 us, 2 cases fall (open) |
+| relock time at the measured sum | 0.5184 us | 0.5184 us | 0.5440 us |
+| CPU | 435 s | 428 s | 408 s |
 
 Each figure is from the loop model with parameters measured on transistors at that corner and
-125 C. The four cases at ff_cold that see the flag fall after it has risen have -9.16 ps of
-static error, +204 ppm and first-edge errors of +14.7 to +16.8 ps.
+125 C. The two cases at ff_cold that see the flag fall after it has risen have -9 ps of static
+error, +200 ppm and first-edge errors of +15.7 and +16.6 ps: the flag rises at 0.416 us, falls at
+0.518 us and rises to stay at 0.723 us. With the measured sum no case falls.
 
 `tests/cases/model_<corner>.json`, the
 parameters that the logic bench reads, are generated by `make model-cases` from the model bench
@@ -406,38 +412,44 @@ cycles a run and 232.7 / 206.9 / 224.2 s of CPU for its 23 runs.
 
 ### CPU
 
-`time bash .ci/run` on the clean clone (2026-12-24, 6f6cdc7, eight cores): 31 min 22 s of wall
-time, 188.4 min user and 2.0 min system, 190.4 core-minutes against the 180 of the budget
-(`ci:cpu:benches`). A repeat on a46f79a, whose changes since are documents, took 190.7
-core-minutes in 30 min 28 s with the same verdict. The run on cf7a5aa, before the pick sweep, the divider trials and the fits
-were made lighter, took 228.8 core-minutes in 35 min 34 s, and the run on 9caa0c9, before
-phase_pick, 170.5. Each bench's share below is the sum over its runs of the time from its run
-folder's first file to its last, with about six runs side by side; the faults check ran after
-them. The budgets are the architecture's plan.
+`time taskset -c 0,1 bash .ci/run` on the clean clone (2026-12-24, 0f927d7, two of the eight
+cores, so that signoff runs two benches at a time as on a two-core machine): 89 min 7 s of wall
+time, 169.2 min user and 1.8 min system, 171.0 core-minutes against the 180 of the budget, inside
+CI's 120 minutes. The same tree's checks, less the truncation factor and with the single tracking
+capacitor, took 190.4 core-minutes on eight cores on 6f6cdc7 (31 min 22 s, about six benches at a
+time). Each bench's share below is the sum over its runs of the time from its run folder's first
+file to its last, from the run on 0f927d7; with two runs on two cores that time is CPU time. The
+budgets are the architecture's plan.
 
-| Bench | Runs | Core-minutes | Plan, all corners |
-|---|---|---|---|
-| loop, two runs | 3 | 54.7 | 24 |
-| wake, restart phase 0 | 3 | 26.7 | 12 |
-| relock, with its pick sweep at 125 C | 3 | 23.2 | 9 |
-| divider | 3 | 11.6 | with the other decks |
-| window, 20 samples and three temperatures a corner | 69 | 11.2 | 9 |
-| pick, 16 reference phases | 3 | 10.7 | 18 |
-| osc_wake | 3 | 9.7 | with the other decks |
-| tuning with drift | 3 | 8.7 | 12 |
-| model | 3 | 6.4 | 9 |
-| pump, 20 samples and nominal | 63 | 6.1 | 9 |
-| noise, tt | 1 | 5.9 | 8 |
-| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.9 | 12 |
-| core, output, standby, track, filter | 18 | 1.2 | 12 with divider and osc_wake |
-| faults: model at three corners, window at nine runs, logic | | 271 s of wall time | 6 |
-| tune configuration: DRC, LVS, extraction, Q and wells | | about 1 | 8 |
-| crossings | | not in CI | 10 |
+| Bench | Runs | Core-minutes, 0f927d7, two cores | 6f6cdc7, eight cores | Plan, all corners |
+|---|---|---|---|---|
+| loop, two runs | 3 | 42.5 | 54.7 | 24 |
+| wake, restart phase 0 | 3 | 22.0 | 26.7 | 12 |
+| relock, with its pick sweep at 125 C | 3 | 21.2 | 23.2 | 9 |
+| tuning with drift | 3 | 13.3 | 8.7 | 12 |
+| divider | 3 | 12.9 | 11.6 | with the other decks |
+| window, 20 samples and three temperatures a corner | 69 | 10.1 | 11.2 | 9 |
+| pick, 16 reference phases | 3 | 8.7 | 10.7 | 18 |
+| osc_wake | 3 | 7.8 | 9.7 | with the other decks |
+| model | 3 | 6.8 | 6.4 | 9 |
+| pump, 20 samples and nominal | 63 | 6.3 | 6.1 | 9 |
+| noise, tt | 1 | 5.6 | 5.9 | 8 |
+| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.3 | 4.9 | 12 |
+| core, output, standby, track, filter | 18 | 1.0 | 1.2 | 12 with divider and osc_wake |
+| faults: model at three corners, window at nine runs, logic | | 439 s of wall time | 271 s of wall time | 6 |
+| tune configuration: DRC, LVS, extraction, Q and wells | | about 1 | about 1 | 8 |
+| crossings | | not in CI | not in CI | 10 |
 
-The loop, wake and relock benches are the overrun. Nearly every step of their whole-loop runs
-sits at the 4 ps cap that the tank needs, so their time is set by that step and the 900 devices of
-the whole loop; the wake's 190 ns of whole loop alone take about 8 core-minutes a corner against
-the plan's 4. The attempts at the budget are in `doc/failures.rst` (Rows still open). The
+The loop, wake and relock runs keep every step on the 4 ps cap with a looser truncation factor
+(an eighth fewer iterations in the loop's runs, 40% fewer in the oscillator wake decks). The
+number of runs at a time also moves a bench's CPU: the loop's settling run, whose deck did not
+change, took 255 to 285 s against 295 to 366 s on eight cores, while the divider, whose deck did
+not change either, took 11% more (`doc/failures.rst`, CI time).
+
+The loop, wake and relock benches are still over their plan. Nearly every step of their
+whole-loop runs sits at the 4 ps cap that the tank needs, so their time is set by that step and the
+900 devices of the whole loop; the wake's 190 ns of whole loop alone take about 7 core-minutes a
+corner against the plan's 4. The attempts at the budget are in `doc/failures.rst` (Rows still open). The
 oscillator benches simulate the drawn block's extraction with its parallel fingers merged
 (`layout/merge.py`); with Magic's netlist as it stands they ran about 3.5 times slower than the
 schematic.
@@ -484,8 +496,8 @@ that everything that fails is on the open-items list, `signoff/pending`, which `
 
 The faults check plants each patch of `tests/faults/` in a copy of the project, remakes what the
 patch touches and reruns the check or row below at each of its corners, which must then fail. Each
-patch opens by stating that it is a deliberate test bug. The check took 271 s of wall time in the
-CI run on 6f6cdc7, most of it the model bench's three corners under the C1 fault. Three faults are
+patch opens by stating that it is a deliberate test bug. The check took 439 s of wall time in the
+CI run on 0f927d7 on two cores, most of it the model bench's three corners under the C1 fault. Three faults are
 caught, one of them in the tune configuration; `window_cap_length` is a listed miss on `signoff/pending`,
 because window_ceiling fails at ss_hot and -40 C without it. Under the fault the window bench
 reads 52.5 ps, the end of its scan, at eight of its nine runs (`signoff run --only faults`,
