@@ -852,9 +852,9 @@ Whole transistor loop
 CI's loop bench runs the settling run and ten cycles of the whole transistor loop (see Sources
 and runs). ``make loop_full`` runs the whole loop on transistors, the extracted tuning block
 included, from release through the 100 ps step and 0.52 us beyond it. The figures below are from
-``signoff sim signoff/miyarc.toml loop_full`` at each corner on 8f1cb13 (2026-12-24, merged
-extraction of the tuning block, schematic of every other block), the three corners side by side
-with other runs on eight cores. The model error is the model against this run's own records.
+``signoff sim signoff/miyarc.toml loop_full`` at each corner on b18e4ff, whose circuits and
+benches are those of 0f927d7 (2026-12-24, merged extraction of the tuning block, schematic of every
+other block), the three corners side by side on eight cores. The model error is the model against this run's own records.
 
 .. list-table::
    :header-rows: 1
@@ -865,45 +865,45 @@ with other runs on eight cores. The model error is the model against this run's 
      - ss_hot
      - ff_cold
    * - settled error (lock_corners)
-     - 2.77 ps
-     - 8.94 ps
-     - 2.81 ps
+     - 2.71 ps
+     - 9.88 ps
+     - 2.58 ps
    * - spread of the settled error
-     - 0.88 ps
-     - 0.85 ps
-     - 1.35 ps
+     - 1.07 ps
+     - 0.96 ps
+     - 1.72 ps
    * - drift over the last 100 ns (loop_drift)
-     - -0.89 ps
-     - -0.91 ps
-     - -1.39 ps
+     - -1.11 ps
+     - -1.00 ps
+     - -1.82 ps
    * - window needed (settle_margin)
-     - 8.21 ps
-     - 14.36 ps
-     - 8.48 ps
+     - 8.24 ps
+     - 15.36 ps
+     - 8.44 ps
    * - lock-window sets in the last 50 cycles
      - 0
      - 0
      - 0
    * - first feedback edge before the reference is moved
-     - +20.40 ps
-     - +0.07 ps
-     - -43.31 ps
+     - +17.39 ps
+     - -1.36 ps
+     - -45.28 ps
    * - model error (model_agreement)
-     - 3.19%
+     - 3.11%
      - 3.24%
-     - 3.78%
+     - 3.43%
    * - power
-     - 21.10 mW
+     - 21.11 mW
      - 17.89 mW
-     - 23.12 mW
+     - 23.13 mW
    * - CPU (preset, loop run, model)
-     - 36.2 min
-     - 33.9 min
-     - 39.4 min
+     - 33.5 min
+     - 34.8 min
+     - 34.9 min
 
 The two-run figures of the CI run stand in the specification rows above. The whole loop at
-ss_hot settles 8.9 ps late against 2.8 ps at the other corners, inside the 35 ps window floor
-with its 5 ps margin.
+ss_hot settles 9.9 ps late against 2.6 to 2.7 ps at the other corners, inside the 35 ps window
+floor with its 5 ps margin.
 
 Jitter and phase noise
 ----------------------
@@ -1248,7 +1248,7 @@ Plots
 The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
 ``layout/render.py``. The tuning curves are from the clean-clone CI run of 2026-12-23 on 6c302e0,
 with the extracted tuning block; the lock transients from ``make loop_full`` (``signoff sim``
-loop_full on c265aa4, 2026-12-23, merged extraction of the tuning block).
+loop_full on b18e4ff, 2026-12-24, merged extraction of the tuning block).
 
 .. figure:: tuning_tt.png
 
@@ -1258,7 +1258,7 @@ loop_full on c265aa4, 2026-12-23, merged extraction of the tuning block).
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
-   (``make loop_full``, extracted block in the loop, 8f1cb13, 2026-12-24).
+   (``make loop_full``, extracted block in the loop, b18e4ff, 2026-12-24).
 
 .. figure:: lock_transient_ss_hot.png
 

@@ -451,8 +451,8 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
        the whole transistor loop sees it too; without it the comparison with the whole loop read
        18.66% at tt.
      - model_agreement, the worse of the settling run and the ten cycles: 2.78 / 2.24 / 4.50%
-       (loop bench, clean-clone CI run of 2026-12-24 on 0f927d7), and 3.19 / 3.24 / 3.78% against
-       the whole transistor loop (``make loop_full`` on 8f1cb13).
+       (loop bench, clean-clone CI run of 2026-12-24 on 0f927d7), and 3.11 / 3.24 / 3.43% against
+       the whole transistor loop (``make loop_full`` on b18e4ff).
    * - G9
      - The gain-spread rows applied 0.63 and 1.72 on top of each corner's own gain, so no filter
        can meet them.
@@ -541,6 +541,6 @@ Review of the quadrature release
      - The loop bench in two runs in CI, the whole loop by ``make loop_full``.
      - The loop bench at every corner (lock_corners 0.29 / 2.58 / 2.25 ps, drift -0.65 / -0.38 /
        -1.28 ps; CI run on 0f927d7, schematic blocks with the merged extraction), and ``make
-       loop_full`` (settled error 2.77 / 8.94 / 2.81 ps, model error 3.19 / 3.24 / 3.78%, 34 to
-       40 core-minutes a corner, on 8f1cb13). CI took 171.0 core-minutes on two cores (clean-clone
+       loop_full`` (settled error 2.71 / 9.88 / 2.58 ps, model error 3.11 / 3.24 / 3.43%, 33.5 to
+       34.9 core-minutes a corner, on b18e4ff). CI took 171.0 core-minutes on two cores (clean-clone
        run on 0f927d7, ``doc/failures.rst``, CI time).

@@ -259,7 +259,7 @@ its pump current comes from a held-error run of the detector, pump and filter at
 to every cycle while vctrl moves, which the model carries as a difference equation driven by
 vctrl's steps (`doc/failures.rst`, "Pump charge that follows vctrl's motion"). The bench prints
 the settled error's pattern over four reference cycles as four_cycle_ps. `make loop_full` runs the whole transistor loop through the step at every
-corner instead (`python3 -m bench.loop full`, 0.52 us past the step, 34 to 40 core-minutes a
+corner instead (`python3 -m bench.loop full`, 0.52 us past the step, about 35 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
 corner, from the loop bench in the clean-clone CI run of 2026-12-24 on 0f927d7 (merged extraction
 of the drawn block, schematic elsewhere):
@@ -284,20 +284,20 @@ is taken on the picked /2 phase. The release run took about 126 s of the preset 
 loop on 7206586, 2026-12-24).
 
 The whole transistor loop through the step (`make loop_full`, run as `signoff sim
-signoff/miyarc.toml loop_full` at each corner on 8f1cb13, 2026-12-24, merged extraction, the three
-corners side by side) gave the figures below. Its model error is the model against the run's own
-records.
+signoff/miyarc.toml loop_full` at each corner on b18e4ff, whose circuits and benches are those of
+0f927d7, 2026-12-24, merged extraction, the three corners side by side) gave the figures below.
+Its model error is the model against the run's own records.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code, preset vctrl | 6, 0.8306 V | 9, 0.8993 V | 3, 0.8186 V |
-| first edge's error before the reference is moved | +20.40 ps | +0.07 ps | -43.31 ps |
-| largest error after the step | -109.2 ps | -104.4 ps | -107.9 ps |
-| settled error, spread | 2.77, 0.88 ps | 8.94, 0.85 ps | 2.81, 1.35 ps |
-| drift over the last 100 ns, window sets | -0.89 ps, 0 | -0.91 ps, 0 | -1.39 ps, 0 |
-| power | at most 36 mW, tt | 21.09 mW | extracted block in the loop, ten cycles | loop | met |
-| model error | 3.19% | 3.24% | 3.78% |
-| CPU: preset, loop, model | 476, 1604, 89 s | 478, 1466, 86 s | 574, 1700, 96 s |
+| band code, preset vctrl | 6, 0.8265 V | 9, 0.8958 V | 3, 0.8135 V |
+| first edge's error before the reference is moved | +17.39 ps | -1.36 ps | -45.28 ps |
+| largest error after the step | -109.1 ps | -104.0 ps | -107.7 ps |
+| settled error, spread | 2.71, 1.07 ps | 9.88, 0.96 ps | 2.58, 1.72 ps |
+| drift over the last 100 ns, window sets | -1.11 ps, 0 | -1.00 ps, 0 | -1.82 ps, 0 |
+| power | 21.11 mW | 17.89 mW | 23.13 mW |
+| model error | 3.11% | 3.24% | 3.43% |
+| CPU: preset, loop, model | 450, 1472, 86 s | 472, 1545, 73 s | 475, 1540, 80 s |
 
 Its preset comes from a settling run of the transistor oscillator as long as the loop run, so
 its band and vctrl differ a little from the two-run form's, whose preset spans the ten cycles.
@@ -460,7 +460,7 @@ the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make 
 tuning`, `make loop_full` and `make layout-png` copy them there. `doc/tuning_tt.png` and
 `doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of 2026-12-23 on 6c302e0,
 with the extracted tuning block; `doc/lock_transient_<corner>.png` from `make loop_full`'s runs
-on 8f1cb13 (2026-12-24), and `doc/lock_settle_tt.png` from
+on b18e4ff (2026-12-24), and `doc/lock_settle_tt.png` from
 the loop bench at tt (`signoff sim`, 4484246, 2026-12-23), all with the merged extraction.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
