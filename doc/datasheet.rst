@@ -1297,8 +1297,8 @@ the analysis and attempts behind each one (section "Rows still open").
   corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
-- CI takes 171.0 core-minutes on two cores against its 180, and the loop, wake, relock, tuning,
-  divider and window shares are over the plan's budgets.
+- CI took 171.0 core-minutes on two cores (0f927d7) but 220.5 on eight (b1a7f45) against its
+  180, and the loop, wake, relock, tuning, divider and window shares are over the plan's budgets.
 
 All figures in this list are from the CI run of 2026-12-24 on 0f927d7 unless they name a document.
 

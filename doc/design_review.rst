@@ -543,4 +543,5 @@ Review of the quadrature release
        -1.28 ps; CI run on 0f927d7, schematic blocks with the merged extraction), and ``make
        loop_full`` (settled error 2.71 / 9.88 / 2.58 ps, model error 3.11 / 3.24 / 3.43%, 33.5 to
        34.9 core-minutes a corner, on b18e4ff). CI took 171.0 core-minutes on two cores (clean-clone
-       run on 0f927d7, ``doc/failures.rst``, CI time).
+       run on 0f927d7) and 220.5 on eight (clean-clone run on b1a7f45), against 180
+       (``ci:cpu:benches``, ``doc/failures.rst``, CI time).

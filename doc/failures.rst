@@ -1296,6 +1296,14 @@ ci:cpu:benches (.ci/run at most 180 core-minutes)
    margin to 180 is about 9 core-minutes, which the crossings configuration (about 10) would
    take.
 
+   A clean-clone ``time bash .ci/run`` on b1a7f45, whose changes since 0f927d7 are documents, on
+   all eight cores gave the same figures and verdict in 36 min 39 s but took 220.5 core-minutes
+   (218.2 user + 2.3 system), against 190.4 on 6f6cdc7 with more iterations. The ten-cycle runs
+   took 438 to 488 s a corner against 260 to 265 s on two cores, and the wake runs 679 to 786 s
+   against 402 to 458 s, so the whole-loop runs lose most under a full machine. The budget is met
+   on two cores and missed on eight, and the row stays open (``ci:cpu:benches``) until the
+   whole-loop runs themselves are cut.
+
 Rows still open
 ---------------
 
@@ -1346,15 +1354,15 @@ pick_all:first_edge (e0 within 65 ps between the CI sweep's points)
 wake_first_edge (the first edge after a wake within 65 ps)
    With vtrack parked the wake bench's first feedback edge at restart phase 0 is +24.9 / +81.5 /
    -27.7 ps at tt / ss_hot / ff_cold, against -8.0 / +51.3 / -42.8 ps with the single tracking
-   capacitor (``signoff sim`` wake on ad5ed59 and e192932, 2026-12-24, and the clean-clone CI run
-   on 6f6cdc7). The first feedback edges at ss_hot came 30.3 ps later than before while the
-   reference edges did not move, so the tank's phase at the sampling edge moved about 30 ps. The
-   first edge is one sample of the sawtooth of e0 against the tank's phase, which ``make
-   pick_all`` puts at -31.2 to +70.8 ps at ss_hot, and the bench's preset from the tuning curve
-   alone runs the tank about 700 ppm slow there (fb periods of 6.4044 ns), about 4.5 ps over the 16
-   clk2 periods before the first edge. A restart phase that samples the top of the sawtooth
-   therefore misses at ss_hot with either tracking design, and the row needs the same re-centring of e0
-   as pick_all:first_edge. No attempt yet.
+   capacitor (``signoff sim`` wake on ad5ed59 and e192932, the clean-clone CI runs on 0f927d7 and
+   b1a7f45, 2026-12-24, and the clean-clone CI run on 6f6cdc7). The first feedback edges at
+   ss_hot came 30.3 ps later than before while the reference edges did not move, so the tank's
+   phase at the sampling edge moved about 30 ps. The first edge is one sample of the sawtooth of
+   e0 against the tank's phase, which ``make pick_all`` puts at -31.2 to +70.8 ps at ss_hot, and
+   the bench's preset from the tuning curve alone runs the tank about 700 ppm slow there (fb
+   periods of 6.4044 ns), about 4.5 ps over the 16 clk2 periods before the first edge. A restart
+   phase that samples the top of the sawtooth therefore misses at ss_hot with either tracking
+   design, and the row needs the same re-centring of e0 as pick_all:first_edge. No attempt yet.
 
 bandwidth_gain_low (the filter over 0.63 to 1.72 of the loop gain)
    At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is

@@ -93,7 +93,7 @@ the lock detection and the flow's constraints.
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
 (2026-12-24, commit 0f927d7, on two of the machine's eight cores; `signoff run
-signoff/miyarc.toml`). That run ended SIGNOFF OPEN, with every failing row on the open-items
+signoff/miyarc.toml`), and a run on b1a7f45 on all eight cores gave the same figures. That run ended SIGNOFF OPEN, with every failing row on the open-items
 list, two faults caught and the window fault listed as a miss, since its row fails without it.
 The oscillator benches simulate the drawn block's extraction and the schematic of every other
 block. Rows marked model come from the loop model fitted at that corner in the same run, and the
@@ -415,36 +415,38 @@ cycles a run and 232.7 / 206.9 / 224.2 s of CPU for its 23 runs.
 `time taskset -c 0,1 bash .ci/run` on the clean clone (2026-12-24, 0f927d7, two of the eight
 cores, so that signoff runs two benches at a time as on a two-core machine): 89 min 7 s of wall
 time, 169.2 min user and 1.8 min system, 171.0 core-minutes against the 180 of the budget, inside
-CI's 120 minutes. The same tree's checks, less the truncation factor and with the single tracking
-capacitor, took 190.4 core-minutes on eight cores on 6f6cdc7 (31 min 22 s, about six benches at a
-time). Each bench's share below is the sum over its runs of the time from its run folder's first
-file to its last, from the run on 0f927d7; with two runs on two cores that time is CPU time. The
-budgets are the architecture's plan.
+CI's 120 minutes. `time bash .ci/run` on a clean clone of b1a7f45, whose changes since 0f927d7 are
+documents, on all eight cores gave the same figures in 36 min 39 s but took 218.2 min user and
+2.3 min system, 220.5 core-minutes, over the budget (`ci:cpu:benches`). The checks before the
+truncation factor and the parked wells took 190.4 core-minutes on eight cores on 6f6cdc7 (31 min
+22 s). Each bench's share below is the sum over its runs of the time from its run folder's first
+file to its last; on two cores, with two runs at a time, that time is CPU time, and on eight cores
+it includes some waiting. The budgets are the architecture's plan.
 
-| Bench | Runs | Core-minutes, 0f927d7, two cores | 6f6cdc7, eight cores | Plan, all corners |
-|---|---|---|---|---|
-| loop, two runs | 3 | 42.5 | 54.7 | 24 |
-| wake, restart phase 0 | 3 | 22.0 | 26.7 | 12 |
-| relock, with its pick sweep at 125 C | 3 | 21.2 | 23.2 | 9 |
-| tuning with drift | 3 | 13.3 | 8.7 | 12 |
-| divider | 3 | 12.9 | 11.6 | with the other decks |
-| window, 20 samples and three temperatures a corner | 69 | 10.1 | 11.2 | 9 |
-| pick, 16 reference phases | 3 | 8.7 | 10.7 | 18 |
-| osc_wake | 3 | 7.8 | 9.7 | with the other decks |
-| model | 3 | 6.8 | 6.4 | 9 |
-| pump, 20 samples and nominal | 63 | 6.3 | 6.1 | 9 |
-| noise, tt | 1 | 5.6 | 5.9 | 8 |
-| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.3 | 4.9 | 12 |
-| core, output, standby, track, filter | 18 | 1.0 | 1.2 | 12 with divider and osc_wake |
-| faults: model at three corners, window at nine runs, logic | | 439 s of wall time | 271 s of wall time | 6 |
-| tune configuration: DRC, LVS, extraction, Q and wells | | about 1 | about 1 | 8 |
-| crossings | | not in CI | not in CI | 10 |
+| Bench | Runs | Core-minutes, 0f927d7, two cores | b1a7f45, eight cores | 6f6cdc7, eight cores | Plan, all corners |
+|---|---|---|---|---|---|
+| loop, two runs | 3 | 42.5 | 62.5 | 54.7 | 24 |
+| wake, restart phase 0 | 3 | 22.0 | 36.0 | 26.7 | 12 |
+| relock, with its pick sweep at 125 C | 3 | 21.2 | 27.0 | 23.2 | 9 |
+| tuning with drift | 3 | 13.3 | 12.0 | 8.7 | 12 |
+| divider | 3 | 12.9 | 13.8 | 11.6 | with the other decks |
+| window, 20 samples and three temperatures a corner | 69 | 10.1 | 11.6 | 11.2 | 9 |
+| pick, 16 reference phases | 3 | 8.7 | 12.6 | 10.7 | 18 |
+| osc_wake | 3 | 7.8 | 8.2 | 9.7 | with the other decks |
+| model | 3 | 6.8 | 6.5 | 6.4 | 9 |
+| pump, 20 samples and nominal | 63 | 6.3 | 7.3 | 6.1 | 9 |
+| noise, tt | 1 | 5.6 | 6.3 | 5.9 | 8 |
+| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.3 | 5.3 | 4.9 | 12 |
+| core, output, standby, track, filter | 18 | 1.0 | 1.3 | 1.2 | 12 with divider and osc_wake |
+| faults: model at three corners, window at nine runs, logic |  | 439 s of wall time | 336 s of wall time | 271 s of wall time | 6 |
+| tune configuration: DRC, LVS, extraction, Q and wells |  | about 1 | about 1 | about 1 | 8 |
+| crossings |  | not in CI | not in CI | not in CI | 10 |
 
 The loop, wake and relock runs keep every step on the 4 ps cap with a looser truncation factor
-(an eighth fewer iterations in the loop's runs, 40% fewer in the oscillator wake decks). The
-number of runs at a time also moves a bench's CPU: the loop's settling run, whose deck did not
-change, took 255 to 285 s against 295 to 366 s on eight cores, while the divider, whose deck did
-not change either, took 11% more (`doc/failures.rst`, CI time).
+(an eighth fewer iterations in the loop's runs, 40% fewer in the oscillator wake decks). The load
+on the machine moves a bench's CPU far more than that: the ten-cycle run took 260 to 265 s a
+corner on two cores and 438 to 488 s on eight on the same tree, and the wake run 402 to 458 s
+against 679 to 786 s (`doc/failures.rst`, ci:cpu:benches).
 
 The loop, wake and relock benches are still over their plan. Nearly every step of their
 whole-loop runs sits at the 4 ps cap that the tank needs, so their time is set by that step and the
