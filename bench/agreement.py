@@ -22,11 +22,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 def read_series(path):
     """Reference edge times and detector errors from a phase_error.csv."""
     path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise measure.MeasurementError("%s: cannot read (%s)" % (path, error)) from None
-    if not lines or lines[0].strip() != "time_s,error_s":
+    lines = measure.read_lines(path)
+    if lines[0].strip() != "time_s,error_s":
         raise measure.MeasurementError("%s: header is not time_s,error_s" % path)
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -257,10 +254,7 @@ def compare(folder, corner, band, vctrl, step_s, step_time_s, preset="loop_prese
 def logged(folder, names):
     """Figures that a finished loop run printed to its command.log."""
     path = pathlib.Path(folder) / "command.log"
-    try:
-        found = dict(FIGURE.findall(path.read_text()))
-    except (OSError, UnicodeDecodeError) as error:
-        raise measure.MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    found = dict(FIGURE.findall("\n".join(measure.read_lines(path))))
     missing = [name for name in names if name not in found]
     if missing:
         raise measure.MeasurementError("%s: no %s" % (path, ", ".join(missing)))

@@ -52,7 +52,7 @@ STANDBY_S = 100e-6
 # a start-up frequency and a settled one differ by a few tenths of a percent
 RUNNING_MATCH = 0.01
 
-FIGURE = re.compile(r"^fit (\w+) = (\S+)\s*$", re.M)
+FIGURE = re.compile(r"^fit (\w+) =(.*)$", re.M)
 
 LOADS = """
 * varactor wells and their junction on vctrl, tank held at its running common mode
@@ -69,10 +69,12 @@ cwire_vctrl vctrl 0 35f
 
 def figures(text, names):
     """Values of 'fit NAME = VALUE' lines in ngspice's output; every name must be there once."""
+    measure.whole(text, "ngspice output")
     found = {}
     for name, value in FIGURE.findall(text):
         if name in found:
             raise measure.MeasurementError("fit %s printed twice" % name)
+        value = value.strip()
         try:
             found[name] = float(value)
         except ValueError:
@@ -88,10 +90,7 @@ def figures(text, names):
 def read_columns(path):
     """Columns of a wrdata file with a header line, whatever its scale."""
     path = pathlib.Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise measure.MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    lines = [line.split() for line in measure.read_lines(path) if line.strip()]
     if len(lines) < 3:
         raise measure.MeasurementError("%s: %d lines, needs a header and two rows" % (path, len(lines)))
     names = lines[0]

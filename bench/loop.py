@@ -327,7 +327,8 @@ def two_runs():
     save_series(folder / "phase_error.csv", times, errors)
     plots.lock_transient(folder / "lock_transient.png", times, errors, settle["time"][::10],
                          settle["v(xpll.vctrl)"][::10],
-                         "loop settling run, oscillator fitted, %s, %.0f ps step" % (corner["corner"], STEP_PS))
+                         "loop settling run, oscillator fitted, %s, %.0f ps step" % (corner["corner"], STEP_PS),
+                         "loop bench at %s, settling run" % corner["corner"])
 
     # the model against each run; the settling run fits its static error
     step = STEP_PS * 1e-12
@@ -413,7 +414,8 @@ def full():
     power = measure.supply_power(time, table["i(vdd)"], vdd, time[-1] - 2 * SETTLED, time[-1])
     plots.lock_transient(folder / "lock_transient.png", times, errors, time[::50],
                          table["v(xpll.vctrl)"][::50],
-                         "loop on transistors, %s, %.0f ps step" % (corner["corner"], STEP_PS))
+                         "loop on transistors, %s, %.0f ps step" % (corner["corner"], STEP_PS),
+                         "loop_full bench at %s" % corner["corner"])
 
     print("band_code = %d" % code)
     print("vctrl_preset_v = %.4f" % vctrl)

@@ -82,7 +82,7 @@ def main():
 
     band = extra["band"]
     kvco = parameters.kvco_hz_per_v[band]
-    cold = coldstart.cold_start(parameters)
+    cold = coldstart.cold_start(parameters.check_bands())
     if cold.time_s is None:
         raise measure.MeasurementError("the model did not lock from a cold start (band %s, counts %s, cal_fail %s)"
                                        % (cold.band, cold.counts, cold.cal_fail))

@@ -50,13 +50,31 @@ def _waveform(time, value):
     return time, value
 
 
+def whole(text, what):
+    """text, unless it is empty or cut short. Every whole file and output ends in a newline,
+    while a cut one can end in a number that still reads, 3.0e-0 for 3.0e-05."""
+    if not text.strip():
+        raise MeasurementError("%s: empty" % what)
+    if not text.endswith("\n"):
+        raise MeasurementError("%s: cut short, its last line %r has no newline"
+                               % (what, text.splitlines()[-1][-60:]))
+    return text
+
+
+def read_lines(path):
+    """Lines of a results file that is there, readable and whole."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    return whole(text, path).splitlines()
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    lines = read_lines(path)
     lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not lines:
         raise MeasurementError("%s: empty" % path)

@@ -5,6 +5,7 @@ import pathlib
 import re
 import resource
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -43,6 +44,45 @@ def deck(title, body, levels=()):
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|"
                    r"could not find a valid modelname|unknown subckt", re.I | re.M)
+TRAN = re.compile(r"^\s*\.?tran\s+\S+\s+(\S+)", re.I | re.M)
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+         "t": 1e12, "mil": 25.4e-6}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix, or None for a parameter or an expression."""
+    match = NUMBER.fullmatch(word)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def stop_time(text):
+    """The longest stop time of a deck's tran lines, netlist or control, or None when none reads."""
+    stops = [spice_number(word) for word in TRAN.findall(text)]
+    stops = [stop for stop in stops if stop is not None]
+    return max(stops) if stops else None
+
+
+def started(name, stop):
+    """The log line of a run that starts; it holds no '=', so signoff reads no figure in it."""
+    return "ngspice start %s: tstop %s" % (name, "unknown" if stop is None else "%.3g s" % stop)
+
+
+def ended(name, stop, cpu, wall, failed=False):
+    return "ngspice end %s: tstop %s, cpu %.1f s, wall %.1f s%s" % (
+        name, "unknown" if stop is None else "%.3g s" % stop, cpu, wall, ", failed" if failed else "")
+
+
+def error_line(text):
+    """The whole line of ngspice's first error message, or None."""
+    found = ERROR.search(text)
+    if not found:
+        return None
+    start = text.rfind("\n", 0, found.end()) + 1
+    end = text.find("\n", found.end())
+    return text[start:None if end < 0 else end].strip()
 
 
 def run(text, name, folder=None, timeout=None):
@@ -52,13 +92,31 @@ def run(text, name, folder=None, timeout=None):
     path = folder / (name + ".sp")
     path.write_text(text)
     log = folder / (name + ".log")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
+
+    # a line in the bench's log as the run starts and ends, on stdout and flushed: on stderr it
+    # could land inside a figure still in stdout's buffer
+    stop = stop_time(text)
+    print(started(name, stop), flush=True)
+    cpu = cpu_seconds(own=False)
+    wall = time.monotonic()
+    result = None
+    try:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    finally:
+        failed = result is None or result.returncode != 0
+        print(ended(name, stop, cpu_seconds(own=False) - cpu, time.monotonic() - wall, failed), flush=True)
+
     log.write_text(result.stdout + "\n" + result.stderr)
-    found = ERROR.search(result.stdout + result.stderr)
-    if result.returncode != 0 or found:
-        what = found.group(0) if found else "exit %d" % result.returncode
+    found = error_line(result.stdout + "\n" + result.stderr)
+    if found or result.returncode != 0:
+        what = found if found else "exit %d" % result.returncode
         raise SimulationError("%s: ngspice failed (%s), see %s" % (name, what, log))
+    if not result.stdout.strip():
+        raise SimulationError("%s: ngspice printed nothing, see %s" % (name, log))
+    if not result.stdout.endswith("\n"):
+        raise SimulationError("%s: ngspice's output is cut short, its last line %r has no newline, see %s"
+                              % (name, result.stdout.splitlines()[-1][-60:], log))
     return result.stdout
 
 

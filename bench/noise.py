@@ -712,7 +712,8 @@ def main():
     cycle = jitter.cycle_jitter(OFFSETS, output, carrier, 2)
 
     plots.phase_noise(folder / "phase_noise.png", OFFSETS, spectra,
-                      "phase noise by source, estimate, %s" % corner["corner"])
+                      "phase noise by source, estimate, %s" % corner["corner"],
+                      "noise bench at %s" % corner["corner"])
     print("jitter_ps = %.4f" % (1e12 * total))
     print("period_jitter_fs = %.2f" % (1e15 * period))
     print("cycle_jitter_fs = %.2f" % (1e15 * cycle))

@@ -1,4 +1,9 @@
-"""The few plots kept in doc/: tuning curves and the lock transient."""
+"""The few plots kept in doc/: tuning curves, the lock transient and phase noise."""
+
+import datetime
+import pathlib
+import subprocess
+import sys
 
 import matplotlib
 import numpy as np
@@ -6,8 +11,32 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-def tuning(path, codes, vctrl, table, title):
+
+def commit():
+    """The tree's commit, marked where files differ from it."""
+    try:
+        found = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty=+changes",
+                                "--abbrev=7"], capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "no commit"
+    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "no commit"
+
+
+def source(run):
+    """Footer naming the run, commit and day that made a plot."""
+    if not run or not run.strip():
+        raise ValueError("a plot must name the run that made it")
+    day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    return "%s, commit %s, %s" % (run.strip(), commit(), day)
+
+
+def _footer(figure, run):
+    figure.text(0.01, 0.005, source(run), fontsize=6, color="dimgrey", ha="left", va="bottom")
+
+
+def tuning(path, codes, vctrl, table, title, run):
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for row, code in enumerate(codes):
         axes.plot(vctrl, table[row], marker=".", linewidth=0.8, label="%d" % code)
@@ -17,12 +46,13 @@ def tuning(path, codes, vctrl, table, title):
     axes.set_title(title)
     axes.legend(title="band", ncol=2, fontsize=6, title_fontsize=7, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    _footer(figure, run)
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-def lock_transient(path, times, errors, vctrl_time, vctrl, title):
+def lock_transient(path, times, errors, vctrl_time, vctrl, title, run):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(times * 1e6, errors * 1e12, ".-", markersize=3)
     top.axhline(50, color="grey", linewidth=0.6)
@@ -32,12 +62,13 @@ def lock_transient(path, times, errors, vctrl_time, vctrl, title):
     bottom.plot(vctrl_time * 1e6, vctrl, linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    _footer(figure, run)
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-def phase_noise(path, frequency, spectra, title):
+def phase_noise(path, frequency, spectra, title, run):
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     total = sum(spectra.values())
     for name, psd in spectra.items():
@@ -49,6 +80,24 @@ def phase_noise(path, frequency, spectra, title):
     axes.set_title(title)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    _footer(figure, run)
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def stamp(path, run):
+    """Adds the footer to a picture that another tool drew, such as the layout."""
+    image = plt.imread(str(path))
+    height, width = image.shape[:2]
+    figure = plt.figure(figsize=(width / 90, (height + 24) / 90), dpi=90)
+    figure.figimage(image, 0, 24)
+    _footer(figure, run)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m bench.plots PNG RUN")
+    stamp(sys.argv[1], sys.argv[2])

@@ -17,7 +17,7 @@ COMMON_MODE = 1.1
 CODES = tuple(range(16))
 WELLS = (0.40, 1.30)
 
-RESULT = re.compile(r"^tune_run\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+RESULT = re.compile(r"tune_run\s+(\d+)\s+(\S+)\s+(\S+)\s*")
 
 
 def runs():
@@ -62,9 +62,17 @@ def body(vdd, cases, dut):
 
 def parse(text, count):
     """Conductance and susceptance of each of count runs, in run order, from ngspice's output."""
+    measure.whole(text, "tune output")
     found = {}
-    for match in RESULT.finditer(text):
+    for line in text.splitlines():
+        if not line.startswith("tune_run"):
+            continue
+        match = RESULT.fullmatch(line)
+        if not match:
+            raise measure.MeasurementError("not a run number, a conductance and a susceptance: %r" % line)
         number = int(match.group(1))
+        if number in found:
+            raise measure.MeasurementError("run %d printed twice" % number)
         found[number] = (measure._number("conductance of run %d" % number, match.group(2)),
                          measure._number("susceptance of run %d" % number, match.group(3)))
     missing = sorted(set(range(count)) - set(found))

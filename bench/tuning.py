@@ -479,10 +479,7 @@ def capacitances(path, hertz, start=DRIVEN_SETTLE):
 
 def read_susceptance(path):
     """Frequency in Hz and susceptance in S from an ac wrdata file of one real column."""
-    try:
-        rows = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise measure.MeasurementError("%s: cannot read (%s)" % (path, error)) from None
+    rows = [line.split() for line in measure.read_lines(path) if line.strip()]
     if not rows or [name.lower() for name in rows[0]] != ["frequency", "coil"]:
         raise measure.MeasurementError("%s: header is not frequency, coil" % path)
     try:
@@ -769,7 +766,8 @@ def main():
                 writer.writerow([code, "%.3f" % vctrl, "%.6f" % table[row, column]])
 
     plots.tuning(ngspice.workdir() / "tuning.png", CODES, VCTRL, table,
-                 "tuning curves, %s" % ngspice.corner()["corner"])
+                 "tuning curves, %s" % ngspice.corner()["corner"],
+                 "tuning bench at %s, extracted tuning block" % ngspice.corner()["corner"])
     found = figures(table)
     tracking, ramp = drift("drift")
     found.update(tracking)

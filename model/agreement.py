@@ -20,7 +20,7 @@ def model_errors(parameters, band, vctrl, first_error_s, first_edge_s, step_s, s
     point, because the band frequencies come from short oscillator runs that can sit tens of
     millivolts of vctrl away from the whole loop's own lock point.
     """
-    p = dataclasses.replace(parameters, latency_s=first_error_s)
+    p = dataclasses.replace(parameters, latency_s=first_error_s).check_bands()
     if lock_at_preset:
         bands = list(p.band_hz)
         bands[band] = p.n_divide * p.f_ref_hz - p.kvco_hz_per_v[band] * (vctrl - p.vmid_v)

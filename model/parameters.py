@@ -92,6 +92,31 @@ class Parameters:
                                      % (self.vmid_v, low, getattr(self, low), high, getattr(self, high)))
         if self.window_s >= 0.5 / self.f_ref_hz or self.reset_s >= 0.5 / self.f_ref_hz:
             raise ParameterError("window_s and reset_s must be under half a reference period")
+        if not abs(self.latency_s) < self.period_s:
+            raise ParameterError("latency_s %g s must lie within one reference period, %g s"
+                                 % (self.latency_s, self.period_s))
+
+        # a reference far off, 1 Hz say, would step through millions of feedback edges a period
+        target = self.n_divide * self.f_ref_hz
+        if not all(0.5 * target < frequency < 2.0 * target for frequency in self.band_hz):
+            raise ParameterError("N f_ref = %d x %.6g Hz = %.6g Hz is more than a factor of 2 from "
+                                 "the bands, %.6g to %.6g Hz"
+                                 % (self.n_divide, self.f_ref_hz, target, min(self.band_hz), max(self.band_hz)))
+
+    def check_bands(self):
+        """Refuses bands that can't reach N f_ref over the vctrl and vtrack windows.
+
+        Runs that must lock call this before they step. A cold start doesn't, because its band
+        search is meant to report such bands as a failed calibration.
+        """
+        target = self.n_divide * self.f_ref_hz
+        lowest = min(self.frequency_hz(band, self.vctrl_min_v, self.vtrack_min_v) for band in range(BANDS))
+        highest = max(self.frequency_hz(band, self.vctrl_max_v, self.vtrack_max_v) for band in range(BANDS))
+        if not lowest <= target <= highest:
+            raise ParameterError("N f_ref = %d x %.6g Hz = %.6g Hz lies outside the bands, %.6g to %.6g Hz "
+                                 "over the vctrl and vtrack windows" % (self.n_divide, self.f_ref_hz, target,
+                                                                        lowest, highest))
+        return self
 
     @property
     def period_s(self):

@@ -90,7 +90,7 @@ def ramp(parameters, extremes, start, length_s=RAMP_S, settle_s=SETTLE_S):
         raise ParameterError("the ramp needs a positive length and a settling time of zero or more")
     extremes = check_extremes(extremes)
     # the oscillator has run since the band search, so its start-up error is left out
-    p = dataclasses.replace(parameters, start_times_s=[], start_error_ppm=[])
+    p = dataclasses.replace(parameters, start_times_s=[], start_error_ppm=[]).check_bands()
     end = EXTREMES[1 - EXTREMES.index(start)]
     ends = tuple(tuple(extremes[name % side] for name in NAMES) for side in (start, end))
     centre, kvco, _ = ends[0]

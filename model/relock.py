@@ -108,6 +108,7 @@ def wake(standby_loop, first_error_s, wake_error_ppm, observe_s=OBSERVE_S):
     """
     loop = copy.deepcopy(standby_loop)
     loop.p = dataclasses.replace(loop.p, wake_error_ppm=wake_error_ppm, latency_s=float(first_error_s))
+    loop.p.check_bands()
     band = loop.band
     start = loop.time
     standby = Controls(band=band, hold=True, park=True)
@@ -163,6 +164,7 @@ def cases(parameters, first_errors_s, band=None, statics_s=(-STATIC_ERROR_S, STA
     """
     if len(first_errors_s) == 0:
         raise ParameterError("no first-edge error to wake with")
+    parameters.check_bands()
     band = nearest_band(parameters) if band is None else band
     total = wake_terms(parameters, band, track_droop_v_per_s)["total"]
     frequency = abs(parameters.wake_error_ppm)

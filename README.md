@@ -52,43 +52,6 @@ The architecture's `vco_bank` and `vco_varactor` are one drawn block here, `vco_
 the sign-off tool takes a drawn block as one cell. Its well junctions are a schematic cell of
 their own because Magic's extraction draws no device for them.
 
-## Logic
-
-The logic runs on clk_ref4 (39.06 MHz) and on the register clock pclk (at most 40 MHz), with two
-flip-flops on every crossing. `doc/logic.rst` gives the sequencer's states, the band search,
-the lock detection and the flow's constraints.
-
-| Port | Direction | Function |
-|---|---|---|
-| clk_ref4 | in | sequencer clock from ref_div4 |
-| pclk | in | register clock |
-| rst_n | in | asynchronous reset, released through a synchroniser in each domain |
-| psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | APB-style register access, no wait states |
-| prdata[31:0] | out | zero unless a read is selected |
-| pready, pslverr | out | tied to 1 and 0 |
-| tap_i, tap_q | in | /128 tap of the feedback divider, quadrature |
-| lock_flag | in | sticky flag of lock_window |
-| band[3:0] | out | bank code |
-| vco_en, cp_en | out | oscillator and pump enables |
-| hold, park, cal | out | loop filter switches |
-| div_release | out | divider release to retime (the net `release` in `spice/pll.spice`) |
-| clear | out | clear of lock_window's flag |
-| track_hold | out | holds vtrack; cal presets it to vmid |
-| lock | out | lock flag |
-
-| Register | Address | Bits | Field | Function |
-|---|---|---|---|---|
-| CONTROL | 0x0 | 0 | enable | starts a cold start when set, turns everything off when cleared |
-| | | 1 | standby | writing 1 enters standby once the loop is closed; reads 1 until a wake |
-| | | 2 | wake | writing 1 leaves standby; reads 0 |
-| | | 3 | band_override | skips the search and uses band_value |
-| | | 7:4 | band_value | band used with band_override |
-| STATUS | 0x4, read only | 3:0 | state | sequencer state |
-| | | 7:4 | band | band code driven to the bank |
-| | | 8 | lock | lock flag |
-| | | 9 | cal_fail | the band search failed |
-| | | 10 | lost | lock was lost since the last cold start |
-
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
@@ -158,21 +121,60 @@ at 125 C at each corner.
 The tune configuration (`signoff run signoff/tune.toml`, same run) passed: DRC, LVS, tune_q
 67.1 / 38.0 / 82.7, the wells check and its fault.
 
-The release check, `signoff run --release` on each configuration in a clean clone (2026-12-23),
-ended with these last lines. Only the specification's owner can record a row as out of reach, and
-`doc/failures.rst` (Rows still open) gives each failing row's analysis and attempts.
+No release check (`signoff run --release`) has been run since the quadrature release. The last
+one, in a clean clone of 7dbcb2f on 2026-12-23, ended with these lines, on the rows that were open
+then (lock_window, relock, model_agreement, window_floor, window_ceiling, three gain-spread rows
+and the static error goal). Relock and model_agreement have been met since, and of the gain-spread
+rows only bandwidth_gain_low is still open, as the table shows.
 
 | Configuration | Commit | Last line |
 |---|---|---|
 | `signoff/tune.toml` | 7dbcb2f | SIGNOFF PASS tune: 6 passed; not applicable: lef, rebuilt, goals |
 | `signoff/miyarc.toml` | 7dbcb2f | SIGNOFF FAIL miyarc (not signed off): 1 passed; failed: spec, goals, faults; not applicable: logic, liberty, arcs, reference, rebuilt |
 
-The miyarc release check (151.4 min user and 1.8 min system, 25 min 40 s of wall time on eight
-cores) failed on the rows of the open-items list (lock_window, relock, model_agreement,
-window_floor, window_ceiling, the three gain-spread rows and the static error goal) and on the
-window fault, which can catch nothing while window_ceiling fails without it. Its figures are
-those of the table above. The release check on 69e647f, before the loop bench's two runs, had
-failed on the same rows but lock_window and the fault.
+A release check of the present tree would fail on every row that the table marks open, and on the
+window fault, because a release allows no open item. Only the specification's owner can record a
+row as out of reach, and `doc/failures.rst` (Rows still open) gives each open row's analysis and
+attempts.
+
+## Ports and registers
+
+The logic runs on clk_ref4 (39.06 MHz) and on the register clock pclk (at most 40 MHz), with two
+flip-flops on every crossing. `doc/logic.rst` gives the sequencer's states, the band search,
+the lock detection and the flow's constraints.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref4 | in | sequencer clock from ref_div4 |
+| pclk | in | register clock |
+| rst_n | in | asynchronous reset, released through a synchroniser in each domain |
+| psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | APB-style register access, no wait states |
+| prdata[31:0] | out | zero unless a read is selected |
+| pready, pslverr | out | tied to 1 and 0 |
+| tap_i, tap_q | in | /128 tap of the feedback divider, quadrature |
+| lock_flag | in | sticky flag of lock_window |
+| band[3:0] | out | bank code |
+| vco_en, cp_en | out | oscillator and pump enables |
+| hold, park, cal | out | loop filter switches |
+| div_release | out | divider release to retime (the net `release` in `spice/pll.spice`) |
+| clear | out | clear of lock_window's flag |
+| track_hold | out | holds vtrack; cal presets it to vmid |
+| lock | out | lock flag |
+
+| Register | Address | Bits | Field | Function |
+|---|---|---|---|---|
+| CONTROL | 0x0 | 0 | enable | starts a cold start when set, turns everything off when cleared |
+| | | 1 | standby | writing 1 enters standby once the loop is closed; reads 1 until a wake |
+| | | 2 | wake | writing 1 leaves standby; reads 0 |
+| | | 3 | band_override | skips the search and uses band_value |
+| | | 7:4 | band_value | band used with band_override |
+| STATUS | 0x4, read only | 3:0 | state | sequencer state |
+| | | 7:4 | band | band code driven to the bank |
+| | | 8 | lock | lock flag |
+| | | 9 | cal_fail | the band search failed |
+| | | 10 | lost | lock was lost since the last cold start |
+
+## Design and benches
 
 ### Tuning and tracking
 
@@ -480,13 +482,24 @@ make loop     # installs what it needs, runs the loop bench at tt, writes doc/lo
 make test     # installs what it needs, runs the tests, signoff on every configuration, prints the open items
 ```
 
-`make CORNER=ss_hot loop` runs another corner, and `make tuning`, `make wake`, `make pump`,
-`make model`, `make relock`, `make noise`, `make logic`, `make flow` and the other bench names run one bench.
-`make noise` also copies the phase noise plot to `doc/phase_noise_tt.png`, `make power` splits the
-locked loop's power by block at tt, and `make area` estimates the area of the blocks that are not drawn.
-`make wake_all` runs the wake bench at all four restart phases with both /2 states, and
-`make model-cases` writes the model parameters of every corner to `tests/cases/` for the logic
-bench. `make bringup` repeats the loop's closure with behavioural blocks.
+On a fresh clone `make loop` first draws and extracts the tuning block (`make layout`, about a
+minute), because every bench simulates that extraction, and remakes it whenever the extraction
+is older than `layout/vco_tune.tcl`, `layout/merge.py`, `spice/vco_tune.spice` or the tune
+configuration. The loop bench then takes about 17 minutes on one core at tt (1041.6 s of user
+time on a fresh clone). Its log, `build/signoff/miyarc.sim.loop.tt/spec/loop/tt/command.log`,
+gets a line as each ngspice run starts and ends, with the run's name, its simulated time and its
+CPU time, and `make loop` prints that path. Both commands stop at once, before anything is
+removed or simulated, when `PDK_ROOT` holds no sky130A kit.
+
+`make CORNER=ss_hot loop` runs another corner. CORNER must be one of the corners of
+`signoff/miyarc.limits.toml` (tt, ss_hot, ff_cold), and any other name stops every target before
+it starts. `make tuning`, `make wake`, `make pump`, `make filter`, `make model`, `make relock`,
+`make noise`, `make logic`, `make flow` and the other bench names run one bench. `make noise` also
+copies the phase noise plot to `doc/phase_noise_tt.png`, `make power` splits the locked loop's
+power by block at tt, and `make area` estimates the area of the blocks that are not drawn.
+`make wake_all` runs the wake bench at all four restart phases with both /2 states, and `make
+model-cases` writes the model parameters of every corner to `tests/cases/` for the logic bench.
+`make bringup` repeats the loop's closure with behavioural blocks.
 
 ## Sign-off
 
