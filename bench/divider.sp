@@ -1,9 +1,9 @@
 * miyarc feedback divider from the tank to the /128 tap
 
-.param fin=5e9 delay=0
+.param fin=5e9 delay=0 swing=0.5 enable=1
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 {vdd*enable}
 
 * block supplies
 vmeter_half vdd supply_half 0
@@ -20,8 +20,8 @@ ibias vdd nb 50u
 xdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tank drive, 0.5 V a side at a 1.0 V common mode
-vtankp sourcep 0 sin(1.0 0.5 {fin} {delay} 0 0)
-vtankn sourcen 0 sin(1.0 0.5 {fin} {delay} 0 180)
+vtankp sourcep 0 sin(1.0 {swing} {fin} {delay} 0 0)
+vtankn sourcen 0 sin(1.0 {swing} {fin} {delay} 0 180)
 rtankp sourcep tankp 100
 rtankn sourcen tankn 100
 
@@ -120,12 +120,10 @@ destroy all
 alterparam delay = 0
 reset
 tran 1p 38.202n 0 10p
-let above = v(clk_ref4) gt 0.9
+let above = v(fb) gt 0.9
 let size = length(above)
 let last = size - 1
 let prior = size - 2
-let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-let above = v(fb) gt 0.9
 let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
 meas tran half_supply avg i(vmeter_half) from=31.6n to=38.0n
 meas tran pick_supply avg i(vmeter_pick) from=31.6n to=38.0n
@@ -151,16 +149,6 @@ let value = replica_supply * 1e6
 set stash_replica = "$&value"
 let value = ref4_supply * 1e6
 set stash_ref4 = "$&value"
-set stash_ratio = 0
-if ref4_edges gt 1.5
-  meas tran ref4_1 when v(clk_ref4)=0.9 rise=1
-  meas tran ref4_2 when v(clk_ref4)=0.9 rise=2
-  let value = (ref4_2 - ref4_1) / 6.4n
-  set stash_ratio = "$&value"
-else
-  echo "clk_ref4 does not toggle"
-  set failed = 1
-end
 
 * whole johnson cycle at 5 GHz, one tap transition after each of four fb edges
 set stash_cycle = 0
@@ -202,7 +190,6 @@ if $stash_cycle eq 0
 end
 
 setplot const
-let ratio = $stash_ratio
 destroy all
 
 * highest frequency divided by 32 and 128, bisected on a 0.1 GHz grid from 5.0 to 9.0 GHz
@@ -333,16 +320,63 @@ if low lt -0.5
 end
 let fmax = 5e9 + low * 0.1e9
 
+* reference divider with the chain quiet
+* The tank drive and en are both off here, since with en high and no drive div2_cml runs free
+* near 5 GHz.
+* ref_div4 has no reset and can make a stray edge as it leaves its operating point, so clk_ref4
+* is judged from its third rise on. The run lasts 130 ns, so that two whole periods follow the
+* third rise from any of the ring's four starting states. Only edges are counted, so the step is
+* capped at 100 ps, which moves the rises by about 10 ps against a 20 ps cap.
+alterparam swing = 0
+alterparam enable = 0
+reset
+tran 1p 130n 0 100p
+let half = mean(v(vdd)) / 2
+let size = length(time)
+let last = size - 1
+let prior = size - 2
+let later = time[1,$&last]
+let above = v(clk_ref4) gt half
+let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+let above = v(ref) gt half
+let ref_rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+set reference_failed = 0
+if ref4_edges gt 4.5
+  meas tran ref4_1 when v(clk_ref4)=$&half rise=1
+  meas tran ref4_2 when v(clk_ref4)=$&half rise=2
+  let value = (ref4_2 - ref4_1) / 6.4n
+  set stash_first_ratio = "$&value"
+  let judged = floor(ref4_edges + 0.5) - 3
+  let counts = vector(judged)
+  let k = 0
+  while k lt judged
+    let rise = k + 3
+    meas tran ref4_start when v(clk_ref4)=$&half rise=$&rise
+    let rise = k + 4
+    meas tran ref4_end when v(clk_ref4)=$&half rise=$&rise
+    let span = (later gt ref4_start) * (later lt ref4_end)
+    let counts[k] = floor(mean(ref_rising * span) * last + 0.5)
+    let k = k + 1
+  end
+  let value = vecmin(counts)
+  set stash_count_min = "$&value"
+  let value = vecmax(counts)
+  set stash_count_max = "$&value"
+else
+  echo "clk_ref4 makes fewer than two whole periods after its third rise"
+  set reference_failed = 1
+end
+setplot const
+destroy all
+
 * figures
 if $failed eq 0
   let fmax_ghz = fmax / 1e9
   let first_edge_ps = first0
   let latency_ps = latency0
-  let ref_div_ratio = ratio
   echo "fmax_ghz = $&fmax_ghz"
   echo "first_edge_ps = $&first_edge_ps"
   echo "latency_ps = $&latency_ps"
-  echo "ref_div_ratio = $&ref_div_ratio"
   echo "half_ma = $stash_half"
   echo "pick_ma = $stash_pick"
   echo "convert_ma = $stash_convert"
@@ -352,7 +386,14 @@ if $failed eq 0
   echo "replica_ua = $stash_replica"
   echo "ref4_ua = $stash_ref4"
 else
-  echo "a measurement failed, no figures"
+  echo "a measurement of the chain failed, no chain figures"
+end
+if $reference_failed eq 0
+  echo "ref_div_count_min = $stash_count_min"
+  echo "ref_div_count_max = $stash_count_max"
+  echo "ref_div_first_ratio = $stash_first_ratio"
+else
+  echo "a measurement of ref_div4 failed, no reference divider figures"
 end
 .endc
 

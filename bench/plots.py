@@ -15,13 +15,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def commit():
-    """The tree's commit, marked where files differ from it."""
+    """The tree's commit, marked where files other than the plots in doc/ differ from it."""
+    def git(*words):
+        found = subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True,
+                               timeout=30)
+        if found.returncode != 0:
+            raise OSError(found.stderr.strip())
+        return found.stdout.strip()
+
     try:
-        found = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty=+changes",
-                                "--abbrev=7"], capture_output=True, text=True, timeout=30)
+        head = git("rev-parse", "--short=7", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/*.png")
     except (OSError, subprocess.TimeoutExpired):
         return "no commit"
-    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "no commit"
+    return head + ("+changes" if changed else "")
 
 
 def source(run):

@@ -131,9 +131,37 @@ prints no fmax_ghz.
 
 A later run of the same deck at ss_cold on 88189d2 (``signoff sim crossings/miyarc_crossings.toml
 divider --corner ss_cold``, 2026-12-24, schematic), and of the deck before its early stop on the
-same netlist, gave 5.2 GHz, failing at 5.3 GHz, and a ref_div_ratio of 1.0054: there ref_div4's
-output rises on every reference period and not on every fourth. No row judges ref_div_ratio, and
-the logic's clk_ref4 would run four times too fast at that crossing.
+same netlist, gave 5.2 GHz, failing at 5.3 GHz. It also gave a ref_div_ratio of 1.0054, which that
+deck took from the first two rises of clk_ref4 after t = 0. ref_div4 has no reset, so the operating
+point leaves its Johnson ring mid-rail, and the ring makes a stray rise while it settles. The
+block-current transient of that deck, run alone at ss_cold on 2026-12-24 with the netlist of the
+runs below (schematic), has clk_ref4 rising at 4.540, 10.975 and 36.575 ns and every 25.6 ns after.
+The ratio was the power-up edge, and the divider divides by four.
+
+The deck now runs ref_div4 for 130 ns on its own, with the tank drive and en off, and counts the
+reference's rising edges in every clk_ref4 period from the ring's third rise on. The ref_div_count
+and ref_div_count_max rows hold that count to 4. The first interval is printed as
+ref_div_first_ratio, in reference periods, and no row judges it. The figures below come from
+``signoff sim crossings/miyarc_crossings.toml divider --corner CORNER`` on 2026-12-24, on the
+working tree after dec3da3, schematic.
+
+===================  =================  ===========  =======  =======  ==============  ==============
+Figure               Row                Limit        ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
+===================  =================  ===========  =======  =======  ==============  ==============
+ref_div_count_min    ref_div_count      >= 4         4        4        4               4
+ref_div_count_max    ref_div_count_max  <= 4         4        4        4               4
+ref_div_first_ratio                                  2.009    4.001    4.001           2.009
+fmax_ghz             divider_range      >= 5.5 GHz   **5.2**  9.0      9.0             **none**
+                                        (spec)
+===================  =================  ===========  =======  =======  ==============  ==============
+
+ref_div4 divides by four at every crossing once it has settled. Three clk_ref4 periods were judged
+at ss_cold and ss_cold_rc_low and two at ff_hot and ff_hot_rc_high. At ss_cold and ss_cold_rc_low
+the first interval is two reference periods in this run, with clk_ref4 rising at 4.533, 17.390 and
+42.990 ns. The ring starts in whatever state the operating point leaves it, and here its stray rise
+came one period later than in the old deck. At ff_hot and ff_hot_rc_high the ring makes no stray
+rise. At ss_cold_rc_low the chain makes no first edge and the bench prints no chain figures, while
+the reference divider's figures print on their own.
 
 Tuning (``python3 -m bench.tuning``, extracted tuning block)
 

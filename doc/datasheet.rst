@@ -1293,8 +1293,8 @@ the analysis and attempts behind each one (section "Rows still open").
   40 ps row.
 - At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
   1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
-  5.2 GHz at ss, -40 C, where ref_div4 also divides by one. None of these corners is a sign-off
-  corner.
+  5.2 GHz at ss, -40 C. ref_div4 divides by four at every corner and crossing once its ring has
+  settled from power-up (``doc/crossings.rst``). None of these corners is a sign-off corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
 - CI took 171.0 core-minutes on two cores (0f927d7) but 220.5 on eight (b1a7f45) against its

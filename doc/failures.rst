@@ -100,6 +100,16 @@ Divider supply window
    9.9 uA and the /16 130.3 uA instead of 128.3 uA. The currents are now averaged over whole
    reference periods, and the CML /2 is read after its bias line settles (about 20 ns).
 
+Reference divider's power-up edge
+   The divider deck took ref_div_ratio from the first two rises of clk_ref4 after t = 0. ref_div4
+   has no reset, so the operating point leaves its Johnson ring mid-rail and the ring makes a
+   stray rise while it settles. At ss, 1.71 V, -40 C the deck read 1.0054 and the divider was
+   listed as dividing by one, while a real miscount after those two rises would have passed. The
+   deck now runs ref_div4 for 130 ns with the chain's drive and enable off and counts the
+   reference's rising edges in every clk_ref4 period from the third rise, which the
+   ref_div_count rows hold to 4. The chain must be off there, because div2_cml with en high and
+   no drive runs free near 5 GHz.
+
 Divider bench run time
    Eight 12 ns restart runs and about 13 frequency runs of up to 69 ns took 900 s at tt. The count
    from the releasing clk2 edge to the first feedback edge is the same at every restart phase
@@ -1220,6 +1230,31 @@ Charge of the wider switch on C1
    why the pfet rather than the nfet was widened. droop_mv is 0.945, 0.812 and 1.077 mV and
    park_offset_mv 6.17, 4.01 and 9.08 mV at tt, ss_hot and ff_cold (standby bench at 125 C on
    4a8c208, schematic).
+
+Make targets and inputs
+-----------------------
+
+First command on a fresh clone
+   ``make loop`` depended only on the install step, so on a fresh clone every row stopped at
+   "there is no file build/layout/vco_tune_merged.spice" within 3 s. ``make gds`` removed the
+   built layout before Magic found that the kit was missing, ``.ci/install`` took an empty
+   PDK_ROOT, and ``make CORNER=nokit loop_full`` started a full run at every corner, because
+   loop_full loops over the configured corners and never read CORNER. Every bench target now
+   depends on the merged extraction, which is remade when it is missing or older than its
+   sources, ``.ci/kit`` checks the kit before anything is removed, and the Makefile reads the
+   corners from the locked limits and stops on any other CORNER before a target starts
+   (``tests/test_make.py``).
+
+Numbers cut at the end of a file
+   A results file or ngspice output cut in its last number read as another number (``3.0e-0`` as
+   3.0, a Q of 3141.5 from a cut susceptance), and a reference of 1 Hz set the model stepping
+   through millions of feedback edges a period without end. Every results file and every ngspice
+   output must now end in a newline, the tune and fit parsers refuse a line that does not read in
+   full, an ngspice error names the whole line that ngspice printed, and the model refuses bands
+   more than a factor of 2 from N f_ref, a latency of a reference period or more, a wake error
+   that is not a finite number, and, before a run that must lock, bands that can't reach N f_ref
+   over the vctrl and vtrack windows (``tests/test_refusals.py``). A cold start still runs such
+   bands, because its band search must report them as a failed calibration.
 
 CI time
 -------

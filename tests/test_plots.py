@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -30,3 +31,28 @@ def test_stamp_adds_a_footer_strip(tmp_path):
     assert image.shape[:2] == (114, 180)
     assert np.allclose(image[:90, :, :3], drawn, atol=0.01)
     assert image[90:, :, :3].min() < 0.9
+
+
+def test_changed_plots_alone_leave_the_commit_clean(tmp_path, monkeypatch):
+    def git(*words):
+        subprocess.run(["git", "-C", str(tmp_path), *words], check=True, capture_output=True)
+
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "plot.png").write_bytes(b"old")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git("init", "-q")
+    git("add", ".")
+    git("-c", "user.name=bench", "-c", "user.email=bench@nokit", "commit", "-qm", "start")
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    head = plots.commit()
+    assert re.fullmatch(r"[0-9a-f]{7}", head)
+
+    (tmp_path / "doc" / "plot.png").write_bytes(b"new")
+    assert plots.commit() == head
+    (tmp_path / "deck.sp").write_text("* deck changed\n")
+    assert plots.commit() == head + "+changes"
+
+
+def test_a_tree_without_git_has_no_commit(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    assert plots.commit() == "no commit"
