@@ -1022,8 +1022,8 @@ rms, and a residual settling error of 1 to 2% in the kicks moved the low-offset 
 
 .. figure:: phase_noise_tt.png
 
-   Output phase noise by source at tt (noise testbench, estimate, CI run of 2026-12-23 on
-   6c302e0).
+   Output phase noise by source at tt (noise testbench, estimate, ``make noise`` on 018f935,
+   2026-12-24).
 
 Power
 -----
@@ -1246,14 +1246,15 @@ Plots
 -----
 
 The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
-``layout/render.py``. The tuning curves are from the clean-clone CI run of 2026-12-23 on 6c302e0,
-with the extracted tuning block; the lock transients from ``make loop_full`` (``signoff sim``
-loop_full on b18e4ff, 2026-12-24, merged extraction of the tuning block).
+``layout/render.py``. The tuning curves are from ``make tuning`` on a fresh clone of 018f935, with
+the extracted tuning block, and the lock transients from ``make loop_full`` (``signoff sim``
+loop_full on b18e4ff, 2026-12-24, merged extraction of the tuning block), whose circuits are those
+of 018f935.
 
 .. figure:: tuning_tt.png
 
    Tuning curves of the 16 bands at tt over vctrl 0.40 to 1.30 V (tuning testbench, extracted
-   block, CI run of 2026-12-23 on 6c302e0).
+   block, ``make tuning`` on 018f935, 2026-12-24).
 
 .. figure:: lock_transient_tt.png
 
@@ -1262,16 +1263,17 @@ loop_full on b18e4ff, 2026-12-24, merged extraction of the tuning block).
 
 .. figure:: lock_transient_ss_hot.png
 
-   The same at ss_hot.
+   The same at ss_hot (``make loop_full``, b18e4ff).
 
 .. figure:: lock_transient_ff_cold.png
 
-   The same at ff_cold.
+   The same at ff_cold (``make loop_full``, b18e4ff).
 
 .. figure:: layout_vco_tune.png
 
-   The drawn tuning block ``vco_tune`` (``make layout-png``), tankp half on the left and tankn
-   half on the right, varactor row above the buses and the MIM columns with their switches below.
+   The drawn tuning block ``vco_tune`` (``make layout-png`` on c404b45, 2026-12-24), tankp half on
+   the left and tankn half on the right, varactor row above the buses and the MIM columns with
+   their switches below.
 
 Limitations
 -----------

@@ -545,3 +545,71 @@ Review of the quadrature release
        34.9 core-minutes a corner, on b18e4ff). CI took 171.0 core-minutes on two cores (clean-clone
        run on 0f927d7) and 220.5 on eight (clean-clone run on b1a7f45), against 180
        (``ci:cpu:benches``, ``doc/failures.rst``, CI time).
+
+Review of the quadrature release as landed
+------------------------------------------
+
+The fifth review read the landed quadrature release, its benches and its open items, and tried the
+project as a new user would. The findings on the wake sequence, the first-edge drive, the model's
+fits, the lock window, the park and tracking offsets and the oscillator's noise (J1, J3, J4, J6 to
+J8, J11 and J12) have no fix in the design yet and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J2
+     - The divider deck took ref_div_ratio from the first two rises of clk_ref4 after t = 0, where
+       ref_div4's ring, which has no reset, makes a stray rise while it settles. At ss, 1.71 V,
+       -40 C it read 1.0054 and the divider was listed as dividing by one, while a real miscount
+       after those rises would pass.
+     - serious
+     - The deck runs ref_div4 for 130 ns with the chain's drive and enable off and counts the
+       reference's rises in every clk_ref4 period from the third rise on.
+     - Rows ref_div_count and ref_div_count_max, exactly 4: XXXCI. At the four crossings the count
+       is 4 in every judged period, and the first interval is 2.009 reference periods at ss_cold and
+       ss_cold_rc_low and 4.001 at ff_hot and ff_hot_rc_high (``signoff sim`` divider with
+       ``crossings/miyarc_crossings.toml``, 2026-12-24, schematic, ``doc/crossings.rst``).
+       ``tests/test_divider_deck.py`` runs the deck's count on a stray first rise and on an extra
+       rise.
+   * - J5
+     - On a fresh clone ``make loop`` stopped at the missing merged extraction within 3 s, ``make
+       gds`` removed the layout before it found that the kit was missing, ``.ci/install`` took an
+       empty PDK_ROOT, and ``make CORNER=nokit loop_full`` started a full run at every corner.
+     - serious
+     - Every bench target depends on the merged extraction, remade when missing or older than its
+       sources. ``.ci/kit`` checks the kit before anything is removed or installed. The Makefile
+       reads the corners from the locked limits and stops on any other CORNER before a target
+       starts. ``make filter`` runs the filter bench. The loop bench logs each ngspice run as it
+       starts and ends, and ``make loop`` prints where.
+     - ``tests/test_make.py`` (every target under an unconfigured corner, the extraction before
+       every bench and its remake after each source, the kit refused by ``make gds`` with the
+       layout kept and by ``.ci/install``). XXXFRESH
+   * - J9
+     - A number cut at the end of a results file or of ngspice's output was read as another
+       number (``3.0e-0`` as 3.0, a Q of 3141.5 from a cut susceptance), and the model stepped
+       without end at a reference of 1 Hz.
+     - minor
+     - Every results file and ngspice output must end in a newline, the tune and fit parsers
+       refuse a line that does not read in full, an ngspice error names the line that ngspice
+       printed, and the model refuses a reference far from the bands, a latency of a period or
+       more, a wake error that is not finite and, before a run that must lock, bands that can't
+       reach N f_ref.
+     - ``tests/test_refusals.py``, with the project's own files cut in their last number and the
+       made-up corner nokit.
+   * - J10
+     - The README's release-check paragraph listed rows as failing that its table showed met,
+       three of five plots came from before the quadrature release and the parked wells, and the
+       results stood below the port and register tables.
+     - minor
+     - The README opens with the design, its block diagram and the results, then ports and
+       registers. The release-check paragraph gives the last check's commit and says which of its
+       failing rows have been met since. Every plot carries a footer with the run, commit and day
+       that made it (``bench/plots.py``), and the README and datasheet name them.
+     - ``tests/test_readme.py`` (heading order, and a run and commit named for every plot in the
+       README and the datasheet). XXXPLOTS

@@ -210,7 +210,7 @@ Tracking integrator). The track bench reads vtrack from just before a hold of 10
 worse of 0.5 and 1.2 V. It gives a droop of 0.0875 / 0.1295 / 0.124 mV at tt / ss_hot / ff_cold
 (clean-clone CI run on 0f927d7), about 11 to 18 ppm at the tracking gain.
 
-![tuning curves at tt](doc/tuning_tt.png)
+![tuning curves at tt, extracted tuning block (make tuning on 018f935, 2026-12-24)](doc/tuning_tt.png)
 
 ### Drawn block
 
@@ -230,7 +230,7 @@ shared (`layout/merge.py`: 244 devices into 32), and the benches simulate that n
 4.6882 and 5.2569 GHz on Magic's netlist, in 3.5 against 8.7 core-minutes (`signoff sim` tuning,
 70d0afb, 2026-12-23).
 
-![drawn tuning block](doc/layout_vco_tune.png)
+![drawn tuning block (make layout-png on c404b45, 2026-12-24)](doc/layout_vco_tune.png)
 
 ### Loop
 
@@ -306,9 +306,9 @@ its band and vctrl differ a little from the two-run form's, whose preset spans t
 The plot below is the whole transistor loop at tt; `make loop` writes the settling run's plot to
 `doc/lock_settle_tt.png`.
 
-![lock transient at tt, whole transistor loop](doc/lock_transient_tt.png)
+![lock transient at tt, whole transistor loop (make loop_full on b18e4ff, 2026-12-24)](doc/lock_transient_tt.png)
 
-![settling run at tt](doc/lock_settle_tt.png)
+![settling run at tt (make loop on 018f935, 2026-12-24)](doc/lock_settle_tt.png)
 
 ### Wake
 
@@ -459,13 +459,17 @@ oscillator benches simulate the drawn block's extraction with its parallel finge
 schematic.
 
 Design failures, the design review table, the logic and loop bring-up are in `doc/failures.rst`,
-`doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`. The plots in `doc/` are written by
-the loop and tuning benches (`bench/plots.py`) and by `layout/render.py`; `make loop`, `make
-tuning`, `make loop_full` and `make layout-png` copy them there. `doc/tuning_tt.png` and
-`doc/phase_noise_tt.png` (an estimate) are from the clean-clone CI run of 2026-12-23 on 6c302e0,
-with the extracted tuning block; `doc/lock_transient_<corner>.png` from `make loop_full`'s runs
-on b18e4ff (2026-12-24), and `doc/lock_settle_tt.png` from
-the loop bench at tt (`signoff sim`, 4484246, 2026-12-23), all with the merged extraction.
+`doc/design_review.rst`, `doc/logic.rst` and `doc/bringup.rst`.
+
+The plots in `doc/` are written by the loop, tuning and noise benches (`bench/plots.py`) and by
+`layout/render.py`, and `make loop`, `make tuning`, `make noise`, `make loop_full` and `make
+layout-png` copy them there. Each plot made since 018f935 carries a footer with the run, the
+commit and the day that made it. `doc/tuning_tt.png`, `doc/phase_noise_tt.png` (an estimate) and
+`doc/lock_settle_tt.png` come from `make tuning`, `make noise` and `make loop` on a fresh clone of
+018f935 (2026-12-24), and `doc/layout_vco_tune.png` from `make layout-png` on a fresh clone of
+c404b45, whose layout is the same. `doc/lock_transient_<corner>.png` come from `make loop_full`'s
+runs on b18e4ff (2026-12-24), made before the footer, whose circuits are those of 018f935. Every
+bench run behind these plots simulated the merged extraction of the tuning block.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
 against transistors) are run from `crossings/miyarc_crossings.toml` with `signoff sim`, outside CI, and their
