@@ -142,8 +142,8 @@ The deck now runs ref_div4 for 130 ns on its own, with the tank drive and en off
 reference's rising edges in every clk_ref4 period from the ring's third rise on. The ref_div_count
 and ref_div_count_max rows hold that count to 4. The first interval is printed as
 ref_div_first_ratio, in reference periods, and no row judges it. The figures below come from
-``signoff sim crossings/miyarc_crossings.toml divider --corner CORNER`` on 2026-12-24, on the
-working tree after dec3da3, schematic.
+``signoff sim crossings/miyarc_crossings.toml divider --corner CORNER`` on 2026-12-24, with the
+deck as committed in 018f935, schematic.
 
 ===================  =================  ===========  =======  =======  ==============  ==============
 Figure               Row                Limit        ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low

@@ -571,7 +571,7 @@ J8, J11 and J12) have no fix in the design yet and are not in this table.
      - serious
      - The deck runs ref_div4 for 130 ns with the chain's drive and enable off and counts the
        reference's rises in every clk_ref4 period from the third rise on.
-     - Rows ref_div_count and ref_div_count_max, exactly 4: XXXCI. At the four crossings the count
+     - Rows ref_div_count and ref_div_count_max, exactly 4: both 4 at tt, ss_hot and ff_cold (clean-clone CI run on 3c2b4a1, 2026-12-24, schematic). At the four crossings the count
        is 4 in every judged period, and the first interval is 2.009 reference periods at ss_cold and
        ss_cold_rc_low and 4.001 at ff_hot and ff_hot_rc_high (``signoff sim`` divider with
        ``crossings/miyarc_crossings.toml``, 2026-12-24, schematic, ``doc/crossings.rst``).
@@ -589,7 +589,9 @@ J8, J11 and J12) have no fix in the design yet and are not in this table.
        starts and ends, and ``make loop`` prints where.
      - ``tests/test_make.py`` (every target under an unconfigured corner, the extraction before
        every bench and its remake after each source, the kit refused by ``make gds`` with the
-       layout kept and by ``.ci/install``). XXXFRESH
+       layout kept and by ``.ci/install``). ``make loop`` on a fresh clone of 018f935 with an empty
+       HOME drew and extracted the block and ran the loop bench at tt in 15 min 8 s on one core,
+       with a log line as each ngspice run started and ended.
    * - J9
      - A number cut at the end of a results file or of ngspice's output was read as another
        number (``3.0e-0`` as 3.0, a Q of 3141.5 from a cut susceptance), and the model stepped
@@ -612,4 +614,7 @@ J8, J11 and J12) have no fix in the design yet and are not in this table.
        failing rows have been met since. Every plot carries a footer with the run, commit and day
        that made it (``bench/plots.py``), and the README and datasheet name them.
      - ``tests/test_readme.py`` (heading order, and a run and commit named for every plot in the
-       README and the datasheet). XXXPLOTS
+       README and the datasheet). The tuning, phase noise and settling plots were made again by
+       ``make tuning``, ``make noise`` and ``make loop`` on a fresh clone of 018f935 and the layout
+       plot by ``make layout-png`` on c404b45. The whole-loop plots are still those of ``make
+       loop_full`` on b18e4ff.

@@ -55,9 +55,12 @@ their own because Magic's extraction draws no device for them.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-24, commit 0f927d7, on two of the machine's eight cores; `signoff run
-signoff/miyarc.toml`), and a run on b1a7f45 on all eight cores gave the same figures. That run ended SIGNOFF OPEN, with every failing row on the open-items
-list, two faults caught and the window fault listed as a miss, since its row fails without it.
+(2026-12-24, commit 3c2b4a1, on two of the machine's eight cores; `signoff run
+signoff/miyarc.toml`). The runs on 0f927d7 (two cores) and b1a7f45 (eight cores) gave the same
+figures for every row that they share; the divider's ref_div_count rows are new in 3c2b4a1, and
+the commits since change documents only. That run ended SIGNOFF OPEN, with every failing row on
+the open-items list, two faults caught and the window fault listed as a miss, since its row fails
+without it.
 The oscillator benches simulate the drawn block's extraction and the schematic of every other
 block. Rows marked model come from the loop model fitted at that corner in the same run, and the
 jitter is an estimate. Figures are given as tt / ss_hot / ff_cold, and the relock bench's rows are
@@ -110,6 +113,7 @@ at 125 C at each corner.
 | loop_drift (project) | within 3 ps over the last 100 ns | -0.65 / -0.38 / -1.28 ps | settling run | loop | met |
 | window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | settling run | loop | met |
 | settle_margin (project) | at most 35 ps | 5.91 / 8.39 / 7.99 ps | settling run | loop | met |
+| ref_div_count, ref_div_count_max (project) | 4 reference periods in every clk_ref4 period from the ring's third rise | 4 and 4 / 4 and 4 / 4 and 4 | schematic | divider | met |
 | divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 at every corner | extracted block in the loop, ten cycles | loop | met |
 | short_correction (project) | at least 10 ps | 28.3 / 17.5 / 29.4 ps | extracted block in the loop, ten cycles | loop | met |
 | bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 1.899 / 1.602 / 1.977 MHz | model | model | open at every corner |
@@ -489,8 +493,8 @@ make test     # installs what it needs, runs the tests, signoff on every configu
 On a fresh clone `make loop` first draws and extracts the tuning block (`make layout`, about a
 minute), because every bench simulates that extraction, and remakes it whenever the extraction
 is older than `layout/vco_tune.tcl`, `layout/merge.py`, `spice/vco_tune.spice` or the tune
-configuration. The loop bench then takes about 17 minutes on one core at tt (1041.6 s of user
-time on a fresh clone). Its log, `build/signoff/miyarc.sim.loop.tt/spec/loop/tt/command.log`,
+configuration. `make loop` on a fresh clone of 018f935, with an empty HOME and on one core,
+took 15 min 8 s and 900.3 s of user time, the drawing and extraction included. Its log, `build/signoff/miyarc.sim.loop.tt/spec/loop/tt/command.log`,
 gets a line as each ngspice run starts and ends, with the run's name, its simulated time and its
 CPU time, and `make loop` prints that path. Both commands stop at once, before anything is
 removed or simulated, when `PDK_ROOT` holds no sky130A kit.
