@@ -188,15 +188,19 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     """The transistor loop between a 50 ohm reference and the serializer load.
 
     With wake set, the run starts in standby (hold and park on, oscillator, dividers and pump off)
-    and wakes at that time. The oscillator starts from a 40 fC charge kick into tankp at kick_at,
+    and wakes at that time as rtl/pll_seq.sv does: the oscillator, dividers and pump are enabled
+    with hold and park still high, and hold, park and track_hold fall at the release. The oscillator starts from a 40 fC charge kick into tankp at kick_at,
     standing in for the noise that starts it in silicon. An .ic across the tank is avoided because
     it drives tens of milliamps through the coil at the operating point.
     """
     bits = [(code >> k) & 1 for k in range(4)]
     hold = park = [(0.0, 0)]
     enable = [(0.0, 1)]
+    # the tracking integrator is far too slow to act within a run that starts in lock, so it stays
+    # held there
+    track_hold = [(0.0, 1)]
     if wake is not None:
-        hold = park = [(0.0, 1), (wake, 0)]
+        hold = park = track_hold = [(0.0, 1), (release, 0)]
         enable = [(0.0, 0), (wake, 1)]
     lines = [
         "vdd vdd 0 {vdd}",
@@ -217,9 +221,8 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
     pulses = [(0.0, 0)]
     for start, width in clear:
         pulses += [(start, 1), (start + width, 0)]
-    # the tracking integrator is far too slow to act within a run, so it stays held as in standby
     controls.update(vco_en=enable, cp_en=enable, hold=hold, park=park, cal=[(0.0, 0)],
-                    track_hold=[(0.0, 1)], release=[(0.0, 0), (release, 1)], clear=pulses)
+                    track_hold=track_hold, release=[(0.0, 0), (release, 1)], clear=pulses)
     for net, changes in controls.items():
         lines.append("v%s %s_drive 0 pwl(%s)" % (net, net, logic_pwl(vdd, changes, stop)))
         lines.append("r%s %s_drive %s 200" % (net, net, net))

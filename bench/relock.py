@@ -15,6 +15,10 @@ FAST_US = 0.5
 # least and greatest static error of the pump bench's 20 mismatch samples at each corner (pump
 # bench, release check of 2026-12-23 on 69e647f)
 STATIC_RANGE_PS = {"tt": (-9.90, 9.22), "ss_hot": (-11.17, 13.61), "ff_cold": (-9.16, 4.66)}
+# largest step on C2 against C1 as hold closes at the end of a wake, the park buffer's offset with
+# the pump's enable and the switches' charge, over the standby bench's 20 mismatch samples at 125 C
+# (signoff sim standby, 2026-12-24, schematic); the cases turn it either way
+PARK_STEP_MV = {"tt": 10.22, "ss_hot": 9.44, "ff_cold": 16.30}
 
 # vtrack held at either end of its working range, with vctrl pushing the integrator through the hold
 TRACK_LEVELS = (0.5, 1.2)
@@ -99,9 +103,18 @@ def static_range(corner):
     return low * 1e-12, high * 1e-12
 
 
+def park_step(corner):
+    """The standby bench's largest park step at a sign-off corner, in volts."""
+    if corner not in PARK_STEP_MV:
+        raise measure.MeasurementError("no park step of the standby bench at corner %r" % (corner,))
+    return PARK_STEP_MV[corner] * 1e-3
+
+
 def main():
     corner = ngspice.corner()
     parameters, extra = loop_model.measured(corner, with_wake=True, with_latency=False)
+    nominal_park = parameters.park_offset_v
+    parameters = dataclasses.replace(parameters, park_offset_v=park_step(corner["corner"]))
     parameters.to_json(ngspice.workdir() / "parameters.json", loop_model.describe(corner, "relock"))
     band = extra["band"]
     track = track_droop()
@@ -112,11 +125,15 @@ def main():
     print("osc_wake_ppm = %.2f" % terms["oscillator"])
     print("c1_droop_ppm = %.2f" % terms["c1"])
     print("c1_droop_abs_ppm = %.2f" % abs(terms["c1"]))
+    print("park_offset_nominal_mv = %.3f" % (nominal_park * 1e3))
+    print("park_step_mv = %.2f" % (parameters.park_offset_v * 1e3))
+    print("park_step_ppm = %.2f" % terms["park"])
     print("vtrack_droop_ppm = %.2f" % terms["vtrack"])
     print("vtrack_droop_abs_ppm = %.2f" % abs(terms["vtrack"]))
     print("release_error_ppm = %.2f" % terms["total"])
-    print("frequency error at release after %.0f us of standby: oscillator %+.2f, C1 %+.2f, vtrack %+.2f, "
-          "sizes added %.2f ppm" % (standby_us, terms["oscillator"], terms["c1"], terms["vtrack"], terms["total"]),
+    print("frequency error at release after %.0f us of standby: oscillator %+.2f, C1 %+.2f, park step's "
+          "lasting share %+.2f, vtrack %+.2f, sizes added %.2f ppm"
+          % (standby_us, terms["oscillator"], terms["c1"], terms["park"], terms["vtrack"], terms["total"]),
           file=sys.stderr)
 
     # first-edge errors of the release on the picked phase, with the reference swept over one

@@ -8,14 +8,16 @@ vbias vdd_bias 0 {vdd}
 vcp vdd_cp 0 {vdd}
 vlf vdd_lf 0 {vdd}
 
-* detector lines idle, pump enabled until standby at 2 us
+* detector lines idle, pump enabled until standby at 2 us. The wake follows rtl/pll_seq.sv: the
+* pump is enabled at 102 us with hold and park still high, and hold and park fall together 16
+* reference periods (102.4 ns) later, on the edge where div_release rises.
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-ven en 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-vhold hold 0 pwl(0 0 1.998u 0 1.999u {vdd})
-vpark park 0 pwl(0 0 2u 0 2.001u {vdd})
+ven en 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 102u 0 102.001u {vdd})
+vhold hold 0 pwl(0 0 1.998u 0 1.999u {vdd} 102.1024u {vdd} 102.1034u 0)
+vpark park 0 pwl(0 0 2u 0 2.001u {vdd} 102.1024u {vdd} 102.1034u 0)
 vcal cal 0 0
 
 * circuit
@@ -39,13 +41,15 @@ set num_threads=1
 let failed = 0
 let droops = vector(2)
 let offsets = vector(2)
+let steps = vector(2)
+let lastings = vector(2)
 let k = 0
 
-* nothing switches in standby, so the step is left long
+* nothing switches in standby, so the step is left long until the wake
 foreach level 0.78 1.2
   alterparam start = $level
   reset
-  tran 1n 102u 0 20n
+  tran 1n 102.6u 0 20n
   let first = 1e99
   let held = 1e99
   let final = 1e99
@@ -59,6 +63,31 @@ foreach level 0.78 1.2
   meas tran held find v(c1) at=1.99u
   meas tran final find v(c1) at=101.99u
   meas tran driven find v(vctrl) at=101.99u
+* the step on C2 against C1 as hold closes and park opens, 5 ns after the edge, once the switches'
+* charge has settled (R and C1 share it
+* with a time constant near 35 ns), and vctrl 500 ns on, once they have shared it
+  let edge_c1 = 1e99
+  let after_c2 = 1e99
+  let after_c1 = 1e99
+  let shared = 1e99
+  meas tran edge_c1 find v(c1) at=102.1u
+  meas tran after_c2 find v(vctrl) at=102.1074u
+  meas tran after_c1 find v(c1) at=102.1074u
+  meas tran shared find v(vctrl) at=102.6u
+  if edge_c1 > 1e98
+    let failed = 1
+  end
+  if after_c2 > 1e98
+    let failed = 1
+  end
+  if after_c1 > 1e98
+    let failed = 1
+  end
+  if shared > 1e98
+    let failed = 1
+  end
+  let steps[$&k] = 1e3 * (after_c2 - after_c1)
+  let lastings[$&k] = 1e3 * (shared - edge_c1)
   if held > 1e98
     let failed = 1
   end
@@ -81,9 +110,17 @@ let park_offset_mv = offset_high
 if abs(offset_low) > abs(offset_high)
   let park_offset_mv = offset_low
 end
+let park_step_mv = steps[1]
+let park_lasting_mv = lastings[1]
+if abs(steps[0]) > abs(steps[1])
+  let park_step_mv = steps[0]
+  let park_lasting_mv = lastings[0]
+end
 if failed = 0
   echo "droop_mv = $&droop_mv"
   echo "park_offset_mv = $&park_offset_mv"
+  echo "park_step_mv = $&park_step_mv"
+  echo "park_lasting_mv = $&park_lasting_mv"
   let droop_low = droops[0]
   let droop_high = droops[1]
   echo "droop_low_mv = $&droop_low"

@@ -374,7 +374,11 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - 0.5696 us
      - 0.7232 us, 2 of 64 cases fall (open)
 
-Every figure in this table is from the clean-clone CI run of 2026-12-24 on 0f927d7. The relock
+Every figure in this table is from the clean-clone CI run of 2026-12-24 on 0f927d7, where the relock
+model and the wake bench still dropped hold and park at the oscillator's enable. On the logic's
+sequence, with the park step on C2 at the hold edge, relock is 0.6144 us at every corner with no
+flag falling, wake_error 68.54 / 71.59 / 88.31 ppm and the wake bench's first edge +32.8 / +81.3 /
+-24.3 ps (``signoff sim`` relock and wake at each corner, 2026-12-24, after fb38071). The relock
 figure is the latest lock flag over the pick sweep's first-edge errors, the pump bench's static
 error range at that corner and a frequency error at release of 200 ppm either way. The measured
 sum is 45.56 to 54.61 ppm, with vtrack parked on a follower of the held capacitor in standby, and
@@ -1299,8 +1303,9 @@ the analysis and attempts behind each one (section "Rows still open").
   settled from power-up (``doc/crossings.rst``). None of these corners is a sign-off corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
-- CI took 171.0 core-minutes on two cores (0f927d7) but 220.5 on eight (b1a7f45) against its
-  180, and the loop, wake, relock, tuning, divider and window shares are over the plan's budgets.
+- CI on two cores took 104 min 42 s and 200.3 core-minutes (clean clone of fb38071, 2026-12-24)
+  against 100 minutes, and the loop, wake, relock, divider and window shares are over the lines
+  that the README restates from that run.
 
 All figures in this list are from the CI run of 2026-12-24 on 0f927d7 unless they name a document.
 

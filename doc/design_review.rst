@@ -550,9 +550,10 @@ Review of the quadrature release as landed
 ------------------------------------------
 
 The fifth review read the landed quadrature release, its benches and its open items, and tried the
-project as a new user would. The findings on the wake sequence, the first-edge drive, the model's
-fits, the lock window, the park and tracking offsets and the oscillator's noise (J1, J3, J4, J6 to
-J8, J11 and J12) have no fix in the design yet and are not in this table.
+project as a new user would. The findings on the first-edge drive, the model's fits, the lock
+window, the tracking park, the release margin and the oscillator's noise (J1, J4, J7, J8, J11 and
+J12) have no fix in the design yet and are not in this table; J6 is in it with both rows judged
+over samples and both still open.
 
 .. list-table::
    :header-rows: 1
@@ -577,6 +578,25 @@ J8, J11 and J12) have no fix in the design yet and are not in this table.
        ``crossings/miyarc_crossings.toml``, 2026-12-24, schematic, ``doc/crossings.rst``).
        ``tests/test_divider_deck.py`` runs the deck's count on a stray first rise and on an extra
        rise.
+   * - J3
+     - ``rtl/pll_seq.sv`` keeps hold and park high through WAKE and drops them with div_release,
+       while the relock model and the wake bench dropped them at the oscillator's enable; the
+       model also cleared the flag for one period of each cycle where the logic clears two, and
+       locked 2.5 reference periods before the logic would. The park buffer's offset was in no
+       term of the wake error.
+     - serious
+     - The relock model runs the logic's sequence from constants that name its states
+       (``model.relock.sequence()``), and the wake bench drops hold, park and track_hold at its
+       release. The standby bench ends its standby on that sequence and prints the step on C2 as
+       hold closes (park_step, 20 mismatch samples); the relock model puts each corner's largest
+       step on C2 at the hold edge, either way, and its lasting share C2 / (C1 + C2) enters
+       wake_error as the park term.
+     - ``tests/test_wake_sequence.py`` runs ``tb/wake_tb.sv`` in Icarus and holds the model's
+       control edges, clear pulse and lock rise to the logic's;
+       ``tests/test_pll_bench.py`` holds the wake deck's controls to the same sequence. Relock on
+       it is 0.6144 us at tt, ss_hot and ff_cold with no flag falling after rising, and
+       wake_error 68.54 / 71.59 / 88.31 ppm (``signoff sim`` relock at each corner, 2026-12-24, on
+       the tree after fb38071, schematic with the extracted tuning block).
    * - J5
      - On a fresh clone ``make loop`` stopped at the missing merged extraction within 3 s, ``make
        gds`` removed the layout before it found that the kit was missing, ``.ci/install`` took an
@@ -592,6 +612,18 @@ J8, J11 and J12) have no fix in the design yet and are not in this table.
        layout kept and by ``.ci/install``). ``make loop`` on a fresh clone of 018f935 with an empty
        HOME drew and extracted the block and ran the loop bench at tt in 15 min 8 s on one core,
        with a log line as each ngspice run started and ended.
+   * - J6
+     - park_offset and track_droop were judged at nominal only, and a few millivolts of random
+       offset would fail them.
+     - minor
+     - park_offset is judged over 20 mismatch samples. It misses at ff_cold (+5.65 to +12.59 mV
+       against 10 mV, mostly the follower's systematic offset at a low input) and stands on
+       signoff/pending with one recorded attempt (``doc/failures.rst``, Park buffer's offset over
+       mismatch). track_droop over 20 samples reaches 0.772 / 1.045 / 1.010 mV against 0.25 mV and
+       stands on signoff/pending with no attempt yet; the relock bench's vtrack term is still the
+       nominal droop.
+     - park_offset's and track_droop's rows with ``samples = 20`` (``signoff sim`` standby and
+       track at each corner, 2026-12-24, schematic).
    * - J9
      - A number cut at the end of a results file or of ngspice's output was read as another
        number (``3.0e-0`` as 3.0, a Q of 3141.5 from a cut susceptance), and the model stepped

@@ -538,6 +538,36 @@ Relock model on the former release
    reference period more before the release, since retime arms on one edge and samples on the
    next.
 
+Relock model and wake bench on a sequence the logic doesn't run
+   ``model/relock.py`` and the wake bench dropped hold and park with the oscillator's enable,
+   16 reference periods before the release, so the park buffer's offset had shared itself with C1
+   before the release; ``rtl/pll_seq.sv`` keeps both high through WAKE and drops them on the edge
+   where div_release rises. The model also cleared the lock flag for one reference period of each
+   clk_ref4 cycle where the logic clears it for two, and counted its qualifying cycles from the
+   release where ``rtl/lock_detect.sv`` counts each cycle's flag three clk_ref4 edges after the
+   cycle starts, so a clean wake locked 2.5 reference periods (16 ns) earlier in the model than in
+   the logic. ``tb/wake_tb.sv`` now runs the logic's wake in Icarus and
+   ``tests/test_wake_sequence.py`` holds every control edge, the clear pulse and the lock rise of
+   ``model.relock.sequence()`` and ``model.relock.wake`` to it (vco_en and cp_en at 12 reference
+   periods from the clk_ref4 edge before the write, hold, park, track_hold and div_release at 28,
+   lock at 68). The wake bench's hold, park and track_hold fall at its release.
+
+Park step at the logic's hold edge
+   On the logic's sequence the pump is enabled with park still high, and its enable throws the
+   parking buffer's output about 35 mV up; the buffer brings vctrl back within about 100 ns, just
+   inside the 102.4 ns before hold falls (scratch copy of the standby deck with vctrl, C1, the
+   buffer's input and output written out, tt at 125 C, sample 18, schematic). The step that the
+   filter then shares is the buffer's offset with that tail and the switches' charge. The standby
+   bench now ends its standby on the logic's sequence and prints vctrl less C1 5 ns after hold
+   closes as park_step_mv: over 20 mismatch samples at 125 C it spans -6.32 to +10.22 mV at tt,
+   -9.44 to +8.50 mV at ss_hot and +5.35 to +16.30 mV at ff_cold, and its lasting share after
+   500 ns is at most 0.69, 0.72 and 1.15 mV (``signoff sim`` standby, 2026-12-24, schematic). The
+   relock model puts the largest step of each corner on C2 at the hold edge, either way, and its
+   lasting share C2 / (C1 + C2) times Kvco enters wake_error as the park term: 33.7 ppm at
+   ff_cold. With the logic's sequence and that step, relock is 0.6144 us at tt, ss_hot and ff_cold
+   with no case whose flag falls after rising (``signoff sim`` relock at each corner on the
+   working tree after fb38071, 2026-12-24, schematic with the extracted tuning block).
+
 Ten-cycle run one cycle short after the two-edge release
    The loop bench's run of the whole transistor loop stopped 11.5 reference periods after the
    release, so with the release armed on one edge and taken on the next it held 9 compared cycles,
@@ -1231,6 +1261,29 @@ Charge of the wider switch on C1
    park_offset_mv 6.17, 4.01 and 9.08 mV at tt, ss_hot and ff_cold (standby bench at 125 C on
    4a8c208, schematic).
 
+Park buffer's offset over mismatch
+   With 20 mismatch samples, park_offset (vctrl less the held C1 voltage after 100 us of standby
+   at 125 C) spans -4.20 to +9.74 mV at tt, -6.67 to +7.64 mV at ss_hot and +5.65 to +12.59 mV at
+   ff_cold, where 7 of the 20 samples are over the row's 10 mV (``signoff sim`` standby,
+   2026-12-24, schematic). In the first six ff_cold samples the offset is +6.2 to +12.5 mV with C1
+   at 0.78 V and -1.2 to +5.3 mV at 1.2 V (their run logs): the buffer is a five-transistor follower whose pair and mirror sit at
+   unequal drain voltages at a low input, so most of the ff_cold offset is systematic. Attempt 1:
+   the buffer's low-Vt pair at 40 um by 2 um instead of 20 um by 1 um, which cut the ff_cold
+   offset to 5.03 to 9.21 mV, but the pair's added capacitance left the buffer ringing after the
+   pump's enable, with its output swinging from 0.74 to 1.47 V 300 ns after hold fell and a park
+   step of up to 28.5 mV (same bench, scratch copy written out at tt, sample 18). The pair is back
+   at 20 um by 1 um and the row stands on signoff/pending.
+
+vtrack's droop over mismatch
+   With 20 mismatch samples, track_droop (vtrack from before a hold of 100 us at 125 C to 0.5 us
+   after the return to tracking) reaches 0.772 / 1.045 / 1.010 mV at tt / ss_hot / ff_cold against
+   the row's 0.25 mV, with 12 to 14 of the 20 samples over at each corner, where the nominal run
+   gives 0.0875 / 0.1295 / 0.124 mV (``signoff sim`` track at each corner, 2026-12-24,
+   schematic). While the wells sit on the follower of the held node they take the follower's
+   offset, and when the switch rejoins them to the held capacitor that charge stays on vtrack in
+   the ratio of the wells' and vtrack's capacitance to the whole. No attempt yet; the row stands on
+   signoff/pending, and the relock bench's vtrack term is still the nominal droop.
+
 Make targets and inputs
 -----------------------
 
@@ -1373,7 +1426,14 @@ relock_flag (no relock case whose lock flag falls after it has risen)
       relock on e192932, 2026-12-24).
 
    The wake error is now well inside its budget, so the failing cases at ff_cold, which the row
-   judges at the full 200 ppm, need the window held over temperature (window_floor).
+   judged at the full 200 ppm, seemed to need the window held over temperature (window_floor).
+
+   6. The relock model on the logic's wake sequence, with the park step on C2 at the hold edge
+      (entry "Relock model and wake bench on a sequence the logic doesn't run"): no case at any
+      corner sees its flag fall after rising, and relock is 0.6144 us at tt, ss_hot and ff_cold
+      (``signoff sim`` relock at each corner, 2026-12-24, after fb38071). Each of the five
+      attempts above ran a sequence that the logic doesn't, and the row has left
+      signoff/pending.
 
 pick_all:first_edge (e0 within 65 ps between the CI sweep's points)
    ``make pick_all`` at every corner on 8312584 located each pick change to 0.024 ps. At ss_hot the
@@ -1397,7 +1457,10 @@ wake_first_edge (the first edge after a wake within 65 ps)
    the bench's preset from the tuning curve alone runs the tank about 700 ppm slow there (fb
    periods of 6.4044 ns), about 4.5 ps over the 16 clk2 periods before the first edge. A restart
    phase that samples the top of the sawtooth therefore misses at ss_hot with either tracking
-   design, and the row needs the same re-centring of e0 as pick_all:first_edge. No attempt yet.
+   design, and the row needs the same re-centring of e0 as pick_all:first_edge. With the wake bench
+   on the logic's sequence (hold, park and track_hold falling at the release) the first edge is
+   +32.8 / +81.3 / -24.3 ps (``signoff sim`` wake at each corner, 2026-12-24, after fb38071). No
+   attempt yet.
 
 bandwidth_gain_low (the filter over 0.63 to 1.72 of the loop gain)
    At 0.63 times the loop gain the bandwidth is 2.01 / 1.62 / 2.05 MHz, at 1.72 times it is

@@ -136,3 +136,38 @@ def test_cpu_seconds_counts_children_and_own():
     children = ngspice.cpu_seconds(own=False) - before
     assert children > 0.05
     assert ngspice.cpu_seconds() >= ngspice.cpu_seconds(own=False) + 0.0
+
+
+def control_changes(deck, net):
+    """(time, level) of a control's pwl in a deck, level 0 or 1, from its 100 ps edges."""
+    line = next(line for line in deck.splitlines() if line.startswith("v%s %s_drive 0 pwl(" % (net, net)))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    changes = [(points[0][0], round(points[0][1] / 1.8))]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if round(v0 / 1.8) != round(v1 / 1.8):
+            changes.append((t0, round(v1 / 1.8)))
+    return changes
+
+
+def test_wake_run_follows_the_logics_sequence():
+    from bench import wake
+    from model import relock
+
+    ref = pll_bench.reference_pwl(1.8, 40e-9)
+    deck = pll_bench.body(1.8, 40e-9, 5, 0.85, ref, 30e-9, wake=10e-9)
+    for net in ("vco_en", "cp_en"):
+        assert control_changes(deck, net) == [(0.0, 0), (pytest.approx(10e-9), 1)]
+    for net in ("hold", "park", "track_hold"):
+        assert control_changes(deck, net) == [(0.0, 1), (pytest.approx(30e-9), 0)]
+    assert control_changes(deck, "release") == [(0.0, 0), (pytest.approx(30e-9), 1)]
+    # the wake bench's enable wait is the logic's WAKE state
+    assert wake.ENABLE_CYCLES == relock.WAKE_CYCLES * relock.QUARTER
+
+
+def test_loop_run_starts_in_lock_with_hold_and_park_low():
+    ref = pll_bench.reference_pwl(1.8, 20e-9)
+    deck = pll_bench.body(1.8, 20e-9, 5, 0.85, ref, 10e-9)
+    for net in ("hold", "park"):
+        assert control_changes(deck, net) == [(0.0, 0)]
+    assert control_changes(deck, "vco_en") == [(0.0, 1)]
