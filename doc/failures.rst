@@ -567,6 +567,13 @@ Park step at the logic's hold edge
    ff_cold. With the logic's sequence and that step, relock is 0.6144 us at tt, ss_hot and ff_cold
    with no case whose flag falls after rising (``signoff sim`` relock at each corner on the
    working tree after fb38071, 2026-12-24, schematic with the extracted tuning block).
+   The step still depends on the transient's largest time step: at tt its 20 samples span -6.32
+   to +10.22 mV with the deck's 20 ns, -7.04 to +10.13 mV with 50 or 200 ns and -5.14 to
+   +11.57 mV with 5 ns (``signoff sim`` standby at tt with each step, 2026-12-24, on 35e01bd),
+   while droop_mv and park_offset_mv move by under 0.01 mV. Five nanoseconds after the edge the
+   switches' charge is still ringing out through the filter, so a reading that doesn't depend on
+   the step (later, and taken back along the filter's time constant) is still to be found; until
+   then the relock bench's step carries about 1.4 mV of that doubt.
 
 Ten-cycle run one cycle short after the two-edge release
    The loop bench's run of the whole transistor loop stopped 11.5 reference periods after the
