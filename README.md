@@ -446,7 +446,12 @@ first file to its last; on two cores, with two runs at a time, that time is CPU 
 eight cores it includes some waiting. signoff kept 1.91 cores busy, so 100 minutes on two cores
 holds about 190 core-minutes; the last column restates the architecture's plan from the run on
 fb38071 with room for the crossings configuration and the pick bench's bisection, and each bench
-over its line must pay for itself before anything is added.
+over its line must pay for itself before anything is added. Since fb38071 the standby and track
+benches run 20 mismatch samples a corner, which took about 9 and 3.7 core-minutes over the three
+corners in `signoff sim` (2026-12-24, on 35e01bd), against 6 for the whole line: the standby
+deck's 100 us transient at a largest step of 200 ns runs about four times faster with the same
+droop and offset, but moves the park step (`doc/failures.rst`, Park step at the logic's hold
+edge).
 
 | Bench | Runs | Core-minutes, fb38071, two cores | 0f927d7, two cores | b1a7f45, eight cores | Plan, all corners | Restated from fb38071 |
 |---|---|---|---|---|---|---|
@@ -462,11 +467,11 @@ over its line must pay for itself before anything is added.
 | pump, 20 samples and nominal | 63 | 6.7 | 6.3 | 7.3 | 9 | 7 |
 | noise, tt | 1 | 6.7 | 5.6 | 6.3 | 8 | 7 |
 | flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.6 | 4.3 | 5.3 | 12 | 5 |
-| core, output, standby, track, filter | 18 | 1.3 | 1.0 | 1.3 | 12 with divider and osc_wake | 3, with standby and track over 20 samples |
+| core, output, standby, track, filter | 18 | 1.3 | 1.0 | 1.3 | 12 with divider and osc_wake | 6, with standby and track over 20 samples |
 | faults: model at three corners, window at nine runs, logic |  | 457 s of wall time | 439 s of wall time | 336 s of wall time | 6 | 10 |
 | tune configuration, install and tests |  | about 2 | about 2 | about 2 | 8 | 2 |
 | crossings |  | not in CI | not in CI | not in CI | 10 | 10 |
-| total |  | 200.3 | 171.0 | 220.5 | 158 | 184 |
+| total |  | 200.3 | 171.0 | 220.5 | 158 | 187 |
 
 The loop, wake and relock runs keep every step on the 4 ps cap with a looser truncation factor
 (an eighth fewer iterations in the loop's runs, 40% fewer in the oscillator wake decks). The load
