@@ -189,7 +189,8 @@ def body(vdd, stop, code, vctrl, ref, release, wake=None, kick_at=0.5e-9,
 
     With wake set, the run starts in standby (hold and park on, oscillator, dividers and pump off)
     and wakes at that time as rtl/pll_seq.sv does: the oscillator, dividers and pump are enabled
-    with hold and park still high, and hold, park and track_hold fall at the release. The oscillator starts from a 40 fC charge kick into tankp at kick_at,
+    with hold and park still high, and hold, park and track_hold fall at the release. The
+    oscillator starts from a 40 fC charge kick into tankp at kick_at,
     standing in for the noise that starts it in silicon. An .ic across the tank is avoided because
     it drives tens of milliamps through the coil at the operating point.
     """

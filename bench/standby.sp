@@ -63,9 +63,9 @@ foreach level 0.78 1.2
   meas tran held find v(c1) at=1.99u
   meas tran final find v(c1) at=101.99u
   meas tran driven find v(vctrl) at=101.99u
-* the step on C2 against C1 as hold closes and park opens, 5 ns after the edge, once the switches'
-* charge has settled (R and C1 share it
-* with a time constant near 35 ns), and vctrl 500 ns on, once they have shared it
+* the step on C2 against C1 as hold closes and park opens, 5 ns after the edge, once most of the
+* switches' charge has settled (R and C1 share it with a time constant near 35 ns), and vctrl
+* 500 ns on, once they have shared it
   let edge_c1 = 1e99
   let after_c2 = 1e99
   let after_c1 = 1e99

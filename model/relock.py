@@ -146,17 +146,14 @@ def wake(standby_loop, first_error_s, wake_error_ppm, observe_s=OBSERVE_S):
     clean = dirty = 0
     rises, falls = [], []
     first = None
-    cycle = WRITE_SYNC_CYCLES + WAKE_CYCLES
-    # an even phase puts a clk2 edge on the release edge, so the first error is the latency
-    released = False
+    release_cycle = cycle = WRITE_SYNC_CYCLES + WAKE_CYCLES
     while loop.time - start < observe_s:
         flagged = False
         for k in range(QUARTER):
-            release = k >= ARM_PERIODS or released
-            if release and not released:
+            if cycle == release_cycle and k == ARM_PERIODS:
+                # an even phase puts a clk2 edge on the release edge, so the first error is the latency
                 loop.phase = 0.0
-                released = True
-            period = loop.period(closed(k, release))
+            period = loop.period(closed(k, cycle > release_cycle or k >= ARM_PERIODS))
             if first is None and period.error_s is not None:
                 first = period.error_s
             if k >= CLEAR_PERIODS:

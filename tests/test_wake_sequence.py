@@ -1,17 +1,16 @@
 """The relock model's wake against the logic's, run in Icarus (tb/wake_tb.sv)."""
 
-import pathlib
 import re
 import shutil
 import subprocess
 
 import pytest
 
+from bench.logic import RTL, TB
 from model import relock
 
 from test_model import nominal
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD_NS = 6.4
 CONTROLS = ("vco_en", "cp_en", "hold", "park", "div_release", "track_hold", "lock")
 LINE = re.compile(r"^(write|end) (-?\d+\.\d{3})$|^edge (\w+) ([01]) (-?\d+\.\d{3})$")
@@ -59,7 +58,7 @@ def logic_log(tmp_path_factory):
         if shutil.which(tool) is None:
             pytest.fail("%s is not installed, so the logic's wake can't run" % tool)
     image = tmp_path_factory.mktemp("wake") / "wake.vvp"
-    sources = [str(ROOT / "tb" / "wake_tb.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = [str(TB / "wake_tb.sv")] + [str(path) for path in RTL]
     subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
     done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, timeout=120)
     return done.stdout
