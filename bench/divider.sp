@@ -192,13 +192,16 @@ end
 setplot const
 destroy all
 
-* highest frequency divided by 32 and 128, bisected on a 0.1 GHz grid from 5.0 to 9.0 GHz
+* highest frequency divided by 32 and 128 on a 0.1 GHz grid from 5.0 to 8.0 GHz, 45% over the
+* divider_range row's 5.5 GHz: the top is tried first, and only a chain that fails there is bisected,
+* which takes five trials of 30 to 40 s each off a corner whose chain divides at 8.0 GHz. Such a
+* chain prints 8.0 GHz, the top of the search, as the figure's lower bound.
 * A trial runs two fb periods past the first edge after release. Each fb edge must be followed by
 * exactly one tap transition, on the two taps in turn.
 let low = -1
-let high = 41
+let high = 31
+let middle = 30
 while (high - low gt 1) * ($failed eq 0)
-  let middle = floor((low + high) / 2)
   let trial = 5e9 + middle * 0.1e9
   alterparam fin = $&trial
   reset
@@ -312,6 +315,7 @@ while (high - low gt 1) * ($failed eq 0)
   else
     let high = middle
   end
+  let middle = floor((low + high) / 2)
   destroy all
 end
 if low lt -0.5

@@ -658,7 +658,8 @@ def on_grid(frequency, density, grid):
 def main():
     corner = ngspice.corner()
     folder = ngspice.workdir()
-    parameters, extra = loop_model.measured(corner)
+    # the release latency only places the model's first edges, which no noise figure uses
+    parameters, extra = loop_model.measured(corner, with_latency=False)
     band = extra["band"]
     lock = extra["lock_vctrl_v"]
     kvco = parameters.kvco_hz_per_v[band]

@@ -66,19 +66,24 @@ def logic_pwl(vdd, changes, stop):
     return pwl_text(points)
 
 
-def preset(name, vdd, until=SETTLE_STOP, settle=True, window=SETTLE_WINDOW):
+def preset(name, vdd, until=SETTLE_STOP, settle=True, window=SETTLE_WINDOW, every_band=True):
     """Band code and vctrl that put this corner's oscillator at 5.0 GHz at the end of a run.
 
     The tuning sweep picks the band and a first vctrl. Unless settle is false, one run of the
     oscillator with its loads and the real filter then moves vctrl by the local slope of the band
     to where the tank sits at 5.0 GHz over the window before until, where the loop is judged.
+    Without every_band the band is found from four probes and the codes between the two that
+    straddle 5.0 GHz, the same band in fewer runs.
     """
     from . import tuning
 
-    # every band, since the loop bench's model comparison reads this sweep for its band table
-    codes = list(range(16))
-    at_vmid = tuning.sweep(codes, [VMID], name + "_bands")[:, 0]
-    code = int(np.argmin(np.abs(at_vmid - TARGET_HZ / 1e9)))
+    if every_band:
+        # every band, since the loop bench's model comparison reads this sweep for its band table
+        codes = list(range(16))
+        at_vmid = tuning.sweep(codes, [VMID], name + "_bands")[:, 0]
+        code = int(np.argmin(np.abs(at_vmid - TARGET_HZ / 1e9)))
+    else:
+        code, _ = tuning.nearest_band(VMID, name + "_bands")
     grid = np.linspace(0.40, 1.30, 10)
     curve = tuning.sweep([code], grid, name + "_curve")[0]
     first = lock_point(grid, curve, TARGET_HZ / 1e9)

@@ -17,8 +17,9 @@ FAST_US = 0.5
 STATIC_RANGE_PS = {"tt": (-9.90, 9.22), "ss_hot": (-11.17, 13.61), "ff_cold": (-9.16, 4.66)}
 # largest step on C2 against C1 as hold closes at the end of a wake, the park buffer's offset with
 # the pump's enable and the switches' charge, over the standby bench's 20 mismatch samples at 125 C
-# (signoff sim standby, 2026-12-24, schematic); the cases turn it either way
-PARK_STEP_MV = {"tt": 10.22, "ss_hot": 9.44, "ff_cold": 16.30}
+# (signoff sim standby, 2026-12-24, schematic, the step held at 0.25 ns around the edge); the
+# cases turn it either way
+PARK_STEP_MV = {"tt": 11.55, "ss_hot": 9.70, "ff_cold": 13.13}
 
 # vtrack held at either end of its working range, with vctrl pushing the integrator through the hold
 TRACK_LEVELS = (0.5, 1.2)

@@ -20,6 +20,25 @@ vhold hold 0 pwl(0 0 1.998u 0 1.999u {vdd} 102.1024u {vdd} 102.1034u 0)
 vpark park 0 pwl(0 0 2u 0 2.001u {vdd} 102.1024u {vdd} 102.1034u 0)
 vcal cal 0 0
 
+* The park step is read 5 ns after the hold edge, while the switches' charge is still moving, so
+* the step is held short there by the corners of a source on an unloaded node: every 10 ns over the
+* 100 ns before the edge and the 500 ns after it, and every 0.25 ns over the 10 ns from 102.1 us.
+* A largest step of 200 ns then reads the step that one of 2 ns everywhere reads, within 0.06 mV
+* at tt (3.998 against 4.047 mV, nominal), in a third of its CPU time.
+vgrid grid 0 pwl(0 0 102000n 0 102010n 0 102020n 0 102030n 0 102040n 0 102050n 0 102060n 0
++ 102070n 0 102080n 0 102090n 0 102100n 0 102100.25n 0 102100.5n 0 102100.75n 0 102101n 0
++ 102101.25n 0 102101.5n 0 102101.75n 0 102102n 0 102102.25n 0 102102.5n 0 102102.75n 0 102103n 0
++ 102103.25n 0 102103.5n 0 102103.75n 0 102104n 0 102104.25n 0 102104.5n 0 102104.75n 0 102105n 0
++ 102105.25n 0 102105.5n 0 102105.75n 0 102106n 0 102106.25n 0 102106.5n 0 102106.75n 0 102107n 0
++ 102107.25n 0 102107.5n 0 102107.75n 0 102108n 0 102108.25n 0 102108.5n 0 102108.75n 0 102109n 0
++ 102109.25n 0 102109.5n 0 102109.75n 0 102110n 0 102120n 0 102130n 0 102140n 0 102150n 0
++ 102160n 0 102170n 0 102180n 0 102190n 0 102200n 0 102210n 0 102220n 0 102230n 0
++ 102240n 0 102250n 0 102260n 0 102270n 0 102280n 0 102290n 0 102300n 0 102310n 0
++ 102320n 0 102330n 0 102340n 0 102350n 0 102360n 0 102370n 0 102380n 0 102390n 0
++ 102400n 0 102410n 0 102420n 0 102430n 0 102440n 0 102450n 0 102460n 0 102470n 0
++ 102480n 0 102490n 0 102500n 0 102510n 0 102520n 0 102530n 0 102540n 0 102550n 0
++ 102560n 0 102570n 0 102580n 0 102590n 0 102600n 0)
+
 * circuit
 xbias vdd_bias 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 xcp up upb dn dnb vctrl buf c1 park en nb_cp vdd_cp 0 cp
@@ -45,11 +64,11 @@ let steps = vector(2)
 let lastings = vector(2)
 let k = 0
 
-* nothing switches in standby, so the step is left long until the wake
+* nothing switches in standby, so the step is left long but near the wake edges
 foreach level 0.78 1.2
   alterparam start = $level
   reset
-  tran 1n 102.6u 0 20n
+  tran 1n 102.6u 0 200n
   let first = 1e99
   let held = 1e99
   let final = 1e99

@@ -27,9 +27,10 @@ ALL_RUNS = tuple((phase, flipped) for phase in range(PHASES) for flipped in (Fal
 
 
 def timeline():
-    """Wake, divider release and stop times of every wake run."""
+    """Wake, divider release and stop times of every wake run: the first compared feedback edge
+    comes two periods after the release, and the run ends half a period after the last one."""
     release = STANDBY + ENABLE_CYCLES * pll_bench.PERIOD
-    return STANDBY, release, release + (CYCLES_AFTER + 3) * pll_bench.PERIOD + OFF_GRID
+    return STANDBY, release, release + (CYCLES_AFTER + 2.5) * pll_bench.PERIOD + OFF_GRID
 
 
 def wake_offset(phase, flipped):
@@ -93,7 +94,7 @@ def main(which):
     corner = ngspice.corner()
     # the wake row is set by the first edges, which a preset from the tuning curve alone places
     # within a few ps, so the preset's settling run, as long as the loop's, is left out
-    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"], settle=False)
+    code, vctrl = pll_bench.preset("wake_preset", corner["vdd"], settle=False, every_band=False)
     preset_cpu = ngspice.cpu_seconds(own=False)
 
     plan = ALL_RUNS if which == "all" else CI_RUNS

@@ -571,9 +571,20 @@ Park step at the logic's hold edge
    to +10.22 mV with the deck's 20 ns, -7.04 to +10.13 mV with 50 or 200 ns and -5.14 to
    +11.57 mV with 5 ns (``signoff sim`` standby at tt with each step, 2026-12-24, on 35e01bd),
    while droop_mv and park_offset_mv move by under 0.01 mV. Five nanoseconds after the edge the
-   switches' charge is still ringing out through the filter, so a reading that doesn't depend on
-   the step (later, and taken back along the filter's time constant) is still to be found; until
-   then the relock bench's step carries about 1.4 mV of that doubt.
+   switches' charge is still ringing out through the filter, so the reading follows whatever step
+   the transient takes there.
+
+   Fix: the deck now holds the step near the edge with the corners of a source on an unloaded
+   node, every 10 ns over the 100 ns before the edge and the 500 ns after it and every 0.25 ns
+   over the 10 ns from 102.1 us, and runs the rest of its 100 us at a largest step of 200 ns. The
+   nominal tt step then reads 3.998 mV against 4.047 mV with a 2 ns step everywhere, 4.025 mV with
+   the fine corners 0.5 ns apart and 5.45 mV with the old 20 ns step (``signoff sim`` standby at
+   tt, ``--samples 0``, scratch copies, 2026-12-24), and a run takes 6.6 s of CPU against 15.2 s.
+   Over 20 mismatch samples at 125 C the step spans -5.29 to +11.55 mV at tt, -8.64 to +9.70 mV
+   at ss_hot and -3.00 to +13.13 mV at ff_cold, with park_offset_mv unchanged (``signoff sim``
+   standby, 2026-12-24, schematic). The relock bench takes 11.55 / 9.70 / 13.13 mV, and gives
+   relock 0.6144 us at every corner with no case whose flag falls after rising and wake_error
+   71.53 / 72.20 / 81.75 ppm (``signoff sim`` relock, 2026-12-24).
 
 Ten-cycle run one cycle short after the two-edge release
    The loop bench's run of the whole transistor loop stopped 11.5 reference periods after the

@@ -62,3 +62,38 @@ def test_extra_rise_after_settling_counted(tmp_path):
 
 def test_one_judged_interval_prints_nothing(tmp_path):
     assert not reference_run(tmp_path, [4.54, 30.14, 55.74, 81.34])
+
+
+def fmax_search(tmp_path, passes_to_ghz):
+    """The deck's fmax search with each trial replaced by a chain that divides up to a frequency:
+    the highest passing grid point and the trials, in order."""
+    control = DECK.split(".control\n", 1)[1]
+    search = control[control.index("let low = -1"):control.index("if low lt -0.5")]
+    head, rest = search.split("  alterparam fin = $&trial\n", 1)
+    tail = rest[rest.index("  let ghz = trial / 1e9\n"):]
+    stub = ("  set stash_good = 0\n  if trial lt %.6e\n    set stash_good = 1\n  end\n"
+            % ((passes_to_ghz + 0.05) * 1e9))
+    deck = tmp_path / "search.sp"
+    deck.write_text("fmax search on a stub chain\nv1 a 0 1\nr1 a 0 1\n.control\nset failed = 0\nop\n"
+                    "setplot const\n" + head + stub + tail
+                    + "let fmax_ghz = (5e9 + low * 0.1e9) / 1e9\necho \"fmax_ghz = $&fmax_ghz\"\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=60)
+    trials = [float(ghz) for ghz in re.findall(r"^trial at (\S+) GHz", done.stdout, re.M)]
+    found = re.findall(r"^fmax_ghz = (\S+)$", done.stdout, re.M)
+    assert len(found) == 1, done.stdout + done.stderr
+    return float(found[0]), trials
+
+
+def test_fmax_search_stops_at_its_top_when_the_chain_divides_there(tmp_path):
+    fmax, trials = fmax_search(tmp_path, 8.9)
+    assert fmax == pytest.approx(8.0)
+    assert trials == [8.0]
+
+
+@pytest.mark.parametrize("divides_to", [5.2, 7.0, 7.9, 5.0])
+def test_fmax_search_bisects_below_its_top(tmp_path, divides_to):
+    fmax, trials = fmax_search(tmp_path, divides_to)
+    assert fmax == pytest.approx(divides_to)
+    assert trials[0] == pytest.approx(8.0)
+    assert len(trials) <= 6
