@@ -28,6 +28,8 @@ FIRST_EDGE = 5e-9
 SETTLE_CYCLES = 4
 RIPPLE_CYCLES = 6
 WINDOW_STEPS = np.arange(20.0, 50.1, 2.5) * 1e-12
+# a bisection of those 13 errors and the two beyond them takes at most four cycles a side
+SCAN_CYCLES = 4
 
 # held-error run: locked cycles, the error held ten cycles either way, then locked again; the
 # first cycles are left out while the enable settles, and the dummy node's fit looks back two
@@ -48,6 +50,10 @@ TRACK_DWELL = 20e-6
 TRACK_SETTLE = 2e-6
 
 LATENCY_PHASES = 2
+# the latency runs drive the /2 from sine sources, so the step limit sets their steps: at 7 ps
+# against 4 ps the latency moved by under 0.3 ps and the first edges by under 0.2 ps at each
+# corner (model bench, 2026-12-25), in about two thirds of the CPU
+LATENCY_STEP = 7e-12
 STANDBY_S = 100e-6
 # a start-up frequency and a settled one differ by a few tenths of a percent
 RUNNING_MATCH = 0.01
@@ -103,10 +109,10 @@ def read_columns(path):
     return {name: rows[:, k] for k, name in enumerate(names)}
 
 
-def session(title, body, name, levels=()):
+def session(title, body, name, levels=(), pauses=0):
     corner = ngspice.corner()
     text = ngspice.deck("%s, %s" % (title, corner["corner"]), body, levels=levels)
-    return ngspice.run(text, name)
+    return ngspice.run(text, name, pauses=pauses)
 
 
 def supplies():
@@ -362,35 +368,125 @@ def analyse_hold(table, reference, offsets):
 
 def pfd_ripple_window():
     """Detector, pump and filter at lock with the wells as load: reset pulse, the reference
-    component of vctrl, then the window scan.
+    component of vctrl, then the window on each side, bisected.
 
     The detector is held disabled through the operating point, as in the pump bench, and cal
-    holds vctrl at vmid until just before the first edge.
+    holds vctrl at vmid until just before the first edge. After the locked cycles each cycle
+    holds one error, and the run pauses after its flag is read to place the next feedback edge:
+    the middle of the errors still open on the side, the lagging side first.
     """
     corner = ngspice.corner()
     vdd = corner["vdd"]
     locked = SETTLE_CYCLES + RIPPLE_CYCLES
-    offsets = [0.0] * locked
-    scan = []
-    for step in WINDOW_STEPS:
-        scan += [step, -step]
-    offsets += scan
-    stop = FIRST_EDGE + (len(offsets) + 0.5) * PERIOD + OFF_GRID
+    scans = 2 * SCAN_CYCLES
+    reference = [FIRST_EDGE + k * PERIOD for k in range(locked + scans)]
+    stop = reference[-1] + PERIOD / 2 + OFF_GRID
 
-    def square(edges):
-        points = [(0.0, 0.0)]
+    def corners(edges):
+        points = []
         for edge in edges:
             points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 100e-12, 0.0)]
+        return points
+
+    def text(points):
         return " ".join("%.9e %.4g" % point for point in points)
 
-    reference = [FIRST_EDGE + k * PERIOD for k in range(len(offsets))]
-    feedback = [edge + offset for edge, offset in zip(reference, offsets)]
     # clear stays high while locked, then pulses between scan cycles, after each pulse is judged
     clear = [(0.0, vdd), (reference[locked] - 2e-9, vdd), (reference[locked] - 1.9e-9, 0.0)]
-    for k in range(locked + 1, len(offsets)):
+    for k in range(locked + 1, len(reference)):
         clear += [(reference[k] - 2.5e-9, 0.0), (reference[k] - 2.4e-9, vdd),
                   (reference[k] - 1.6e-9, vdd), (reference[k] - 1.5e-9, 0.0)]
-    clear_text = " ".join("%.9e %.4g" % point for point in clear)
+    # the locked cycles' feedback corners, to which each scan cycle's are added while paused
+    held = text([(0.0, 0.0)] + corners(reference[:locked]))
+    last = len(WINDOW_STEPS)
+    control = """
+let vdd = %(vdd)g
+let half = vdd / 2
+let period = %(period)g
+let first = %(first).9e
+let sample = %(sample)g
+let least = %(floor)g
+let slip = %(slip)g
+let offsets = vector(%(scans)d)
+let flags = vector(%(scans)d)
+let low = -1
+let high = %(last)d
+let index = floor((low + high) / 2)
+let side = 0
+let cycle = 0
+let done = 0
+let failed = 0
+
+* one pause a scan cycle, once its flag is read; a pause waits for the first step past its time,
+* and each is set once the one before it is met and deleted
+let pause = first + sample
+stop when time > $&pause
+
+let edge = first + least + index * slip
+let fall = edge + 100e-12
+let top = edge + period / 2
+let bottom = top + 100e-12
+set corners = ( %(held)s $&edge 0 $&fall $&vdd $&top $&vdd $&bottom 0 )
+alter @vfb[pwl] = [ $corners ]
+tran %(step)g %(stop).9e 0 %(lock_step)g
+
+while done = 0
+  let reference = first + cycle * period
+  let ended = time[length(time) - 1] - reference - sample
+  if ended < 0 | ended > 25e-12
+    let failed = 1
+    break
+  end
+  delete all
+  let flagged = v(flag)[length(time) - 1] gt half
+  let offsets[cycle] = (1 - 2 * side) * (least + index * slip)
+  let flags[cycle] = flagged
+  if flagged
+    let high = index
+  else
+    let low = index
+  end
+  if high - low > 1
+    let index = floor((low + high) / 2)
+  else
+    if side = 1
+      let done = 1
+    else
+      let side = 1
+      let low = -1
+      let high = %(last)d
+      let index = floor((low + high) / 2)
+    end
+  end
+  if done = 0
+    let cycle = cycle + 1
+    if cycle = %(scans)d
+      let failed = 1
+      break
+    end
+    let edge = first + cycle * period + (1 - 2 * side) * (least + index * slip)
+    let fall = edge + 100e-12
+    let top = edge + period / 2
+    let bottom = top + 100e-12
+    set corners = ( $corners $&edge 0 $&fall $&vdd $&top $&vdd $&bottom 0 )
+    alter @vfb[pwl] = [ $corners ]
+    let pause = first + cycle * period + sample
+    stop when time > $&pause
+    resume
+  end
+end
+wrdata fit_lock.dat v(ref) v(fb) v(vctrl) v(flag) v(xpfd.q_up) v(xpfd.q_dn)
+if failed = 0
+  let scanned = cycle + 1
+  echo "fit scanned = $&scanned"
+""" % {"vdd": vdd, "period": PERIOD, "first": reference[locked], "sample": PERIOD / 2 - 0.2e-9,
+       "floor": WINDOW_STEPS[0], "slip": WINDOW_STEPS[1] - WINDOW_STEPS[0], "scans": scans,
+       "last": last, "held": held, "step": STEP, "stop": stop, "lock_step": LOCK_STEP}
+    for k in range(scans):
+        control += ("  if %d < scanned\n    let offset = offsets[%d]\n    let flag = flags[%d]\n"
+                    "    echo \"fit offset_%d = $&offset\"\n    echo \"fit flag_%d = $&flag\"\n  end\n"
+                    % (k, k, k, k, k))
+    control += "end\n"
 
     # The reset costs a parse of the deck, but the transient after it takes about a tenth less CPU
     # than on the circuit as first loaded, with the same output to the bit.
@@ -416,16 +512,41 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 reset
-tran %g %.9e 0 %g
-wrdata fit_lock.dat v(ref) v(fb) v(vctrl) v(flag) v(xpfd.q_up) v(xpfd.q_dn)
-.endc
-""" % (square(reference), square(feedback), clear_text, STEP, stop, LOCK_STEP)
-    session("detector, pump and filter at lock", body, "fit_lock", levels=("vco",))
+%s.endc
+""" % (text([(0.0, 0.0)] + corners(reference)), held, text(clear), control)
+    # the run pauses once in each scan cycle, as many times as it prints scan cycles
+    output = session("detector, pump and filter at lock", body, "fit_lock", levels=("vco",),
+                     pauses=scan_count)
     table = measure.read_table(ngspice.workdir() / "fit_lock.dat")
-    return analyse_lock(table, reference, offsets, locked, vdd)
+    return analyse_lock(table, reference[:locked + 1], scanned_flags(output), locked, vdd)
 
 
-def analyse_lock(table, reference, offsets, locked, vdd):
+def scan_count(output):
+    """The count of scan cycles that the lock run printed."""
+    count = figures(output, ["scanned"])["scanned"]
+    if count != int(count) or not 1 <= count <= 2 * SCAN_CYCLES:
+        raise measure.MeasurementError("%g scan cycles printed, not a whole number from 1 to %d"
+                                       % (count, 2 * SCAN_CYCLES))
+    return int(count)
+
+
+def scanned_flags(output):
+    """The window scan's (error, flag set) pairs, as the run printed them."""
+    count = scan_count(output)
+    names = ["%s_%d" % (kind, k) for k in range(int(count)) for kind in ("offset", "flag")]
+    found = figures(output, names)
+    pairs = []
+    for k in range(int(count)):
+        flag = found["flag_%d" % k]
+        if flag not in (0.0, 1.0):
+            raise measure.MeasurementError("flag %d reads %g, not 0 or 1" % (k, flag))
+        pairs.append((found["offset_%d" % k], flag == 1.0))
+    return pairs
+
+
+def analyse_lock(table, reference, flags, locked, vdd):
+    """Reset pulse and ripple from the locked cycles, and the window from the scan's (error, flag
+    set) pairs."""
     from model import spur
 
     time = table["time"]
@@ -445,10 +566,6 @@ def analyse_lock(table, reference, offsets, locked, vdd):
               & (time <= reference[locked] - PERIOD / 2))
     amplitude = spur.amplitude(time[window], table["v(vctrl)"][window], 1 / PERIOD, RIPPLE_CYCLES)
 
-    flags = []
-    for k in range(locked, len(offsets)):
-        sample = reference[k] + PERIOD / 2 - 0.2e-9
-        flags.append((offsets[k], float(np.interp(sample, time, table["v(flag)"])) > half))
     return reset, amplitude, window_width(flags)
 
 
@@ -528,7 +645,7 @@ reset
         delay = phase * 200e-12
         body += ("alter @vtankp[sin] = [ 1.0 0.5 5e9 %g 0 0 ]\nalter @vtankn[sin] = [ 1.0 0.5 5e9 %g 0 180 ]\n"
                  "tran %g %.9e 0 %g\nwrdata fit_latency%d.dat v(ref) v(late) v(fb) v(clk2) v(xretime.sampled)\n"
-                 "destroy all\n" % (delay, delay, STEP, 17.8e-9 + OFF_GRID, STEP, phase))
+                 "destroy all\n" % (delay, delay, LATENCY_STEP, 17.8e-9 + OFF_GRID, LATENCY_STEP, phase))
     body += ".endc\n"
     session("divider and retime latency", body, "fit_latency")
     found = []

@@ -75,6 +75,21 @@ def ended(name, stop, cpu, wall, failed=False):
         name, "unknown" if stop is None else "%.3g s" % stop, cpu, wall, ", failed" if failed else "")
 
 
+# the line that ngspice prints where a deck's own stop command pauses its run
+PAUSE = re.compile(r"^[ \t]*(?:\w+ )?simulation interrupted[ \t]*$", re.I | re.M)
+
+
+def paused(text, pauses):
+    """The output without the lines of a deck's own pauses, which must number exactly pauses:
+    a count, or a function that reads the count from the output."""
+    expected = pauses(text) if callable(pauses) else pauses
+    found = len(PAUSE.findall(text))
+    if found != expected:
+        raise SimulationError("ngspice paused %d times, where the deck's stop commands make %d"
+                              % (found, expected))
+    return PAUSE.sub("", text)
+
+
 def error_line(text):
     """The whole line of ngspice's first error message, or None."""
     found = ERROR.search(text)
@@ -85,8 +100,9 @@ def error_line(text):
     return text[start:None if end < 0 else end].strip()
 
 
-def run(text, name, folder=None, timeout=None):
-    """Run one deck in batch mode. Return its standard output; raise on any error."""
+def run(text, name, folder=None, timeout=None, pauses=0):
+    """Run one deck in batch mode. Return its standard output; raise on any error. A deck that
+    pauses its own run with stop commands says how many times, and no other pause passes."""
     folder = pathlib.Path(folder or workdir())
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / (name + ".sp")
@@ -108,7 +124,10 @@ def run(text, name, folder=None, timeout=None):
         print(ended(name, stop, cpu_seconds(own=False) - cpu, time.monotonic() - wall, failed), flush=True)
 
     log.write_text(result.stdout + "\n" + result.stderr)
-    found = error_line(result.stdout + "\n" + result.stderr)
+    try:
+        found = error_line(paused(result.stdout + "\n" + result.stderr, pauses))
+    except SimulationError as error:
+        raise SimulationError("%s: %s, see %s" % (name, error, log)) from None
     if found or result.returncode != 0:
         what = found if found else "exit %d" % result.returncode
         raise SimulationError("%s: ngspice failed (%s), see %s" % (name, what, log))

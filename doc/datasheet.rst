@@ -376,9 +376,10 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
 
 Every figure in this table is from the clean-clone CI run of 2026-12-24 on 0f927d7, where the relock
 model and the wake bench still dropped hold and park at the oscillator's enable. On the logic's
-sequence, with the park step on C2 at the hold edge, relock is 0.6144 us at every corner with no
-flag falling, wake_error 68.54 / 71.59 / 88.31 ppm and the wake bench's first edge +32.8 / +81.3 /
--24.3 ps (``signoff sim`` relock and wake at each corner, 2026-12-24, after fb38071). The relock
+sequence, with the largest park step of 20 samples on C2 at the hold edge (11.55 / 9.70 /
+13.13 mV), relock is 0.6144 us at every corner with no flag falling, wake_error 71.53 / 72.20 /
+81.75 ppm and the wake bench's first edge +32.8 / +81.3 / -24.3 ps (clean-clone CI run of
+2026-12-25 on f21fe18). The relock
 figure is the latest lock flag over the pick sweep's first-edge errors, the pump bench's static
 error range at that corner and a frequency error at release of 200 ppm either way. The measured
 sum is 45.56 to 54.61 ppm, with vtrack parked on a follower of the held capacitor in standby, and
@@ -492,7 +493,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - divider_range
      - at least 5.5 GHz
-     - 8.9 / 7.0 / 9.0 GHz (9.0 is the top of the sweep)
+     - 8.0 / 7.0 / 8.0 GHz (8.0 is the top of the search; CI run on f21fe18)
      - schematic
      - met
    * - output_swing
@@ -517,12 +518,12 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - relock
      - at most 1 us at 125 C
-     - 0.5696 / 0.5696 / 0.7232 us
+     - 0.6144 / 0.6144 / 0.6144 us (logic's wake sequence, CI run on f21fe18)
      - model
      - met
    * - relock_fast, stretch
      - at most 0.5 us at 125 C
-     - 0.5696 / 0.5696 / 0.7232 us
+     - 0.6144 / 0.6144 / 0.6144 us, 0.1144 us over (CI run on f21fe18)
      - model
      - missed at every corner
    * - bandwidth
@@ -646,7 +647,7 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - wake_first_edge
      - at most 65 ps
-     - 24.9 / 81.5 / 27.7 ps
+     - 32.8 / 81.3 / 24.3 ps (logic's wake sequence, CI run on f21fe18)
      - extracted block in the loop
      - open at ss_hot
    * - osc_wake
@@ -655,10 +656,10 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - extracted block
      - met
    * - track_droop
-     - at most 0.25 mV over 100 us of hold at 125 C
-     - 0.0875 / 0.1295 / 0.124 mV
+     - at most 0.25 mV over 100 us of hold at 125 C, 20 mismatch samples
+     - 0.772 / 1.045 / 1.010 mV at worst (CI run on f21fe18)
      - schematic, extracted wells
-     - met
+     - open at every corner
    * - track_unity
      - at most 0.01 of the filter zero
      - 0.00645 / 0.00654 / 0.00630
@@ -681,24 +682,24 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - wake_error
      - at most 200 ppm at release after 100 us at 125 C
-     - 45.56 / 49.49 / 54.61 ppm
+     - 71.53 / 72.20 / 81.75 ppm (with the park step, CI run on f21fe18)
      - extracted tuning block, schematic elsewhere
      - met
    * - relock_flag
      - no relock case whose flag falls after rising, 125 C
-     - 0 / 0 / 2
+     - 0 / 0 / 0 (logic's wake sequence, CI run on f21fe18)
      - model
-     - open at ff_cold
+     - met
    * - relock_first_edge_low, relock_first_edge_high
      - e0 within 65 ps at 125 C
      - -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps
      - schematic
      - met
    * - park_offset
-     - within 10 mV at 125 C
-     - 6.17 / 4.01 / 9.08 mV
-     - extracted block
-     - met
+     - within 10 mV at 125 C, 20 mismatch samples
+     - -4.20 to 9.74 / -6.67 to 7.64 / 5.66 to 12.59 mV (CI run on f21fe18)
+     - schematic
+     - open at ff_cold
    * - filter_r_window, filter_switch
      - at most 2%, at most 2%
      - 0.210 / 0.216 / 0.159%, 0.498 / 0.606 / 0.384%
@@ -1303,8 +1304,8 @@ the analysis and attempts behind each one (section "Rows still open").
   settled from power-up (``doc/crossings.rst``). None of these corners is a sign-off corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
-- CI on two cores took 104 min 42 s and 200.3 core-minutes (clean clone of fb38071, 2026-12-24)
-  against 100 minutes, and the loop, wake, relock, divider and window shares are over the lines
+- CI on two cores took 105 min 13 s and 199.9 core-minutes (clean clone of f21fe18, 2026-12-25)
+  against 100 minutes, and the loop, wake, relock, window and osc_wake shares are over the lines
   that the README restates from that run.
 
 All figures in this list are from the CI run of 2026-12-24 on 0f927d7 unless they name a document.

@@ -595,8 +595,8 @@ over samples and both still open.
        control edges, clear pulse and lock rise to the logic's;
        ``tests/test_pll_bench.py`` holds the wake deck's controls to the same sequence. Relock on
        it is 0.6144 us at tt, ss_hot and ff_cold with no flag falling after rising, and
-       wake_error 68.54 / 71.59 / 88.31 ppm (``signoff sim`` relock at each corner, 2026-12-24, on
-       the tree after fb38071, schematic with the extracted tuning block).
+       wake_error 71.53 / 72.20 / 81.75 ppm with the park step read at a held short step
+       (clean-clone CI run of 2026-12-25 on f21fe18, schematic with the extracted tuning block).
    * - J5
      - On a fresh clone ``make loop`` stopped at the missing merged extraction within 3 s, ``make
        gds`` removed the layout before it found that the kit was missing, ``.ci/install`` took an
@@ -622,8 +622,10 @@ over samples and both still open.
        mismatch). track_droop over 20 samples reaches 0.772 / 1.045 / 1.010 mV against 0.25 mV and
        stands on signoff/pending with no attempt yet; the relock bench's vtrack term is still the
        nominal droop.
-     - park_offset's and track_droop's rows with ``samples = 20`` (``signoff sim`` standby and
-       track at each corner, 2026-12-24, schematic).
+     - park_offset's, park_step's and track_droop's rows with ``samples = 20`` and every sign-off
+       corner named: without the corners ``signoff run`` samples a row at tt alone, where
+       park_offset passed, so CI had not judged ff_cold. The clean-clone CI run of 2026-12-25 on
+       f21fe18 judged them at every corner with the figures above.
    * - J9
      - A number cut at the end of a results file or of ngspice's output was read as another
        number (``3.0e-0`` as 3.0, a Q of 3141.5 from a cut susceptance), and the model stepped

@@ -586,6 +586,15 @@ Park step at the logic's hold edge
    relock 0.6144 us at every corner with no case whose flag falls after rising and wake_error
    71.53 / 72.20 / 81.75 ppm (``signoff sim`` relock, 2026-12-24).
 
+Sampled project rows judged at tt alone in CI
+   CI failed on 2aee87d with "nothing fails under the pending row miyarc:spec:park_offset":
+   ``signoff run`` samples a row at the typical corner unless the row names its corners, so
+   park_offset, park_step and track_droop, written with ``samples = 20`` alone, were judged at tt
+   only, where park_offset holds (-4.20 to +9.74 mV), while ``signoff sim --corner ff_cold`` had
+   run the samples at ff_cold (+12.59 mV). Fix: the three rows name tt, ss_hot and ff_cold, as
+   lock_window and static_phase_error do; the clean-clone CI run on f21fe18 judged them at every
+   corner and park_offset fails at ff_cold under its pending row.
+
 Ten-cycle run one cycle short after the two-edge release
    The loop bench's run of the whole transistor loop stopped 11.5 reference periods after the
    release, so with the release armed on one edge and taken on the next it held 9 compared cycles,
@@ -1409,6 +1418,67 @@ ci:cpu:benches (.ci/run at most 180 core-minutes)
    against 402 to 458 s, so the whole-loop runs lose most under a full machine. The budget is met
    on two cores and missed on eight, and the row stays open (``ci:cpu:benches``) until the
    whole-loop runs themselves are cut.
+
+   The two-core clean-clone run on fb38071 took 104 min 42 s and 200.3 core-minutes, green, over
+   the 100 minutes now stated for two cores. Further attempts:
+
+   8. ngspice saves a transient's whole state (``snsave``) and a later run goes on from it
+      (``snload``), so the loop bench's ten-cycle run could have gone on from the release run's
+      state 41 ns in, which the two runs share, instead of running those 41 ns again. On a
+      resistor and capacitor behind a moved source the continuation gave the uninterrupted run's
+      fall to the femtosecond, but a state saved under KLU crashed ngspice as it loaded (exit 139),
+      and a state saved under the Sparse solver runs on under Sparse, about a fifth slower a step,
+      which leaves about 1.6 of the 6.6 core-minutes (scratch decks, 2026-12-24). Not adopted.
+   9. The standby deck at a largest step of 200 ns, held short near the wake edges by the corners
+      of a source on an unloaded node (Park step at the logic's hold edge): 6.6 s of CPU a run
+      against 15.2 s. Adopted.
+   10. The divider's fmax search tries the top of its 0.1 GHz grid, now 8.0 GHz, first, and
+       bisects below it only where the chain fails there. Each trial takes 26 to 41 s and the
+       whole search was 72% of the bench at tt (211 of 292 s, a timed run of the deck); tt and
+       ff_cold now take one trial and print 8.0 GHz, the top of the search, and ss_hot six,
+       7.0 GHz as before. The search of a stub chain in ngspice finds 5.0, 5.2, 7.0, 7.9 and
+       8.0 GHz (``tests/test_divider_deck.py``). The bench took 8.5 core-minutes in the run below
+       against 14.4. Adopted.
+   11. The oscillator wake decks at a 6 ps step: 141 against 170 s at tt, but error_release moved
+       from 7.84 to 6.12 ppm and the settling time that the bench prints from 263 to 760 ns
+       (``signoff sim`` osc_wake at tt, scratch copies, 2026-12-24). Not adopted.
+   12. Newton's tolerances in the whole-loop runs: reltol 2e-4, abstol 1e-10 or vntol 1e-5 left
+       3.5 to 3.6 iterations a step on the 4 ps cap (13168 to 13814 in the first 15 ns of the
+       release run at tt), and the wake run at trtol 20 took the same 31872 iterations in its
+       first 40 ns, with no step rejected; the settling run's rejected steps (1189 of 4681 in its
+       first 60 ns) did not move with itl4=60 or trtol=40, and gear took 30% more CPU than trap
+       there (scratch decks, 2026-12-24). No step there to take.
+   13. Smaller cuts: the wake bench finds its band from four probes and the codes between
+       (13 to 19 s against 28 s), its run ends half a period after its tenth compared edge
+       instead of a whole one, and the noise bench leaves out the latency fit, which no noise
+       figure uses (52 s at tt). Adopted.
+
+   With attempts 9, 10 and 13, and park_offset, park_step and track_droop judged over 20
+   samples at every corner, the clean-clone run of 2026-12-25 on f21fe18 took 105 min 13 s and
+   199.9 core-minutes (197.6 user + 2.3 system) on two cores with an empty HOME, green (SIGNOFF
+   OPEN with every failing row pending); its spec check alone took 97 min. By run folders the
+   loop took 49.8, wake 29.4, relock 24.1, tuning 12.4, pick 11.4, window 10.8, osc_wake 10.6 and
+   divider 8.5 core-minutes; the standby and track samples 3.0 and 3.5. The samples' 6.5
+   core-minutes ate most of what the cuts saved, and the wake runs took 509 to 575 s against
+   402 to 458 s on 0f927d7.
+
+   14. The model fits' lock run finds the window by bisecting each side (at most four cycles a
+       side, the run pausing after each flag to place the next feedback edge) instead of
+       scanning 13 errors on each side, and the latency runs, whose /2 is driven from sine
+       sources, take a 7 ps step as the pick bench does. fit_lock took 26 s against 53 to 58 s
+       and fit_latency 28 to 36 s against 40 to 52 s, about 6 core-minutes over a CI run's ten
+       lock runs and six latency runs (``signoff sim`` model at each corner, 2026-12-25). Reset,
+       ripple, bandwidth and peaking are unchanged, latency moved by under 0.3 ps and the first
+       edges by under 0.2 ps; the window is unchanged at tt and ff_cold, and at ss_hot its lead
+       side reads 43.75 ps against 41.25 ps. At 125 C (``signoff sim`` relock at each corner) the
+       lead side reads 2.5 ps wider at every corner, 38.75 / 43.75 / 33.75 ps against 36.25 /
+       41.25 / 31.25 ps, while the lagging side is unchanged. The flag near the edge depends on the
+       error of the cycle before: the old scan put each lead error right after the same error
+       lagging, and the bisection after lead errors only, as a loop closing from one side does.
+       The window bench, which also scans one side after the other, gives 33.75 ps at ff_cold and
+       125 C (window_floor), as the bisection does. With it relock is 0.5888 / 0.5888 /
+       0.6144 us with no flag falling, and wake_error is unchanged. Adopted; no two-core run has
+       been made with it.
 
 Rows still open
 ---------------

@@ -278,7 +278,7 @@ def test_pump_hold_rejects_garbled_runs():
 def capture(monkeypatch, build):
     decks = []
 
-    def session(title, body, name, levels=()):
+    def session(title, body, name, levels=(), pauses=0):
         decks.append(body)
         raise RuntimeError("stop after the deck")
 
@@ -317,3 +317,39 @@ def test_latency_without_its_runs_fails(monkeypatch, tmp_path):
     (tmp_path / "fit_latency0.dat").write_text("time v(ref)\n0 0\n1e-9 garbled\n")
     with pytest.raises(MeasurementError):
         fit.latency()
+
+
+# the window scan's printed decisions
+
+SCAN = ("fit scanned = 3\nfit offset_0 = 3.5e-11\nfit flag_0 = 0\nfit offset_1 = 4.25e-11\nfit flag_1 = 1\n"
+        "fit offset_2 = -3.75e-11\nfit flag_2 = 1\n")
+
+
+def test_scanned_flags_read_in_order():
+    assert fit.scanned_flags(SCAN) == [(35e-12, False), (42.5e-12, True), (-37.5e-12, True)]
+
+
+@pytest.mark.parametrize("output", [
+    SCAN.replace("scanned = 3", "scanned = 2.5"),
+    SCAN.replace("scanned = 3", "scanned = 0"),
+    SCAN.replace("scanned = 3", "scanned = 9"),
+    SCAN.replace("fit offset_2 = -3.75e-11\n", ""),
+    SCAN.replace("flag_1 = 1", "flag_1 = 0.5"),
+    SCAN.replace("offset_1 = 4.25e-11", "offset_1 = 4.25e-1x"),
+    SCAN[:-1],
+    "fit offset_0 = 3.5e-11\nfit flag_0 = 0\n",
+])
+def test_scanned_flags_refuse_a_garbled_or_cut_scan(output):
+    with pytest.raises(MeasurementError):
+        fit.scanned_flags(output)
+
+
+def test_lock_run_bisects_each_side_within_its_cycles(monkeypatch):
+    deck = capture(monkeypatch, fit.pfd_ripple_window)
+    control = deck[deck.index(".control"):]
+    # one pause set at a time, no more cycles than two bisections of the 13 errors need
+    assert control.count("stop when time > $&pause") == 2
+    assert control.count("delete all") == 1
+    assert "if cycle = %d" % (2 * fit.SCAN_CYCLES) in control
+    assert 2 ** fit.SCAN_CYCLES >= len(fit.WINDOW_STEPS) + 1
+    assert control.count("echo \"fit offset_") == 2 * fit.SCAN_CYCLES

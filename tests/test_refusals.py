@@ -283,3 +283,34 @@ def test_real_parameters_are_taken(name):
     parameters = Parameters.from_json(CASES / name)
     assert parameters.n_divide * parameters.f_ref_hz == pytest.approx(5.0e9)
     assert abs(parameters.latency_s) < parameters.period_s
+
+
+# pauses of a run's own stop commands
+
+PAUSED = "Circuit: resistor\ntran simulation interrupted\nsimulation interrupted\nfit up = 1.47e-04\n"
+
+
+def test_run_paused_as_often_as_named_reads_whole(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, PAUSED)
+    assert fit.figures(ngspice.run(DECK, "nokit_run", folder=tmp_path, pauses=2), ["up"]) == {"up": 1.47e-04}
+    counted = ngspice.run(DECK, "nokit_run", folder=tmp_path, pauses=lambda text: text.count("interrupted"))
+    assert fit.figures(counted, ["up"]) == {"up": 1.47e-04}
+
+
+@pytest.mark.parametrize("pauses", [0, 1, 3, lambda text: 1])
+def test_pause_not_named_is_refused(tmp_path, monkeypatch, pauses):
+    fake_ngspice(monkeypatch, PAUSED)
+    with pytest.raises(ngspice.SimulationError, match="nokit_run: ngspice paused 2 times"):
+        ngspice.run(DECK, "nokit_run", folder=tmp_path, pauses=pauses)
+
+
+def test_pause_does_not_hide_an_error(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, PAUSED + "Error: no such vector v(nokit)\n")
+    with pytest.raises(ngspice.SimulationError, match=re.escape("(Error: no such vector v(nokit))")):
+        ngspice.run(DECK, "nokit_run", folder=tmp_path, pauses=2)
+
+
+def test_lock_run_pauses_as_often_as_it_prints_scan_cycles():
+    assert fit.scan_count("fit scanned = 7\n") == 7
+    with pytest.raises(MeasurementError):
+        fit.scan_count("fit scanned = 7")

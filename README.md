@@ -55,19 +55,20 @@ their own because Magic's extraction draws no device for them.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-24, commit 3c2b4a1, on two of the machine's eight cores; `signoff run
-signoff/miyarc.toml`). The runs on 0f927d7 (two cores) and b1a7f45 (eight cores) gave the same
-figures for every row that they share; the divider's ref_div_count rows are new in 3c2b4a1, and
-the commits to fb38071 change documents only. That run ended SIGNOFF OPEN, with every failing row
-on the open-items list, two faults caught and the window fault listed as a miss, since its row
-fails without it. Figures marked (S) come from `signoff sim` of their bench at each corner on
-2026-12-24 after fb38071, once the relock model and the wake bench followed the logic's wake
-sequence with the park step, and park_offset and track_droop were judged over 20 mismatch
-samples (`doc/failures.rst`, Relock model and wake bench on a sequence the logic doesn't run).
-The oscillator benches simulate the drawn block's extraction and the schematic of every other
-block. Rows marked model come from the loop model fitted at that corner in the same run, and the
-jitter is an estimate. Figures are given as tt / ss_hot / ff_cold, and the relock bench's rows are
-at 125 C at each corner.
+(2026-12-25, commit f21fe18, on two of the machine's eight cores; `signoff run
+signoff/miyarc.toml`). That run ended SIGNOFF OPEN, with every failing row on the open-items list,
+two faults caught and the window fault listed as a miss, since its row fails without it. The
+relock model and the wake bench follow the logic's wake sequence with the park step, and
+park_offset, park_step and track_droop are judged over 20 mismatch samples at every corner. The
+oscillator benches simulate the drawn block's extraction and the schematic of every other block.
+Rows marked model come from the loop model fitted at that corner in the same run, and the jitter
+is an estimate. Figures are given as tt / ss_hot / ff_cold, and the relock bench's rows are at
+125 C at each corner. The commit after f21fe18 changes how the model's fits find the lock window
+and the latency (`doc/failures.rst`, CI time, attempt 14): `signoff sim` of the model bench on it
+gives cold_start 17.57 / 18.36 / 17.72 us and the model's window 38.75 / 43.75 / 38.75 ps, with
+bandwidth, peaking and spur as below, and of the relock bench relock 0.5888 / 0.5888 / 0.6144 us
+with no flag falling and wake_error as below, since the window's lead side at 125 C reads 2.5 ps
+wider than in the old scan (2026-12-25).
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
@@ -76,13 +77,13 @@ at 125 C at each corner.
 | band_overlap | at least 10% | 77.9 / 66.9 / 81.6% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
 | current_limited | above 0 mV, ff_cold | 201.1 mV | extracted block | core | met |
-| divider_range | at least 5.5 GHz | 8.9 / 7.0 / 9.0 GHz (9.0 is the top of the sweep) | schematic | divider | met |
+| divider_range | at least 5.5 GHz | 8.0 / 7.0 / 8.0 GHz (8.0 is the top of the search) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.91 to 9.13 / -11.15 to 13.55 / -9.18 to 4.61 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.50 / 52.50 / 43.75 ps | schematic | window | open at ss_hot |
 | cold_start | at most 40 us | 17.57 / 18.41 / 17.72 us | model | model | met |
-| relock | at most 1 us at 125 C | 0.6144 / 0.6144 / 0.6144 us (S) | model | relock | met |
-| relock_fast (stretch) | at most 0.5 us at 125 C | 0.6144 / 0.6144 / 0.6144 us (S) | model | relock | missed at every corner |
+| relock | at most 1 us at 125 C | 0.6144 / 0.6144 / 0.6144 us | model | relock | met |
+| relock_fast (stretch) | at most 0.5 us at 125 C | 0.6144 / 0.6144 / 0.6144 us | model | relock | missed at every corner |
 | bandwidth | 2 to 5 MHz | 2.94 / 2.48 / 3.08 MHz | model | model | met |
 | peaking | at most 2 dB | 1.21 / 1.12 / 1.39 dB | model | model | met |
 | jitter | at most 1.5 ps rms, tt | 0.598 ps (stretch 1.2 ps met) | estimate | noise | met |
@@ -91,24 +92,25 @@ at 125 C at each corner.
 | lock_corners | within 50 ps | 0.29 / 2.58 / 2.25 ps | settling run | loop | met |
 | model_agreement | at most 20% | 2.78 / 2.24 / 4.50% | model against the settling run and ten cycles, the worse | loop | met |
 | power | at most 36 mW, tt | 21.09 mW | extracted block in the loop, ten cycles | loop | met |
-| wake | at most 800 ps | 44.2 / 96.0 / 24.3 ps (restart phase 0) (S) | extracted block in the loop | wake | met |
+| wake | at most 800 ps | 44.2 / 96.0 / 24.3 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 203.9 / 151.9 / 239.6 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 2.59 / 3.06 / 1.99 ps | model | tuning | met |
 | first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -37.7 to 64.0 / -22.4 to 55.8 / -47.7 to 28.3 ps | schematic | pick | met |
 | pick_far, release_gap (project) | 0, at least 20 ps | 113.7 / 183.4 / 62.3 ps, no far pick | schematic | pick | met |
-| wake_first_edge (project) | at most 65 ps | 32.8 / 81.3 / 24.3 ps (S) | extracted block in the loop | wake | open at ss_hot |
+| wake_first_edge (project) | at most 65 ps | 32.8 / 81.3 / 24.3 ps | extracted block in the loop | wake | open at ss_hot |
 | osc_wake (project) | at most 200 ppm at release | 7.84 / 1.93 / 8.89 ppm | extracted block | osc_wake | met |
-| track_droop (project) | at most 0.25 mV over 100 us of hold at 125 C, 20 mismatch samples | 0.772 / 1.045 / 1.010 mV (S) | schematic, extracted wells | track | open at every corner |
+| track_droop (project) | at most 0.25 mV over 100 us of hold at 125 C, 20 mismatch samples | 0.772 / 1.045 / 1.010 mV | schematic, extracted wells | track | open at every corner |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00645 / 0.00654 / 0.00630 | model | model | met |
 | track_rate (project) | 1600 to 5630 /s | 3064 / 2334 / 4012 /s | extracted block | track | met |
 | track_reach_low, track_reach_high, track_preset (project) | 0.40 V, 1.30 V, 5 mV | 0.048 V, 1.667 V, 0.200 mV at worst | extracted block | track | met |
 | hold_droop (project) | C1's share at 125 C, at most 100 ppm | 31.34 / 29.76 / 29.77 ppm | schematic filter and pump, extracted tuning block | relock | met |
-| wake_error (project) | at most 200 ppm at release after 100 us at 125 C | 68.54 / 71.59 / 88.31 ppm (S) | extracted tuning block, schematic elsewhere | relock | met |
-| relock_flag (project) | no relock case whose flag falls after rising, 125 C | 0 / 0 / 0 (S) | model | relock | met |
+| wake_error (project) | at most 200 ppm at release after 100 us at 125 C | 71.53 / 72.20 / 81.75 ppm | extracted tuning block, schematic elsewhere | relock | met |
+| relock_flag (project) | no relock case whose flag falls after rising, 125 C | 0 / 0 / 0 | model | relock | met |
 | relock_first_edge_low, relock_first_edge_high (project) | e0 within 65 ps at 125 C | -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps | schematic | relock | met |
-| park_offset (project) | within 10 mV at 125 C, 20 mismatch samples | -4.20 to 9.74 / -6.67 to 7.64 / 5.65 to 12.59 mV (S) | schematic, extracted wells | standby | open at ff_cold |
+| park_offset (project) | within 10 mV at 125 C, 20 mismatch samples | -4.20 to 9.74 / -6.67 to 7.64 / 5.66 to 12.59 mV | schematic, extracted wells | standby | open at ff_cold |
+| park_step (project, stretch) | within 10 mV at 125 C, 20 mismatch samples | -5.29 to 11.55 / -8.64 to 9.70 / -3.00 to 13.13 mV | schematic, extracted wells | standby | missed at tt and ff_cold |
 | filter_r_window, filter_switch (project) | at most 2%, at most 2% | 0.210 / 0.216 / 0.159%, 0.498 / 0.606 / 0.384% | schematic | filter | met |
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.50 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
@@ -383,17 +385,17 @@ div_release rises, the flag cleared for the first half of each cycle and each cy
 three clk_ref4 edges after it starts (``tests/test_wake_sequence.py`` holds this to the logic in
 Icarus).
 
-| Relock bench at 125 C (`signoff sim` relock at each corner, 2026-12-24, after fb38071) | tt | ss_hot | ff_cold |
+| Relock bench at 125 C (clean-clone CI run of 2026-12-25 on f21fe18) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | oscillator at release (extracted block) | +3.22 ppm | -1.93 ppm | +10.73 ppm |
 | C1, its droop over standby, times Kvco | -31.34 ppm (0.915 mV, 171.3 MHz/V) | -29.76 ppm (0.819 mV, 181.7 MHz/V) | -29.77 ppm (0.950 mV, 156.7 MHz/V) |
-| park step's lasting share times Kvco | 22.98 ppm (step 10.22 mV) | 22.10 ppm (step 9.44 mV) | 33.70 ppm (step 16.30 mV) |
+| park step's lasting share times Kvco | 25.97 ppm (step 11.55 mV) | 22.71 ppm (step 9.70 mV) | 27.15 ppm (step 13.13 mV) |
 | vtrack, its droop over standby, times the tracking gain (nominal) | -11.00 ppm (0.088 mV) | -17.80 ppm (0.134 mV) | -14.11 ppm (0.124 mV) |
-| sizes added (release_error_ppm, row wake_error) | 68.54 ppm | 71.59 ppm | 88.31 ppm |
+| sizes added (release_error_ppm, row wake_error) | 71.53 ppm | 72.20 ppm | 81.75 ppm |
 | first-edge errors of the pick sweep | -49.2 to +28.4 ps | -22.4 to +55.8 ps | -60.5 to +16.6 ps |
 | relock time at 200 ppm, 64 cases (row relock) | 0.6144 us, no flag falls | 0.6144 us, no flag falls | 0.6144 us, no flag falls |
 | relock time at the measured sum | 0.5632 us | 0.5632 us | 0.5888 us |
-| CPU | 512 s | 488 s | 483 s |
+| CPU | 467 s | 482 s | 496 s |
 
 Each figure is from the loop model with parameters measured on transistors at that corner and
 125 C. On the sequence that the model ran before, with hold and park dropped at the oscillator's
@@ -431,47 +433,48 @@ cycles a run and 232.7 / 206.9 / 224.2 s of CPU for its 23 runs.
 
 ### CPU
 
-`time taskset -c 0,1 bash .ci/run` on a clean clone of fb38071 with an empty HOME (2026-12-24,
+`time taskset -c 0,1 bash .ci/run` on a clean clone of f21fe18 with an empty HOME (2026-12-25,
 two of the machine's eight cores, so that signoff runs two benches at a time as on a two-core
-machine, with nothing else running): 104 min 42 s of wall time, 198.1 min user and 2.2 min system,
-200.3 core-minutes, green (SIGNOFF OPEN with every failing row on `signoff/pending`) but over the
-100 minutes of the budget (`ci:cpu:benches`). The same checks on 0f927d7 took 89 min 7 s and
-171.0 core-minutes on two cores of an earlier machine; the benches are the same but for the
-divider's new 130 ns run, and every bench that did not change took 3 to 28% longer on this one
-(pump 6.7 against 6.3, loop 54.6 against 42.5 core-minutes). `time bash .ci/run` on a clean clone
-of b1a7f45 on all eight cores of that earlier machine took 36 min 39 s and 220.5 core-minutes.
-A run on 3c2b4a1 with other simulations on the remaining six cores took 110 min 4 s and is not
-counted. Each bench's share below is the sum over its runs of the time from its run folder's
-first file to its last; on two cores, with two runs at a time, that time is CPU time, and on
-eight cores it includes some waiting. signoff kept 1.91 cores busy, so 100 minutes on two cores
-holds about 190 core-minutes; the last column restates the architecture's plan from the run on
-fb38071 with room for the crossings configuration and the pick bench's bisection, and each bench
-over its line must pay for itself before anything is added. Since fb38071 the standby and track
-benches run 20 mismatch samples a corner, which took about 9 and 3.7 core-minutes over the three
-corners in `signoff sim` (2026-12-24, on 35e01bd), against 6 for the whole line: the standby
-deck's 100 us transient at a largest step of 200 ns runs about four times faster with the same
-droop and offset, but moves the park step (`doc/failures.rst`, Park step at the logic's hold
-edge).
+machine, with nothing else running): 105 min 13 s of wall time, 197.6 min user and 2.3 min
+system, 199.9 core-minutes, green (SIGNOFF OPEN with every failing row on `signoff/pending`) but
+over the 100 minutes of the budget (`ci:cpu:benches`); its spec check alone took 97 min. The run
+on fb38071 took 104 min 42 s and 200.3 core-minutes. Since then the divider's fmax search stops
+at its 8.0 GHz top (8.5 core-minutes against 14.4), the standby deck takes a long step except
+near the wake edges (its 63 runs took 3.0 core-minutes, against about 9 at the old step in
+`signoff sim` on eight cores), the wake bench finds its band from four probes and the noise
+bench leaves out the latency fit; park_offset, park_step and track_droop are now judged over 20
+samples at every corner (standby and track 6.5 core-minutes), and the wake runs took 509 to 575 s
+a corner against 402 to 458 s on 0f927d7. The same checks on 0f927d7 took 89 min 7 s and 171.0
+core-minutes on two cores of an earlier machine, and `time bash .ci/run` on b1a7f45 on all eight
+of its cores 36 min 39 s and 220.5 core-minutes. Each bench's share below is the sum over its
+runs of the time from its run folder's first file to its last; on two cores, with two runs at a
+time, that time is CPU time, and on eight cores it includes some waiting. signoff kept 1.9 cores
+busy, so 100 minutes on two cores holds about 190 core-minutes; the last column restates the
+architecture's plan from the run on f21fe18 with room for the crossings configuration and the
+pick bench's bisection, and each bench over its line must pay for itself before anything is
+added. The commit after f21fe18 bisects the lock window in the model's fits and runs their
+latency at a 7 ps step, about 6 core-minutes less over a CI run by `signoff sim` of the model
+bench; no two-core run has been made with it.
 
-| Bench | Runs | Core-minutes, fb38071, two cores | 0f927d7, two cores | b1a7f45, eight cores | Plan, all corners | Restated from fb38071 |
+| Bench | Runs | Core-minutes, f21fe18, two cores | fb38071, two cores | 0f927d7, two cores | b1a7f45, eight cores | Restated from f21fe18 |
 |---|---|---|---|---|---|---|
-| loop, two runs | 3 | 54.6 | 42.5 | 62.5 | 24 | 45 |
-| wake, restart phase 0 | 3 | 26.2 | 22.0 | 36.0 | 12 | 20 |
-| relock, with its pick sweep at 125 C | 3 | 23.8 | 21.2 | 27.0 | 9 | 18 |
-| divider | 3 | 14.4 | 12.9 | 13.8 | with the other decks | 8 |
-| tuning with drift | 3 | 13.1 | 13.3 | 12.0 | 12 | 12 |
-| window, 20 samples and three temperatures a corner | 69 | 11.2 | 10.1 | 11.6 | 9 | 10 |
-| pick, 16 reference phases | 3 | 11.0 | 8.7 | 12.6 | 18 | 12, with each pick change bisected |
-| osc_wake | 3 | 9.2 | 7.8 | 8.2 | with the other decks | 8 |
-| model | 3 | 7.0 | 6.8 | 6.5 | 9 | 7 |
-| pump, 20 samples and nominal | 63 | 6.7 | 6.3 | 7.3 | 9 | 7 |
-| noise, tt | 1 | 6.7 | 5.6 | 6.3 | 8 | 7 |
-| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 4.6 | 4.3 | 5.3 | 12 | 5 |
-| core, output, standby, track, filter | 18 | 1.3 | 1.0 | 1.3 | 12 with divider and osc_wake | 6, with standby and track over 20 samples |
-| faults: model at three corners, window at nine runs, logic |  | 457 s of wall time | 439 s of wall time | 336 s of wall time | 6 | 10 |
-| tune configuration, install and tests |  | about 2 | about 2 | about 2 | 8 | 2 |
-| crossings |  | not in CI | not in CI | not in CI | 10 | 10 |
-| total |  | 200.3 | 171.0 | 220.5 | 158 | 187 |
+| loop, two runs | 3 | 49.8 | 54.6 | 42.5 | 62.5 | 44 |
+| wake, restart phase 0 | 3 | 29.4 | 26.2 | 22.0 | 36.0 | 24 |
+| relock, with its pick sweep at 125 C | 3 | 24.1 | 23.8 | 21.2 | 27.0 | 18 |
+| tuning with drift | 3 | 12.4 | 13.1 | 13.3 | 12.0 | 12 |
+| pick, 16 reference phases | 3 | 11.4 | 11.0 | 8.7 | 12.6 | 12, with each pick change bisected |
+| window, 20 samples and three temperatures a corner | 69 | 10.8 | 11.2 | 10.1 | 11.6 | 9 |
+| osc_wake | 3 | 10.6 | 9.2 | 7.8 | 8.2 | 9 |
+| divider | 3 | 8.5 | 14.4 | 12.9 | 13.8 | 8 |
+| pump, 20 samples and nominal | 63 | 7.5 | 6.7 | 6.3 | 7.3 | 7 |
+| model | 3 | 6.8 | 7.0 | 6.8 | 6.5 | 6 |
+| noise, tt | 1 | 6.0 | 6.7 | 5.6 | 6.3 | 5 |
+| flow (OpenROAD) and logic (Icarus, Yosys) | 2 | 5.6 | 4.6 | 4.3 | 5.3 | 5 |
+| core, output, standby and track with 20 samples a corner, filter | 129 | 7.0 | 1.3 | 1.0 | 1.3 | 7 |
+| faults: model at three corners, window at nine runs, logic |  | 447 s of wall time | 457 s of wall time | 439 s of wall time | 336 s of wall time | 9 |
+| tune configuration, install and tests |  | about 2 | about 2 | about 2 | about 2 | 2 |
+| crossings |  | not in CI | not in CI | not in CI | not in CI | 10 |
+| total |  | 199.9 | 200.3 | 171.0 | 220.5 | 187 |
 
 The loop, wake and relock runs keep every step on the 4 ps cap with a looser truncation factor
 (an eighth fewer iterations in the loop's runs, 40% fewer in the oscillator wake decks). The load
