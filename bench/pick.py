@@ -211,6 +211,24 @@ def capture(clock_edges, data_edge, enabled_edge):
     return edge, edge - data_edge, first
 
 
+def release_margin(clock_falls, capture_edge, enabled_edge):
+    """How long before clk2 falls, after the edge that captured the release, the release rises:
+    the /16's held stage evaluates while clk2 is high, so a release near that fall lands in its
+    aperture. Negative where the release comes after the fall. Also the high time itself."""
+    clock_falls = measure._increasing("clk2 falling edges", clock_falls, 1)
+    capture_edge = measure._number("capture edge", capture_edge)
+    enabled_edge = measure._number("release edge", enabled_edge)
+    if enabled_edge <= capture_edge:
+        raise measure.MeasurementError("the release rose before the clk2 edge that captured it")
+    falls = clock_falls[clock_falls > capture_edge]
+    if falls.size == 0:
+        raise measure.MeasurementError("clk2 never falls after the capture edge")
+    fall = float(falls[0])
+    if fall - capture_edge > CLK2_PERIOD:
+        raise measure.MeasurementError("clk2 stays high %.0f ps, over its period" % ((fall - capture_edge) * 1e12))
+    return fall - enabled_edge, fall - capture_edge
+
+
 def first_error(fb_edges, reference_edges, release_edge):
     """First feedback edge after release less the delayed reference edge nearest it."""
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -263,12 +281,14 @@ def judge(table):
         raise measure.MeasurementError("no %s edge before the capture edge" % picked)
     path = clock_edge - before[-1]
 
+    falls = measure.crossings(time, table["v(clk2)"], 0.9, "fall")
+    margin, high = release_margin(falls, clock_edge, enabled)
     error = first_error(rising(table, "fb"), rising(table, "ref_late"), enabled)
     up = first_pulse(time, table["v(up)"], opened)
     down = first_pulse(time, table["v(dn)"], opened)
     current = measure.time_mean(time, table["i(vmeter_pick)"], time[0], time[-1])
     return {"picked": picked, "offset": offset, "gap": gap, "first": on_first, "path": path,
-            "error": error, "up": up, "down": down, "current": current,
+            "margin": margin, "high": high, "error": error, "up": up, "down": down, "current": current,
             "sampled_after": instant - (release - ARMING), "reference": float(references[0])}
 
 
@@ -305,6 +325,9 @@ def summary(results):
         "late_captures": sum(1 for r in results if not r["first"]),
         "up_first_ps": max(r["up"] for r in results) * 1e12,
         "down_first_ps": max(r["down"] for r in results) * 1e12,
+        "release_before_fall_min_ps": min(r["margin"] for r in results) * 1e12,
+        "release_before_fall_max_ps": max(r["margin"] for r in results) * 1e12,
+        "clk2_high_min_ps": min(r["high"] for r in results) * 1e12,
         "phases_used": len(paths),
         "path_spread_ps": (max(means) - min(means)) * 1e12,
     }

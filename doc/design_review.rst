@@ -551,9 +551,9 @@ Review of the quadrature release as landed
 
 The fifth review read the landed quadrature release, its benches and its open items, and tried the
 project as a new user would. The findings on the first-edge drive, the model's fits, the lock
-window, the tracking park, the release margin and the oscillator's noise (J1, J4, J7, J8, J11 and
-J12) have no fix in the design yet and are not in this table; J6 is in it with both rows judged
-over samples and both still open.
+window, the tracking park and the oscillator's noise (J1, J4, J7, J11 and J12) have no fix in the
+design yet and are not in this table; J6 is in it with both rows judged over samples and both
+still open, and J8 with its margin printed, not yet designed for.
 
 .. list-table::
    :header-rows: 1
@@ -626,6 +626,20 @@ over samples and both still open.
        corner named: without the corners ``signoff run`` samples a row at tt alone, where
        park_offset passed, so CI had not judged ff_cold. The clean-clone CI run of 2026-12-25 on
        f21fe18 judged them at every corner with the figures above.
+   * - J8
+     - The release rises 120 / 154 / 201 ps after the clk2 edge that captures it, while clk2
+       stays high 182 to 201 ps, so at ss_hot the /16's held stage, which evaluates while clk2 is
+       high, is released around clk2's fall; the pick bench printed no such margin.
+     - minor
+     - The pick bench prints, over its points, how long before clk2's fall after the capture
+       edge the release rises (release_before_fall_min_ps and _max_ps, negative after the fall)
+       and clk2's shortest high time (``bench/pick.py``, release_margin). Read again from the pick
+       bench's run folders of the CI run on f21fe18: +33.3 to +44.1 / -19.1 to -0.6 / +74.1 to
+       +80.9 ps, high at least 187.5 / 181.8 / 194.4 ps. The release sits in the fall's aperture
+       at ss_hot and on either side of it over corners; no row judges it yet, and moving it
+       clear of the fall at every corner is a design step still open.
+     - ``tests/test_pick.py`` (the margin before and after a fall, and refused inputs); the pick
+       bench in CI prints it at every corner.
    * - J9
      - A number cut at the end of a results file or of ngspice's output was read as another
        number (``3.0e-0`` as 3.0, a Q of 3141.5 from a cut susceptance), and the model stepped

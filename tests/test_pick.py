@@ -104,9 +104,10 @@ def test_first_pulse_width():
 
 def test_summary_takes_the_worst_of_either_order():
     base = {"picked": "ip", "offset": 0, "gap": 300e-12, "first": True, "path": 180e-12,
+            "margin": 30e-12, "high": 195e-12,
             "error": 10e-12, "up": 200e-12, "down": 150e-12, "current": 0.5e-3}
-    low = dict(base, error=-40e-12, gap=250e-12, up=320e-12, picked="qn", path=186e-12)
-    high = dict(base, error=55e-12, offset=2, down=400e-12, first=False)
+    low = dict(base, error=-40e-12, gap=250e-12, up=320e-12, picked="qn", path=186e-12, margin=-15e-12)
+    high = dict(base, error=55e-12, offset=2, down=400e-12, first=False, margin=80e-12, high=182e-12)
     for results in ([base, low, high], [high, low, base]):
         figures = pick.summary(results)
         assert figures["e0_min_ps"] == pytest.approx(-40)
@@ -118,8 +119,33 @@ def test_summary_takes_the_worst_of_either_order():
         assert figures["up_first_ps"] == pytest.approx(320)
         assert figures["down_first_ps"] == pytest.approx(400)
         assert figures["path_spread_ps"] == pytest.approx(6)
+        assert figures["release_before_fall_min_ps"] == pytest.approx(-15)
+        assert figures["release_before_fall_max_ps"] == pytest.approx(80)
+        assert figures["clk2_high_min_ps"] == pytest.approx(182)
     with pytest.raises(MeasurementError):
         pick.summary([])
+
+
+def test_release_margin_before_and_after_the_fall():
+    falls = [0.3e-9, 0.7e-9, 1.1e-9]
+    # captured at 0.5 ns, clk2 falls at 0.7 ns: a release at 0.65 ns leads the fall by 50 ps
+    margin, high = pick.release_margin(falls, 0.5e-9, 0.65e-9)
+    assert margin == pytest.approx(50e-12) and high == pytest.approx(200e-12)
+    # a release 20 ps after the fall is negative, not the next fall's 380 ps
+    margin, _ = pick.release_margin(falls, 0.5e-9, 0.72e-9)
+    assert margin == pytest.approx(-20e-12)
+
+
+@pytest.mark.parametrize("falls, capture, enabled", [
+    ([0.3e-9, 0.7e-9], 0.5e-9, 0.45e-9),     # release before the capture edge
+    ([0.3e-9], 0.5e-9, 0.6e-9),              # no fall after the capture
+    ([0.3e-9, 1.0e-9], 0.5e-9, 0.6e-9),      # high for longer than a period
+    ([0.7e-9, 0.3e-9], 0.5e-9, 0.6e-9),      # falls out of order
+    ([], 0.5e-9, 0.6e-9),
+])
+def test_release_margin_refuses_what_does_not_fit(falls, capture, enabled):
+    with pytest.raises(MeasurementError):
+        pick.release_margin(falls, capture, enabled)
 
 
 def test_boundaries_in_delay_order():
