@@ -124,13 +124,15 @@ def run(text, name, folder=None, timeout=None, pauses=0):
         print(ended(name, stop, cpu_seconds(own=False) - cpu, time.monotonic() - wall, failed), flush=True)
 
     log.write_text(result.stdout + "\n" + result.stderr)
-    try:
-        found = error_line(paused(result.stdout + "\n" + result.stderr, pauses))
-    except SimulationError as error:
-        raise SimulationError("%s: %s, see %s" % (name, error, log)) from None
+    # an error is named before the pauses are counted, since a run that failed pauses less
+    found = error_line(PAUSE.sub("", result.stdout + "\n" + result.stderr))
     if found or result.returncode != 0:
         what = found if found else "exit %d" % result.returncode
         raise SimulationError("%s: ngspice failed (%s), see %s" % (name, what, log))
+    try:
+        paused(result.stdout + "\n" + result.stderr, pauses)
+    except SimulationError as error:
+        raise SimulationError("%s: %s, see %s" % (name, error, log)) from None
     if not result.stdout.strip():
         raise SimulationError("%s: ngspice printed nothing, see %s" % (name, log))
     if not result.stdout.endswith("\n"):

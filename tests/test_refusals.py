@@ -314,3 +314,9 @@ def test_lock_run_pauses_as_often_as_it_prints_scan_cycles():
     assert fit.scan_count("fit scanned = 7\n") == 7
     with pytest.raises(MeasurementError):
         fit.scan_count("fit scanned = 7")
+
+
+def test_error_named_before_the_pauses_are_counted(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Circuit: resistor\ntran simulation interrupted\nError: no such vector v(nokit)\n")
+    with pytest.raises(ngspice.SimulationError, match=re.escape("(Error: no such vector v(nokit))")):
+        ngspice.run(DECK, "nokit_run", folder=tmp_path, pauses=lambda text: fit.scan_count(text))
