@@ -1304,9 +1304,6 @@ the analysis and attempts behind each one (section "Rows still open").
   settled from power-up (``doc/crossings.rst``). None of these corners is a sign-off corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
-- CI on two cores took 105 min 13 s and 199.9 core-minutes (clean clone of f21fe18, 2026-12-25)
-  against 100 minutes, and the loop, wake, relock, window and osc_wake shares are over the lines
-  that the README restates from that run.
 
 All figures in this list are from the CI run of 2026-12-24 on 0f927d7 unless they name a document.
 

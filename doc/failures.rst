@@ -1477,8 +1477,13 @@ ci:cpu:benches (.ci/run at most 180 core-minutes)
        lagging, and the bisection after lead errors only, as a loop closing from one side does.
        The window bench, which also scans one side after the other, gives 33.75 ps at ff_cold and
        125 C (window_floor), as the bisection does. With it relock is 0.5888 / 0.5888 /
-       0.6144 us with no flag falling, and wake_error is unchanged. Adopted; no two-core run has
-       been made with it.
+       0.6144 us with no flag falling, and wake_error is unchanged. Adopted.
+
+   The two-core clean-clone run of 2026-12-25 on 3a1984a, with attempt 14, took 96 min 53 s and
+   184.7 core-minutes (182.5 user + 2.2 system) with an empty HOME, green: under the 100 minutes.
+   Its spec check took 91 min and the faults check 325 s; by run folders relock took 21.7, model
+   5.5 and noise 5.1 core-minutes, and the wake runs, whose deck did not change, 23.2 against 29.4,
+   so the machine's load still moves a run by a fifth. ci:cpu:benches left signoff/pending.
 
 Rows still open
 ---------------

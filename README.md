@@ -452,9 +452,7 @@ time, that time is CPU time, and on eight cores it includes some waiting. signof
 busy, so 100 minutes on two cores holds about 190 core-minutes; the last column restates the
 architecture's plan from the run on f21fe18 with room for the crossings configuration and the
 pick bench's bisection, and each bench over its line must pay for itself before anything is
-added. The commit after f21fe18 bisects the lock window in the model's fits and runs their
-latency at a 7 ps step, about 6 core-minutes less over a CI run by `signoff sim` of the model
-bench; no two-core run has been made with it.
+added. The same run on 3a1984a, which also bisects the lock window in the model's fits and runs their latency at a 7 ps step (`doc/failures.rst`, CI time, attempt 14), took 96 min 53 s, 182.5 min user and 2.2 min system, 184.7 core-minutes, green (SIGNOFF OPEN, tune SIGNOFF PASS): under the 100 minutes, with its spec check in 91 min and the faults check in 325 s. By run folders it gave loop 48.7, wake 23.2, relock 21.7, tuning 13.3, window 11.7, pick 10.6, divider 9.5, osc_wake 9.0, pump 7.4, model 5.5, noise 5.1, flow and logic 4.7 and the small decks 6.3 core-minutes; the wake runs' 23.2 against 29.4 is the machine's load, since their deck did not change, and `ci:cpu:benches` left the open items. The commits after 3a1984a add printed figures and an error message only.
 
 | Bench | Runs | Core-minutes, f21fe18, two cores | fb38071, two cores | 0f927d7, two cores | b1a7f45, eight cores | Restated from f21fe18 |
 |---|---|---|---|---|---|---|
