@@ -80,14 +80,13 @@ PAUSE = re.compile(r"^[ \t]*(?:\w+ )?simulation interrupted[ \t]*$", re.I | re.M
 
 
 def paused(text, pauses):
-    """The output without the lines of a deck's own pauses, which must number exactly pauses:
-    a count, or a function that reads the count from the output."""
+    """Fail unless the output's pause lines number exactly pauses: a count, or a function that
+    reads the count from the output."""
     expected = pauses(text) if callable(pauses) else pauses
     found = len(PAUSE.findall(text))
     if found != expected:
         raise SimulationError("ngspice paused %d times, where the deck's stop commands make %d"
                               % (found, expected))
-    return PAUSE.sub("", text)
 
 
 def error_line(text):
