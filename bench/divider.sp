@@ -1,6 +1,8 @@
 * miyarc feedback divider from the tank to the /128 tap
-
-.param fin=5e9 delay=0 swing=0.5 enable=1
+* bench.divider runs the oscillator first and sets common and swing to the tank's own. fmax_search = 0
+* leaves out the search for the highest frequency.
+.param fin=5e9 delay=0 common=1.0 swing=0.5 enable=1 fmax_search=1
+.csparam fmax_search={fmax_search}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd*enable}
@@ -15,19 +17,18 @@ vmeter_retime vdd supply_retime 0
 vmeter_replica vdd supply_replica 0
 vmeter_ref4 vdd supply_ref4 0
 
-* bias mirror reference
-ibias vdd nb 50u
-xdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bias, the CML stages on its nb_cml line as in pll
+xbias vdd 0 nb_vco nb_cml nb_out nb_cp nb_win vmid bias
 
-* tank drive, 0.5 V a side at a 1.0 V common mode
-vtankp sourcep 0 sin(1.0 {swing} {fin} {delay} 0 0)
-vtankn sourcen 0 sin(1.0 {swing} {fin} {delay} 0 180)
+* tank drive
+vtankp sourcep 0 sin({common} {swing} {fin} {delay} 0 0)
+vtankn sourcen 0 sin({common} {swing} {fin} {delay} 0 180)
 rtankp sourcep tankp 100
 rtankn sourcen tankn 100
 
 * chain
-xhalf tankp tankn halfp halfn halfqp halfqn nb en supply_half 0 div2_cml
-xpick halfp halfn halfqp halfqn ref release pickp pickn nb en supply_pick 0 phase_pick
+xhalf tankp tankn halfp halfn halfqp halfqn nb_cml en supply_half 0 div2_cml
+xpick halfp halfn halfqp halfqn ref release pickp pickn nb_cml en supply_pick 0 phase_pick
 xconvert pickp pickn clk2 en supply_convert 0 cml2cmos
 xdiv16 clk2 rst_n fb supply_div16 0 tspc_div16
 xdiv4 fb rst_n tap_i tap_q supply_div4 0 tspc_div4
@@ -51,6 +52,9 @@ xsync_i clk_ref4 tap_i 0 0 vdd vdd sync_i sky130_fd_sc_hd__dfxtp_1
 xsync_q clk_ref4 tap_q 0 0 vdd vdd sync_q sky130_fd_sc_hd__dfxtp_1
 
 * wire estimates
+cwire_tank_p tankp 0 18f
+cwire_tank_n tankn 0 18f
+cwire_nb_cml nb_cml 0 40f
 cwire_half_p halfp 0 5f
 cwire_half_n halfn 0 5f
 cwire_half_qp halfqp 0 5f
@@ -116,7 +120,7 @@ destroy all
 * Nothing is timed here, so the step is 10 ps (within 0.2% of a 4 ps run, retime within 2 nA).
 * Every window spans whole reference periods, because each reference edge moves about 3 fC
 * through the retime and ref_div4 supplies. The CML blocks are read over the last period only,
-* since nb settles for about 20 ns after the tails start switching.
+* since nb_cml settles for about 20 ns after the tails start switching.
 alterparam delay = 0
 reset
 tran 1p 38.202n 0 10p
@@ -198,131 +202,135 @@ destroy all
 * chain prints 8.0 GHz, the top of the search, as the figure's lower bound.
 * A trial runs two fb periods past the first edge after release. Each fb edge must be followed by
 * exactly one tap transition, on the two taps in turn.
-let low = -1
-let high = 31
-let middle = 30
-while (high - low gt 1) * ($failed eq 0)
-  let trial = 5e9 + middle * 0.1e9
-  alterparam fin = $&trial
-  reset
+set searched = 0
+if fmax_search gt 0.5
+  set searched = 1
+  let low = -1
+  let high = 31
+  let middle = 30
+  while (high - low gt 1) * ($failed eq 0)
+    let trial = 5e9 + middle * 0.1e9
+    alterparam fin = $&trial
+    reset
 
-  * Near fmax at the slow corner the clk2 flops of retime take extra cycles, and release comes
-  * up to a nanosecond late. The run is paused where the taps should be done, and goes on while
-  * its fb edges are still on time.
-  let check = fb0 - 32 / 5e9 + 96 / trial + 0.6n
-  let tstop = check + 4n
+    * Near fmax at the slow corner the clk2 flops of retime take extra cycles, and release comes
+    * up to a nanosecond late. The run is paused where the taps should be done, and goes on while
+    * its fb edges are still on time.
+    let check = fb0 - 32 / 5e9 + 96 / trial + 0.6n
+    let tstop = check + 4n
 
-  * The fb edges of a passing trial come 32 tank periods apart, within half a period, and the
-  * third comes before tstop. The run is stopped as soon as the next edge is too late for that.
-  let hopeless = tstop - 63.5 / trial
-  stop when time > $&hopeless
-  tran 1p $&tstop 0 4p
-  set stash_early = 1
-  set stash_going = 0
-  while $stash_early
-    delete all
-    set stash_early = 0
-    let size = length(time)
-    let last = size - 1
-    let prior = size - 2
-    let now = time[last]
-    let above = v(fb) gt 0.9
-    let rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
-    let fb_edges = mean(rising) * last
-    let deadline = hopeless
-    if fb_edges gt 0.5
-      let deadline = vecmax(time[1,$&last] * rising) + 32.5 / trial
-    end
-    if (fb_edges gt 2.5) + (now lt deadline)
-      if now lt check
-        let pause = check
-        if (fb_edges lt 2.5) * (deadline lt check)
-          let pause = deadline
-        end
-        set stash_early = 1
-        stop when time > $&pause
-        resume
-      else
-        set stash_going = 1
-      end
-    end
-  end
-
-  while $stash_going
-    delete all
+    * The fb edges of a passing trial come 32 tank periods apart, within half a period, and the
+    * third comes before tstop. The run is stopped as soon as the next edge is too late for that.
+    let hopeless = tstop - 63.5 / trial
+    stop when time > $&hopeless
+    tran 1p $&tstop 0 4p
+    set stash_early = 1
     set stash_going = 0
+    while $stash_early
+      delete all
+      set stash_early = 0
+      let size = length(time)
+      let last = size - 1
+      let prior = size - 2
+      let now = time[last]
+      let above = v(fb) gt 0.9
+      let rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+      let fb_edges = mean(rising) * last
+      let deadline = hopeless
+      if fb_edges gt 0.5
+        let deadline = vecmax(time[1,$&last] * rising) + 32.5 / trial
+      end
+      if (fb_edges gt 2.5) + (now lt deadline)
+        if now lt check
+          let pause = check
+          if (fb_edges lt 2.5) * (deadline lt check)
+            let pause = deadline
+          end
+          set stash_early = 1
+          stop when time > $&pause
+          resume
+        else
+          set stash_going = 1
+        end
+      end
+    end
+
+    while $stash_going
+      delete all
+      set stash_going = 0
+      let size = length(time)
+      let last = size - 1
+      let prior = size - 2
+      let now = time[last]
+      let above = v(fb) gt 0.9
+      let rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+      let fb_edges = mean(rising) * last
+      let newest = vecmax(time[1,$&last] * rising)
+      let late = (fb_edges lt 0.5) + (now gt newest + 32 / trial + 1n)
+      if (late eq 0) * (now lt tstop - 1p)
+        if fb_edges gt 2.5
+          meas tran fb3 when v(fb)=0.9 rise=3
+          let check = fb3 + 0.6n
+        else
+          let check = now + 1n
+        end
+        if now lt check
+          set stash_going = 1
+          stop when time > $&check
+          resume
+        end
+      end
+    end
+
     let size = length(time)
     let last = size - 1
     let prior = size - 2
-    let now = time[last]
     let above = v(fb) gt 0.9
-    let rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
-    let fb_edges = mean(rising) * last
-    let newest = vecmax(time[1,$&last] * rising)
-    let late = (fb_edges lt 0.5) + (now gt newest + 32 / trial + 1n)
-    if (late eq 0) * (now lt tstop - 1p)
-      if fb_edges gt 2.5
-        meas tran fb3 when v(fb)=0.9 rise=3
-        let check = fb3 + 0.6n
-      else
-        let check = now + 1n
-      end
-      if now lt check
-        set stash_going = 1
-        stop when time > $&check
-        resume
-      end
+    let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+    set stash_good = 0
+    if fb_edges gt 2.5
+      meas tran fb1 when v(fb)=0.9 rise=1
+      meas tran fb2 when v(fb)=0.9 rise=2
+      meas tran fb3 when v(fb)=0.9 rise=3
+      let miss = abs((fb2 - fb1) * trial - 32) + abs((fb3 - fb2) * trial - 32)
+      let later = time[1,$&last]
+      let above = v(tap_i) gt 0.9
+      let toggle_i = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
+      let above = v(tap_q) gt 0.9
+      let toggle_q = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
+      let span = (later gt fb1) * (later lt fb2)
+      let count_i1 = mean(toggle_i * span) * last
+      let count_q1 = mean(toggle_q * span) * last
+      let span = (later gt fb2) * (later lt fb3)
+      let count_i2 = mean(toggle_i * span) * last
+      let count_q2 = mean(toggle_q * span) * last
+      let span = later gt fb3
+      let count_i3 = mean(toggle_i * span) * last
+      let count_q3 = mean(toggle_q * span) * last
+      let single = (abs(count_i1 + count_q1 - 1) lt 0.5) * (abs(count_i2 + count_q2 - 1) lt 0.5)
+      let single = single * (abs(count_i3 + count_q3 - 1) lt 0.5)
+      let turns = (abs(count_i1 - count_q2) lt 0.5) * (abs(count_i3 - count_i1) lt 0.5)
+      let good = (miss lt 0.5) * single * turns
+      set stash_good = "$&good"
     end
-  end
+    let ghz = trial / 1e9
+    echo "trial at $&ghz GHz: $stash_good"
 
-  let size = length(time)
-  let last = size - 1
-  let prior = size - 2
-  let above = v(fb) gt 0.9
-  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  set stash_good = 0
-  if fb_edges gt 2.5
-    meas tran fb1 when v(fb)=0.9 rise=1
-    meas tran fb2 when v(fb)=0.9 rise=2
-    meas tran fb3 when v(fb)=0.9 rise=3
-    let miss = abs((fb2 - fb1) * trial - 32) + abs((fb3 - fb2) * trial - 32)
-    let later = time[1,$&last]
-    let above = v(tap_i) gt 0.9
-    let toggle_i = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
-    let above = v(tap_q) gt 0.9
-    let toggle_q = abs(above[1,$&last] - above[0,$&prior]) gt 0.5
-    let span = (later gt fb1) * (later lt fb2)
-    let count_i1 = mean(toggle_i * span) * last
-    let count_q1 = mean(toggle_q * span) * last
-    let span = (later gt fb2) * (later lt fb3)
-    let count_i2 = mean(toggle_i * span) * last
-    let count_q2 = mean(toggle_q * span) * last
-    let span = later gt fb3
-    let count_i3 = mean(toggle_i * span) * last
-    let count_q3 = mean(toggle_q * span) * last
-    let single = (abs(count_i1 + count_q1 - 1) lt 0.5) * (abs(count_i2 + count_q2 - 1) lt 0.5)
-    let single = single * (abs(count_i3 + count_q3 - 1) lt 0.5)
-    let turns = (abs(count_i1 - count_q2) lt 0.5) * (abs(count_i3 - count_i1) lt 0.5)
-    let good = (miss lt 0.5) * single * turns
-    set stash_good = "$&good"
+    setplot const
+    if $stash_good
+      let low = middle
+    else
+      let high = middle
+    end
+    let middle = floor((low + high) / 2)
+    destroy all
   end
-  let ghz = trial / 1e9
-  echo "trial at $&ghz GHz: $stash_good"
-
-  setplot const
-  if $stash_good
-    let low = middle
-  else
-    let high = middle
+  if low lt -0.5
+    echo "the divider fails at 5 GHz"
+    set failed = 1
   end
-  let middle = floor((low + high) / 2)
-  destroy all
+  let fmax = 5e9 + low * 0.1e9
 end
-if low lt -0.5
-  echo "the divider fails at 5 GHz"
-  set failed = 1
-end
-let fmax = 5e9 + low * 0.1e9
 
 * reference divider with the chain quiet
 * The tank drive and en are both off here, since with en high and no drive div2_cml runs free
@@ -374,11 +382,14 @@ setplot const
 destroy all
 
 * figures
-if $failed eq 0
+echo "divides_5ghz = $stash_cycle"
+if ($failed eq 0) * $searched
   let fmax_ghz = fmax / 1e9
+  echo "fmax_ghz = $&fmax_ghz"
+end
+if $failed eq 0
   let first_edge_ps = first0
   let latency_ps = latency0
-  echo "fmax_ghz = $&fmax_ghz"
   echo "first_edge_ps = $&first_edge_ps"
   echo "latency_ps = $&latency_ps"
   echo "half_ma = $stash_half"

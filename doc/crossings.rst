@@ -213,3 +213,8 @@ Divider range when slow and cold
    5.5 GHz. At ss_cold_rc_low it does not complete a count at 5.0 GHz, with the CML to CMOS
    converter drawing 95 uA against 306 uA at ss_cold and the TSPC stages nearly idle, so the
    feedback divider stops working there.
+
+   The runs above biased the chain from an ideal 50 uA source. On the bias block's own nb_cml
+   line, as ``pll`` connects it, and driven at the oscillator's own common mode and swing, the
+   chain does not divide at ss_cold at all: it gives no fb or tap edge at 5.0 GHz, so the band
+   search and the loop can't run there (row divide_cold, open).

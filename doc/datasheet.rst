@@ -1300,7 +1300,9 @@ the analysis and attempts behind each one (section "Rows still open").
   40 ps row.
 - At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
   1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
-  5.2 GHz at ss, -40 C. ref_div4 divides by four at every corner and crossing once its ring has
+  5.2 GHz at ss, -40 C on an ideal bias source. On the bias block's own line the feedback chain
+  does not divide at ss, 1.71 V, -40 C with resistors and capacitors high, so the loop can't
+  calibrate or lock there (divide_cold). ref_div4 divides by four at every corner and crossing once its ring has
   settled from power-up (``doc/crossings.rst``). None of these corners is a sign-off corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.

@@ -5,6 +5,8 @@ import tomllib
 
 import pytest
 
+from bench import divider, measure
+
 ROOT = pathlib.Path(__file__).parent.parent
 DECK = (ROOT / "bench" / "divider.sp").read_text()
 FIGURES = ("ref_div_count_min", "ref_div_count_max", "ref_div_first_ratio")
@@ -97,3 +99,109 @@ def test_fmax_search_bisects_below_its_top(tmp_path, divides_to):
     assert fmax == pytest.approx(divides_to)
     assert trials[0] == pytest.approx(8.0)
     assert len(trials) <= 6
+
+
+
+# ss, 1.71 V, -40 C: 0.907 V and 2.20 V differential peak to peak
+def test_drive_takes_the_tank_common_mode_and_a_quarter_of_its_swing():
+    common, swing = divider.drive("fit tank_common = 0.907\nfit tank_pp = 2.2\n", 1.71)
+    assert common == pytest.approx(0.907)
+    assert swing == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("text", [
+    "fit tank_common = 0.907\n",
+    "fit tank_common = 0.907\nfit tank_pp = 2.2x\n",
+    "fit tank_common = 0.907\nfit tank_pp = 2.",
+    "",
+])
+def test_drive_refuses_a_missing_garbled_or_cut_output(text):
+    with pytest.raises(measure.MeasurementError):
+        divider.drive(text, 1.71)
+
+
+@pytest.mark.parametrize("text", [
+    "fit tank_common = 0.9\nfit tank_pp = 0.2\n",
+    "fit tank_common = 1.9\nfit tank_pp = 2.2\n",
+    "fit tank_common = -0.1\nfit tank_pp = 2.2\n",
+])
+def test_drive_refuses_a_dead_oscillator_or_a_common_mode_off_the_supply(text):
+    with pytest.raises(measure.MeasurementError):
+        divider.drive(text, 1.71)
+
+
+def test_oscillator_run_measures_the_tank_itself():
+    assert "meas tran tank_common avg common from=4n to=6n" in divider.OSCILLATOR
+    assert "meas tran tank_pp pp difference from=4n to=6n" in divider.OSCILLATOR
+    assert "let difference = v(tankp) - v(tankn)" in divider.OSCILLATOR
+    assert re.search(r"^xdivider tankp tankn .* div2_cml$", divider.OSCILLATOR, re.M)
+    assert re.search(r"^xoutput tankp tankn .* outbuf$", divider.OSCILLATOR, re.M)
+
+
+def test_chain_takes_the_drive_after_the_deck_own_defaults():
+    body = divider.chain(DECK, 0.907, 0.55, 0)
+    assert not body.startswith("* miyarc")
+    assert not body.rstrip().endswith(".end")
+    assert body.index(".param fin=5e9") < body.index(".param common=0.907 swing=0.55 fmax_search=0")
+    assert "sin({common} {swing} {fin} {delay} 0 0)" in DECK
+    assert "sin({common} {swing} {fin} {delay} 0 180)" in DECK
+    assert "ibias" not in DECK
+    assert re.search(r"^xhalf tankp tankn .* nb_cml en ", DECK, re.M)
+    assert re.search(r"^xpick .* nb_cml en ", DECK, re.M)
+
+
+def test_chain_refuses_a_deck_without_title_or_end():
+    with pytest.raises(measure.MeasurementError):
+        divider.chain("xhalf a b\n.end\n", 1.0, 0.5, 1)
+    with pytest.raises(measure.MeasurementError):
+        divider.chain("* title\nxhalf a b\nr1 a b 1\n", 1.0, 0.5, 1)
+
+
+def test_each_stop_counts_one_pause():
+    text = ("1 : condition met: stop  when time > 1.72226e-08\ntran simulation interrupted\n"
+            "trial at 8 GHz: 0\n12: condition met: stop  when time > 2.33147e-08\n"
+            "tran simulation interrupted\n")
+    assert divider.stops(text) == 2
+    assert divider.stops("trial at 8 GHz: 1\n") == 0
+
+def search_switch(tmp_path, fmax_search):
+    """The deck's fmax search behind its switch, on a chain that divides everything: the trials
+    and whether it reports a search."""
+    control = DECK.split(".control\n", 1)[1]
+    search = control[control.index("set searched = 0"):control.index("* reference divider")]
+    head, rest = search.split("alterparam fin = $&trial\n", 1)
+    tail = rest[rest.index("let ghz = trial / 1e9\n"):]
+    deck = tmp_path / "switch.sp"
+    deck.write_text("fmax search switch\nv1 a 0 1\nr1 a 0 1\n"
+                    f".param fmax_search=1\n.param fmax_search={fmax_search}\n"
+                    ".csparam fmax_search={fmax_search}\n"
+                    ".control\nset failed = 0\nop\nsetplot const\n" + head + "set stash_good = 1\n"
+                    + tail + 'echo "searched = $searched"\n.endc\n.end\n')
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=60)
+    searched = re.findall(r"^searched = (\d)$", done.stdout, re.M)
+    assert len(searched) == 1, done.stdout + done.stderr
+    return re.findall(r"^trial at (\S+) GHz", done.stdout, re.M), searched[0] == "1"
+
+
+def test_search_left_out_where_the_row_says_so(tmp_path):
+    assert search_switch(tmp_path, 0) == ([], False)
+
+
+def test_search_runs_by_default(tmp_path):
+    trials, searched = search_switch(tmp_path, 1)
+    assert searched
+    assert trials == ["8"]
+
+
+def test_cold_row_runs_the_slow_corner_at_minus_40_without_the_search():
+    config = tomllib.loads((ROOT / "signoff" / "miyarc.toml").read_text())
+    row = {row["name"]: row for row in config["spec"]}["divide_cold"]
+    assert row["figure"] == "divider.divides_5ghz"
+    assert row["min"] == 1
+    assert row["corners"] == ["ss_hot"]
+    assert row["at"] == {"temp": -40, "fmax_search": 0}
+    limits = tomllib.loads((ROOT / "signoff" / "miyarc.limits.toml").read_text())
+    ss_hot = {corner["name"]: corner for corner in limits["corner"]}["ss_hot"]
+    assert (ss_hot["process"], ss_hot["vdd"], ss_hot["res"], ss_hot["cap"]) == ("ss", 1.71, "high", "high")
+    assert 'echo "divides_5ghz = $stash_cycle"' in DECK
