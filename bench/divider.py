@@ -68,13 +68,13 @@ def drive(text, vdd):
     return common, swing / 4
 
 
-def chain(deck, common, swing, search):
+def chain(deck, common, swing, cycle_only):
     """The chain deck's body at the tank's drive, its title and end taken off. The last .param wins."""
     lines = deck.strip().splitlines()
     if len(lines) < 3 or not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
         raise measure.MeasurementError("the chain deck has no title line or no .end")
-    return "\n".join(lines[1:-1] + [".param common=%.6g swing=%.6g fmax_search=%d"
-                                    % (common, swing, search)])
+    return "\n".join(lines[1:-1] + [".param common=%.6g swing=%.6g cycle_only=%d"
+                                    % (common, swing, cycle_only)])
 
 
 def stops(text):
@@ -84,14 +84,14 @@ def stops(text):
 
 def main():
     corner = ngspice.corner()
-    search = int(float(os.environ.get("SIGNOFF_FMAX_SEARCH", "1")))
+    cycle_only = int(float(os.environ.get("SIGNOFF_CYCLE_ONLY", "0")))
     tank = fit.session("oscillator at its lowest band", OSCILLATOR, "oscillator", levels=("vco",))
     common, swing = drive(tank, corner["vdd"])
     print("tank_common_v = %.4f" % common)
     print("tank_swing_vpp = %.4f" % (4 * swing))
 
     title = "* miyarc feedback divider from the tank to the /128 tap, %s" % corner["corner"]
-    text = ngspice.run(ngspice.deck(title, chain(DECK.read_text(), common, swing, search)), "chain",
+    text = ngspice.run(ngspice.deck(title, chain(DECK.read_text(), common, swing, cycle_only)), "chain",
                        pauses=stops)
     for line in text.splitlines():
         if line.startswith("trial at ") or FIGURE.fullmatch(line):

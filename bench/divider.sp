@@ -1,8 +1,8 @@
 * miyarc feedback divider from the tank to the /128 tap
-* bench.divider runs the oscillator first and sets common and swing to the tank's own. fmax_search = 0
-* leaves out the search for the highest frequency.
-.param fin=5e9 delay=0 common=1.0 swing=0.5 enable=1 fmax_search=1
-.csparam fmax_search={fmax_search}
+* bench.divider runs the oscillator first and sets common and swing to the tank's own. cycle_only = 1
+* runs the whole Johnson cycle at 5.0 GHz alone.
+.param fin=5e9 delay=0 common=1.0 swing=0.5 enable=1 cycle_only=0
+.csparam cycle_only={cycle_only}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd*enable}
@@ -82,31 +82,36 @@ set failed = 0
 * edges are counted before any measure, so that no measure can fail
 
 * first edge after release at restart phase 0, armed on the first reference edge and taken on the second
-tran 1p 15.602n 0 4p
-let above = v(fb) gt 0.9
-let size = length(above)
-let last = size - 1
-let prior = size - 2
-let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-let above = v(rst_n) gt 0.9
-let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-if (fb_edges gt 0.5) * (rst_edges gt 0.5)
-  meas tran ref_edge when v(late)=0.9 rise=3
-  meas tran fb_edge when v(fb)=0.9 rise=1
-  meas tran release_edge when v(rst_n)=0.9 rise=1
-  let start = release_edge - 400p
-  meas tran clock_edge when v(clk2)=0.9 rise=1 from=$&start
-  let value = (fb_edge - ref_edge) * 1e12
-  set stash_first = "$&value"
-  let value = (fb_edge - clock_edge) * 1e12
-  set stash_latency = "$&value"
-  set stash_fb = "$&fb_edge"
-else
-  echo "no first edge at phase 0"
-  set failed = 1
-  set stash_first = 0
-  set stash_latency = 0
-  set stash_fb = 0
+set stash_first = 0
+set stash_latency = 0
+set stash_fb = 0
+if cycle_only lt 0.5
+  tran 1p 15.602n 0 4p
+  let above = v(fb) gt 0.9
+  let size = length(above)
+  let last = size - 1
+  let prior = size - 2
+  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+  let above = v(rst_n) gt 0.9
+  let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+  if (fb_edges gt 0.5) * (rst_edges gt 0.5)
+    meas tran ref_edge when v(late)=0.9 rise=3
+    meas tran fb_edge when v(fb)=0.9 rise=1
+    meas tran release_edge when v(rst_n)=0.9 rise=1
+    let start = release_edge - 400p
+    meas tran clock_edge when v(clk2)=0.9 rise=1 from=$&start
+    let value = (fb_edge - ref_edge) * 1e12
+    set stash_first = "$&value"
+    let value = (fb_edge - clock_edge) * 1e12
+    set stash_latency = "$&value"
+    set stash_fb = "$&fb_edge"
+  else
+    echo "no first edge at phase 0"
+    set failed = 1
+    set stash_first = 0
+    set stash_latency = 0
+    set stash_fb = 0
+  end
 end
 setplot const
 let first0 = $stash_first
@@ -203,7 +208,7 @@ destroy all
 * A trial runs two fb periods past the first edge after release. Each fb edge must be followed by
 * exactly one tap transition, on the two taps in turn.
 set searched = 0
-if fmax_search gt 0.5
+if cycle_only lt 0.5
   set searched = 1
   let low = -1
   let high = 31
@@ -332,54 +337,59 @@ if fmax_search gt 0.5
   let fmax = 5e9 + low * 0.1e9
 end
 
-* reference divider with the chain quiet
-* The tank drive and en are both off here, since with en high and no drive div2_cml runs free
-* near 5 GHz.
-* ref_div4 has no reset and can make a stray edge as it leaves its operating point, so clk_ref4
-* is judged from its third rise on. The run lasts 130 ns, so that two whole periods follow the
-* third rise from any of the ring's four starting states. Only edges are counted, so the step is
-* capped at 100 ps, which moves the rises by about 10 ps against a 20 ps cap.
-alterparam swing = 0
-alterparam enable = 0
-reset
-tran 1p 130n 0 100p
-let half = mean(v(vdd)) / 2
-let size = length(time)
-let last = size - 1
-let prior = size - 2
-let later = time[1,$&last]
-let above = v(clk_ref4) gt half
-let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-let above = v(ref) gt half
-let ref_rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+set reference_run = 0
 set reference_failed = 0
-if ref4_edges gt 4.5
-  meas tran ref4_1 when v(clk_ref4)=$&half rise=1
-  meas tran ref4_2 when v(clk_ref4)=$&half rise=2
-  let value = (ref4_2 - ref4_1) / 6.4n
-  set stash_first_ratio = "$&value"
-  let judged = floor(ref4_edges + 0.5) - 3
-  let counts = vector(judged)
-  let k = 0
-  while k lt judged
-    let rise = k + 3
-    meas tran ref4_start when v(clk_ref4)=$&half rise=$&rise
-    let rise = k + 4
-    meas tran ref4_end when v(clk_ref4)=$&half rise=$&rise
-    let span = (later gt ref4_start) * (later lt ref4_end)
-    let counts[k] = floor(mean(ref_rising * span) * last + 0.5)
-    let k = k + 1
+if cycle_only lt 0.5
+  set reference_run = 1
+  * reference divider with the chain quiet
+  * The tank drive and en are both off here, since with en high and no drive div2_cml runs free
+  * near 5 GHz.
+  * ref_div4 has no reset and can make a stray edge as it leaves its operating point, so clk_ref4
+  * is judged from its third rise on. The run lasts 130 ns, so that two whole periods follow the
+  * third rise from any of the ring's four starting states. Only edges are counted, so the step is
+  * capped at 100 ps, which moves the rises by about 10 ps against a 20 ps cap.
+  alterparam swing = 0
+  alterparam enable = 0
+  reset
+  tran 1p 130n 0 100p
+  let half = mean(v(vdd)) / 2
+  let size = length(time)
+  let last = size - 1
+  let prior = size - 2
+  let later = time[1,$&last]
+  let above = v(clk_ref4) gt half
+  let ref4_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
+  let above = v(ref) gt half
+  let ref_rising = (above[1,$&last] - above[0,$&prior]) gt 0.5
+  set reference_failed = 0
+  if ref4_edges gt 4.5
+    meas tran ref4_1 when v(clk_ref4)=$&half rise=1
+    meas tran ref4_2 when v(clk_ref4)=$&half rise=2
+    let value = (ref4_2 - ref4_1) / 6.4n
+    set stash_first_ratio = "$&value"
+    let judged = floor(ref4_edges + 0.5) - 3
+    let counts = vector(judged)
+    let k = 0
+    while k lt judged
+      let rise = k + 3
+      meas tran ref4_start when v(clk_ref4)=$&half rise=$&rise
+      let rise = k + 4
+      meas tran ref4_end when v(clk_ref4)=$&half rise=$&rise
+      let span = (later gt ref4_start) * (later lt ref4_end)
+      let counts[k] = floor(mean(ref_rising * span) * last + 0.5)
+      let k = k + 1
+    end
+    let value = vecmin(counts)
+    set stash_count_min = "$&value"
+    let value = vecmax(counts)
+    set stash_count_max = "$&value"
+  else
+    echo "clk_ref4 makes fewer than two whole periods after its third rise"
+    set reference_failed = 1
   end
-  let value = vecmin(counts)
-  set stash_count_min = "$&value"
-  let value = vecmax(counts)
-  set stash_count_max = "$&value"
-else
-  echo "clk_ref4 makes fewer than two whole periods after its third rise"
-  set reference_failed = 1
+  setplot const
+  destroy all
 end
-setplot const
-destroy all
 
 * figures
 echo "divides_5ghz = $stash_cycle"
@@ -388,10 +398,12 @@ if ($failed eq 0) * $searched
   echo "fmax_ghz = $&fmax_ghz"
 end
 if $failed eq 0
-  let first_edge_ps = first0
-  let latency_ps = latency0
-  echo "first_edge_ps = $&first_edge_ps"
-  echo "latency_ps = $&latency_ps"
+  if $searched
+    let first_edge_ps = first0
+    let latency_ps = latency0
+    echo "first_edge_ps = $&first_edge_ps"
+    echo "latency_ps = $&latency_ps"
+  end
   echo "half_ma = $stash_half"
   echo "pick_ma = $stash_pick"
   echo "convert_ma = $stash_convert"
@@ -403,12 +415,14 @@ if $failed eq 0
 else
   echo "a measurement of the chain failed, no chain figures"
 end
-if $reference_failed eq 0
+if $reference_run * ($reference_failed eq 0)
   echo "ref_div_count_min = $stash_count_min"
   echo "ref_div_count_max = $stash_count_max"
   echo "ref_div_first_ratio = $stash_first_ratio"
 else
-  echo "a measurement of ref_div4 failed, no reference divider figures"
+  if $reference_run
+    echo "a measurement of ref_div4 failed, no reference divider figures"
+  end
 end
 .endc
 

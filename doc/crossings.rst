@@ -27,16 +27,17 @@ ss_cold_rc_low    ss       1.71 V  -40 C   low          passives against slow tr
 Runs
 ----
 
-Every figure below comes from one run on 2026-12-23 of
+Every figure below comes from one run of
 
 .. code-block:: sh
 
    signoff sim crossings/miyarc_crossings.toml BENCH --corner CORNER --out build/cross/BENCH.CORNER
 
-which sets up the PDK models and netlists as the sign-off run does. The pump bench was run with
+which sets up the PDK models and netlists as the sign-off run does, on 2026-12-23 except for the
+dividers, whose runs are dated with their table. The pump bench was run with
 ``--samples 0``, so its figures are one nominal sample without mismatch. The drawn tuning block (``vco_tune``) is simulated
 from its extraction of ``build/layout/vco_tune.gds`` in every bench that contains it (core,
-standby, track and tuning), and every other block is simulated from its schematic. A limit marked
+standby, track, tuning and the divider bench's oscillator run), and every other block is simulated from its schematic. A limit marked
 (spec) is the specification's and stands in ``signoff/miyarc.limits.toml``. The others are the
 project's own rows in ``signoff/miyarc.toml``. Rows with ``at = {temp = 125}`` are judged at 125 C
 at every crossing, whatever the corner's own temperature.
@@ -115,53 +116,36 @@ preset_error_mv   track_preset      +-5 mV          1.14     0.007    0.152     
 droop_mv (125 C)  track_droop       <= 2 mV         1.183    1.5      1.194           1.486
 ================  ================  ==============  =======  =======  ==============  ==============
 
-Dividers (``bench/divider.sp``, schematic)
+Dividers (``bench/divider.py`` and ``bench/divider.sp``, schematic with the extracted tuning block
+in the oscillator run)
 
-================  ==============  ===========  ==========  =======  ==============  ==============
-Figure            Row             Limit        ss_cold     ff_hot   ff_hot_rc_high  ss_cold_rc_low
-================  ==============  ===========  ==========  =======  ==============  ==============
-fmax_ghz          divider_range   >= 5.5 GHz   **5.0**     9.0      9.0             **none**
-                                  (spec)
-================  ==============  ===========  ==========  =======  ==============  ==============
-
-The bench bisects on a 0.1 GHz grid from 5.0 to 9.0 GHz, so 9.0 GHz means that the top of the
-grid divided correctly. At ss_cold the chain divides 5.0 GHz by 32 and 128 and fails at 5.1 GHz.
-At ss_cold_rc_low it gives no whole count at 5.0 GHz, the first frequency tried, so the bench
-prints no fmax_ghz.
-
-A later run of the same deck at ss_cold on 88189d2 (``signoff sim crossings/miyarc_crossings.toml
-divider --corner ss_cold``, 2026-12-24, schematic), and of the deck before its early stop on the
-same netlist, gave 5.2 GHz, failing at 5.3 GHz. It also gave a ref_div_ratio of 1.0054, which that
-deck took from the first two rises of clk_ref4 after t = 0. ref_div4 has no reset, so the operating
-point leaves its Johnson ring mid-rail, and the ring makes a stray rise while it settles. The
-block-current transient of that deck, run alone at ss_cold on 2026-12-24 with the netlist of the
-runs below (schematic), has clk_ref4 rising at 4.540, 10.975 and 36.575 ns and every 25.6 ns after.
-The ratio was the power-up edge, and the divider divides by four.
-
-The deck now runs ref_div4 for 130 ns on its own, with the tank drive and en off, and counts the
-reference's rising edges in every clk_ref4 period from the ring's third rise on. The ref_div_count
-and ref_div_count_max rows hold that count to 4. The first interval is printed as
-ref_div_first_ratio, in reference periods, and no row judges it. The figures below come from
-``signoff sim crossings/miyarc_crossings.toml divider --corner CORNER`` on 2026-12-24, with the
-deck as committed in 018f935, schematic.
+The bench first runs the oscillator at its lowest band with vctrl and vtrack at vmid and the /2
+and output buffer as loads, and takes the tank's common mode and swing from 4 to 6 ns. It then
+drives the chain at that common mode and a quarter of that swing a side, through 100 ohm, with
+the CML stages on the bias block's nb_cml line as in ``pll``. The figures below come from
+``signoff sim crossings/miyarc_crossings.toml divider --corner CORNER`` on 2026-12-25, on the
+circuits and benches of the commit that brought the low-vt converter (``doc/failures.rst``,
+Converter without gain when slow and cold).
 
 ===================  =================  ===========  =======  =======  ==============  ==============
 Figure               Row                Limit        ss_cold  ff_hot   ff_hot_rc_high  ss_cold_rc_low
 ===================  =================  ===========  =======  =======  ==============  ==============
+tank_common_v                                        0.859    0.984    1.093           0.863
+tank_swing_vpp                                       1.883    2.624    1.976           2.488
+divides_5ghz         divide_cold        >= 1         1        1        1               1
+fmax_ghz             divider_range      >= 5.5 GHz   6.9      8.0      8.0             7.2
+                                        (spec)
 ref_div_count_min    ref_div_count      >= 4         4        4        4               4
 ref_div_count_max    ref_div_count_max  <= 4         4        4        4               4
 ref_div_first_ratio                                  2.009    4.001    4.001           2.009
-fmax_ghz             divider_range      >= 5.5 GHz   **5.2**  9.0      9.0             **none**
-                                        (spec)
 ===================  =================  ===========  =======  =======  ==============  ==============
 
-ref_div4 divides by four at every crossing once it has settled. Three clk_ref4 periods were judged
-at ss_cold and ss_cold_rc_low and two at ff_hot and ff_hot_rc_high. At ss_cold and ss_cold_rc_low
-the first interval is two reference periods in this run, with clk_ref4 rising at 4.533, 17.390 and
-42.990 ns. The ring starts in whatever state the operating point leaves it, and here its stray rise
-came one period later than in the old deck. At ff_hot and ff_hot_rc_high the ring makes no stray
-rise. At ss_cold_rc_low the chain makes no first edge and the bench prints no chain figures, while
-the reference divider's figures print on their own.
+The search tries its 8.0 GHz top first and bisects on a 0.1 GHz grid from 5.0 GHz below it, so
+8.0 GHz means that the top divided correctly. divide_cold is judged in CI at ss_hot at -40 C,
+which is ss_cold, and the bench divides 5.0 GHz by 32 and 128 there on the bias block's line.
+ref_div4 divides by four at every crossing once it has settled: its ring has no reset, and the
+operating point leaves it in a state that makes one stray rise at ss_cold and ss_cold_rc_low,
+which ref_div_first_ratio shows.
 
 Tuning (``python3 -m bench.tuning``, extracted tuning block)
 
@@ -189,8 +173,8 @@ figure.
 Misses
 ------
 
-Every block works at every crossing except the divider chain at ss_cold_rc_low. The misses below
-are listed in ``signoff/pending`` and none is mended yet.
+Every block works at every crossing. The misses below are listed in ``signoff/pending`` and none
+is mended yet.
 
 Start-up margin when slow and cold
    The active over tank conductance at the lowest band is 1.845 at ss_cold and 2.155 at
@@ -208,13 +192,3 @@ Lock window at the temperature ends
    specification's 50 ps. These are the temperature ends already seen at the sign-off corners
    (ff_cold at 125 C and ss_hot at -40 C).
 
-Divider range when slow and cold
-   The divider chain divides 5.0 GHz but not 5.1 GHz at ss_cold, against the specification's
-   5.5 GHz. At ss_cold_rc_low it does not complete a count at 5.0 GHz, with the CML to CMOS
-   converter drawing 95 uA against 306 uA at ss_cold and the TSPC stages nearly idle, so the
-   feedback divider stops working there.
-
-   The runs above biased the chain from an ideal 50 uA source. On the bias block's own nb_cml
-   line, as ``pll`` connects it, and driven at the oscillator's own common mode and swing, the
-   chain does not divide at ss_cold at all: it gives no fb or tap edge at 5.0 GHz, so the band
-   search and the loop can't run there (row divide_cold, open).

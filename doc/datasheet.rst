@@ -1148,13 +1148,13 @@ Area
      - 965 standard cells after the OpenROAD flow (flow testbench, same run), fill, tap and
        antenna cells left out
    * - every other analog block
-     - 214,601
+     - 222,776
      - estimate, device area from ``spice/*.spice`` times a layout factor of 2
    * - coil
      - not included
      - ``spice/coil.spice`` is a pi model and gives no footprint
    * - total without the coil
-     - 246,202
+     - 254,377
      -
 
 The estimate is written by ``python3 -m bench.area`` (``make area``). It sums the gate area and the
@@ -1165,7 +1165,7 @@ layout. It stands for placement, wiring, guard rings and spacing. The drawn tuni
 1,413 um2 of devices in 21,322 um2, a ratio of 15, because its small devices are spread along
 the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is the assumption.
 
-.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-23)
+.. list-table:: Estimated area of the schematic blocks (``make area``, 2026-12-25)
    :header-rows: 1
    :widths: 30 20 25 25
 
@@ -1178,9 +1178,9 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 46,191
      - 92,383
    * - track
-     - 61
-     - 30,725
-     - 61,450
+     - 87
+     - 34,810
+     - 69,620
    * - lf
      - 25
      - 21,428
@@ -1207,8 +1207,8 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 494
    * - cml2cmos
      - 25
-     - 186
-     - 371
+     - 188
+     - 376
    * - phase_pick
      - 98
      - 185
@@ -1238,9 +1238,9 @@ the tank buses. The rest is mostly MIM plates that pack densely, for which 2 is 
      - 22
      - 44
    * - total
-     - 904
-     - 107,301
-     - 214,601
+     - 930
+     - 111,388
+     - 222,776
 
 The oscillator's 90 pF tail filter, the tracking integrator's 60 pF and the filter's C1 of
 40 pF hold about 90% of the device area. MIM sits between metal3 and metal4, so in a drawn layout these
@@ -1299,11 +1299,8 @@ the analysis and attempts behind each one (section "Rows still open").
 - The untrimmed static error reaches +13.55 ps at ss_hot against the goal's 12 ps, inside the
   40 ps row.
 - At the crossing corners (``doc/crossings.rst``) the start-up margin falls to 1.845 (ss, -40 C,
-  1.71 V), the lock window spreads to 32.5 and 48.75 ps, and the divider's top frequency falls to
-  5.2 GHz at ss, -40 C on an ideal bias source. On the bias block's own line the feedback chain
-  does not divide at ss, 1.71 V, -40 C with resistors and capacitors high, so the loop can't
-  calibrate or lock there (divide_cold). ref_div4 divides by four at every corner and crossing once its ring has
-  settled from power-up (``doc/crossings.rst``). None of these corners is a sign-off corner.
+  1.71 V) and the lock window spreads to 32.5 and 48.75 ps. None of these corners is a sign-off
+  corner.
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
 

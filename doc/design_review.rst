@@ -480,6 +480,11 @@ that the specification allows. Rows marked open stand in ``signoff/pending`` wit
      - minor
      - Not built yet: a symmetric netlist, with the divider bench started by a kick.
      - Not built yet: the divider bench from a kicked start.
+   * - G13
+     - On the bias block's line the chain gave no fb edge at ss, 1.71 V, -40 C.
+     - serious
+     - Low-vt converter stages, which switch on the CML swing there.
+     - Row divide_cold, divider bench at ss_hot and -40 C.
 
 Review of the quadrature release
 --------------------------------

@@ -123,6 +123,34 @@ Divider bench run time
    3. Trials that pause when their edges are due and go on while they are on time: 107 to 125 s a
       corner with every figure unchanged. This is kept, and the budget is still missed.
 
+Converter without gain when slow and cold
+   The divider bench biased the chain from an ideal 50 uA source into a 5 by 1 um diode and drove
+   the /2 at 1.0 V and 0.5 V a side, so the bias block's spread never reached the chain. On the
+   bias block's nb_cml line, as ``pll`` connects it, and at the oscillator's own drive (0.859 V,
+   1.88 V differential peak to peak at its lowest band), the chain gave no fb or tap edge at ss,
+   1.71 V, -40 C with high resistors and capacitors. The beta multiplier's line falls to about 33
+   uA there (48 uA at tt), phase_pick's output swing to about 0.8 V differential, and cml2cmos made
+   no clk2 edge. The converter was the weak stage: its standard-vt thresholds add up to nearly the
+   1.71 V supply when cold, and an AC run of the converter alone gave its first stage a gain of
+   -1.4 dB at 2.5 GHz there (+10.9 dB at tt). On an ideal line it needed about 1.1 V of swing,
+   failing at 45 uA and dividing at 50 uA, and with low resistors and capacitors it failed even at
+   70 uA. A line that holds I times R, mirrored from the pump reference, would give about 0.97 V
+   there (scaled from that line's current in an operating point of the bias block, not run in the
+   chain), still under that. Three attempts on the converter, each run in the chain at ss, 1.71 V,
+   -40 C on the bias block's line and driven at 0.907 V and 0.55 V a side:
+
+   1. nfet_01v8_lvt in the first stage alone: no clk2 edge.
+   2. nfet_01v8_lvt in both stages: divides, but on a 30 uA ideal line (0.74 V of swing) clk2
+      reaches only 1.0 V.
+   3. nfet_01v8_lvt and pfet_01v8_lvt (l = 0.35 um) in both stages: first-stage gain +9.4 dB at
+      2.5 GHz when slow and cold, and clk2 full swing on a 25 uA ideal line (0.59 V of swing) and
+      at 5.5 GHz. This is kept. The converter draws about 0.09 mA more at tt, and its delay moved
+      by -6 / +2 / -5 ps at tt / ss_hot / ff_cold.
+
+   The divider bench now biases the chain from the bias block and drives it at the oscillator's
+   common mode and swing, and the row divide_cold holds the chain to 32 and 128 at 5.0 GHz at ss,
+   1.71 V, -40 C with high resistors and capacitors.
+
 First-edge error spread over corners
    The /16 was preset for its 13th clk2 edge, which made up for the retime and divider latency at
    tt alone. At 125 C the latency was -207, -39 and -314 ps at tt, ss_hot and ff_cold, so the

@@ -125,7 +125,7 @@ Pick bench
 The pick bench (``bench/pick.py``) runs ``phase_pick``, ``retime``, the held /16 with its /4
 tap, ``ref_replica`` and the detector into the pump and filter on transistors, with the bias
 block. ``div2_cml`` is driven by a 5 GHz tank source through 100 ohm a side (0.5 V a side at
-1.0 V common mode, as the divider bench), and the reference by a 50 ohm source through a kit
+1.0 V common mode), and the reference by a 50 ohm source through a kit
 buffer. The arming edge comes five clk2 periods ahead of the sampling edge instead of a reference
 period, which keeps the /2 in the same phase and saves a third of each run. The reference is
 swept over one clk2 period in 16 steps of 25 ps with the /2 in one state, in one ngspice session.

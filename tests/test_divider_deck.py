@@ -15,13 +15,14 @@ FIGURES = ("ref_div_count_min", "ref_div_count_max", "ref_div_first_ratio")
 def reference_run(tmp_path, rises):
     """The deck's reference divider run on ideal sources, clk_ref4 rising at the given times in ns."""
     control = DECK.split(".control\n", 1)[1]
-    run = control[control.index("* reference divider"):control.index("* figures")]
-    report = control[control.index("if $reference_failed"):control.index(".endc")]
+    run = control[control.index("set reference_run = 0"):control.index("* figures")]
+    report = control[control.index("if $reference_run"):control.index(".endc")]
     points = ["0 0"]
     for rise in rises:
         points += [f"{rise - 0.05}n 0", f"{rise + 0.05}n 1.8", f"{rise + 2.95}n 1.8", f"{rise + 3.05}n 0"]
     deck = tmp_path / "reference.sp"
-    deck.write_text("reference divider run on ideal sources\n.param vdd=1.8 swing=0.5 enable=1\n"
+    deck.write_text("reference divider run on ideal sources\n.param vdd=1.8 swing=0.5 enable=1 cycle_only=0\n"
+                    ".csparam cycle_only={cycle_only}\n"
                     "vdd vdd 0 {vdd}\nvref ref 0 pulse(0 {vdd} 0.75n 100p 100p 3.1n 6.4n)\n"
                     f"vring clk_ref4 0 pwl({' '.join(points)})\n"
                     ".control\n" + run + report + ".endc\n.end\n")
@@ -139,10 +140,10 @@ def test_oscillator_run_measures_the_tank_itself():
 
 
 def test_chain_takes_the_drive_after_the_deck_own_defaults():
-    body = divider.chain(DECK, 0.907, 0.55, 0)
+    body = divider.chain(DECK, 0.907, 0.55, 1)
     assert not body.startswith("* miyarc")
     assert not body.rstrip().endswith(".end")
-    assert body.index(".param fin=5e9") < body.index(".param common=0.907 swing=0.55 fmax_search=0")
+    assert body.index(".param fin=5e9") < body.index(".param common=0.907 swing=0.55 cycle_only=1")
     assert "sin({common} {swing} {fin} {delay} 0 0)" in DECK
     assert "sin({common} {swing} {fin} {delay} 0 180)" in DECK
     assert "ibias" not in DECK
@@ -164,43 +165,80 @@ def test_each_stop_counts_one_pause():
     assert divider.stops(text) == 2
     assert divider.stops("trial at 8 GHz: 1\n") == 0
 
-def search_switch(tmp_path, fmax_search):
-    """The deck's fmax search behind its switch, on a chain that divides everything: the trials
-    and whether it reports a search."""
-    control = DECK.split(".control\n", 1)[1]
-    search = control[control.index("set searched = 0"):control.index("* reference divider")]
-    head, rest = search.split("alterparam fin = $&trial\n", 1)
-    tail = rest[rest.index("let ghz = trial / 1e9\n"):]
-    deck = tmp_path / "switch.sp"
-    deck.write_text("fmax search switch\nv1 a 0 1\nr1 a 0 1\n"
-                    f".param fmax_search=1\n.param fmax_search={fmax_search}\n"
-                    ".csparam fmax_search={fmax_search}\n"
-                    ".control\nset failed = 0\nop\nsetplot const\n" + head + "set stash_good = 1\n"
-                    + tail + 'echo "searched = $searched"\n.endc\n.end\n')
+
+METERS = ("half", "pick", "convert", "div16", "div4", "retime", "replica", "ref4")
+
+
+def cycle_run(tmp_path, fb_edges, toggles_i, toggles_q):
+    """The deck's control section with cycle_only = 1 on ideal sources: fb rising at the given
+    times in ns, and each tap toggling 0.3 ns after the fb edges that its list marks."""
+    control = DECK.split(".control\n", 1)[1].split(".endc\n", 1)[0]
+
+    def pulses(times):
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time - 0.02:.3f}n 0", f"{time + 0.02:.3f}n 1.8", f"{time + 3.18:.3f}n 1.8",
+                       f"{time + 3.22:.3f}n 0"]
+        return " ".join(points)
+
+    def toggles(marks):
+        points, level = ["0 0"], 0
+        for time, mark in zip(fb_edges, marks):
+            if mark:
+                points += [f"{time + 0.28:.3f}n {level}", f"{time + 0.32:.3f}n {1.8 - level}"]
+                level = 1.8 - level
+        return " ".join(points)
+
+    meters = "".join(f"vmeter_{name} m_{name} 0 0\nr_{name} m_{name} 0 1k\n" for name in METERS)
+    deck = tmp_path / "cycle.sp"
+    deck.write_text("whole johnson cycle on ideal sources\n"
+                    ".param fin=5e9 delay=0 common=1.0 swing=0.5 enable=1 cycle_only=1\n"
+                    ".csparam cycle_only={cycle_only}\n"
+                    f"vfb fb 0 pwl({pulses(fb_edges)})\n"
+                    f"vtap_i tap_i 0 pwl({toggles(toggles_i)})\n"
+                    f"vtap_q tap_q 0 pwl({toggles(toggles_q)})\n"
+                    + meters + ".control\n" + control + ".endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=60)
-    searched = re.findall(r"^searched = (\d)$", done.stdout, re.M)
-    assert len(searched) == 1, done.stdout + done.stderr
-    return re.findall(r"^trial at (\S+) GHz", done.stdout, re.M), searched[0] == "1"
+                          timeout=120)
+    found = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    assert "divides_5ghz" in found, done.stdout + done.stderr
+    return found
 
 
-def test_search_left_out_where_the_row_says_so(tmp_path):
-    assert search_switch(tmp_path, 0) == ([], False)
+FB = [15.6, 22.0, 28.4, 34.8]
 
 
-def test_search_runs_by_default(tmp_path):
-    trials, searched = search_switch(tmp_path, 1)
-    assert searched
-    assert trials == ["8"]
+def test_cycle_of_32_and_128_divides(tmp_path):
+    found = cycle_run(tmp_path, FB, [1, 0, 1, 0], [0, 1, 0, 1])
+    assert found["divides_5ghz"] == "1"
+    assert "fmax_ghz" not in found
+    assert "first_edge_ps" not in found
+    assert "ref_div_count_min" not in found
 
 
-def test_cold_row_runs_the_slow_corner_at_minus_40_without_the_search():
+def test_tap_toggling_on_every_feedback_edge_is_no_divide_by_128(tmp_path):
+    found = cycle_run(tmp_path, FB, [1, 1, 1, 1], [0, 0, 0, 0])
+    assert found["divides_5ghz"] == "0"
+
+
+def test_feedback_every_31_tank_periods_is_no_divide_by_32(tmp_path):
+    fb = [15.6 + k * 6.2 for k in range(4)]
+    found = cycle_run(tmp_path, fb, [1, 0, 1, 0], [0, 1, 0, 1])
+    assert found["divides_5ghz"] == "0"
+
+
+def test_chain_without_feedback_edges_does_not_divide(tmp_path):
+    found = cycle_run(tmp_path, [], [], [])
+    assert found["divides_5ghz"] == "0"
+
+
+def test_cold_row_runs_the_slow_corner_at_minus_40_on_the_cycle_alone():
     config = tomllib.loads((ROOT / "signoff" / "miyarc.toml").read_text())
     row = {row["name"]: row for row in config["spec"]}["divide_cold"]
     assert row["figure"] == "divider.divides_5ghz"
     assert row["min"] == 1
     assert row["corners"] == ["ss_hot"]
-    assert row["at"] == {"temp": -40, "fmax_search": 0}
+    assert row["at"] == {"temp": -40, "cycle_only": 1}
     limits = tomllib.loads((ROOT / "signoff" / "miyarc.limits.toml").read_text())
     ss_hot = {corner["name"]: corner for corner in limits["corner"]}["ss_hot"]
     assert (ss_hot["process"], ss_hot["vdd"], ss_hot["res"], ss_hot["cap"]) == ("ss", 1.71, "high", "high")

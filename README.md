@@ -564,7 +564,7 @@ reads 52.5 ps, the end of its scan, at eight of its nine runs (`signoff run --on
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the levels `vco` and `pll`, and `behavioural/` (oscillator, divider, detector and pump for loop bring-up, and `pll_settle`, the loop bench's settling level) |
-| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, loop, wake, model, relock, noise, power, logic, flow, bring-up), the area estimate and their measurement and ngspice code |
+| `bench/` | ngspice decks of the block benches, the Python command benches (`python3 -m bench.NAME`: tuning, divider, loop, wake, model, relock, noise, power, logic, flow, bring-up), the area estimate and their measurement and ngspice code |
 | `model/` | the edge-by-edge loop model: parameters, filter, loop, transfer function, spur, cold start, relock, agreement, and the jitter estimate's phase noise and loop shaping |
 | `rtl/`, `tb/` | SystemVerilog logic; its cocotb bench and Icarus reset test |
 | `flow/` | the logic's OpenROAD settings, constraints and flow script |
