@@ -110,23 +110,17 @@ def test_drive_takes_the_tank_common_mode_and_a_quarter_of_its_swing():
     assert swing == pytest.approx(0.55)
 
 
+# missing, garbled and cut outputs, a dead oscillator and a common mode off the supply
 @pytest.mark.parametrize("text", [
     "fit tank_common = 0.907\n",
     "fit tank_common = 0.907\nfit tank_pp = 2.2x\n",
     "fit tank_common = 0.907\nfit tank_pp = 2.",
     "",
-])
-def test_drive_refuses_a_missing_garbled_or_cut_output(text):
-    with pytest.raises(measure.MeasurementError):
-        divider.drive(text, 1.71)
-
-
-@pytest.mark.parametrize("text", [
     "fit tank_common = 0.9\nfit tank_pp = 0.2\n",
     "fit tank_common = 1.9\nfit tank_pp = 2.2\n",
     "fit tank_common = -0.1\nfit tank_pp = 2.2\n",
 ])
-def test_drive_refuses_a_dead_oscillator_or_a_common_mode_off_the_supply(text):
+def test_drive_refuses_what_it_cannot_read_or_use(text):
     with pytest.raises(measure.MeasurementError):
         divider.drive(text, 1.71)
 
