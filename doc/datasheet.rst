@@ -298,8 +298,8 @@ each (9.8 MHz a count), and the nearer band is kept. The search takes about 565 
 In ALIGN the divider is held for two cycles and released through retime, and the loop closes on a
 reference edge. Lock is set after 16 clean clk_ref4 cycles of the lock window.
 
-The model gives 17.57 / 18.41 / 17.72 us from the enable write to lock at tt / ss_hot / ff_cold
-(model bench, CI run of 2026-12-24 on 0f927d7), against the specification's 40 us. With
+The model gives 17.57 / 18.36 / 17.72 us from the enable write to lock at tt / ss_hot / ff_cold
+(model bench, CI run of 2026-12-25 on 0645cef), against the specification's 40 us. With
 band_override set, START goes straight to ALIGN on band_value.
 
 Tracking
@@ -341,13 +341,13 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - ss_hot
      - ff_cold
    * - first feedback edge over the reference swept across one clk2 period (pick, schematic)
-     - -37.7 to +64.0 ps
-     - -22.4 to +55.8 ps
-     - -47.7 to +28.3 ps
+     - -40.1 to +61.3 ps
+     - -16.1 to +61.8 ps
+     - -50.9 to +25.3 ps
    * - the same at 125 C (relock bench's sweep)
-     - -49.2 to +28.4 ps
-     - -22.4 to +55.8 ps
-     - -60.5 to +16.6 ps
+     - -30.5 to +46.9 ps
+     - -16.1 to +61.8 ps
+     - -37.7 to +39.2 ps
    * - oscillator error at divider release, 125 C (relock, extracted block)
      - +3.22 ppm
      - -1.93 ppm
@@ -360,31 +360,29 @@ and opens the detector behind that edge's delayed copy (``doc/pick.rst``). Lock 
      - -11.00 ppm
      - -17.80 ppm
      - -14.11 ppm
+   * - park step's lasting share times Kvco, 125 C
+     - 25.97 ppm
+     - 22.71 ppm
+     - 27.15 ppm
    * - sizes added (row wake_error, at most 200 ppm)
-     - 45.56 ppm
-     - 49.49 ppm
-     - 54.61 ppm
+     - 71.53 ppm
+     - 72.20 ppm
+     - 81.75 ppm
    * - first phase error and largest in ten cycles after wake, restart phase 0 (wake, extracted
        block in the loop)
-     - +24.9 and 40.6 ps
-     - +81.5 and 98.8 ps (wake_first_edge open)
+     - +30.1 and 42.7 ps
+     - +87.2 and 100.6 ps (wake_first_edge open)
      - -27.7 and 27.7 ps
    * - wake write to lock flag after 100 us of standby at 125 C, 200 ppm either way (relock, model)
-     - 0.5696 us
-     - 0.5696 us
-     - 0.7232 us, 2 of 64 cases fall (open)
+     - 0.5888 us, no flag falls
+     - 0.6144 us, no flag falls
+     - 0.5888 us, no flag falls
 
-Every figure in this table is from the clean-clone CI run of 2026-12-24 on 0f927d7, where the relock
-model and the wake bench still dropped hold and park at the oscillator's enable. On the logic's
-sequence, with the largest park step of 20 samples on C2 at the hold edge (11.55 / 9.70 /
-13.13 mV), relock is 0.6144 us at every corner with no flag falling, wake_error 71.53 / 72.20 /
-81.75 ppm and the wake bench's first edge +32.8 / +81.3 / -24.3 ps (clean-clone CI run of
-2026-12-25 on f21fe18). The relock
-figure is the latest lock flag over the pick sweep's first-edge errors, the pump bench's static
-error range at that corner and a frequency error at release of 200 ppm either way. The measured
-sum is 45.56 to 54.61 ppm, with vtrack parked on a follower of the held capacitor in standby, and
-at that sum every case locks by 0.5184 / 0.5184 / 0.5440 us. At ff_cold two cases at +200 ppm
-see the flag fall after rising, with a window of 31.25 ps at 125 C (window_floor, open).
+Every figure in this table is from the clean-clone CI run of 2026-12-25 on 0645cef, on the
+logic's wake sequence with the largest park step of 20 samples on C2 at the hold edge (11.55 /
+9.70 / 13.13 mV). The relock figure is the latest lock flag over the pick sweep's first-edge
+errors, the pump bench's static error range at that corner and a frequency error at release of
+200 ppm either way. At the measured sum every case locks by 0.5376 / 0.5632 / 0.5376 us.
 
 .. list-table:: Wake steps at tt, from the wake write to a lock flag that stays up
    :header-rows: 1
@@ -417,7 +415,7 @@ Performance
 Sources and runs
 ~~~~~~~~~~~~~~~~
 
-Every figure in the tables below comes from the clean-clone CI run of 2026-12-24 on 0f927d7 (``bash
+Every figure in the tables below comes from the clean-clone CI run of 2026-12-25 on 0645cef (``bash
 .ci/run`` on two of the machine's eight cores and with an empty HOME, which runs ``signoff run`` on ``signoff/miyarc.toml``
 and ``signoff/tune.toml``). The rows that this run misses are among the open items under
 Limitations. The relock bench's rows are at 125 C at each corner. The whole transistor loop's
@@ -493,7 +491,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - divider_range
      - at least 5.5 GHz
-     - 8.0 / 7.0 / 8.0 GHz (8.0 is the top of the search; CI run on f21fe18)
+     - 8.0 / 7.3 / 8.0 GHz (8.0 is the top of the search)
      - schematic
      - met
    * - output_swing
@@ -513,17 +511,17 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - open at ss_hot
    * - cold_start
      - at most 40 us
-     - 17.57 / 18.41 / 17.72 us
+     - 17.57 / 18.36 / 17.72 us
      - model
      - met
    * - relock
      - at most 1 us at 125 C
-     - 0.6144 / 0.6144 / 0.6144 us (logic's wake sequence, CI run on f21fe18)
+     - 0.5888 / 0.6144 / 0.5888 us (logic's wake sequence)
      - model
      - met
    * - relock_fast, stretch
      - at most 0.5 us at 125 C
-     - 0.6144 / 0.6144 / 0.6144 us, 0.1144 us over (CI run on f21fe18)
+     - 0.5888 / 0.6144 / 0.5888 us, 0.0888 / 0.1144 / 0.0888 us over
      - model
      - missed at every corner
    * - bandwidth
@@ -538,7 +536,7 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - jitter
      - at most 1.5 ps rms, tt
-     - 0.598 ps (stretch 1.2 ps met)
+     - 0.597 ps (stretch 1.2 ps met)
      - estimate
      - met
    * - reference_spur
@@ -548,27 +546,27 @@ These are the rows of ``signoff/miyarc.limits.toml``.
      - met
    * - lock_typical
      - within 50 ps, tt
-     - 0.29 ps
+     - 0.32 ps
      - settling run
      - met
    * - lock_corners
      - within 50 ps
-     - 0.29 / 2.58 / 2.25 ps
+     - 0.32 / 2.28 / 2.34 ps
      - settling run
      - met
    * - model_agreement
      - at most 20%
-     - 2.78 / 2.24 / 4.50%
+     - 2.79 / 2.60 / 4.54%
      - model against the settling run and ten cycles, the worse
      - met
    * - power
      - at most 36 mW, tt
-     - 21.09 mW
+     - 21.24 mW
      - extracted block in the loop, ten cycles
      - met
    * - wake
      - at most 800 ps
-     - 40.6 / 98.8 / 27.7 ps (restart phase 0)
+     - 42.7 / 100.6 / 27.7 ps (restart phase 0)
      - extracted block in the loop
      - met
    * - logic_bench, logic_cases, logic_reset
@@ -637,17 +635,17 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - first_edge_low, first_edge_high
      - e0 within 65 ps either way
-     - -37.7 to 64.0 / -22.4 to 55.8 / -47.7 to 28.3 ps
+     - -40.1 to 61.3 / -16.1 to 61.8 / -50.9 to 25.3 ps
      - schematic
      - met
    * - pick_far, release_gap
      - 0, at least 20 ps
-     - 113.7 / 183.4 / 62.3 ps, no far pick
+     - 112.2 / 189.4 / 58.7 ps, no far pick
      - schematic
      - met
    * - wake_first_edge
      - at most 65 ps
-     - 32.8 / 81.3 / 24.3 ps (logic's wake sequence, CI run on f21fe18)
+     - 30.1 / 87.2 / 27.7 ps (logic's wake sequence)
      - extracted block in the loop
      - open at ss_hot
    * - osc_wake
@@ -657,7 +655,7 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - track_droop
      - at most 0.25 mV over 100 us of hold at 125 C, 20 mismatch samples
-     - 0.772 / 1.045 / 1.010 mV at worst (CI run on f21fe18)
+     - 0.772 / 1.045 / 1.010 mV at worst
      - schematic, extracted wells
      - open at every corner
    * - track_unity
@@ -682,22 +680,22 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - wake_error
      - at most 200 ppm at release after 100 us at 125 C
-     - 71.53 / 72.20 / 81.75 ppm (with the park step, CI run on f21fe18)
+     - 71.53 / 72.20 / 81.75 ppm (with the park step)
      - extracted tuning block, schematic elsewhere
      - met
    * - relock_flag
      - no relock case whose flag falls after rising, 125 C
-     - 0 / 0 / 0 (logic's wake sequence, CI run on f21fe18)
+     - 0 / 0 / 0 (logic's wake sequence)
      - model
      - met
    * - relock_first_edge_low, relock_first_edge_high
      - e0 within 65 ps at 125 C
-     - -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps
+     - -30.5 to 46.9 / -16.1 to 61.8 / -37.7 to 39.2 ps
      - schematic
      - met
    * - park_offset
      - within 10 mV at 125 C, 20 mismatch samples
-     - -4.20 to 9.74 / -6.67 to 7.64 / 5.66 to 12.59 mV (CI run on f21fe18)
+     - -4.20 to 9.74 / -6.67 to 7.64 / 5.66 to 12.59 mV
      - schematic
      - open at ff_cold
    * - filter_r_window, filter_switch
@@ -722,7 +720,7 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - loop_drift
      - within 3 ps over the last 100 ns
-     - -0.65 / -0.38 / -1.28 ps
+     - -0.92 / -1.80 / -1.88 ps
      - settling run
      - met
    * - window_sets
@@ -732,7 +730,7 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - met
    * - settle_margin
      - at most 35 ps
-     - 5.91 / 8.39 / 7.99 ps
+     - 5.97 / 8.32 / 8.40 ps
      - settling run
      - met
    * - divide_count, divide_count_max
@@ -740,9 +738,15 @@ judged at -40, 27 and 125 C at every corner, and each gives the worst of the thr
      - 32 to 32 at every corner
      - extracted block in the loop, ten cycles
      - met
+   * - divide_cold
+     - the chain divides 5.0 GHz by 32 and 128 at ss, 1.71 V, -40 C with high passives, on the
+       bias block's line and at the oscillator's own common mode and swing
+     - 1 (ss_hot at -40 C)
+     - schematic, extracted block in the oscillator run
+     - met
    * - short_correction
      - at least 10 ps
-     - 28.3 / 17.5 / 29.4 ps
+     - 28.3 / 17.6 / 29.4 ps
      - extracted block in the loop, ten cycles
      - met
    * - bandwidth_gain_low
@@ -925,8 +929,8 @@ cml2cmos, tspc_div16, ref_replica and the detector) come from .noise at their bi
 source is shaped by the loop model's transfer functions at tt and integrated from 10 kHz to
 100 MHz. retime and ref_div4 carry no edge of the locked loop.
 
-The figures below are from the noise testbench in the CI run of 2026-12-23 on 6c302e0, where it
-took 610 s of CPU with eight benches side by side. ``make noise`` (``signoff sim signoff/miyarc.toml noise --corner tt``) runs
+The figures below are from the noise testbench in the clean-clone CI run of 2026-12-25 on 0645cef,
+where it took 324 s of CPU with two benches side by side. ``make noise`` (``signoff sim signoff/miyarc.toml noise --corner tt``) runs
 it alone.
 
 .. list-table::
@@ -938,32 +942,32 @@ it alone.
      - share of the variance
      - budget
    * - oscillator
-     - 0.564 ps
-     - 89.4%
+     - 0.565 ps
+     - 89.6%
      - 0.3 ps
    * - pump and bias
-     - 0.140 ps
-     - 5.5%
+     - 0.138 ps
+     - 5.3%
      - 0.8 ps
    * - filter resistor
      - 0.085 ps
      - 2.0%
      - 0.2 ps
    * - dividers and detector
-     - 0.100 ps
-     - 2.8%
+     - 0.096 ps
+     - 2.6%
      - 0.3 ps
    * - tracking path
-     - 0.030 ps
-     - 0.24%
+     - 0.039 ps
+     - 0.42%
      - 0.1 ps
    * - absolute jitter, root of the sum of squares
-     - 0.596 ps
+     - 0.597 ps
      -
      - 0.94 ps
 
-The jitter row (1.5 ps) and its stretch (1.2 ps) are met at tt. The period jitter is 4.15 fs and
-the cycle-to-cycle jitter 5.72 fs, from the same output spectrum. The budget column is the
+The jitter row (1.5 ps) and its stretch (1.2 ps) are met at tt. The period jitter is 4.12 fs and
+the cycle-to-cycle jitter 5.68 fs, from the same output spectrum. The budget column is the
 architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
 
 .. list-table:: Free-running oscillator, tt (noise testbench, estimate)
@@ -972,16 +976,16 @@ architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
 
    * - Offset
      - Phase noise
-     - Figure of merit, 6.32 mW core
+     - Figure of merit, 6.33 mW core
    * - 100 kHz
-     - -61.3 dBc/Hz
+     - -61.6 dBc/Hz
      -
    * - 1 MHz
-     - -99.6 dBc/Hz
-     - -165.6 dB
+     - -99.9 dBc/Hz
+     - -165.9 dB
    * - 10 MHz
-     - -135.9 dBc/Hz
-     - -181.9 dB
+     - -136.0 dBc/Hz
+     - -182.0 dB
 
 .. list-table:: Edge jitter of each stage on the loop's paths, tt (noise testbench, estimate)
    :header-rows: 1
@@ -992,22 +996,22 @@ architecture's jitter budget (Miyarc architecture, Jitter and power budgets).
      - rms edge jitter
    * - feedback
      - div2_cml
-     - 48 fs
+     - 47 fs
    * - feedback
      - cml2cmos
-     - 182 fs
+     - 154 fs
    * - feedback
      - tspc_div16
-     - 236 fs
+     - 241 fs
    * - feedback
      - pfd
-     - 89 fs
+     - 95 fs
    * - reference
      - ref_replica
-     - 241 fs
+     - 242 fs
    * - reference
      - pfd
-     - 97 fs
+     - 99 fs
 
 The oscillator still holds most of the variance, at nearly twice its budget. The bias block's
 noise is mirrored 75 times into the tail, and vco_core filters it on nb_vco with 3.6 kohm and
@@ -1033,11 +1037,12 @@ rms, and a residual settling error of 1 to 2% in the kicks moved the low-offset 
 Power
 -----
 
-The supply power of the locked loop is 21.08 mW at tt with phase_pick in the divider path
-(``signoff sim`` loop at tt on 64106ad, ten cycles of the whole transistor loop), against the
-specification's 36 mW. phase_pick draws 0.494 mA (0.89 mW) at tt in the pick bench, against its
-budget of 1.1 mW. The split by block below was made before phase_pick and has not been run
-again.
+The supply power of the locked loop is 21.24 mW at tt with phase_pick in the divider path and
+the low-vt converter (loop bench in the clean-clone CI run on 0645cef, ten cycles of the whole
+transistor loop), against the specification's 36 mW. The converter draws 0.504 mA at tt in the
+divider bench on that run. phase_pick draws 0.494 mA (0.89 mW) at tt in the pick bench, against its
+budget of 1.1 mW. The split by block below was made before phase_pick and the low-vt converter,
+and has not been run again.
 
 The power testbench (``python3 -m bench.power``, ``make power``) splits it by block. It runs the
 whole loop on transistors with each instance of ``spice/pll.spice`` on a supply source of its own,
@@ -1286,10 +1291,10 @@ Limitations
 These rows stand open in ``signoff/pending`` with their figures, and ``doc/failures.rst`` gives
 the analysis and attempts behind each one (section "Rows still open").
 
-- relock is met at every corner, with the cases spanning 200 ppm either way, but at ff_cold 2 of
-  its 64 cases see the flag fall once after rising (relock_flag), and the stretch row's 0.5 us is
-  missed at every corner (0.5696 / 0.5696 / 0.7232 us).
-- The first feedback edge after a wake at restart phase 0 is +81.5 ps at ss_hot against 65 ps
+- relock is met at every corner, with the cases spanning 200 ppm either way and no flag falling
+  after it has risen, but the stretch row's 0.5 us is missed at every corner (0.5888 / 0.6144 /
+  0.5888 us).
+- The first feedback edge after a wake at restart phase 0 is +87.2 ps at ss_hot against 65 ps
   (wake_first_edge), and ``make pick_all`` finds e0 at +70.8 ps at ss_hot where a sampler hands
   over to the later phase, between the CI sweep's points (``doc/pick.rst``).
 - The model's bandwidth at 0.63 times the loop gain is 1.90 / 1.60 / 1.98 MHz against 2 MHz
@@ -1304,7 +1309,7 @@ the analysis and attempts behind each one (section "Rows still open").
 - With 20 mismatch samples the lock window reaches 52.5 ps at ss_hot against lock_window's
   50 ps.
 
-All figures in this list are from the CI run of 2026-12-24 on 0f927d7 unless they name a document.
+All figures in this list are from the CI run of 2026-12-25 on 0645cef unless they name a document.
 
 These are known weaknesses that no row judges:
 

@@ -166,8 +166,8 @@ Results
 -------
 
 Every figure below is from the schematic of every block (pick bench in the clean-clone CI run of
-2026-12-24 on 0f927d7, one /2 state, 16 reference phases, two runs side by side on two cores; the
-run on 6f6cdc7 gave the same figures).
+2026-12-25 on 0645cef, with the converter's low-vt stages, one /2 state, 16 reference phases, two
+runs side by side on two cores).
 
 .. list-table:: Pick bench results
    :header-rows: 1
@@ -178,37 +178,37 @@ run on 6f6cdc7 gave the same figures).
      - ss_hot
      - ff_cold
    * - first-edge error e0, ps
-     - -37.7 to +64.0
-     - -22.4 to +55.8
-     - -47.7 to +28.3
+     - -40.1 to +61.3
+     - -16.1 to +61.8
+     - -50.9 to +25.3
    * - picks off the aim, more than one phase off
      - 6, 0
      - 8, 0
      - 4, 0
    * - release data to capture edge, ps
-     - 113.7 to 223.6
-     - 183.4 to 266.3
-     - 62.3 to 140.7
+     - 112.2 to 221.7
+     - 189.4 to 272.9
+     - 58.7 to 136.1
    * - captures on a later clk2 edge
      - 0
      - 0
      - 0
    * - first up and down pulses, widest, ps
-     - 248.0, 216.7
-     - 292.5, 255.1
-     - 174.0, 192.6
+     - 245.2, 219.2
+     - 298.7, 249.7
+     - 170.7, 195.8
    * - spread of the four phase paths, ps
      - 2.1
-     - 6.2
-     - 1.7
+     - 6.6
+     - 2.0
    * - phase_pick supply current, mA
      - 0.494
      - 0.457
      - 0.505
    * - CPU, core-minutes
-     - 2.6
-     - 2.6
-     - 3.5
+     - 4.4
+     - 4.3
+     - 4.1
 
 Every row is met at every corner. Each pick off the aim is the next phase, and each comes where
 the aimed phase's edge follows the sampler clock's mid-swing by less than the samplers' own
@@ -222,15 +222,16 @@ on a pair of edges and never on a reference edge alone. At tt ``phase_pick`` dra
 In the whole transistor loop (``spice/pll.spice``, the extracted tuning block and every other
 block's schematic), the wake bench releases the divider on the picked phase and the loop pulls
 in from there. Its largest error over ten reference cycles after release (error_ps, against the
-800 ps row) is 40.6 / 98.8 / 27.7 ps, with first errors of +24.9 / +81.5 / -27.7 ps (wake bench,
-restart phase 0, clean-clone CI run of 2026-12-24 on 0f927d7, about 7 core-minutes a corner).
+800 ps row) is 42.7 / 100.6 / 27.7 ps, with first errors of +30.1 / +87.2 / -27.7 ps (wake bench,
+restart phase 0, clean-clone CI run of 2026-12-25 on 0645cef, about 9 to 10 core-minutes a corner).
 With the single tracking capacitor the first errors were -8.0 / +51.3 / -42.8 ps (CI run on
 6f6cdc7), and before the pick the largest errors were 103.2 / 47.4 / 107.0 ps. The first error at
 ss_hot misses wake_first_edge's 65 ps; see below.
 
 ``make pick_all`` was run at every corner on 8312584, with the 7 ps step limit and the reference
 altered between points (``signoff sim signoff/miyarc.toml pick_all`` at each corner, 2026-12-24,
-schematic, three corners side by side). Each corner has 52 points: the 16 reference phases at each
+schematic, three corners side by side), before the converter's low-vt stages, and has not been
+run since. Each corner has 52 points: the 16 reference phases at each
 /2 state and, at two pick changes, ten runs that halve the reference step down to 0.024 ps.
 
 .. list-table:: make pick_all results
@@ -280,8 +281,8 @@ are one-hot and the pick is one of the two neighbours, so no pick is more than o
 any point. The capture gap stays above 56 ps.
 
 At ss_hot the point just before the second change, where the later phase is taken, gives e0 of
-+70.8 ps, over the 65 ps of first_edge_high. The CI sweep's 25 ps grid reads the same sawtooth as
-+55.8 ps, because its nearest point lies 16 ps from the change. The sawtooth of e0 is one
++70.8 ps, over the 65 ps of first_edge_high. The CI sweep's 25 ps grid read the same sawtooth as
++55.8 ps on that tree (+61.8 ps with the low-vt converter, CI run on 0645cef), because its nearest point lies 16 ps from the change. The sawtooth of e0 is one
 quadrature phase wide (102 to 104 ps at each corner), and its centre moves from -2.7 ps at ff_cold
 to +19.8 ps at ss_hot, so the extremes over the three corners span 125.4 ps of the 130 ps that the
 rows allow. Moving the /16 preset by about 8 ps would bring every corner inside 65 ps with about

@@ -55,7 +55,7 @@ their own because Magic's extraction draws no device for them.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
-(2026-12-25, commit f21fe18, on two of the machine's eight cores; `signoff run
+(2026-12-25, commit 0645cef, on two of the machine's eight cores; `signoff run
 signoff/miyarc.toml`). That run ended SIGNOFF OPEN, with every failing row on the open-items list,
 two faults caught and the window fault listed as a miss, since its row fails without it. The
 relock model and the wake bench follow the logic's wake sequence with the park step, and
@@ -63,12 +63,9 @@ park_offset, park_step and track_droop are judged over 20 mismatch samples at ev
 oscillator benches simulate the drawn block's extraction and the schematic of every other block.
 Rows marked model come from the loop model fitted at that corner in the same run, and the jitter
 is an estimate. Figures are given as tt / ss_hot / ff_cold, and the relock bench's rows are at
-125 C at each corner. The commit after f21fe18 changes how the model's fits find the lock window
-and the latency (`doc/failures.rst`, CI time, attempt 14): `signoff sim` of the model bench on it
-gives cold_start 17.57 / 18.36 / 17.72 us and the model's window 38.75 / 43.75 / 38.75 ps, with
-bandwidth, peaking and spur as below, and of the relock bench relock 0.5888 / 0.5888 / 0.6144 us
-with no flag falling and wake_error as below, since the window's lead side at 125 C reads 2.5 ps
-wider than in the old scan (2026-12-25).
+125 C at each corner. The commit after 0645cef leaves out the divider bench's first-edge run and
+times its frequency search from the 5.0 GHz cycle run instead; `signoff sim` of the divider bench
+on it gives the same figures at every corner (2026-12-25).
 
 | Row | Limit | Figure, tt / ss_hot / ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|
@@ -77,29 +74,29 @@ wider than in the old scan (2026-12-25).
 | band_overlap | at least 10% | 77.9 / 66.9 / 81.6% | extracted block | tuning | met |
 | startup_margin | at least 3 | 4.30 / 3.17 / 5.30 | extracted block | core | met |
 | current_limited | above 0 mV, ff_cold | 201.1 mV | extracted block | core | met |
-| divider_range | at least 5.5 GHz | 8.0 / 7.0 / 8.0 GHz (8.0 is the top of the search) | schematic | divider | met |
+| divider_range | at least 5.5 GHz | 8.0 / 7.3 / 8.0 GHz (8.0 is the top of the search) | schematic | divider | met |
 | output_swing | at least 400 mV | 1132 / 1014 / 1228 mV | schematic | output | met |
 | static_phase_error | within 40 ps, 20 mismatch samples | -9.91 to 9.13 / -11.15 to 13.55 / -9.18 to 4.61 ps | schematic | pump | met |
 | lock_window | at most 50 ps, 20 mismatch samples | 47.50 / 52.50 / 43.75 ps | schematic | window | open at ss_hot |
-| cold_start | at most 40 us | 17.57 / 18.41 / 17.72 us | model | model | met |
-| relock | at most 1 us at 125 C | 0.6144 / 0.6144 / 0.6144 us | model | relock | met |
-| relock_fast (stretch) | at most 0.5 us at 125 C | 0.6144 / 0.6144 / 0.6144 us | model | relock | missed at every corner |
+| cold_start | at most 40 us | 17.57 / 18.36 / 17.72 us | model | model | met |
+| relock | at most 1 us at 125 C | 0.5888 / 0.6144 / 0.5888 us | model | relock | met |
+| relock_fast (stretch) | at most 0.5 us at 125 C | 0.5888 / 0.6144 / 0.5888 us | model | relock | missed at every corner |
 | bandwidth | 2 to 5 MHz | 2.94 / 2.48 / 3.08 MHz | model | model | met |
 | peaking | at most 2 dB | 1.21 / 1.12 / 1.39 dB | model | model | met |
-| jitter | at most 1.5 ps rms, tt | 0.598 ps (stretch 1.2 ps met) | estimate | noise | met |
+| jitter | at most 1.5 ps rms, tt | 0.597 ps (stretch 1.2 ps met) | estimate | noise | met |
 | reference_spur | at most -40 dBc | -92.7 / -100.5 / -84.9 dBc | model | model | met |
-| lock_typical | within 50 ps, tt | 0.29 ps | settling run | loop | met |
-| lock_corners | within 50 ps | 0.29 / 2.58 / 2.25 ps | settling run | loop | met |
-| model_agreement | at most 20% | 2.78 / 2.24 / 4.50% | model against the settling run and ten cycles, the worse | loop | met |
-| power | at most 36 mW, tt | 21.09 mW | extracted block in the loop, ten cycles | loop | met |
-| wake | at most 800 ps | 44.2 / 96.0 / 24.3 ps (restart phase 0) | extracted block in the loop | wake | met |
+| lock_typical | within 50 ps, tt | 0.32 ps | settling run | loop | met |
+| lock_corners | within 50 ps | 0.32 / 2.28 / 2.34 ps | settling run | loop | met |
+| model_agreement | at most 20% | 2.79 / 2.60 / 4.54% | model against the settling run and ten cycles, the worse | loop | met |
+| power | at most 36 mW, tt | 21.24 mW | extracted block in the loop, ten cycles | loop | met |
+| wake | at most 800 ps | 42.7 / 100.6 / 27.7 ps (restart phase 0) | extracted block in the loop | wake | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 12, 0 | logic | logic | met |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0, at the slow and fast corners | 0.731 ns, 0.101 ns, 0 | routed logic | flow | met |
 | drift_margin (project) | at least 0 mV | 203.9 / 151.9 / 239.6 mV | extracted block | tuning | met |
 | ramp_error (project) | at most 50 ps | 2.59 / 3.06 / 1.99 ps | model | tuning | met |
-| first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -37.7 to 64.0 / -22.4 to 55.8 / -47.7 to 28.3 ps | schematic | pick | met |
-| pick_far, release_gap (project) | 0, at least 20 ps | 113.7 / 183.4 / 62.3 ps, no far pick | schematic | pick | met |
-| wake_first_edge (project) | at most 65 ps | 32.8 / 81.3 / 24.3 ps | extracted block in the loop | wake | open at ss_hot |
+| first_edge_low, first_edge_high (project) | e0 within 65 ps either way | -40.1 to 61.3 / -16.1 to 61.8 / -50.9 to 25.3 ps | schematic | pick | met |
+| pick_far, release_gap (project) | 0, at least 20 ps | 112.2 / 189.4 / 58.7 ps, no far pick | schematic | pick | met |
+| wake_first_edge (project) | at most 65 ps | 30.1 / 87.2 / 27.7 ps | extracted block in the loop | wake | open at ss_hot |
 | osc_wake (project) | at most 200 ppm at release | 7.84 / 1.93 / 8.89 ppm | extracted block | osc_wake | met |
 | track_droop (project) | at most 0.25 mV over 100 us of hold at 125 C, 20 mismatch samples | 0.772 / 1.045 / 1.010 mV | schematic, extracted wells | track | open at every corner |
 | track_unity (project) | at most 0.01 of the filter zero | 0.00645 / 0.00654 / 0.00630 | model | model | met |
@@ -108,19 +105,20 @@ wider than in the old scan (2026-12-25).
 | hold_droop (project) | C1's share at 125 C, at most 100 ppm | 31.34 / 29.76 / 29.77 ppm | schematic filter and pump, extracted tuning block | relock | met |
 | wake_error (project) | at most 200 ppm at release after 100 us at 125 C | 71.53 / 72.20 / 81.75 ppm | extracted tuning block, schematic elsewhere | relock | met |
 | relock_flag (project) | no relock case whose flag falls after rising, 125 C | 0 / 0 / 0 | model | relock | met |
-| relock_first_edge_low, relock_first_edge_high (project) | e0 within 65 ps at 125 C | -49.2 to 28.4 / -22.4 to 55.8 / -60.5 to 16.6 ps | schematic | relock | met |
+| relock_first_edge_low, relock_first_edge_high (project) | e0 within 65 ps at 125 C | -30.5 to 46.9 / -16.1 to 61.8 / -37.7 to 39.2 ps | schematic | relock | met |
 | park_offset (project) | within 10 mV at 125 C, 20 mismatch samples | -4.20 to 9.74 / -6.67 to 7.64 / 5.66 to 12.59 mV | schematic, extracted wells | standby | open at ff_cold |
 | park_step (project, stretch) | within 10 mV at 125 C, 20 mismatch samples | -5.29 to 11.55 / -8.64 to 9.70 / -3.00 to 13.13 mV | schematic, extracted wells | standby | missed at tt and ff_cold |
 | filter_r_window, filter_switch (project) | at most 2%, at most 2% | 0.210 / 0.216 / 0.159%, 0.498 / 0.606 / 0.384% | schematic | filter | met |
 | window_floor (project) | at least 35 ps at -40, 27 and 125 C | 36.25 / 42.50 / 33.75 ps at worst | schematic | window | open at ff_cold, 125 C |
 | window_ceiling (project) | at most 45 ps at -40, 27 and 125 C | 41.25 / 48.75 / 38.75 ps at worst | schematic | window | open at ss_hot, -40 C |
 | reset_pulse (project) | at most 300 ps | 190.6 / 249.8 / 149.2 ps | schematic | pump | met |
-| loop_drift (project) | within 3 ps over the last 100 ns | -0.65 / -0.38 / -1.28 ps | settling run | loop | met |
+| loop_drift (project) | within 3 ps over the last 100 ns | -0.92 / -1.80 / -1.88 ps | settling run | loop | met |
 | window_sets (project) | 0 in the last 50 cycles after a clear | 0 / 0 / 0 | settling run | loop | met |
-| settle_margin (project) | at most 35 ps | 5.91 / 8.39 / 7.99 ps | settling run | loop | met |
+| settle_margin (project) | at most 35 ps | 5.97 / 8.32 / 8.40 ps | settling run | loop | met |
 | ref_div_count, ref_div_count_max (project) | 4 reference periods in every clk_ref4 period from the ring's third rise | 4 and 4 / 4 and 4 / 4 and 4 | schematic | divider | met |
+| divide_cold (project) | the chain divides 5.0 GHz by 32 and 128 at ss, 1.71 V, -40 C, high passives, on the bias block's line | 1 (ss_hot at -40 C) | schematic, extracted block in the oscillator run | divider | met |
 | divide_count, divide_count_max (project) | 32 tank cycles every feedback period | 32 to 32 at every corner | extracted block in the loop, ten cycles | loop | met |
-| short_correction (project) | at least 10 ps | 28.3 / 17.5 / 29.4 ps | extracted block in the loop, ten cycles | loop | met |
+| short_correction (project) | at least 10 ps | 28.3 / 17.6 / 29.4 ps | extracted block in the loop, ten cycles | loop | met |
 | bandwidth_gain_low (project) | 2 to 5 MHz at 0.63 times the loop gain | 1.899 / 1.602 / 1.977 MHz | model | model | open at every corner |
 | peaking_gain_low (project) | at most 2 dB at 0.63 times the loop gain | 1.52 / 1.38 / 1.81 dB | model | model | met |
 | bandwidth_gain_high (project) | 2 to 5 MHz at 1.72 times the loop gain | 4.58 / 3.82 / 4.96 MHz | model | model | met |
@@ -272,23 +270,23 @@ vctrl's steps (`doc/failures.rst`, "Pump charge that follows vctrl's motion"). T
 the settled error's pattern over four reference cycles as four_cycle_ps. `make loop_full` runs the whole transistor loop through the step at every
 corner instead (`python3 -m bench.loop full`, 0.52 us past the step, about 35 core-minutes a
 corner), before a release and whenever a loop block changes. The figures of both runs at each
-corner, from the loop bench in the clean-clone CI run of 2026-12-24 on 0f927d7 (merged extraction
+corner, from the loop bench in the clean-clone CI run of 2026-12-25 on 0645cef (merged extraction
 of the drawn block, schematic elsewhere):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band code, preset vctrl | 6, 0.8181 V | 9, 0.8900 V | 3, 0.8061 V |
-| first feedback edge after release, transistors | +33.18 ps | +6.83 ps | -31.53 ps |
+| first feedback edge after release, transistors | +30.70 ps | +13.04 ps | -34.99 ps |
 | tank cycles a feedback period, ten cycles | 32 to 32 | 32 to 32 | 32 to 32 |
-| step's error pulled back by the last edge | 28.3 ps | 17.5 ps | 29.4 ps |
-| power over the last five periods | 21.09 mW | 17.87 mW | 23.11 mW |
-| settled error, settling run | 0.29 ps | 2.58 ps | 2.25 ps |
-| settled spread, drift over the last 100 ns | 1.23, -0.65 ps | 1.63, -0.38 ps | 1.47, -1.28 ps |
-| four-cycle pattern of the settled error | 0.06 ps | 0.07 ps | 0.12 ps |
-| model error against the settling run, ten cycles | 2.78, 1.73% | 2.24, 0.51% | 3.13, 4.50% |
-| model's R, Kvco over the settling run's swing | 14.09 kohm, 204.3 MHz/V | 16.81 kohm, 164.4 MHz/V | 11.81 kohm, 192.2 MHz/V |
+| step's error pulled back by the last edge | 28.3 ps | 17.6 ps | 29.4 ps |
+| power over the last five periods | 21.24 mW | 17.96 mW | 23.38 mW |
+| settled error, settling run | 0.32 ps | 2.28 ps | 2.34 ps |
+| settled spread, drift over the last 100 ns | 1.29, -0.92 ps | 2.07, -1.80 ps | 2.12, -1.88 ps |
+| four-cycle pattern of the settled error | 0.09 ps | 0.29 ps | 0.08 ps |
+| model error against the settling run, ten cycles | 2.79, 1.75% | 2.60, 0.59% | 3.09, 4.54% |
+| model's R, Kvco over the settling run's swing | 14.09 kohm, 204.3 MHz/V | 16.81 kohm, 164.5 MHz/V | 11.81 kohm, 192.2 MHz/V |
 | model's pump current, dummy charge | 161.7 uA, 123 fF | 128.7 uA, 145 fF | 200.8 uA, 117 fF |
-| CPU: preset, ten cycles, settling, model | 249, 261, 276, 75 s | 245, 265, 255, 71 s | 214, 260, 285, 85 s |
+| CPU: preset, ten cycles, settling, model | 259, 385, 408, 82 s | 247, 388, 366, 76 s | 251, 358, 410, 78 s |
 
 The first feedback edge lies within the pick bench's range at every corner, because the release
 is taken on the picked /2 phase. The release run took about 126 s of the preset at tt (`signoff sim`
@@ -338,9 +336,9 @@ phase, and taken on the next (`doc/pick.rst`). Each restart phase delays the who
 and start-up kick, by a quarter of a tank period against the reference; one more tank period
 gives the /2's other state as the reference sees it. CI runs phase 0, and its first-edge error
 is a project row (wake_first_edge, within the pick bench's 65 ps). Phase 0 gives first-edge
-errors of +24.9 / +81.5 / -27.7 ps and largest errors in ten cycles of 40.6 / 98.8 / 27.7 ps at
+errors of +30.1 / +87.2 / -27.7 ps and largest errors in ten cycles of 42.7 / 100.6 / 27.7 ps at
 tt / ss_hot / ff_cold, and the oscillator wake bench +7.84 / -1.93 / +8.89 ppm at release
-(clean-clone CI run of 2026-12-24 on 0f927d7, extracted block, schematic elsewhere). With the
+(clean-clone CI run of 2026-12-25 on 0645cef, extracted block, schematic elsewhere). With the
 single tracking capacitor phase 0 gave -8.0 / +51.3 / -42.8 ps. The parked wells moved the tank's
 phase at the sampling edge by about 30 ps, and at ss_hot phase 0 now samples the top of the
 sawtooth of e0, which `make pick_all` puts at +70.8 ps there (wake_first_edge and
@@ -385,23 +383,25 @@ div_release rises, the flag cleared for the first half of each cycle and each cy
 three clk_ref4 edges after it starts (``tests/test_wake_sequence.py`` holds this to the logic in
 Icarus).
 
-| Relock bench at 125 C (clean-clone CI run of 2026-12-25 on f21fe18) | tt | ss_hot | ff_cold |
+| Relock bench at 125 C (clean-clone CI run of 2026-12-25 on 0645cef) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | oscillator at release (extracted block) | +3.22 ppm | -1.93 ppm | +10.73 ppm |
 | C1, its droop over standby, times Kvco | -31.34 ppm (0.915 mV, 171.3 MHz/V) | -29.76 ppm (0.819 mV, 181.7 MHz/V) | -29.77 ppm (0.950 mV, 156.7 MHz/V) |
 | park step's lasting share times Kvco | 25.97 ppm (step 11.55 mV) | 22.71 ppm (step 9.70 mV) | 27.15 ppm (step 13.13 mV) |
 | vtrack, its droop over standby, times the tracking gain (nominal) | -11.00 ppm (0.088 mV) | -17.80 ppm (0.134 mV) | -14.11 ppm (0.124 mV) |
 | sizes added (release_error_ppm, row wake_error) | 71.53 ppm | 72.20 ppm | 81.75 ppm |
-| first-edge errors of the pick sweep | -49.2 to +28.4 ps | -22.4 to +55.8 ps | -60.5 to +16.6 ps |
-| relock time at 200 ppm, 64 cases (row relock) | 0.6144 us, no flag falls | 0.6144 us, no flag falls | 0.6144 us, no flag falls |
-| relock time at the measured sum | 0.5632 us | 0.5632 us | 0.5888 us |
-| CPU | 467 s | 482 s | 496 s |
+| first-edge errors of the pick sweep | -30.5 to +46.9 ps | -16.1 to +61.8 ps | -37.7 to +39.2 ps |
+| relock time at 200 ppm, 64 cases (row relock) | 0.5888 us, no flag falls | 0.6144 us, no flag falls | 0.5888 us, no flag falls |
+| relock time at the measured sum | 0.5376 us | 0.5632 us | 0.5376 us |
+| CPU | 438 s | 420 s | 453 s |
 
 Each figure is from the loop model with parameters measured on transistors at that corner and
 125 C. On the sequence that the model ran before, with hold and park dropped at the oscillator's
 enable and no park term, the relock bench gave 0.5696 / 0.5696 / 0.7232 us with two cases at
 ff_cold whose flag fell after rising (clean-clone CI run on 3c2b4a1). vtrack's term is still the
 nominal droop, while track_droop over 20 mismatch samples reaches 0.772 to 1.045 mV (open).
+With the converter's low-vt stages the sweep's first-edge errors at 125 C lie 6 to 23 ps later
+than in the CI run on f21fe18 (-49.2 to +28.4 / -22.4 to +55.8 / -60.5 to +16.6 ps).
 
 `tests/cases/model_<corner>.json`, the
 parameters that the logic bench reads, are generated by `make model-cases` from the model bench
