@@ -81,53 +81,14 @@ set failed = 0
 
 * edges are counted before any measure, so that no measure can fail
 
-* first edge after release at restart phase 0, armed on the first reference edge and taken on the second
-set stash_first = 0
-set stash_latency = 0
-set stash_fb = 0
-if cycle_only lt 0.5
-  tran 1p 15.602n 0 4p
-  let above = v(fb) gt 0.9
-  let size = length(above)
-  let last = size - 1
-  let prior = size - 2
-  let fb_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  let above = v(rst_n) gt 0.9
-  let rst_edges = mean((above[1,$&last] - above[0,$&prior]) gt 0.5) * last
-  if (fb_edges gt 0.5) * (rst_edges gt 0.5)
-    meas tran ref_edge when v(late)=0.9 rise=3
-    meas tran fb_edge when v(fb)=0.9 rise=1
-    meas tran release_edge when v(rst_n)=0.9 rise=1
-    let start = release_edge - 400p
-    meas tran clock_edge when v(clk2)=0.9 rise=1 from=$&start
-    let value = (fb_edge - ref_edge) * 1e12
-    set stash_first = "$&value"
-    let value = (fb_edge - clock_edge) * 1e12
-    set stash_latency = "$&value"
-    set stash_fb = "$&fb_edge"
-  else
-    echo "no first edge at phase 0"
-    set failed = 1
-    set stash_first = 0
-    set stash_latency = 0
-    set stash_fb = 0
-  end
-end
-setplot const
-let first0 = $stash_first
-let latency0 = $stash_latency
-let fb0 = $stash_fb
-destroy all
-
-* the release's phase against the tank is swept by the pick bench
+* the release's phase against the tank and the first edge's error are the pick bench's
 
 * block currents at 5 GHz
 * Nothing is timed here, so the step is 10 ps (within 0.2% of a 4 ps run, retime within 2 nA).
 * Every window spans whole reference periods, because each reference edge moves about 3 fC
 * through the retime and ref_div4 supplies. The CML blocks are read over the last period only,
-* since nb_cml settles for about 20 ns after the tails start switching.
-alterparam delay = 0
-reset
+* since nb_cml settles for about 20 ns after the tails start switching. The release is armed on
+* the first reference edge and taken on the second.
 tran 1p 38.202n 0 10p
 let above = v(fb) gt 0.9
 let size = length(above)
@@ -159,8 +120,10 @@ set stash_replica = "$&value"
 let value = ref4_supply * 1e6
 set stash_ref4 = "$&value"
 
-* whole johnson cycle at 5 GHz, one tap transition after each of four fb edges
+* whole johnson cycle at 5 GHz, one tap transition after each of four fb edges, whose first times
+* the search's trials
 set stash_cycle = 0
+set stash_fb = 0
 if fb_edges gt 3.5
   meas tran fb1 when v(fb)=0.9 rise=1
   meas tran fb2 when v(fb)=0.9 rise=2
@@ -192,6 +155,7 @@ if fb_edges gt 3.5
   let miss = abs((fb4 - fb1) * 5e9 - 96)
   let cycle = single * turns * (miss lt 0.5)
   set stash_cycle = "$&cycle"
+  set stash_fb = "$&fb1"
 end
 if $stash_cycle eq 0
   echo "no whole johnson cycle at 5 GHz"
@@ -199,6 +163,7 @@ if $stash_cycle eq 0
 end
 
 setplot const
+let fb0 = $stash_fb
 destroy all
 
 * highest frequency divided by 32 and 128 on a 0.1 GHz grid from 5.0 to 8.0 GHz, 45% over the
@@ -398,12 +363,6 @@ if ($failed eq 0) * $searched
   echo "fmax_ghz = $&fmax_ghz"
 end
 if $failed eq 0
-  if $searched
-    let first_edge_ps = first0
-    let latency_ps = latency0
-    echo "first_edge_ps = $&first_edge_ps"
-    echo "latency_ps = $&latency_ps"
-  end
   echo "half_ma = $stash_half"
   echo "pick_ma = $stash_pick"
   echo "convert_ma = $stash_convert"
