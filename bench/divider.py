@@ -69,7 +69,8 @@ def drive(text, vdd):
 
 
 def chain(deck, common, swing, cycle_only):
-    """The chain deck's body at the tank's drive, its title and end taken off. The last .param wins."""
+    """The chain deck's body at the tank's drive, its title and end taken off, since the last .param
+    wins."""
     lines = deck.strip().splitlines()
     if len(lines) < 3 or not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
         raise measure.MeasurementError("the chain deck has no title line or no .end")
@@ -91,8 +92,8 @@ def main():
     print("tank_swing_vpp = %.4f" % (4 * swing))
 
     title = "* miyarc feedback divider from the tank to the /128 tap, %s" % corner["corner"]
-    text = ngspice.run(ngspice.deck(title, chain(DECK.read_text(), common, swing, cycle_only)), "chain",
-                       pauses=stops)
+    body = chain(DECK.read_text(), common, swing, cycle_only)
+    text = ngspice.run(ngspice.deck(title, body), "chain", pauses=stops)
     for line in text.splitlines():
         if line.startswith("trial at ") or FIGURE.fullmatch(line):
             print(line)

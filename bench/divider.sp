@@ -1,6 +1,6 @@
 * miyarc feedback divider from the tank to the /128 tap
-* bench.divider runs the oscillator first and sets common and swing to the tank's own. cycle_only = 1
-* runs the whole Johnson cycle at 5.0 GHz alone.
+* bench.divider runs the oscillator first and sets common and swing to the tank's own.
+* cycle_only = 1 runs the whole Johnson cycle at 5.0 GHz alone.
 .param fin=5e9 delay=0 common=1.0 swing=0.5 enable=1 cycle_only=0
 .csparam cycle_only={cycle_only}
 

@@ -21,7 +21,8 @@ def reference_run(tmp_path, rises):
     for rise in rises:
         points += [f"{rise - 0.05}n 0", f"{rise + 0.05}n 1.8", f"{rise + 2.95}n 1.8", f"{rise + 3.05}n 0"]
     deck = tmp_path / "reference.sp"
-    deck.write_text("reference divider run on ideal sources\n.param vdd=1.8 swing=0.5 enable=1 cycle_only=0\n"
+    deck.write_text("reference divider run on ideal sources\n"
+                    ".param vdd=1.8 swing=0.5 enable=1 cycle_only=0\n"
                     ".csparam cycle_only={cycle_only}\n"
                     "vdd vdd 0 {vdd}\nvref ref 0 pulse(0 {vdd} 0.75n 100p 100p 3.1n 6.4n)\n"
                     f"vring clk_ref4 0 pwl({' '.join(points)})\n"
@@ -171,8 +172,8 @@ def cycle_run(tmp_path, fb_edges, toggles_i, toggles_q):
     def pulses(times):
         points = ["0 0"]
         for time in times:
-            points += [f"{time - 0.02:.3f}n 0", f"{time + 0.02:.3f}n 1.8", f"{time + 3.18:.3f}n 1.8",
-                       f"{time + 3.22:.3f}n 0"]
+            points += [f"{time - 0.02:.3f}n 0", f"{time + 0.02:.3f}n 1.8",
+                       f"{time + 3.18:.3f}n 1.8", f"{time + 3.22:.3f}n 0"]
         return " ".join(points)
 
     def toggles(marks):
@@ -235,5 +236,6 @@ def test_cold_row_runs_the_slow_corner_at_minus_40_on_the_cycle_alone():
     assert row["at"] == {"temp": -40, "cycle_only": 1}
     limits = tomllib.loads((ROOT / "signoff" / "miyarc.limits.toml").read_text())
     ss_hot = {corner["name"]: corner for corner in limits["corner"]}["ss_hot"]
-    assert (ss_hot["process"], ss_hot["vdd"], ss_hot["res"], ss_hot["cap"]) == ("ss", 1.71, "high", "high")
+    conditions = (ss_hot["process"], ss_hot["vdd"], ss_hot["res"], ss_hot["cap"])
+    assert conditions == ("ss", 1.71, "high", "high")
     assert 'echo "divides_5ghz = $stash_cycle"' in DECK
