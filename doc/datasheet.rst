@@ -861,9 +861,9 @@ Whole transistor loop
 CI's loop bench runs the settling run and ten cycles of the whole transistor loop (see Sources
 and runs). ``make loop_full`` runs the whole loop on transistors, the extracted tuning block
 included, from release through the 100 ps step and 0.52 us beyond it. The figures below are from
-``signoff sim signoff/miyarc.toml loop_full`` at each corner on b18e4ff, whose circuits and
-benches are those of 0f927d7 (2026-12-24, merged extraction of the tuning block, schematic of every
-other block), the three corners side by side on eight cores. The model error is the model against this run's own records.
+``signoff sim signoff/miyarc.toml loop_full`` at each corner on 33ecc03, whose circuits are those
+of 0645cef with the converter's low-vt stages (2026-12-25, merged extraction of the tuning block,
+schematic of every other block), the three corners side by side on eight cores. The model error is the model against this run's own records.
 
 .. list-table::
    :header-rows: 1
@@ -874,44 +874,44 @@ other block), the three corners side by side on eight cores. The model error is 
      - ss_hot
      - ff_cold
    * - settled error (lock_corners)
-     - 2.71 ps
-     - 9.88 ps
-     - 2.58 ps
+     - 2.56 ps
+     - 9.25 ps
+     - 2.61 ps
    * - spread of the settled error
-     - 1.07 ps
-     - 0.96 ps
-     - 1.72 ps
+     - 0.93 ps
+     - 1.14 ps
+     - 1.70 ps
    * - drift over the last 100 ns (loop_drift)
-     - -1.11 ps
-     - -1.00 ps
-     - -1.82 ps
+     - -0.96 ps
+     - -1.19 ps
+     - -1.81 ps
    * - window needed (settle_margin)
-     - 8.24 ps
-     - 15.36 ps
-     - 8.44 ps
+     - 8.03 ps
+     - 14.82 ps
+     - 8.47 ps
    * - lock-window sets in the last 50 cycles
      - 0
      - 0
      - 0
    * - first feedback edge before the reference is moved
-     - +17.39 ps
-     - -1.36 ps
-     - -45.28 ps
+     - +14.89 ps
+     - +4.85 ps
+     - -48.73 ps
    * - model error (model_agreement)
-     - 3.11%
      - 3.24%
-     - 3.43%
+     - 3.79%
+     - 3.41%
    * - power
-     - 21.11 mW
-     - 17.89 mW
-     - 23.13 mW
+     - 21.26 mW
+     - 17.98 mW
+     - 23.40 mW
    * - CPU (preset, loop run, model)
-     - 33.5 min
-     - 34.8 min
-     - 34.9 min
+     - 24.5 min
+     - 24.8 min
+     - 25.9 min
 
 The two-run figures of the CI run stand in the specification rows above. The whole loop at
-ss_hot settles 9.9 ps late against 2.6 to 2.7 ps at the other corners, inside the 35 ps window
+ss_hot settles 9.2 ps late against 2.6 ps at the other corners, inside the 35 ps window
 floor with its 5 ps margin.
 
 Jitter and phase noise
@@ -1258,8 +1258,8 @@ Plots
 The plots below were written by the loop and tuning testbenches (``bench/plots.py``) and by
 ``layout/render.py``. The tuning curves are from ``make tuning`` on a fresh clone of 018f935, with
 the extracted tuning block, and the lock transients from ``make loop_full`` (``signoff sim``
-loop_full on b18e4ff, 2026-12-24, merged extraction of the tuning block), whose circuits are those
-of 018f935.
+loop_full on 33ecc03, 2026-12-25, merged extraction of the tuning block), whose circuits are those
+of 0645cef.
 
 .. figure:: tuning_tt.png
 
@@ -1269,15 +1269,15 @@ of 018f935.
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole loop on transistors through a reference phase step at tt
-   (``make loop_full``, extracted block in the loop, b18e4ff, 2026-12-24).
+   (``make loop_full``, extracted block in the loop, 33ecc03, 2026-12-25).
 
 .. figure:: lock_transient_ss_hot.png
 
-   The same at ss_hot (``make loop_full``, b18e4ff).
+   The same at ss_hot (``make loop_full``, 33ecc03).
 
 .. figure:: lock_transient_ff_cold.png
 
-   The same at ff_cold (``make loop_full``, b18e4ff).
+   The same at ff_cold (``make loop_full``, 33ecc03).
 
 .. figure:: layout_vco_tune.png
 

@@ -293,27 +293,27 @@ is taken on the picked /2 phase. The release run took about 126 s of the preset 
 loop on 7206586, 2026-12-24).
 
 The whole transistor loop through the step (`make loop_full`, run as `signoff sim
-signoff/miyarc.toml loop_full` at each corner on b18e4ff, whose circuits and benches are those of
-0f927d7, 2026-12-24, merged extraction, the three corners side by side) gave the figures below.
+signoff/miyarc.toml loop_full` at each corner on 33ecc03, whose circuits are those of 0645cef,
+2026-12-25, merged extraction, the three corners side by side) gave the figures below.
 Its model error is the model against the run's own records.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band code, preset vctrl | 6, 0.8265 V | 9, 0.8958 V | 3, 0.8135 V |
-| first edge's error before the reference is moved | +17.39 ps | -1.36 ps | -45.28 ps |
-| largest error after the step | -109.1 ps | -104.0 ps | -107.7 ps |
-| settled error, spread | 2.71, 1.07 ps | 9.88, 0.96 ps | 2.58, 1.72 ps |
-| drift over the last 100 ns, window sets | -1.11 ps, 0 | -1.00 ps, 0 | -1.82 ps, 0 |
-| power | 21.11 mW | 17.89 mW | 23.13 mW |
-| model error | 3.11% | 3.24% | 3.43% |
-| CPU: preset, loop, model | 450, 1472, 86 s | 472, 1545, 73 s | 475, 1540, 80 s |
+| first edge's error before the reference is moved | +14.89 ps | +4.85 ps | -48.73 ps |
+| largest error after the step | -109.1 ps | -103.9 ps | -107.7 ps |
+| settled error, spread | 2.56, 0.93 ps | 9.25, 1.14 ps | 2.61, 1.70 ps |
+| drift over the last 100 ns, window sets | -0.96 ps, 0 | -1.19 ps, 0 | -1.81 ps, 0 |
+| power | 21.26 mW | 17.98 mW | 23.40 mW |
+| model error | 3.24% | 3.79% | 3.41% |
+| CPU: preset, loop, model | 416, 991, 64 s | 428, 998, 60 s | 448, 1040, 66 s |
 
 Its preset comes from a settling run of the transistor oscillator as long as the loop run, so
 its band and vctrl differ a little from the two-run form's, whose preset spans the ten cycles.
 The plot below is the whole transistor loop at tt; `make loop` writes the settling run's plot to
 `doc/lock_settle_tt.png`.
 
-![lock transient at tt, whole transistor loop (make loop_full on b18e4ff, 2026-12-24)](doc/lock_transient_tt.png)
+![lock transient at tt, whole transistor loop (make loop_full on 33ecc03, 2026-12-25)](doc/lock_transient_tt.png)
 
 ![settling run at tt (make loop on 018f935, 2026-12-24)](doc/lock_settle_tt.png)
 
@@ -498,7 +498,9 @@ commit and the day that made it. `doc/tuning_tt.png`, `doc/phase_noise_tt.png` (
 `doc/lock_settle_tt.png` come from `make tuning`, `make noise` and `make loop` on a fresh clone of
 018f935 (2026-12-24), and `doc/layout_vco_tune.png` from `make layout-png` on a fresh clone of
 c404b45, whose layout is the same. `doc/lock_transient_<corner>.png` come from `make loop_full`'s
-runs on b18e4ff (2026-12-24), made before the footer, whose circuits are those of 018f935. Every
+runs on 33ecc03 (2026-12-25), whose circuits are those of 0645cef; their footers name 6416de4,
+the commit checked out when each plot was written, which changed only line breaks in the divider
+bench. Every
 bench run behind these plots simulated the merged extraction of the tuning block.
 
 The block benches at the crossing corners (slow and cold, fast and hot at low supply, passives
